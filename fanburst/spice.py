@@ -1,0 +1,121 @@
+# ============================================================================
+# fanburst/spice.py : ngspice runs for the command benches
+# ============================================================================
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner context
+# ----------------------------------------------------------------------------
+
+def corner():
+    """Corner name, supplies and temperature that signoff set for this run."""
+    env = os.environ
+    if "SIGNOFF_HEADER" not in env:
+        raise SimulationError("SIGNOFF_HEADER is not set: run the bench through signoff")
+    return {
+        "name": env.get("SIGNOFF_CORNER", ""),
+        "process": env.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(env["SIGNOFF_VDD"]),
+        "vcc": float(env["SIGNOFF_VCC"]),
+        "temp": float(env["SIGNOFF_TEMP"]),
+        "seed": env.get("SIGNOFF_SEED", ""),
+        "header": env["SIGNOFF_HEADER"],
+        "netlist": env["SIGNOFF_NETLIST"],
+        "dir": Path(env.get("SIGNOFF_DIR", ".")),
+    }
+
+
+def work_dir():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+# ----------------------------------------------------------------------------
+# Deck run
+# ----------------------------------------------------------------------------
+
+def write_spiceinit(folder):
+    models = Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {models / name}" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(name, body, title=None, folder=None, includes=()):
+    """Run one deck built from the corner header, the cell netlist and body.
+
+    Returns the folder and the log text. A non-zero exit, an ngspice error
+    line or a failed measure raises SimulationError, so the bench fails.
+    """
+    ctx = corner()
+    folder = Path(folder or ctx["dir"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    lines = [title or f"fanburst {name}",
+             f".include {ctx['header']}",
+             f".include {ctx['netlist']}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [body, ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    start = time.process_time()
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                          capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    if proc.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}\n{log[-2000:]}")
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*(error|Error)\b|failed|singular matrix|timestep too small", line)]
+    if bad:
+        raise SimulationError(f"{name}: " + "; ".join(bad[:5]))
+    return folder, log
+
+
+def measures(log):
+    """Values of '.meas' and 'print' lines of the form 'name = number'."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return values
+
+
+def load_table(path, columns):
+    """Read a wrdata file: pairs of (time, value) columns, one pair a vector."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path}: expected {2 * len(columns)} columns, got {data.shape}")
+    out = {"time": data[:, 0]}
+    for index, column in enumerate(columns):
+        out[column] = data[:, 2 * index + 1]
+    return out
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def report(figures):
+    """Print figures as signoff reads them."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
