@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+# ============================================================================
+# benches/bias.py : bias output currents, vcm and power
+# ============================================================================
+import sys
+
+from fanburst import spice
+
+OUTPUTS     = 32
+UNIT        = 50e-6
+SINK        = 2.6e-3
+TAP         = 0.9
+VBE_DENSITY = 500e-6
+
+# Every output is loaded at both ends of its compliance range, and vcm sinks
+# none and all of the far-end current. The design value of vcm is 0.9 V plus
+# the VBE of a bench npn13G2 (Nx=1) at the density of the cell's sense device.
+# The load level alternates from case to case, so a case whose operating point
+# failed is caught by its level.
+CASES = [("low_idle", False, 0.0), ("high_sink", True, SINK),
+         ("low_sink", False, SINK), ("high_idle", True, 0.0)]
+
+
+def level(vcc, high):
+    return vcc - 0.6 if high else 0.5
+
+
+def deck(vcc):
+    outputs = " ".join(f"out{i}" for i in range(OUTPUTS))
+    lines = [
+        "Vcc     vcc   0 {vcc}",
+        "Vdrv    drive 0 {vcc}",
+        "Iref    iref  0 100u",
+        "Ipush   drive vcm 0",
+        "Vload   load  0 0.5",
+        f"Xbias   iref vcm {outputs} vcc 0 bias",
+        "XQref   vbe vbe 0 0 npn13G2 Nx=1",
+        f"Ivbe    drive vbe {VBE_DENSITY}",
+    ]
+    lines += [f"Vm{i:<3d} out{i} load 0" for i in range(OUTPUTS)]
+
+    lines += [".control"]
+    for name, high, sink in CASES:
+        lines += [f"alter Vload dc = {level(vcc, high):.4f}",
+                  f"alter Ipush dc = {sink}",
+                  "op",
+                  f"let {name}_vcm = v(vcm)",
+                  f"let {name}_vbe = v(vbe)",
+                  f"let {name}_power = -i(Vcc) * v(vcc)",
+                  f"let {name}_level = v(load)",
+                  f"print {name}_vcm {name}_vbe {name}_power {name}_level"]
+        lines += [f"let {name}_i{i} = i(Vm{i})" for i in range(OUTPUTS)]
+        lines += [f"print {name}_i{i}" for i in range(OUTPUTS)]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def figures(values, vcc):
+    """Worst output and vcm errors in percent, from the printed operating points."""
+    current_error = 0.0
+    vcm_error = 0.0
+    for name, high, _ in CASES:
+        keys = [f"{name}_vcm", f"{name}_vbe", f"{name}_power", f"{name}_level"]
+        keys += [f"{name}_i{i}" for i in range(OUTPUTS)]
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise spice.SimulationError(f"bias: no value for {', '.join(missing[:4])}")
+        if abs(values[f"{name}_level"] - level(vcc, high)) > 1e-3:
+            raise spice.SimulationError(f"bias: case {name} ran at the wrong load level")
+        for i in range(OUTPUTS):
+            error = abs(values[f"{name}_i{i}"] / UNIT - 1.0) * 100
+            current_error = max(current_error, error)
+        design = TAP + values[f"{name}_vbe"]
+        vcm_error = max(vcm_error, abs(values[f"{name}_vcm"] / design - 1.0) * 100)
+    return current_error, vcm_error
+
+
+def main():
+    vcc = spice.corner()["vcc"]
+    _, log = spice.run("bias", deck(vcc))
+    values = spice.measures(log)
+    current_error, vcm_error = figures(values, vcc)
+
+    result = {
+        "error_pct":         max(current_error, vcm_error),
+        "current_error_pct": current_error,
+        "vcm_error_pct":     vcm_error,
+        "vcm_idle_v":        values["low_idle_vcm"],
+        "vcm_sink_v":        values["low_sink_vcm"],
+        "vcm_design_v":      TAP + values["low_idle_vbe"],
+        "power_mw":          values["low_idle_power"] * 1e3,
+        "cpu_s":             spice.cpu_seconds(),
+    }
+    spice.report(result)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, KeyError, ValueError) as error:
+        print(f"bias bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+# ============================================================================
+# benches/ctle.py : CTLE boost per code, driven through rx_term
+# ============================================================================
+import math
+import sys
+
+from fanburst import response, spice
+
+CODES = range(8)
+BOOST_AT = 5e9
+SAMPLERS = 8
+NODES = ["e1p", "e1n", "n1", "e2p", "e2n"]
+DEVICES = [("xe.x1n", "xe.e1p"), ("xe.x1p", "xe.e1n"), ("cn", "xe.e2p"), ("cp", "xe.e2n")]
+
+# The kit's HBT model with self-heating sends ngspice's first Newton pass to
+# NaN, and the gmin stepping that follows now and then reports a failed stage
+# before it converges. Each deck is therefore tried with a short list of node
+# shunts to ground, all far above any impedance in the cells.
+AIDS = ["rshunt=1e9", "rshunt=1e10", "rshunt=1e8", "rshunt=1e11"]
+
+
+def run(name, body):
+    for attempt, aid in enumerate(AIDS):
+        try:
+            folder, log = spice.run(name, body.replace("{aid}", aid))
+            return folder, log, attempt
+        except spice.SimulationError:
+            if attempt == len(AIDS) - 1:
+                raise
+
+
+def deck(code):
+    bits = [(code >> k) & 1 for k in range(3)]
+    node_lets = "\n".join(f"let {node}_v = v(xe.{node})" for node in NODES)
+    node_prints = " ".join(f"{node}_v" for node in NODES)
+    vce = "\n".join(f"let vce{k} = v({c}) - v({e})"
+                    for k, (c, e) in enumerate(DEVICES))
+    vce_prints = " ".join(f"vce{k}" for k in range(len(DEVICES)))
+    samplers = "\n".join(f"Is{k}   vcc  is{k}  50u\n"
+                          f"XS{k}   lp   ln  ckn  ckp  q{k}p  q{k}n  is{k}  vcc  0  sampler"
+                          for k in range(SAMPLERS))
+    return f"""
+.options {{aid}}
+
+* supplies and references
+Vcc   vcc  0   {{vcc}}
+Vdd   vdd  0   {{vdd}}
+Vmc   vcc  vce 0
+Vmd   vdd  vde 0
+Vml   vcc  vla 0
+Ictle vcc  ib  50u
+Ila   vcc  il  50u
+Vcm   vcm  0   1.75
+
+* codes
+Vc0   c0   0   {{{bits[0]}*vdd}}
+Vc1   c1   0   {{{bits[1]}*vdd}}
+Vc2   c2   0   {{{bits[2]}*vdd}}
+
+* far-end driver, 50 ohm and 150 fF pad per side
+Vsp   sp   0   dc 1.75 ac 0.5
+Vsn   sn   0   dc 1.75 ac -0.5
+Rsp   sp   fp  50
+Rsn   sn   fn  50
+Cfp   fp   0   150f
+Cfn   fn   0   150f
+Vlp   fp   padp 0
+Vln   fn   padn 0
+
+* pads, CTLE and LA
+XT    padp padn vcm vcc 0 rx_term
+XE    padp padn cp cn c0 c1 c2 ib vce vde 0 ctle
+XL    cp   cn  lp  ln  il  vla  0  la
+
+* eight sampler data inputs with the master transparent, and their wiring
+Vckp  ckp  0   {{vcc-0.9}}
+Vckn  ckn  0   {{vcc-1.175}}
+{samplers}
+XWP   lp   0   cparasitic c=150f
+XWN   ln   0   cparasitic c=150f
+
+.control
+op
+let vcm_v = v(vcm)
+{node_lets}
+print vcm_v {node_prints}
+{vce}
+print {vce_prints}
+let ctle_mw = 1000 * (v(vcc) * i(Vmc) + v(vdd) * i(Vmd))
+let la_mw = 1000 * v(vcc) * i(Vml)
+print ctle_mw la_mw
+ac dec 40 1e6 4e10
+let hr = real(v(cp) - v(cn))
+let hi = imag(v(cp) - v(cn))
+let lr = real(v(lp) - v(ln))
+let li = imag(v(lp) - v(ln))
+wrdata response.txt hr hi lr li
+.endc
+"""
+
+
+def main():
+    boosts = []
+    figures = {}
+    retries = 0
+    for code in CODES:
+        folder, log, attempt = run(f"ctle_code{code}", deck(code))
+        retries += attempt
+        values = spice.measures(log)
+        table = spice.load_table(folder / "response.txt", ["hr", "hi", "lr", "li"])
+        freq = table["time"]
+        ctle = table["hr"] + 1j * table["hi"]
+        boost = response.boost_db(freq, ctle, BOOST_AT)
+        boosts.append(boost)
+
+        figures[f"code{code}_dc_gain_db"] = float(20 * math.log10(abs(ctle[0])))
+        figures[f"code{code}_boost_db"] = boost
+        for node in NODES:
+            figures[f"code{code}_{node}_v"] = values[f"{node}_v"]
+        figures[f"code{code}_vce_max_v"] = max(values[f"vce{k}"] for k in range(len(DEVICES)))
+
+        if code == 0:
+            la = (table["lr"] + 1j * table["li"]) / ctle
+            figures["vcm_v"] = values["vcm_v"]
+            figures["ctle_power_mw"] = values["ctle_mw"]
+            figures["la_power_mw"] = values["la_mw"]
+            figures["la_gain_db"] = float(20 * math.log10(abs(la[0])))
+            figures["la_bandwidth_ghz"] = response.bandwidth_hz(freq, la) / 1e9
+
+    figures.update(response.code_figures(boosts))
+    figures["op_retries"] = retries
+    figures["cpu_s"] = spice.cpu_seconds()
+    spice.report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"ctle: {error!r}", file=sys.stderr)
+        sys.exit(1)

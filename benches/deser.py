@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+# ============================================================================
+# benches/deser.py : CMOS 1:4 deserialiser cell at 1.25 Gb/s
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from fanburst import prbs, spice, wave  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+BIT         = 800e-12
+EDGE        = 40e-12
+SWING       = 0.25           # V per side, the low end of the CML data level
+SOURCE      = 500            # ohm per side, a demux load resistor
+START       = 0.4e-9
+LEAD_BITS   = 8
+PRBS_BITS   = 152
+SKIP_WORDS  = 3              # words read before the register has filled
+MAX_LAG     = 24
+
+# ----------------------------------------------------------------------------
+# Loads of the other fifteen deser cells and the wiring
+# ----------------------------------------------------------------------------
+OTHER_CELLS  = 15
+CK_PIN       = 3e-15         # charge of one deser ck pin over vdd, tt
+WCK_PIN      = 5e-15
+CLOCK_TRUNK  = 30e-15
+CLOCK_BRANCH = 3e-15
+WORD_TRUNK   = 30e-15
+LOGIC_PIN    = 5e-15
+DATA_WIRE    = 5e-15
+
+
+def levels_pwl(levels, period, start):
+    """PWL text of a stream of 0/1 levels, one level a period, high at 0 V
+    and SWING below, with linear edges that start at period boundaries."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] == levels[index - 1]:
+            continue
+        time = start + index * period
+        points += [(time, levels[index - 1]), (time + EDGE, levels[index])]
+    return " ".join(f"{time * 1e12:.2f}p {0.0 if level else -SWING}" for time, level in points)
+
+
+def cml_source(name, plus, minus, levels, period):
+    """A differential CML stream behind SOURCE ohm per side, high at vcc."""
+    inverse = [1 - level for level in levels]
+    return f"""
+V{name}p  {name}_sp vcc    PWL({levels_pwl(levels, period, START)})
+V{name}n  {name}_sn vcc    PWL({levels_pwl(inverse, period, START)})
+R{name}p  {name}_sp {plus}  {SOURCE}
+R{name}n  {name}_sn {minus} {SOURCE}
+"""
+
+
+def deck(bits):
+    stop = START + (len(bits) + 1) * BIT
+    clock = [index % 2 for index in range(2 * len(bits) + 4)]
+    return f"""
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+Vcc    vcc    0      {{vcc}}
+Vdd    vdd    0      {{vdd}}
+Vdes   vdes   0      {{vdd}}
+Vwclk  vwclk  0      {{vdd}}
+Ibd    vcc    ibd    50u
+Ibc    vcc    ibc    50u
+
+* ----------------------------------------------------------------------------
+* Stream and bit clock, the clock rising mid-bit
+* ----------------------------------------------------------------------------
+{cml_source("d", "dinp", "dinn", bits, BIT)}
+{cml_source("c", "cinp", "cinn", clock, BIT / 2)}
+Xdata  dinp dinn stream ibd vcc vdd 0 c2c
+Xws    stream 0      cparasitic c={DATA_WIRE}
+Xclock cinp cinn bitclk ibc vcc vdd 0 c2c
+Xwc    bitclk 0      cparasitic c={CLOCK_TRUNK + (OTHER_CELLS + 1) * CLOCK_BRANCH + OTHER_CELLS * CK_PIN}
+
+* ----------------------------------------------------------------------------
+* Word clock and deser
+* ----------------------------------------------------------------------------
+Xwclk  bitclk wordclk vwclk 0 wclk
+Xww    wordclk 0     cparasitic c={WORD_TRUNK + LOGIC_PIN + OTHER_CELLS * WCK_PIN}
+Xdut   stream bitclk wordclk q0 q1 q2 q3 vdes 0 deser
+Xwq0   q0     0      cparasitic c={LOGIC_PIN}
+Xwq1   q1     0      cparasitic c={LOGIC_PIN}
+Xwq2   q2     0      cparasitic c={LOGIC_PIN}
+Xwq3   q3     0      cparasitic c={LOGIC_PIN}
+
+.tran 20p {stop * 1e9:.3f}n
+.control
+run
+wrdata deser.txt v(wordclk) v(q0) v(q1) v(q2) v(q3)
+meas tran ides avg i(Vdes) from={START * 1e9:.3f}n to={stop * 1e9:.3f}n
+meas tran iwclk avg i(Vwclk) from={START * 1e9:.3f}n to={stop * 1e9:.3f}n
+.endc
+"""
+
+
+def read_words(folder, vdd):
+    """q0..q3 as the logic reads them, on each rising word clock edge."""
+    table = spice.load_table(folder / "deser.txt", ["wck", "q0", "q1", "q2", "q3"])
+    time = table["time"]
+    edges = wave.crossings(time, table["wck"], 0.5 * vdd, +1)
+    if edges.size < SKIP_WORDS + 32:
+        raise spice.SimulationError(f"only {edges.size} word clock edges")
+    edges = edges[SKIP_WORDS:]
+    words = [wave.sample(time, table[f"q{index}"], edges, 0.5 * vdd) for index in range(4)]
+    periods = np.diff(edges)
+    if np.any(np.abs(periods - 4 * BIT) > 0.1 * BIT):
+        raise spice.SimulationError("word clock is not a quarter of the bit clock")
+    return np.stack(words, axis=1)
+
+
+def main():
+    corner = spice.corner()
+    bits = np.concatenate([prbs.preamble(LEAD_BITS), prbs.prbs7(PRBS_BITS)])
+    folder, log = spice.run("deser", deck(bits))
+    values = spice.measures(log)
+
+    # q0 holds the earliest bit of each word
+    stream = read_words(folder, corner["vdd"]).ravel()
+    errors, count, lag = prbs.compare(bits, stream, MAX_LAG)
+
+    spice.report({
+        "errors": errors,
+        "bits": count,
+        "power_mw": -1e3 * values["ides"] * corner["vdd"],
+        "wclk_power_mw": -1e3 * values["iwclk"] * corner["vdd"],
+        "cpu_s": spice.cpu_seconds(),
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"deser bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

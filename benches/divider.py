@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+# ============================================================================
+# benches/divider.py : CML divide-by-two and retimer, real demux load
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from fanburst import capture, spice, wave  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+PERIOD      = 400e-12
+EDGE        = 25e-12
+SWING       = 0.275
+SOURCE      = 200            # ohm per side into the follower stand-in
+START       = 1.0e-9
+RAMP        = 0.5e-9
+SETTLE      = 4              # input periods left out at the start
+PERIODS     = 48
+DEMUXES     = 4              # on each of ob and oc
+
+
+def deck():
+    stop = START + (SETTLE + PERIODS + 1) * PERIOD
+    loads = []
+    for group, (plus, minus) in (("b", ("obp", "obn")), ("c", ("ocp", "ocn"))):
+        for index in range(DEMUXES):
+            name = f"{group}{index}"
+            loads.append(f"Iref{name} vcc ib{name} 50u")
+            loads.append(f"Xmux{name} dhi dlo {plus} {minus} "
+                         f"q0p{name} q0n{name} q1p{name} q1n{name} ib{name} vcc 0 demux")
+    load_lines = "\n".join(loads)
+    return f"""
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+* Supplies ramp up from zero because the operating point of many bistable
+* latches at full supply fails dynamic gmin stepping.
+Vcc    vcc    0      PWL(0 0 {RAMP} {{vcc}})
+Vdut   vdut   0      PWL(0 0 {RAMP} {{vcc}})
+Vdd    vdd    0      PWL(0 0 {RAMP} {{vdd}})
+Iref   vdut   ib     50u
+Irefa  vcc    iba    50u
+Vhi    dhi    vcc    0
+Vlo    dlo    vcc    -{SWING}
+
+* ----------------------------------------------------------------------------
+* pi_e0 stand-in: 2.5 GHz at data level, 25 ps edges, into a follower
+* ----------------------------------------------------------------------------
+Vpp    spp    vcc    PULSE(0 -{SWING} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+Vpn    spn    vcc    PULSE(-{SWING} 0 {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+Rpp    spp    fpp    {SOURCE}
+Rpn    spn    fpn    {SOURCE}
+XQpp   vcc    fpp    pip    0      npn13G2 Nx=4
+XQpn   vcc    fpn    pin    0      npn13G2 Nx=4
+XRpp   pip    0      0      rppd w=2u l=8u
+XRpn   pin    0      0      rppd w=2u l=8u
+Xwpp   pip    0      cparasitic c=20f
+Xwpn   pin    0      cparasitic c=20f
+
+* ----------------------------------------------------------------------------
+* Divider on pi_e0: minus output on ca, plus output on cb
+* ----------------------------------------------------------------------------
+Xdut   pin pip pip pin oap oan obp obn ocp ocn ib vdut 0 divider
+
+* ----------------------------------------------------------------------------
+* Loads: clock c2c on oa, four demuxes each on ob and oc
+* ----------------------------------------------------------------------------
+Xwap   oap    0      cparasitic c=10f
+Xwan   oan    0      cparasitic c=10f
+Xwbp   obp    0      cparasitic c=30f
+Xwbn   obn    0      cparasitic c=30f
+Xwcp   ocp    0      cparasitic c=30f
+Xwcn   ocn    0      cparasitic c=30f
+Xclk   oap oan ckout iba vcc vdd 0 c2c
+{load_lines}
+
+.options method=gear
+.control
+tran 10p {stop * 1e9:.4f}n
+wrdata wave.txt v(pin,pip) v(pip,pin) v(oap,oan) v(obp,obn) v(ocp,ocn) i(vdut) v(obp) v(ocp)
+.endc
+"""
+
+
+def main():
+    start = spice.cpu_seconds()
+    folder, _ = spice.run("divider", deck())
+    table = spice.load_table(folder / "wave.txt",
+                             ["ca", "cb", "oa", "ob", "oc", "supply", "obp", "ocp"])
+    time = table["time"]
+    begin = START + SETTLE * PERIOD
+    settled = time > begin
+
+    ca_rise = wave.crossings(time, table["ca"], direction=+1)
+    cb_rise = wave.crossings(time, table["cb"], direction=+1)
+    ca_rise, cb_rise = ca_rise[ca_rise > begin], cb_rise[cb_rise > begin]
+    if ca_rise.size < 40 or cb_rise.size < 40:
+        raise spice.SimulationError("fewer than 40 input clock periods")
+
+    edges = {name: wave.crossings(time, table[name]) for name in ("oa", "ob", "oc")}
+    errors = 0
+    for name, trigger in (("oa", ca_rise), ("ob", ca_rise), ("oc", cb_rise)):
+        count, _ = capture.edge_errors(trigger, edges[name])
+        errors += count
+
+    delay = {name: float(np.median(capture.delays(trigger, edges[name])))
+             for name, trigger in (("oa", ca_rise), ("ob", ca_rise), ("oc", cb_rise))}
+    power = -1e3 * spice.corner()["vcc"] * float(np.mean(table["supply"][settled]))
+    high = float(np.max(table["obp"][settled]))
+    low = float(np.min(table["obp"][settled]))
+
+    spice.report({
+        "errors": errors,
+        "periods": int(ca_rise.size),
+        "delay_oa_ps": round(delay["oa"] * 1e12, 1),
+        "delay_ob_ps": round(delay["ob"] * 1e12, 1),
+        "delay_oc_ps": round(delay["oc"] * 1e12, 1),
+        "duty_ob_pct": round(wave.duty_cycle(time[settled], table["ob"][settled], 0.0), 2),
+        "ob_high_below_vcc_v": round(spice.corner()["vcc"] - high, 3),
+        "ob_swing_v": round(high - low, 3),
+        "power_mw": round(power, 3),
+        "cpu_s": round(spice.cpu_seconds() - start, 1),
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

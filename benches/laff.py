@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+# ============================================================================
+# benches/laff.py : limiting amplifier and samplers on PRBS7
+# ============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fanburst import prbs, spice, wave
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+UI          = 100e-12
+PERIOD      = 4 * UI
+SETTLE_BITS = 8          # 1010 before the PRBS7
+PRBS_BITS   = 128
+PROBE_BITS  = 16         # 1010 bits in the eye-centre run
+TAIL_BITS   = 3          # run on past the last bit for its decision
+DATA_EDGE   = 25e-12
+CLOCK_EDGE  = 20e-12
+AMPLITUDE   = 0.040      # Vppd at the LA input
+INPUT_CM    = "{vcc-0.4}"   # CTLE output level
+CLOCK_SWING = 0.275      # per side
+SOURCE_OHM  = 50
+FANOUT_WIRE = "190f"     # per side; with eight sampler inputs about 250 fF
+READ_DELAY  = 200e-12    # after the clock edge, inside the slave's hold
+
+
+def clock_drop(temp):
+    """Clock high level below vcc: one follower VBE near 1 mA."""
+    return 0.88 - 1.3e-3 * (temp - 27.0)
+
+
+def clock_start(eye_phase, pair):
+    """First rising edge of pair's p side, clear of the start of the run."""
+    delay = eye_phase + pair * UI / 2
+    while delay - CLOCK_EDGE / 2 < 50e-12:
+        delay += PERIOD
+    return delay
+
+
+def pwl(levels, edge):
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            time = index * UI
+            points += [(time - edge / 2, levels[index - 1]), (time + edge / 2, levels[index])]
+    return " ".join(f"{time * 1e12:.2f}p {level}" for time, level in points)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def deck(bits, eye_phase, stop, temp):
+    half = AMPLITUDE / 4
+    upper = [f"{{{INPUT_CM[1:-1]}+{half if bit else -half}}}" for bit in bits]
+    lower = [f"{{{INPUT_CM[1:-1]}+{-half if bit else half}}}" for bit in bits]
+    drop_high = clock_drop(temp)
+    drop_low = drop_high + CLOCK_SWING
+    lines = [
+        "* supplies and references",
+        "Vcc vcc 0 {vcc}",
+        "Ila vcc ib_la 50u",
+        "",
+        "* data source",
+        f"Vdp sdp 0 PWL({pwl(upper, DATA_EDGE)})",
+        f"Vdn sdn 0 PWL({pwl(lower, DATA_EDGE)})",
+        f"Rdp sdp inp {SOURCE_OHM}",
+        f"Rdn sdn inn {SOURCE_OHM}",
+        "",
+        "* amplifier and fan-out wiring",
+        "Xla inp inn dp dn ib_la vcc 0 la",
+        f"Xwp dp 0 cparasitic c={FANOUT_WIRE}",
+        f"Xwn dn 0 cparasitic c={FANOUT_WIRE}",
+    ]
+
+    # Clock pairs, one sampler on each polarity
+    for pair in range(4):
+        start = (clock_start(eye_phase, pair) - CLOCK_EDGE / 2) * 1e12
+        width = (PERIOD / 2 - CLOCK_EDGE) * 1e12
+        rise = CLOCK_EDGE * 1e12
+        lines += [
+            "",
+            f"* clock pair {pair}",
+            f"Vc{pair}p sc{pair}p 0 PULSE({{vcc-{drop_low:.4f}}} {{vcc-{drop_high:.4f}}} "
+            f"{start:.2f}p {rise}p {rise}p {width}p {PERIOD * 1e12}p)",
+            f"Vc{pair}n sc{pair}n 0 PULSE({{vcc-{drop_high:.4f}}} {{vcc-{drop_low:.4f}}} "
+            f"{start:.2f}p {rise}p {rise}p {width}p {PERIOD * 1e12}p)",
+            f"Rc{pair}p sc{pair}p ck{pair}p {SOURCE_OHM}",
+            f"Rc{pair}n sc{pair}n ck{pair}n {SOURCE_OHM}",
+        ]
+
+    # Data samplers D0..D3 at 0/90/180/270 degrees, edge samplers as load
+    samplers = {"d0": (0, "p"), "d1": (2, "p"), "d2": (0, "n"), "d3": (2, "n"),
+                "e0": (1, "p"), "e1": (3, "p"), "e2": (1, "n"), "e3": (3, "n")}
+    lines += ["", "* samplers and demux inputs"]
+    for name, (pair, side) in samplers.items():
+        other = "n" if side == "p" else "p"
+        lines += [
+            f"Is{name} vcc ib_s{name} 50u",
+            f"Id{name} vcc ib_m{name} 50u",
+            f"Xs{name} dp dn ck{pair}{side} ck{pair}{other} q{name}p q{name}n ib_s{name} vcc 0 sampler",
+            f"Xm{name} q{name}p q{name}n ib_m{name} vcc 0 demux_in",
+        ]
+
+    # Latch states for the operating point
+    states = []
+    for name in samplers:
+        states += [f"v(q{name}p)={{vcc}}", f"v(q{name}n)={{vcc-{CLOCK_SWING}}}",
+                   f"v(xs{name}.mp)={{vcc}}", f"v(xs{name}.mn)={{vcc-{CLOCK_SWING}}}"]
+    lines += ["", ".nodeset " + " ".join(states)]
+
+    vectors = ["v(dp)-v(dn)"] + [f"v(q{name}p)-v(q{name}n)" for name in ("d0", "d1", "d2", "d3")]
+    lines += [
+        "",
+        f".tran 4p {stop * 1e12:.1f}p",
+        ".control",
+        "run",
+        "wrdata laff.txt " + " ".join(vectors),
+        "meas tran icc avg i(vcc) from=1n",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Eye centre from the amplifier output crossings
+# ----------------------------------------------------------------------------
+
+def eye_centre(time, value, start):
+    """Phase within the UI (s) half a UI from the mean crossing phase."""
+    edges = wave.crossings(time, value, 0.0)
+    edges = edges[edges > start]
+    if edges.size < 8:
+        raise spice.SimulationError(f"only {edges.size} crossings at the LA output")
+    angle = 2 * np.pi * edges / UI
+    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return ((mean / (2 * np.pi)) * UI + UI / 2) % UI
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def main():
+    temp = spice.corner()["temp"]
+    bits = np.concatenate([prbs.preamble(SETTLE_BITS), prbs.prbs7(PRBS_BITS)])
+
+    # Eye centre from a short run with a guessed phase
+    probe_stop = PROBE_BITS * UI
+    folder, _ = spice.run("probe", deck(prbs.preamble(PROBE_BITS), UI / 2, probe_stop, temp))
+    probe = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
+    phase = eye_centre(probe["time"], probe["la"], 3 * UI)
+
+    # PRBS7 run with the clocks at eye centre
+    stop = (bits.size + TAIL_BITS) * UI
+    folder, log = spice.run("prbs", deck(bits, phase, stop, temp))
+    table = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
+    icc = spice.measures(log).get("icc")
+    if icc is None:
+        raise spice.SimulationError("supply current was not measured")
+
+    centre = eye_centre(table["time"], table["la"], SETTLE_BITS * UI)
+
+    decisions = []
+    for sampler, (pair, sign) in {"d0": (0, 0), "d1": (2, 0), "d2": (0, 1), "d3": (2, 1)}.items():
+        edges = np.arange(clock_start(phase, pair) + sign * PERIOD / 2, stop, PERIOD)
+        edges = edges[(edges > SETTLE_BITS * UI) & (edges + READ_DELAY < table["time"][-1])]
+        decided = wave.sample(table["time"], table[sampler], edges + READ_DELAY)
+        level = wave.levels_at(table["time"], table["la"], edges)
+        decisions += list(zip(edges, decided, level))
+    decisions.sort()
+    received = np.array([bit for _, bit, _ in decisions], dtype=np.int8)
+    levels = np.array([level for _, _, level in decisions])
+
+    errors, compared, lag = prbs.compare(bits, received, SETTLE_BITS + 8)
+    sent = bits[lag:lag + compared]
+    margin = np.min(np.where(sent == 1, levels[:compared], -levels[:compared]))
+
+    spice.report({
+        "errors": errors,
+        "bits": compared,
+        "eye_phase_ps": phase * 1e12,
+        "phase_error_ps": float(((phase - centre + UI / 2) % UI - UI / 2) * 1e12),
+        "margin_mv": float(margin * 1e3),
+        "icc_ma": float(-icc * 1e3),
+        "cpu_s": round(spice.cpu_seconds(), 1),
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"laff: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,113 @@
+..  ==========================================================================
+..  doc/design_review.rst : review findings and the runs that cover them
+..  ==========================================================================
+
+=============================
+fanburst design review record
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before any circuit was drawn. Each finding below has the
+failing case that showed it, its severity, the fix carried into the design, and
+the test or run that covers it. A finding marked open has no covering run yet
+and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The LA drove the samplers through a follower and the retimer drove demux
+       clocks at data level, so clock pairs saturated or forward-biased by about
+       0.9 V and the tails ran below ground.
+     - blocking
+     - Levels are set port by port. The LA drives the samplers from its load
+       resistors, and the divider has follower outputs for demux clocks and a
+       data-level output for the clock converter.
+     - stress bench rows stress_vce and stress_vbc at every corner, the lane at
+       typical, the divider bench with real demux clock inputs
+   * - R2
+     - A fixed unit always on I gave 126 distinct phases, and reflecting all five
+       weight bits flipped 11111 to 00000 at each quadrant boundary.
+     - blocking
+     - The fixed unit follows s0 to the leading input and the weights are
+       reflected in odd quadrants, so only the fixed unit and one sign change at
+       a boundary.
+     - pi bench 128-code sweep (pi_monotonic) and its skew transient across the
+       quadrant boundaries and the 15 to 16 step
+   * - R3
+     - A first-order loop with five words of latency overshoots to 0.15 to
+       0.17 UI at 200 ppm.
+     - blocking
+     - Second-order tracking with half-code proportional steps, a frequency term
+       and a decimation of 1 to 4.
+     - open: model rows track_phase and lock_failures, logic bench case at
+       200 ppm (the logic is not built yet)
+   * - R4
+     - Stage 2's emitters sat above VDD, forward-biasing the pMOS switch wells,
+       and stage 1's collector-emitter voltage reached 1.725 V.
+     - blocking
+     - Stage 1's load carries a common-mode drop so both stages' switch nodes sit
+       near 0.9 V.
+     - ctle bench prints the switch node voltages, stress bench rows at every
+       corner
+   * - R5
+     - About 180 UI were simulated for 173 bits, so the channel delay left too
+       few bits at the samplers and the stream.
+     - blocking
+     - The run length comes from the fitted channel delay, stream bits are
+       counted one by one, and a stop time before the last bit's arrival is
+       refused.
+     - lane rows lane_tt_bits, lane_bits and lane_stream_bits, and the lane's
+       unit test of the run-length rule
+   * - R6
+     - The model held no absolute delays, so the open-loop lane could sample
+       outside a 0.45 UI eye at some corner.
+     - blocking
+     - The model takes the insertion delays from benches at the same corner with
+       the lane's loads.
+     - lane row lane_phase_gap; its planted clkrx delay fault is not built yet
+   * - R7
+     - With one code for data and edges, sweeping the data phase walked the loop
+       back, so calibration measured loop dynamics.
+     - major
+     - Data interpolators take c + f and edge interpolators c, with f swept
+       while the edges hold lock.
+     - open: logic bench calibration cases (the logic is not built yet); the
+       model prints the eye width at each CTLE code
+   * - R8
+     - Sharp 36 ps current steps interpolated through a 20 ps summing node gave
+       0.16 to 0.36 UI INL.
+     - blocking at ff
+     - The edge is shaped at the summing node, sized at the fast corner, with a
+       restoring follower buffer.
+     - pi bench at ff (pi_inl), unit test of the interpolation against a sine
+       and a one-pole 20 ps case
+   * - R9
+     - The plan's bench times summed to about 190 CPU minutes.
+     - major
+     - Per-bench CPU budgets, the 20 dB transistor lane as a make target, faults
+       aimed at the shortest bench.
+     - every bench prints its CPU time
+   * - R10
+     - The divider loaded one interpolator only, shifting its phase by 1 to
+       4 ps.
+     - minor to major
+     - Every interpolator carries the same load, with dummy divider clock inputs
+       on three of them.
+     - lane prints each sampler pair's data-to-edge spacing, pi bench with the
+       real load
+   * - R11
+     - The lock budget was misadded, the driver's common-mode current was not
+       budgeted, and the 15 to 16 weight step moves every unit.
+     - minor
+     - Budget corrected, the VCM buffer sinks 2.6 mA, the skew transient covers
+       the 15 to 16 step.
+     - bias bench (vcm error at 0 and 2.6 mA), pi skew transient

@@ -1,0 +1,407 @@
+# ============================================================================
+# fanburst/characterise.py : block runs that feed the link model
+# ============================================================================
+from pathlib import Path
+
+import numpy as np
+
+from fanburst import interpolator, spice, wave
+from fanburst.lane import (CLOCK_EDGE, DRIVER_CM, PAD_CAP, PERIOD, STARTED, UI,
+                           WIRE, LaneError, cap, clock_phase, pwl, supplies)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+AC_START       = 25e6
+AC_STOP        = 40e9
+AC_POINTS      = 1600
+
+CODE_STEP      = 4         # interpolator codes between measured ones
+CODE_PERIODS   = 3         # clock periods a code is held
+OFFSET_SPACING = 25e-12    # clock spacing of the offset run's samplers
+OFFSET_CYCLES  = 25
+SAMPLE_DELAY   = 250e-12   # sampler output read after its clock edge
+
+# Bench levels below the ramped rail vccr
+DATA_LOW       = -0.28
+CLOCK_HIGH     = -0.9
+CLOCK_MID      = -1.04
+CLOCK_LOW      = -1.18
+
+
+def channel_file(name):
+    path = ROOT / "channels" / f"{name}.sp"
+    if not path.exists():
+        raise LaneError(f"{path} is missing: run python3 -m fanburst.channel")
+    return str(path)
+
+
+# ----------------------------------------------------------------------------
+# Shared pieces
+# ----------------------------------------------------------------------------
+
+class Bias:
+    """Bias cell outputs handed out in order; spares are loaded at the end.
+
+    In a transient the other cells sit on vccr and vddr, which ramp up from
+    zero while bias stays on the full supplies (see lane.RAMP).
+    """
+
+    def __init__(self):
+        self.used = 0
+
+    def take(self):
+        if self.used >= 32:
+            raise LaneError("the bias cell has 32 outputs")
+        self.used += 1
+        return f"ib{self.used - 1}"
+
+    def lines(self):
+        spare = [f"Rspare{index} ib{index} 0 10k" for index in range(self.used, 32)]
+        outputs = " ".join(f"ib{index}" for index in range(32))
+        return [*supplies(), f"Xbias iref vcm {outputs} vcc 0 bias", *spare]
+
+
+def sampler_bank(bias, data, clocks, prefix="s"):
+    """Samplers on the data pair, each ending in a demux_in load.
+
+    clocks is a list of (plus, minus) clock nets, one per sampler.
+    """
+    lines = []
+    for index, (plus, minus) in enumerate(clocks):
+        name = f"{prefix}{index}"
+        lines += [f"X{name} {data[0]} {data[1]} {plus} {minus} {name}_qp {name}_qn {bias.take()} vccr 0 sampler",
+                  f"X{name}_load {name}_qp {name}_qn {bias.take()} vccr 0 demux_in"]
+    return lines
+
+
+def la_fanout(data):
+    return [cap(f"fan{index}", node, WIRE["la_fanout"]) for index, node in enumerate(data)]
+
+
+def read_ac(path, count):
+    """Frequency and complex columns of an AC wrdata file."""
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] != 3 * count:
+        raise LaneError(f"{path}: expected {3 * count} columns, got {table.shape}")
+    columns = [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(count)]
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise LaneError(f"{path}: values are not finite")
+    return table[:, 0], columns
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise LaneError("measure missing from the log: " + ", ".join(missing))
+    return [values[name] for name in names]
+
+
+# ----------------------------------------------------------------------------
+# Front end: far-end driver to the CTLE and LA outputs, per CTLE code
+# ----------------------------------------------------------------------------
+
+def front_end(loads, channel="channel_long", codes=range(8)):
+    """AC transfer per CTLE code and the LA's limited swing.
+
+    The driver's open-circuit differential voltage is the input. The CTLE
+    output carries the real LA, and the LA its fan-out wiring and eight
+    sampler data inputs, which stand in as their charge-equivalent
+    capacitance from pin_loads (an AC run needs the operating point at full
+    supply, which the samplers' latches make fail). Returns a dict with
+    ctle (code: freq, h), la (freq, h, swing_mvppd) and the DC levels of
+    both outputs.
+    """
+    bias = Bias()
+    body = [".param c0=0 c1=0 c2=0 drive=0",
+            f"Vdp drvp_s 0 DC {{{DRIVER_CM}+drive/2}} AC 0.5",
+            f"Vdn drvn_s 0 DC {{{DRIVER_CM}-drive/2}} AC 0.5 180",
+            "Rdp drvp_s drvp 50", "Rdn drvn_s drvn 50",
+            f"Cdp drvp 0 {PAD_CAP:.4g}", f"Cdn drvn 0 {PAD_CAP:.4g}",
+            f"Xchannel drvp drvn padp padn {channel}",
+            "Xterm padp padn vcm vcc 0 rx_term",
+            "Vc0 ctle_c0 0 {vdd*c0}", "Vc1 ctle_c1 0 {vdd*c1}", "Vc2 ctle_c2 0 {vdd*c2}",
+            f"Xctle padp padn ctle_outp ctle_outn ctle_c0 ctle_c1 ctle_c2 {bias.take()} vcc vdd 0 ctle",
+            f"Xla ctle_outp ctle_outn datap datan {bias.take()} vcc 0 la",
+            *la_fanout(("datap", "datan")),
+            cap("samplers_p", "datap", 8 * loads["sampler_data"]),
+            cap("samplers_n", "datan", 8 * loads["sampler_data"])]
+    body += bias.lines()
+
+    control = [".control", "op",
+               "let ctle_cm = (v(ctle_outp) + v(ctle_outn)) / 2",
+               "let la_cm = (v(datap) + v(datan)) / 2",
+               "let vcm_dc = v(vcm)",
+               "print ctle_cm la_cm vcm_dc"]
+    for code in codes:
+        control += [f"alterparam c0={code & 1}", f"alterparam c1={(code >> 1) & 1}",
+                    f"alterparam c2={(code >> 2) & 1}", "reset",
+                    f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+                    f"wrdata ctle{code}.dat v(ctle_outp)-v(ctle_outn) v(datap)-v(datan)"]
+    for sign, name in ((1, "high"), (-1, "low")):
+        control += [f"alterparam drive={sign * 0.8}", "reset", "op",
+                    f"let la_{name} = v(datap) - v(datan)", f"print la_{name}"]
+    control += [".endc"]
+    folder, log = spice.run("front_end", "\n".join(body + control),
+                            includes=[channel_file(channel)])
+    values = spice.measures(log)
+    ctle_cm, la_cm, vcm, high, low = need(values, "ctle_cm", "la_cm", "vcm_dc", "la_high", "la_low")
+    common = {"ctle_out_v": ctle_cm, "la_out_v": la_cm, "vcm_v": vcm}
+
+    ctle, la_gain = {}, []
+    for code in codes:
+        freq, (ctle_out, la_out) = read_ac(folder / f"ctle{code}.dat", 2)
+        ctle[code] = {"freq": freq, "h": ctle_out}
+        la_gain.append(la_out / ctle_out)
+    swing = 1e3 * (high - low)
+    if not swing > 0:
+        raise LaneError(f"front_end: LA limited swing {swing:.4g} mV is not positive")
+    la = {"freq": freq, "h": np.mean(la_gain, axis=0), "swing_mvppd": swing}
+    return {"ctle": ctle, "la": la, "levels": common}
+
+
+# ----------------------------------------------------------------------------
+# Sampler decision instant
+# ----------------------------------------------------------------------------
+
+def sampler_offset(la_input_v, samplers=8):
+    """Decision instant of the sampler after its clock pins' zero crossing.
+
+    The real LA drives its eight samplers with 1010, at a bit period a
+    little over one UI. Sampler k is clocked k * OFFSET_SPACING late, and
+    the data slide past every clock by OFFSET_SPACING over the run, so the
+    samplers together see every phase of both data edges. Returns seconds.
+    """
+    slip = OFFSET_SPACING / OFFSET_CYCLES
+    bit = UI + slip / 4
+    stop = STARTED + (OFFSET_CYCLES + 1) * PERIOD
+    edges = np.arange(0.0, stop, bit)
+    swing = np.where(np.arange(edges.size) % 2 == 0, 0.1, -0.1)
+    times, values = [0.0], [swing[0]]
+    for index in range(1, edges.size):
+        times += [edges[index], edges[index] + 25e-12]
+        values += [swing[index - 1], swing[index]]
+    below = la_input_v - spice.corner()["vcc"]
+    bias = Bias()
+    body = [f"Vip inp_s vccr {pwl(times, [below + value for value in values])}",
+            f"Vin inn_s vccr {pwl(times, [below - value for value in values])}",
+            "Rip inp_s inp 50", "Rin inn_s inn 50",
+            f"Xla inp inn datap datan {bias.take()} vccr 0 la",
+            *la_fanout(("datap", "datan"))]
+    pairs = []
+    for index in range(samplers):
+        timing = (f"{index * OFFSET_SPACING:.6g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
+                  f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g}")
+        body += [f"Vck{index}p ck{index}p_s vccr PULSE({CLOCK_LOW} {CLOCK_HIGH} {timing})",
+                 f"Vck{index}n ck{index}n_s vccr PULSE({CLOCK_HIGH} {CLOCK_LOW} {timing})",
+                 f"Rck{index}p ck{index}p_s ck{index}p 50",
+                 f"Rck{index}n ck{index}n_s ck{index}n 50"]
+        pairs.append((f"ck{index}p", f"ck{index}n"))
+    body += sampler_bank(bias, ("datap", "datan"), pairs)
+    body += bias.lines()
+    names, vectors = ["dp", "dn"], ["v(datap)", "v(datan)"]
+    for index in range(samplers):
+        names += [f"cp{index}", f"cn{index}", f"qp{index}", f"qn{index}"]
+        vectors += [f"v(ck{index}p)", f"v(ck{index}n)", f"v(s{index}_qp)", f"v(s{index}_qn)"]
+    body += [".control", f"tran 0.5p {stop:.6g} 0 1p", f"wrdata offset.dat {' '.join(vectors)}", ".endc"]
+    folder, _ = spice.run("sampler_offset", "\n".join(body))
+
+    table = spice.load_table(folder / "offset.dat", names)
+    time = table["time"]
+    instants, bits = [], []
+    for index in range(samplers):
+        clock = table[f"cp{index}"] - table[f"cn{index}"]
+        edges = wave.crossings(time, clock, 0.0, +1)
+        edges = edges[(edges > STARTED) & (edges + SAMPLE_DELAY < time[-1])]
+        instants.append(edges)
+        bits.append(wave.sample(time, table[f"qp{index}"] - table[f"qn{index}"], edges + SAMPLE_DELAY))
+    return decision_offset(time, table["dp"] - table["dn"], np.concatenate(instants), np.concatenate(bits))
+
+
+def decision_offset(time, data, edges, bits, span=60e-12, step=0.1e-12):
+    """Delay after the clock edges at which the data explain the decisions.
+
+    Every delay from -span to span is scored by the decisions that the data
+    at edge + delay would give, and the middle of the widest run of
+    best-scoring delays is returned. A best score that misses more than
+    one decision in a hundred (at least two) raises, as does a run that
+    fills the whole span, since then the data never cross near the edges.
+    """
+    edges = np.asarray(edges, dtype=float)
+    bits = np.asarray(bits)
+    if edges.size < 16 or edges.size != bits.size:
+        raise LaneError("too few clock edges to place the decision instant")
+    candidates = np.arange(-span, span + step / 2, step)
+    misses = np.array([np.count_nonzero(wave.sample(time, data, edges + delay) != bits)
+                       for delay in candidates])
+    best = misses.min()
+    if best > max(2, edges.size // 100):
+        raise LaneError(f"no decision delay explains the sampled bits ({best} misses)")
+    good = np.nonzero(misses == best)[0]
+    runs = np.split(good, np.nonzero(np.diff(good) > 1)[0] + 1)
+    run = max(runs, key=len)
+    if len(run) == candidates.size:
+        raise LaneError("the data never cross near the clock edges")
+    return float(0.5 * (candidates[run[0]] + candidates[run[-1]]))
+
+
+# ----------------------------------------------------------------------------
+# Clock path delay per interpolator code
+# ----------------------------------------------------------------------------
+
+def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
+    """Bench phase 0 to the D0 sampler's clock pins, per interpolator code.
+
+    One transient steps pi_d0 through every step-th code, holding each for
+    hold clock periods, and the last rising crossing of each hold is timed
+    against phase 0's open-circuit crossings (phase0 + k PERIOD). The clock receivers carry the interpolator and a
+    stand-in for pi_d1's inputs, and the interpolator its two samplers, a
+    stand-in for the divider's clock inputs and its wiring, as in the lane.
+    Codes between are interpolated. Returns 128 delays in seconds.
+    """
+    codes = list(range(0, interpolator.CODES, step))
+    start = STARTED
+    stop = start + len(codes) * hold * PERIOD
+    bias = Bias()
+    body = []
+    for degrees in (0, 90):
+        body += clock_phase(f"ph{degrees}", degrees)
+        body.append(f"Xclkrx{degrees} ph{degrees}p ph{degrees}n ck{degrees}p ck{degrees}n "
+                    f"{bias.take()} vccr 0 clkrx")
+        body += [cap(f"{node}_pi", node, loads["pi_input"]) for node in (f"ck{degrees}p", f"ck{degrees}n")]
+
+    # code pins change at the start of each hold, with CMOS edges
+    pins = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
+    for pin in pins:
+        levels = [interpolator.switches(code).bits[pin] for code in codes]
+        times, values = [0.0], [levels[0]]
+        for index in range(1, len(codes)):
+            if levels[index] != levels[index - 1]:
+                moment = start + index * hold * PERIOD
+                times += [moment, moment + CLOCK_EDGE]
+                values += [levels[index - 1], levels[index]]
+        points = " ".join(f"{moment:.6g} {{vdd*{value}}}" for moment, value in zip(times, values))
+        body += [f"Vcode_{pin} code_{pin}_s 0 PWL({points})",
+                 f"Rcode_{pin} code_{pin}_s code_{pin} 100"]
+    load = WIRE["pi_out"] + 2 * loads["divider_clock"]
+    body += [f"Xpi ck0p ck0n ck90p ck90n pip pin {' '.join('code_' + pin for pin in pins)} "
+             f"{bias.take()} vccr vddr 0 pi",
+             cap("pip", "pip", load), cap("pin", "pin", load),
+             "Vdatap datap vccr 0", f"Vdatan datan vccr {DATA_LOW}"]
+    body += sampler_bank(bias, ("datap", "datan"), [("pip", "pin"), ("pin", "pip")])
+    body += bias.lines()
+    body += [".control", f"tran 1p {stop:.6g} 0 2p",
+             "wrdata clock.dat v(pip) v(pin)", ".endc"]
+    folder, _ = spice.run("clock_delay", "\n".join(body))
+
+    table = spice.load_table(folder / "clock.dat", ["op", "on"])
+    output = wave.crossings(table["time"], table["op"] - table["on"], 0.0, +1)
+    measured = []
+    for index, code in enumerate(codes):
+        end = start + (index + 1) * hold * PERIOD
+        inside = output[(output > end - PERIOD) & (output <= end)]
+        if inside.size != 1:
+            raise LaneError(f"clock_delay: code {code} has {inside.size} edges in its last period")
+        measured.append((inside[0] - phase0) % PERIOD)
+    return unwrap_codes(codes, measured)
+
+
+def unwrap_codes(codes, delays, count=interpolator.CODES, period=PERIOD):
+    """Delays of every code from those of a few, rising through one period.
+
+    The measured delays are unwrapped in code order, and the codes between
+    are interpolated, around the circle from the last code to the first.
+    """
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size < 4 or codes.size != delays.size or not np.all(np.isfinite(delays)):
+        raise LaneError("too few or garbled code delays")
+    steps = (np.diff(delays) + period / 2) % period - period / 2
+    if np.any(steps <= 0):
+        raise LaneError("measured clock delays do not rise with the code")
+    unwrapped = delays[0] + np.r_[0.0, np.cumsum(steps)]
+    closing = (delays[0] - unwrapped[-1]) % period
+    ring_codes = np.r_[codes, codes[0] + count]
+    ring = np.r_[unwrapped, unwrapped[-1] + closing]
+    return np.interp(np.arange(count), ring_codes, ring)
+
+
+# ----------------------------------------------------------------------------
+# Stand-in pin loads
+# ----------------------------------------------------------------------------
+
+PIN_RAMP = 50e-12
+PIN_HOLD = 400e-12
+
+
+def pin_loads():
+    """Charge-equivalent capacitance of the pins that stand in for cells.
+
+    After the supplies are up, each pin is ramped over its swing in 50 ps
+    by an ideal source, with the other pins held at their levels. The
+    charge it takes, less its DC current, over the swing gives farads per
+    pin: demux_clock, c2c_input, deser_clock, deser_word_clock,
+    divider_clock (both clock pairs), pi_input (codes 0 and 32, as the
+    clock receivers drive one of each) and sampler_data (clock high and
+    low). Pairs of figures are averaged.
+    """
+    bias = Bias()
+    swings = {}
+    begin = STARTED
+    end = STARTED + PIN_HOLD
+
+    def ramp(name, node, low, high, swing):
+        swings[name] = swing
+        window = end - (begin - 20e-12)
+        rail = "vddr" if name.startswith("deser") else "vccr"
+        return [f"V{name} {node} {rail} PWL(0 {low} {begin:g} {low} {begin + PIN_RAMP:g} {high})",
+                f".meas tran q_{name} integ i(V{name}) from={begin - 20e-12:g} to={end:g}",
+                f".meas tran i0_{name} find i(V{name}) at={begin - 20e-12:g}",
+                f".meas tran i1_{name} find i(V{name}) at={end:g}",
+                f".meas tran c_{name} param='abs(q_{name} - 0.5 * (i0_{name} + i1_{name}) * {window:g})'"]
+
+    vdd = spice.corner()["vdd"]
+    body = ["Vdata_high data_high vccr 0", f"Vdata_low data_low vccr {DATA_LOW}",
+            f"Vclock_high clock_high vccr {CLOCK_HIGH}", f"Vclock_low clock_low vccr {CLOCK_LOW}",
+            f"Vclock_mid clock_mid vccr {CLOCK_MID}", "Vground ground 0 0"]
+
+    body += ramp("demux", "dmx_ck", CLOCK_LOW, CLOCK_HIGH, 0.28)
+    body.append(f"Xdemux data_high data_low dmx_ck clock_mid d_q0p d_q0n d_q1p d_q1n "
+                f"{bias.take()} vccr 0 demux")
+    body += ramp("c2c", "c2c_in", DATA_LOW, 0, 0.28)
+    body.append(f"Xc2c c2c_in data_low c2c_out {bias.take()} vccr vddr 0 c2c")
+    body += ramp("deser_ck", "ds_ck", -vdd, 0, vdd)
+    body.append("Xdeser_a ground ds_ck ground a_q0 a_q1 a_q2 a_q3 vddr 0 deser")
+    body += ramp("deser_wck", "ds_wck", -vdd, 0, vdd)
+    body.append("Xdeser_b ground ground ds_wck b_q0 b_q1 b_q2 b_q3 vddr 0 deser")
+    body += ramp("div_a", "dv_ca", CLOCK_LOW, CLOCK_HIGH, 0.28)
+    body.append(f"Xdiv_a dv_ca clock_mid clock_low clock_high a_oap a_oan a_obp a_obn a_ocp a_ocn "
+                f"{bias.take()} vccr 0 divider")
+    body += ramp("div_b", "dv_cb", CLOCK_LOW, CLOCK_HIGH, 0.28)
+    body.append(f"Xdiv_b clock_low clock_high dv_cb clock_mid b_oap b_oan b_obp b_obn b_ocp b_ocn "
+                f"{bias.take()} vccr 0 divider")
+    for code in (0, 32):
+        levels = interpolator.switches(code).bits
+        pins = []
+        for pin in ("s0", "s1", "w0", "w1", "w2", "w3", "w4"):
+            body.append(f"Vpi{code}_{pin} pi{code}_{pin} 0 {{vdd*{levels[pin]}}}")
+            pins.append(f"pi{code}_{pin}")
+        body += ramp(f"pi{code}", f"pi{code}_ip", DATA_LOW, 0, 0.28)
+        body.append(f"Xpi{code} pi{code}_ip data_low data_high data_low pi{code}_op pi{code}_on "
+                    f"{' '.join(pins)} {bias.take()} vccr vddr 0 pi")
+    for name, plus, minus in (("sampler_high", "clock_high", "clock_low"),
+                              ("sampler_low", "clock_low", "clock_high")):
+        body += ramp(name, f"{name}_dp", DATA_LOW, 0, 0.28)
+        body.append(f"X{name} {name}_dp data_low {plus} {minus} {name}_qp {name}_qn "
+                    f"{bias.take()} vccr 0 sampler")
+        body.append(f"X{name}_load {name}_qp {name}_qn {bias.take()} vccr 0 demux_in")
+    body += bias.lines()
+    body.append(f".tran 0.5p {end:g}")
+    _, log = spice.run("pin_loads", "\n".join(body))
+    values = spice.measures(log)
+
+    farads = {name: need(values, f"c_{name}")[0] / swing for name, swing in swings.items()}
+    return {"demux_clock": farads["demux"], "c2c_input": farads["c2c"],
+            "deser_clock": farads["deser_ck"], "deser_word_clock": farads["deser_wck"],
+            "divider_clock": 0.5 * (farads["div_a"] + farads["div_b"]),
+            "pi_input": 0.5 * (farads["pi0"] + farads["pi32"]),
+            "sampler_data": 0.5 * (farads["sampler_high"] + farads["sampler_low"])}

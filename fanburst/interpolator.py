@@ -1,0 +1,160 @@
+# ============================================================================
+# fanburst/interpolator.py : phase interpolator codes, phase table and INL
+# ============================================================================
+from dataclasses import dataclass
+
+import numpy as np
+
+from fanburst import wave
+
+CODES    = 128
+UNITS    = 32
+PERIOD   = 400e-12
+UI       = 100e-12
+
+
+# ----------------------------------------------------------------------------
+# Code to switch mapping
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Switches:
+    s1: int
+    s0: int
+    weight: int
+
+    @property
+    def bits(self):
+        """Levels of the cell's code pins, w0 first."""
+        levels = {"s0": self.s0, "s1": self.s1}
+        levels.update({f"w{bit}": (self.weight >> bit) & 1 for bit in range(5)})
+        return levels
+
+    @property
+    def units_q(self):
+        return self.weight + self.s0
+
+    @property
+    def units_i(self):
+        return UNITS - self.units_q
+
+    @property
+    def sign_i(self):
+        return -1 if self.s1 ^ self.s0 else 1
+
+    @property
+    def sign_q(self):
+        return -1 if self.s1 else 1
+
+
+def switches(code):
+    """Pin levels for code n = 32 q + k.
+
+    s1 s0 = q, and the weight word is k in even quadrants and 31 - k in odd
+    ones. A set weight bit steers its units to Q, the fixed unit goes to Q
+    when s0 is set, I is inverted when s1 xor s0 and Q when s1.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"interpolator code must be an integer 0 to {CODES - 1}, not {code!r}")
+    quadrant, step = divmod(int(code), UNITS)
+    weight = step if quadrant % 2 == 0 else UNITS - 1 - step
+    return Switches(s1=quadrant >> 1, s0=quadrant & 1, weight=weight)
+
+
+# ----------------------------------------------------------------------------
+# Phase table from crossing times
+# ----------------------------------------------------------------------------
+
+def phase_table(edges, reference, windows, period=PERIOD):
+    """Output phase of each code against the bench phase, in seconds.
+
+    edges are the output's rising crossings, reference the rising crossings
+    of the bench phase, and windows one (start, stop) pair a code. Each
+    phase is the mean delay from the last reference edge, folded into one
+    period around the first edge in the window.
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 2 or not np.all(np.isfinite(reference)) or not np.all(np.isfinite(edges)):
+        raise ValueError("reference or output edges are missing or not finite")
+    table = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size == 0:
+            raise ValueError(f"no output edge between {start:.4g} and {stop:.4g} s")
+        before = reference[reference <= inside[0]]
+        if before.size == 0:
+            raise ValueError(f"no reference edge before {inside[0]:.4g} s")
+        delay = (inside - before[-1]) % period
+        delay = (delay - delay[0] + period / 2) % period - period / 2 + delay[0]
+        table.append(float(np.mean(delay)) % period)
+    return np.array(table)
+
+
+def steps(table, period=PERIOD):
+    """Phase step from each code to the next, 127 wrapping to 0."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or table.size < 2 or not np.all(np.isfinite(table)):
+        raise ValueError("phase table is empty or not finite")
+    return (np.diff(np.r_[table, table[0]]) + period / 2) % period - period / 2
+
+
+def monotonic_count(table, period=PERIOD):
+    return int(np.sum(steps(table, period) > 0))
+
+
+def inl(table, period=PERIOD, ui=UI, reference="mean"):
+    """Largest deviation from the straight line of period/len(table) a code, in UI.
+
+    reference="mean" removes the mean offset, "first" holds code 0 on the line.
+    """
+    step = steps(table, period)
+    unwrapped = table[0] + np.r_[0.0, np.cumsum(step[:-1])]
+    deviation = unwrapped - np.arange(len(step)) * period / len(step)
+    if reference == "mean":
+        deviation -= deviation.mean()
+    elif reference == "first":
+        deviation -= deviation[0]
+    else:
+        raise ValueError(f"reference must be 'mean' or 'first', not {reference!r}")
+    return float(np.max(np.abs(deviation)) / ui)
+
+
+# ----------------------------------------------------------------------------
+# Ideal interpolation of two shaped edges
+# ----------------------------------------------------------------------------
+
+def shaped_clock(rise=0.0, poles=(), sine=False, period=PERIOD, points=8192):
+    """One period of a +-1 clock, rising at t = 0, in periodic steady state.
+
+    rise is the 0 to 100 % ramp of the current step, and poles the time
+    constants of the summing node that shape it.
+    """
+    time = np.arange(points) * period / points
+    if sine:
+        return time, np.sin(2 * np.pi * time / period)
+    phase = (time + period / 4) % period - period / 4
+    ramp = (lambda x: np.clip(2 * x / rise, -1, 1)) if rise > 0 else np.sign
+    value = np.where(phase < period / 4, ramp(phase), -ramp(phase - period / 2))
+    spectrum = np.fft.rfft(value)
+    frequency = np.fft.rfftfreq(points, period / points)
+    for tau in poles:
+        spectrum = spectrum / (1 + 2j * np.pi * frequency * tau)
+    return time, np.fft.irfft(spectrum, points)
+
+
+def ideal_table(rise=0.0, poles=(), sine=False, period=PERIOD, points=8192):
+    """Rising crossing of I and Q clocks mixed by each code's switches."""
+    time, clock = shaped_clock(rise, poles, sine, period, points)
+    lagging = np.roll(clock, points // 4)
+    both = np.r_[time, time + period]
+    table = []
+    for code in range(CODES):
+        state = switches(code)
+        mixed = state.sign_i * state.units_i * clock + state.sign_q * state.units_q * lagging
+        rising = wave.crossings(both, np.r_[mixed, mixed], 0.0, +1)
+        rising = rising[rising < period]
+        if rising.size != 1:
+            raise ValueError(f"code {code}: {rising.size} rising crossings in one period")
+        table.append(rising[0])
+    return np.array(table)
