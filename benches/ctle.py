@@ -9,7 +9,6 @@ from fanburst import response, spice
 
 CODES = range(8)
 BOOST_AT = 5e9
-SAMPLERS = 8
 NODES = ["e1p", "e1n", "n1", "e2p", "e2n"]
 DEVICES = [("xe.x1n", "xe.e1p"), ("xe.x1p", "xe.e1n"), ("cn", "xe.e2p"), ("cp", "xe.e2n")]
 
@@ -37,18 +36,15 @@ def deck(code):
     vce = "\n".join(f"let vce{k} = v({c}) - v({e})"
                     for k, (c, e) in enumerate(DEVICES))
     vce_prints = " ".join(f"vce{k}" for k in range(len(DEVICES)))
-    samplers = "\n".join(f"Is{k}   vcc  is{k}  50u\n"
-                          f"XS{k}   lp   ln  ckn  ckp  q{k}p  q{k}n  is{k}  vcc  0  sampler"
-                          for k in range(SAMPLERS))
     return f"""
 .options {{aid}}
 
 * supplies and references
 Vcc   vcc  0   {{vcc}}
 Vdd   vdd  0   {{vdd}}
-Vmc   vcc  vce 0
-Vmd   vdd  vde 0
-Vml   vcc  vla 0
+Vmc   vcc  vcc_ctle  0
+Vmd   vdd  vdd_ctle  0
+Vml   vcc  vcc_la    0
 Ictle vcc  ib  50u
 Ila   vcc  il  50u
 Vcm   vcm  0   1.75
@@ -61,24 +57,21 @@ Vc2   c2   0   {{{bits[2]}*vdd}}
 * far-end driver, 50 ohm and 150 fF pad per side
 Vsp   sp   0   dc 1.75 ac 0.5
 Vsn   sn   0   dc 1.75 ac -0.5
-Rsp   sp   fp  50
-Rsn   sn   fn  50
-Cfp   fp   0   150f
-Cfn   fn   0   150f
-Vlp   fp   padp 0
-Vln   fn   padn 0
+Rsp   sp   padp  50
+Rsn   sn   padn  50
+Cfp   padp 0     150f
+Cfn   padn 0     150f
 
 * pads, CTLE and LA
 XT    padp padn vcm vcc 0 rx_term
-XE    padp padn cp cn c0 c1 c2 ib vce vde 0 ctle
-XL    cp   cn  lp  ln  il  vla  0  la
+XE    padp padn cp cn c0 c1 c2 ib vcc_ctle vdd_ctle 0 ctle
+XL    cp   cn  lp  ln  il  vcc_la  0  la
 
-* eight sampler data inputs with the master transparent, and their wiring
-Vckp  ckp  0   {{vcc-0.9}}
-Vckn  ckn  0   {{vcc-1.175}}
-{samplers}
-XWP   lp   0   cparasitic c=150f
-XWN   ln   0   cparasitic c=150f
+* Eight sampler inputs and their wiring, as one estimate. Real samplers hold
+* a latch in every static clock state, and the operating point then fails
+* to converge in most corners.
+XWP   lp   0   cparasitic c=250f
+XWN   ln   0   cparasitic c=250f
 
 .control
 op

@@ -13,25 +13,48 @@ from fanburst import capture, prbs, spice, wave  # noqa: E402
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
-BIT         = 400e-12
-DATA_EDGE   = 25e-12
-DATA_SWING  = 0.275
-DATA_SOURCE = 800            # ohm per side, the load resistor of a sampler
-CLOCK_EDGE  = 25e-12
-CLOCK_START = 1.0e-9
-RAMP        = 0.5e-9
-SETTLE      = 6              # clock periods left out at the start
-BITS_FULL   = 160
-BITS_SWEEP  = 32
+BIT          = 400e-12
+DATA_EDGE    = 25e-12
+DATA_SWING   = 0.275
+DATA_SOURCE  = 800           # ohm per side, slower than a sampler output
+CLOCK_EDGE   = 25e-12
+CLOCK_SOURCE = 800           # ohm per side, a divider latch load
+CLOCK_START  = 1.5e-9
+RAMP         = 1.0e-9
+SETTLE       = 6             # clock periods left out at the start
+BITS_FULL    = 136
+BITS_SWEEP   = 32
 
 # ----------------------------------------------------------------------------
 # Margin search
 # ----------------------------------------------------------------------------
-COARSE_START = 150e-12
-COARSE_STEP  = 25e-12
+COARSE_START = 175e-12
+COARSE_STEP  = 20e-12
 COARSE_COUNT = 6
 FINE_COUNT   = 6
 RESOLUTION   = 7e-12
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+# The HBT model now and then stops a run with a timestep too small, near a
+# fast edge. Such a run is repeated with tighter settings, and the bench
+# prints how many repeats were needed.
+SETTINGS = [(".options method=gear", "10p"),
+            (".options method=trap reltol=1e-4", "5p"),
+            (".options method=gear reltol=1e-4", "2p")]
+retries = 0
+
+
+def simulate(name, body):
+    global retries
+    for index, (options, step) in enumerate(SETTINGS):
+        try:
+            return spice.run(name, body.replace("<options>", options).replace("<step>", step))
+        except spice.SimulationError:
+            if index == len(SETTINGS) - 1:
+                raise
+            retries += 1
 
 
 def data_pwl(bits, offset, high, low):
@@ -65,7 +88,6 @@ Vdd    vdd    0      PWL(0 0 {RAMP} {{vdd}})
 Iref   vdut   ib     50u
 Iref0  vcc    ib0    50u
 Iref1  vcc    ib1    50u
-Iclk   vcc    ibc    50u
 
 * ----------------------------------------------------------------------------
 * Data from a sampler-like source, 25 ps edges
@@ -78,12 +100,15 @@ Rdn    sdn    dn     {DATA_SOURCE}
 * ----------------------------------------------------------------------------
 * 1.25 GHz clock from a CML load and follower, as in the divider
 * ----------------------------------------------------------------------------
+* These bench followers run without self-heating, and a square clock fed
+* straight into the demux through 50 ohm made nearly every run stop with a
+* timestep too small.
 Vckp   sckp   vcc    PULSE(-{DATA_SWING} 0 {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {BIT - CLOCK_EDGE} {2 * BIT})
 Vckn   sckn   vcc    PULSE(0 -{DATA_SWING} {CLOCK_START} {CLOCK_EDGE} {CLOCK_EDGE} {BIT - CLOCK_EDGE} {2 * BIT})
-Rckp   sckp   fbp    {DATA_SOURCE}
-Rckn   sckn   fbn    {DATA_SOURCE}
-XQfp   vcc    fbp    ckp    0      npn13G2 Nx=2
-XQfn   vcc    fbn    ckn    0      npn13G2 Nx=2
+Rckp   sckp   fbp    {CLOCK_SOURCE}
+Rckn   sckn   fbn    {CLOCK_SOURCE}
+XQfp   vcc    fbp    ckp    0      npn13G2 Nx=2 selft=0
+XQfn   vcc    fbn    ckn    0      npn13G2 Nx=2 selft=0
 XRfp   ckp    0      0      rppd w=1u l=8u
 XRfn   ckn    0      0      rppd w=1u l=8u
 
@@ -98,9 +123,9 @@ Xw1n   q1n    0      cparasitic c=15f
 Xc0    q0p q0n out0 ib0 vcc vdd 0 c2c
 Xc1    q1p q1n out1 ib1 vcc vdd 0 c2c
 
-.options method=gear
+<options>
 .control
-tran 10p {stop * 1e9:.4f}n
+tran <step> {stop * 1e9:.4f}n
 wrdata wave.txt v(dp,dn) v(ckp,ckn) v(q0p,q0n) v(q1p,q1n) i(vdut)
 .endc
 """
@@ -109,7 +134,7 @@ wrdata wave.txt v(dp,dn) v(ckp,ckn) v(q0p,q0n) v(q1p,q1n) i(vdut)
 def run_case(name, bits, offset, lag=None):
     """Errors, bits compared, lag, worst lead and trail at the pins, power.
     A given lag is held, so a capture that slips by a whole bit counts."""
-    folder, _ = spice.run(name, deck(bits, offset))
+    folder, _ = simulate(name, deck(bits, offset))
     table = spice.load_table(folder / "wave.txt", ["data", "clock", "q0", "q1", "supply"])
     time = table["time"]
 
@@ -181,6 +206,7 @@ def main():
         "setup_ps": round(setup * 1e12, 1),
         "hold_ps": round(hold * 1e12, 1),
         "power_mw": round(power, 3),
+        "retries": retries,
         "cpu_s": round(spice.cpu_seconds() - start, 1),
     })
 

@@ -16,12 +16,34 @@ from fanburst import capture, spice, wave  # noqa: E402
 PERIOD      = 400e-12
 EDGE        = 25e-12
 SWING       = 0.275
-SOURCE      = 200            # ohm per side into the follower stand-in
-START       = 1.0e-9
-RAMP        = 0.5e-9
+SOURCE      = 200            # ohm per side into the follower
+START       = 1.5e-9
+RAMP        = 1.0e-9
 SETTLE      = 4              # input periods left out at the start
 PERIODS     = 48
 DEMUXES     = 4              # on each of ob and oc
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+# The HBT model now and then stops a run with a timestep too small, near a
+# fast edge. Such a run is repeated with tighter settings, and the bench
+# prints how many repeats were needed.
+SETTINGS = [(".options method=gear", "10p"),
+            (".options method=trap reltol=1e-4", "5p"),
+            (".options method=gear reltol=1e-4", "2p")]
+retries = 0
+
+
+def simulate(name, body):
+    global retries
+    for index, (options, step) in enumerate(SETTINGS):
+        try:
+            return spice.run(name, body.replace("<options>", options).replace("<step>", step))
+        except spice.SimulationError:
+            if index == len(SETTINGS) - 1:
+                raise
+            retries += 1
 
 
 def deck():
@@ -51,12 +73,15 @@ Vlo    dlo    vcc    -{SWING}
 * ----------------------------------------------------------------------------
 * pi_e0 stand-in: 2.5 GHz at data level, 25 ps edges, into a follower
 * ----------------------------------------------------------------------------
+* These bench followers run without self-heating, and a square clock fed
+* straight into the divider through 50 ohm made runs stop with a timestep too
+* small.
 Vpp    spp    vcc    PULSE(0 -{SWING} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 Vpn    spn    vcc    PULSE(-{SWING} 0 {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
 Rpp    spp    fpp    {SOURCE}
 Rpn    spn    fpn    {SOURCE}
-XQpp   vcc    fpp    pip    0      npn13G2 Nx=4
-XQpn   vcc    fpn    pin    0      npn13G2 Nx=4
+XQpp   vcc    fpp    pip    0      npn13G2 Nx=4 selft=0
+XQpn   vcc    fpn    pin    0      npn13G2 Nx=4 selft=0
 XRpp   pip    0      0      rppd w=2u l=8u
 XRpn   pin    0      0      rppd w=2u l=8u
 Xwpp   pip    0      cparasitic c=20f
@@ -79,19 +104,19 @@ Xwcn   ocn    0      cparasitic c=30f
 Xclk   oap oan ckout iba vcc vdd 0 c2c
 {load_lines}
 
-.options method=gear
+<options>
 .control
-tran 10p {stop * 1e9:.4f}n
-wrdata wave.txt v(pin,pip) v(pip,pin) v(oap,oan) v(obp,obn) v(ocp,ocn) i(vdut) v(obp) v(ocp)
+tran <step> {stop * 1e9:.4f}n
+wrdata wave.txt v(pin,pip) v(pip,pin) v(oap,oan) v(obp,obn) v(ocp,ocn) i(vdut) v(oap) v(obp) v(ocp)
 .endc
 """
 
 
 def main():
     start = spice.cpu_seconds()
-    folder, _ = spice.run("divider", deck())
+    folder, _ = simulate("divider", deck())
     table = spice.load_table(folder / "wave.txt",
-                             ["ca", "cb", "oa", "ob", "oc", "supply", "obp", "ocp"])
+                             ["ca", "cb", "oa", "ob", "oc", "supply", "oap", "obp", "ocp"])
     time = table["time"]
     begin = START + SETTLE * PERIOD
     settled = time > begin
@@ -110,9 +135,10 @@ def main():
 
     delay = {name: float(np.median(capture.delays(trigger, edges[name])))
              for name, trigger in (("oa", ca_rise), ("ob", ca_rise), ("oc", cb_rise))}
-    power = -1e3 * spice.corner()["vcc"] * float(np.mean(table["supply"][settled]))
-    high = float(np.max(table["obp"][settled]))
-    low = float(np.min(table["obp"][settled]))
+    vcc = spice.corner()["vcc"]
+    power = -1e3 * vcc * float(np.mean(table["supply"][settled]))
+    levels = {name: capture.settled_levels(time, table[f"{name}p"], edges[name][edges[name] > begin])
+              for name in ("oa", "ob", "oc")}
 
     spice.report({
         "errors": errors,
@@ -121,9 +147,13 @@ def main():
         "delay_ob_ps": round(delay["ob"] * 1e12, 1),
         "delay_oc_ps": round(delay["oc"] * 1e12, 1),
         "duty_ob_pct": round(wave.duty_cycle(time[settled], table["ob"][settled], 0.0), 2),
-        "ob_high_below_vcc_v": round(spice.corner()["vcc"] - high, 3),
-        "ob_swing_v": round(high - low, 3),
+        "oa_swing_v": round(levels["oa"][0] - levels["oa"][1], 3),
+        "ob_swing_v": round(levels["ob"][0] - levels["ob"][1], 3),
+        "oc_swing_v": round(levels["oc"][0] - levels["oc"][1], 3),
+        "ob_below_vcc_v": round(vcc - levels["ob"][0], 3),
+        "oc_below_vcc_v": round(vcc - levels["oc"][0], 3),
         "power_mw": round(power, 3),
+        "retries": retries,
         "cpu_s": round(spice.cpu_seconds() - start, 1),
     })
 

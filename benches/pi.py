@@ -14,7 +14,6 @@ from fanburst import interpolator, spice, wave  # noqa: E402
 # Stimulus
 # ----------------------------------------------------------------------------
 PERIOD       = interpolator.PERIOD
-UI           = interpolator.UI
 STEP         = PERIOD / interpolator.CODES
 CLOCK_EDGE   = 20e-12
 CLOCK_OPEN   = 0.8           # V per side behind 50 ohm
@@ -30,6 +29,9 @@ SKEW_CASES   = [(31, 32), (63, 64), (95, 96), (127, 0), (15, 16)]
 SKEW_BEFORE  = 4
 SKEW_AFTER   = 3
 PINS         = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
+
+# s1 and w4 lead the other bits, so 15 to 16 passes through 31 and both
+# double quadrant steps pass through the wrong I sign
 LATE_PINS    = {"s0", "w0", "w1", "w2", "w3"}
 
 
@@ -126,14 +128,15 @@ def simulate(name, schedule, stop, skew=0.0):
 
 
 def insertion_delay():
-    """Delay from the bench phase to the output at code 0, and the run's supply currents."""
+    """Delay from the bench phase to the output at code 0, output swing and supply currents."""
     stop = CLOCK_START + (SETTLE + 1) * PERIOD
     table, reference, edges = simulate("delay", [(0.0, 0)], stop)
     last = edges[-1]
     delay = (last - reference[reference <= last][-1]) % PERIOD
     late = table["time"] > stop - 2 * PERIOD
+    swing = np.ptp(table["output"][late]) / 2
     currents = (-np.mean(table["pi"][late]), -np.mean(table["rx"][late]) / 2)
-    return delay, currents
+    return delay, swing, currents
 
 
 def sweep(delay):
@@ -153,7 +156,7 @@ def skew_steps(delay):
     schedule, windows = [(0.0, SKEW_CASES[0][0])], []
     time = CLOCK_START + SETTLE * PERIOD + delay + CHANGE_AFTER
     for before, after in SKEW_CASES:
-        if time > schedule[0][0] + 1e-15 and schedule[-1][1] != before:
+        if schedule[-1][1] != before:
             schedule.append((time, before))
             time += SKEW_BEFORE * PERIOD
         schedule.append((time, after))
@@ -175,7 +178,7 @@ def skew_steps(delay):
 
 def main():
     corner = spice.corner()
-    delay, (pi_current, rx_current) = insertion_delay()
+    delay, swing, (pi_current, rx_current) = insertion_delay()
     table = sweep(delay)
     step = interpolator.steps(table)
     figures = {
@@ -184,6 +187,7 @@ def main():
         "step_min_ps":     float(step.min() * 1e12),
         "step_max_ps":     float(step.max() * 1e12),
         "delay_ps":        float(delay * 1e12),
+        "swing_mv":        float(swing * 1e3),
         "pi_mw":           float(pi_current * corner["vcc"] * 1e3),
         "clkrx_mw":        float(rx_current * corner["vcc"] * 1e3),
     }

@@ -15,7 +15,7 @@ XCt   tap   vss   cap_cmim w=18u l=18u          $ 0.5 pF keeps the tap quiet
 * ----------------------------------------------------------------------------
 XQ1   outn  ckp   tail vss npn13G2 Nx=2
 XQ2   outp  ckn   tail vss npn13G2 Nx=2
-XRl1  vcc   outp  vss  rppd w=4u l=2u           $ 137 ohm, 275 mV at 2 mA
+XRl1  vcc   outp  vss  rppd w=4u l=2u           $ 147 ohm, 265 mV at 1.8 mA
 XRl2  vcc   outn  vss  rppd w=4u l=2u
 
 * ----------------------------------------------------------------------------
@@ -24,7 +24,7 @@ XRl2  vcc   outn  vss  rppd w=4u l=2u
 XQb   ibias ibias eb   vss npn13G2 Nx=1
 XRb   eb    vss   vss  rppd w=1u l=19u          $ 5 k, 250 mV sets the ratio
 XQt   tail  ibias et   vss npn13G2 Nx=4
-XRt   et    vss   vss  rppd w=10u l=3u          $ 2 mA tail
+XRt   et    vss   vss  rppd w=10u l=3u          $ 1.8 mA tail
 
 * ----------------------------------------------------------------------------
 * Wiring

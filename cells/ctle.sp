@@ -20,7 +20,7 @@ XMT4  e2n    ibias  vss  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=40
 XRCM1 vcc  m1   vss  rppd  w=4u  l=1.47u                 $ 112 ohm, 0.45 V drop at 4 mA
 XRL1P m1   x1p  vss  rppd  w=2u  l=0.90u                 $ 150 ohm load
 XRL1N m1   x1n  vss  rppd  w=2u  l=0.90u
-XCX1  x1p  x1n  cap_cmim  w=6u  l=6u                     $ pole near 12 GHz keeps code 0 flat
+XCX1  x1p  x1n  cap_cmim  w=6u  l=6u                     $ rolls off code 0 at 5 GHz
 
 XQ1   x1n  inp  e1p  vss  npn13G2  Nx=2                  $ 1 mA per emitter unit
 XQ2   x1p  inn  e1n  vss  npn13G2  Nx=2
@@ -41,7 +41,7 @@ XMBB  n1   c1   e1n  vdd  sg13_lv_pmos  w=200u  l=0.13u  ng=40
 XRCM2 vcc  m2    vss  rppd  w=8u  l=0.67u                $ 30 ohm
 XRL2P m2   outp  vss  rppd  w=2u  l=1.13u                $ 180 ohm load
 XRL2N m2   outn  vss  rppd  w=2u  l=1.13u
-XCX2  outp outn  cap_cmim  w=4u  l=4u                   $ output pole with the LA input near 9 GHz
+XCX2  outp outn  cap_cmim  w=4u  l=4u                   $ same, at ff
 
 XQ3   outn  x1p  e2p  vss  npn13G2  Nx=2
 XQ4   outp  x1n  e2n  vss  npn13G2  Nx=2

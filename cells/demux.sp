@@ -10,7 +10,7 @@ XMb   ibias ibias vss   vss   sg13_lv_nmos w=2u l=1u ng=1    $ 50 uA diode, pin 
 XCb   ibias vss   cap_cmim w=8u l=8u                         $ holds the tail gates against kickback
 
 * ----------------------------------------------------------------------------
-* Latch 1: q1 master, open while ck is low
+* Latch 1, q1 master, open while ck is low
 * ----------------------------------------------------------------------------
 XR1p  vcc   m1p   vss   rppd  w=1u l=2.8u                    $ 790 ohm, 280 mV swing at 350 uA
 XR1n  vcc   m1n   vss   rppd  w=1u l=2.8u
@@ -23,7 +23,7 @@ XQ1f  e1h   ckp   t1    vss   npn13G2 Nx=1
 XM1   t1    ibias vss   vss   sg13_lv_nmos w=14u l=1u ng=7   $ 7 diode units, 350 uA
 
 * ----------------------------------------------------------------------------
-* Latch 2: q1 slave, open while ck is high
+* Latch 2, q1 slave, open while ck is high
 * ----------------------------------------------------------------------------
 XR2p  vcc   q1p   vss   rppd  w=1u l=2.8u
 XR2n  vcc   q1n   vss   rppd  w=1u l=2.8u
@@ -36,7 +36,7 @@ XQ2f  e2h   ckn   t2    vss   npn13G2 Nx=1
 XM2   t2    ibias vss   vss   sg13_lv_nmos w=14u l=1u ng=7
 
 * ----------------------------------------------------------------------------
-* Latch 3: q0 master, open while ck is high
+* Latch 3, q0 master, open while ck is high
 * ----------------------------------------------------------------------------
 XR3p  vcc   m3p   vss   rppd  w=1u l=2.8u
 XR3n  vcc   m3n   vss   rppd  w=1u l=2.8u
@@ -49,7 +49,7 @@ XQ3f  e3h   ckn   t3    vss   npn13G2 Nx=1
 XM3   t3    ibias vss   vss   sg13_lv_nmos w=14u l=1u ng=7
 
 * ----------------------------------------------------------------------------
-* Latch 4: q0 slave, open while ck is low
+* Latch 4, q0 slave, open while ck is low
 * ----------------------------------------------------------------------------
 XR4p  vcc   m4p   vss   rppd  w=1u l=2.8u
 XR4n  vcc   m4n   vss   rppd  w=1u l=2.8u
@@ -62,7 +62,7 @@ XQ4f  e4h   ckp   t4    vss   npn13G2 Nx=1
 XM4   t4    ibias vss   vss   sg13_lv_nmos w=14u l=1u ng=7
 
 * ----------------------------------------------------------------------------
-* Latch 5: q0 realign, open while ck is high
+* Latch 5, q0 realign, open while ck is high
 * ----------------------------------------------------------------------------
 XR5p  vcc   q0p   vss   rppd  w=1u l=2.8u
 XR5n  vcc   q0n   vss   rppd  w=1u l=2.8u

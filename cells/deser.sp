@@ -4,10 +4,12 @@
 .subckt deser d ck wck q0 q1 q2 q3 vdd vss
 
 * local clock
-XMck1n  ckb     ck      vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1        $ ck pin near 3 fF, 2:1 for equal edges
-XMck1p  ckb     ck      vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMck2n  ckd     ckb     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMck2p  ckd     ckb     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMck1n  ckx     ck      vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1        $ ck pin near 3 fF
+XMck1p  ckx     ck      vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMck2n  ckd     ckx     vss     vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1        $ sharp edges into 24 clock gates
+XMck2p  ckd     ckx     vdd     vdd  sg13_lv_pmos w=3u    l=0.13u ng=1
+XMck3n  ckb     ckd     vss     vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1
+XMck3p  ckb     ckd     vdd     vdd  sg13_lv_pmos w=3u    l=0.13u ng=1
 XCckb   ckb     vss     cparasitic c=3f
 XCckd   ckd     vss     cparasitic c=3f
 
@@ -16,104 +18,156 @@ XCckd   ckd     vss     cparasitic c=3f
 * ----------------------------------------------------------------------------
 
 * stage 0
-XMsh0an d       ckb     sh0m    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1        $ minimum static TG flop
-XMsh0ap d       ckd     sh0m    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh0bn sh0mb   sh0m    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh0bp sh0mb   sh0m    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh0cn sh0mf   sh0mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh0cp sh0mf   sh0mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh0dn sh0mf   ckd     sh0m    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh0dp sh0mf   ckb     sh0m    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh0en sh0mb   ckd     sh0s    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh0ep sh0mb   ckb     sh0s    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh0fn s0      sh0s    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh0fp s0      sh0s    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh0gn sh0sf   s0      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh0gp sh0sf   s0      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh0hn sh0sf   ckb     sh0s    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh0hp sh0sf   ckd     sh0s    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0an sh0ay   d       vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1        $ minimum C2MOS flop, race-free on clock overlap
+XMsh0am sh0mb   ckb     sh0ay   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0ap sh0ax   d       vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0aq sh0mb   ckd     sh0ax   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0bn sh0mk   sh0mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0bp sh0mk   sh0mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0cn sh0cy   sh0mk   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0cm sh0mb   ckd     sh0cy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0cp sh0cx   sh0mk   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0cq sh0mb   ckb     sh0cx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0dn sh0dy   sh0mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0dm sh0s    ckd     sh0dy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0dp sh0dx   sh0mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0dq sh0s    ckb     sh0dx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0en sh0sb   sh0s    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0ep sh0sb   sh0s    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0fn sh0fy   sh0sb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0fm sh0s    ckb     sh0fy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0fp sh0fx   sh0sb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0fq sh0s    ckd     sh0fx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh0gn s0      sh0sb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh0gp s0      sh0sb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * stage 1
-XMsh1an s0      ckb     sh1m    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh1ap s0      ckd     sh1m    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh1bn sh1mb   sh1m    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh1bp sh1mb   sh1m    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh1cn sh1mf   sh1mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh1cp sh1mf   sh1mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh1dn sh1mf   ckd     sh1m    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh1dp sh1mf   ckb     sh1m    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh1en sh1mb   ckd     sh1s    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh1ep sh1mb   ckb     sh1s    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh1fn s1      sh1s    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh1fp s1      sh1s    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh1gn sh1sf   s1      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh1gp sh1sf   s1      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh1hn sh1sf   ckb     sh1s    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh1hp sh1sf   ckd     sh1s    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1an sh1ay   s0      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1am sh1mb   ckb     sh1ay   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1ap sh1ax   s0      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1aq sh1mb   ckd     sh1ax   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1bn sh1mk   sh1mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1bp sh1mk   sh1mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1cn sh1cy   sh1mk   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1cm sh1mb   ckd     sh1cy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1cp sh1cx   sh1mk   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1cq sh1mb   ckb     sh1cx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1dn sh1dy   sh1mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1dm sh1s    ckd     sh1dy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1dp sh1dx   sh1mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1dq sh1s    ckb     sh1dx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1en sh1sb   sh1s    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1ep sh1sb   sh1s    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1fn sh1fy   sh1sb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1fm sh1s    ckb     sh1fy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1fp sh1fx   sh1sb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1fq sh1s    ckd     sh1fx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh1gn s1      sh1sb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh1gp s1      sh1sb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * stage 2
-XMsh2an s1      ckb     sh2m    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh2ap s1      ckd     sh2m    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh2bn sh2mb   sh2m    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh2bp sh2mb   sh2m    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh2cn sh2mf   sh2mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh2cp sh2mf   sh2mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh2dn sh2mf   ckd     sh2m    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh2dp sh2mf   ckb     sh2m    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh2en sh2mb   ckd     sh2s    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh2ep sh2mb   ckb     sh2s    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh2fn s2      sh2s    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh2fp s2      sh2s    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh2gn sh2sf   s2      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh2gp sh2sf   s2      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh2hn sh2sf   ckb     sh2s    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh2hp sh2sf   ckd     sh2s    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2an sh2ay   s1      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2am sh2mb   ckb     sh2ay   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2ap sh2ax   s1      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2aq sh2mb   ckd     sh2ax   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2bn sh2mk   sh2mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2bp sh2mk   sh2mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2cn sh2cy   sh2mk   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2cm sh2mb   ckd     sh2cy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2cp sh2cx   sh2mk   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2cq sh2mb   ckb     sh2cx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2dn sh2dy   sh2mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2dm sh2s    ckd     sh2dy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2dp sh2dx   sh2mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2dq sh2s    ckb     sh2dx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2en sh2sb   sh2s    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2ep sh2sb   sh2s    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2fn sh2fy   sh2sb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2fm sh2s    ckb     sh2fy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2fp sh2fx   sh2sb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2fq sh2s    ckd     sh2fx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh2gn s2      sh2sb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh2gp s2      sh2sb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * stage 3
-XMsh3an s2      ckb     sh3m    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh3ap s2      ckd     sh3m    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh3bn sh3mb   sh3m    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh3bp sh3mb   sh3m    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh3cn sh3mf   sh3mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh3cp sh3mf   sh3mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh3dn sh3mf   ckd     sh3m    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh3dp sh3mf   ckb     sh3m    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh3en sh3mb   ckd     sh3s    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh3ep sh3mb   ckb     sh3s    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh3fn s3      sh3s    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh3fp s3      sh3s    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh3gn sh3sf   s3      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh3gp sh3sf   s3      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMsh3hn sh3sf   ckb     sh3s    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMsh3hp sh3sf   ckd     sh3s    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3an sh3ay   s2      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3am sh3mb   ckb     sh3ay   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3ap sh3ax   s2      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3aq sh3mb   ckd     sh3ax   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3bn sh3mk   sh3mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3bp sh3mk   sh3mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3cn sh3cy   sh3mk   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3cm sh3mb   ckd     sh3cy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3cp sh3cx   sh3mk   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3cq sh3mb   ckb     sh3cx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3dn sh3dy   sh3mb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3dm sh3s    ckd     sh3dy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3dp sh3dx   sh3mb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3dq sh3s    ckb     sh3dx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3en sh3sb   sh3s    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3ep sh3sb   sh3s    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3fn sh3fy   sh3sb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3fm sh3s    ckb     sh3fy   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3fp sh3fx   sh3sb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3fq sh3s    ckd     sh3fx   vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMsh3gn s3      sh3sb   vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMsh3gp s3      sh3sb   vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Load clock, falling ck once a word
 * ----------------------------------------------------------------------------
 
-* word clock one bit later
-XMwdan  wck     ckb     wdm     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMwdap  wck     ckd     wdm     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMwdbn  wdmb    wdm     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMwdbp  wdmb    wdm     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMwdcn  wdmf    wdmb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMwdcp  wdmf    wdmb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMwddn  wdmf    ckd     wdm     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMwddp  wdmf    ckb     wdm     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMwden  wdmb    ckd     wds     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMwdep  wdmb    ckb     wds     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMwdfn  wd      wds     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMwdfp  wd      wds     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMwdgn  wdsf    wd      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMwdgp  wdsf    wd      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMwdhn  wdsf    ckb     wds     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMwdhp  wdsf    ckd     wds     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+* word clock, two bits retimed
+XMwaan  waay    wck     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwaam  wamb    ckb     waay    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwaap  waax    wck     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwaaq  wamb    ckd     waax    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwabn  wamk    wamb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwabp  wamk    wamb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwacn  wacy    wamk    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwacm  wamb    ckd     wacy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwacp  wacx    wamk    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwacq  wamb    ckb     wacx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwadn  wady    wamb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwadm  was     ckd     wady    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwadp  wadx    wamb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwadq  was     ckb     wadx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwaen  wasb    was     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwaep  wasb    was     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwafn  wafy    wasb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwafm  was     ckb     wafy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwafp  wafx    wasb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwafq  was     ckd     wafx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwagn  wa      wasb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwagp  wa      wasb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwban  wbay    wa      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbam  wbmb    ckb     wbay    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbap  wbax    wa      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbaq  wbmb    ckd     wbax    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbbn  wbmk    wbmb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbbp  wbmk    wbmb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbcn  wbcy    wbmk    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbcm  wbmb    ckd     wbcy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbcp  wbcx    wbmk    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbcq  wbmb    ckb     wbcx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbdn  wbdy    wbmb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbdm  wbs     ckd     wbdy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbdp  wbdx    wbmb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbdq  wbs     ckb     wbdx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwben  wbsb    wbs     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbep  wbsb    wbs     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbfn  wbfy    wbsb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbfm  wbs     ckb     wbfy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbfp  wbfx    wbsb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbfq  wbs     ckd     wbfx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMwbgn  wb      wbsb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMwbgp  wb      wbsb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
-* gate
-XMld1n  nen     wck     ldx     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1        $ nen low while wck and wd
-XMld2n  ldx     wd      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMld1p  nen     wck     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMld2p  nen     wd      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+* gate, wbsb is the inverse of wb
+XMld1n  nen     wa      ldx     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1        $ nen low while wa and not wb
+XMld2n  ldx     wbsb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMld1p  nen     wa      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMld2p  nen     wbsb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 XMld3n  lck     ckd     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1        $ lck = ck low and nen low
 XMld4n  lck     nen     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMld3p  ldy     ckd     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1        $ series pair, doubled width

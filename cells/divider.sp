@@ -38,9 +38,9 @@ XM2   t2    ibias vss   vss   sg13_lv_nmos w=14u l=1u ng=7
 * ----------------------------------------------------------------------------
 * Retimer master, open while cb is low
 * ----------------------------------------------------------------------------
-* The retimer runs at 150 uA into 1.95 kohm so that cb to oc takes as long
-* as ca to ob (about 51 ps), keeping the two demux groups 200 ps apart.
-XR3p  vcc   m3p   vss   rppd  w=1u l=7u                      $ 1.95 kohm, 290 mV swing at 150 uA
+* The retimer runs at 150 uA into 1.87 kohm so that cb to oc takes about as
+* long as ca to ob, which keeps the two demux groups near 200 ps apart.
+XR3p  vcc   m3p   vss   rppd  w=1u l=7u                      $ 1.87 kohm, 290 mV swing at 150 uA
 XR3n  vcc   m3n   vss   rppd  w=1u l=7u
 XQ3a  m3n   oap   e3d   vss   npn13G2 Nx=1
 XQ3b  m3p   oan   e3d   vss   npn13G2 Nx=1

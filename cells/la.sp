@@ -34,7 +34,7 @@ XQB2  bp   an  eb  vss  npn13G2  Nx=4
 * These loads drive the eight sampler data inputs directly.
 XRCP  vcc  outp  vss  rppd  w=6u  l=0.81u                $ 46 ohm, 276 mV swing
 XRCN  vcc  outn  vss  rppd  w=6u  l=0.81u
-XQC1  outn  bp  ec  vss  npn13G2  Nx=6                   $ 1 mA per emitter unit
+XQC1  outn  bp  ec  vss  npn13G2  Nx=6                   $ 1 mA per emitter unit when switched
 XQC2  outp  bn  ec  vss  npn13G2  Nx=6
 
 * ----------------------------------------------------------------------------

@@ -73,3 +73,18 @@ def errors_at_lag(sent, received, lag):
     if lag < 0 or length <= 0:
         raise ValueError("no overlap between sent and received bits at this lag")
     return int(np.count_nonzero(sent[lag:lag + length] != received[:length])), int(length)
+
+
+def settled_levels(time, single, edges):
+    """Mean high and low level of a single-ended waveform, read mid-way
+    between successive edges. Returns (high, low)."""
+    edges = _times("edges", edges)
+    if edges.size < 3:
+        raise ValueError("fewer than three edges")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    values = np.interp(middle, np.asarray(time, dtype=float), np.asarray(single, dtype=float))
+    threshold = 0.5 * (values.max() + values.min())
+    high, low = values[values > threshold], values[values <= threshold]
+    if high.size == 0 or low.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("waveform does not switch between two levels")
+    return float(high.mean()), float(low.mean())

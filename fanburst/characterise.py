@@ -15,13 +15,13 @@ AC_START       = 25e6
 AC_STOP        = 40e9
 AC_POINTS      = 1600
 
-CODE_STEP      = 4         # interpolator codes between measured ones
+CODE_STEP      = 8         # interpolator codes between measured ones
 CODE_PERIODS   = 3         # clock periods a code is held
 OFFSET_SPACING = 25e-12    # clock spacing of the offset run's samplers
-OFFSET_CYCLES  = 25
+OFFSET_CYCLES  = 12
 SAMPLE_DELAY   = 250e-12   # sampler output read after its clock edge
 
-# Bench levels below the ramped rail vccr
+# Bench levels below a cell's own vcc rail
 DATA_LOW       = -0.28
 CLOCK_HIGH     = -0.9
 CLOCK_MID      = -1.04
@@ -42,8 +42,8 @@ def channel_file(name):
 class Bias:
     """Bias cell outputs handed out in order; spares are loaded at the end.
 
-    In a transient the other cells sit on vccr and vddr, which ramp up from
-    zero while bias stays on the full supplies (see lane.RAMP).
+    In a transient the cells with latches sit on vccr and vddr, which ramp
+    up from zero (see lane.RAMPED).
     """
 
     def __init__(self):
@@ -70,7 +70,7 @@ def sampler_bank(bias, data, clocks, prefix="s"):
     for index, (plus, minus) in enumerate(clocks):
         name = f"{prefix}{index}"
         lines += [f"X{name} {data[0]} {data[1]} {plus} {minus} {name}_qp {name}_qn {bias.take()} vccr 0 sampler",
-                  f"X{name}_load {name}_qp {name}_qn {bias.take()} vccr 0 demux_in"]
+                  f"X{name}_load {name}_qp {name}_qn {bias.take()} vcc 0 demux_in"]
     return lines
 
 
@@ -182,17 +182,17 @@ def sampler_offset(la_input_v, samplers=8):
         values += [swing[index - 1], swing[index]]
     below = la_input_v - spice.corner()["vcc"]
     bias = Bias()
-    body = [f"Vip inp_s vccr {pwl(times, [below + value for value in values])}",
-            f"Vin inn_s vccr {pwl(times, [below - value for value in values])}",
+    body = [f"Vip inp_s vcc {pwl(times, [below + value for value in values])}",
+            f"Vin inn_s vcc {pwl(times, [below - value for value in values])}",
             "Rip inp_s inp 50", "Rin inn_s inn 50",
-            f"Xla inp inn datap datan {bias.take()} vccr 0 la",
+            f"Xla inp inn datap datan {bias.take()} vcc 0 la",
             *la_fanout(("datap", "datan"))]
     pairs = []
     for index in range(samplers):
         timing = (f"{index * OFFSET_SPACING:.6g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
                   f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g}")
-        body += [f"Vck{index}p ck{index}p_s vccr PULSE({CLOCK_LOW} {CLOCK_HIGH} {timing})",
-                 f"Vck{index}n ck{index}n_s vccr PULSE({CLOCK_HIGH} {CLOCK_LOW} {timing})",
+        body += [f"Vck{index}p ck{index}p_s vcc PULSE({CLOCK_LOW} {CLOCK_HIGH} {timing})",
+                 f"Vck{index}n ck{index}n_s vcc PULSE({CLOCK_HIGH} {CLOCK_LOW} {timing})",
                  f"Rck{index}p ck{index}p_s ck{index}p 50",
                  f"Rck{index}n ck{index}n_s ck{index}n 50"]
         pairs.append((f"ck{index}p", f"ck{index}n"))
@@ -202,7 +202,7 @@ def sampler_offset(la_input_v, samplers=8):
     for index in range(samplers):
         names += [f"cp{index}", f"cn{index}", f"qp{index}", f"qn{index}"]
         vectors += [f"v(ck{index}p)", f"v(ck{index}n)", f"v(s{index}_qp)", f"v(s{index}_qn)"]
-    body += [".control", f"tran 0.5p {stop:.6g} 0 1p", f"wrdata offset.dat {' '.join(vectors)}", ".endc"]
+    body += [".control", f"tran 1p {stop:.6g} 0 1p", f"wrdata offset.dat {' '.join(vectors)}", ".endc"]
     folder, _ = spice.run("sampler_offset", "\n".join(body))
 
     table = spice.load_table(folder / "offset.dat", names)
@@ -266,7 +266,7 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
     for degrees in (0, 90):
         body += clock_phase(f"ph{degrees}", degrees)
         body.append(f"Xclkrx{degrees} ph{degrees}p ph{degrees}n ck{degrees}p ck{degrees}n "
-                    f"{bias.take()} vccr 0 clkrx")
+                    f"{bias.take()} vcc 0 clkrx")
         body += [cap(f"{node}_pi", node, loads["pi_input"]) for node in (f"ck{degrees}p", f"ck{degrees}n")]
 
     # code pins change at the start of each hold, with CMOS edges
@@ -284,7 +284,7 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
                  f"Rcode_{pin} code_{pin}_s code_{pin} 100"]
     load = WIRE["pi_out"] + 2 * loads["divider_clock"]
     body += [f"Xpi ck0p ck0n ck90p ck90n pip pin {' '.join('code_' + pin for pin in pins)} "
-             f"{bias.take()} vccr vddr 0 pi",
+             f"{bias.take()} vcc vdd 0 pi",
              cap("pip", "pip", load), cap("pin", "pin", load),
              "Vdatap datap vccr 0", f"Vdatan datan vccr {DATA_LOW}"]
     body += sampler_bank(bias, ("datap", "datan"), [("pip", "pin"), ("pin", "pip")])
@@ -329,15 +329,16 @@ def unwrap_codes(codes, delays, count=interpolator.CODES, period=PERIOD):
 # Stand-in pin loads
 # ----------------------------------------------------------------------------
 
-PIN_RAMP = 50e-12
-PIN_HOLD = 400e-12
+PIN_RAMP   = 50e-12
+PIN_HOLD   = 400e-12
+PIN_SOURCE = 50            # ohm; an ideal source on an HBT base upsets the operating point
 
 
 def pin_loads():
     """Charge-equivalent capacitance of the pins that stand in for cells.
 
     After the supplies are up, each pin is ramped over its swing in 50 ps
-    by an ideal source, with the other pins held at their levels. The
+    through 50 ohm, with the other pins held at their levels. The
     charge it takes, less its DC current, over the swing gives farads per
     pin: demux_clock, c2c_input, deser_clock, deser_word_clock,
     divider_clock (both clock pairs), pi_input (codes 0 and 32, as the
@@ -349,29 +350,33 @@ def pin_loads():
     begin = STARTED
     end = STARTED + PIN_HOLD
 
-    def ramp(name, node, low, high, swing):
+    def ramp(name, node, low, high, swing, rail="vccr"):
         swings[name] = swing
         window = end - (begin - 20e-12)
-        rail = "vddr" if name.startswith("deser") else "vccr"
-        return [f"V{name} {node} {rail} PWL(0 {low} {begin:g} {low} {begin + PIN_RAMP:g} {high})",
+        return [f"V{name} {node}_s {rail} PWL(0 {low} {begin:g} {low} {begin + PIN_RAMP:g} {high})",
+                f"R{name} {node}_s {node} {PIN_SOURCE}",
                 f".meas tran q_{name} integ i(V{name}) from={begin - 20e-12:g} to={end:g}",
                 f".meas tran i0_{name} find i(V{name}) at={begin - 20e-12:g}",
                 f".meas tran i1_{name} find i(V{name}) at={end:g}",
                 f".meas tran c_{name} param='abs(q_{name} - 0.5 * (i0_{name} + i1_{name}) * {window:g})'"]
 
+    def level(node, rail, value):
+        return [f"V{node} {node}_s {rail} {value}", f"R{node} {node}_s {node} {PIN_SOURCE}"]
+
     vdd = spice.corner()["vdd"]
-    body = ["Vdata_high data_high vccr 0", f"Vdata_low data_low vccr {DATA_LOW}",
-            f"Vclock_high clock_high vccr {CLOCK_HIGH}", f"Vclock_low clock_low vccr {CLOCK_LOW}",
-            f"Vclock_mid clock_mid vccr {CLOCK_MID}", "Vground ground 0 0"]
+    body = [*level("data_high", "vccr", 0), *level("data_low", "vccr", DATA_LOW),
+            *level("clock_high", "vccr", CLOCK_HIGH), *level("clock_low", "vccr", CLOCK_LOW),
+            *level("clock_mid", "vccr", CLOCK_MID), "Vground ground 0 0",
+            *level("pi_high", "vcc", 0), *level("pi_low", "vcc", DATA_LOW)]
 
     body += ramp("demux", "dmx_ck", CLOCK_LOW, CLOCK_HIGH, 0.28)
     body.append(f"Xdemux data_high data_low dmx_ck clock_mid d_q0p d_q0n d_q1p d_q1n "
                 f"{bias.take()} vccr 0 demux")
     body += ramp("c2c", "c2c_in", DATA_LOW, 0, 0.28)
     body.append(f"Xc2c c2c_in data_low c2c_out {bias.take()} vccr vddr 0 c2c")
-    body += ramp("deser_ck", "ds_ck", -vdd, 0, vdd)
+    body += ramp("deser_ck", "ds_ck", -vdd, 0, vdd, "vddr")
     body.append("Xdeser_a ground ds_ck ground a_q0 a_q1 a_q2 a_q3 vddr 0 deser")
-    body += ramp("deser_wck", "ds_wck", -vdd, 0, vdd)
+    body += ramp("deser_wck", "ds_wck", -vdd, 0, vdd, "vddr")
     body.append("Xdeser_b ground ground ds_wck b_q0 b_q1 b_q2 b_q3 vddr 0 deser")
     body += ramp("div_a", "dv_ca", CLOCK_LOW, CLOCK_HIGH, 0.28)
     body.append(f"Xdiv_a dv_ca clock_mid clock_low clock_high a_oap a_oan a_obp a_obn a_ocp a_ocn "
@@ -385,9 +390,9 @@ def pin_loads():
         for pin in ("s0", "s1", "w0", "w1", "w2", "w3", "w4"):
             body.append(f"Vpi{code}_{pin} pi{code}_{pin} 0 {{vdd*{levels[pin]}}}")
             pins.append(f"pi{code}_{pin}")
-        body += ramp(f"pi{code}", f"pi{code}_ip", DATA_LOW, 0, 0.28)
-        body.append(f"Xpi{code} pi{code}_ip data_low data_high data_low pi{code}_op pi{code}_on "
-                    f"{' '.join(pins)} {bias.take()} vccr vddr 0 pi")
+        body += ramp(f"pi{code}", f"pi{code}_ip", DATA_LOW, 0, 0.28, "vcc")
+        body.append(f"Xpi{code} pi{code}_ip pi_low pi_high pi_low pi{code}_op pi{code}_on "
+                    f"{' '.join(pins)} {bias.take()} vcc vdd 0 pi")
     for name, plus, minus in (("sampler_high", "clock_high", "clock_low"),
                               ("sampler_low", "clock_low", "clock_high")):
         body += ramp(name, f"{name}_dp", DATA_LOW, 0, 0.28)
@@ -395,7 +400,7 @@ def pin_loads():
                     f"{bias.take()} vccr 0 sampler")
         body.append(f"X{name}_load {name}_qp {name}_qn {bias.take()} vccr 0 demux_in")
     body += bias.lines()
-    body.append(f".tran 0.5p {end:g}")
+    body.append(f".tran 1p {end:g}")
     _, log = spice.run("pin_loads", "\n".join(body))
     values = spice.measures(log)
 

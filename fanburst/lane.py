@@ -26,12 +26,14 @@ PAD_CAP       = 150e-15
 CLOCK_EDGE    = 20e-12
 CLOCK_SWING   = 0.8
 
-# Cells other than bias get their supplies ramped up from zero, because the
-# operating point of many bistable latches at full supply fails dynamic gmin
-# stepping. bias stays on the full supplies so that its slow start-up is
-# left to the operating point.
+# Cells with latches sit on rails ramped up from zero (vccr, vddr), because
+# the operating point of many bistable latches at full supply fails dynamic
+# gmin stepping. The others stay on the full supplies, so that the slow
+# start-up of bias and of the interpolators' own bias is left to the
+# operating point.
 RAMP          = 0.5e-9
 STARTED       = 2e-9
+RAMPED        = {"sampler", "divider", "demux", "c2c", "deser", "wclk"}
 
 # Instances in the full slice (architecture, section 3)
 SLICE = {"rx_term": 1, "ctle": 1, "la": 1, "clkrx": 4, "pi": 4, "sampler": 8,
@@ -271,12 +273,8 @@ def nrz_points(bits, level_high, level_low, edge=DRIVER_EDGE, start=0.0):
 
 
 def driver(bits, plus="drvp", minus="drvn"):
-    """Far-end driver: 800 mVppd open circuit behind 50 ohm, 150 fF pad.
-
-    Its common mode rises with the ramped supplies, so no pad diode is
-    driven hard before they are up.
-    """
-    lines = [f"Vdrv_cm drv_cm 0 PWL(0 0 {RAMP:g} {DRIVER_CM})"]
+    """Far-end driver: 800 mVppd open circuit behind 50 ohm, 150 fF pad."""
+    lines = [f"Vdrv_cm drv_cm 0 {DRIVER_CM}"]
     for side, sign in ((plus, 1), (minus, -1)):
         times, values = nrz_points(bits, sign * DRIVER_SWING / 4, -sign * DRIVER_SWING / 4)
         lines += [f"Vs_{side} {side}_s drv_cm {pwl(times, values)}",
@@ -285,7 +283,7 @@ def driver(bits, plus="drvp", minus="drvn"):
     return lines
 
 
-def clock_phase(name, degrees, rail="vccr", period=PERIOD):
+def clock_phase(name, degrees, rail="vcc", period=PERIOD):
     """One bench phase pair at degrees, through 50 ohm per side.
 
     The levels hang from rail at a common mode 0.4 V below it. The plus
@@ -341,15 +339,20 @@ STREAM_OUTPUT = 0
 
 
 def supplies():
-    """Full supplies for bias, and the ramped rails vccr and vddr."""
+    """Full supplies, and the ramped rails vccr and vddr."""
     return ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref iref 0 100u",
             f"Vramp_vcc vcc vccr PWL(0 {{vcc}} {RAMP:g} 0)",
             f"Vramp_vdd vdd vddr PWL(0 {{vdd}} {RAMP:g} 0)"]
 
 
+def rail(cell, supply):
+    """Supply net of a cell: the ramped one for cells with latches."""
+    return supply + "r" if cell in RAMPED else supply
+
+
 class Deck:
-    """Lines of the lane deck, with a supply ammeter on the ramped rails and
-    a bias output for every instance."""
+    """Lines of the lane deck, with a supply ammeter and a bias output for
+    every instance."""
 
     def __init__(self):
         self.lines = []
@@ -371,10 +374,10 @@ class Deck:
             supplies.append(self.ibias())
         if vcc:
             supplies.append(f"vcc_{name}")
-            self.add(f"Vi_{name}_vcc vccr vcc_{name} 0")
+            self.add(f"Vi_{name}_vcc {rail(cell, 'vcc')} vcc_{name} 0")
         if vdd:
             supplies.append(f"vdd_{name}")
-            self.add(f"Vi_{name}_vdd vddr vdd_{name} 0")
+            self.add(f"Vi_{name}_vdd {rail(cell, 'vdd')} vdd_{name} 0")
         self.instances.append((name, cell, vcc, vdd))
         self.add(f"X{name} {pins} {' '.join(supplies)} 0 {cell}")
 

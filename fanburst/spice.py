@@ -78,11 +78,21 @@ def run(name, body, title=None, folder=None, includes=()):
     (folder / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {proc.returncode}\n{log[-2000:]}")
-    bad = [line for line in log.splitlines()
-           if re.search(r"^\s*(error|Error)\b|failed|singular matrix|timestep too small", line)]
+    bad = errors(log)
     if bad:
         raise SimulationError(f"{name}: " + "; ".join(bad[:5]))
     return folder, log
+
+
+def errors(log):
+    """Lines of an ngspice log that void the run.
+
+    Gmin and source stepping report "failed" on the way to a good operating
+    point, so only aborts, errors and failed measures count.
+    """
+    pattern = re.compile(r"^\s*error\b|aborted|timestep too small|measure.*fail|fail.*measure",
+                         re.IGNORECASE)
+    return [line for line in log.splitlines() if pattern.search(line)]
 
 
 def measures(log):

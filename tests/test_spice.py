@@ -1,0 +1,42 @@
+# ============================================================================
+# tests/test_spice.py : ngspice log reading
+# ============================================================================
+import numpy as np
+import pytest
+
+from fanburst import spice
+
+
+def test_gmin_stepping_is_not_an_error():
+    log = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"
+    assert spice.errors(log) == []
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(out)",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+    "run simulation(s) aborted",
+    "tdel failed! (measure)",
+])
+def test_fatal_lines_are_errors(line):
+    assert spice.errors("ok\n" + line + "\n") == [line]
+
+
+def test_measures_reads_name_value_pairs():
+    values = spice.measures("gain_db = 2.5e+01\ntdel               =  1.2e-11 targ= 2e-9\nnoise\n")
+    assert values == {"gain_db": 25.0, "tdel": 1.2e-11}
+
+
+def test_load_table_checks_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, [[0, 1, 0, 2], [1e-12, 1.5, 1e-12, 2.5]])
+    table = spice.load_table(path, ["a", "b"])
+    assert table["b"].tolist() == [2.0, 2.5]
+    with pytest.raises(spice.SimulationError):
+        spice.load_table(path, ["a", "b", "c"])
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
