@@ -122,7 +122,7 @@ def data_errors(bits, folder, vdd):
     instants = starts + delay + BIT / 2
     keep = instants < time[-1]
     received = wave.sample(time, out, instants[keep], 0.5 * vdd)
-    errors, count, lag = prbs.compare(bits[LEAD_BITS:], received[LEAD_BITS:], 1)
+    errors, count, _ = prbs.compare(bits[LEAD_BITS:], received[LEAD_BITS:], 1)
     return errors, count, delay
 
 

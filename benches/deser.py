@@ -27,8 +27,8 @@ MAX_LAG     = 24
 # Loads of the other fifteen deser cells and the wiring
 # ----------------------------------------------------------------------------
 OTHER_CELLS  = 15
-CK_PIN       = 3e-15         # charge of one deser ck pin over vdd, tt
-WCK_PIN      = 5e-15
+CK_PIN       = 3e-15         # pin charge over vdd at tt
+WCK_PIN      = 2e-15
 CLOCK_TRUNK  = 30e-15
 CLOCK_BRANCH = 3e-15
 WORD_TRUNK   = 30e-15
@@ -127,7 +127,7 @@ def main():
 
     # q0 holds the earliest bit of each word
     stream = read_words(folder, corner["vdd"]).ravel()
-    errors, count, lag = prbs.compare(bits, stream, MAX_LAG)
+    errors, count, _ = prbs.compare(bits, stream, MAX_LAG)
 
     spice.report({
         "errors": errors,

@@ -20,6 +20,7 @@ CELLS = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "demux",
 CHANNEL = "long"
 PHASE0 = lane.CLOCK_EDGE / 2      # bench phase 0 crosses half an edge after its start
 READ_AFTER = 250e-12              # sampler output read after its clock edge
+TRAN_MAX = 10e-12
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -97,7 +98,7 @@ def lane_deck(run, bits, ctle_code, pi_code, loads, vcc, vdd):
             if present:
                 measures.append(f".meas tran i_{name}_{supply} avg i(vi_{name}_{supply}) {window}")
     body = "\n".join([deck.text(), *measures, ".control",
-                      f"tran 1p {run.stop:.6g} 0 2p",
+                      f"tran {characterise.TRAN_STEP:g} {run.stop:.6g} 0 {TRAN_MAX:g}",
                       f"wrdata lane.dat {' '.join(vectors)}", ".endc"])
     return deck, body, [vector[2:-1] for vector in vectors]
 
@@ -245,7 +246,8 @@ def main(argv=None):
     figures["bits_simulated"] = run.bits
 
     deck, body, names = lane_deck(run, bits, ctle_code, pi_code, loads, ctx["vcc"], ctx["vdd"])
-    folder, log = spice.run("lane", body, includes=[characterise.channel_file(f"channel_{CHANNEL}")])
+    folder, log = characterise.simulate("lane", body,
+                                        includes=[characterise.channel_file(f"channel_{CHANNEL}")])
     values = spice.measures(log)
     table = spice.load_table(folder / "lane.dat", names)
     if table["time"][-1] < run.stop * 0.999:

@@ -34,7 +34,7 @@ XM7   o3    o2    vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1        $ light loa
 XM8   o3    o2    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 XM9   o4    o3    vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1        $ taper of three
 XM10  o4    o3    vdd   vdd  sg13_lv_pmos w=3u   l=0.13u ng=2
-XM11  out   o4    vss   vss  sg13_lv_nmos w=4u   l=0.13u ng=4        $ 170 fF bit clock net in 100 ps
+XM11  out   o4    vss   vss  sg13_lv_nmos w=4u   l=0.13u ng=4        $ 130 fF bit clock net in 100 ps
 XM12  out   o4    vdd   vdd  sg13_lv_pmos w=8u   l=0.13u ng=8
 XCo4  o4    vss   cparasitic c=2f
 

@@ -62,7 +62,7 @@ XMjbgp  qb      jbsb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 * output driver
 XMo1n   wckb    qb      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1        $ taper of three
 XMo1p   wckb    qb      vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XMo2n   wck     wckb    vss     vss  sg13_lv_nmos w=3u    l=0.13u ng=1        $ 110 fF of wck pins and wiring
+XMo2n   wck     wckb    vss     vss  sg13_lv_nmos w=3u    l=0.13u ng=1        $ about 70 fF of wck pins, wiring and logic
 XMo2p   wck     wckb    vdd     vdd  sg13_lv_pmos w=6u    l=0.13u ng=1
 
 .ends

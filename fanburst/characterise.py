@@ -28,6 +28,25 @@ CLOCK_MID      = -1.04
 CLOCK_LOW      = -1.18
 
 
+# The kit's HBT model with self-heating can send ngspice's first Newton pass
+# to NaN; a high shunt on every node settles it. The others are tried in
+# turn when one fails.
+AIDS = ["rshunt=1e9", "rshunt=1e10", "rshunt=1e8"]
+
+# A first time step below about 10 ps has failed at the initial time point.
+TRAN_STEP = 10e-12
+
+
+def simulate(name, body, includes=()):
+    """spice.run with each convergence aid in turn; the last failure raises."""
+    for attempt, aid in enumerate(AIDS):
+        try:
+            return spice.run(name, f".options {aid}\n{body}", includes=includes)
+        except spice.SimulationError:
+            if attempt == len(AIDS) - 1:
+                raise
+
+
 def channel_file(name):
     path = ROOT / "channels" / f"{name}.sp"
     if not path.exists():
@@ -42,12 +61,15 @@ def channel_file(name):
 class Bias:
     """Bias cell outputs handed out in order; spares are loaded at the end.
 
-    In a transient the cells with latches sit on vccr and vddr, which ramp
-    up from zero (see lane.RAMPED).
+    With ideal=True the outputs are bench references of 50 uA from vcc
+    instead, which transients that need no VCM use to save time. In a
+    transient the cells with latches sit on vccr and vddr, which ramp up
+    from zero (see lane.RAMPED).
     """
 
-    def __init__(self):
+    def __init__(self, ideal=False):
         self.used = 0
+        self.ideal = ideal
 
     def take(self):
         if self.used >= 32:
@@ -56,6 +78,8 @@ class Bias:
         return f"ib{self.used - 1}"
 
     def lines(self):
+        if self.ideal:
+            return [*supplies(), *(f"Iib{index} vcc ib{index} 50u" for index in range(self.used))]
         spare = [f"Rspare{index} ib{index} 0 10k" for index in range(self.used, 32)]
         outputs = " ".join(f"ib{index}" for index in range(32))
         return [*supplies(), f"Xbias iref vcm {outputs} vcc 0 bias", *spare]
@@ -141,8 +165,8 @@ def front_end(loads, channel="channel_long", codes=range(8)):
         control += [f"alterparam drive={sign * 0.8}", "reset", "op",
                     f"let la_{name} = v(datap) - v(datan)", f"print la_{name}"]
     control += [".endc"]
-    folder, log = spice.run("front_end", "\n".join(body + control),
-                            includes=[channel_file(channel)])
+    folder, log = simulate("front_end", "\n".join(body + control),
+                           includes=[channel_file(channel)])
     values = spice.measures(log)
     ctle_cm, la_cm, vcm, high, low = need(values, "ctle_cm", "la_cm", "vcm_dc", "la_high", "la_low")
     common = {"ctle_out_v": ctle_cm, "la_out_v": la_cm, "vcm_v": vcm}
@@ -174,7 +198,8 @@ def sampler_offset(la_input_v, samplers=8):
     slip = OFFSET_SPACING / OFFSET_CYCLES
     bit = UI + slip / 4
     stop = STARTED + (OFFSET_CYCLES + 1) * PERIOD
-    edges = np.arange(0.0, stop, bit)
+    # the data start to toggle once the ramped samplers are up
+    edges = np.arange(STARTED / 2, stop, bit)
     swing = np.where(np.arange(edges.size) % 2 == 0, 0.1, -0.1)
     times, values = [0.0], [swing[0]]
     for index in range(1, edges.size):
@@ -202,8 +227,9 @@ def sampler_offset(la_input_v, samplers=8):
     for index in range(samplers):
         names += [f"cp{index}", f"cn{index}", f"qp{index}", f"qn{index}"]
         vectors += [f"v(ck{index}p)", f"v(ck{index}n)", f"v(s{index}_qp)", f"v(s{index}_qn)"]
-    body += [".control", f"tran 1p {stop:.6g} 0 1p", f"wrdata offset.dat {' '.join(vectors)}", ".endc"]
-    folder, _ = spice.run("sampler_offset", "\n".join(body))
+    body += [".control", f"tran {TRAN_STEP:g} {stop:.6g} 0 2p",
+             f"wrdata offset.dat {' '.join(vectors)}", ".endc"]
+    folder, _ = simulate("sampler_offset", "\n".join(body))
 
     table = spice.load_table(folder / "offset.dat", names)
     time = table["time"]
@@ -249,60 +275,68 @@ def decision_offset(time, data, edges, bits, span=60e-12, step=0.1e-12):
 # ----------------------------------------------------------------------------
 
 def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
-    """Bench phase 0 to the D0 sampler's clock pins, per interpolator code.
+    """Bench phase 0 to a data sampler's clock pins, per interpolator code.
 
-    One transient steps pi_d0 through every step-th code, holding each for
-    hold clock periods, and the last rising crossing of each hold is timed
-    against phase 0's open-circuit crossings (phase0 + k PERIOD). The clock receivers carry the interpolator and a
-    stand-in for pi_d1's inputs, and the interpolator its two samplers, a
-    stand-in for the divider's clock inputs and its wiring, as in the lane.
-    Codes between are interpolated. Returns 128 delays in seconds.
+    Two interpolators hang on the receivers of phases 0 and 90, as pi_d0
+    and pi_d1 do in the lane, each with its two samplers, a stand-in for
+    the divider's clock inputs and its wiring. One transient steps the
+    first through every step-th code and the second through the same codes
+    shifted by a quadrant and half a step, holding each for hold clock
+    periods. The last rising crossing of each hold is timed against phase
+    0's open-circuit crossings (phase0 + k PERIOD), and the codes between
+    are interpolated. Returns 128 delays in seconds.
     """
-    codes = list(range(0, interpolator.CODES, step))
+    shift = 32 + step // 2
+    schedules = {"pia": list(range(0, interpolator.CODES, step))}
+    schedules["pib"] = [(code + shift) % interpolator.CODES for code in schedules["pia"]]
+    count = len(schedules["pia"])
     start = STARTED
-    stop = start + len(codes) * hold * PERIOD
+    stop = start + count * hold * PERIOD
     bias = Bias()
     body = []
     for degrees in (0, 90):
         body += clock_phase(f"ph{degrees}", degrees)
         body.append(f"Xclkrx{degrees} ph{degrees}p ph{degrees}n ck{degrees}p ck{degrees}n "
                     f"{bias.take()} vcc 0 clkrx")
-        body += [cap(f"{node}_pi", node, loads["pi_input"]) for node in (f"ck{degrees}p", f"ck{degrees}n")]
+    body += ["Vdatap datap vccr 0", f"Vdatan datan vccr {DATA_LOW}"]
 
     # code pins change at the start of each hold, with CMOS edges
     pins = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
-    for pin in pins:
-        levels = [interpolator.switches(code).bits[pin] for code in codes]
-        times, values = [0.0], [levels[0]]
-        for index in range(1, len(codes)):
-            if levels[index] != levels[index - 1]:
-                moment = start + index * hold * PERIOD
-                times += [moment, moment + CLOCK_EDGE]
-                values += [levels[index - 1], levels[index]]
-        points = " ".join(f"{moment:.6g} {{vdd*{value}}}" for moment, value in zip(times, values))
-        body += [f"Vcode_{pin} code_{pin}_s 0 PWL({points})",
-                 f"Rcode_{pin} code_{pin}_s code_{pin} 100"]
     load = WIRE["pi_out"] + 2 * loads["divider_clock"]
-    body += [f"Xpi ck0p ck0n ck90p ck90n pip pin {' '.join('code_' + pin for pin in pins)} "
-             f"{bias.take()} vcc vdd 0 pi",
-             cap("pip", "pip", load), cap("pin", "pin", load),
-             "Vdatap datap vccr 0", f"Vdatan datan vccr {DATA_LOW}"]
-    body += sampler_bank(bias, ("datap", "datan"), [("pip", "pin"), ("pin", "pip")])
+    for name, codes in schedules.items():
+        for pin in pins:
+            levels = [interpolator.switches(code).bits[pin] for code in codes]
+            times, values = [0.0], [levels[0]]
+            for index in range(1, count):
+                if levels[index] != levels[index - 1]:
+                    moment = start + index * hold * PERIOD
+                    times += [moment, moment + CLOCK_EDGE]
+                    values += [levels[index - 1], levels[index]]
+            points = " ".join(f"{moment:.6g} {{vdd*{value}}}" for moment, value in zip(times, values))
+            body += [f"V{name}_{pin} {name}_{pin}_s 0 PWL({points})",
+                     f"R{name}_{pin} {name}_{pin}_s {name}_{pin} 100"]
+        body += [f"X{name} ck0p ck0n ck90p ck90n {name}p {name}n "
+                 f"{' '.join(f'{name}_{pin}' for pin in pins)} {bias.take()} vcc vdd 0 pi",
+                 cap(f"{name}p", f"{name}p", load), cap(f"{name}n", f"{name}n", load)]
+        body += sampler_bank(bias, ("datap", "datan"), [(f"{name}p", f"{name}n"), (f"{name}n", f"{name}p")],
+                             prefix=f"{name}_s")
     body += bias.lines()
-    body += [".control", f"tran 1p {stop:.6g} 0 2p",
-             "wrdata clock.dat v(pip) v(pin)", ".endc"]
-    folder, _ = spice.run("clock_delay", "\n".join(body))
+    body += [".control", f"tran {TRAN_STEP:g} {stop:.6g} 0 5p",
+             "wrdata clock.dat v(piap) v(pian) v(pibp) v(pibn)", ".endc"]
+    folder, _ = simulate("clock_delay", "\n".join(body))
 
-    table = spice.load_table(folder / "clock.dat", ["op", "on"])
-    output = wave.crossings(table["time"], table["op"] - table["on"], 0.0, +1)
-    measured = []
-    for index, code in enumerate(codes):
-        end = start + (index + 1) * hold * PERIOD
-        inside = output[(output > end - PERIOD) & (output <= end)]
-        if inside.size != 1:
-            raise LaneError(f"clock_delay: code {code} has {inside.size} edges in its last period")
-        measured.append((inside[0] - phase0) % PERIOD)
-    return unwrap_codes(codes, measured)
+    table = spice.load_table(folder / "clock.dat", ["piap", "pian", "pibp", "pibn"])
+    measured = {}
+    for name, codes in schedules.items():
+        output = wave.crossings(table["time"], table[f"{name}p"] - table[f"{name}n"], 0.0, +1)
+        for index, code in enumerate(codes):
+            end = start + (index + 1) * hold * PERIOD
+            inside = output[(output > end - PERIOD) & (output <= end)]
+            if inside.size != 1:
+                raise LaneError(f"clock_delay: code {code} has {inside.size} edges in its last period")
+            measured[code] = (inside[0] - phase0) % PERIOD
+    codes = sorted(measured)
+    return unwrap_codes(codes, [measured[code] for code in codes])
 
 
 def unwrap_codes(codes, delays, count=interpolator.CODES, period=PERIOD):
@@ -329,6 +363,7 @@ def unwrap_codes(codes, delays, count=interpolator.CODES, period=PERIOD):
 # Stand-in pin loads
 # ----------------------------------------------------------------------------
 
+PIN_START  = 1.2e-9       # the latches' rails are up by 0.5 ns
 PIN_RAMP   = 50e-12
 PIN_HOLD   = 400e-12
 PIN_SOURCE = 50            # ohm; an ideal source on an HBT base upsets the operating point
@@ -341,14 +376,13 @@ def pin_loads():
     through 50 ohm, with the other pins held at their levels. The
     charge it takes, less its DC current, over the swing gives farads per
     pin: demux_clock, c2c_input, deser_clock, deser_word_clock,
-    divider_clock (both clock pairs), pi_input (codes 0 and 32, as the
-    clock receivers drive one of each) and sampler_data (clock high and
-    low). Pairs of figures are averaged.
+    divider_clock (both clock pairs) and sampler_data (clock high and low).
+    Pairs of figures are averaged.
     """
-    bias = Bias()
+    bias = Bias(ideal=True)
     swings = {}
-    begin = STARTED
-    end = STARTED + PIN_HOLD
+    begin = PIN_START
+    end = PIN_START + PIN_HOLD
 
     def ramp(name, node, low, high, swing, rail="vccr"):
         swings[name] = swing
@@ -366,8 +400,7 @@ def pin_loads():
     vdd = spice.corner()["vdd"]
     body = [*level("data_high", "vccr", 0), *level("data_low", "vccr", DATA_LOW),
             *level("clock_high", "vccr", CLOCK_HIGH), *level("clock_low", "vccr", CLOCK_LOW),
-            *level("clock_mid", "vccr", CLOCK_MID), "Vground ground 0 0",
-            *level("pi_high", "vcc", 0), *level("pi_low", "vcc", DATA_LOW)]
+            *level("clock_mid", "vccr", CLOCK_MID), "Vground ground 0 0"]
 
     body += ramp("demux", "dmx_ck", CLOCK_LOW, CLOCK_HIGH, 0.28)
     body.append(f"Xdemux data_high data_low dmx_ck clock_mid d_q0p d_q0n d_q1p d_q1n "
@@ -384,15 +417,6 @@ def pin_loads():
     body += ramp("div_b", "dv_cb", CLOCK_LOW, CLOCK_HIGH, 0.28)
     body.append(f"Xdiv_b clock_low clock_high dv_cb clock_mid b_oap b_oan b_obp b_obn b_ocp b_ocn "
                 f"{bias.take()} vccr 0 divider")
-    for code in (0, 32):
-        levels = interpolator.switches(code).bits
-        pins = []
-        for pin in ("s0", "s1", "w0", "w1", "w2", "w3", "w4"):
-            body.append(f"Vpi{code}_{pin} pi{code}_{pin} 0 {{vdd*{levels[pin]}}}")
-            pins.append(f"pi{code}_{pin}")
-        body += ramp(f"pi{code}", f"pi{code}_ip", DATA_LOW, 0, 0.28, "vcc")
-        body.append(f"Xpi{code} pi{code}_ip pi_low pi_high pi_low pi{code}_op pi{code}_on "
-                    f"{' '.join(pins)} {bias.take()} vcc vdd 0 pi")
     for name, plus, minus in (("sampler_high", "clock_high", "clock_low"),
                               ("sampler_low", "clock_low", "clock_high")):
         body += ramp(name, f"{name}_dp", DATA_LOW, 0, 0.28)
@@ -400,13 +424,12 @@ def pin_loads():
                     f"{bias.take()} vccr 0 sampler")
         body.append(f"X{name}_load {name}_qp {name}_qn {bias.take()} vccr 0 demux_in")
     body += bias.lines()
-    body.append(f".tran 1p {end:g}")
-    _, log = spice.run("pin_loads", "\n".join(body))
+    body.append(f".tran {TRAN_STEP:g} {end + 20e-12:g} 0 2p")
+    _, log = simulate("pin_loads", "\n".join(body))
     values = spice.measures(log)
 
     farads = {name: need(values, f"c_{name}")[0] / swing for name, swing in swings.items()}
     return {"demux_clock": farads["demux"], "c2c_input": farads["c2c"],
             "deser_clock": farads["deser_ck"], "deser_word_clock": farads["deser_wck"],
             "divider_clock": 0.5 * (farads["div_a"] + farads["div_b"]),
-            "pi_input": 0.5 * (farads["pi0"] + farads["pi32"]),
             "sampler_data": 0.5 * (farads["sampler_high"] + farads["sampler_low"])}

@@ -40,8 +40,14 @@ SLICE = {"rx_term": 1, "ctle": 1, "la": 1, "clkrx": 4, "pi": 4, "sampler": 8,
          "divider": 1, "demux": 8, "demux_in": 0, "c2c": 17, "deser": 16,
          "wclk": 1, "bias": 1}
 
-# Estimated wire loads per side
-WIRE = {"la_fanout": 100e-15, "pi_out": 20e-15, "word_clock": 30e-15, "logic_pin": 5e-15}
+# Estimated wire loads per side. The LA's fan-out wiring brings its load to
+# about 250 fF per side with the eight sampler inputs (about 8 fF each).
+WIRE = {
+    "la_fanout":  180e-15,
+    "pi_out":     20e-15,
+    "word_clock": 30e-15,
+    "logic_pin":  5e-15,
+}
 
 
 class LaneError(RuntimeError):
@@ -326,11 +332,11 @@ def cap(name, node, value):
 # ----------------------------------------------------------------------------
 
 PI_TABLE = [
-    # name    I      Q       code offset  plus   minus   divider
-    ("pi_d0", "ck0", "ck90",  0,          "d0",  "d2",   False),
-    ("pi_e0", "ck45", "ck135", 0,         "e0",  "e2",   True),
-    ("pi_d1", "ck0", "ck90",  32,         "d1",  "d3",   False),
-    ("pi_e1", "ck45", "ck135", 32,        "e1",  "e3",   False),
+    # name    I       Q        step  data   plus  minus  divider
+    ("pi_d0", "ck0",  "ck90",  0,    True,  "d0", "d2",  False),
+    ("pi_e0", "ck45", "ck135", 0,    False, "e0", "e2",  True),
+    ("pi_d1", "ck0",  "ck90",  32,   True,  "d1", "d3",  False),
+    ("pi_e1", "ck45", "ck135", 32,   False, "e1", "e3",  False),
 ]
 
 SAMPLERS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
@@ -391,12 +397,14 @@ class Deck:
         return "\n".join(self.lines)
 
 
-def lane(bits, ctle_code, code, loads, channel="channel_long", offset=0):
-    """The lane deck body (no transient), and the Deck that records it.
+def lane(bits, ctle_code, code, loads, channel="channel_long", data_offset=0):
+    """The lane as a Deck, without its analysis.
 
-    loads holds the stand-in pin capacitances (farads per pin) of the cells
-    that the lane does not instantiate: demux_clock, c2c_input, deser_clock,
-    deser_word_clock and divider_clock.
+    The data interpolators take code + data_offset (f) and the edge ones
+    code, and pi_d1 and pi_e1 a quadrant more. loads holds the stand-in
+    pin capacitances (farads per pin) of the cells that the lane does not
+    instantiate: demux_clock, c2c_input, deser_clock, deser_word_clock and
+    divider_clock.
     """
     for key in ("demux_clock", "c2c_input", "deser_clock", "deser_word_clock", "divider_clock"):
         if key not in loads or not loads[key] >= 0:
@@ -424,8 +432,8 @@ def lane(bits, ctle_code, code, loads, channel="channel_long", offset=0):
         deck.cell(f"clkrx{degrees}", "clkrx", f"ph{degrees}p ph{degrees}n ck{degrees}p ck{degrees}n")
 
     # interpolators and samplers
-    for name, inphase, quadrature, step, plus, minus, divides in PI_TABLE:
-        lines, pins = code_pins(name, (code + step + offset * (name.startswith("pi_d"))) % 128)
+    for name, inphase, quadrature, step, data, plus, minus, divides in PI_TABLE:
+        lines, pins = code_pins(name, (code + step + (data_offset if data else 0)) % 128)
         deck.add(*lines)
         deck.cell(name, "pi", f"{inphase}p {inphase}n {quadrature}p {quadrature}n "
                               f"{name}p {name}n {pins}", vdd=True)

@@ -197,6 +197,56 @@ def test_read_words_needs_a_word_clock():
 
 
 # ----------------------------------------------------------------------------
+# Lane deck
+# ----------------------------------------------------------------------------
+
+LOADS = {"demux_clock": 30e-15, "c2c_input": 2e-15, "deser_clock": 3e-15,
+         "deser_word_clock": 2e-15, "divider_clock": 14e-15}
+
+
+def code_of(text, name):
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith(f"V{name}_"):
+            pin = line.split()[1].split("_")[-1]
+            levels[pin] = int(line.split("{vdd*")[1].rstrip("}"))
+    weight = sum(levels[f"w{bit}"] << bit for bit in range(5))
+    quadrant = 2 * levels["s1"] + levels["s0"]
+    return 32 * quadrant + (weight if quadrant % 2 == 0 else 31 - weight)
+
+
+def test_lane_deck_codes_and_counts():
+    deck = lane.lane(prbs.prbs7(40), 5, 70, LOADS, data_offset=3)
+    text = deck.text()
+    assert code_of(text, "pi_d0") == 73
+    assert code_of(text, "pi_e0") == 70
+    assert code_of(text, "pi_d1") == 105
+    assert code_of(text, "pi_e1") == 102
+    assert deck.counts() == LANE_COUNTS
+    assert deck.bias_used == 32
+    assert "Vctle_c0 ctle_c0 0 {vdd*1}" in text and "Vctle_c1 ctle_c1 0 {vdd*0}" in text
+
+
+def test_lane_deck_code_wraps():
+    text = lane.lane(prbs.prbs7(40), 0, 120, LOADS).text()
+    assert code_of(text, "pi_d1") == 24
+
+
+def test_lane_deck_needs_every_load():
+    loads = dict(LOADS)
+    del loads["deser_clock"]
+    with pytest.raises(lane.LaneError):
+        lane.lane(prbs.prbs7(40), 5, 70, loads)
+
+
+def test_driver_levels_and_edges():
+    lines = lane.driver([1, 0, 0, 1])
+    plus = next(line for line in lines if line.startswith("Vs_drvp"))
+    # 200 mV a side around the common mode, 25 ps edges at 100 ps and 300 ps
+    assert plus.endswith("PWL(0 0.2 1e-10 0.2 1.25e-10 -0.2 3e-10 -0.2 3.25e-10 0.2)")
+
+
+# ----------------------------------------------------------------------------
 # Power sum
 # ----------------------------------------------------------------------------
 

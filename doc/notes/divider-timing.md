@@ -17,11 +17,11 @@ typical corner.
 | ca to ob delay | 45.2 ps | signoff sim signoff/fanburst.toml divider --corner tt |
 | cb to oc delay | 50.6 ps | same run |
 | demux setup, pin referred | 11 to 15 ps | signoff sim signoff/fanburst.toml demux --corner tt |
-| demux hold, pin referred | -6 to -3 ps | same run |
+| demux hold, pin referred | -6 to -3 ps | same runs |
 | sampler clock to output | 13 ps | scratch transient of cells/sampler.sp with two demux_in loads, five edges |
 
-The setup and hold come from runs of 32 and 48 compared bits with a 7 ps
-search step, which is why each is a range.
+The setup and hold come from two versions of the bench, sweeping 48 and then
+32 bits with a 7 ps search step, which is why each is a range.
 
 ## 2. Result
 
