@@ -15,14 +15,16 @@ from fanburst import prbs, spice, wave
 # ----------------------------------------------------------------------------
 UI          = 100e-12
 PERIOD      = 4 * UI
-SETTLE_BITS = 8          # 1010 before the PRBS7
+SETTLE_BITS = 12         # 1010 before the PRBS7
 PRBS_BITS   = 128
-PROBE_BITS  = 16         # 1010 bits in the eye-centre run
+PROBE_BITS  = 24         # 1010 bits in the eye-centre run
 TAIL_BITS   = 3          # run on past the last bit for its decision
 DATA_EDGE   = 25e-12
 CLOCK_EDGE  = 20e-12
 AMPLITUDE   = 0.040      # Vppd at the LA input
-INPUT_CM    = "{vcc-0.4}"   # CTLE output level
+INPUT_DROP  = 0.4        # CTLE output level below vcc
+RAMP        = 0.5e-9     # supply ramp
+STEPS       = ("4p", "2p")   # largest step, then the retry
 CLOCK_SWING = 0.275      # per side
 SOURCE_OHM  = 50
 FANOUT_WIRE = "190f"     # per side; with eight sampler inputs about 250 fF
@@ -55,20 +57,23 @@ def pwl(levels, edge):
 # Deck
 # ----------------------------------------------------------------------------
 
-def deck(bits, eye_phase, stop, temp):
+def deck(bits, eye_phase, stop, temp, step):
     half = AMPLITUDE / 4
-    upper = [f"{{{INPUT_CM[1:-1]}+{half if bit else -half}}}" for bit in bits]
-    lower = [f"{{{INPUT_CM[1:-1]}+{-half if bit else half}}}" for bit in bits]
+    upper = [f"{INPUT_DROP - half if bit else INPUT_DROP + half:.4f}" for bit in bits]
+    lower = [f"{INPUT_DROP + half if bit else INPUT_DROP - half:.4f}" for bit in bits]
     drop_high = clock_drop(temp)
     drop_low = drop_high + CLOCK_SWING
+    # Every source hangs from vcc, which ramps up from zero. The operating
+    # point is then found with the HBTs off, where the self-heating model
+    # cannot send the first Newton pass to NaN, and the bias pins settle.
     lines = [
         "* supplies and references",
-        "Vcc vcc 0 {vcc}",
+        f"Vcc vcc 0 PWL(0 0 {RAMP * 1e12:.0f}p {{vcc}})",
         "Ila vcc ib_la 50u",
         "",
         "* data source",
-        f"Vdp sdp 0 PWL({pwl(upper, DATA_EDGE)})",
-        f"Vdn sdn 0 PWL({pwl(lower, DATA_EDGE)})",
+        f"Vdp vcc sdp PWL({pwl(upper, DATA_EDGE)})",
+        f"Vdn vcc sdn PWL({pwl(lower, DATA_EDGE)})",
         f"Rdp sdp inp {SOURCE_OHM}",
         f"Rdn sdn inn {SOURCE_OHM}",
         "",
@@ -86,9 +91,9 @@ def deck(bits, eye_phase, stop, temp):
         lines += [
             "",
             f"* clock pair {pair}",
-            f"Vc{pair}p sc{pair}p 0 PULSE({{vcc-{drop_low:.4f}}} {{vcc-{drop_high:.4f}}} "
+            f"Vc{pair}p vcc sc{pair}p PULSE({drop_low:.4f} {drop_high:.4f} "
             f"{start:.2f}p {rise}p {rise}p {width}p {PERIOD * 1e12}p)",
-            f"Vc{pair}n sc{pair}n 0 PULSE({{vcc-{drop_high:.4f}}} {{vcc-{drop_low:.4f}}} "
+            f"Vc{pair}n vcc sc{pair}n PULSE({drop_high:.4f} {drop_low:.4f} "
             f"{start:.2f}p {rise}p {rise}p {width}p {PERIOD * 1e12}p)",
             f"Rc{pair}p sc{pair}p ck{pair}p {SOURCE_OHM}",
             f"Rc{pair}n sc{pair}n ck{pair}n {SOURCE_OHM}",
@@ -107,17 +112,10 @@ def deck(bits, eye_phase, stop, temp):
             f"Xm{name} q{name}p q{name}n ib_m{name} vcc 0 demux_in",
         ]
 
-    # Latch states for the operating point
-    states = []
-    for name in samplers:
-        states += [f"v(q{name}p)={{vcc}}", f"v(q{name}n)={{vcc-{CLOCK_SWING}}}",
-                   f"v(xs{name}.mp)={{vcc}}", f"v(xs{name}.mn)={{vcc-{CLOCK_SWING}}}"]
-    lines += ["", ".nodeset " + " ".join(states)]
-
     vectors = ["v(dp)-v(dn)"] + [f"v(q{name}p)-v(q{name}n)" for name in ("d0", "d1", "d2", "d3")]
     lines += [
         "",
-        f".tran 4p {stop * 1e12:.1f}p",
+        f".tran {step} {stop * 1e12:.1f}p",
         ".control",
         "run",
         "wrdata laff.txt " + " ".join(vectors),
@@ -146,19 +144,32 @@ def eye_centre(time, value, start):
 # Runs
 # ----------------------------------------------------------------------------
 
+def simulate(name, build, counter):
+    """Run a deck, once more at the finer step if the HBT model stalls it."""
+    for attempt, step in enumerate(STEPS):
+        try:
+            return spice.run(name, build(step))
+        except spice.SimulationError:
+            if attempt == len(STEPS) - 1:
+                raise
+            counter["retries"] += 1
+
+
 def main():
     temp = spice.corner()["temp"]
+    counter = {"retries": 0}
     bits = np.concatenate([prbs.preamble(SETTLE_BITS), prbs.prbs7(PRBS_BITS)])
 
     # Eye centre from a short run with a guessed phase
     probe_stop = PROBE_BITS * UI
-    folder, _ = spice.run("probe", deck(prbs.preamble(PROBE_BITS), UI / 2, probe_stop, temp))
+    folder, _ = simulate("probe", lambda step: deck(prbs.preamble(PROBE_BITS), UI / 2,
+                                                    probe_stop, temp, step), counter)
     probe = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
-    phase = eye_centre(probe["time"], probe["la"], 3 * UI)
+    phase = eye_centre(probe["time"], probe["la"], 2 * RAMP)
 
     # PRBS7 run with the clocks at eye centre
     stop = (bits.size + TAIL_BITS) * UI
-    folder, log = spice.run("prbs", deck(bits, phase, stop, temp))
+    folder, log = simulate("prbs", lambda step: deck(bits, phase, stop, temp, step), counter)
     table = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
     icc = spice.measures(log).get("icc")
     if icc is None:
@@ -188,6 +199,7 @@ def main():
         "phase_error_ps": float(((phase - centre + UI / 2) % UI - UI / 2) * 1e12),
         "margin_mv": float(margin * 1e3),
         "icc_ma": float(-icc * 1e3),
+        "retries": counter["retries"],
         "cpu_s": round(spice.cpu_seconds(), 1),
     })
 

@@ -15,12 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from fanburst import channel, characterise, eye, lane, model, spice, wave  # noqa: E402
 
-CELLS = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "demux",
-         "demux_in", "c2c", "deser", "wclk", "bias"]
-CHANNEL = "long"
-PHASE0 = lane.CLOCK_EDGE / 2      # bench phase 0 crosses half an edge after its start
+CELLS      = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "demux",
+              "demux_in", "c2c", "deser", "wclk", "bias"]
+CHANNEL    = "long"
+PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its start
 READ_AFTER = 250e-12              # sampler output read after its clock edge
-TRAN_MAX = 10e-12
+TRAN_MAX   = 10e-12           # with gear; trapezoidal at 10 ps lost its step in the CTLE
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -74,14 +74,14 @@ def characterisation(corner):
     delays = characterise.clock_delays(loads, PHASE0)
     char = {"corner": corner, "ctle": front["ctle"], "la": front["la"],
             "sampler_offset_s": offset, "clock_delay_s": delays}
-    return char, loads, front["levels"]
+    return char, loads
 
 
 # ----------------------------------------------------------------------------
 # Transistor lane
 # ----------------------------------------------------------------------------
 
-def lane_deck(run, bits, ctle_code, pi_code, loads, vcc, vdd):
+def lane_deck(run, bits, ctle_code, pi_code, loads):
     deck = lane.lane(bits, ctle_code, pi_code, loads, channel=f"channel_{CHANNEL}")
     vectors = ["v(ctle_outp)", "v(ctle_outn)", "v(datap)", "v(datan)"]
     for name, *_ in lane.PI_TABLE:
@@ -97,7 +97,7 @@ def lane_deck(run, bits, ctle_code, pi_code, loads, vcc, vdd):
         for supply, present in (("vcc", has_vcc), ("vdd", has_vdd)):
             if present:
                 measures.append(f".meas tran i_{name}_{supply} avg i(vi_{name}_{supply}) {window}")
-    body = "\n".join([deck.text(), *measures, ".control",
+    body = "\n".join([deck.text(), *measures, ".options method=gear", ".control",
                       f"tran {characterise.TRAN_STEP:g} {run.stop:.6g} 0 {TRAN_MAX:g}",
                       f"wrdata lane.dat {' '.join(vectors)}", ".endc"])
     return deck, body, [vector[2:-1] for vector in vectors]
@@ -129,7 +129,7 @@ def measure(table, run, bits, char, ctle_code, pi_code, vdd):
     figures = {}
     time = table["time"]
 
-    # data samplers: Ds on pi_d0 or pi_d1, plus output for s < 2
+    # data samplers, D2 and D3 on the minus outputs
     clocks = {"d0": table["pi_d0p"] - table["pi_d0n"], "d2": table["pi_d0n"] - table["pi_d0p"],
               "d1": table["pi_d1p"] - table["pi_d1n"], "d3": table["pi_d1n"] - table["pi_d1p"],
               "e0": table["pi_e0p"] - table["pi_e0n"], "e2": table["pi_e0n"] - table["pi_e0p"],
@@ -219,7 +219,7 @@ def main(argv=None):
     ctx = spice.corner()
     figures = {}
 
-    raw, loads, levels = characterisation(ctx["name"])
+    raw, loads = characterisation(ctx["name"])
     (ctx["dir"] / "characterisation.json").write_text(json.dumps(model.to_json(raw)))
     char = model.characterisation(raw)
     ctle_code, ctle_eyes = model.choose_ctle(char)
@@ -245,7 +245,7 @@ def main(argv=None):
     figures["arrival_ns"] = 1e9 * arrival
     figures["bits_simulated"] = run.bits
 
-    deck, body, names = lane_deck(run, bits, ctle_code, pi_code, loads, ctx["vcc"], ctx["vdd"])
+    deck, body, names = lane_deck(run, bits, ctle_code, pi_code, loads)
     folder, log = characterise.simulate("lane", body,
                                         includes=[characterise.channel_file(f"channel_{CHANNEL}")])
     values = spice.measures(log)

@@ -4,65 +4,62 @@
 .subckt wclk ck wck vdd vss
 
 * local clock
-XMck1n  ckx     ck      vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1        $ ck pin near 3 fF
-XMck1p  ckx     ck      vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-XMck2n  ckd     ckx     vss     vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1        $ sharp edges into 24 clock gates
-XMck2p  ckd     ckx     vdd     vdd  sg13_lv_pmos w=3u    l=0.13u ng=1
-XMck3n  ckb     ckd     vss     vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1
-XMck3p  ckb     ckd     vdd     vdd  sg13_lv_pmos w=3u    l=0.13u ng=1
-XCckb   ckb     vss     cparasitic c=3f
-XCckd   ckd     vss     cparasitic c=3f
+* The pin is filtered and ckd and ckb are matched within a few ps, because
+* clock skew at the flop pass gates kicks the stored nodes past the rails.
+XRck     ck      cki     vss     rppd w=0.5u l=12u                     $ 6 k, slows a sharp pin edge
+XMck1n   ckx     cki     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ light ckx, p wide for equal rise and fall
+XMck1p   ckx     cki     vdd     vdd  sg13_lv_pmos w=0.7u  l=0.13u ng=1
+XMck2n   cky     vdd     cki     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ pass gate, matches the delay of ck1
+XMck2p   cky     vss     cki     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMck3n   ckd     ckx     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ drives the flop pass gates
+XMck3p   ckd     ckx     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+XMck4n   ckb     cky     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMck4p   ckb     cky     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+XMck5n   ckb     ckd     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ weak cross-coupled pair aligns ckd and ckb
+XMck5p   ckb     ckd     vdd     vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMck6n   ckd     ckb     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMck6p   ckd     ckb     vdd     vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XCckd    ckd     vss     cparasitic c=3f
+XCckb    ckb     vss     cparasitic c=3f
 
 * johnson counter, a then b
-XMjaan  jaay    wckb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1        $ minimum C2MOS flop, race-free on clock overlap
-XMjaam  jamb    ckb     jaay    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjaap  jaax    wckb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjaaq  jamb    ckd     jaax    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjabn  jamk    jamb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjabp  jamk    jamb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjacn  jacy    jamk    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjacm  jamb    ckd     jacy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjacp  jacx    jamk    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjacq  jamb    ckb     jacx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjadn  jady    jamb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjadm  jas     ckd     jady    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjadp  jadx    jamb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjadq  jas     ckb     jadx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjaen  jasb    jas     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjaep  jasb    jas     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjafn  jafy    jasb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjafm  jas     ckb     jafy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjafp  jafx    jasb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjafq  jas     ckd     jafx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjagn  qa      jasb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjagp  qa      jasb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjban  jbay    qa      vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbam  jbmb    ckb     jbay    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbap  jbax    qa      vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbaq  jbmb    ckd     jbax    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbbn  jbmk    jbmb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbbp  jbmk    jbmb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbcn  jbcy    jbmk    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbcm  jbmb    ckd     jbcy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbcp  jbcx    jbmk    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbcq  jbmb    ckb     jbcx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbdn  jbdy    jbmb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbdm  jbs     ckd     jbdy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbdp  jbdx    jbmb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbdq  jbs     ckb     jbdx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjben  jbsb    jbs     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbep  jbsb    jbs     vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbfn  jbfy    jbsb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbfm  jbs     ckb     jbfy    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbfp  jbfx    jbsb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbfq  jbs     ckd     jbfx    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMjbgn  qb      jbsb    vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMjbgp  qb      jbsb    vdd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMjaan   jaa     ckb     wckb    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum pass gates, small charge at turn-off
+XMjaap   jaa     ckd     wckb    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMjabn   jab     jaa     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ weak, its output edge stays slow
+XMjabp   jab     jaa     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMjacn   jac     jab     vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ heavy keeper slows the stage before it
+XMjacp   jac     jab     vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMjadn   jaa     ckd     jac     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjadp   jaa     ckb     jac     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMjaen   jas     ckd     jab     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjaep   jas     ckb     jab     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMjafn   qa      jas     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjafp   qa      jas     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMjagn   jau     qa      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMjagp   jau     qa      vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMjahn   jas     ckb     jau     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjahp   jas     ckd     jau     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMjban   jba     ckb     qa      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjbap   jba     ckd     qa      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMjbbn   jbb     jba     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjbbp   jbb     jba     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMjbcn   jbc     jbb     vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMjbcp   jbc     jbb     vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMjbdn   jba     ckd     jbc     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjbdp   jba     ckb     jbc     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMjben   jbs     ckd     jbb     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjbep   jbs     ckb     jbb     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMjbfn   qb      jbs     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjbfp   qb      jbs     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMjbgn   jbu     qb      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMjbgp   jbu     qb      vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMjbhn   jbs     ckb     jbu     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMjbhp   jbs     ckd     jbu     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * output driver
-XMo1n   wckb    qb      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1        $ taper of three
-XMo1p   wckb    qb      vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XMo2n   wck     wckb    vss     vss  sg13_lv_nmos w=3u    l=0.13u ng=1        $ about 70 fF of wck pins, wiring and logic
-XMo2p   wck     wckb    vdd     vdd  sg13_lv_pmos w=6u    l=0.13u ng=1
+XMo1n    wckb    qb      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ taper of three
+XMo1p    wckb    qb      vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMo2n    wck     wckb    vss     vss  sg13_lv_nmos w=3u    l=0.13u ng=1   $ about 70 fF of wck pins, wiring and logic
+XMo2p    wck     wckb    vdd     vdd  sg13_lv_pmos w=6u    l=0.13u ng=1
 
 .ends

@@ -111,3 +111,58 @@ and stands in the pending list.
      - Budget corrected, the VCM buffer sinks 2.6 mA, the skew transient covers
        the 15 to 16 step.
      - bias bench (vcm error at 0 and 2.6 mA), pi skew transient
+
+2. Cases from the second reading of the plan
+============================================
+
+A second reading of the plan found four more cases. None was simulated when it
+was raised. The table gives each case, what the design does about it now, and
+the run or pending row that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - State
+     - Covered by
+   * - S1
+     - The code bits reach each interpolator from routed standard cells with no
+       retiming, so a 15 to 16 step with w4 early by 200 ps holds a weight of 31
+       for that time and throws a sampling edge by up to 15 codes.
+     - major
+     - Open. The pi bench's skew transient (20 ps of bit skew) shows the size of
+       the effect on the cell, but no retiming latch beside each interpolator
+       is built yet, and the lane and the INL runs hold the codes static.
+     - pending row ``pi_code_retiming``
+   * - S2
+     - With untrimmed amplifier offset a burst can start with the data samplers
+       inside the crossing spread of the 1010 preamble, so every data sample
+       reads 1, the detector sees no transition and the sequencer times out on a
+       good burst.
+     - major
+     - Not built yet. The sequencer must count transitions in the edge word as
+       well, and step c by 16 codes when edges toggle but data don't. The
+       model's lock runs must include CTLE and LA offsets from mismatch runs.
+     - pending row ``burst_start_offset``
+   * - S3
+     - The lane carries one demux and one deserialiser cell, so the divided
+       clocks are lightly loaded, and its full stream is in group B, which has
+       200 ps more hold margin than group A.
+     - major
+     - Partly handled. The deserialiser shifts on ck rising and loads its outputs
+       on ck falling once a word, and the logic reads them on wck rising. The
+       lane stands capacitors in for the slice's other clock loads, and no run
+       yet checks setup and hold for group A at every corner.
+     - pending row ``stream_group_timing``
+   * - S4
+     - The deserialiser outputs and the logic share one word-clock edge with no
+       agreed timing, so at the fast corner some logic inputs can take the new
+       word and others the old one.
+     - major
+     - Not built yet. The deserialiser outputs change 1.10 to 1.15 ns after wck
+       rises (deser bench at ff), and the logic's flow must be constrained with
+       those minimum and maximum output delays at the matching corners.
+     - pending row ``deser_logic_timing``

@@ -15,8 +15,9 @@ AC_START       = 25e6
 AC_STOP        = 40e9
 AC_POINTS      = 1600
 
-CODE_STEP      = 8         # interpolator codes between measured ones
-CODE_PERIODS   = 3         # clock periods a code is held
+CODE_STEP      = 16        # codes between those one interpolator measures
+CODE_PERIODS   = 4         # clock periods a code is held
+CODE_SETTLED   = 3e-12     # largest move of the last two edges of a hold
 OFFSET_SPACING = 25e-12    # clock spacing of the offset run's samplers
 OFFSET_CYCLES  = 12
 SAMPLE_DELAY   = 250e-12   # sampler output read after its clock edge
@@ -282,16 +283,23 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
     the divider's clock inputs and its wiring. One transient steps the
     first through every step-th code and the second through the same codes
     shifted by a quadrant and half a step, holding each for hold clock
-    periods. The last rising crossing of each hold is timed against phase
-    0's open-circuit crossings (phase0 + k PERIOD), and the codes between
-    are interpolated. Returns 128 delays in seconds.
+    periods, or two more after a change across a quadrant, which can take
+    the interpolator's decode about 1 ns. The last rising crossing of each hold is timed
+    against phase 0's open-circuit crossings (phase0 + k PERIOD), once it
+    has stopped moving, and the codes between are interpolated. Returns 128
+    delays in seconds.
     """
     shift = 32 + step // 2
     schedules = {"pia": list(range(0, interpolator.CODES, step))}
     schedules["pib"] = [(code + shift) % interpolator.CODES for code in schedules["pia"]]
     count = len(schedules["pia"])
-    start = STARTED
-    stop = start + count * hold * PERIOD
+
+    # a code entered across a quadrant boundary is held two periods more
+    holds = [hold + 2 * any(index and codes[index] // 32 != codes[index - 1] // 32
+                            for codes in schedules.values())
+             for index in range(count)]
+    changes = STARTED + PERIOD * np.r_[0, np.cumsum(holds)]
+    stop = changes[-1]
     bias = Bias()
     body = []
     for degrees in (0, 90):
@@ -309,7 +317,7 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
             times, values = [0.0], [levels[0]]
             for index in range(1, count):
                 if levels[index] != levels[index - 1]:
-                    moment = start + index * hold * PERIOD
+                    moment = changes[index]
                     times += [moment, moment + CLOCK_EDGE]
                     values += [levels[index - 1], levels[index]]
             points = " ".join(f"{moment:.6g} {{vdd*{value}}}" for moment, value in zip(times, values))
@@ -330,11 +338,14 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
     for name, codes in schedules.items():
         output = wave.crossings(table["time"], table[f"{name}p"] - table[f"{name}n"], 0.0, +1)
         for index, code in enumerate(codes):
-            end = start + (index + 1) * hold * PERIOD
-            inside = output[(output > end - PERIOD) & (output <= end)]
-            if inside.size != 1:
-                raise LaneError(f"clock_delay: code {code} has {inside.size} edges in its last period")
-            measured[code] = (inside[0] - phase0) % PERIOD
+            end = changes[index + 1] - PERIOD / 20
+            inside = output[(output > end - 2.2 * PERIOD) & (output <= end)]
+            if inside.size not in (2, 3):
+                raise LaneError(f"clock_delay: code {code} has {inside.size} edges in its last two periods")
+            move = inside[-1] - inside[-2] - PERIOD
+            if abs(move) > CODE_SETTLED:
+                raise LaneError(f"clock_delay: code {code} still moves by {move * 1e12:.1f} ps a period")
+            measured[code] = (inside[-1] - phase0) % PERIOD
     codes = sorted(measured)
     return unwrap_codes(codes, [measured[code] for code in codes])
 
