@@ -15,15 +15,14 @@ from fanburst import prbs, spice, wave
 # ----------------------------------------------------------------------------
 UI          = 100e-12
 PERIOD      = 4 * UI
-SETTLE_BITS = 12         # 1010 before the PRBS7
+SETTLE_BITS = 8          # 1010 before the PRBS7
 PRBS_BITS   = 128
-PROBE_BITS  = 24         # 1010 bits in the eye-centre run
+PROBE_BITS  = 16         # 1010 bits in the eye-centre run
 TAIL_BITS   = 3          # run on past the last bit for its decision
 DATA_EDGE   = 25e-12
 CLOCK_EDGE  = 20e-12
 AMPLITUDE   = 0.040      # Vppd at the LA input
 INPUT_DROP  = 0.4        # CTLE output level below vcc
-RAMP        = 0.5e-9     # supply ramp
 STEPS       = ("4p", "2p")   # largest step, then the retry
 CLOCK_SWING = 0.275      # per side
 SOURCE_OHM  = 50
@@ -63,12 +62,9 @@ def deck(bits, eye_phase, stop, temp, step):
     lower = [f"{INPUT_DROP + half if bit else INPUT_DROP - half:.4f}" for bit in bits]
     drop_high = clock_drop(temp)
     drop_low = drop_high + CLOCK_SWING
-    # Every source hangs from vcc, which ramps up from zero. The operating
-    # point is then found with the HBTs off, where the self-heating model
-    # cannot send the first Newton pass to NaN, and the bias pins settle.
     lines = [
         "* supplies and references",
-        f"Vcc vcc 0 PWL(0 0 {RAMP * 1e12:.0f}p {{vcc}})",
+        "Vcc vcc 0 {vcc}",
         "Ila vcc ib_la 50u",
         "",
         "* data source",
@@ -111,6 +107,15 @@ def deck(bits, eye_phase, stop, temp, step):
             f"Xs{name} dp dn ck{pair}{side} ck{pair}{other} q{name}p q{name}n ib_s{name} vcc 0 sampler",
             f"Xm{name} q{name}p q{name}n ib_m{name} vcc 0 demux_in",
         ]
+
+    # Operating point guesses. Without them the self-heating HBT model sends
+    # the first Newton pass to NaN and gmin stepping is reported as failed.
+    states = ["v(ib_la)=1.2", "v(dp)={vcc}", f"v(dn)={{vcc-{CLOCK_SWING}}}"]
+    for name in samplers:
+        states += [f"v(ib_s{name})=0.8", f"v(ib_m{name})=0.8",
+                   f"v(q{name}p)={{vcc}}", f"v(q{name}n)={{vcc-{CLOCK_SWING}}}",
+                   f"v(xs{name}.mp)={{vcc}}", f"v(xs{name}.mn)={{vcc-{CLOCK_SWING}}}"]
+    lines += ["", ".nodeset " + " ".join(states)]
 
     vectors = ["v(dp)-v(dn)"] + [f"v(q{name}p)-v(q{name}n)" for name in ("d0", "d1", "d2", "d3")]
     lines += [
@@ -165,7 +170,7 @@ def main():
     folder, _ = simulate("probe", lambda step: deck(prbs.preamble(PROBE_BITS), UI / 2,
                                                     probe_stop, temp, step), counter)
     probe = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
-    phase = eye_centre(probe["time"], probe["la"], 2 * RAMP)
+    phase = eye_centre(probe["time"], probe["la"], 3 * UI)
 
     # PRBS7 run with the clocks at eye centre
     stop = (bits.size + TAIL_BITS) * UI

@@ -20,7 +20,11 @@ CELLS      = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "dem
 CHANNEL    = "long"
 PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its start
 READ_AFTER = 250e-12              # sampler output read after its clock edge
-TRAN_MAX   = 10e-12           # with gear; trapezoidal at 10 ps lost its step in the CTLE
+
+# Integration method and largest step, tried in turn. A run now and then
+# loses its step in an input pair when the data arrive; the next setting
+# usually gets through.
+LADDER = [("gear", 10e-12), ("trap", 5e-12), ("gear", 4e-12)]
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -97,10 +101,28 @@ def lane_deck(run, bits, ctle_code, pi_code, loads):
         for supply, present in (("vcc", has_vcc), ("vdd", has_vdd)):
             if present:
                 measures.append(f".meas tran i_{name}_{supply} avg i(vi_{name}_{supply}) {window}")
-    body = "\n".join([deck.text(), *measures, ".options method=gear", ".control",
-                      f"tran {characterise.TRAN_STEP:g} {run.stop:.6g} 0 {TRAN_MAX:g}",
-                      f"wrdata lane.dat {' '.join(vectors)}", ".endc"])
-    return deck, body, [vector[2:-1] for vector in vectors]
+    bodies = ["\n".join([f".options rshunt=1e9 method={method}", deck.text(), *measures, ".control",
+                          f"tran {characterise.TRAN_STEP:g} {run.stop:.6g} 0 {largest:g}",
+                          f"wrdata lane.dat {' '.join(vectors)}", ".endc"])
+              for method, largest in LADDER]
+    return deck, bodies, [vector[2:-1] for vector in vectors]
+
+
+def run_lane(bodies):
+    """The lane transient with each setting of LADDER in turn.
+
+    Each attempt has its own folder (lane, lane_1, ...), so the log of a
+    lost step is kept beside the run that followed it.
+    """
+    channel_file = characterise.channel_file(f"channel_{CHANNEL}")
+    for attempt, body in enumerate(bodies):
+        name = "lane" if attempt == 0 else f"lane_{attempt}"
+        try:
+            folder, log = spice.run(name, body, includes=[channel_file])
+            return folder, log, attempt
+        except spice.SimulationError:
+            if attempt == len(bodies) - 1:
+                raise
 
 
 def instance_power(deck, values, vcc, vdd):
@@ -245,9 +267,9 @@ def main(argv=None):
     figures["arrival_ns"] = 1e9 * arrival
     figures["bits_simulated"] = run.bits
 
-    deck, body, names = lane_deck(run, bits, ctle_code, pi_code, loads)
-    folder, log = characterise.simulate("lane", body,
-                                        includes=[characterise.channel_file(f"channel_{CHANNEL}")])
+    deck, bodies, names = lane_deck(run, bits, ctle_code, pi_code, loads)
+    folder, log, attempt = run_lane(bodies)
+    figures["lane_attempt"] = attempt
     values = spice.measures(log)
     table = spice.load_table(folder / "lane.dat", names)
     if table["time"][-1] < run.stop * 0.999:

@@ -1,10 +1,12 @@
-# Lane run time
+# Lane run time and step losses
 
 ## 1. Failure
 
 The lane bench took 723 CPU seconds at the typical corner in its first
-complete run, against a plan of about 480. The transient of 260 bits
-alone took 9.6 minutes at a 5 ps largest step.
+complete run, against a plan of about 480. The transient of 260 bits alone
+took 9.6 minutes at a 5 ps largest step. Later runs with a 10 ps largest
+step lost their time step in the input pair of the CTLE or the LA as the
+data arrived (3.8 ns and 4.9 ns into the run).
 
 ## 2. Cause
 
@@ -12,13 +14,14 @@ The lane holds about 1,200 devices. The four interpolators contribute 484
 sg13_lv MOS devices, most of them in the code decode, which stays static in
 the lane but is still evaluated at every time point, and deser and wclk
 another 234. The PSP and rppd models run through OSDI and cost most of the
-time. A largest step of 2 ps cost about 35 s a nanosecond, 5 ps about 22 s.
+time. A largest step of 2 ps cost about 35 s a nanosecond, 5 ps about 22 s
+and 10 ps with gear integration about 20 s. The step losses come with the
+kit's self-heating HBT model, which also upsets the first Newton pass.
 
 ## 3. Fix
 
-The lane transient runs with gear integration and a 10 ps largest step.
-The trapezoidal rule at 10 ps lost its step in the CTLE's input pair when
-the data arrived. The characterisation uses bench references for the tail
-currents where no VCM is needed, and the pin-load run starts its ramps as
-soon as the latches' rails are up. The bench still runs over its plan. The
-decode of the interpolator is the largest remaining share.
+The lane transient tries gear at 10 ps, the trapezoidal rule at 5 ps and
+gear at 4 ps in turn, and prints which one ran as lane_attempt. The
+pin-load run uses bench references for the tail currents and starts its
+ramps as soon as the latches' rails are up. The bench still runs over its
+plan, and the interpolator's decode is the largest share left.
