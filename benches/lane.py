@@ -21,10 +21,10 @@ CHANNEL    = "long"
 PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its start
 READ_AFTER = 250e-12              # sampler output read after its clock edge
 
-# Integration method and largest step, tried in turn. A run now and then
-# loses its step in an input pair when the data arrive; the next setting
-# usually gets through.
-LADDER = [("gear", 10e-12), ("trap", 5e-12), ("gear", 4e-12)]
+# Integration method and largest step, tried in turn. Gear at 10 ps is a
+# little faster but has lost its step in the LA's input pair as the data
+# arrived, so it only follows.
+LADDER = [("trap", 5e-12), ("gear", 10e-12), ("gear", 4e-12)]
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt

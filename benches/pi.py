@@ -13,26 +13,31 @@ from fanburst import interpolator, spice, wave  # noqa: E402
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
-PERIOD       = interpolator.PERIOD
-STEP         = PERIOD / interpolator.CODES
-CLOCK_EDGE   = 20e-12
-CLOCK_OPEN   = 0.8           # V per side behind 50 ohm
-CLOCK_START  = 0.2e-9
-TSTEP        = "5p"
-CODE_EDGE    = 20e-12
-CODE_SOURCE  = 100           # ohm, a CMOS output
-CODE_SKEW    = 20e-12
-SETTLE       = 5             # periods at code 0 before the sweep
-HOLD         = 2             # periods a code in the sweep
-CHANGE_AFTER = 40e-12        # code change after the output's rising edge
-SKEW_CASES   = [(31, 32), (63, 64), (95, 96), (127, 0), (15, 16)]
-SKEW_BEFORE  = 4
-SKEW_AFTER   = 3
-PINS         = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
+PERIOD        = interpolator.PERIOD
+STEP          = PERIOD / interpolator.CODES
+CLOCK_EDGE    = 20e-12
+CLOCK_OPEN    = 0.8          # V per side behind 50 ohm
+CLOCK_START   = 0.2e-9
+RAMP          = 1e-9         # latch supplies
+TSTEP         = "5p"
+CODE_EDGE     = 20e-12
+CODE_SOURCE   = 100          # ohm, a CMOS output
+SETTLE        = 5            # periods at code 0 before the sweep
+DELAY_GUESS   = 100e-12      # bench phase to output, for placing the code changes
+DELAY_SPAN    = 80e-12       # largest allowed miss of that guess
+LEAD          = 150e-12      # code change ahead of the previous code's edge
+BOUNDARY_HOLD = 4            # periods for a code entered across a quadrant
+MANY_BITS     = 3            # weight bits changed that earn a code two periods
+CODE_SKEW     = 20e-12
+SKEW_CASES    = [(31, 32), (63, 64), (95, 96), (127, 0), (15, 16)]
+SKEW_BEFORE   = 5
+SKEW_AFTER    = 5
+CHANGE_AFTER  = 40e-12       # skew run: code change after the output's rising edge
+PINS          = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
 
 # s1 and w4 lead the other bits, so 15 to 16 passes through 31 and both
 # double quadrant steps pass through the wrong I sign
-LATE_PINS    = {"s0", "w0", "w1", "w2", "w3"}
+LATE_PINS     = {"s0", "w0", "w1", "w2", "w3"}
 
 
 # ----------------------------------------------------------------------------
@@ -42,9 +47,9 @@ LATE_PINS    = {"s0", "w0", "w1", "w2", "w3"}
 def phase_source(name, degrees):
     start = CLOCK_START + degrees / 360 * PERIOD - CLOCK_EDGE / 2
     width = PERIOD / 2 - CLOCK_EDGE
-    low, high = f"{{vcc-{CLOCK_OPEN}}}", "{vcc}"
-    return (f"V{name}p s{name}p 0 PULSE({low} {high} {start:.6g} {CLOCK_EDGE} {CLOCK_EDGE} {width:.6g} {PERIOD})\n"
-            f"V{name}n s{name}n 0 PULSE({high} {low} {start:.6g} {CLOCK_EDGE} {CLOCK_EDGE} {width:.6g} {PERIOD})\n"
+    timing = f"{start:.6g} {CLOCK_EDGE} {CLOCK_EDGE} {width:.6g} {PERIOD}"
+    return (f"V{name}p s{name}p vcc PULSE({-CLOCK_OPEN} 0 {timing})\n"
+            f"V{name}n s{name}n vcc PULSE(0 {-CLOCK_OPEN} {timing})\n"
             f"R{name}p s{name}p c{name}p 50\n"
             f"R{name}n s{name}n c{name}n 50\n")
 
@@ -72,16 +77,20 @@ def deck(schedule, stop, skew=0.0):
 * ----------------------------------------------------------------------------
 * Supplies and bias references
 * ----------------------------------------------------------------------------
+* The latches of the load start on a ramped supply, because the operating
+* point of the full deck fails with them at full supply. The interpolator and
+* the clock receivers start at full supply, as in the lane.
 Vcc    vcc    0      {{vcc}}
 Vpi    vpi    0      {{vcc}}
 Vrx    vrx    0      {{vcc}}
 Vdd    vdd    0      {{vdd}}
+Vlat   vlat   0      PWL(0 0 {RAMP} {{vcc}})
 Ipi    vpi    ibp    50u
 Irxi   vrx    ibi    50u
 Irxq   vrx    ibq    50u
-Isa    vcc    ibsa   50u
-Isb    vcc    ibsb   50u
-Idv    vcc    ibd    50u
+Isa    vlat   ibsa   PWL(0 0 {RAMP} 50u)
+Isb    vlat   ibsb   PWL(0 0 {RAMP} 50u)
+Idv    vlat   ibd    PWL(0 0 {RAMP} 50u)
 
 * ----------------------------------------------------------------------------
 * Bench phases 0/180 and 90/270 into two clock receivers
@@ -100,15 +109,15 @@ Xpi    ip in qp qn outp outn s0 s1 w0 w1 w2 w3 w4 ibp vpi vdd 0 pi
 * ----------------------------------------------------------------------------
 * Load: two sampler clocks of opposite polarity and the divider's clocks
 * ----------------------------------------------------------------------------
-Vda    da     0      {{vcc}}
-Vdb    db     0      {{vcc-0.275}}
-Xsa    da db outp outn qap qan ibsa vcc 0 sampler
-Xsb    da db outn outp qbp qbn ibsb vcc 0 sampler
-Xdv    outn outp outp outn oap oan obp obn ocp ocn ibd vcc 0 divider
+Vda    da     vlat   0
+Vdb    db     vlat   -0.275
+Xsa    da db outp outn qap qan ibsa vlat 0 sampler
+Xsb    da db outn outp qbp qbn ibsb vlat 0 sampler
+Xdv    outn outp outp outn oap oan obp obn ocp ocn ibd vlat 0 divider
 
 .control
 tran {TSTEP} {stop:.6g}
-wrdata pi.txt v(cip)-v(cin) v(outp)-v(outn) i(vpi) i(vrx)
+wrdata pi.txt v(cip)-v(cin) v(outp)-v(outn) i(vpi) i(vdd) i(vrx)
 .endc
 """
 
@@ -119,7 +128,9 @@ wrdata pi.txt v(cip)-v(cin) v(outp)-v(outn) i(vpi) i(vrx)
 
 def simulate(name, schedule, stop, skew=0.0):
     folder, _ = spice.run(name, deck(schedule, stop, skew))
-    table = spice.load_table(folder / "pi.txt", ["reference", "output", "pi", "rx"])
+    table = spice.load_table(folder / "pi.txt", ["reference", "output", "pi", "pi_vdd", "rx"])
+    if table["time"][-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{name}: transient ended at {table['time'][-1]:.4g} s")
     reference = wave.crossings(table["time"], table["reference"], 0.0, +1)
     edges = wave.crossings(table["time"], table["output"], 0.0, +1)
     if reference.size < 3 or edges.size < 3:
@@ -127,28 +138,48 @@ def simulate(name, schedule, stop, skew=0.0):
     return table, reference, edges
 
 
-def insertion_delay():
-    """Delay from the bench phase to the output at code 0, output swing and supply currents."""
-    stop = CLOCK_START + (SETTLE + 1) * PERIOD
-    table, reference, edges = simulate("delay", [(0.0, 0)], stop)
-    last = edges[-1]
-    delay = (last - reference[reference <= last][-1]) % PERIOD
-    late = table["time"] > stop - 2 * PERIOD
-    swing = np.ptp(table["output"][late]) / 2
-    currents = (-np.mean(table["pi"][late]), -np.mean(table["rx"][late]) / 2)
-    return delay, swing, currents
+def sweep_schedule():
+    """Code changes and measuring windows for all 128 codes.
 
-
-def sweep(delay):
-    """Phase table over the 128 codes, one code a period."""
+    Each code is held one period, two when MANY_BITS or more weight bits
+    change, or BOUNDARY_HOLD periods when it is entered across a quadrant. The change comes LEAD ahead of the previous code's
+    expected edge, so the decode moves the weights just after that edge and
+    the summing node has most of a period to settle before the measured one.
+    """
     first = CLOCK_START + SETTLE * PERIOD
-    changes = [first + code * HOLD * PERIOD + delay + code * STEP + CHANGE_AFTER
-               for code in range(interpolator.CODES)]
-    schedule = [(0.0, 0)] + [(time, code) for code, time in enumerate(changes)][1:]
-    stop = changes[-1] + (HOLD + 0.5) * PERIOD
-    _, reference, edges = simulate("sweep", schedule, stop)
-    windows = [(time + (HOLD - 1) * PERIOD, time + HOLD * PERIOD) for time in changes]
-    return interpolator.phase_table(edges, reference, windows)
+    schedule, windows = [(0.0, 0)], []
+    periods = 0
+    for code in range(interpolator.CODES):
+        moved = bin(interpolator.switches(code).weight ^ interpolator.switches((code - 1) % interpolator.CODES).weight).count("1")
+        hold = BOUNDARY_HOLD if code % interpolator.UNITS == 0 else 1 + (moved >= MANY_BITS)
+        edge = first + periods * PERIOD + DELAY_GUESS + code * STEP
+        if code:
+            schedule.append((edge - LEAD, code))
+        periods += hold
+        last = first + periods * PERIOD + DELAY_GUESS + code * STEP
+        windows.append((last - PERIOD / 2, last + PERIOD / 2))
+    stop = windows[-1][1] + PERIOD / 4
+    return schedule, windows, stop
+
+
+def sweep():
+    """Phase table over the 128 codes, with the settled delay, swing and currents."""
+    schedule, windows, stop = sweep_schedule()
+    table, reference, edges = simulate("sweep", schedule, stop)
+
+    # code 0 settled before the first change
+    begin, end = CLOCK_START + (SETTLE - 2) * PERIOD, schedule[1][0]
+    settled = (table["time"] > begin) & (table["time"] < end)
+    inside = edges[(edges > begin) & (edges < end)]
+    if inside.size == 0:
+        raise spice.SimulationError("sweep: no output edge at code 0")
+    delay = (inside[-1] - reference[reference <= inside[-1]][-1]) % PERIOD
+    if abs(delay - DELAY_GUESS) > DELAY_SPAN:
+        raise spice.SimulationError(f"sweep: delay {delay * 1e12:.1f} ps is too far from the "
+                                    f"{DELAY_GUESS * 1e12:.0f} ps that places the code changes")
+    swing = np.ptp(table["output"][settled]) / 2
+    currents = {name: -float(np.mean(table[name][settled])) for name in ("pi", "pi_vdd", "rx")}
+    return interpolator.phase_table(edges, reference, windows), delay, swing, currents
 
 
 def skew_steps(delay):
@@ -160,7 +191,7 @@ def skew_steps(delay):
             schedule.append((time, before))
             time += SKEW_BEFORE * PERIOD
         schedule.append((time, after))
-        windows.append((time - 2 * PERIOD, time + SKEW_AFTER * PERIOD))
+        windows.append((time - PERIOD, time + SKEW_AFTER * PERIOD))
         time += SKEW_AFTER * PERIOD
     _, _, edges = simulate("skew", schedule, time + PERIOD / 2, CODE_SKEW)
     worst = 0.0
@@ -178,8 +209,7 @@ def skew_steps(delay):
 
 def main():
     corner = spice.corner()
-    delay, swing, (pi_current, rx_current) = insertion_delay()
-    table = sweep(delay)
+    table, delay, swing, currents = sweep()
     step = interpolator.steps(table)
     figures = {
         "monotonic_codes": interpolator.monotonic_count(table),
@@ -188,8 +218,8 @@ def main():
         "step_max_ps":     float(step.max() * 1e12),
         "delay_ps":        float(delay * 1e12),
         "swing_mv":        float(swing * 1e3),
-        "pi_mw":           float(pi_current * corner["vcc"] * 1e3),
-        "clkrx_mw":        float(rx_current * corner["vcc"] * 1e3),
+        "pi_mw":           1e3 * (currents["pi"] * corner["vcc"] + currents["pi_vdd"] * corner["vdd"]),
+        "clkrx_mw":        1e3 * currents["rx"] / 2 * corner["vcc"],
     }
     if corner["name"] == "tt" and not corner["seed"]:
         figures["skew_max_steps"] = skew_steps(delay)

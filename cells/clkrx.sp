@@ -21,10 +21,13 @@ XRl2  vcc   outn  vss  rppd w=4u l=2u
 * ----------------------------------------------------------------------------
 * Tail and bias
 * ----------------------------------------------------------------------------
+* The tail is a resistor because an npn tail biased from ibias saturates
+* while VCC ramps up. The bench sets the input common mode, so the tail
+* node sits one VBE below it. ibias is only terminated, so the bias output
+* stays in its working range.
+XRt   tail  vss   vss  rppd w=4u l=11.9u        $ 790 ohm, 1.8 mA at 1.42 V
 XQb   ibias ibias eb   vss npn13G2 Nx=1
-XRb   eb    vss   vss  rppd w=1u l=19u          $ 5 k, 250 mV sets the ratio
-XQt   tail  ibias et   vss npn13G2 Nx=4
-XRt   et    vss   vss  rppd w=10u l=3u          $ 1.8 mA tail
+XRb   eb    vss   vss  rppd w=1u l=19u          $ 5 k
 
 * ----------------------------------------------------------------------------
 * Wiring

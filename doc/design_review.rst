@@ -166,3 +166,32 @@ the run or pending row that carries it.
        rises (deser bench at ff), and the logic's flow must be constrained with
        those minimum and maximum output delays at the matching corners.
      - pending row ``deser_logic_timing``
+
+3. Changes to the plan during design
+====================================
+
+Two changes made while the cells were designed depart from the plan. Neither
+has had a review of its own yet, so both stand in the pending list under
+``plan_changes_review``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The CTLE's pMOS switch wells are tied to their own emitter nodes instead
+       of VDD, and stage 2's emitters sit at 1.0 to 1.25 V.
+     - With VDD absent at power-up the wells tied to VDD forward-biased and
+       pulled the collectors down, and 20 ps code edges kicked the emitters to
+       1.61 V (doc/notes/ctle-switch-wells.md, ctle-code-change.md).
+     - stress bench front fixture at every corner, ctle bench
+   * - Loads that the lane does not instantiate as cells (the other demux and
+       deserialiser clock inputs, the divider's clock inputs on three
+       interpolators) are capacitors sized from a pin-load run of the real
+       cells.
+     - The lane's CPU time. A capacitor does not carry a latch's
+       bias-dependent input load, which the divider note describes.
+     - lane prints each stand-in load in fF; the pending row
+       ``stream_group_timing``

@@ -20,8 +20,9 @@ kit's self-heating HBT model, which also upsets the first Newton pass.
 
 ## 3. Fix
 
-The lane transient tries gear at 10 ps, the trapezoidal rule at 5 ps and
-gear at 4 ps in turn, and prints which one ran as lane_attempt. The
+The lane transient tries the trapezoidal rule at 5 ps, gear at 10 ps and
+gear at 4 ps in turn, each in its own folder, and prints which one ran as
+lane_attempt. The
 pin-load run uses bench references for the tail currents and starts its
 ramps as soon as the latches' rails are up. The bench still runs over its
 plan, and the interpolator's decode is the largest share left.
