@@ -29,21 +29,17 @@ DEMUXES     = 4              # on each of ob and oc
 # The HBT model now and then stops a run with a timestep too small, near a
 # fast edge. Such a run is repeated with tighter settings, and the bench
 # prints how many repeats were needed.
-SETTINGS = [(".options method=gear", "10p"),
-            (".options method=trap reltol=1e-4", "5p"),
-            (".options method=gear reltol=1e-4", "2p")]
+SETTINGS = [{"<options>": ".options method=gear",             "<step>": "10p"},
+            {"<options>": ".options method=trap reltol=1e-4", "<step>": "5p"},
+            {"<options>": ".options method=gear reltol=1e-4", "<step>": "2p"}]
 retries = 0
 
 
 def simulate(name, body):
     global retries
-    for index, (options, step) in enumerate(SETTINGS):
-        try:
-            return spice.run(name, body.replace("<options>", options).replace("<step>", step))
-        except spice.SimulationError:
-            if index == len(SETTINGS) - 1:
-                raise
-            retries += 1
+    folder, log, attempt = spice.run_first(name, body, SETTINGS)
+    retries += attempt
+    return folder, log
 
 
 def deck():

@@ -13,17 +13,11 @@ STOP = 5e9
 # NaN, and the gmin stepping that follows now and then reports a failed stage
 # before it converges. Each deck is therefore tried with a short list of node
 # shunts to ground, all far above any impedance in the cells.
-AIDS = ["rshunt=1e9", "rshunt=1e10", "rshunt=1e8", "rshunt=1e11"]
+AIDS = [{"{aid}": aid} for aid in ("rshunt=1e9", "rshunt=1e10", "rshunt=1e8", "rshunt=1e11")]
 
 
 def run(name, body):
-    for attempt, aid in enumerate(AIDS):
-        try:
-            folder, log = spice.run(name, body.replace("{aid}", aid))
-            return folder, log, attempt
-        except spice.SimulationError:
-            if attempt == len(AIDS) - 1:
-                raise
+    return spice.run_first(name, body, AIDS)
 
 
 def deck(code):

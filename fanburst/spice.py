@@ -84,6 +84,25 @@ def run(name, body, title=None, folder=None, includes=()):
     return folder, log
 
 
+def run_first(name, body, variants):
+    """Run body with each set of placeholder replacements in turn until one
+    simulates, for decks that need a gentler integration setting now and then.
+
+    Returns the folder, the log and the index of the variant that ran; the
+    last variant's failure is raised.
+    """
+    for attempt, replacements in enumerate(variants):
+        text = body
+        for key, value in replacements.items():
+            text = text.replace(key, value)
+        try:
+            folder, log = run(name, text)
+            return folder, log, attempt
+        except SimulationError:
+            if attempt == len(variants) - 1:
+                raise
+
+
 def errors(log):
     """Lines of an ngspice log that void the run.
 

@@ -40,3 +40,27 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.corner()
+
+
+def test_run_first_falls_back_in_order(monkeypatch):
+    seen = []
+
+    def fake_run(name, text):
+        seen.append(text)
+        if "gear" not in text:
+            raise spice.SimulationError("timestep too small")
+        return "folder", "log"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    variants = [{"<m>": "trap"}, {"<m>": "gear"}, {"<m>": "never"}]
+    assert spice.run_first("x", "method=<m>", variants) == ("folder", "log", 1)
+    assert seen == ["method=trap", "method=gear"]
+
+
+def test_run_first_raises_the_last_failure(monkeypatch):
+    def fake_run(name, text):
+        raise spice.SimulationError(text)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError, match="b"):
+        spice.run_first("x", "<k>", [{"<k>": "a"}, {"<k>": "b"}])
