@@ -4,7 +4,7 @@
 # ============================================================================
 import sys
 
-from fanburst import spice
+from fanburst import measure, spice
 
 OUTPUTS     = 32
 UNIT        = 50e-6
@@ -55,31 +55,12 @@ def deck(vcc):
     return "\n".join(lines)
 
 
-def figures(values, vcc):
-    """Worst output and vcm errors in percent, from the printed operating points."""
-    current_error = 0.0
-    vcm_error = 0.0
-    for name, high, _ in CASES:
-        keys = [f"{name}_vcm", f"{name}_vbe", f"{name}_power", f"{name}_level"]
-        keys += [f"{name}_i{i}" for i in range(OUTPUTS)]
-        missing = [key for key in keys if key not in values]
-        if missing:
-            raise spice.SimulationError(f"bias: no value for {', '.join(missing[:4])}")
-        if abs(values[f"{name}_level"] - level(vcc, high)) > 1e-3:
-            raise spice.SimulationError(f"bias: case {name} ran at the wrong load level")
-        for i in range(OUTPUTS):
-            error = abs(values[f"{name}_i{i}"] / UNIT - 1.0) * 100
-            current_error = max(current_error, error)
-        design = TAP + values[f"{name}_vbe"]
-        vcm_error = max(vcm_error, abs(values[f"{name}_vcm"] / design - 1.0) * 100)
-    return current_error, vcm_error
-
-
 def main():
     vcc = spice.corner()["vcc"]
     _, log = spice.run("bias", deck(vcc))
     values = spice.measures(log)
-    current_error, vcm_error = figures(values, vcc)
+    levels = {name: level(vcc, high) for name, high, _ in CASES}
+    current_error, vcm_error = measure.bias_errors(values, levels, OUTPUTS, UNIT, TAP)
 
     result = {
         "error_pct":         max(current_error, vcm_error),

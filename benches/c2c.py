@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from fanburst import prbs, spice, wave  # noqa: E402
+from fanburst import measure, prbs, spice, wave  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -106,26 +106,6 @@ meas tran ivdd avg i(Vdut) from={START * 1e9:.3f}n to={stop * 1e9:.3f}n
 """
 
 
-def data_errors(bits, folder, vdd):
-    table = spice.load_table(folder / "data.txt", ["out"])
-    time, out = table["time"], table["out"]
-    starts = START + np.arange(len(bits)) * BIT + EDGE / 2
-    changes = starts[1:][np.diff(bits) != 0]
-    crossings = wave.crossings(time, out, 0.5 * vdd)
-    if crossings.size < 0.5 * changes.size:
-        raise spice.SimulationError(f"data output crossed {crossings.size} times "
-                                    f"for {changes.size} input edges")
-    before = np.searchsorted(changes, crossings) - 1
-    delay = float(np.median(crossings[before >= 0] - changes[before[before >= 0]]))
-    if not 0 < delay < BIT:
-        raise spice.SimulationError(f"data delay {delay * 1e12:.0f} ps is outside one bit")
-    instants = starts + delay + BIT / 2
-    keep = instants < time[-1]
-    received = wave.sample(time, out, instants[keep], 0.5 * vdd)
-    errors, count, _ = prbs.compare(bits[LEAD_BITS:], received[LEAD_BITS:], 1)
-    return errors, count, delay
-
-
 # ----------------------------------------------------------------------------
 # Clock converter
 # ----------------------------------------------------------------------------
@@ -181,7 +161,9 @@ def main():
 
     folder, log = spice.run("c2c_data", data_deck(bits))
     data_values = spice.measures(log)
-    errors, count, delay = data_errors(bits, folder, corner["vdd"])
+    table = spice.load_table(folder / "data.txt", ["out"])
+    errors, count, delay = measure.data_errors(bits, table, corner["vdd"],
+                                               START, BIT, EDGE, LEAD_BITS)
 
     folder, log = spice.run("c2c_clock", clock_deck())
     clock_values = spice.measures(log)

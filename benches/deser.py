@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from fanburst import prbs, spice, wave  # noqa: E402
+from fanburst import measure, prbs, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -104,21 +104,6 @@ meas tran iwclk avg i(Vwclk) from={START * 1e9:.3f}n to={stop * 1e9:.3f}n
 """
 
 
-def read_words(folder, vdd):
-    """q0..q3 as the logic reads them, on each rising word clock edge."""
-    table = spice.load_table(folder / "deser.txt", ["wck", "q0", "q1", "q2", "q3"])
-    time = table["time"]
-    edges = wave.crossings(time, table["wck"], 0.5 * vdd, +1)
-    if edges.size < SKIP_WORDS + 32:
-        raise spice.SimulationError(f"only {edges.size} word clock edges")
-    edges = edges[SKIP_WORDS:]
-    words = [wave.sample(time, table[f"q{index}"], edges, 0.5 * vdd) for index in range(4)]
-    periods = np.diff(edges)
-    if np.any(np.abs(periods - 4 * BIT) > 0.1 * BIT):
-        raise spice.SimulationError("word clock is not a quarter of the bit clock")
-    return np.stack(words, axis=1)
-
-
 def main():
     corner = spice.corner()
     bits = np.concatenate([prbs.preamble(LEAD_BITS), prbs.prbs7(PRBS_BITS)])
@@ -126,7 +111,8 @@ def main():
     values = spice.measures(log)
 
     # q0 holds the earliest bit of each word
-    stream = read_words(folder, corner["vdd"]).ravel()
+    table = spice.load_table(folder / "deser.txt", ["wck", "q0", "q1", "q2", "q3"])
+    stream = measure.read_words(table, corner["vdd"], BIT, SKIP_WORDS).ravel()
     errors, count, _ = prbs.compare(bits, stream, MAX_LAG)
 
     spice.report({

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fanburst import prbs, spice, wave
+from fanburst import measure, prbs, spice, wave
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -131,21 +131,6 @@ def deck(bits, eye_phase, stop, temp, step):
 
 
 # ----------------------------------------------------------------------------
-# Eye centre from the amplifier output crossings
-# ----------------------------------------------------------------------------
-
-def eye_centre(time, value, start):
-    """Phase within the UI (s) half a UI from the mean crossing phase."""
-    edges = wave.crossings(time, value, 0.0)
-    edges = edges[edges > start]
-    if edges.size < 8:
-        raise spice.SimulationError(f"only {edges.size} crossings at the LA output")
-    angle = 2 * np.pi * edges / UI
-    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
-    return ((mean / (2 * np.pi)) * UI + UI / 2) % UI
-
-
-# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -170,7 +155,7 @@ def main():
     folder, _ = simulate("probe", lambda step: deck(prbs.preamble(PROBE_BITS), UI / 2,
                                                     probe_stop, temp, step), counter)
     probe = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
-    phase = eye_centre(probe["time"], probe["la"], 3 * UI)
+    phase = measure.eye_centre(probe["time"], probe["la"], 3 * UI, UI)
 
     # PRBS7 run with the clocks at eye centre
     stop = (bits.size + TAIL_BITS) * UI
@@ -180,7 +165,7 @@ def main():
     if icc is None:
         raise spice.SimulationError("supply current was not measured")
 
-    centre = eye_centre(table["time"], table["la"], SETTLE_BITS * UI)
+    centre = measure.eye_centre(table["time"], table["la"], SETTLE_BITS * UI, UI)
 
     decisions = []
     for sampler, (pair, sign) in {"d0": (0, 0), "d1": (2, 0), "d2": (0, 1), "d3": (2, 1)}.items():
