@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from fanburst import measure, prbs, spice, wave  # noqa: E402
+from fanburst import measure, prbs, spice, stimulus, wave  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -35,28 +35,8 @@ LOGIC_PIN    = 5e-15
 DATA_WIRE    = 5e-15
 
 
-def levels_pwl(levels, period, edge, start, high="0", low=f"{-SWING}"):
-    """PWL text of a stream of 0/1 levels, one level a period, with linear
-    edges that start at each period boundary."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] == levels[index - 1]:
-            continue
-        time = start + index * period
-        points += [(time, levels[index - 1]), (time + edge, levels[index])]
-    return " ".join(f"{time * 1e12:.2f}p {high if level else low}" for time, level in points)
-
-
 def cml_source(name, plus, minus, levels, period):
-    """A differential CML stream behind SOURCE ohm per side, high at vcc
-    and SWING below it."""
-    inverse = [1 - level for level in levels]
-    return f"""
-V{name}p  {name}_sp vcc    PWL({levels_pwl(levels, period, EDGE, START)})
-V{name}n  {name}_sn vcc    PWL({levels_pwl(inverse, period, EDGE, START)})
-R{name}p  {name}_sp {plus}  {SOURCE}
-R{name}n  {name}_sn {minus} {SOURCE}
-"""
+    return stimulus.cml_source(name, plus, minus, levels, period, EDGE, START, SWING, SOURCE)
 
 
 def supplies():
@@ -79,7 +59,7 @@ Ibias  vcdut  ibias  50u
 def data_deck(bits):
     stop = START + (len(bits) + 1) * BIT
     clock = [index % 2 for index in range(2 * len(bits) + 4)]
-    clock_points = levels_pwl(clock, BIT / 2, BENCH_EDGE, START, "{vdd}", "0")
+    clock_points = stimulus.levels_pwl(clock, BIT / 2, BENCH_EDGE, START, "{vdd}", "0")
     return supplies() + f"""
 * ----------------------------------------------------------------------------
 * Stimulus

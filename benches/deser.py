@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from fanburst import measure, prbs, spice  # noqa: E402
+from fanburst import measure, prbs, spice, stimulus  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -36,27 +36,8 @@ LOGIC_PIN    = 5e-15
 DATA_WIRE    = 5e-15
 
 
-def levels_pwl(levels, period, start):
-    """PWL text of a stream of 0/1 levels, one level a period, high at 0 V
-    and SWING below, with linear edges that start at period boundaries."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] == levels[index - 1]:
-            continue
-        time = start + index * period
-        points += [(time, levels[index - 1]), (time + EDGE, levels[index])]
-    return " ".join(f"{time * 1e12:.2f}p {0.0 if level else -SWING}" for time, level in points)
-
-
 def cml_source(name, plus, minus, levels, period):
-    """A differential CML stream behind SOURCE ohm per side, high at vcc."""
-    inverse = [1 - level for level in levels]
-    return f"""
-V{name}p  {name}_sp vcc    PWL({levels_pwl(levels, period, START)})
-V{name}n  {name}_sn vcc    PWL({levels_pwl(inverse, period, START)})
-R{name}p  {name}_sp {plus}  {SOURCE}
-R{name}n  {name}_sn {minus} {SOURCE}
-"""
+    return stimulus.cml_source(name, plus, minus, levels, period, EDGE, START, SWING, SOURCE)
 
 
 def deck(bits):
