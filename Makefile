@@ -6,7 +6,7 @@ CONFIG  := signoff/fanburst.toml
 CORNER  ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup build test channels plots lane lane-behav bench signoff check pending clean
+.PHONY: setup build test channels plots eye lane lane-behav bench signoff check pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -22,6 +22,11 @@ channels:
 
 plots:
 	$(PYTHON) -m fanburst.channel --plot
+
+# Eye plot from the last `make lane` run at CORNER
+eye:
+	$(PYTHON) -m fanburst.plots build/signoff/fanburst.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png \
+	    --title "CTLE output eye, $(CORNER), long channel (lane run)"
 
 # The committed channel subcircuits must equal the ones generated from source.
 build:

@@ -35,6 +35,10 @@ The figures below come from one full run of `.ci/run` (`signoff run signoff/fanb
 | Largest npn13G2 base-collector forward bias | at most 0.4 V | 0.388 V | 0.380 V | 0.435 V (missed) |
 | Largest voltage across an sg13_lv device | at most 1.32 V | 1.26 V | 1.21 V | 1.30 V |
 
+The eye below is the transistor CTLE output at tt over the 143 counted bits, with the model's prediction for the same bits, drawn by `make eye` from the lane run of `make lane` (2026-12-20, the same figures as the table).
+
+![CTLE output eye at tt](doc/lane_eye_tt.png)
+
 The transistor lane at tt simulates 260 bits and took 753 CPU seconds in that run. The whole sign-off took 113 CPU minutes (16 minutes on eight cores), with the ff lane stopping early. The model rows (lock and tracking), the logic and its flow are not built yet. A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons. CI prints that list after every run.
@@ -52,7 +56,7 @@ Two commands do all the set-up on a fresh machine (the Python packages are insta
 | `make lane` | runs the transistor lane over the long channel at the typical corner (`CORNER=ss` or `ff` for the others) |
 | `make check` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make check` is the test command that CI runs (`.ci/run`). `make bench BENCH=pi CORNER=ff` runs one block bench at one corner, `make lane-behav` runs the behavioural lane, and `make channels` regenerates the channel subcircuits in `channels/`.
+`make check` is the test command that CI runs (`.ci/run`). `make bench BENCH=pi CORNER=ff` runs one block bench at one corner, `make lane-behav` runs the behavioural lane, and `make channels` regenerates the channel subcircuits in `channels/`, and `make eye` draws the CTLE output eye of the last lane run.
 
 ## 4. Repository
 
