@@ -4,8 +4,8 @@
 
 The divider bench with its eight demux loads stopped before any figure was
 made. Its operating point reported that dynamic gmin stepping failed, which
-the deck runner treats as an error, although true gmin stepping then
-converged. Later runs stopped in transient with a timestep too small in an
+the deck runner then treated as an error, although true gmin stepping
+converged. The runner now accepts such a recovered stage. Later runs stopped in transient with a timestep too small in an
 npn13G2, at ff during the supply ramp and at ss in the bench's own clock
 followers.
 

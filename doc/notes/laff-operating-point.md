@@ -4,8 +4,8 @@
 
 With the mismatch models the bench stopped before its first time point.
 At ss every sample reported that dynamic gmin stepping failed, which the
-spice runner treats as a failed run, although true gmin stepping then
-converged. A second kind of stop came later in the run: at ss with mismatch
+spice runner then treated as a failed run, although true gmin stepping
+converged. The runner now accepts such a recovered stage. A second kind of stop came later in the run: at ss with mismatch
 the transient reported a timestep too small in an HBT of the LA input pair
 or of a sampler, each time at a clock source corner.
 

@@ -7,7 +7,8 @@ operating point. Dynamic gmin stepping, true gmin stepping and source
 stepping all failed, and the transient stopped at its first time point in
 the CTLE's input pair. A front-end AC deck whose LA drove eight samplers
 converged only after dynamic gmin stepping had reported a failure, which the
-spice runner rightly treats as a failed run.
+spice runner then treated as a failed run. The runner now accepts a stepping
+failure that a later stage recovers.
 
 ## 2. Cause
 
