@@ -39,7 +39,7 @@ The eye below is the transistor CTLE output at tt over the 143 counted bits, wit
 
 ![CTLE output eye at tt](doc/lane_eye_tt.png)
 
-The transistor lane at tt simulates 260 bits and took 753 CPU seconds in that run. The whole sign-off took 113 and 126 CPU minutes in two runs of the same code (16 and 18 minutes on eight cores), with the ff lane stopping early, which is over the 120 CPU minutes planned. The model rows (lock and tracking), the logic and its flow are not built yet. A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate.
+The transistor lane at tt simulates 260 bits and took 753 CPU seconds in that run. The whole sign-off took 113 and 126 CPU minutes in two runs (16 and 18 minutes on eight cores; the second ran after a bench refactor and gave identical figures), with the ff lane stopping early, which is over the 120 CPU minutes planned. The model rows (lock and tracking), the logic and its flow are not built yet. A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons. CI prints that list after every run.
 
