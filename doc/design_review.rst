@@ -162,7 +162,7 @@ the run or pending row that carries it.
        agreed timing, so at the fast corner some logic inputs can take the new
        word and others the old one.
      - major
-     - Not built yet. The deserialiser outputs change 1.10 to 1.15 ns after wck
+     - Not built yet. The deserialiser outputs change 1.00 to 1.03 ns after wck
        rises (deser bench at ff), and the logic's flow must be constrained with
        those minimum and maximum output delays at the matching corners.
      - pending row ``deser_logic_timing``
