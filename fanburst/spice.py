@@ -10,6 +10,11 @@ from pathlib import Path
 import numpy as np
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+# Temperature range of the specification, C
+TEMP_LOW  = -5.0
+TEMP_HIGH = 105.0
+TEMP_MID  = 27.0
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -39,6 +44,21 @@ def corner():
     }
 
 
+def other_end(temp):
+    """The end of the temperature range opposite a corner's temperature.
+
+    The slow corner sits at the hot end and the fast one at the cold end, so
+    each is run once more at the other end. The typical corner sits between
+    the ends and has none (None).
+    """
+    temp = float(temp)
+    if not TEMP_LOW - 1e-9 <= temp <= TEMP_HIGH + 1e-9:
+        raise SimulationError(f"temperature {temp:g} C lies outside the range")
+    if abs(temp - TEMP_MID) < 1e-9:
+        return None
+    return TEMP_LOW if temp > TEMP_MID else TEMP_HIGH
+
+
 def work_dir():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -54,8 +74,11 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(name, body, title=None, folder=None, includes=()):
+def run(name, body, title=None, folder=None, includes=(), temp=None):
     """Run one deck built from the corner header, the cell netlist and body.
+
+    With temp, a .temp line after the header moves the run to that
+    temperature (ngspice keeps the last .temp).
 
     Returns the folder and the log text. A non-zero exit, an ngspice error
     line or a failed measure raises SimulationError, so the bench fails.
@@ -67,6 +90,8 @@ def run(name, body, title=None, folder=None, includes=()):
     lines = [title or f"fanburst {name}",
              f".include {ctx['header']}",
              f".include {ctx['netlist']}"]
+    if temp is not None:
+        lines.append(f".temp {float(temp):g}")
     lines += [f".include {path}" for path in includes]
     lines += [body, ".end"]
     deck = folder / f"{name}.sp"
@@ -84,7 +109,7 @@ def run(name, body, title=None, folder=None, includes=()):
     return folder, log
 
 
-def run_first(name, body, variants):
+def run_first(name, body, variants, temp=None):
     """Run body with each set of placeholder replacements in turn until one
     simulates, for decks that need a gentler integration setting now and then.
 
@@ -96,7 +121,7 @@ def run_first(name, body, variants):
         for key, value in replacements.items():
             text = text.replace(key, value)
         try:
-            folder, log = run(name, text)
+            folder, log = run(name, text, temp=temp)
             return folder, log, attempt
         except SimulationError:
             if attempt == len(variants) - 1:

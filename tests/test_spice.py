@@ -45,7 +45,7 @@ def test_corner_needs_signoff(monkeypatch):
 def test_run_first_falls_back_in_order(monkeypatch):
     seen = []
 
-    def fake_run(name, text):
+    def fake_run(name, text, temp=None):
         seen.append(text)
         if "gear" not in text:
             raise spice.SimulationError("timestep too small")
@@ -58,9 +58,45 @@ def test_run_first_falls_back_in_order(monkeypatch):
 
 
 def test_run_first_raises_the_last_failure(monkeypatch):
-    def fake_run(name, text):
+    def fake_run(name, text, temp=None):
         raise spice.SimulationError(text)
 
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(spice.SimulationError, match="b"):
         spice.run_first("x", "<k>", [{"<k>": "a"}, {"<k>": "b"}])
+
+
+# ----------------------------------------------------------------------------
+# Other end of the temperature range
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("temp, other", [(105, -5), (-5, 105), (27, None), (100, -5), (0, 105)])
+def test_other_end_known_values(temp, other):
+    assert spice.other_end(temp) == other
+
+
+@pytest.mark.parametrize("temp", [-40, 125, float("nan")])
+def test_other_end_refuses_temperatures_outside_the_range(temp):
+    with pytest.raises(spice.SimulationError):
+        spice.other_end(temp)
+
+
+def test_run_places_the_other_temperature_after_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 105\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VCC", "2.5")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    body = "\n".join([".model dm d is=1e-14", "V1 a 0 0.6", "D1 a 0 dm",
+                       ".control", "op", "let current = i(V1)", "print current", ".endc"])
+    _, hot = spice.run("hot", body)
+    _, cold = spice.run("cold", body, temp=-5)
+    current = {name: abs(spice.measures(log)["current"]) for name, log in (("hot", hot), ("cold", cold))}
+    assert current["hot"] > 100 * current["cold"]
+    deck = (tmp_path / "cold" / "cold.sp").read_text().splitlines()
+    assert deck.index(".temp -5") > deck.index(f".include {header}")
