@@ -28,10 +28,9 @@ eye:
 	$(PYTHON) -m fanburst.plots build/signoff/fanburst.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png \
 	    --title "CTLE output eye, $(CORNER), long channel (lane run)"
 
-# The committed channel subcircuits must equal the ones generated from source.
+# The committed channel subcircuits must agree with new fits, number by number.
 build:
-	$(PYTHON) -m fanburst.channel --out build/channels
-	diff -r build/channels channels
+	$(PYTHON) -m fanburst.channel --check channels
 
 # ----------------------------------------------------------------------------
 # Tests and benches

@@ -18,6 +18,7 @@ reflections at the line ends are not modelled, while the connector's
 effect on S21 is kept.
 """
 import argparse
+import re
 import warnings
 from dataclasses import dataclass
 from pathlib import Path
@@ -276,6 +277,15 @@ def fit(name):
 # SPICE form
 # ----------------------------------------------------------------------------
 
+# Coefficients are written to DIGITS significant figures. A fit's last digits
+# differ from machine to machine, so committed and rebuilt subcircuits are
+# compared number by number within RELATIVE, never as text.
+DIGITS   = 10
+RELATIVE = 1e-6
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
 def filter_lines(tag, source, out, result):
     """State-space realisation of the fit from node source to node out.
 
@@ -284,27 +294,27 @@ def filter_lines(tag, source, out, result):
     """
     cap = STATE_CAP
     lines = [f"Rs{tag} {out} 0 1",
-             f"Gd{tag} 0 {out} {source} 0 {result.constant:.9e}"]
+             f"Gd{tag} 0 {out} {source} 0 {result.constant:.{DIGITS - 1}e}"]
     for index, (pole, residue) in enumerate(zip(result.poles, result.residues), 1):
         size = abs(pole)
         if pole.imag == 0:
             state = f"x{tag}{index}"
             lines += [f"C{state} {state} 0 {cap:g}",
-                      f"R{state} {state} 0 {1 / (size * cap):.9e}",
-                      f"G{state} 0 {state} {source} 0 {size * cap:.9e}",
-                      f"Go{state} 0 {out} {state} 0 {residue.real / size:.9e}"]
+                      f"R{state} {state} 0 {1 / (size * cap):.{DIGITS - 1}e}",
+                      f"G{state} 0 {state} {source} 0 {size * cap:.{DIGITS - 1}e}",
+                      f"Go{state} 0 {out} {state} 0 {residue.real / size:.{DIGITS - 1}e}"]
             continue
         real, imag = f"x{tag}{index}r", f"x{tag}{index}i"
         sigma, omega = pole.real, pole.imag
         lines += [f"C{real} {real} 0 {cap:g}",
-                  f"R{real} {real} 0 {-1 / (sigma * cap):.9e}",
-                  f"G{real} 0 {real} {source} 0 {size * cap:.9e}",
-                  f"Gx{real} 0 {real} {imag} 0 {-omega * cap:.9e}",
+                  f"R{real} {real} 0 {-1 / (sigma * cap):.{DIGITS - 1}e}",
+                  f"G{real} 0 {real} {source} 0 {size * cap:.{DIGITS - 1}e}",
+                  f"Gx{real} 0 {real} {imag} 0 {-omega * cap:.{DIGITS - 1}e}",
                   f"C{imag} {imag} 0 {cap:g}",
-                  f"R{imag} {imag} 0 {-1 / (sigma * cap):.9e}",
-                  f"Gx{imag} 0 {imag} {real} 0 {omega * cap:.9e}",
-                  f"Go{real} 0 {out} {real} 0 {2 * residue.real / size:.9e}",
-                  f"Go{imag} 0 {out} {imag} 0 {-2 * residue.imag / size:.9e}"]
+                  f"R{imag} {imag} 0 {-1 / (sigma * cap):.{DIGITS - 1}e}",
+                  f"Gx{imag} 0 {imag} {real} 0 {omega * cap:.{DIGITS - 1}e}",
+                  f"Go{real} 0 {out} {real} 0 {2 * residue.real / size:.{DIGITS - 1}e}",
+                  f"Go{imag} 0 {out} {imag} 0 {-2 * residue.imag / size:.{DIGITS - 1}e}"]
     return lines
 
 
@@ -330,7 +340,7 @@ def side_lines(side, result):
     lines += filter_lines(f"{side}r", f"u{side}r", f"h{side}r", result)
     lines += [f"E{side}2 e{side}2 0 h{side}f 0 2",
               f"E{side}1 e{side}1 0 h{side}r 0 2",
-              f"T{side} {mid} 0 {port_out} 0 Z0=50 TD={result.delay:.9e} rel=10"]
+              f"T{side} {mid} 0 {port_out} 0 Z0=50 TD={result.delay:.{DIGITS - 1}e} rel=10"]
     return lines
 
 
@@ -350,6 +360,7 @@ def subcircuit(name, result=None):
              f"* T line delay      {result.delay * 1e12:8.2f} ps",
              f"* fit order         {result.order:8d}",
              f"* fit rms error     {result.rms_error:8.2e}",
+             f"* coefficients      {DIGITS:8d} significant digits",
              "*",
              "* Each side is a 50 ohm path carrying the differential S21, so the",
              "* common mode passes through an equal path with the line's DC resistance.",
@@ -358,6 +369,48 @@ def subcircuit(name, result=None):
     lines += side_lines("n", result)
     lines += [f".ends channel_{name}", ""]
     return "\n".join(lines)
+
+
+def last_place(token):
+    """One unit in the last printed digit of a number token."""
+    mantissa, _, exponent = token.lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    return 10.0 ** (int(exponent or 0) - decimals)
+
+
+def compare(committed, built, relative=RELATIVE):
+    """Differences between two subcircuit texts, as a list of lines.
+
+    Words must be equal. Numbers may differ by relative times their size,
+    or by one unit in the last printed digit where rounding lands on either
+    side.
+    """
+    old_lines, new_lines = committed.splitlines(), built.splitlines()
+    if len(old_lines) != len(new_lines):
+        return [f"{len(old_lines)} lines committed, {len(new_lines)} built"]
+    found = []
+    for number, (old, new) in enumerate(zip(old_lines, new_lines), 1):
+        if NUMBER.sub("#", old) != NUMBER.sub("#", new):
+            found.append(f"line {number}: {old!r} against {new!r}")
+            continue
+        for left, right in zip(NUMBER.findall(old), NUMBER.findall(new)):
+            a, b = float(left), float(right)
+            bound = max(relative * max(abs(a), abs(b)), last_place(left), last_place(right))
+            if not abs(a - b) <= bound:
+                found.append(f"line {number}: {left} against {right}")
+    return found
+
+
+def check(folder):
+    """Differences of the committed subcircuits in folder from new fits."""
+    found = []
+    for name in CHANNELS:
+        path = Path(folder) / spice_path(name).name
+        if not path.exists():
+            found.append(f"{path} is missing")
+            continue
+        found += [f"{path.name} {line}" for line in compare(path.read_text(), subcircuit(name, fit(name)))]
+    return found
 
 
 def spice_path(name):
@@ -394,7 +447,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fanburst.channel")
     parser.add_argument("--plot", action="store_true", help="write doc/channel_loss.png only")
     parser.add_argument("--out", default=str(ROOT / "channels"), help="folder for the subcircuits")
+    parser.add_argument("--check", metavar="FOLDER",
+                        help="compare the subcircuits in FOLDER with new fits, number by number")
     args = parser.parse_args(argv)
+
+    if args.check:
+        found = check(args.check)
+        for line in found:
+            print(line)
+        print(f"channels: {len(found)} differences beyond {RELATIVE:g} relative")
+        return 1 if found else 0
 
     if args.plot:
         target = ROOT / "doc" / "channel_loss.png"

@@ -159,3 +159,54 @@ def test_tolerance_catches_a_2ps_shift(name):
     expected = reference(name, time)
     shifted = np.interp(time - 2e-12, time, expected)
     assert np.abs(shifted - expected).max() > 0.02 * expected.max()
+
+
+# ----------------------------------------------------------------------------
+# Committed subcircuits against new fits
+# ----------------------------------------------------------------------------
+
+LINES = ("Gdpf 0 hpf upf 0 3.575928914e-02\n"
+         "Rxpf6 xpf6 0 6.931461290e+02\n"
+         "Tp mp 0 outp 0 Z0=50 TD=2.926230000e-09 rel=10\n")
+
+
+def scaled(text, factor, line=1):
+    rows = text.splitlines()
+    words = rows[line].split()
+    words[-1] = f"{float(words[-1]) * factor:.9e}"
+    rows[line] = " ".join(words)
+    return "\n".join(rows) + "\n"
+
+
+def test_compare_passes_a_change_in_the_last_digits():
+    assert channel.compare(LINES, scaled(LINES, 1 + 1e-9)) == []
+
+
+def test_compare_catches_a_change_of_a_part_in_ten_thousand():
+    found = channel.compare(LINES, scaled(LINES, 1 + 1e-4))
+    assert len(found) == 1 and "line 2" in found[0]
+
+
+def test_compare_catches_it_in_either_order():
+    assert channel.compare(scaled(LINES, 1 + 1e-4), LINES) != []
+    assert channel.compare(scaled(LINES, 1 - 1e-4), LINES) != []
+
+
+def test_compare_catches_a_changed_word_and_a_missing_line():
+    assert channel.compare(LINES, LINES.replace("hpf", "hpg")) != []
+    assert channel.compare(LINES, LINES + "Rextra a 0 1\n") != []
+    assert channel.compare(LINES, "") != []
+
+
+def test_last_place_known_values():
+    assert channel.last_place("3.575928914e-02") == pytest.approx(1e-11)
+    assert channel.last_place("2926.23") == pytest.approx(0.01)
+    assert channel.last_place("50") == pytest.approx(1.0)
+
+
+def test_committed_channels_match_new_fits():
+    assert channel.check(channel.ROOT / "channels") == []
+
+
+def test_check_reports_a_missing_folder(tmp_path):
+    assert len(channel.check(tmp_path)) == len(channel.CHANNELS)
