@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 # Set-up
 # ----------------------------------------------------------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest cocotb
 
 # ----------------------------------------------------------------------------
 # Generated channels and plots
