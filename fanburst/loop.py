@@ -1,0 +1,491 @@
+# ============================================================================
+# fanburst/loop.py : cycle twin of the logic's burst loop
+# ============================================================================
+"""Cycle-equal twin of the RTL loop (rtl/fanburst_logic.sv and its parts).
+
+One call of Loop.step is one rising edge of the 312.5 MHz word clock. Words
+are in time order: data bit k is the k-th bit of the word, bit 0 first, and
+edge bit k is the edge sample between data bits k and k + 1.
+
+Alexander detector, at each boundary with a data transition:
+
+    edge == data bit before   clock early   vote +1   c goes up (later)
+    edge == data bit after    clock late    vote -1   c goes down
+
+A higher interpolator code delays the sampling clock by 1/32 UI a code.
+
+Tracking, once per decimated decision dir = sign(sum of votes over D words):
+
+    proportional = dir * HALF_CODE
+    integral     = freq
+    phase       += proportional + integral
+    freq        += dir * integral_gain
+    c            = phase >> FRACTION
+
+The sequencer reports lock after lock_words decisions of tracking. Register
+writes through write() are taken at the next edge, as the RTL's port takes
+them.
+"""
+from collections import deque
+
+LATENCY_WORDS = 5
+
+WORD          = 32
+CODES         = 128
+FRACTION      = 10
+PHASE_BITS    = 17
+HALF_CODE     = 1 << (FRACTION - 1)
+FREQ_LIMIT    = 2047
+CTLE_CODES    = 8
+CHANNELS      = 16
+SWEEP_POINTS  = 32
+SEARCH_FIRST  = 8
+SHIFT_CODES   = 16
+ERROR_LIMIT   = 65535
+SYNC_LOSS     = 16
+
+MASK32 = (1 << WORD) - 1
+MASK64 = (1 << 64) - 1
+
+IDLE, DETECT, SEARCH, TRACK, SWEEP, TIMEOUT, FAILED = range(7)
+STATE_NAMES = ("idle", "detect", "search", "track", "sweep", "timeout", "failed")
+
+# Register fields: address, lowest bit, width, reset value
+FIELDS = {
+    "channel":       (0x00, 0, 4, 0),
+    "calibrate":     (0x01, 0, 1, 0),
+    "override":      (0x01, 1, 1, 0),
+    "decimation":    (0x02, 0, 3, 2),
+    "timeout":       (0x03, 0, 10, 24),
+    "detect_min":    (0x04, 0, 7, 32),
+    "settle":        (0x05, 0, 4, 7),
+    "lock_words":    (0x06, 0, 6, 4),
+    "integral_gain": (0x07, 0, 4, 12),
+    "override_code": (0x08, 0, 7, 0),
+    "f":             (0x09, 0, 7, 0),
+    "cal_width":     (0x0A, 0, 6, 8),
+    "cal_words":     (0x0B, 0, 4, 2),
+}
+STATUS_ADDRESS     = 0x0C
+ERRORS_ADDRESS     = 0x0D
+LATENCY_ADDRESS    = 0x0E
+C_ADDRESS          = 0x0F
+FREQ_ADDRESS       = 0x10
+CTLE_TABLE_ADDRESS = 0x20
+CAL_RESULT_ADDRESS = 0x30
+
+
+class LoopError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Word arithmetic
+# ----------------------------------------------------------------------------
+
+def _word(value, name, bits=WORD):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < (1 << bits):
+        raise LoopError(f"{name} must be a {bits}-bit unsigned integer, not {value!r}")
+    return value
+
+
+def popcount(value):
+    return bin(value).count("1")
+
+
+def sign(value):
+    return (value > 0) - (value < 0)
+
+
+def counts(data, edge, last_data, last_edge):
+    """Early votes, late votes, data and edge transitions of one word.
+
+    last_data and last_edge are bit 31 of the word before, so the boundary
+    between the two words is counted with the later one.
+    """
+    before = ((data << 1) | last_data) & MASK32
+    after = data
+    sample = ((edge << 1) | last_edge) & MASK32
+    transition = before ^ after
+    early = transition & ~(sample ^ before)
+    late = transition & ~(sample ^ after)
+    edge_transition = sample ^ edge
+    return (popcount(early & MASK32), popcount(late & MASK32),
+            popcount(transition), popcount(edge_transition))
+
+
+def reflected(code):
+    """Quadrant bits and weight word of an interpolator code."""
+    quadrant, step = divmod(code % CODES, WORD)
+    weight = step if quadrant % 2 == 0 else WORD - 1 - step
+    return quadrant, weight
+
+
+def pi_codes(c, f):
+    return {"pi_d0": (c + f) % CODES, "pi_e0": c % CODES,
+            "pi_d1": (c + f + 32) % CODES, "pi_e1": (c + 32) % CODES}
+
+
+def prbs7_next(history, count):
+    """count bits of x^7 + x^6 + 1 after history (bit 0 the latest of 7)."""
+    bits = 0
+    for index in range(count):
+        bit = ((history >> 5) ^ (history >> 6)) & 1
+        bits |= bit << index
+        history = ((history << 1) | bit) & 0x7F
+    return bits, history
+
+
+def self_predicted(word, history):
+    """Each bit of a 64-bit word predicted from the seven received before it."""
+    stream = word << 7
+    for index in range(7):
+        stream |= ((history >> index) & 1) << (6 - index)
+    predicted = 0
+    for index in range(64):
+        bit = ((stream >> (index + 1)) ^ (stream >> index)) & 1
+        predicted |= bit << index
+    return predicted
+
+
+def last_seven(word):
+    """The last seven bits of a 64-bit word as a history, bit 0 the latest."""
+    return sum(((word >> (63 - i)) & 1) << i for i in range(7))
+
+
+# ----------------------------------------------------------------------------
+# Register block
+# ----------------------------------------------------------------------------
+
+def clamp(name, value):
+    """Value stored for a write, as the RTL stores it."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise LoopError(f"register {name} takes an integer, not {value!r}")
+    width = FIELDS[name][2]
+    value &= (1 << width) - 1
+    if name == "decimation":
+        return min(max(value, 1), 4)
+    if name == "cal_words":
+        return max(value, 1)
+    return value
+
+
+class Registers:
+    def __init__(self, values=None):
+        self.fields = {name: reset for name, (_, _, _, reset) in FIELDS.items()}
+        self.ctle_table = [0] * CHANNELS
+        for name, value in (values or {}).items():
+            self.write(name, value)
+
+    def write(self, name, value):
+        if name == "ctle_table":
+            if len(value) != CHANNELS:
+                raise LoopError(f"ctle_table needs {CHANNELS} codes")
+            for channel, code in enumerate(value):
+                self.ctle_table[channel] = _word(code, "CTLE code", 3)
+        elif name in FIELDS:
+            self.fields[name] = clamp(name, value)
+        else:
+            raise LoopError(f"no register field {name!r}")
+
+    def __getattr__(self, name):
+        try:
+            return self.__dict__["fields"][name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+
+# ----------------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------------
+
+class Loop:
+    def __init__(self, registers=None):
+        self.registers = Registers(registers)
+
+        # input stage and 1:2 stage
+        self.captured = 0
+        self.last_data = 0
+        self.last_edge = 0
+        self.pipeline = deque([(0, 0, 0, 0)] * (LATENCY_WORDS - 1))
+        self.half = 0
+        self.first = 0
+        self.wide = 0
+
+        # PRBS7 checker
+        self.history = 0
+        self.sync = 0
+        self.word_errors = 0
+        self.checked = 0
+        self.prbs_errors = 0
+
+        # sequencer
+        self.state = IDLE
+        self.phase = 0
+        self.freq = 0
+        self.wait = 0
+        self.step_size = 0
+        self.words = 0
+        self.data_sum = 0
+        self.edge_sum = 0
+        self.shifted = 0
+        self.vote_sum = 0
+        self.decimated = 0
+        self.lock_count = 0
+        self.locked = 0
+        self.timed_out = 0
+        self.cal_failed = 0
+        self.ctle = 0
+
+        # calibration
+        self.cal_active = 0
+        self.cal_code = 0
+        self.cal_point = SWEEP_POINTS // 2
+        self.cal_wait = 0
+        self.cal_count = 0
+        self.cal_error = 0
+        self.run = 0
+        self.best_run = 0
+        self.best_width = 0
+        self.best_code = 0
+        self.cal_result = [0] * CTLE_CODES
+
+        # output registers
+        self.out_c = 0
+        self.out_f = 0
+
+        # port accesses taken at the next edge
+        self.writes = []
+        self.clear = 0
+
+    # ------------------------------------------------------------------------
+    # Derived values
+    # ------------------------------------------------------------------------
+
+    @property
+    def c(self):
+        return self.phase >> FRACTION
+
+    def active_f(self):
+        if self.cal_active:
+            return (self.cal_point - SWEEP_POINTS // 2) % CODES
+        return self.registers.f
+
+    def active_c(self):
+        return self.registers.override_code if self.registers.override else self.c
+
+    def write(self, name, value):
+        """Register write taken at the next edge, as the port takes it: the
+        sequencer still sees the old value at that edge."""
+        Registers().write(name, value)
+        self.writes.append((name, value))
+
+    def clear_errors(self):
+        """PRBS7 error count cleared at the next edge, before that edge adds."""
+        self.clear = 1
+
+    # ------------------------------------------------------------------------
+    # One word-clock edge
+    # ------------------------------------------------------------------------
+
+    def step(self, data, edge, burst_start=0):
+        _word(data, "data word")
+        _word(edge, "edge word")
+        if burst_start not in (0, 1, False, True):
+            raise LoopError(f"burst_start must be 0 or 1, not {burst_start!r}")
+
+        # outputs of the state before this edge
+        self.out_c, self.out_f = self.active_c(), self.active_f()
+
+        # sequencer on the counts of the word LATENCY_WORDS - 1 edges old
+        early, late, data_count, edge_count = self.pipeline.popleft()
+        self._sequence(early - late, data_count, edge_count, int(burst_start))
+
+        # PRBS7 checker on the 64-bit word
+        self._check()
+        if self.clear:
+            self.prbs_errors, self.clear = 0, 0
+
+        # 1:2 stage
+        if self.half:
+            self.wide = (self.captured << WORD) | self.first
+        else:
+            self.first = self.captured
+        self.half ^= 1
+
+        # vote counts and input capture
+        self.pipeline.append(counts(data, edge, self.last_data, self.last_edge))
+        self.last_data, self.last_edge = data >> 31, edge >> 31
+        self.captured = data
+
+        # register port
+        for name, value in self.writes:
+            self.registers.write(name, value)
+        self.writes = []
+        return self.outputs()
+
+    def outputs(self):
+        result = pi_codes(self.out_c, self.out_f)
+        result.update(c=self.out_c, f=self.out_f, ctle_code=self.ctle, locked=self.locked,
+                      timed_out=self.timed_out, cal_failed=self.cal_failed, state=self.state,
+                      prbs_errors=self.prbs_errors)
+        return result
+
+    # ------------------------------------------------------------------------
+    # PRBS7 checker
+    # ------------------------------------------------------------------------
+
+    def _check(self):
+        if self.half:
+            self.checked = 0
+            return
+        word = self.wide
+        if self.sync:
+            expected, history = prbs7_next(self.history, 64)
+            errors = popcount(expected ^ word)
+            if errors > SYNC_LOSS:
+                self.sync, history = 0, last_seven(word)
+        else:
+            errors = popcount(self_predicted(word, self.history) ^ word)
+            history = last_seven(word)
+            if errors == 0 and history != 0:
+                self.sync = 1
+        self.history = history
+        self.word_errors = errors
+        self.checked = 1
+        self.prbs_errors = min(self.prbs_errors + errors, ERROR_LIMIT)
+
+    # ------------------------------------------------------------------------
+    # Burst sequencer, loop filter and calibration
+    # ------------------------------------------------------------------------
+
+    def _sequence(self, votes, data_count, edge_count, burst_start):
+        reg = self.registers
+        if burst_start:
+            self._start(reg)
+            return
+
+        if self.state == DETECT:
+            self._detect(reg, data_count, edge_count)
+        elif self.state == SEARCH:
+            self._search(reg, sign(votes))
+        elif self.state in (TRACK, SWEEP):
+            self._track(reg, votes)
+
+    def _start(self, reg):
+        self.state = DETECT
+        self.words = self.wait = 0
+        self.data_sum = self.edge_sum = 0
+        self.shifted = self.locked = self.timed_out = self.cal_failed = 0
+        self.freq = self.vote_sum = self.decimated = 0
+        self.cal_active = reg.calibrate
+        self.cal_code = 0
+        self.cal_point = SWEEP_POINTS // 2
+        self.best_width = self.best_code = 0
+        self.ctle = 0 if reg.calibrate else reg.ctle_table[reg.channel]
+
+    def _set_c(self, c):
+        self.phase = (c % CODES) << FRACTION
+
+    def _detect(self, reg, data_count, edge_count):
+        if self.words >= reg.timeout:
+            self.state, self.timed_out = TIMEOUT, 1
+            return
+        self.words += 1
+        if self.wait:
+            self.wait -= 1
+            return
+
+        # transitions in the last two words
+        data_total, edge_total = self.data_sum + data_count, self.edge_sum + edge_count
+        self.data_sum, self.edge_sum = data_count, edge_count
+        if data_total >= reg.detect_min:
+            self.state, self.step_size = SEARCH, SEARCH_FIRST
+        elif edge_total >= reg.detect_min and not self.shifted:
+            # data samplers in the crossing window, edges mid-eye
+            self._set_c(self.c + SHIFT_CODES)
+            self.shifted, self.wait = 1, reg.settle
+            self.data_sum = self.edge_sum = 0
+
+    def _search(self, reg, direction):
+        if self.wait:
+            self.wait -= 1
+            return
+        self._set_c(self.c + direction * self.step_size)
+        self.wait = reg.settle
+        if self.step_size == 1:
+            # no wait here: votes from before the last step are one code stale at most
+            self.state, self.wait = TRACK, 0
+            self.vote_sum = self.decimated = self.lock_count = 0
+            self.freq = 0
+        else:
+            self.step_size >>= 1
+
+    def _track(self, reg, votes):
+        if self.wait:
+            self.wait -= 1
+            return
+
+        # loop filter
+        total = self.vote_sum + votes
+        if self.decimated + 1 == reg.decimation:
+            direction = sign(total)
+            proportional = direction * HALF_CODE
+            integral = self.freq
+            self.phase = (self.phase + proportional + integral) % (1 << PHASE_BITS)
+            self.freq = max(-FREQ_LIMIT, min(FREQ_LIMIT, self.freq + direction * reg.integral_gain))
+            self.vote_sum = self.decimated = 0
+            decided = 1
+        else:
+            # two-bit counter, as in the RTL, when D is lowered mid-count
+            self.vote_sum, self.decimated = total, (self.decimated + 1) % 4
+            decided = 0
+
+        # lock and calibration sweep
+        if self.state == SWEEP:
+            self._sweep(reg)
+        elif not self.locked:
+            if self.lock_count < reg.lock_words:
+                self.lock_count += decided
+            elif self.cal_active:
+                self.state, self.cal_point, self.cal_wait = SWEEP, 0, reg.settle
+                self.cal_count = self.cal_error = self.run = self.best_run = 0
+            else:
+                self.locked = 1
+
+    def _sweep(self, reg):
+        if self.cal_wait:
+            self.cal_wait -= 1
+            return
+        if not self.checked:
+            return
+        error = self.cal_error or self.word_errors != 0
+        if self.cal_count + 1 < reg.cal_words:
+            self.cal_count, self.cal_error = self.cal_count + 1, int(error)
+            return
+        self.cal_count = self.cal_error = 0
+        self.run = 0 if error else self.run + 1
+        best = max(self.best_run, self.run)
+        if self.cal_point != SWEEP_POINTS - 1:
+            self.cal_point += 1
+            self.cal_wait, self.best_run = reg.settle, best
+            return
+
+        # code done
+        self.cal_result[self.cal_code] = best
+        if best > self.best_width:
+            self.best_width, self.best_code = best, self.cal_code
+        self.cal_point = SWEEP_POINTS // 2
+        if self.cal_code + 1 < CTLE_CODES:
+            self.cal_code += 1
+            self.ctle = self.cal_code
+            self.state, self.step_size, self.wait = SEARCH, SEARCH_FIRST, reg.settle
+        elif self.best_width >= reg.cal_width:
+            self.ctle = self.best_code
+            reg.ctle_table[reg.channel] = self.best_code
+            self.cal_active = 0
+            self.state, self.step_size, self.wait = SEARCH, SEARCH_FIRST, reg.settle
+        else:
+            self.cal_active = 0
+            self.cal_failed = 1
+            self.state = FAILED

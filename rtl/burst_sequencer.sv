@@ -1,0 +1,335 @@
+// ============================================================================
+// burst_sequencer.sv : burst detection, binary search and CTLE calibration
+// ============================================================================
+module burst_sequencer
+  import fanburst_pkg::*;
+(
+  input  logic              clock,
+  input  logic              reset,
+  input  logic              burst_start,
+
+  // Settings
+  input  logic              calibrate,
+  input  logic [9:0]        timeout,
+  input  logic [6:0]        detect_min,
+  input  logic [3:0]        settle,
+  input  logic [5:0]        lock_words,
+  input  logic [5:0]        cal_width,
+  input  logic [3:0]        cal_words,
+  input  logic [2:0]        channel_ctle,
+
+  // Counts of the word four edges old, and the PRBS7 checker
+  input  logic signed [6:0] votes,
+  input  logic [5:0]        data_count,
+  input  logic [5:0]        edge_count,
+  input  logic [6:0]        word_errors,
+  input  logic              checked,
+
+  // Loop filter
+  input  logic [6:0]        c,
+  input  logic              decision,
+  output logic              track,
+  output logic              load,
+  output logic [6:0]        load_c,
+  output logic              clear,
+
+  // Results
+  output state_t            state,
+  output logic              locked,
+  output logic              timed_out,
+  output logic              cal_failed,
+  output logic              cal_active,
+  output logic [4:0]        cal_point,
+  output logic [2:0]        ctle,
+  output logic [47:0]       cal_result,
+  output logic              table_write,
+  output logic [2:0]        table_code
+);
+
+  // ------------------------------------------------------------------------
+  // State
+  // ------------------------------------------------------------------------
+  logic [3:0] wait_count;
+  logic [3:0] step_size;
+  logic [9:0] words;
+  logic [5:0] data_sum;
+  logic [5:0] edge_sum;
+  logic       shifted;
+  logic [5:0] lock_count;
+  logic [2:0] cal_code;
+  logic [3:0] cal_wait;
+  logic [3:0] cal_count;
+  logic       cal_error;
+  logic [5:0] run;
+  logic [5:0] best_run;
+  logic [5:0] best_width;
+  logic [2:0] best_code;
+
+  state_t     n_state;
+  logic [3:0] n_wait_count;
+  logic [3:0] n_step_size;
+  logic [9:0] n_words;
+  logic [5:0] n_data_sum;
+  logic [5:0] n_edge_sum;
+  logic       n_shifted;
+  logic [5:0] n_lock_count;
+  logic       n_locked;
+  logic       n_timed_out;
+  logic       n_cal_failed;
+  logic       n_cal_active;
+  logic [2:0] n_ctle;
+  logic [2:0] n_cal_code;
+  logic [4:0] n_cal_point;
+  logic [3:0] n_cal_wait;
+  logic [3:0] n_cal_count;
+  logic       n_cal_error;
+  logic [5:0] n_run;
+  logic [5:0] n_best_run;
+  logic [5:0] n_best_width;
+  logic [2:0] n_best_code;
+  logic [47:0] n_cal_result;
+
+  logic       error;
+  logic [5:0] best;
+
+  // ------------------------------------------------------------------------
+  // Next state
+  // ------------------------------------------------------------------------
+  always_comb begin
+    n_state      = state;
+    n_wait_count = wait_count;
+    n_step_size  = step_size;
+    n_words      = words;
+    n_data_sum   = data_sum;
+    n_edge_sum   = edge_sum;
+    n_shifted    = shifted;
+    n_lock_count = lock_count;
+    n_locked     = locked;
+    n_timed_out  = timed_out;
+    n_cal_failed = cal_failed;
+    n_cal_active = cal_active;
+    n_ctle       = ctle;
+    n_cal_code   = cal_code;
+    n_cal_point  = cal_point;
+    n_cal_wait   = cal_wait;
+    n_cal_count  = cal_count;
+    n_cal_error  = cal_error;
+    n_run        = run;
+    n_best_run   = best_run;
+    n_best_width = best_width;
+    n_best_code  = best_code;
+    n_cal_result = cal_result;
+    track        = 1'b0;
+    load         = 1'b0;
+    load_c       = c;
+    clear        = 1'b0;
+    table_write  = 1'b0;
+    table_code   = best_code;
+    error        = 1'b0;
+    best         = best_run;
+
+    if (burst_start) begin
+      // Burst start
+      n_state      = DETECT;
+      n_words      = '0;
+      n_wait_count = '0;
+      n_data_sum   = '0;
+      n_edge_sum   = '0;
+      n_shifted    = 1'b0;
+      n_locked     = 1'b0;
+      n_timed_out  = 1'b0;
+      n_cal_failed = 1'b0;
+      clear        = 1'b1;
+      n_cal_active = calibrate;
+      n_cal_code   = '0;
+      n_cal_point  = 5'd16;
+      n_best_width = '0;
+      n_best_code  = '0;
+      n_ctle       = calibrate ? 3'd0 : channel_ctle;
+    end else begin
+      case (state)
+
+        // Preamble detection and time-out
+        DETECT: begin
+          if (words >= timeout) begin
+            n_state     = TIMEOUT;
+            n_timed_out = 1'b1;
+          end else begin
+            n_words = words + 10'd1;
+            if (wait_count != '0) begin
+              n_wait_count = wait_count - 4'd1;
+            end else begin
+              n_data_sum = data_count;
+              n_edge_sum = edge_count;
+              if (7'(data_sum) + 7'(data_count) >= detect_min) begin
+                n_state     = SEARCH;
+                n_step_size = 4'(SEARCH_FIRST);
+              end else if (7'(edge_sum) + 7'(edge_count) >= detect_min && !shifted) begin
+                // Edges toggle and data do not: the data samplers sit in
+                // an offset-shifted crossing, so move half a UI.
+                load         = 1'b1;
+                load_c       = c + 7'(SHIFT_CODES);
+                n_shifted    = 1'b1;
+                n_wait_count = settle;
+                n_data_sum   = '0;
+                n_edge_sum   = '0;
+              end
+            end
+          end
+        end
+
+        // Binary search of 8, 4, 2, 1 codes
+        SEARCH: begin
+          if (wait_count != '0) begin
+            n_wait_count = wait_count - 4'd1;
+          end else begin
+            load = 1'b1;
+            if (votes > 0)
+              load_c = c + 7'(step_size);
+            else if (votes < 0)
+              load_c = c - 7'(step_size);
+            n_wait_count = settle;
+            if (step_size == 4'd1) begin
+              // No wait here: votes from before the last step are one code stale at most
+              n_wait_count = '0;
+              n_state      = TRACK;
+              clear        = 1'b1;
+              n_lock_count = '0;
+            end else begin
+              n_step_size = step_size >> 1;
+            end
+          end
+        end
+
+        // Tracking, lock count and offset sweep
+        TRACK, SWEEP: begin
+          if (wait_count != '0) begin
+            n_wait_count = wait_count - 4'd1;
+          end else begin
+            track = 1'b1;
+            if (state == SWEEP) begin
+              if (cal_wait != '0) begin
+                n_cal_wait = cal_wait - 4'd1;
+              end else if (checked) begin
+                error = cal_error | (word_errors != '0);
+                if (5'(cal_count) + 5'd1 < 5'(cal_words)) begin
+                  n_cal_count = cal_count + 4'd1;
+                  n_cal_error = error;
+                end else begin
+                  n_cal_count = '0;
+                  n_cal_error = 1'b0;
+                  n_run       = error ? 6'd0 : run + 6'd1;
+                  best        = (best_run > n_run) ? best_run : n_run;
+                  if (cal_point != 5'd31) begin
+                    n_cal_point = cal_point + 5'd1;
+                    n_cal_wait  = settle;
+                    n_best_run  = best;
+                  end else begin
+                    // Code done
+                    n_cal_result[6 * cal_code +: 6] = best;
+                    if (best > best_width) begin
+                      n_best_width = best;
+                      n_best_code  = cal_code;
+                    end
+                    n_cal_point = 5'd16;
+                    if (cal_code != 3'd7) begin
+                      n_cal_code   = cal_code + 3'd1;
+                      n_ctle       = cal_code + 3'd1;
+                      n_state      = SEARCH;
+                      n_step_size  = 4'(SEARCH_FIRST);
+                      n_wait_count = settle;
+                    end else if (n_best_width >= cal_width) begin
+                      n_ctle       = n_best_code;
+                      table_write  = 1'b1;
+                      table_code   = n_best_code;
+                      n_cal_active = 1'b0;
+                      n_state      = SEARCH;
+                      n_step_size  = 4'(SEARCH_FIRST);
+                      n_wait_count = settle;
+                    end else begin
+                      n_cal_active = 1'b0;
+                      n_cal_failed = 1'b1;
+                      n_state      = FAILED;
+                    end
+                  end
+                end
+              end
+            end else if (!locked) begin
+              if (lock_count < lock_words) begin
+                n_lock_count = lock_count + 6'(decision);
+              end else if (cal_active) begin
+                n_state     = SWEEP;
+                n_cal_point = '0;
+                n_cal_wait  = settle;
+                n_cal_count = '0;
+                n_cal_error = 1'b0;
+                n_run       = '0;
+                n_best_run  = '0;
+              end else begin
+                n_locked = 1'b1;
+              end
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // ------------------------------------------------------------------------
+  // Registers
+  // ------------------------------------------------------------------------
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      state      <= IDLE;
+      wait_count <= '0;
+      step_size  <= '0;
+      words      <= '0;
+      data_sum   <= '0;
+      edge_sum   <= '0;
+      shifted    <= 1'b0;
+      lock_count <= '0;
+      locked     <= 1'b0;
+      timed_out  <= 1'b0;
+      cal_failed <= 1'b0;
+      cal_active <= 1'b0;
+      ctle       <= '0;
+      cal_code   <= '0;
+      cal_point  <= 5'd16;
+      cal_wait   <= '0;
+      cal_count  <= '0;
+      cal_error  <= 1'b0;
+      run        <= '0;
+      best_run   <= '0;
+      best_width <= '0;
+      best_code  <= '0;
+      cal_result <= '0;
+    end else begin
+      state      <= n_state;
+      wait_count <= n_wait_count;
+      step_size  <= n_step_size;
+      words      <= n_words;
+      data_sum   <= n_data_sum;
+      edge_sum   <= n_edge_sum;
+      shifted    <= n_shifted;
+      lock_count <= n_lock_count;
+      locked     <= n_locked;
+      timed_out  <= n_timed_out;
+      cal_failed <= n_cal_failed;
+      cal_active <= n_cal_active;
+      ctle       <= n_ctle;
+      cal_code   <= n_cal_code;
+      cal_point  <= n_cal_point;
+      cal_wait   <= n_cal_wait;
+      cal_count  <= n_cal_count;
+      cal_error  <= n_cal_error;
+      run        <= n_run;
+      best_run   <= n_best_run;
+      best_width <= n_best_width;
+      best_code  <= n_best_code;
+      cal_result <= n_cal_result;
+    end
+  end
+
+endmodule

@@ -1,0 +1,149 @@
+// ============================================================================
+// fanburst_logic.sv : burst-mode receive logic, top level
+// ============================================================================
+module fanburst_logic
+  import fanburst_pkg::*;
+(
+  input  logic        clock,
+  input  logic        reset,
+
+  // Deser cells, cell n = 4p + s, q_j on bit 4n + j
+  input  logic [31:0] deser_data,
+  input  logic [31:0] deser_edge,
+  input  logic        burst_start,
+
+  // Register port
+  input  logic [5:0]  reg_address,
+  input  logic        reg_write,
+  input  logic [15:0] reg_write_data,
+  output logic [15:0] reg_read_data,
+
+  // 156.25 MHz words
+  output logic        word_clock_out,
+  output logic [63:0] data_out,
+  output logic [63:0] edge_out,
+
+  // Interpolators and CTLE
+  output logic [1:0]  pi_d0_s,
+  output logic [4:0]  pi_d0_w,
+  output logic [1:0]  pi_e0_s,
+  output logic [4:0]  pi_e0_w,
+  output logic [1:0]  pi_d1_s,
+  output logic [4:0]  pi_d1_w,
+  output logic [1:0]  pi_e1_s,
+  output logic [4:0]  pi_e1_w,
+  output logic [2:0]  ctle_code,
+
+  // Status
+  output logic        locked,
+  output logic        timed_out,
+  output logic        cal_failed,
+  output logic [3:0]  loop_latency
+);
+
+  logic [31:0]        data_word;
+  logic [31:0]        edge_word;
+  logic               half;
+  logic [5:0]         early_count;
+  logic [5:0]         late_count;
+  logic [5:0]         data_count;
+  logic [5:0]         edge_count;
+  logic signed [6:0]  votes;
+
+  logic [6:0]         word_errors;
+  logic               checked;
+  logic [15:0]        error_count;
+  logic               clear_errors;
+
+  logic [3:0]         channel;
+  logic               calibrate;
+  logic               override;
+  logic [2:0]         decimation;
+  logic [9:0]         timeout;
+  logic [6:0]         detect_min;
+  logic [3:0]         settle;
+  logic [5:0]         lock_words;
+  logic [3:0]         integral_gain;
+  logic [6:0]         override_code;
+  logic [6:0]         f;
+  logic [5:0]         cal_width;
+  logic [3:0]         cal_words;
+  logic [2:0]         channel_ctle;
+
+  logic               track;
+  logic               load;
+  logic [6:0]         load_c;
+  logic               clear;
+  logic [6:0]         c;
+  logic signed [11:0] freq;
+  logic               decision;
+  state_t             state;
+  logic               cal_active;
+  logic [4:0]         cal_point;
+  logic [47:0]        cal_result;
+  logic               table_write;
+  logic [2:0]         table_code;
+
+  logic [6:0]         active_c;
+  logic [6:0]         active_f;
+  logic [6:0]         out_c;
+  logic [6:0]         out_f;
+
+  assign word_clock_out = half;
+  assign loop_latency   = 4'(LATENCY_WORDS);
+  assign votes          = $signed({1'b0, early_count}) - $signed({1'b0, late_count});
+  assign active_c       = override ? override_code : c;
+  assign active_f       = cal_active ? 7'(cal_point) - 7'd16 : f;
+
+  // Word path
+  word_input u_word_input (
+    .clock, .reset, .deser_data, .deser_edge, .data_word, .edge_word
+  );
+
+  word_pair u_word_pair (
+    .clock, .reset, .data_word, .edge_word, .half, .data_out, .edge_out
+  );
+
+  vote_counter u_vote_counter (
+    .clock, .reset, .data_word, .edge_word,
+    .early_count, .late_count, .data_count, .edge_count
+  );
+
+  prbs7_checker u_prbs7_checker (
+    .clock, .reset, .half, .data_out, .clear(clear_errors),
+    .word_errors, .checked, .error_count
+  );
+
+  // Control
+  register_block u_register_block (
+    .clock, .reset, .half,
+    .reg_address, .reg_write, .reg_write_data, .reg_read_data,
+    .channel, .calibrate, .override, .decimation, .timeout, .detect_min,
+    .settle, .lock_words, .integral_gain, .override_code, .f, .cal_width,
+    .cal_words, .channel_ctle, .clear_errors,
+    .state(state), .locked, .timed_out, .cal_failed, .error_count, .c(out_c),
+    .freq(freq), .cal_result, .table_write, .table_code
+  );
+
+  burst_sequencer u_burst_sequencer (
+    .clock, .reset, .burst_start,
+    .calibrate, .timeout, .detect_min, .settle, .lock_words, .cal_width,
+    .cal_words, .channel_ctle,
+    .votes, .data_count, .edge_count, .word_errors, .checked,
+    .c, .decision, .track, .load, .load_c, .clear,
+    .state, .locked, .timed_out, .cal_failed, .cal_active, .cal_point,
+    .ctle(ctle_code), .cal_result, .table_write, .table_code
+  );
+
+  loop_filter u_loop_filter (
+    .clock, .reset, .track, .votes, .decimation, .integral_gain,
+    .load, .load_c, .clear, .c, .freq, .decision
+  );
+
+  pi_outputs u_pi_outputs (
+    .clock, .reset, .c(active_c), .f(active_f), .out_c, .out_f,
+    .pi_d0_s, .pi_d0_w, .pi_e0_s, .pi_e0_w,
+    .pi_d1_s, .pi_d1_w, .pi_e1_s, .pi_e1_w
+  );
+
+endmodule

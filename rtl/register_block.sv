@@ -1,0 +1,141 @@
+// ============================================================================
+// register_block.sv : loop settings, CTLE table and status
+// ============================================================================
+module register_block
+  import fanburst_pkg::*;
+(
+  input  logic        clock,
+  input  logic        reset,
+  input  logic        half,
+
+  // Register port
+  input  logic [5:0]  reg_address,
+  input  logic        reg_write,
+  input  logic [15:0] reg_write_data,
+  output logic [15:0] reg_read_data,
+
+  // Settings
+  output logic [3:0]  channel,
+  output logic        calibrate,
+  output logic        override,
+  output logic [2:0]  decimation,
+  output logic [9:0]  timeout,
+  output logic [6:0]  detect_min,
+  output logic [3:0]  settle,
+  output logic [5:0]  lock_words,
+  output logic [3:0]  integral_gain,
+  output logic [6:0]  override_code,
+  output logic [6:0]  f,
+  output logic [5:0]  cal_width,
+  output logic [3:0]  cal_words,
+  output logic [2:0]  channel_ctle,
+  output logic        clear_errors,
+
+  // Status and results
+  input  logic [2:0]  state,
+  input  logic        locked,
+  input  logic        timed_out,
+  input  logic        cal_failed,
+  input  logic [15:0] error_count,
+  input  logic [6:0]  c,
+  input  logic [11:0] freq,
+  input  logic [47:0] cal_result,
+  input  logic        table_write,
+  input  logic [2:0]  table_code
+);
+
+  logic [2:0]  ctle_table [16];
+  logic        access;
+  logic [15:0] read_value;
+
+  // Accesses are taken at the edges where word_clock_out rises, so a
+  // system-side access held for one 156.25 MHz period is taken once.
+  assign access        = ~half;
+  assign clear_errors  = access & reg_write & (reg_address == 6'h0D);
+  assign channel_ctle  = ctle_table[channel];
+
+  // Writes
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      channel       <= 4'd0;
+      calibrate     <= 1'b0;
+      override      <= 1'b0;
+      decimation    <= 3'd2;
+      timeout       <= 10'd24;
+      detect_min    <= 7'd32;
+      settle        <= 4'd7;
+      lock_words    <= 6'd4;
+      integral_gain <= 4'd12;
+      override_code <= 7'd0;
+      f             <= 7'd0;
+      cal_width     <= 6'd8;
+      cal_words     <= 4'd2;
+      for (int n = 0; n < 16; n++)
+        ctle_table[n] <= 3'd0;
+    end else begin
+      if (access && reg_write) begin
+        case (reg_address)
+          6'h00: channel       <= reg_write_data[3:0];
+          6'h01: {override, calibrate} <= reg_write_data[1:0];
+          6'h02: decimation    <= (reg_write_data[2:0] == 3'd0) ? 3'd1 :
+                                  (reg_write_data[2:0] > 3'd4)  ? 3'd4 : reg_write_data[2:0];
+          6'h03: timeout       <= reg_write_data[9:0];
+          6'h04: detect_min    <= reg_write_data[6:0];
+          6'h05: settle        <= reg_write_data[3:0];
+          6'h06: lock_words    <= reg_write_data[5:0];
+          6'h07: integral_gain <= reg_write_data[3:0];
+          6'h08: override_code <= reg_write_data[6:0];
+          6'h09: f             <= reg_write_data[6:0];
+          6'h0A: cal_width     <= reg_write_data[5:0];
+          6'h0B: cal_words     <= (reg_write_data[3:0] == 4'd0) ? 4'd1 : reg_write_data[3:0];
+          default: begin
+            if (reg_address[5:4] == 2'b10)
+              ctle_table[reg_address[3:0]] <= reg_write_data[2:0];
+          end
+        endcase
+      end
+
+      // Calibration result wins over a port write in the same cycle
+      if (table_write)
+        ctle_table[channel] <= table_code;
+    end
+  end
+
+  // Reads
+  always_comb begin
+    read_value = '0;
+    case (reg_address)
+      6'h00: read_value[3:0]  = channel;
+      6'h01: read_value[1:0]  = {override, calibrate};
+      6'h02: read_value[2:0]  = decimation;
+      6'h03: read_value[9:0]  = timeout;
+      6'h04: read_value[6:0]  = detect_min;
+      6'h05: read_value[3:0]  = settle;
+      6'h06: read_value[5:0]  = lock_words;
+      6'h07: read_value[3:0]  = integral_gain;
+      6'h08: read_value[6:0]  = override_code;
+      6'h09: read_value[6:0]  = f;
+      6'h0A: read_value[5:0]  = cal_width;
+      6'h0B: read_value[3:0]  = cal_words;
+      6'h0C: read_value[6:0]  = {state, 1'b0, cal_failed, timed_out, locked};
+      6'h0D: read_value       = error_count;
+      6'h0E: read_value[3:0]  = 4'(LATENCY_WORDS);
+      6'h0F: read_value[6:0]  = c;
+      6'h10: read_value[11:0] = freq;
+      default: begin
+        if (reg_address[5:4] == 2'b10)
+          read_value[2:0] = ctle_table[reg_address[3:0]];
+        else if (reg_address[5:3] == 3'b110)
+          read_value[5:0] = cal_result[6 * reg_address[2:0] +: 6];
+      end
+    endcase
+  end
+
+  always_ff @(posedge clock) begin
+    if (reset)
+      reg_read_data <= '0;
+    else if (access)
+      reg_read_data <= read_value;
+  end
+
+endmodule

@@ -1,0 +1,396 @@
+# ============================================================================
+# tb/test_logic.py : logic bench closed around the link model
+# ============================================================================
+import functools
+import random
+
+import cocotb
+import numpy as np
+
+from fanburst import link, loop, model, prbs
+from harness import Harness
+
+UI_LIMIT_LOCK = 2000
+HOLD_UI       = 1024
+PHASE_LIMIT   = 0.15
+PREAMBLE      = 0x55555555
+PAYLOAD_BITS  = 4 * 127
+
+
+@functools.lru_cache(maxsize=None)
+def characterisation(channel):
+    return model.characterisation(model.synthetic(channel))
+
+
+def burst_pattern(preamble_bits=link.PREAMBLE_BITS):
+    bits = np.r_[prbs.preamble(preamble_bits), prbs.prbs7(PAYLOAD_BITS)]
+    return bits, preamble_bits
+
+
+def codes_of(outputs):
+    return {key: outputs[key] for key in ("pi_d0", "pi_e0", "pi_d1", "pi_e1", "ctle_code")}
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+class Run:
+    """Burst through the RTL and the link, judged after lock."""
+
+    def __init__(self, harness, channel_link):
+        self.harness = harness
+        self.link = channel_link
+        self.outputs = harness.outputs()
+        self.index = 0
+        self.lock_ui = None
+        self.worst = 0.0
+        self.errors = 0
+        self.judged = 0
+
+    async def words(self, count, burst_at=link.PATH_WORDS, stop=None):
+        for _ in range(count):
+            codes = codes_of(self.outputs)
+            phase = self.link.data_phase(codes)
+            data, edge = self.link.word(codes)
+            if self.lock_ui is not None:
+                self.worst = phase if abs(phase) > abs(self.worst) else self.worst
+                self.errors += self.link.last["errors"]
+                self.judged += link.WORD_BITS
+            self.outputs = await self.harness.cycle(data, edge, int(self.index == burst_at))
+            self.index += 1
+            if self.lock_ui is None and self.outputs["locked"]:
+                self.lock_ui = self.link.time_ui
+            if stop is not None and stop(self.outputs):
+                break
+        return self.outputs
+
+
+def judge_lock(run, limit_ui=UI_LIMIT_LOCK):
+    problems = []
+    if run.lock_ui is None:
+        problems.append("no lock")
+    elif run.lock_ui > limit_ui:
+        problems.append(f"lock at {run.lock_ui} UI, after {limit_ui} UI")
+    if abs(run.worst) > PHASE_LIMIT:
+        problems.append(f"data phase {run.worst:+.3f} UI from eye centre after lock")
+    if run.errors:
+        problems.append(f"{run.errors} data errors in {run.judged} bits after lock")
+    if run.judged == 0:
+        problems.append("no bits judged after lock")
+    return problems
+
+
+async def lock_case(dut, channel, ctle_code, ppm, start_phase_ui, seed, hold_ui=HOLD_UI):
+    harness = Harness(dut)
+    await harness.start({"ctle_table": [ctle_code] * loop.CHANNELS})
+    bits, repeat = burst_pattern()
+    channel_link = link.Link(characterisation(channel), channel, ctle_code, bits, seed=seed, ppm=ppm,
+                             start_phase_ui=start_phase_ui, repeat=repeat)
+    run = Run(harness, channel_link)
+    await run.words(UI_LIMIT_LOCK // link.WORD_BITS + 4, stop=lambda out: out["locked"])
+    if run.lock_ui is not None:
+        await run.words(hold_ui // link.WORD_BITS)
+    dut._log.info("lock %s UI, worst phase %+.3f UI, %d errors in %d bits",
+                  run.lock_ui, run.worst, run.errors, run.judged)
+    return harness, run
+
+
+def finish(harness, problems):
+    harness.check_twin()
+    assert not problems, "; ".join(problems)
+
+
+# ----------------------------------------------------------------------------
+# Register block
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def register_access(dut):
+    harness = Harness(dut)
+    await harness.start()
+    problems = []
+
+    # reset values
+    for name, (address, lowest, width, reset) in loop.FIELDS.items():
+        value = (await harness.read(address) >> lowest) & ((1 << width) - 1)
+        if value != reset:
+            problems.append(f"{name} resets to {value}, not {reset}")
+
+    # every field written and read back
+    written = {"channel": 9, "decimation": 3, "timeout": 517, "detect_min": 45, "settle": 11,
+               "lock_words": 37, "integral_gain": 13, "override_code": 101, "f": 77,
+               "cal_width": 29, "cal_words": 6}
+    for name, value in written.items():
+        address, lowest, _, _ = loop.FIELDS[name]
+        await harness.write(address, value << lowest)
+    await harness.write(0x01, 0b10)
+    for name, value in written.items():
+        address, lowest, width, _ = loop.FIELDS[name]
+        read = (await harness.read(address) >> lowest) & ((1 << width) - 1)
+        if read != value:
+            problems.append(f"{name} reads {read} after writing {value}")
+    if await harness.read(0x01) != 0b10:
+        problems.append("control does not read back")
+
+    # clamped fields
+    for address, value, stored in ((0x02, 0, 1), (0x02, 7, 4), (0x0B, 0, 1)):
+        await harness.write(address, value)
+        read = await harness.read(address)
+        if read != stored:
+            problems.append(f"address {address:#04x} holds {read} after writing {value}, not {stored}")
+
+    # CTLE table
+    for channel in range(loop.CHANNELS):
+        await harness.write(loop.CTLE_TABLE_ADDRESS + channel, (3 * channel + 1) % 8)
+    for channel in range(loop.CHANNELS):
+        read = await harness.read(loop.CTLE_TABLE_ADDRESS + channel)
+        if read != (3 * channel + 1) % 8:
+            problems.append(f"CTLE table entry {channel} reads {read}")
+
+    # read-only fields
+    await harness.write(loop.LATENCY_ADDRESS, 0)
+    if await harness.read(loop.LATENCY_ADDRESS) != loop.LATENCY_WORDS:
+        problems.append("latency field does not read LATENCY_WORDS")
+    if int(dut.loop_latency.value) != loop.LATENCY_WORDS:
+        problems.append("loop_latency port does not read LATENCY_WORDS")
+    if await harness.read(loop.STATUS_ADDRESS) != 0:
+        problems.append("status is not idle after reset")
+    if await harness.read(loop.C_ADDRESS) != 101:
+        problems.append("c does not read the override code")
+    finish(harness, problems)
+
+
+# ----------------------------------------------------------------------------
+# PRBS7 checker
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def prbs_checker_counts_planted_errors(dut):
+    harness = Harness(dut)
+    await harness.start()
+    words = 64
+    bits = prbs.prbs7(32 * words, seed=0x35).astype(int)
+    stream = [sum(int(bit) << k for k, bit in enumerate(bits[32 * i:32 * i + 32])) for i in range(words)]
+    planted = {(20, 3), (22, 31), (23, 0), (27, 17), (31, 9), (35, 30), (40, 12), (41, 13)}
+
+    # synchronise, then clear the count of the first words
+    for index in range(12):
+        await harness.cycle(stream[index], 0)
+    await harness.write(loop.ERRORS_ADDRESS, 0, ((stream[12], 0), (stream[13], 0)))
+    clean = await harness.read(loop.ERRORS_ADDRESS, ((stream[14], 0), (stream[15], 0)))
+    for index in range(16, 18):
+        await harness.cycle(stream[index], 0)
+
+    # planted errors
+    for index in range(18, words - 2):
+        word = stream[index]
+        for where, bit in planted:
+            if where == index:
+                word ^= 1 << bit
+        await harness.cycle(word, 0)
+    counted = await harness.read(loop.ERRORS_ADDRESS, ((stream[-2], 0), (stream[-1], 0)))
+    dut._log.info("planted %d errors, counted %d, %d before them", len(planted), counted, clean)
+    problems = []
+    if clean:
+        problems.append(f"{clean} errors counted on clean PRBS7")
+    if counted != len(planted):
+        problems.append(f"{counted} errors counted for {len(planted)} planted")
+    finish(harness, problems)
+
+
+# ----------------------------------------------------------------------------
+# Twin against the RTL
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def twin_on_shared_vectors(dut):
+    harness = Harness(dut)
+    await harness.start({"decimation": 1, "integral_gain": 0, "settle": 3})
+    generator = random.Random(11)
+    problems = []
+
+    # latency: single words of early votes once tracking holds still. A
+    # half-code step moves c on every other decision only.
+    for index in range(30):
+        outputs = await harness.cycle(PREAMBLE, PREAMBLE, int(index == 0))
+        if outputs["state"] == loop.TRACK:
+            break
+    latency = None
+    for attempt in range(3):
+        for _ in range(12):
+            outputs = await harness.cycle(0, 0)
+        before = outputs["c"]
+        await harness.cycle(PREAMBLE, PREAMBLE)
+        for delay in range(1, 12):
+            outputs = await harness.cycle(0, 0)
+            if outputs["c"] != before and latency is None:
+                latency = delay
+        if latency is not None:
+            break
+    dut._log.info("latency %s word clocks", latency)
+    if latency != loop.LATENCY_WORDS:
+        problems.append(f"a word moves the codes after {latency} word clocks, not {loop.LATENCY_WORDS}")
+
+    # random words, preambles, PRBS7 and burst starts
+    payload = prbs.prbs7(127 * 32).astype(int)
+    position = 0
+    for segment in range(60):
+        kind = generator.choice(("random", "preamble", "prbs", "zero", "edges"))
+        length = generator.randint(3, 40)
+        for index in range(length):
+            if kind == "random":
+                data, edge = generator.getrandbits(32), generator.getrandbits(32)
+            elif kind == "preamble":
+                data = PREAMBLE if generator.random() < 0.9 else PREAMBLE ^ (1 << generator.randrange(32))
+                edge = data if generator.random() < 0.5 else data ^ 0xFFFFFFFF
+            elif kind == "prbs":
+                data = sum(int(payload[(position + k) % payload.size]) << k for k in range(32))
+                position += 32
+                edge = data ^ generator.getrandbits(32)
+            elif kind == "edges":
+                data, edge = 0xFFFFFFFF, PREAMBLE
+            else:
+                data, edge = 0, 0
+            start = int(index == 0 and generator.random() < 0.4)
+            await harness.cycle(data, edge, start)
+        if segment % 15 == 7:
+            await harness.write(0x02, generator.randint(1, 4))
+            await harness.write(0x09, generator.randrange(128))
+            await harness.write(0x01, generator.randrange(4))
+    finish(harness, problems)
+
+
+# ----------------------------------------------------------------------------
+# Closed loop around the link model
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def lock_short_channel(dut):
+    harness, run = await lock_case(dut, "short", 1, ppm=100.0, start_phase_ui=2.71, seed=21)
+    finish(harness, judge_lock(run))
+
+
+@cocotb.test()
+async def lock_long_channel(dut):
+    harness, run = await lock_case(dut, "long", 5, ppm=-100.0, start_phase_ui=0.37, seed=22)
+    finish(harness, judge_lock(run))
+
+
+@cocotb.test()
+async def tracking_200_ppm(dut):
+    harness, run = await lock_case(dut, "long", 5, ppm=200.0, start_phase_ui=1.58, seed=23, hold_ui=256)
+    await harness.write(loop.ERRORS_ADDRESS, 0, [run.link.word(codes_of(run.outputs)) for _ in range(2)])
+    await run.words(12_800 // link.WORD_BITS)
+    counted = run.outputs["prbs_errors"]
+    dut._log.info("tracked %d bits, worst phase %+.3f UI, checker %d errors", run.judged, run.worst, counted)
+    problems = judge_lock(run, limit_ui=UI_LIMIT_LOCK)
+    if counted:
+        problems.append(f"PRBS7 checker counted {counted} errors while tracking")
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def burst_without_transitions_times_out(dut):
+    harness = Harness(dut)
+    await harness.start({"ctle_table": [5] * loop.CHANNELS})
+    quiet = link.Link(characterisation("long"), "long", 5, np.zeros(64, dtype=int), seed=24)
+    run = Run(harness, quiet)
+    timeout = loop.FIELDS["timeout"][3]
+    outputs = await run.words(timeout + 12, stop=lambda out: out["timed_out"])
+    problems = []
+    if not outputs["timed_out"] or outputs["locked"]:
+        problems.append(f"timed_out {outputs['timed_out']}, locked {outputs['locked']} after {run.index} words")
+    status = await harness.read(loop.STATUS_ADDRESS)
+    if status != (loop.TIMEOUT << 4) | 0b010:
+        problems.append(f"status reads {status:#x}")
+    finish(harness, problems)
+
+
+def reordered(char, order):
+    """Characterisation whose CTLE code k holds the response of code order[k]."""
+    result = dict(char)
+    result["ctle"] = {code: char["ctle"][source] for code, source in enumerate(order)}
+    return result
+
+
+async def calibration(dut, char, bits, repeat, seed, registers=None):
+    harness = Harness(dut)
+    fields = {"calibrate": 1, "channel": 3, "cal_words": 1}
+    fields.update(registers or {})
+    await harness.start(fields)
+    channel_link = link.Link(char, "long", 0, bits, seed=seed, repeat=repeat)
+    run = Run(harness, channel_link)
+    outputs = await run.words(4000, stop=lambda out: out["cal_failed"] or out["locked"])
+    widths = [await harness.read(loop.CAL_RESULT_ADDRESS + code) for code in range(loop.CTLE_CODES)]
+    dut._log.info("calibration widths %s, CTLE code %d, locked %d, failed %d after %d words",
+                  widths, outputs["ctle_code"], outputs["locked"], outputs["cal_failed"], run.index)
+    return harness, run, outputs, widths
+
+
+@cocotb.test()
+async def calibration_cannot_succeed(dut):
+    # A preamble without payload never gives the PRBS7 checker a clean word
+    harness, run, outputs, widths = await calibration(dut, characterisation("long"), prbs.preamble(64), 0,
+                                                      seed=25)
+    problems = []
+    if not outputs["cal_failed"] or outputs["locked"] or outputs["state"] != loop.FAILED:
+        problems.append(f"cal_failed {outputs['cal_failed']}, locked {outputs['locked']}, "
+                        f"state {outputs['state']}")
+    if any(widths):
+        problems.append(f"error-free widths {widths} without a payload")
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def calibration_picks_inner_code(dut):
+    # The long channel's responses run from flat to the most boost, and its
+    # widest eyes sit at the top codes. Reordered, the widest is code 3.
+    char = reordered(characterisation("long"), (0, 1, 2, 7, 3, 2, 1, 0))
+    bits, repeat = burst_pattern()
+    harness, run, outputs, widths = await calibration(dut, char, bits, repeat, seed=26)
+    problems = []
+    chosen = outputs["ctle_code"]
+    if outputs["cal_failed"] or not outputs["locked"]:
+        problems.append(f"calibration ended with cal_failed {outputs['cal_failed']}, locked {outputs['locked']}")
+    if chosen != int(np.argmax(widths)):
+        problems.append(f"CTLE code {chosen} is not the first widest of {widths}")
+    if chosen in (0, loop.CTLE_CODES - 1):
+        problems.append(f"CTLE code {chosen} is an end code, widths {widths}")
+    if await harness.read(loop.CTLE_TABLE_ADDRESS + 3) != chosen:
+        problems.append("the channel's table entry does not hold the chosen code")
+    finish(harness, problems)
+
+
+def scaled(char, code, swing_vppd):
+    """Characterisation whose CTLE output carries a 1010 preamble of swing_vppd."""
+    wave = model.predict(char, code, prbs.preamble(256)).ctle
+    steady = wave[wave.size // 2:]
+    factor = swing_vppd / (steady.max() - steady.min())
+    result = dict(char)
+    result["ctle"] = {key: model.Response(entry.freq, entry.h * factor) for key, entry in char["ctle"].items()}
+    return result
+
+
+@cocotb.test()
+async def start_in_crossing_window(dut):
+    # 60 mVppd preamble at the LA input with 5 mV of offset, data samplers on the crossing
+    char = scaled(characterisation("long"), 5, 0.060)
+    harness = Harness(dut)
+    outputs = await harness.start({"ctle_table": [5] * loop.CHANNELS})
+    bits, repeat = burst_pattern()
+    probe = link.Link(char, "long", 5, bits, seed=27, offset_v=0.005, repeat=repeat)
+    start = (0.5 - probe.data_phase(codes_of(outputs))) % 4.0
+    channel_link = link.Link(char, "long", 5, bits, seed=27, offset_v=0.005, start_phase_ui=start,
+                             repeat=repeat)
+    run = Run(harness, channel_link)
+    await run.words(UI_LIMIT_LOCK // link.WORD_BITS + 4, stop=lambda out: out["locked"])
+    shifted = int(dut.u_burst_sequencer.shifted.value)
+    if run.lock_ui is not None:
+        await run.words(HOLD_UI // link.WORD_BITS)
+    dut._log.info("start %.3f UI, shifted %d, lock %s UI, worst phase %+.3f UI",
+                  start, shifted, run.lock_ui, run.worst)
+    problems = judge_lock(run)
+    if not shifted:
+        problems.append("the sequencer did not move c by 16 codes")
+    finish(harness, problems)

@@ -1,0 +1,191 @@
+# ============================================================================
+# tests/test_loop.py : cycle twin of the logic's loop
+# ============================================================================
+import pytest
+
+from fanburst import interpolator, loop, prbs
+
+PREAMBLE = 0x55555555          # 1010 with bit 0 first
+EARLY    = PREAMBLE            # edge equal to the bit before it
+LATE     = PREAMBLE ^ 0xFFFFFFFF
+
+
+def word_of(bits):
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def run_to(machine, state, data, edge, limit=200):
+    outputs = machine.step(data, edge, 1)
+    for _ in range(limit):
+        if outputs["state"] == state:
+            return outputs
+        outputs = machine.step(data, edge)
+    raise AssertionError(f"state {state} not reached")
+
+
+# ----------------------------------------------------------------------------
+# Votes and codes
+# ----------------------------------------------------------------------------
+
+def test_votes_early_and_late():
+    assert loop.counts(PREAMBLE, EARLY, 0, 0) == (32, 0, 32, 32)
+    assert loop.counts(PREAMBLE, LATE, 0, 1) == (0, 32, 32, 32)
+    assert loop.counts(0, 0, 0, 0) == (0, 0, 0, 0)
+    assert loop.counts(0xFFFFFFFF, PREAMBLE, 1, 0) == (0, 0, 0, 32)
+
+
+def test_votes_boundary_with_word_before():
+    # one transition, between bit 31 of the word before and bit 0
+    assert loop.counts(0xFFFFFFFF, 0xFFFFFFFF, 0, 0)[:3] == (1, 0, 1)
+    assert loop.counts(0xFFFFFFFF, 0xFFFFFFFF, 0, 1)[:3] == (0, 1, 1)
+
+
+@pytest.mark.parametrize("code", [0, 15, 16, 31, 32, 63, 64, 95, 96, 127])
+def test_reflected_weights_match_interpolator(code):
+    quadrant, weight = loop.reflected(code)
+    switches = interpolator.switches(code)
+    assert (quadrant >> 1, quadrant & 1, weight) == (switches.s1, switches.s0, switches.weight)
+
+
+def test_quadrant_boundaries_move_one_unit():
+    for code in (31, 63, 95, 127):
+        assert loop.reflected(code)[1] == loop.reflected((code + 1) % 128)[1]
+    assert loop.pi_codes(120, 10) == {"pi_d0": 2, "pi_e0": 120, "pi_d1": 34, "pi_e1": 24}
+
+
+# ----------------------------------------------------------------------------
+# Sequencer and loop filter
+# ----------------------------------------------------------------------------
+
+def test_binary_search_steps():
+    machine = loop.Loop({"settle": 2})
+    machine.step(PREAMBLE, EARLY, 1)
+    seen = []
+    for _ in range(24):
+        outputs = machine.step(PREAMBLE, EARLY)
+        if not seen or outputs["c"] != seen[-1]:
+            seen.append(outputs["c"])
+    assert seen[:5] == [0, 8, 12, 14, 15]
+
+    machine = loop.Loop({"settle": 2})
+    machine.step(PREAMBLE, LATE, 1)
+    seen = []
+    for _ in range(24):
+        outputs = machine.step(PREAMBLE, LATE)
+        if not seen or outputs["c"] != seen[-1]:
+            seen.append(outputs["c"])
+    assert seen[:5] == [0, 120, 116, 114, 113]
+
+
+def test_proportional_and_integral_terms():
+    machine = loop.Loop({"settle": 2, "decimation": 1, "integral_gain": 5})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    assert machine.wait == 0 and machine.freq == 0
+    phase = machine.phase
+    machine.step(PREAMBLE, EARLY)
+    assert machine.phase - phase == loop.HALF_CODE
+    assert machine.freq == 5
+    machine.step(PREAMBLE, EARLY)
+    assert machine.phase - phase == 2 * loop.HALF_CODE + 5
+    assert machine.freq == 10
+
+
+def test_decimation_sums_votes():
+    machine = loop.Loop({"settle": 2, "decimation": 3, "integral_gain": 0})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    phase = machine.phase
+    for _ in range(2):
+        machine.step(PREAMBLE, EARLY)
+        assert machine.phase == phase
+    machine.step(PREAMBLE, EARLY)
+    assert machine.phase - phase == loop.HALF_CODE
+
+
+def test_edges_alone_move_c_by_16():
+    machine = loop.Loop()
+    machine.step(0xFFFFFFFF, PREAMBLE, 1)
+    for _ in range(8):
+        outputs = machine.step(0xFFFFFFFF, PREAMBLE)
+    assert machine.shifted == 1
+    assert outputs["c"] == 16 and outputs["state"] == loop.DETECT
+
+
+def test_latency_of_a_word():
+    machine = loop.Loop({"settle": 2, "decimation": 1, "integral_gain": 0})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    for _ in range(10):
+        outputs = machine.step(0, 0)
+    before = outputs["c"]
+    moved = None
+    for attempt in range(2):
+        machine.step(PREAMBLE, EARLY)
+        for delay in range(1, 10):
+            if machine.step(0, 0)["c"] != before and moved is None:
+                moved = delay
+    assert moved == loop.LATENCY_WORDS
+
+
+def test_time_out_without_transitions():
+    machine = loop.Loop({"timeout": 10})
+    outputs = machine.step(0, 0, 1)
+    for count in range(1, 20):
+        outputs = machine.step(0, 0)
+        if outputs["timed_out"]:
+            break
+    assert count == 11
+    assert outputs["state"] == loop.TIMEOUT and not outputs["locked"]
+
+
+# ----------------------------------------------------------------------------
+# PRBS7 checker
+# ----------------------------------------------------------------------------
+
+def test_prbs_checker_counts_each_error_once():
+    bits = prbs.prbs7(32 * 40)
+    words = [word_of(bits[32 * i:32 * i + 32]) for i in range(40)]
+    machine = loop.Loop()
+    for word in words[:10]:
+        machine.step(word, 0)
+    machine.clear_errors()
+    machine.step(words[10], 0)
+    assert machine.prbs_errors == 0
+    for index, word in enumerate(words[11:], start=11):
+        if index in (15, 22):
+            word ^= 1 << 7
+        if index == 23:
+            word ^= 1 << 30
+        machine.step(word, 0)
+    assert machine.prbs_errors == 3
+
+
+def test_prbs_checker_never_locks_on_zeros():
+    machine = loop.Loop()
+    for _ in range(10):
+        machine.step(0, 0)
+    assert machine.sync == 0
+
+
+# ----------------------------------------------------------------------------
+# Garbled inputs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("data, edge, start", [(-1, 0, 0), (1 << 32, 0, 0), (0, 2.0, 0),
+                                               (True, 0, 0), (0, 0, 2), (None, 0, 0)])
+def test_garbled_step_fails(data, edge, start):
+    with pytest.raises(loop.LoopError):
+        loop.Loop().step(data, edge, start)
+
+
+def test_garbled_registers_fail():
+    with pytest.raises(loop.LoopError):
+        loop.Loop({"decimations": 2})
+    with pytest.raises(loop.LoopError):
+        loop.Loop({"ctle_table": [0] * 15})
+    with pytest.raises(loop.LoopError):
+        loop.Loop({"timeout": 2.5})
+
+
+def test_clamped_registers():
+    assert loop.Loop({"decimation": 0}).registers.decimation == 1
+    assert loop.Loop({"decimation": 7}).registers.decimation == 4
+    assert loop.Loop({"cal_words": 0}).registers.cal_words == 1
