@@ -15,6 +15,11 @@ HOLD_UI       = 1024
 PHASE_LIMIT   = 0.15
 PREAMBLE      = 0x55555555
 PAYLOAD_BITS  = 4 * 127
+CODES_PER_UI  = loop.CODES // 4
+OFFSET_UI     = 0.3
+OFFSET_SETTLE = 8            # words from an f write to the checker
+OFFSET_RUN_UI = 1024
+MOVE_LIMIT    = 0.05         # UI between the data samplers' move and f
 
 
 @functools.lru_cache(maxsize=None)
@@ -64,6 +69,17 @@ class Run:
             if stop is not None and stop(self.outputs):
                 break
         return self.outputs
+
+    async def write(self, address, value):
+        """Register write held over the next two words of the burst."""
+        self.harness.port = (address, 1, value)
+        await self.words(2)
+        self.harness.port = (address, 0, 0)
+
+    async def read(self, address):
+        self.harness.port = (address, 0, 0)
+        await self.words(2)
+        return int(self.harness.dut.reg_read_data.value)
 
 
 def judge_lock(run, limit_ui=UI_LIMIT_LOCK):
@@ -287,6 +303,59 @@ async def tracking_200_ppm(dut):
     problems = judge_lock(run, limit_ui=UI_LIMIT_LOCK)
     if counted:
         problems.append(f"PRBS7 checker counted {counted} errors while tracking")
+    finish(harness, problems)
+
+
+async def offset_run(run, f):
+    """Checker count over OFFSET_RUN_UI with data offset f, and the link's
+    view of it: its own error count, the mean move of the data samplers
+    from where f = 0 would put them, and the worst phase the edges hold."""
+    await run.write(loop.FIELDS["f"][0], f % loop.CODES)
+    await run.words(OFFSET_SETTLE)
+    await run.write(loop.ERRORS_ADDRESS, 0)
+
+    errors, moves, held = run.errors, [], 0.0
+    for _ in range(OFFSET_RUN_UI // link.WORD_BITS):
+        centred = loop.pi_codes(run.outputs["c"], 0)
+        move = run.link.data_phases(codes_of(run.outputs)) - run.link.data_phases(centred)
+        moves.append(np.mean((move + 0.5) % 1.0 - 0.5))
+        phase = run.link.data_phase(centred)
+        held = phase if abs(phase) > abs(held) else held
+        await run.words(1)
+
+    counted = await run.read(loop.ERRORS_ADDRESS)
+    return counted, run.errors - errors, float(np.mean(moves)), held
+
+
+@cocotb.test()
+async def data_offset_shows_errors(dut):
+    # The long channel at CTLE code 2 is under-equalised. Its error-free
+    # range at the samplers is about 0.47 UI wide, so 0.3 UI off centre must
+    # fail. At code 5 the range is near 0.7 UI and would hide the offset.
+    harness, run = await lock_case(dut, "long", 2, ppm=100.0, start_phase_ui=3.05, seed=28, hold_ui=256)
+    offset = round(OFFSET_UI * CODES_PER_UI)
+
+    # f = 0 over the same burst
+    counted, errors, move, held = await offset_run(run, 0)
+    dut._log.info("f 0: checker %d errors, link %d, data samplers moved %+.3f UI, edges held %+.3f UI",
+                  counted, errors, move, held)
+    problems = judge_lock(run)
+    if counted:
+        problems.append(f"PRBS7 checker counted {counted} errors with f = 0")
+
+    # 0.3 UI either side, edges tracking on c
+    for f in (offset, -offset):
+        counted, errors, move, held = await offset_run(run, f)
+        dut._log.info("f %+d: checker %d errors, link %d, data samplers moved %+.3f UI, edges held %+.3f UI",
+                      f, counted, errors, move, held)
+        if not counted:
+            problems.append(f"PRBS7 checker counted no errors with f = {f}")
+        if abs(move - f / CODES_PER_UI) > MOVE_LIMIT:
+            problems.append(f"f = {f} moved the data samplers by {move:+.3f} UI")
+        if abs(held) > PHASE_LIMIT:
+            problems.append(f"edges lost lock with f = {f}, f = 0 would sample {held:+.3f} UI off centre")
+        if not run.outputs["locked"]:
+            problems.append(f"lock lost with f = {f}")
     finish(harness, problems)
 
 

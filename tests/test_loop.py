@@ -53,6 +53,15 @@ def test_quadrant_boundaries_move_one_unit():
     assert loop.pi_codes(120, 10) == {"pi_d0": 2, "pi_e0": 120, "pi_d1": 34, "pi_e1": 24}
 
 
+def test_data_offset_moves_data_codes_only():
+    machine = loop.Loop({"override": 1, "override_code": 120})
+    machine.step(0, 0)
+    machine.write("f", 118)
+    assert machine.step(0, 0)["pi_d0"] == 120
+    outputs = machine.step(0, 0)
+    assert (outputs["pi_d0"], outputs["pi_e0"], outputs["pi_d1"], outputs["pi_e1"]) == (110, 120, 14, 24)
+
+
 # ----------------------------------------------------------------------------
 # Sequencer and loop filter
 # ----------------------------------------------------------------------------
