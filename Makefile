@@ -6,7 +6,7 @@ CONFIG  := signoff/fanburst.toml
 CORNER  ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup build test channels plots eye lane lane-behav bench signoff check pending clean
+.PHONY: setup build test channels plots eye lane lane-behav bench logic train crossed signoff check pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -46,6 +46,38 @@ lane: setup
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+# CTLE and interpolator codes that the RTL finds on the model, from a
+# characterisation file (CHAR) written by the lane or model bench
+CHANNEL ?= long
+train:
+	$(PYTHON) tb/train.py $(CHAR) --channel $(CHANNEL) --out build/train/codes.json
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+CROSSED         := benches/crossed.toml
+CROSSED_DOC     := doc/crossed_corners.md
+CROSSED_CORNERS := slow_cold fast_hot slow_rcfast fast_rcslow
+CROSSED_BENCHES := term ctle laff pi bias divider demux c2c deser stress
+
+# Each run gets its own folder, because signoff empties its output folder
+# first. The table is written even when runs fail, and then the target fails.
+crossed:
+	@rm -rf build/crossed; mkdir -p build/crossed; date -u +%Y-%m-%d > build/crossed/date
+	@for bench in $(CROSSED_BENCHES); do \
+	    for corner in $(CROSSED_CORNERS); do \
+	        run=build/crossed/$$bench/$$corner; mkdir -p $$run; \
+	        echo "=== $$bench at $$corner"; \
+	        signoff sim $(CROSSED) $$bench --corner $$corner --samples 0 --out $$run/signoff \
+	            > $$run/sim.log 2>&1; echo $$? > $$run/exit; \
+	        grep '^row ' $$run/sim.log || tail -n 2 $$run/sim.log; \
+	    done; \
+	done
+	$(PYTHON) -m fanburst.crossed build/crossed $(CROSSED) $(CROSSED_DOC) --benches $(CROSSED_BENCHES)
 
 # ----------------------------------------------------------------------------
 # Sign-off

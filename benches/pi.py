@@ -14,7 +14,6 @@ from fanburst import interpolator, spice, wave  # noqa: E402
 # Stimulus
 # ----------------------------------------------------------------------------
 PERIOD        = interpolator.PERIOD
-STEP          = PERIOD / interpolator.CODES
 CLOCK_EDGE    = 20e-12
 CLOCK_OPEN    = 0.8          # V per side behind 50 ohm
 CLOCK_START   = 0.2e-9
@@ -22,17 +21,18 @@ RAMP          = 1e-9         # latch supplies
 TSTEP         = "5p"
 CODE_EDGE     = 20e-12
 CODE_SOURCE   = 100          # ohm, a CMOS output
-SETTLE        = 5            # periods at code 0 before the sweep
+SETTLE        = 6            # periods at code 0 before the sweep
 DELAY_GUESS   = 100e-12      # bench phase to output, for placing the code changes
 DELAY_SPAN    = 80e-12       # largest allowed miss of that guess
 LEAD          = 150e-12      # code change ahead of the previous code's edge
-BOUNDARY_HOLD = 4            # periods for a code entered across a quadrant
-MANY_BITS     = 3            # weight bits changed that earn a code two periods
 CODE_SKEW     = 20e-12
-SKEW_CASES    = [(31, 32), (63, 64), (95, 96), (127, 0), (15, 16)]
-SKEW_BEFORE   = 5
-SKEW_AFTER    = 5
-CHANGE_AFTER  = 40e-12       # skew run: code change after the output's rising edge
+SKEW_CASES    = (16, 32, 64, 96, 0)
+SKEW_HOLD     = 5
+
+# Each skewed change lands at the same place in the output period, because
+# the move it causes depends on that place (at tt, 15 to 16 moves one period
+# by 0.7 steps with the change 10 ps before the edge and 2.7 steps 40 ps after).
+CHANGE_AFTER  = 40e-12
 PINS          = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
 
 # s1 and w4 lead the other bits, so 15 to 16 passes through 31 and both
@@ -54,17 +54,15 @@ def phase_source(name, degrees):
             f"R{name}n s{name}n c{name}n 50\n")
 
 
-def code_sources(schedule, skew=0.0):
-    """PWL code pins from (time, code) pairs; the first pair holds from t = 0."""
+def code_sources(changes):
     lines = []
     for pin in PINS:
-        delay = skew if pin in LATE_PINS else 0.0
-        level = interpolator.switches(schedule[0][1]).bits[pin]
+        level = interpolator.switches(changes[0].code).bits[pin]
         points = [(0.0, level)]
-        for time, code in schedule[1:]:
-            new = interpolator.switches(code).bits[pin]
+        for change in changes[1:]:
+            new = interpolator.switches(change.code).bits[pin]
             if new != level:
-                edge = time + delay
+                edge = change.time + (CODE_SKEW if change.skewed and pin in LATE_PINS else 0.0)
                 points += [(edge, level), (edge + CODE_EDGE, new)]
                 level = new
         text = " ".join(f"{t * 1e12:.3f}p {'{vdd}' if v else '0'}" for t, v in points)
@@ -72,7 +70,7 @@ def code_sources(schedule, skew=0.0):
     return "\n".join(lines)
 
 
-def deck(schedule, stop, skew=0.0):
+def deck(changes, stop):
     return f"""
 * ----------------------------------------------------------------------------
 * Supplies and bias references
@@ -104,7 +102,7 @@ Xrxq   cqp cqn qp qn ibq vrx 0 clkrx
 * Interpolator and code pins
 * ----------------------------------------------------------------------------
 Xpi    ip in qp qn outp outn s0 s1 w0 w1 w2 w3 w4 ibp vpi vdd 0 pi
-{code_sources(schedule, skew)}
+{code_sources(changes)}
 
 * ----------------------------------------------------------------------------
 * Load: two sampler clocks of opposite polarity and the divider's clocks
@@ -126,8 +124,8 @@ wrdata pi.txt v(cip)-v(cin) v(outp)-v(outn) i(vpi) i(vdd) i(vrx)
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(name, schedule, stop, skew=0.0):
-    folder, _ = spice.run(name, deck(schedule, stop, skew))
+def simulate(name, changes, stop):
+    folder, _ = spice.run(name, deck(changes, stop))
     table = spice.load_table(folder / "pi.txt", ["reference", "output", "pi", "pi_vdd", "rx"])
     if table["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"{name}: transient ended at {table['time'][-1]:.4g} s")
@@ -138,69 +136,30 @@ def simulate(name, schedule, stop, skew=0.0):
     return table, reference, edges
 
 
-def sweep_schedule():
-    """Code changes and measuring windows for all 128 codes.
+def sweep(skew_cases):
+    """Phase table over the 128 codes, with the settled delay, swing and currents.
 
-    Each code is held one period, two when MANY_BITS or more weight bits
-    change, or BOUNDARY_HOLD periods when it is entered across a quadrant. The change comes LEAD ahead of the previous code's
-    expected edge, so the decode moves the weights just after that edge and
-    the summing node has most of a period to settle before the measured one.
+    With skew_cases the quadrant and carry codes are entered with skewed
+    pins, and the largest period move after them comes back too.
     """
-    first = CLOCK_START + SETTLE * PERIOD
-    schedule, windows = [(0.0, 0)], []
-    periods = 0
-    for code in range(interpolator.CODES):
-        moved = bin(interpolator.switches(code).weight ^ interpolator.switches((code - 1) % interpolator.CODES).weight).count("1")
-        hold = BOUNDARY_HOLD if code % interpolator.UNITS == 0 else 1 + (moved >= MANY_BITS)
-        edge = first + periods * PERIOD + DELAY_GUESS + code * STEP
-        if code:
-            schedule.append((edge - LEAD, code))
-        periods += hold
-        last = first + periods * PERIOD + DELAY_GUESS + code * STEP
-        windows.append((last - PERIOD / 2, last + PERIOD / 2))
-    stop = windows[-1][1] + PERIOD / 4
-    return schedule, windows, stop
+    cases = SKEW_CASES if skew_cases else ()
+    changes, windows, case_windows, stop = interpolator.sweep_plan(
+        CLOCK_START + DELAY_GUESS, LEAD, SETTLE, cases, CHANGE_AFTER, SKEW_HOLD)
+    table, reference, edges = simulate("sweep", changes, stop)
+    phases = interpolator.phase_table(edges, reference, windows)
 
-
-def sweep():
-    """Phase table over the 128 codes, with the settled delay, swing and currents."""
-    schedule, windows, stop = sweep_schedule()
-    table, reference, edges = simulate("sweep", schedule, stop)
-
-    # code 0 settled before the first change
-    begin, end = CLOCK_START + (SETTLE - 2) * PERIOD, schedule[1][0]
-    settled = (table["time"] > begin) & (table["time"] < end)
-    inside = edges[(edges > begin) & (edges < end)]
-    if inside.size == 0:
-        raise spice.SimulationError("sweep: no output edge at code 0")
-    delay = (inside[-1] - reference[reference <= inside[-1]][-1]) % PERIOD
+    delay = phases[0]
     if abs(delay - DELAY_GUESS) > DELAY_SPAN:
         raise spice.SimulationError(f"sweep: delay {delay * 1e12:.1f} ps is too far from the "
                                     f"{DELAY_GUESS * 1e12:.0f} ps that places the code changes")
+
+    # code 0 settled before the first change
+    settled = (table["time"] > CLOCK_START + (SETTLE - 2) * PERIOD) & (table["time"] < changes[1].time)
     swing = np.ptp(table["output"][settled]) / 2
     currents = {name: -float(np.mean(table[name][settled])) for name in ("pi", "pi_vdd", "rx")}
-    return interpolator.phase_table(edges, reference, windows), delay, swing, currents
 
-
-def skew_steps(delay):
-    """Largest move of one output period, in steps, across the skewed boundaries."""
-    schedule, windows = [(0.0, SKEW_CASES[0][0])], []
-    time = CLOCK_START + SETTLE * PERIOD + delay + CHANGE_AFTER
-    for before, after in SKEW_CASES:
-        if schedule[-1][1] != before:
-            schedule.append((time, before))
-            time += SKEW_BEFORE * PERIOD
-        schedule.append((time, after))
-        windows.append((time - PERIOD, time + SKEW_AFTER * PERIOD))
-        time += SKEW_AFTER * PERIOD
-    _, _, edges = simulate("skew", schedule, time + PERIOD / 2, CODE_SKEW)
-    worst = 0.0
-    for start, stop in windows:
-        inside = edges[(edges >= start) & (edges < stop)]
-        if inside.size < SKEW_AFTER + 1:
-            raise spice.SimulationError(f"skew run: too few output edges between {start:.4g} and {stop:.4g} s")
-        worst = max(worst, float(np.max(np.abs(np.diff(inside) - PERIOD))) / STEP)
-    return worst
+    moves = interpolator.largest_move(edges, case_windows, SKEW_HOLD + 1) if case_windows else None
+    return phases, delay, swing, currents, moves
 
 
 # ----------------------------------------------------------------------------
@@ -209,7 +168,8 @@ def skew_steps(delay):
 
 def main():
     corner = spice.corner()
-    table, delay, swing, currents = sweep()
+    skew_cases = corner["name"] == "tt" and not corner["seed"]
+    table, delay, swing, currents, moves = sweep(skew_cases)
     step = interpolator.steps(table)
     figures = {
         "monotonic_codes": interpolator.monotonic_count(table),
@@ -221,8 +181,8 @@ def main():
         "pi_mw":           1e3 * (currents["pi"] * corner["vcc"] + currents["pi_vdd"] * corner["vdd"]),
         "clkrx_mw":        1e3 * currents["rx"] / 2 * corner["vcc"],
     }
-    if corner["name"] == "tt" and not corner["seed"]:
-        figures["skew_max_steps"] = skew_steps(delay)
+    if skew_cases:
+        figures["skew_max_steps"] = moves
     np.savetxt(spice.work_dir() / "phase_table.txt", table * 1e12, fmt="%.4f",
                header="output phase against the 0 degree bench phase, ps, codes 0 to 127")
     figures["cpu_s"] = float(spice.cpu_seconds())

@@ -158,3 +158,88 @@ def ideal_table(rise=0.0, poles=(), sine=False, period=PERIOD, points=8192):
             raise ValueError(f"code {code}: {rising.size} rising crossings in one period")
         table.append(rising[0])
     return np.array(table)
+
+
+# ----------------------------------------------------------------------------
+# Sweep plan and skew cases
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Change:
+    time: float
+    code: int
+    skewed: bool
+
+
+def changed_bits(code):
+    """Weight bits that differ from the previous code (127 before 0)."""
+    return bin(switches(code).weight ^ switches((code - 1) % CODES).weight).count("1")
+
+
+def code_hold(code, many_bits=3, boundary=4):
+    """Periods a sweep holds code, entered from the code below it.
+
+    A code entered across a quadrant waits for the filtered I sign, and a
+    code that moves many weight bits at once settles more slowly.
+    """
+    if code % UNITS == 0:
+        return boundary
+    return 2 if changed_bits(code) >= many_bits else 1
+
+
+def sweep_plan(first, lead, settle, cases=(), case_after=40e-12, case_hold=5,
+               holds=code_hold, period=PERIOD):
+    """Code changes and measuring windows for one transient through every code.
+
+    first is the expected rising output edge of code 0 where its settling
+    starts, and every code is expected one step later than the one below.
+    A plain change comes lead ahead of the previous code's last edge, and
+    that edge is the previous code's measurement. A case code is entered
+    with skewed pins case_after past that edge instead, and held case_hold
+    periods. Code 0 in cases adds a last skewed change from 127 back to 0.
+
+    Returns the changes (the first holds from t = 0), one window a code,
+    one window a case and the stop time.
+    """
+    cases = set(cases)
+    if not cases <= set(range(CODES)) or settle < 1 or lead <= 0 or case_after <= 0:
+        raise ValueError("bad sweep plan settings")
+    step = period / CODES
+    changes, windows, case_windows = [Change(0.0, 0, False)], [], []
+    periods = settle
+    windows.append((first + settle * period - period / 2, first + settle * period + period / 2))
+    for code in range(1, CODES + (0 in cases)):
+        value = code % CODES
+        last_edge = first + periods * period + (code - 1) * step
+        if value in cases:
+            time = last_edge + case_after
+            periods += case_hold
+            case_windows.append((time - period, time + case_hold * period))
+        else:
+            time = last_edge + step - lead
+            periods += holds(value)
+        changes.append(Change(time, value, value in cases))
+        if code < CODES:
+            centre = first + periods * period + code * step
+            windows.append((centre - period / 2, centre + period / 2))
+    stop = max([windows[-1][1]] + [end for _, end in case_windows]) + period / 4
+    return changes, windows, case_windows, stop
+
+
+def largest_move(edges, windows, count, period=PERIOD):
+    """Largest change of one output period in each window, in steps of period/CODES.
+
+    Every window must hold at least count edges. A short period counts as
+    much as a long one.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)) or len(windows) == 0:
+        raise ValueError("output edges are not finite or no window is given")
+    worst = 0.0
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size < count:
+            raise ValueError(f"{inside.size} output edges between {start:.4g} and {stop:.4g} s, "
+                             f"fewer than {count}")
+        worst = max(worst, float(np.max(np.abs(np.diff(inside) - period))))
+    return worst / (period / CODES)

@@ -139,3 +139,102 @@ def test_code_zero_follows_i():
     table = pi.ideal_table(sine=True)
     assert table[0] == pytest.approx(0.0, abs=0.2e-12)
     assert table[32] == pytest.approx(PERIOD / 4, abs=0.2e-12)
+
+
+# ----------------------------------------------------------------------------
+# Sweep plan
+# ----------------------------------------------------------------------------
+
+STEP = PERIOD / 128
+
+
+def test_holds_of_known_codes():
+    assert [pi.code_hold(code) for code in (1, 2, 4, 15, 16, 32, 33, 64, 96, 127)] == \
+           [1, 1, 2, 1, 2, 4, 1, 4, 4, 1]
+    assert pi.changed_bits(16) == 5 and pi.changed_bits(33) == 1 and pi.changed_bits(0) == 0
+
+
+def test_plan_visits_every_code_in_order():
+    changes, windows, case_windows, stop = pi.sweep_plan(0.3e-9, 150e-12, 6)
+    assert [change.code for change in changes] == list(range(128))
+    assert not any(change.skewed for change in changes) and case_windows == []
+    assert len(windows) == 128
+    times = [change.time for change in changes]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert stop > windows[-1][1]
+
+
+def test_plan_known_times():
+    first = 0.3e-9
+    changes, windows, _, _ = pi.sweep_plan(first, 150e-12, 6)
+    # code 0 is measured after six periods, and code 1 comes 150 ps before that edge plus a step
+    assert np.mean(windows[0]) == pytest.approx(first + 6 * PERIOD)
+    assert changes[1].time == pytest.approx(first + 6 * PERIOD + STEP - 150e-12)
+    # code 1 is held one period and measured one step later than code 0
+    assert np.mean(windows[1]) == pytest.approx(first + 7 * PERIOD + STEP)
+    # code 4 is held two periods, code 32 four
+    assert np.mean(windows[4]) - np.mean(windows[3]) == pytest.approx(2 * PERIOD + STEP)
+    assert np.mean(windows[32]) - np.mean(windows[31]) == pytest.approx(4 * PERIOD + STEP)
+    # every change comes before the edge that measures the code it leaves
+    for change, window in zip(changes[1:], windows[:-1]):
+        assert window[0] < change.time < np.mean(window)
+
+
+def test_plan_skew_cases():
+    first = 0.3e-9
+    plain = pi.sweep_plan(first, 150e-12, 6)
+    changes, windows, case_windows, stop = pi.sweep_plan(first, 150e-12, 6, (16, 32, 0), 40e-12, 5)
+    skewed = [change for change in changes if change.skewed]
+    assert [change.code for change in skewed] == [16, 32, 0]
+    assert changes[-1].code == 0 and len(windows) == 128 and len(case_windows) == 3
+    # a case change comes 40 ps after the edge that measures the code before it
+    assert skewed[0].time == pytest.approx(np.mean(windows[15]) + 40e-12)
+    assert skewed[2].time == pytest.approx(np.mean(windows[127]) + 40e-12)
+    assert case_windows[0] == pytest.approx((skewed[0].time - PERIOD, skewed[0].time + 5 * PERIOD))
+    # the case code is held five periods, three more than 16 and one more than 32 get
+    assert np.mean(windows[16]) - np.mean(windows[15]) == pytest.approx(5 * PERIOD + STEP)
+    assert np.mean(windows[127]) - np.mean(plain[1][127]) == pytest.approx(4 * PERIOD)
+    assert stop > case_windows[-1][1]
+
+
+def test_plan_rejects_bad_settings():
+    with pytest.raises(ValueError):
+        pi.sweep_plan(0.3e-9, 150e-12, 0)
+    with pytest.raises(ValueError):
+        pi.sweep_plan(0.3e-9, 150e-12, 6, (128,))
+    with pytest.raises(ValueError):
+        pi.sweep_plan(0.3e-9, -1e-12, 6)
+
+
+# ----------------------------------------------------------------------------
+# Largest period move
+# ----------------------------------------------------------------------------
+
+def test_largest_move_known_answer():
+    edges = np.arange(20) * PERIOD
+    edges[8:] += 2.5 * STEP          # one period 2.5 steps long
+    edges[14:] -= 1.0 * STEP         # and a later one a step short
+    windows = [(5 * PERIOD - 1e-12, 11 * PERIOD), (12 * PERIOD - 1e-12, 18 * PERIOD)]
+    assert pi.largest_move(edges, windows, 6) == pytest.approx(2.5)
+    assert pi.largest_move(edges, windows[1:], 6) == pytest.approx(1.0)
+
+
+def test_largest_move_short_period_counts():
+    edges = np.arange(20) * PERIOD
+    edges[10:] -= 3.0 * STEP
+    late = np.arange(20) * PERIOD
+    late[10:] += 3.0 * STEP
+    window = [(5 * PERIOD - 1e-12, 15 * PERIOD)]
+    assert pi.largest_move(edges, window, 6) == pytest.approx(pi.largest_move(late, window, 6))
+    assert pi.largest_move(edges, window, 6) == pytest.approx(3.0)
+
+
+def test_largest_move_missing_edges_fail():
+    edges = np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        pi.largest_move(edges, [(2 * PERIOD, 5 * PERIOD)], 6)
+    with pytest.raises(ValueError):
+        pi.largest_move(edges, [], 6)
+    edges[3] = np.nan
+    with pytest.raises(ValueError):
+        pi.largest_move(edges, [(0, 9 * PERIOD)], 2)
