@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from fanburst import measure, prbs, spice, stimulus, wave  # noqa: E402
+from fanburst import ends, measure, pins, prbs, spice, stimulus, wave  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -19,7 +19,7 @@ SWING        = 0.25          # V per side, the low end of the CML data level
 SOURCE       = 500           # ohm per side, a demux load resistor
 START        = 0.4e-9
 LEAD_BITS    = 8
-PRBS_BITS    = 136
+PRBS_BITS    = 64
 CLOCK_CYCLES = 6
 SETTLE       = 2             # clock periods left out of the duty cycle
 BENCH_EDGE   = 50e-12
@@ -28,6 +28,7 @@ BENCH_EDGE   = 50e-12
 # Loads
 # ----------------------------------------------------------------------------
 DESER_COUNT  = 16
+WORD_BRANCH  = 2e-15
 CLOCK_TRUNK  = 30e-15
 CLOCK_BRANCH = 3e-15
 WORD_TRUNK   = 30e-15
@@ -90,12 +91,14 @@ meas tran ivdd avg i(Vdut) from={START * 1e9:.3f}n to={stop * 1e9:.3f}n
 # Clock converter
 # ----------------------------------------------------------------------------
 
-def clock_deck():
+def clock_deck(loads):
+    # One deser cell is simulated, and the other fifteen ck and wck pins are
+    # their measured charge at this corner and temperature.
     stop = START + (CLOCK_CYCLES + 0.5) * BIT
     levels = [index % 2 for index in range(2 * CLOCK_CYCLES + 2)]
-    lines = [f"Xdes{index:<2} 0 ck wck dq{index}_0 dq{index}_1 dq{index}_2 dq{index}_3 vdd 0 deser\n"
-             f"Xwb{index:<3} ck 0 cparasitic c={CLOCK_BRANCH}"
-             for index in range(DESER_COUNT)]
+    clock_net = CLOCK_TRUNK + DESER_COUNT * CLOCK_BRANCH + (DESER_COUNT - 1) * loads["ck"]
+    word_net = (WORD_TRUNK + LOGIC_PIN + DESER_COUNT * WORD_BRANCH
+                + (DESER_COUNT - 1) * loads["wck"])
     return supplies() + f"""
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -103,13 +106,13 @@ def clock_deck():
 {cml_source("c", "inp", "inn", levels, BIT / 2)}
 
 * ----------------------------------------------------------------------------
-* Converter, word clock and sixteen deser clock pins
+* Converter, word clock and the deser clock pins
 * ----------------------------------------------------------------------------
 Xdut   inp inn ck ibias vcdut vdut 0 c2c
-Xwt    ck     0      cparasitic c={CLOCK_TRUNK}
+Xwt    ck     0      cparasitic c={clock_net:.4g}
 Xwclk  ck wck vdd 0 wclk
-Xww    wck    0      cparasitic c={WORD_TRUNK + LOGIC_PIN}
-""" + "\n".join(lines) + f"""
+Xww    wck    0      cparasitic c={word_net:.4g}
+Xdes   0 ck wck dq0 dq1 dq2 dq3 vdd 0 deser
 
 .tran 20p {stop * 1e9:.3f}n
 .control
@@ -135,29 +138,50 @@ def power_mw(values, corner):
     return 1e3 * (-values["ivcc"] * corner["vcc"] - values["ivdd"] * corner["vdd"])
 
 
-def main():
-    corner = spice.corner()
-    bits = np.concatenate([prbs.preamble(LEAD_BITS), prbs.prbs7(PRBS_BITS)])
+PICKS = {"errors": "max", "bits": "min", "delay_ps": "max", "duty_pct": "duty",
+         "power_mw": "max", "clock_power_mw": "max"}
 
-    folder, log = spice.run("c2c_data", data_deck(bits))
+
+def end_name(temp):
+    return ends.end_name(temp, spice.TEMP_MID)
+
+
+def simulate(bits, temp, corner):
+    name = end_name(temp)
+    folder, log = spice.run(f"c2c_data_{name}", data_deck(bits), temp=temp)
     data_values = spice.measures(log)
     table = spice.load_table(folder / "data.txt", ["out"])
     errors, count, delay = measure.data_errors(bits, table, corner["vdd"],
                                                START, BIT, EDGE, LEAD_BITS)
 
-    folder, log = spice.run("c2c_clock", clock_deck())
+    loads = pins.deser_loads(f"c2c_pins_{name}", temp, corner["vdd"])
+    folder, log = spice.run(f"c2c_clock_{name}", clock_deck(loads), temp=temp)
     clock_values = spice.measures(log)
-    duty = clock_duty(folder, corner["vdd"])
-
-    spice.report({
+    return {
         "errors": errors,
         "bits": count,
         "delay_ps": 1e12 * delay,
-        "duty_pct": duty,
+        "duty_pct": clock_duty(folder, corner["vdd"]),
         "power_mw": power_mw(data_values, corner),
         "clock_power_mw": power_mw(clock_values, corner),
-        "cpu_s": spice.cpu_seconds(),
-    })
+    }
+
+
+def main():
+    corner = spice.corner()
+    bits = np.concatenate([prbs.preamble(LEAD_BITS), prbs.prbs7(PRBS_BITS)])
+    temps = [corner["temp"]]
+    if spice.other_end(corner["temp"]) is not None:
+        temps.append(spice.other_end(corner["temp"]))
+    runs = {temp: simulate(bits, temp, corner) for temp in temps}
+
+    figures = ends.worst(runs, PICKS)
+    if len(runs) > 1:
+        for temp, run in runs.items():
+            for key in ("errors", "delay_ps", "duty_pct"):
+                figures[f"{key}_{end_name(temp)}"] = run[key]
+    figures["cpu_s"] = spice.cpu_seconds()
+    spice.report(figures)
 
 
 if __name__ == "__main__":

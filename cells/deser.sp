@@ -4,17 +4,18 @@
 .subckt deser d ck wck q0 q1 q2 q3 vdd vss
 
 * local clock
-* The pin is filtered and ckd and ckb are matched within a few ps, because
-* clock skew at the flop pass gates kicks the stored nodes past the rails.
-XRck     ck      cki     vss     rppd w=0.5u l=12u                     $ 6 k, slows a sharp pin edge
-XMck1n   ckx     cki     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ light ckx, p wide for equal rise and fall
-XMck1p   ckx     cki     vdd     vdd  sg13_lv_pmos w=0.7u  l=0.13u ng=1
-XMck2n   cky     vdd     cki     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ pass gate, matches the delay of ck1
-XMck2p   cky     vss     cki     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMck3n   ckd     ckx     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ drives the flop pass gates
-XMck3p   ckd     ckx     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
-XMck4n   ckb     cky     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1
-XMck4p   ckb     cky     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* ckd and ckb are matched within a few ps, because clock skew at the flop
+* pass gates kicks the stored nodes past the rails.
+XMck0n   ckn     ck      vss     vss  sg13_lv_nmos w=0.7u  l=0.13u ng=1   $ about 3 fF on the bit clock net
+XMck0p   ckn     ck      vdd     vdd  sg13_lv_pmos w=1.4u  l=0.13u ng=1
+XMck1n   ckx     ckn     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMck1p   ckx     ckn     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMck2n   cky     vdd     ckn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ pass gate, matches the delay of ck1
+XMck2p   cky     vss     ckn     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMck3n   ckb     ckx     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ drives the flop pass gates
+XMck3p   ckb     ckx     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+XMck4n   ckd     cky     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMck4p   ckd     cky     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
 XMck5n   ckb     ckd     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ weak cross-coupled pair aligns ckd and ckb
 XMck5p   ckb     ckd     vdd     vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
 XMck6n   ckd     ckb     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
@@ -102,7 +103,7 @@ XMsh3hn  sh3s    ckb     sh3u    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMsh3hp  sh3s    ckd     sh3u    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
-* Load clock, falling ck once a word
+* Word enable, rising ck
 * ----------------------------------------------------------------------------
 
 * word clock, two bits retimed
@@ -145,63 +146,111 @@ XMenp    enr     wau     wbsb    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMen0n   enr     wau     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMenbn   enb     enr     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMenbp   enb     enr     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMen1n   en      enb     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ drives the four mux gates
+XMen1n   en      enb     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ drives the four load muxes
 XMen1p   en      enb     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
-* lck follows ckb and lckb follows ckd while en is high
-* The hold devices are minimum width, so the gate edge of en couples little
-* charge into lck and lckb as the muxes switch over.
-XMlk1n   lck     en      ckb     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ same path for both phases
-XMlk1p   lck     enb     ckb     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMlk0n   lck     enb     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMlb1n   lckb    en      ckd     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMlb1p   lckb    enb     ckd     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-XMlb0p   lckb    en      vdd     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
-XClck    lck     vss     cparasitic c=2f
-XClckb   lckb    vss     cparasitic c=2f
+* ----------------------------------------------------------------------------
+* Word register, rising ck, q0 the earliest bit
+* ----------------------------------------------------------------------------
 
-* ----------------------------------------------------------------------------
-* Word latches, q0 the earliest bit
-* ----------------------------------------------------------------------------
+* The register loads on the rising edge that ends the en period, like every
+* other flop here, so en has a whole ck period to settle. A load gated into
+* the ck low phase left en half a period, which it missed at ss.
 
 * q0
-XMq0an   q0x     lck     s3      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ transparent while lck is high
-XMq0ap   q0x     lckb    s3      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMq0bn   q0xb    q0x     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq0bp   q0xb    q0x     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMq0cn   q0      q0xb    vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1   $ drives the logic pin
-XMq0cp   q0      q0xb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XMq0dn   q0x     lckb    q0      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq0dp   q0x     lck     q0      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq0ln   q0x     en      s3      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ new bit while en is high
+XMq0lp   q0x     enb     s3      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq0kn   q0x     enb     q0i     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ own output otherwise
+XMq0kp   q0x     en      q0i     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq0fan  q0fa    ckb     q0x     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq0fap  q0fa    ckd     q0x     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq0fbn  q0fb    q0fa    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq0fbp  q0fb    q0fa    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMq0fcn  q0fc    q0fb    vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMq0fcp  q0fc    q0fb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMq0fdn  q0fa    ckd     q0fc    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq0fdp  q0fa    ckb     q0fc    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq0fen  q0fs    ckd     q0fb    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq0fep  q0fs    ckb     q0fb    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq0ffn  q0i     q0fs    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq0ffp  q0i     q0fs    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMq0fgn  q0fu    q0i     vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMq0fgp  q0fu    q0i     vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMq0fhn  q0fs    ckb     q0fu    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq0fhp  q0fs    ckd     q0fu    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq0on   q0      q0fu    vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ small, a 1/2 um driver overshot 5 fF at ff
+XMq0op   q0      q0fu    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * q1
-XMq1an   q1x     lck     s2      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq1ap   q1x     lckb    s2      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMq1bn   q1xb    q1x     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq1bp   q1xb    q1x     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMq1cn   q1      q1xb    vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XMq1cp   q1      q1xb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XMq1dn   q1x     lckb    q1      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq1dp   q1x     lck     q1      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq1ln   q1x     en      s2      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq1lp   q1x     enb     s2      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq1kn   q1x     enb     q1i     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq1kp   q1x     en      q1i     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq1fan  q1fa    ckb     q1x     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq1fap  q1fa    ckd     q1x     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq1fbn  q1fb    q1fa    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq1fbp  q1fb    q1fa    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMq1fcn  q1fc    q1fb    vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMq1fcp  q1fc    q1fb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMq1fdn  q1fa    ckd     q1fc    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq1fdp  q1fa    ckb     q1fc    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq1fen  q1fs    ckd     q1fb    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq1fep  q1fs    ckb     q1fb    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq1ffn  q1i     q1fs    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq1ffp  q1i     q1fs    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMq1fgn  q1fu    q1i     vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMq1fgp  q1fu    q1i     vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMq1fhn  q1fs    ckb     q1fu    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq1fhp  q1fs    ckd     q1fu    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq1on   q1      q1fu    vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMq1op   q1      q1fu    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * q2
-XMq2an   q2x     lck     s1      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq2ap   q2x     lckb    s1      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMq2bn   q2xb    q2x     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq2bp   q2xb    q2x     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMq2cn   q2      q2xb    vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XMq2cp   q2      q2xb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XMq2dn   q2x     lckb    q2      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq2dp   q2x     lck     q2      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq2ln   q2x     en      s1      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq2lp   q2x     enb     s1      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq2kn   q2x     enb     q2i     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq2kp   q2x     en      q2i     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq2fan  q2fa    ckb     q2x     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq2fap  q2fa    ckd     q2x     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq2fbn  q2fb    q2fa    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq2fbp  q2fb    q2fa    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMq2fcn  q2fc    q2fb    vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMq2fcp  q2fc    q2fb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMq2fdn  q2fa    ckd     q2fc    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq2fdp  q2fa    ckb     q2fc    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq2fen  q2fs    ckd     q2fb    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq2fep  q2fs    ckb     q2fb    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq2ffn  q2i     q2fs    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq2ffp  q2i     q2fs    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMq2fgn  q2fu    q2i     vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMq2fgp  q2fu    q2i     vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMq2fhn  q2fs    ckb     q2fu    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq2fhp  q2fs    ckd     q2fu    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq2on   q2      q2fu    vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMq2op   q2      q2fu    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * q3
-XMq3an   q3x     lck     s0      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq3ap   q3x     lckb    s0      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMq3bn   q3xb    q3x     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq3bp   q3xb    q3x     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMq3cn   q3      q3xb    vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-XMq3cp   q3      q3xb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
-XMq3dn   q3x     lckb    q3      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMq3dp   q3x     lck     q3      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq3ln   q3x     en      s0      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq3lp   q3x     enb     s0      vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq3kn   q3x     enb     q3i     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq3kp   q3x     en      q3i     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq3fan  q3fa    ckb     q3x     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq3fap  q3fa    ckd     q3x     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq3fbn  q3fb    q3fa    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq3fbp  q3fb    q3fa    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMq3fcn  q3fc    q3fb    vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMq3fcp  q3fc    q3fb    vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMq3fdn  q3fa    ckd     q3fc    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq3fdp  q3fa    ckb     q3fc    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq3fen  q3fs    ckd     q3fb    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq3fep  q3fs    ckb     q3fb    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq3ffn  q3i     q3fs    vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq3ffp  q3i     q3fs    vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMq3fgn  q3fu    q3i     vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMq3fgp  q3fu    q3i     vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
+XMq3fhn  q3fs    ckb     q3fu    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMq3fhp  q3fs    ckd     q3fu    vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMq3on   q3      q3fu    vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMq3op   q3      q3fu    vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 .ends

@@ -4,17 +4,18 @@
 .subckt wclk ck wck vdd vss
 
 * local clock
-* The pin is filtered and ckd and ckb are matched within a few ps, because
-* clock skew at the flop pass gates kicks the stored nodes past the rails.
-XRck     ck      cki     vss     rppd w=0.5u l=12u                     $ 6 k, slows a sharp pin edge
-XMck1n   ckx     cki     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1   $ light ckx, p wide for equal rise and fall
-XMck1p   ckx     cki     vdd     vdd  sg13_lv_pmos w=0.7u  l=0.13u ng=1
-XMck2n   cky     vdd     cki     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ pass gate, matches the delay of ck1
-XMck2p   cky     vss     cki     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
-XMck3n   ckd     ckx     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ drives the flop pass gates
-XMck3p   ckd     ckx     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
-XMck4n   ckb     cky     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1
-XMck4p   ckb     cky     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+* ckd and ckb are matched within a few ps, because clock skew at the flop
+* pass gates kicks the stored nodes past the rails.
+XMck0n   ckn     ck      vss     vss  sg13_lv_nmos w=0.7u  l=0.13u ng=1   $ about 3 fF on the bit clock net
+XMck0p   ckn     ck      vdd     vdd  sg13_lv_pmos w=1.4u  l=0.13u ng=1
+XMck1n   ckx     ckn     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMck1p   ckx     ckn     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMck2n   cky     vdd     ckn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ pass gate, matches the delay of ck1
+XMck2p   cky     vss     ckn     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMck3n   ckb     ckx     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1   $ drives the flop pass gates
+XMck3p   ckb     ckx     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
+XMck4n   ckd     cky     vss     vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+XMck4p   ckd     cky     vdd     vdd  sg13_lv_pmos w=4u    l=0.13u ng=1
 XMck5n   ckb     ckd     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ weak cross-coupled pair aligns ckd and ckb
 XMck5p   ckb     ckd     vdd     vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
 XMck6n   ckd     ckb     vss     vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
@@ -49,8 +50,8 @@ XMjbdn   jba     ckd     jbc     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMjbdp   jba     ckb     jbc     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
 XMjben   jbs     ckd     jbb     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMjbep   jbs     ckb     jbb     vdd  sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMjbfn   qb      jbs     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMjbfp   qb      jbs     vdd     vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1
+XMjbfn   qb      jbs     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ drives o1, wider so wck reaches the deser wa flops early
+XMjbfp   qb      jbs     vdd     vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XMjbgn   jbu     qb      vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XMjbgp   jbu     qb      vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1
 XMjbhn   jbs     ckb     jbu     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1

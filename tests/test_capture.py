@@ -54,13 +54,13 @@ def test_edge_errors_reject_bad_input():
 
 def test_delays_known_answer():
     trigger, edges = divided(10, 45e-12)
-    assert np.allclose(capture.delays(trigger, edges), 45e-12)
+    assert np.allclose(capture.delays(trigger, edges), 45e-12, rtol=1e-6, atol=0)
 
 
 def test_delays_take_the_next_edge_not_the_previous():
     trigger = np.array([100e-12, 500e-12])
     edges = np.array([80e-12, 130e-12, 560e-12])
-    assert np.allclose(capture.delays(trigger, edges), [30e-12, 60e-12])
+    assert np.allclose(capture.delays(trigger, edges), [30e-12, 60e-12], rtol=1e-6, atol=0)
 
 
 def test_delays_fail_without_output():
@@ -74,16 +74,18 @@ def test_delays_fail_without_output():
 
 def test_lead_and_trail_are_not_swapped():
     lead, trail = capture.edge_distances([200e-12], [100e-12, 500e-12])
-    assert np.allclose(lead, [100e-12])
-    assert np.allclose(trail, [300e-12])
+    assert np.allclose(lead, [100e-12], rtol=1e-6, atol=0)
+    assert np.allclose(trail, [300e-12], rtol=1e-6, atol=0)
 
 
 def test_worst_margins_pick_the_smallest_in_either_order():
     data = np.array([0.0, 400e-12, 800e-12, 1200e-12])
     early_first = [150e-12, 620e-12, 1000e-12]
-    assert np.allclose(capture.worst_margins(early_first, data), (150e-12, 180e-12))
+    margins = capture.worst_margins(early_first, data)
+    assert np.allclose(margins, (150e-12, 180e-12), rtol=1e-6, atol=0)
     early_last = [180e-12, 550e-12, 950e-12]
-    assert np.allclose(capture.worst_margins(early_last, data), (150e-12, 220e-12))
+    margins = capture.worst_margins(early_last, data)
+    assert np.allclose(margins, (150e-12, 220e-12), rtol=1e-6, atol=0)
 
 
 def test_clock_edges_outside_the_data_are_left_out():
