@@ -64,8 +64,8 @@ class Bias:
 
     With ideal=True the outputs are bench references of 50 uA from vcc
     instead, which transients that need no VCM use to save time. In a
-    transient the cells with latches sit on vccr and vddr, which ramp up
-    from zero (see lane.RAMPED).
+    transient every supply ramps up from zero (see lane.supplies); with
+    ramped=False they stand at full value for an operating point.
     """
 
     def __init__(self, ideal=False):
@@ -78,12 +78,12 @@ class Bias:
         self.used += 1
         return f"ib{self.used - 1}"
 
-    def lines(self):
+    def lines(self, ramped=True):
         if self.ideal:
-            return [*supplies(), *(f"Iib{index} vcc ib{index} 50u" for index in range(self.used))]
+            return [*supplies(ramped), *(f"Iib{index} vcc ib{index} 50u" for index in range(self.used))]
         spare = [f"Rspare{index} ib{index} 0 10k" for index in range(self.used, 32)]
         outputs = " ".join(f"ib{index}" for index in range(32))
-        return [*supplies(), f"Xbias iref vcm {outputs} vcc 0 bias", *spare]
+        return [*supplies(ramped), f"Xbias iref vcm {outputs} vcc 0 bias", *spare]
 
 
 def sampler_bank(bias, data, clocks, prefix="s"):
@@ -150,7 +150,7 @@ def front_end(loads, channel="channel_long", codes=range(8)):
             *la_fanout(("datap", "datan")),
             cap("samplers_p", "datap", 8 * loads["sampler_data"]),
             cap("samplers_n", "datan", 8 * loads["sampler_data"])]
-    body += bias.lines()
+    body += bias.lines(ramped=False)
 
     control = [".control", "op",
                "let ctle_cm = (v(ctle_outp) + v(ctle_outn)) / 2",
@@ -444,3 +444,109 @@ def pin_loads():
             "deser_clock": farads["deser_ck"], "deser_word_clock": farads["deser_wck"],
             "divider_clock": 0.5 * (farads["div_a"] + farads["div_b"]),
             "sampler_data": 0.5 * (farads["sampler_high"] + farads["sampler_low"])}
+
+
+# ----------------------------------------------------------------------------
+# Clock path delay at the ends of the range
+# ----------------------------------------------------------------------------
+
+SHIFT_CODE    = 16           # mid-quadrant
+SHIFT_PERIODS = 6
+SUPPLY_STEP   = 0.05
+VCC_NOMINAL   = 2.5
+
+
+# Trap has lost its step in an interpolator input pair at ff and 105 C,
+# after the supply ramp, so gear is tried last.
+DRIFT_AIDS    = [*AIDS, "rshunt=1e9 method=gear"]
+
+
+def simulate_at(name, body, temp=None):
+    """simulate with the run moved to temp."""
+    for attempt, aid in enumerate(DRIFT_AIDS):
+        try:
+            return spice.run(name, f".options {aid}\n{body}", temp=temp)
+        except spice.SimulationError:
+            if attempt == len(DRIFT_AIDS) - 1:
+                raise
+
+
+def clock_delay_at(loads, phase0, temp=None, supply=1.0, code=SHIFT_CODE, name="clock_shift"):
+    """Bench phase 0 to a data sampler's clock pins at one fixed code, with
+    the run at temp and both supplies scaled by supply.
+
+    The set-up is one interpolator of clock_delays' with its loads, so
+    differences between runs give the clock path's drift.
+    """
+    if not 0.8 < supply < 1.2:
+        raise LaneError(f"supply scale {supply!r} is no supply step")
+    stop = STARTED + SHIFT_PERIODS * PERIOD
+    bias = Bias()
+    body = []
+    if supply != 1.0:
+        ctx = spice.corner()
+        body.append(f".param vcc={ctx['vcc'] * supply:.6g} vdd={ctx['vdd'] * supply:.6g}")
+    for degrees in (0, 90):
+        body += clock_phase(f"ph{degrees}", degrees)
+        body.append(f"Xclkrx{degrees} ph{degrees}p ph{degrees}n ck{degrees}p ck{degrees}n "
+                    f"{bias.take()} vcc 0 clkrx")
+    body += ["Vdatap datap vccr 0", f"Vdatan datan vccr {DATA_LOW}"]
+
+    load = WIRE["pi_out"] + 2 * loads["divider_clock"]
+    pins = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
+    levels = interpolator.switches(code).bits
+    body += [f"Vpia_{pin} pia_{pin} 0 {{vdd*{levels[pin]}}}" for pin in pins]
+    body += [f"Xpia ck0p ck0n ck90p ck90n piap pian {' '.join(f'pia_{pin}' for pin in pins)} "
+             f"{bias.take()} vcc vdd 0 pi",
+             cap("piap", "piap", load), cap("pian", "pian", load)]
+    body += sampler_bank(bias, ("datap", "datan"), [("piap", "pian"), ("pian", "piap")], prefix="pia_s")
+    body += bias.lines()
+    body += [".control", f"tran {TRAN_STEP:g} {stop:.6g} 0 5p",
+             "wrdata shift.dat v(piap) v(pian)", ".endc"]
+    folder, _ = simulate_at(name, "\n".join(body), temp)
+
+    table = spice.load_table(folder / "shift.dat", ["piap", "pian"])
+    return settled_delay(table["time"], table["piap"] - table["pian"], stop, phase0, name)
+
+
+def settled_delay(time, clock, stop, phase0, label):
+    """Last rising crossing before stop against phase0 + k PERIOD, once the
+    clock has stopped moving."""
+    edges = wave.crossings(time, clock, 0.0, +1)
+    inside = edges[(edges > stop - 2.2 * PERIOD) & (edges <= stop)]
+    if inside.size < 2:
+        raise LaneError(f"{label}: {inside.size} edges in the last two periods")
+    move = inside[-1] - inside[-2] - PERIOD
+    if abs(move) > CODE_SETTLED:
+        raise LaneError(f"{label}: still moves by {move * 1e12:.1f} ps a period")
+    return float((inside[-1] - phase0) % PERIOD)
+
+
+def delay_change(after, before):
+    """after - before, for delays folded into one period."""
+    return (after - before + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def clock_drift(loads, phase0):
+    """Clock-path delay changes: from the cold to the hot end of the
+    temperature range, and for a supply step of SUPPLY_STEP at the corner's
+    temperature. Returns (temperature s, supply s, figures).
+
+    The step goes towards the nominal supply, so that the slow and fast
+    corners stay within the specified 5 %.
+    """
+    ctx = spice.corner()
+    scale = 1 + SUPPLY_STEP if ctx["vcc"] < VCC_NOMINAL - 1e-6 else 1 - SUPPLY_STEP
+    cold = clock_delay_at(loads, phase0, temp=spice.TEMP_LOW, name="clock_cold")
+    hot = clock_delay_at(loads, phase0, temp=spice.TEMP_HIGH, name="clock_hot")
+    if abs(ctx["temp"] - spice.TEMP_LOW) < 1e-9:
+        nominal = cold
+    elif abs(ctx["temp"] - spice.TEMP_HIGH) < 1e-9:
+        nominal = hot
+    else:
+        nominal = clock_delay_at(loads, phase0, name="clock_nominal")
+    stepped = clock_delay_at(loads, phase0, supply=scale, name="clock_supply")
+    figures = {"clock_cold_ps": 1e12 * cold, "clock_hot_ps": 1e12 * hot,
+               "clock_nominal_ps": 1e12 * nominal, "clock_supply_ps": 1e12 * stepped,
+               "supply_scale": scale}
+    return delay_change(hot, cold), delay_change(stepped, nominal), figures

@@ -1,5 +1,5 @@
 # ============================================================================
-# fanburst/plots.py : eye plots from a lane run folder
+# fanburst/plots.py : eye plots and the training trace
 # ============================================================================
 import argparse
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fanburst import lane, model, spice
+from fanburst import lane, link, model, spice
 
 COLUMNS = ["ctle_outp", "ctle_outn"]
 
@@ -61,13 +61,70 @@ def _lane_columns(folder):
     return [name[2:-1] for name in match.group(1).split()]
 
 
+# ----------------------------------------------------------------------------
+# Training trace
+# ----------------------------------------------------------------------------
+
+TRACE_SEED  = 5
+TRACE_START = 2.3         # UI
+TRACE_PPM   = 100.0
+TRACE_RUN   = 3072        # UI
+
+
+def burst_trace(char, seed=TRACE_SEED, start_phase_ui=TRACE_START, ppm=TRACE_PPM, offset_v=17e-3):
+    """One burst on the long channel through the logic's twin, word by word."""
+    code, _ = model.choose_ctle(char)
+    bits, repeat = link.burst_bits()
+    item = link.Link(char, "long", code, bits, seed=seed, ppm=ppm, start_phase_ui=start_phase_ui,
+                     offset_v=offset_v, repeat=repeat)
+    result = link.run_burst(item, code, hold_ui=TRACE_RUN, run_ui=TRACE_RUN, trace=True)
+    if not result.trace:
+        raise ValueError("the burst left no trace")
+    return code, result
+
+
+def training_trace(characterisation, target, title):
+    """Interpolator code c and data phase against UI for one burst."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    char = model.load(characterisation)
+    code, result = burst_trace(char)
+    ui, c, phase = (np.array(column) for column in zip(*result.trace))
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2))
+    # c is shown unwrapped, so that a move across code 0 reads as the step it is
+    top.step(ui, np.unwrap(c, period=link.CODES), where="post", color="tab:blue", linewidth=1.0)
+    top.set_ylabel("code c (unwrapped)")
+    bottom.plot(ui, phase, color="tab:orange", linewidth=1.0)
+    bottom.axhspan(-link.PHASE_LIMIT, link.PHASE_LIMIT, color="tab:green", alpha=0.12)
+    bottom.set_ylabel("data phase (UI)")
+    bottom.set_xlabel("UI from the burst's first bit at the samplers")
+    for axes in (top, bottom):
+        axes.grid(True, alpha=0.3)
+        if result.locked:
+            axes.axvline(result.lock_ui, color="gray", linestyle="--", linewidth=0.8)
+    top.set_title(f"{title}, CTLE code {code}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m fanburst.plots")
-    parser.add_argument("folder", help="a lane run folder, such as build/signoff/fanburst/spec/lane/tt")
+    parser.add_argument("folder", help="a lane run folder, such as build/signoff/fanburst/spec/lane/tt, "
+                                       "or with --trace a long-channel characterisation JSON")
     parser.add_argument("target", help="PNG to write")
-    parser.add_argument("--title", default="CTLE output eye, lane run")
+    parser.add_argument("--title", default=None)
+    parser.add_argument("--trace", action="store_true", help="draw the training trace of one burst")
     args = parser.parse_args(argv)
-    lane_eye(args.folder, args.target, args.title)
+    if args.trace:
+        result = training_trace(args.folder, args.target, args.title or "Training, long channel (model)")
+        print(f"lock_ui = {result.lock_ui:g}")
+    else:
+        lane_eye(args.folder, args.target, args.title or "CTLE output eye, lane run")
     print(f"wrote {args.target}")
     return 0
 
