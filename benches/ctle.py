@@ -5,7 +5,9 @@
 import math
 import sys
 
-from fanburst import response, spice
+import numpy as np
+
+from fanburst import asymmetry, channel, characterise, lane, prbs, response, spice
 
 CODES = range(8)
 BOOST_AT = 5e9
@@ -87,6 +89,89 @@ wrdata response.txt hr hi lr li
 """
 
 
+# ----------------------------------------------------------------------------
+# PRBS7 over the long channel
+# ----------------------------------------------------------------------------
+UI            = 100e-12
+CHANNEL       = "long"
+PRBS_CODE     = 4          # the code the link model picks for this channel
+SETTLE_BITS   = 30
+PRBS_BITS     = 127
+
+# The LA's Nx=1 HBTs can stall the 2 ps step at ss, so a failed run is
+# repeated at 1 ps.
+PRBS_TRIES    = [{"{aid}": "rshunt=1e9", "{step}": "2p"},
+                 {"{aid}": "rshunt=1e9", "{step}": "1p"},
+                 {"{aid}": "rshunt=1e10", "{step}": "1p"}]
+
+
+def prbs_bits(complement):
+    bits = np.r_[prbs.preamble(SETTLE_BITS), prbs.prbs7(PRBS_BITS)]
+    return 1 - bits if complement else bits
+
+
+def prbs_deck(bits, stop):
+    code = [(PRBS_CODE >> k) & 1 for k in range(3)]
+    driver = "\n".join(lane.driver(bits))
+    return f"""
+.options {{aid}}
+
+* supplies and references
+Vcc   vcc  0   {{vcc}}
+Vdd   vdd  0   {{vdd}}
+Ictle vcc  ib  50u
+Ila   vcc  il  50u
+Vcm   vcm  0   1.75
+
+* codes
+Vc0   c0   0   {{{code[0]}*vdd}}
+Vc1   c1   0   {{{code[1]}*vdd}}
+Vc2   c2   0   {{{code[2]}*vdd}}
+
+* far-end driver and channel
+{driver}
+Xch   drvp drvn padp padn channel_{CHANNEL}
+
+* pads, CTLE and LA with the sampler inputs as one estimate
+XT    padp padn vcm vcc 0 rx_term
+XE    padp padn cp cn c0 c1 c2 ib vcc vdd 0 ctle
+XL    cp   cn  lp  ln  il  vcc  0  la
+XWP   lp   0   cparasitic c=250f
+XWN   ln   0   cparasitic c=250f
+
+.tran {{step}} {stop * 1e12:.1f}p
+.control
+run
+wrdata prbs.txt v(cp)-v(cn) v(lp)-v(ln)
+.endc
+"""
+
+
+def prbs_asymmetry(complement):
+    """Slicing level at the CTLE output and skew at the LA output."""
+    delay = channel.delay(CHANNEL)
+    bits = prbs_bits(complement)
+    stop = (bits.size + math.ceil(delay / UI) + 2) * UI
+    name = "prbs_complement" if complement else "prbs"
+    body = prbs_deck(bits, stop)
+    include = [characterise.channel_file(f"channel_{CHANNEL}")]
+    for attempt, replacements in enumerate(PRBS_TRIES):
+        text = body
+        for key, value in replacements.items():
+            text = text.replace(key, value)
+        try:
+            folder, _ = spice.run(name, text, includes=include)
+            break
+        except spice.SimulationError:
+            if attempt == len(PRBS_TRIES) - 1:
+                raise
+    table = spice.load_table(folder / "prbs.txt", ["ctle", "la"])
+    starts = delay + np.arange(SETTLE_BITS, bits.size) * UI
+    level = asymmetry.slicing_level(table["time"], table["ctle"], starts, UI)
+    skew = asymmetry.edge_skew(table["time"], table["la"], starts[0], starts[-1] + UI, UI)
+    return asymmetry.Asymmetry(level, skew), attempt
+
+
 def main():
     boosts = []
     figures = {}
@@ -116,6 +201,18 @@ def main():
             figures["la_bandwidth_ghz"] = response.bandwidth_hz(freq, la) / 1e9
 
     figures.update(response.code_figures(boosts))
+
+    # The complement's run separates the circuit's asymmetry from the pattern's
+    pattern, attempt = prbs_asymmetry(complement=False)
+    retries += attempt
+    complement, attempt = prbs_asymmetry(complement=True)
+    retries += attempt
+    own = asymmetry.balanced(pattern, complement)
+    figures["slicing_level_mv"] = 1e3 * own.level_v
+    figures["edge_skew_ps"] = 1e12 * own.skew_s
+    figures["pattern_slicing_level_mv"] = 1e3 * pattern.level_v
+    figures["pattern_edge_skew_ps"] = 1e12 * pattern.skew_s
+
     figures["op_retries"] = retries
     figures["cpu_s"] = spice.cpu_seconds()
     spice.report(figures)

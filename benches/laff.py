@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fanburst import measure, prbs, spice, wave
+from fanburst import asymmetry, measure, prbs, spice, wave
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -20,14 +20,18 @@ PRBS_BITS   = 128
 PROBE_BITS  = 16         # 1010 bits in the eye-centre run
 TAIL_BITS   = 3          # run on past the last bit for its decision
 DATA_EDGE   = 25e-12
-CLOCK_EDGE  = 20e-12
+CLOCK_EDGE  = 16e-12     # 10 to 90%
 AMPLITUDE   = 0.040      # Vppd at the LA input
 INPUT_DROP  = 0.4        # CTLE output level below vcc
-STEPS       = ("4p", "2p")   # largest step, then the retry
+STEPS       = ("4p", "3p", "2p")   # largest step, then the retries
 CLOCK_SWING = 0.275      # per side
 SOURCE_OHM  = 50
 FANOUT_WIRE = "190f"     # per side; with eight sampler inputs about 250 fF
 READ_DELAY  = 200e-12    # after the clock edge, inside the slave's hold
+
+# Input offset sweep, as the swept shift of each data source (V)
+SWEEP_SPAN  = 0.025
+SWEEP_STEP  = 0.0005
 
 
 def clock_drop(temp):
@@ -56,6 +60,39 @@ def pwl(levels, edge):
 # Deck
 # ----------------------------------------------------------------------------
 
+def offset_deck():
+    """LA alone on a slow differential sweep of its input.
+
+    The LA is the first instance here and in the PRBS deck, so it draws the
+    same mismatch in both. A sweep with the samplers attached needs gmin
+    stepping at every point, because their latches sit mid-way at t = 0.
+    """
+    return "\n".join([
+        "* supplies and references",
+        "Vcc vcc 0 {vcc}",
+        "Ila vcc ib_la 50u",
+        "",
+        "* swept differential source",
+        f"Vdp vcc sdp {INPUT_DROP}",
+        f"Vdn vcc sdn {INPUT_DROP}",
+        "Vsweep sdp sdp_s 0",
+        "Bsweep sdn_s sdn V = v(sdp,sdp_s)",
+        f"Rdp sdp_s inp {SOURCE_OHM}",
+        f"Rdn sdn_s inn {SOURCE_OHM}",
+        "",
+        "* amplifier and fan-out wiring",
+        "Xla inp inn dp dn ib_la vcc 0 la",
+        f"Xwp dp 0 cparasitic c={FANOUT_WIRE}",
+        f"Xwn dn 0 cparasitic c={FANOUT_WIRE}",
+        "",
+        ".nodeset v(ib_la)=1.2",
+        ".control",
+        f"dc Vsweep {-SWEEP_SPAN} {SWEEP_SPAN} {SWEEP_STEP}",
+        "wrdata offset.txt v(inp)-v(inn) v(dp)-v(dn)",
+        ".endc",
+    ])
+
+
 def deck(bits, eye_phase, stop, temp, step):
     half = AMPLITUDE / 4
     upper = [f"{INPUT_DROP - half if bit else INPUT_DROP + half:.4f}" for bit in bits]
@@ -79,18 +116,20 @@ def deck(bits, eye_phase, stop, temp, step):
         f"Xwn dn 0 cparasitic c={FANOUT_WIRE}",
     ]
 
-    # Clock pairs, one sampler on each polarity
+    # Clock pairs, one sampler on each polarity. The clocks are smooth
+    # (tanh of a sine) rather than PULSE sources, because every PULSE corner
+    # is a breakpoint that restarts the time step, and the 32 corners per
+    # period set most of the run's time points.
+    sharpness = 2 * np.arctanh(0.8) / (2 * np.pi / PERIOD * CLOCK_EDGE)
+    middle = (drop_high + drop_low) / 2
     for pair in range(4):
-        start = (clock_start(eye_phase, pair) - CLOCK_EDGE / 2) * 1e12
-        width = (PERIOD / 2 - CLOCK_EDGE) * 1e12
-        rise = CLOCK_EDGE * 1e12
+        shape = (f"tanh({sharpness:.4f}*sin({2 * np.pi / PERIOD:.6e}*(time-"
+                 f"{clock_start(eye_phase, pair):.6e})))/tanh({sharpness:.4f})")
         lines += [
             "",
             f"* clock pair {pair}",
-            f"Vc{pair}p vcc sc{pair}p PULSE({drop_low:.4f} {drop_high:.4f} "
-            f"{start:.2f}p {rise}p {rise}p {width}p {PERIOD * 1e12}p)",
-            f"Vc{pair}n vcc sc{pair}n PULSE({drop_high:.4f} {drop_low:.4f} "
-            f"{start:.2f}p {rise}p {rise}p {width}p {PERIOD * 1e12}p)",
+            f"Bc{pair}p vcc sc{pair}p V = {middle:.4f} - {CLOCK_SWING / 2:.4f}*{shape}",
+            f"Bc{pair}n vcc sc{pair}n V = {middle:.4f} + {CLOCK_SWING / 2:.4f}*{shape}",
             f"Rc{pair}p sc{pair}p ck{pair}p {SOURCE_OHM}",
             f"Rc{pair}n sc{pair}n ck{pair}n {SOURCE_OHM}",
         ]
@@ -134,32 +173,43 @@ def deck(bits, eye_phase, stop, temp, step):
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(name, build, counter):
-    """Run a deck, once more at the finer step if the HBT model stalls it."""
+def simulate(name, build, counter, temp=None):
+    """Run a deck, again at a finer step each time the HBT model stalls it."""
     for attempt, step in enumerate(STEPS):
         try:
-            return spice.run(name, build(step))
+            return spice.run(name, build(step), temp=temp)
         except spice.SimulationError:
             if attempt == len(STEPS) - 1:
                 raise
             counter["retries"] += 1
 
 
-def main():
-    temp = spice.corner()["temp"]
-    counter = {"retries": 0}
+def input_offset(suffix, temp):
+    folder, _ = spice.run(f"offset{suffix}", offset_deck(), temp=temp)
+    table = spice.load_table(folder / "offset.txt", ["input", "output"])
+    return asymmetry.input_offset(table["input"], table["output"])
+
+
+def mismatch_sample():
+    return "_mismatch" in Path(spice.corner()["header"]).read_text()
+
+
+def eye_phase(suffix, temp, counter):
+    """Eye centre at the LA output from a short 1010 run with a guessed phase."""
+    stop = PROBE_BITS * UI
+    folder, _ = simulate(f"probe{suffix}", lambda step: deck(prbs.preamble(PROBE_BITS), UI / 2, stop,
+                                                             temp, step),
+                         counter, temp=temp)
+    table = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
+    return measure.eye_centre(table["time"], table["la"], 3 * UI, UI)
+
+
+def prbs_run(suffix, temp, phase, counter):
+    """Errors, bits, phase error, margin and supply current on PRBS7."""
     bits = np.concatenate([prbs.preamble(SETTLE_BITS), prbs.prbs7(PRBS_BITS)])
-
-    # Eye centre from a short run with a guessed phase
-    probe_stop = PROBE_BITS * UI
-    folder, _ = simulate("probe", lambda step: deck(prbs.preamble(PROBE_BITS), UI / 2,
-                                                    probe_stop, temp, step), counter)
-    probe = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
-    phase = measure.eye_centre(probe["time"], probe["la"], 3 * UI, UI)
-
-    # PRBS7 run with the clocks at eye centre
     stop = (bits.size + TAIL_BITS) * UI
-    folder, log = simulate("prbs", lambda step: deck(bits, phase, stop, temp, step), counter)
+    folder, log = simulate(f"prbs{suffix}", lambda step: deck(bits, phase, stop, temp, step),
+                           counter, temp=temp)
     table = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
     icc = spice.measures(log).get("icc")
     if icc is None:
@@ -181,17 +231,42 @@ def main():
     errors, compared, lag = prbs.compare(bits, received, SETTLE_BITS + 8)
     sent = bits[lag:lag + compared]
     margin = np.min(np.where(sent == 1, levels[:compared], -levels[:compared]))
+    return {"errors": errors, "bits": compared,
+            "phase_error_ps": float(((phase - centre + UI / 2) % UI - UI / 2) * 1e12),
+            "margin_mv": float(margin * 1e3), "icc_ma": float(-icc * 1e3)}
 
-    spice.report({
-        "errors": errors,
-        "bits": compared,
-        "eye_phase_ps": phase * 1e12,
-        "phase_error_ps": float(((phase - centre + UI / 2) % UI - UI / 2) * 1e12),
-        "margin_mv": float(margin * 1e3),
-        "icc_ma": float(-icc * 1e3),
-        "retries": counter["retries"],
-        "cpu_s": round(spice.cpu_seconds(), 1),
-    })
+
+def main():
+    temp = spice.corner()["temp"]
+    other = spice.other_end(temp)
+    counter = {"retries": 0}
+
+    # Corner temperature
+    offset = input_offset("", temp)
+    phase = eye_phase("", temp, counter)
+    figures = prbs_run("", temp, phase, counter)
+    figures["eye_phase_ps"] = phase * 1e12
+    figures["offset_corner_mv"] = offset * 1e3
+    figures["offset_mv"] = offset * 1e3
+
+    # Other end of the temperature range. The offset sweep runs on every
+    # sample, because mismatch sets the offset and the HBT offset grows with
+    # absolute temperature. PRBS7 runs there on the nominal sample only: the
+    # samples differ from it by their offset, which the sweep already covers
+    # at both ends, and a second transient on every sample would double the
+    # bench's CPU time.
+    if other is not None:
+        at_other = {"offset_mv": input_offset("_other", other) * 1e3}
+        figures["offset_other_end_mv"] = at_other["offset_mv"]
+        if not mismatch_sample():
+            at_other.update(prbs_run("_other", other, eye_phase("_other", other, counter), counter))
+            figures["errors_other_end"] = at_other["errors"]
+            figures["bits_other_end"] = at_other["bits"]
+        figures = asymmetry.worst_of_ends(figures, at_other)
+
+    figures["retries"] = counter["retries"]
+    figures["cpu_s"] = round(spice.cpu_seconds(), 1)
+    spice.report(figures)
 
 
 if __name__ == "__main__":

@@ -63,7 +63,12 @@ XQ4   outp  x1n  e2n  vss  npn13G2  Nx=2
 
 XC2   e2p  e2n  cap_cmim  w=15u  l=15u                   $ 338 fF
 XRF2  e2p  e2n  vss  rppd  w=1u  l=1.02u                 $ 330 ohm, c2 step
-XMC   e2p  g2   e2n  e2p  sg13_lv_pmos  w=200u  l=0.13u  ng=40
+
+* The c2 switch is split into two halves whose wells sit on opposite
+* emitters. A single well on e2p loaded one side only and gave the switch a
+* body effect that depended on the signal's sign.
+XMC1  e2p  g2   e2n  e2p  sg13_lv_pmos  w=100u  l=0.13u  ng=20
+XMC2  e2n  g2   e2p  e2n  sg13_lv_pmos  w=100u  l=0.13u  ng=20
 
 * ----------------------------------------------------------------------------
 * Wiring
@@ -72,8 +77,8 @@ XW1   x1p   vss  cparasitic  c=10f
 XW2   x1n   vss  cparasitic  c=10f
 XW3   e1p   vss  cparasitic  c=45f                       $ wire and switch n-well
 XW4   e1n   vss  cparasitic  c=45f
-XW5   e2p   vss  cparasitic  c=45f
-XW6   e2n   vss  cparasitic  c=5f
+XW5   e2p   vss  cparasitic  c=25f                       $ wire and half the c2 wells
+XW6   e2n   vss  cparasitic  c=25f
 XW7   outp  vss  cparasitic  c=15f
 XW8   outn  vss  cparasitic  c=15f
 .ends ctle

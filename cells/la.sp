@@ -17,16 +17,40 @@ XMTC  ec     ibias  vss  vss  sg13_hv_nmos  w=120u  l=0.5u  ng=120   $ 6 mA
 * ----------------------------------------------------------------------------
 XRAP  vcc  ap  vss  rppd  w=4u  l=1.06u                  $ 85 ohm, 255 mV swing
 XRAN  vcc  an  vss  rppd  w=4u  l=1.06u
-XQA1  an   inp  ea  vss  npn13G2  Nx=4
-XQA2  ap   inn  ea  vss  npn13G2  Nx=4
+
+* Each input device is eight Nx=1 instances. The kit draws one area
+* mismatch per instance whatever its Nx, so only separate instances average
+* the offset down.
+XQA1a an   inp  ea  vss  npn13G2  Nx=1
+XQA1b an   inp  ea  vss  npn13G2  Nx=1
+XQA1c an   inp  ea  vss  npn13G2  Nx=1
+XQA1d an   inp  ea  vss  npn13G2  Nx=1
+XQA1e an   inp  ea  vss  npn13G2  Nx=1
+XQA1f an   inp  ea  vss  npn13G2  Nx=1
+XQA1g an   inp  ea  vss  npn13G2  Nx=1
+XQA1h an   inp  ea  vss  npn13G2  Nx=1
+XQA2a ap   inn  ea  vss  npn13G2  Nx=1
+XQA2b ap   inn  ea  vss  npn13G2  Nx=1
+XQA2c ap   inn  ea  vss  npn13G2  Nx=1
+XQA2d ap   inn  ea  vss  npn13G2  Nx=1
+XQA2e ap   inn  ea  vss  npn13G2  Nx=1
+XQA2f ap   inn  ea  vss  npn13G2  Nx=1
+XQA2g ap   inn  ea  vss  npn13G2  Nx=1
+XQA2h ap   inn  ea  vss  npn13G2  Nx=1
 
 * ----------------------------------------------------------------------------
 * Stage B
 * ----------------------------------------------------------------------------
 XRBP  vcc  bp  vss  rppd  w=4u  l=0.75u                  $ 65 ohm, 260 mV swing
 XRBN  vcc  bn  vss  rppd  w=4u  l=0.75u
-XQB1  bn   ap  eb  vss  npn13G2  Nx=4
-XQB2  bp   an  eb  vss  npn13G2  Nx=4
+XQB1a bn   ap  eb  vss  npn13G2  Nx=1                  $ four instances, as in stage A
+XQB1b bn   ap  eb  vss  npn13G2  Nx=1
+XQB1c bn   ap  eb  vss  npn13G2  Nx=1
+XQB1d bn   ap  eb  vss  npn13G2  Nx=1
+XQB2a bp   an  eb  vss  npn13G2  Nx=1
+XQB2b bp   an  eb  vss  npn13G2  Nx=1
+XQB2c bp   an  eb  vss  npn13G2  Nx=1
+XQB2d bp   an  eb  vss  npn13G2  Nx=1
 
 * ----------------------------------------------------------------------------
 * Stage C
@@ -47,4 +71,6 @@ XW4   bn  vss  cparasitic  c=10f
 XW5   ea  vss  cparasitic  c=5f
 XW6   eb  vss  cparasitic  c=5f
 XW7   ec  vss  cparasitic  c=5f
+XW8   inp vss  cparasitic  c=10f                  $ input wiring to the sixteen stage A instances
+XW9   inn vss  cparasitic  c=10f
 .ends la

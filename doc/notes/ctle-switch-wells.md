@@ -22,3 +22,7 @@ well capacitance is estimated at 40 fF and added to the emitter wire loads.
 In the power sequence the largest CTLE base-collector bias is then 0.287 V
 (XQ1 at ss, scratch front fixture). Note that this departs from the
 architecture, which places the wells at VDD.
+
+The single c2 switch on e2p was later split into two halves with their
+wells on opposite emitters, because the one-sided well made the stage
+asymmetric (see the note on the CTLE slicing level and edge skew).
