@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from fanburst import capture, prbs, spice, wave  # noqa: E402
+from fanburst import capture, prbs, spice, stress, wave  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -46,9 +46,9 @@ SETTINGS = [{"<options>": ".options method=gear",             "<step>": "10p"},
 retries = 0
 
 
-def simulate(name, body):
+def simulate(name, body, temp=None):
     global retries
-    folder, log, attempt = spice.run_first(name, body, SETTINGS)
+    folder, log, attempt = spice.run_first(name, body, SETTINGS, temp=temp)
     retries += attempt
     return folder, log
 
@@ -127,10 +127,10 @@ wrdata wave.txt v(dp,dn) v(ckp,ckn) v(q0p,q0n) v(q1p,q1n) i(vdut)
 """
 
 
-def run_case(name, bits, offset, lag=None):
+def run_case(name, bits, offset, lag=None, temp=None):
     """Errors, bits compared, lag, worst lead and trail at the pins, power.
     A given lag is held, so a capture that slips by a whole bit counts."""
-    folder, _ = simulate(name, deck(bits, offset))
+    folder, _ = simulate(name, deck(bits, offset), temp)
     table = spice.load_table(folder / "wave.txt", ["data", "clock", "q0", "q1", "supply"])
     time = table["time"]
 
@@ -156,13 +156,13 @@ def run_case(name, bits, offset, lag=None):
     return errors, compared, lag, lead, trail, power
 
 
-def search(bits, sign, lag):
+def search(bits, sign, lag, temp=None, prefix=""):
     """Largest data shift in the direction of sign that stays error free."""
-    side = "late" if sign > 0 else "early"
+    side = prefix + ("late" if sign > 0 else "early")
     passing, failing = 0.0, None
     for step in range(COARSE_COUNT):
         offset = COARSE_START + step * COARSE_STEP
-        if run_case(f"{side}_{step}", bits, sign * offset, lag)[0]:
+        if run_case(f"{side}_{step}", bits, sign * offset, lag, temp)[0]:
             failing = offset
             break
         passing = offset
@@ -173,28 +173,28 @@ def search(bits, sign, lag):
         if failing - passing <= RESOLUTION:
             break
         offset = 0.5 * (passing + failing)
-        if run_case(f"{side}_fine{step}", bits, sign * offset, lag)[0]:
+        if run_case(f"{side}_fine{step}", bits, sign * offset, lag, temp)[0]:
             failing = offset
         else:
             passing = offset
     return passing
 
 
-def main():
-    start = spice.cpu_seconds()
+def characterise(temp=None, prefix=""):
     stream = prbs.prbs7(BITS_FULL + 2 * SETTLE + 4)
-    errors, compared, lag, lead, trail, power = run_case("nominal", stream, 0.0)
+    errors, compared, lag, lead, trail, power = run_case(f"{prefix}nominal", stream, 0.0,
+                                                         temp=temp)
     if compared < 127:
-        raise spice.SimulationError(f"only {compared} bits compared")
+        raise spice.SimulationError(f"{prefix}nominal: only {compared} bits compared")
     if errors:
+        # No capture window to search, so the bench reports the errors and fails
         spice.report({"errors": errors, "bits": compared})
-        raise spice.SimulationError("errors at the centred phase, so no capture window")
+        raise spice.SimulationError(f"{prefix}nominal: errors at the centred phase")
 
     short = prbs.prbs7(BITS_SWEEP + 2 * SETTLE + 4)
-    setup = lead - search(short, +1, lag)
-    hold = trail - search(short, -1, lag)
-
-    spice.report({
+    setup = lead - search(short, +1, lag, temp, prefix)
+    hold = trail - search(short, -1, lag, temp, prefix)
+    return {
         "errors": errors,
         "bits": compared,
         "margin_lead_ps": round((BIT / 2 - setup) * 1e12, 1),
@@ -202,14 +202,28 @@ def main():
         "setup_ps": round(setup * 1e12, 1),
         "hold_ps": round(hold * 1e12, 1),
         "power_mw": round(power, 3),
-        "retries": retries,
-        "cpu_s": round(spice.cpu_seconds() - start, 1),
-    })
+    }
+
+
+def main():
+    start = spice.cpu_seconds()
+    own = characterise()
+    other_temp = spice.other_end(spice.corner()["temp"])
+    other = None
+    if other_temp is not None:
+        other = characterise(other_temp, f"{other_temp:g}c_".replace("-", "m"))
+
+    figures = stress.worst_of_ends(own, other, ("errors",))
+    if other is not None:
+        figures["temp_other_end_c"] = other_temp
+    figures["retries"] = retries
+    figures["cpu_s"] = round(spice.cpu_seconds() - start, 1)
+    spice.report(figures)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, OSError) as error:
+    except (spice.SimulationError, KeyError, ValueError, OSError) as error:
         print(f"demux bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from fanburst import capture, spice, wave  # noqa: E402
+from fanburst import capture, spice, stress, wave  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -35,9 +35,9 @@ SETTINGS = [{"<options>": ".options method=gear",             "<step>": "10p"},
 retries = 0
 
 
-def simulate(name, body):
+def simulate(name, body, temp=None):
     global retries
-    folder, log, attempt = spice.run_first(name, body, SETTINGS)
+    folder, log, attempt = spice.run_first(name, body, SETTINGS, temp=temp)
     retries += attempt
     return folder, log
 
@@ -108,9 +108,8 @@ wrdata wave.txt v(pin,pip) v(pip,pin) v(oap,oan) v(obp,obn) v(ocp,ocn) i(vdut) v
 """
 
 
-def main():
-    start = spice.cpu_seconds()
-    folder, _ = simulate("divider", deck())
+def measure(name, temp=None):
+    folder, _ = simulate(name, deck(), temp)
     table = spice.load_table(folder / "wave.txt",
                              ["ca", "cb", "oa", "ob", "oc", "supply", "oap", "obp", "ocp"])
     time = table["time"]
@@ -121,22 +120,23 @@ def main():
     cb_rise = wave.crossings(time, table["cb"], direction=+1)
     ca_rise, cb_rise = ca_rise[ca_rise > begin], cb_rise[cb_rise > begin]
     if ca_rise.size < 40 or cb_rise.size < 40:
-        raise spice.SimulationError("fewer than 40 input clock periods")
+        raise spice.SimulationError(f"{name}: fewer than 40 input clock periods")
 
-    edges = {name: wave.crossings(time, table[name]) for name in ("oa", "ob", "oc")}
+    edges = {output: wave.crossings(time, table[output]) for output in ("oa", "ob", "oc")}
     errors = 0
-    for name, trigger in (("oa", ca_rise), ("ob", ca_rise), ("oc", cb_rise)):
-        count, _ = capture.edge_errors(trigger, edges[name])
+    for output, trigger in (("oa", ca_rise), ("ob", ca_rise), ("oc", cb_rise)):
+        count, _ = capture.edge_errors(trigger, edges[output])
         errors += count
 
-    delay = {name: float(np.median(capture.delays(trigger, edges[name])))
-             for name, trigger in (("oa", ca_rise), ("ob", ca_rise), ("oc", cb_rise))}
+    delay = {output: float(np.median(capture.delays(trigger, edges[output])))
+             for output, trigger in (("oa", ca_rise), ("ob", ca_rise), ("oc", cb_rise))}
     vcc = spice.corner()["vcc"]
     power = -1e3 * vcc * float(np.mean(table["supply"][settled]))
-    levels = {name: capture.settled_levels(time, table[f"{name}p"], edges[name][edges[name] > begin])
-              for name in ("oa", "ob", "oc")}
+    levels = {output: capture.settled_levels(time, table[f"{output}p"],
+                                             edges[output][edges[output] > begin])
+              for output in ("oa", "ob", "oc")}
 
-    spice.report({
+    return {
         "errors": errors,
         "periods": int(ca_rise.size),
         "delay_oa_ps": round(delay["oa"] * 1e12, 1),
@@ -149,14 +149,28 @@ def main():
         "ob_below_vcc_v": round(vcc - levels["ob"][0], 3),
         "oc_below_vcc_v": round(vcc - levels["oc"][0], 3),
         "power_mw": round(power, 3),
-        "retries": retries,
-        "cpu_s": round(spice.cpu_seconds() - start, 1),
-    })
+    }
+
+
+def main():
+    start = spice.cpu_seconds()
+    own = measure("divider")
+    other_temp = spice.other_end(spice.corner()["temp"])
+    other = None
+    if other_temp is not None:
+        other = measure(f"divider_{other_temp:g}c".replace("-", "m"), other_temp)
+
+    figures = stress.worst_of_ends(own, other, ("errors",))
+    if other is not None:
+        figures["temp_other_end_c"] = other_temp
+    figures["retries"] = retries
+    figures["cpu_s"] = round(spice.cpu_seconds() - start, 1)
+    spice.report(figures)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, OSError) as error:
+    except (spice.SimulationError, KeyError, ValueError, OSError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

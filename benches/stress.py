@@ -17,8 +17,12 @@ LIBRARY = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider",
 VCC_SEQUENCE = "PWL(0 0 1u {vcc} 1.5u {vcc} 2.5u 0 4u 0 5u {vcc} 5.5u {vcc})"
 VDD_SEQUENCE = "PWL(0 0 2.5u 0 3.5u {vdd} 5.5u {vdd})"
 POWER_STOP   = 5.5e-6
-POWER_STEP   = 5e-9
+POWER_STEP   = 10e-9
+STEADY_STEP  = 5e-12
+RELTOL       = 1e-3
+SETTLE       = "optran 0 0 0 50p 20n 0"
 CHUNK        = 40
+FIGURES      = ("vce_max_v", "vbc_max_v", "lv_max_v")
 
 SCALE_CC = "(v(vcc)/{vcc})"
 SCALE_DD = "(v(vdd)/{vdd})"
@@ -31,8 +35,9 @@ SCALE_DD = "(v(vdd)/{vdd})"
 class Fixture:
     """Lines of one fixture deck in steady or power-sequence mode."""
 
-    def __init__(self, power):
+    def __init__(self, power, cells):
         self.power = power
+        self.cells = cells
         self.lines = []
 
     def add(self, *lines):
@@ -86,20 +91,33 @@ class Fixture:
 # ----------------------------------------------------------------------------
 # Fixtures
 # ----------------------------------------------------------------------------
+# Each fixture drives the cells it measures from their real drivers where
+# those are cells, and loads them with their real next stages. Cells that
+# are only loads are measured in a fixture of their own.
+
+DIODE = "sg13_lv_nmos w=2u l=1u ng=1"
+
 
 def fixture_bias(deck):
-    outputs = " ".join(f"out{i}" for i in range(32))
+    ports = deck.cells["bias"].ports
+    outputs = [port for port in ports if port not in ("iref", "vcm", "vcc", "vss")]
+    pins = ["iref" if port == "iref" else "vcm" if port == "vcm" else
+            "vcc" if port == "vcc" else "0" if port == "vss" else f"out_{port}"
+            for port in ports]
     deck.add("B_iref iref 0 I = 50u * (1 + tanh((v(iref) - 0.3) / 0.1))",
-             f"Xbias iref vcm {outputs} vcc 0 bias")
-    for i in range(32):
-        deck.add(f"R_out{i} out{i} 0 {'10k' if i < 16 else '36k'}")
+             f"Xbias {' '.join(pins)} bias")
+
+    # Mirror diodes of the cells' tail references
+    for port in outputs:
+        deck.add(f"XMl_{port} out_{port} out_{port} 0 0 {DIODE}")
+
     # The far end pushes up to 2.6 mA into vcm and, since it powers up with
     # vcc, cannot lift vcm above three quarters of vcc.
     level = "1" if deck.power else "pwl(0 0 1n 0 6n 1)"
     deck.add(f"Vpat_push pat_push 0 {level}",
              "B_push 0 vcm I = 1.3m * v(pat_push) * (1 + tanh((0.75 * v(vcc) - v(vcm)) / 0.05))",
              "C_vcm vcm 0 10p")
-    return 20e-9
+    return 20e-9, ["xbias"]
 
 
 def fixture_front(deck):
@@ -116,9 +134,15 @@ def fixture_front(deck):
     deck.add("Xterm padp padn vcm vcc 0 rx_term",
              "Xctle padp padn cop con c0 c1 c2 ib_ctle vcc vdd 0 ctle",
              "Xla cop con lap lan ib_la vcc 0 la")
-    deck.load("lap", "250f")
-    deck.load("lan", "250f")
-    return 3.6e-9
+
+    # Eight samplers, half on each clock polarity
+    deck.cml("skp", "skn", deck.pattern("clock", 400e-12), offset=0.85, resistance=50)
+    for index in range(8):
+        clock = "skp skn" if index % 2 == 0 else "skn skp"
+        deck.ibias(f"ib_s{index}")
+        deck.add(f"Xs{index} lap lan {clock} s{index}p s{index}n ib_s{index} vcc 0 sampler")
+    deck.add("Xw_lap lap 0 cparasitic c=180f", "Xw_lan lan 0 cparasitic c=180f")
+    return 3.6e-9, ["xctle", "xla"]
 
 
 # Code changes across quadrant boundaries: 0, 40 and 100
@@ -127,98 +151,84 @@ PI_CODES = {"s0": [-1, 1, 1], "s1": [-1, -1, 1], "w0": [-1, 1, 1], "w1": [-1, 1,
 
 
 def fixture_clock(deck):
+    # pi_e0 with its samplers, the divider and the demuxes it clocks
     phase_i = deck.pattern("i", 400e-12)
     phase_q = deck.pattern("q", 400e-12, delay=100e-12)
     deck.cml("cip", "cin", phase_i, offset=0.0, swing=0.8, resistance=50)
     deck.cml("cqp", "cqn", phase_q, offset=0.0, swing=0.8, resistance=50)
     for bit, levels in PI_CODES.items():
-        deck.cmos(bit, deck.steps(bit, levels, 1e-9))
-    for pin in ("ib_ci", "ib_cq", "ib_pi"):
+        deck.cmos(bit, deck.steps(bit, levels, 0.4e-9))
+    for pin in ("ib_ci", "ib_cq", "ib_pi", "ib_dv", "ib_e0", "ib_e2", "ib_n2"):
         deck.ibias(pin)
     deck.add("Xclki cip cin ip in ib_ci vcc 0 clkrx",
              "Xclkq cqp cqn qp qn ib_cq vcc 0 clkrx",
-             "Xpi ip in qp qn outp outn s0 s1 w0 w1 w2 w3 w4 ib_pi vcc vdd 0 pi")
-    deck.load("outp", "120f")
-    deck.load("outn", "120f")
-    return 3e-9
+             "Xpi ip in qp qn pip pin s0 s1 w0 w1 w2 w3 w4 ib_pi vcc vdd 0 pi",
+             "Xw_pip pip 0 cparasitic c=20f", "Xw_pin pin 0 cparasitic c=20f")
+
+    # pi_e1 shares the clock receivers, held at code 32
+    for bit in PI_CODES:
+        deck.cmos(f"h{bit}", "1" if bit == "s0" else "(-1)")
+    deck.ibias("ib_ph")
+    deck.add("Xph ip in qp qn php phn hs0 hs1 hw0 hw1 hw2 hw3 hw4 ib_ph vcc vdd 0 pi",
+             "Xw_php php 0 cparasitic c=20f", "Xw_phn phn 0 cparasitic c=20f")
+
+    # Edge samplers E0 and E2 on the LA's output level
+    deck.cml("dp", "dn", deck.pattern("data", 200e-12, delay=50e-12), resistance=46)
+    deck.add("Xe0 dp dn pip pin e0p e0n ib_e0 vcc 0 sampler",
+             "Xe2 dp dn pin pip e2p e2n ib_e2 vcc 0 sampler",
+             "Xn2 e2p e2n ib_n2 vcc 0 demux_in")
+
+    # Divider, ca on the minus output and cb on the plus
+    deck.add("Xdivider pin pip pip pin oap oan obp obn ocp ocn ib_dv vcc 0 divider")
+    deck.ibias("ib_ck")
+    deck.add("Xck oap oan ck ib_ck vcc vdd 0 c2c")
+
+    # Four demuxes on each divider clock, with their converters
+    deck.cml("mdp", "mdn", deck.pattern("mdata", 800e-12, delay=200e-12), resistance=255)
+    deck.cml("hdp", "hdn", "1", resistance=255)
+    for index in range(8):
+        clock = "obp obn" if index < 4 else "ocp ocn"
+        data = {0: "e0p e0n", 4: "mdp mdn"}.get(index, "hdp hdn")
+        deck.ibias(f"ib_m{index}")
+        deck.add(f"Xm{index} {data} {clock} m{index}q0p m{index}q0n m{index}q1p m{index}q1n "
+                 f"ib_m{index} vcc 0 demux")
+    for index in (0, 4):
+        for output in ("q0", "q1"):
+            name = f"m{index}{output}"
+            deck.ibias(f"ib_{name}")
+            deck.add(f"X{name} {name}p {name}n {name}c ib_{name} vcc vdd 0 c2c")
+    return 1.2e-9, ["xclki", "xclkq", "xpi", "xe0", "xe2", "xn2", "xdivider", "xm0", "xm4"]
 
 
-def fixture_sampler(deck):
-    deck.cml("dp", "dn", deck.pattern("data", 200e-12, delay=50e-12))
-    deck.cml("ckp", "ckn", deck.pattern("clock", 400e-12), offset=0.85, resistance=50)
-    deck.ibias("ib")
-    deck.add("Xsampler dp dn ckp ckn qp qn ib vcc 0 sampler")
-    deck.load("qp", "30f")
-    deck.load("qn", "30f")
-    return 3e-9
-
-
-def fixture_divider(deck):
-    clock = deck.pattern("clock", 400e-12)
-    deck.cml("can", "cap", clock, offset=0.85, resistance=50)
-    deck.cml("cbp", "cbn", clock, offset=0.85, resistance=50)
-    deck.ibias("ib")
-    deck.add("Xdivider cap can cbp cbn oap oan obp obn ocp ocn ib vcc 0 divider")
-    for pin in ("oap", "oan"):
-        deck.load(pin, "20f")
-    for pin in ("obp", "obn", "ocp", "ocn"):
-        deck.load(pin, "80f")
-    return 4e-9
-
-
-def fixture_demux(deck):
-    deck.cml("dp", "dn", deck.pattern("data", 800e-12, delay=200e-12))
-    deck.cml("ckp", "ckn", deck.pattern("clock", 800e-12), offset=0.85, resistance=50)
-    deck.ibias("ib")
-    deck.add("Xdemux dp dn ckp ckn q0p q0n q1p q1n ib vcc 0 demux")
-    for pin in ("q0p", "q0n", "q1p", "q1n"):
-        deck.load(pin, "20f")
-    return 4e-9
-
-
-def fixture_demux_in(deck):
-    deck.cml("dp", "dn", deck.pattern("data", 800e-12))
-    deck.ibias("ib")
-    deck.add("Xdemux_in dp dn ib vcc 0 demux_in")
-    return 3e-9
-
-
-def fixture_c2c(deck):
-    deck.cml("inp", "inn", deck.pattern("data", 800e-12))
-    deck.ibias("ib")
-    deck.add("Xc2c inp inn out ib vcc vdd 0 c2c")
-    deck.load("out", "50f")
-    return 4e-9
-
-
-def fixture_deser(deck):
-    deck.cmos("d", deck.pattern("data", 1.6e-9, delay=200e-12))
-    deck.cmos("ck", deck.pattern("clock", 800e-12))
-    deck.cmos("wck", deck.pattern("word", 3.2e-9, delay=400e-12))
-    deck.add("Xdeser d ck wck q0 q1 q2 q3 vdd 0 deser")
+def fixture_stream(deck):
+    # Converters from demux and divider outputs into the deserialiser and
+    # word clock. Only one deser cell is simulated. The fifteen other clock
+    # pins on each clock net are small CMOS gates and pass-gate sources that
+    # draw no DC current, so they are given as wiring capacitance.
+    deck.cml("dp", "dn", deck.pattern("data", 1.6e-9, delay=200e-12), resistance=790)
+    deck.cml("kp", "kn", deck.pattern("clock", 800e-12), resistance=790)
+    deck.ibias("ib_cd")
+    deck.ibias("ib_ck")
+    deck.add("Xcd dp dn d ib_cd vcc vdd 0 c2c",
+             "Xck kp kn ck ib_ck vcc vdd 0 c2c",
+             "Xwclk ck wck vdd 0 wclk",
+             "Xdeser d ck wck q0 q1 q2 q3 vdd 0 deser",
+             "Xw_ck ck 0 cparasitic c=60f", "Xw_wck wck 0 cparasitic c=60f")
     for pin in ("q0", "q1", "q2", "q3"):
-        deck.load(pin, "10f")
-    return 7e-9
+        deck.add(f"Xw_{pin} {pin} 0 cparasitic c=5f")
+    return 7e-9, ["xcd", "xck", "xwclk", "xdeser"]
 
 
-def fixture_wclk(deck):
-    deck.cmos("ck", deck.pattern("clock", 800e-12))
-    deck.add("Xwclk ck wck vdd 0 wclk")
-    deck.load("wck", "100f")
-    return 7e-9
-
-
+# Name: cells needed, build, whether the operating point is found by a
+# transient with the inputs held. Gmin and source stepping fail on the many
+# latches of the clock fixture at some corners, while the bias fixture
+# needs them.
 FIXTURES = {
-    "bias":     (["bias"], fixture_bias),
-    "front":    (["rx_term", "ctle", "la"], fixture_front),
-    "clock":    (["clkrx", "pi"], fixture_clock),
-    "sampler":  (["sampler"], fixture_sampler),
-    "divider":  (["divider"], fixture_divider),
-    "demux":    (["demux"], fixture_demux),
-    "demux_in": (["demux_in"], fixture_demux_in),
-    "c2c":      (["c2c"], fixture_c2c),
-    "deser":    (["deser"], fixture_deser),
-    "wclk":     (["wclk"], fixture_wclk),
+    "bias":   (["bias"], fixture_bias, False),
+    "front":  (["rx_term", "ctle", "la", "sampler"], fixture_front, False),
+    "clock":  (["clkrx", "pi", "sampler", "demux_in", "divider", "demux", "c2c"],
+               fixture_clock, True),
+    "stream": (["c2c", "deser", "wclk"], fixture_stream, False),
 }
 
 
@@ -226,32 +236,35 @@ FIXTURES = {
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(name, build, cells_text, power, method="trap"):
-    deck = Fixture(power)
-    stop = build(deck)
+def simulate(name, build, cells_text, power, temp, settle=False, method="trap", slow=1):
+    subckts, _ = stress.parse(cells_text)
+    deck = Fixture(power, subckts)
+    stop, measured = build(deck)
     if power:
         deck.add(f"Vcc vcc 0 {VCC_SEQUENCE}", f"Vdd vdd 0 {VDD_SEQUENCE}")
-        step, stop = POWER_STEP, POWER_STOP
+        step, stop = POWER_STEP / slow, POWER_STOP
     else:
         deck.add("Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}")
-        step = 5e-12
+        step = STEADY_STEP / slow
     top = "\n".join(deck.lines)
 
-    devices = stress.devices_of(cells_text, top)
-    if not devices:
-        return {}, 0
+    devices = stress.select(stress.devices_of(cells_text, top), measured)
     nodes = stress.nodes_of(devices)
     chunks = [nodes[i:i + CHUNK] for i in range(0, len(nodes), CHUNK)]
 
+    # The power sequence starts from an unpowered chip, so from zero on every
+    # node.
     body = [top]
     body += [".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks]
-    body += [f".option method={method} reltol=1e-4", ".control", f"tran {step:.4g} {stop:.4g}"]
+    body += [f".option method={method} reltol={RELTOL:g}", ".control"]
+    body += [SETTLE] if settle and not power else []
+    body += [f"tran {step:.4g} {stop:.4g}{' uic' if power else ''}"]
     body += [f"wrdata part{index}.txt " + " ".join(f"v({node})" for node in chunk)
              for index, chunk in enumerate(chunks)]
     body += [".endc"]
 
-    run = f"{name}_{'power' if power else 'steady'}"
-    folder, _ = spice.run(run, "\n".join(body))
+    run = f"{name}_{'power' if power else 'steady'}_{end_name(temp)}"
+    folder, _ = spice.run(run, "\n".join(body), temp=temp)
     voltages = {}
     time = None
     for index, chunk in enumerate(chunks):
@@ -260,23 +273,35 @@ def simulate(name, build, cells_text, power, method="trap"):
             raise spice.SimulationError(f"{run}: saved tables differ in length")
         time = table["time"]
         voltages.update({node: table[node] for node in chunk})
-    if time[-1] < 0.999 * stop:
-        raise spice.SimulationError(f"{run}: transient ended at {time[-1]:.3g} s")
+    if time is None or time[-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{run}: transient ended early")
     worst = stress.stresses(devices, voltages)
-    return {figure: (entry, run, time[entry.index]) for figure, entry in worst.items()}, len(devices)
+    return {figure: (entry, run, time[entry.index]) for figure, entry in worst.items()}
 
 
-def run_fixture(name, build, cells_text, power):
-    # The HBT model stops on a timestep now and then under either rule, at a
-    # different place for each, so a failed run is repeated once with Gear.
-    try:
-        return simulate(name, build, cells_text, power)
-    except spice.SimulationError as error:
-        print(f"{name}: repeated with Gear integration after: {str(error).splitlines()[0]}")
-        return simulate(name, build, cells_text, power, method="gear")
+# The HBT model stops a run on a timestep now and then, at a different place
+# under each rule and step. A failed run is repeated with half the step, then
+# also with Gear integration.
+ATTEMPTS = [{"method": "trap"}, {"method": "trap", "slow": 2}, {"method": "gear", "slow": 2}]
+
+
+def run_fixture(name, build, cells_text, power, temp, settle=False):
+    for attempt, settings in enumerate(ATTEMPTS):
+        try:
+            return simulate(name, build, cells_text, power, temp, settle, **settings)
+        except spice.SimulationError as error:
+            if attempt == len(ATTEMPTS) - 1:
+                raise
+            following = ", ".join(f"{key} {value}" for key, value in ATTEMPTS[attempt + 1].items())
+            print(f"{name}: repeated ({following}) after: {str(error).splitlines()[0]}")
+
+
+def end_name(temp):
+    return "m" + f"{-temp:g}c" if temp < 0 else f"{temp:g}c"
 
 
 def main():
+    start = spice.cpu_seconds()
     ctx = spice.corner()
     cells_text = Path(ctx["netlist"]).read_text()
     try:
@@ -286,41 +311,52 @@ def main():
         return 1
     missing = [cell for cell in LIBRARY if cell not in defined]
 
-    worst = {}
+    # The corner's own temperature first, then the other end of the range
+    ends = [ctx["temp"]]
+    other = spice.other_end(ctx["temp"])
+    if other is not None:
+        ends.append(other)
+
+    worst = {end: {} for end in ends}
     problems = [f"cell {cell} is not in the netlist" for cell in missing]
-    for name, (cells, build) in FIXTURES.items():
-        absent = [cell for cell in cells if cell in missing]
-        if absent:
-            print(f"fixture {name}: not run, {', '.join(absent)} missing")
-            continue
-        for power in (False, True):
-            try:
-                found, count = run_fixture(name, build, cells_text, power)
-            except (spice.SimulationError, stress.NetlistError, KeyError, ValueError) as error:
-                problems.append(f"fixture {name}: {error}")
-                break
-            for figure, (entry, run, at) in found.items():
-                print(f"{run:18s} {figure:10s} {entry.value:7.3f} V  "
-                      f"{entry.device} ({entry.cell}) at {at * 1e9:.2f} ns")
-                if figure not in worst or entry.value > worst[figure][0].value:
-                    worst[figure] = (entry, run, at)
-            if count == 0:
-                print(f"{name}: no npn13G2 or sg13_lv device")
+    for end in ends:
+        for name, (cells, build, settle) in FIXTURES.items():
+            absent = [cell for cell in cells if cell in missing]
+            if absent:
+                problems.append(f"fixture {name}: not run, {', '.join(absent)} missing")
+                continue
+            for power in (False, True):
+                begin = spice.cpu_seconds()
+                try:
+                    found = run_fixture(name, build, cells_text, power, end, settle)
+                except (spice.SimulationError, stress.NetlistError, KeyError, ValueError) as error:
+                    problems.append(f"fixture {name} at {end:g} C: {error}")
+                    break
+                print(f"{name} {'power' if power else 'steady'} at {end:g} C: "
+                      f"{spice.cpu_seconds() - begin:.1f} CPU seconds")
+                for figure, (entry, run, at) in sorted(found.items()):
+                    print(f"{run:24s} {figure:10s} {entry.value:7.3f} V  "
+                          f"{entry.device} ({entry.cell}) at {at * 1e9:.2f} ns")
+                    if figure not in worst[end] or entry.value > worst[end][figure][0].value:
+                        worst[end][figure] = (entry, run, at)
 
-    for figure in ("vce_max_v", "vbc_max_v", "lv_max_v"):
-        if figure not in worst:
-            problems.append(f"no device gave {figure}")
-
-    for figure, (entry, run, at) in sorted(worst.items()):
-        print(f"worst {figure}: {entry.value:.3f} V at {entry.device} "
-              f"(cell {entry.cell}, run {run}, {at * 1e9:.2f} ns)")
+    for end in ends:
+        for figure in FIGURES:
+            if figure not in worst[end]:
+                problems.append(f"no device gave {figure} at {end:g} C")
+        for figure, (entry, run, at) in sorted(worst[end].items()):
+            print(f"worst {figure} at {end:g} C: {entry.value:.3f} V at {entry.device} "
+                  f"(cell {entry.cell}, run {run}, {at * 1e9:.2f} ns)")
     if problems:
         for problem in problems:
             print(f"stress bench failed: {problem}", file=sys.stderr)
         return 1
 
-    figures = {figure: entry.value for figure, (entry, _, _) in worst.items()}
-    figures["cpu_s"] = spice.cpu_seconds()
+    values = [{figure: entry.value for figure, (entry, _, _) in worst[end].items()} for end in ends]
+    figures = stress.worst_of_ends(values[0], values[1] if len(values) > 1 else None, FIGURES)
+    if other is not None:
+        figures["temp_other_end_c"] = other
+    figures["cpu_s"] = round(spice.cpu_seconds() - start, 1)
     spice.report(figures)
     return 0
 

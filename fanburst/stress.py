@@ -151,6 +151,16 @@ def devices_of(text, top_text):
     return flatten(subckts, top)
 
 
+def select(devices, instances):
+    """Devices under the named top-level instances, which must all hold one."""
+    wanted = {name.lower() for name in instances}
+    chosen = [device for device in devices if device.path.split(".")[0] in wanted]
+    empty = wanted - {device.path.split(".")[0] for device in chosen}
+    if empty:
+        raise NetlistError(f"no watched device under {', '.join(sorted(empty))}")
+    return chosen
+
+
 def nodes_of(devices):
     """Every non-ground node that a watched device touches, sorted."""
     names = {node for device in devices for node in device.nodes.values()}
@@ -215,4 +225,39 @@ def combine(*results):
         for name, entry in result.items():
             if name not in merged or entry.value > merged[name].value:
                 merged[name] = entry
+    return merged
+
+
+# ----------------------------------------------------------------------------
+# Temperature ends
+# ----------------------------------------------------------------------------
+
+OTHER_END = "_other_end"
+
+
+def _figure(figures, name):
+    if name not in figures:
+        raise KeyError(f"figure {name} is missing")
+    value = figures[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise ValueError(f"figure {name} is not a number: {value!r}")
+    return value
+
+
+def worst_of_ends(own, other, worst):
+    """Figures of a corner's own temperature merged with the other end's.
+
+    Each name in worst takes the larger value of the two ends, and every
+    figure of the other end is repeated with the suffix _other_end. other is
+    None for a corner that has no other end.
+    """
+    merged = {name: _figure(own, name) for name in own}
+    for name in worst:
+        _figure(own, name)
+    if other is None:
+        return merged
+    for name in worst:
+        merged[name] = max(_figure(own, name), _figure(other, name))
+    for name in other:
+        merged[name + OTHER_END] = _figure(other, name)
     return merged

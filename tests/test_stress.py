@@ -117,3 +117,52 @@ def test_wrong_port_count_fails():
         stress.devices_of(CELLS, "Xdut in1 in2 o1 o2 vcc 0 amp\n")
     with pytest.raises(stress.NetlistError):
         stress.devices_of(".subckt one a b c\nXQ1 a b npn13G2\n.ends\n", "Xu p q r one\n")
+
+
+# ----------------------------------------------------------------------------
+# Measured instances and temperature ends
+# ----------------------------------------------------------------------------
+
+def test_select_keeps_named_instances():
+    both = stress.devices_of(CELLS, TOP + "Xload in1 in2 o3 o4 vcc vdd 0 amp\n")
+    chosen = stress.select(both, ["Xdut"])
+    assert {device.path for device in chosen} == {"xdut.xpair.xq1", "xdut.xpair.xq2", "xdut.xmsw"}
+
+
+def test_select_of_empty_instance_fails():
+    with pytest.raises(stress.NetlistError):
+        stress.select(devices(), ["xdut", "xmissing"])
+
+
+def test_worst_of_ends_known_answer():
+    own = {"vce_max_v": 1.41, "vbc_max_v": 0.30, "cpu_s": 12.0}
+    other = {"vce_max_v": 1.52, "vbc_max_v": 0.21, "cpu_s": 14.0}
+    merged = stress.worst_of_ends(own, other, ("vce_max_v", "vbc_max_v"))
+    assert merged["vce_max_v"] == pytest.approx(1.52)
+    assert merged["vbc_max_v"] == pytest.approx(0.30)
+    assert merged["cpu_s"] == pytest.approx(12.0)
+    assert merged["vce_max_v_other_end"] == pytest.approx(1.52)
+    assert merged["vbc_max_v_other_end"] == pytest.approx(0.21)
+    assert merged["cpu_s_other_end"] == pytest.approx(14.0)
+
+
+@pytest.mark.parametrize("first, second", [(0, 3), (3, 0)])
+def test_worst_of_ends_either_order(first, second):
+    merged = stress.worst_of_ends({"errors": first}, {"errors": second}, ("errors",))
+    assert merged["errors"] == 3
+    assert merged["errors_other_end"] == second
+
+
+def test_worst_of_ends_without_other_end():
+    assert stress.worst_of_ends({"errors": 2}, None, ("errors",)) == {"errors": 2}
+
+
+@pytest.mark.parametrize("own, other", [
+    ({"errors": 0}, {}),                       # figure missing at the other end
+    ({}, {"errors": 0}),                       # figure missing at the own end
+    ({"errors": float("nan")}, {"errors": 0}),
+    ({"errors": 0}, {"errors": "none"}),
+])
+def test_worst_of_ends_garbled_fails(own, other):
+    with pytest.raises((KeyError, ValueError)):
+        stress.worst_of_ends(own, other, ("errors",))

@@ -23,3 +23,7 @@ rule the sampler stopped at ss, each time in the HBT model. With the tighter
 tolerance all five failing decks complete under the trapezoidal rule, and a
 run that still stops is repeated once with Gear integration, which the bench
 prints.
+
+The stress bench with real loads has since moved to a relative tolerance of
+1e-3 and a longer list of repeats (see the note on the stress bench with
+real loads).
