@@ -40,6 +40,7 @@ CTLE_CODES    = 8
 CHANNELS      = 16
 SWEEP_POINTS  = 32
 SEARCH_FIRST  = 8
+SEARCH_VOTES  = 2
 SHIFT_CODES   = 16
 ERROR_LIMIT   = 65535
 SYNC_LOSS     = 16
@@ -59,7 +60,7 @@ FIELDS = {
     "timeout":       (0x03, 0, 10, 24),
     "detect_min":    (0x04, 0, 7, 32),
     "settle":        (0x05, 0, 4, 7),
-    "lock_words":    (0x06, 0, 6, 4),
+    "lock_words":    (0x06, 0, 6, 6),
     "integral_gain": (0x07, 0, 4, 12),
     "override_code": (0x08, 0, 7, 0),
     "f":             (0x09, 0, 7, 0),
@@ -225,6 +226,7 @@ class Loop:
         self.freq = 0
         self.wait = 0
         self.step_size = 0
+        self.search_votes = 0
         self.words = 0
         self.data_sum = 0
         self.edge_sum = 0
@@ -368,13 +370,13 @@ class Loop:
         if self.state == DETECT:
             self._detect(reg, data_count, edge_count)
         elif self.state == SEARCH:
-            self._search(reg, sign(votes))
+            self._search(reg, votes)
         elif self.state in (TRACK, SWEEP):
             self._track(reg, votes)
 
     def _start(self, reg):
         self.state = DETECT
-        self.words = self.wait = 0
+        self.words = self.wait = self.search_votes = 0
         self.data_sum = self.edge_sum = 0
         self.shifted = self.locked = self.timed_out = self.cal_failed = 0
         self.freq = self.vote_sum = self.decimated = 0
@@ -399,22 +401,30 @@ class Loop:
         # transitions in the last two words
         data_total, edge_total = self.data_sum + data_count, self.edge_sum + edge_count
         self.data_sum, self.edge_sum = data_count, edge_count
-        if data_total >= reg.detect_min:
-            self.state, self.step_size = SEARCH, SEARCH_FIRST
-        elif edge_total >= reg.detect_min and not self.shifted:
-            # data samplers in the crossing window, edges mid-eye
+        if edge_total >= reg.detect_min and edge_total > data_total and not self.shifted:
+            # data samplers nearer the crossing than the edge samplers
             self._set_c(self.c + SHIFT_CODES)
             self.shifted, self.wait = 1, reg.settle
             self.data_sum = self.edge_sum = 0
+        elif data_total >= reg.detect_min:
+            self.state, self.step_size = SEARCH, SEARCH_FIRST
+            self.wait, self.search_votes = SEARCH_VOTES - 1, 0
 
-    def _search(self, reg, direction):
+    def _search(self, reg, votes):
+        # each step votes on its last SEARCH_VOTES words
+        total = self.search_votes + votes
+        if self.wait < SEARCH_VOTES:
+            self.search_votes = total
         if self.wait:
             self.wait -= 1
             return
-        self._set_c(self.c + direction * self.step_size)
+        self._set_c(self.c + sign(total) * self.step_size)
+        self.search_votes = 0
         self.wait = reg.settle
         if self.step_size == 1:
-            # no wait here: votes from before the last step are one code stale at most
+            # No wait here, so that tracking takes up drift at once. Votes of
+            # the code before are still in flight and carry the phase past the
+            # lock point, so lock_words must outlast the latency.
             self.state, self.wait = TRACK, 0
             self.vote_sum = self.decimated = self.lock_count = 0
             self.freq = 0

@@ -51,6 +51,7 @@ module burst_sequencer
   // ------------------------------------------------------------------------
   logic [3:0] wait_count;
   logic [3:0] step_size;
+  logic signed [7:0] search_votes;
   logic [9:0] words;
   logic [5:0] data_sum;
   logic [5:0] edge_sum;
@@ -68,6 +69,7 @@ module burst_sequencer
   state_t     n_state;
   logic [3:0] n_wait_count;
   logic [3:0] n_step_size;
+  logic signed [7:0] n_search_votes;
   logic [9:0] n_words;
   logic [5:0] n_data_sum;
   logic [5:0] n_edge_sum;
@@ -91,6 +93,7 @@ module burst_sequencer
 
   logic       error;
   logic [5:0] best;
+  logic signed [7:0] search_total;
 
   // ------------------------------------------------------------------------
   // Next state
@@ -99,6 +102,7 @@ module burst_sequencer
     n_state      = state;
     n_wait_count = wait_count;
     n_step_size  = step_size;
+    n_search_votes = search_votes;
     n_words      = words;
     n_data_sum   = data_sum;
     n_edge_sum   = edge_sum;
@@ -127,12 +131,14 @@ module burst_sequencer
     table_code   = best_code;
     error        = 1'b0;
     best         = best_run;
+    search_total = search_votes + 8'(votes);
 
     if (burst_start) begin
       // Burst start
       n_state      = DETECT;
       n_words      = '0;
       n_wait_count = '0;
+      n_search_votes = '0;
       n_data_sum   = '0;
       n_edge_sum   = '0;
       n_shifted    = 1'b0;
@@ -161,18 +167,21 @@ module burst_sequencer
             end else begin
               n_data_sum = data_count;
               n_edge_sum = edge_count;
-              if (7'(data_sum) + 7'(data_count) >= detect_min) begin
-                n_state     = SEARCH;
-                n_step_size = 4'(SEARCH_FIRST);
-              end else if (7'(edge_sum) + 7'(edge_count) >= detect_min && !shifted) begin
-                // Edges toggle and data do not: the data samplers sit in
-                // an offset-shifted crossing, so move half a UI.
+              if (7'(edge_sum) + 7'(edge_count) >= detect_min && !shifted &&
+                  7'(edge_sum) + 7'(edge_count) > 7'(data_sum) + 7'(data_count)) begin
+                // Edges toggle more often than data: the data samplers sit
+                // nearer the crossing than the edge samplers, so move half a UI.
                 load         = 1'b1;
                 load_c       = c + 7'(SHIFT_CODES);
                 n_shifted    = 1'b1;
                 n_wait_count = settle;
                 n_data_sum   = '0;
                 n_edge_sum   = '0;
+              end else if (7'(data_sum) + 7'(data_count) >= detect_min) begin
+                n_state        = SEARCH;
+                n_step_size    = 4'(SEARCH_FIRST);
+                n_wait_count   = 4'(SEARCH_VOTES - 1);
+                n_search_votes = '0;
               end
             end
           end
@@ -180,17 +189,23 @@ module burst_sequencer
 
         // Binary search of 8, 4, 2, 1 codes
         SEARCH: begin
+          // Each step votes on its last SEARCH_VOTES words
+          if (wait_count < 4'(SEARCH_VOTES))
+            n_search_votes = search_total;
           if (wait_count != '0) begin
             n_wait_count = wait_count - 4'd1;
           end else begin
             load = 1'b1;
-            if (votes > 0)
+            if (search_total > 0)
               load_c = c + 7'(step_size);
-            else if (votes < 0)
+            else if (search_total < 0)
               load_c = c - 7'(step_size);
-            n_wait_count = settle;
+            n_search_votes = '0;
+            n_wait_count   = settle;
             if (step_size == 4'd1) begin
-              // No wait here: votes from before the last step are one code stale at most
+              // No wait here, so that tracking takes up drift at once. Votes
+              // of the code before are still in flight and carry the phase
+              // past the lock point, so lock_words must outlast the latency.
               n_wait_count = '0;
               n_state      = TRACK;
               clear        = 1'b1;
@@ -285,6 +300,7 @@ module burst_sequencer
       state      <= IDLE;
       wait_count <= '0;
       step_size  <= '0;
+      search_votes <= '0;
       words      <= '0;
       data_sum   <= '0;
       edge_sum   <= '0;
@@ -309,6 +325,7 @@ module burst_sequencer
       state      <= n_state;
       wait_count <= n_wait_count;
       step_size  <= n_step_size;
+      search_votes <= n_search_votes;
       words      <= n_words;
       data_sum   <= n_data_sum;
       edge_sum   <= n_edge_sum;

@@ -10,6 +10,7 @@ package fanburst_pkg;
   localparam int PHASE_BITS   = 17;
   localparam int FREQ_LIMIT   = 2047;
   localparam int SEARCH_FIRST = 8;
+  localparam int SEARCH_VOTES = 2;
   localparam int SHIFT_CODES  = 16;
   localparam int SYNC_LOSS    = 16;
 

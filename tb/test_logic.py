@@ -252,7 +252,7 @@ async def twin_on_shared_vectors(dut):
     payload = prbs.prbs7(127 * 32).astype(int)
     position = 0
     for segment in range(60):
-        kind = generator.choice(("random", "preamble", "prbs", "zero", "edges"))
+        kind = generator.choice(("random", "preamble", "prbs", "zero", "edges", "crossing"))
         length = generator.randint(3, 40)
         for index in range(length):
             if kind == "random":
@@ -266,6 +266,9 @@ async def twin_on_shared_vectors(dut):
                 edge = data ^ generator.getrandbits(32)
             elif kind == "edges":
                 data, edge = 0xFFFFFFFF, PREAMBLE
+            elif kind == "crossing":
+                data = PREAMBLE ^ (generator.getrandbits(32) & generator.getrandbits(32))
+                edge = PREAMBLE if generator.random() < 0.5 else PREAMBLE ^ 0xFFFFFFFF
             else:
                 data, edge = 0, 0
             start = int(index == 0 and generator.random() < 0.4)

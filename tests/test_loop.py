@@ -119,6 +119,45 @@ def test_edges_alone_move_c_by_16():
     assert outputs["c"] == 16 and outputs["state"] == loop.DETECT
 
 
+def detected(*words):
+    """A sequencer fed (data, edge) transition counts from a burst start."""
+    machine = loop.Loop()
+    machine._sequence(0, 0, 0, 1)
+    for data_count, edge_count in words:
+        machine._sequence(0, data_count, edge_count, 0)
+    return machine
+
+
+def test_shift_when_edges_toggle_more_than_data():
+    # enough data transitions to search, but fewer than the edges show
+    machine = detected((16, 16), (24, 32))
+    assert (machine.c, machine.shifted, machine.state) == (16, 1, loop.DETECT)
+    machine = detected((16, 16), (32, 24))
+    assert (machine.c, machine.shifted, machine.state) == (0, 0, loop.SEARCH)
+    machine = detected((16, 16), (32, 32))
+    assert (machine.c, machine.shifted, machine.state) == (0, 0, loop.SEARCH)
+
+
+def search_codes(votes, settle=3):
+    """Codes after each search step, the sequencer fed these votes a word."""
+    machine = detected((32, 32))
+    machine.registers.write("settle", settle)
+    codes = []
+    for value in votes:
+        before = machine.c
+        machine._sequence(value, 32, 32, 0)
+        if machine.c != before or machine.wait == settle:
+            codes.append(machine.c)
+    return codes
+
+
+def test_search_step_votes_on_its_last_two_words():
+    # the first step waits one word, later steps skip their stale words
+    assert search_codes([-4, 20, -32, -32, -4, 20]) == [8, 12]
+    assert search_codes([4, -20, 32, 32, 4, -20]) == [120, 116]
+    assert search_codes([0, 0]) == [0]
+
+
 def test_latency_of_a_word():
     machine = loop.Loop({"settle": 2, "decimation": 1, "integral_gain": 0})
     run_to(machine, loop.TRACK, PREAMBLE, EARLY)
