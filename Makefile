@@ -68,6 +68,7 @@ CROSSED_BENCHES := term ctle laff pi bias divider demux c2c deser stress
 # first. The table is written even when runs fail, and then the target fails.
 crossed:
 	@rm -rf build/crossed; mkdir -p build/crossed; date -u +%Y-%m-%d > build/crossed/date
+	@git rev-parse --short HEAD > build/crossed/commit; git status --porcelain > build/crossed/changes
 	@for bench in $(CROSSED_BENCHES); do \
 	    for corner in $(CROSSED_CORNERS); do \
 	        run=build/crossed/$$bench/$$corner; mkdir -p $$run; \
@@ -77,7 +78,7 @@ crossed:
 	        grep '^row ' $$run/sim.log || tail -n 2 $$run/sim.log; \
 	    done; \
 	done
-	$(PYTHON) -m fanburst.crossed build/crossed $(CROSSED) $(CROSSED_DOC) --benches $(CROSSED_BENCHES)
+	$(PYTHON) -m fanburst.crossed build/crossed $(CROSSED) $(CROSSED_DOC) --benches $(CROSSED_BENCHES) --notes doc/notes
 
 # ----------------------------------------------------------------------------
 # Sign-off

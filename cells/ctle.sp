@@ -42,7 +42,7 @@ XQ2   x1p  inn  e1n  vss  npn13G2  Nx=1
 * and XRB. Each switch sits in its own n-well tied to an emitter node, so
 * no junction can forward-bias into vdd while vdd is absent. vdd is not
 * used inside the cell.
-XC1   e1p  e1n  cap_cmim  w=16u  l=16u                   $ 384 fF, sets the boost zero
+XC1   e1p  e1n  cap_cmim  w=17u  l=17u                   $ 434 fF, sets the boost zero; 14 dB at ss HBT with bcs passives
 XRA   e1p  n1   vss  rppd  w=4u  l=0.98u                 $ 80 ohm, c0 step
 XMA   e1p  g0   n1   e1p  sg13_lv_pmos  w=200u  l=0.13u  ng=40   $ 17 ohm on
 XRB   n1   e1n  vss  rppd  w=2u  l=1.28u                 $ 200 ohm, c1 step
@@ -61,7 +61,7 @@ XCX2  outp outn  cap_cmim  w=4u  l=4u                    $ same, at ff
 XQ3   outn  x1p  e2p  vss  npn13G2  Nx=2
 XQ4   outp  x1n  e2n  vss  npn13G2  Nx=2
 
-XC2   e2p  e2n  cap_cmim  w=15u  l=15u                   $ 338 fF
+XC2   e2p  e2n  cap_cmim  w=16u  l=16u                   $ 384 fF
 XRF2  e2p  e2n  vss  rppd  w=1u  l=1.02u                 $ 330 ohm, c2 step
 
 * The c2 switch is split into two halves whose wells sit on opposite

@@ -2,6 +2,7 @@
 # fanburst/crossed.py : crossed-corner results table from signoff runs
 # ============================================================================
 import argparse
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -99,6 +100,41 @@ def read_corners(config):
     return corners
 
 
+def read_provenance(build):
+    """Short commit and count of changed paths, written when the runs began.
+
+    The folder holds commit (git rev-parse --short HEAD) and changes (git
+    status --porcelain, empty for a clean tree). Both must be there.
+    """
+    build = Path(build)
+    commit_file, changes_file = build / "commit", build / "changes"
+    if not commit_file.is_file():
+        raise CrossedError(f"{commit_file}: the commit of the run is missing")
+    commit = commit_file.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise CrossedError(f"{commit_file}: {commit!r} is not a commit hash")
+    if not changes_file.is_file():
+        raise CrossedError(f"{changes_file}: the state of the tree is missing")
+    changes = [line for line in changes_file.read_text().splitlines() if line.strip()]
+    for line in changes:
+        if not re.match(r"^[ MADRCUT?!]{2} \S", line):
+            raise CrossedError(f"{changes_file}: garbled line {line!r}")
+    return commit, len(changes)
+
+
+def note_title(notes, bench, corner):
+    """Title of the failure note of one run, or an empty string."""
+    if notes is None:
+        return ""
+    path = Path(notes) / f"crossed-{bench}-{corner}.md"
+    if not path.is_file():
+        return ""
+    first = path.read_text().splitlines()[:1]
+    if not first or not first[0].startswith("# "):
+        raise CrossedError(f"{path}: no title line")
+    return first[0][2:].strip()
+
+
 def read_runs(build, benches, corners):
     return [read_run(Path(build) / bench / corner, bench, corner) for bench in benches for corner in corners]
 
@@ -121,7 +157,7 @@ def met(row):
     return row["Status"].lower().startswith("met")
 
 
-def markdown(runs, corners, date):
+def markdown(runs, corners, date, commit, changes, notes=None):
     names = [corner["name"] for corner in corners]
     results, limits, order = {}, {}, []
     for run in runs:
@@ -154,11 +190,16 @@ def markdown(runs, corners, date):
     missed = sum(1 for run in runs for row in run.rows if row["Worst"] and not met(row))
     netlists = {row["Status"].split(" on the ", 1)[1] for run in runs for row in run.rows
                  if " on the " in row["Status"]}
-    source = f", {netlists.pop()} netlists" if len(netlists) == 1 else ""
+    source = f" on the {netlists.pop()} netlists" if len(netlists) == 1 else ""
+    misses = f"{missed} figure misses its limit" if missed == 1 else f"{missed} figures miss their limit"
+    if changes:
+        state = f"with uncommitted changes to {changes} {'path' if changes == 1 else 'paths'}"
+    else:
+        state = "on a clean tree"
     lines += ["", "## 2. Results", "",
-              f"The table below gives every row of each block's shortest bench, one run a bench and corner "
-              f"(`make crossed`, {date}{source}, nominal sample). "
-              f"{len(failed)} of {len(runs)} runs failed and {missed} figures miss their limit.", "",
+              f"The table below gives every row of each block's shortest bench, from one run for each bench "
+              f"and corner{source} with the nominal sample. The runs began on {date} at commit {commit}, "
+              f"{state}. {len(failed)} of {len(runs)} runs failed and {misses}.", "",
               "| Row | Limit | " + " | ".join(names) + " |",
               "|---|---|" + "---|" * len(names)]
     for key in order:
@@ -167,12 +208,21 @@ def markdown(runs, corners, date):
 
     lines += ["", "## 3. Failed runs", ""]
     if failed:
-        lines += ["The runs below gave no figure or exited with an error.", "",
-                  "| Bench | Corner | Exit code | Cause |", "|---|---|---|---|"]
-        for run in failed:
+        titles = [note_title(notes, run.bench, run.corner) for run in failed]
+        if any(titles):
+            lines += ["The runs below gave no figure or exited with an error. The last column gives the "
+                      "title of the note on each failure.", "",
+                      "| Bench | Corner | Exit code | Cause | Note |", "|---|---|---|---|---|"]
+        else:
+            lines += ["The runs below gave no figure or exited with an error.", "",
+                      "| Bench | Corner | Exit code | Cause |", "|---|---|---|---|"]
+        for run, title in zip(failed, titles):
             code = "" if run.exit_code is None else str(run.exit_code)
             cause = run.problem.replace("|", "/")
-            lines.append(f"| {run.bench} | {run.corner} | {code} | {cause} |")
+            line = f"| {run.bench} | {run.corner} | {code} | {cause} |"
+            if any(titles):
+                line += f" {title.replace('|', '/') or 'none yet'} |"
+            lines.append(line)
     else:
         lines.append("Every run finished and printed its figures.")
     return "\n".join(lines) + "\n"
@@ -184,14 +234,17 @@ def main(argv=None):
     parser.add_argument("config", help="configuration that holds the crossed corners")
     parser.add_argument("output", help="Markdown file to write")
     parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--notes", help="folder of the failure notes, named crossed-BENCH-CORNER.md")
     args = parser.parse_args(argv)
 
     corners = read_corners(args.config)
     date_file = Path(args.build) / "date"
     if not date_file.is_file() or not date_file.read_text().strip():
         raise CrossedError(f"{date_file}: the date of the run is missing")
+    commit, changes = read_provenance(args.build)
     runs = read_runs(args.build, args.benches, [corner["name"] for corner in corners])
-    Path(args.output).write_text(markdown(runs, corners, date_file.read_text().strip()))
+    text = markdown(runs, corners, date_file.read_text().strip(), commit, changes, args.notes)
+    Path(args.output).write_text(text)
     return 1 if any(run.failed for run in runs) else 0
 
 

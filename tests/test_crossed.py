@@ -12,10 +12,17 @@ CASE = Path(__file__).parent / "cases" / "crossed"
 BENCHES = ["bias", "stress"]
 
 
-def generate(build, tmp_path, benches=BENCHES):
+def generate(build, tmp_path, benches=BENCHES, notes=None):
     output = tmp_path / "crossed_corners.md"
-    code = crossed.main([str(build), str(build / "corners.toml"), str(output), "--benches", *benches])
+    extra = ["--notes", str(notes)] if notes else []
+    code = crossed.main([str(build), str(build / "corners.toml"), str(output), "--benches", *benches, *extra])
     return code, output.read_text()
+
+
+def copy_case(tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(CASE, build)
+    return build
 
 
 def table_rows(text, section):
@@ -35,7 +42,7 @@ def test_case_table_known_answer(tmp_path):
         "0.45 V (missed on the schematic) |",
     ]
     assert "1 of 4 runs failed and 2 figures miss their limit" in text
-    assert "2026-12-20" in text
+    assert "began on 2026-12-20 at commit 463ad56, with uncommitted changes to 2 paths." in text
 
 
 def test_case_corners_in_config_order(tmp_path):
@@ -95,3 +102,79 @@ def test_missing_date_raises(tmp_path):
     (build / "date").unlink()
     with pytest.raises(crossed.CrossedError):
         generate(build, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Commit and tree state
+# ----------------------------------------------------------------------------
+
+def test_clean_tree_is_named(tmp_path):
+    build = copy_case(tmp_path)
+    (build / "changes").write_text("")
+    (build / "commit").write_text("0123abcd\n")
+    _, text = generate(build, tmp_path)
+    assert "at commit 0123abcd, on a clean tree." in text
+    assert "uncommitted" not in text
+
+
+def test_one_changed_path_is_counted(tmp_path):
+    build = copy_case(tmp_path)
+    (build / "changes").write_text(" M Makefile\n")
+    _, text = generate(build, tmp_path)
+    assert "with uncommitted changes to 1 path." in text
+
+
+def test_one_missed_figure_is_singular(tmp_path):
+    code, text = generate(CASE, tmp_path, benches=["stress"])
+    assert code == 1
+    assert "1 of 2 runs failed and 1 figure misses its limit." in text
+
+
+@pytest.mark.parametrize("name", ["commit", "changes"])
+def test_missing_provenance_raises(tmp_path, name):
+    build = copy_case(tmp_path)
+    (build / name).unlink()
+    with pytest.raises(crossed.CrossedError):
+        generate(build, tmp_path)
+
+
+@pytest.mark.parametrize("commit", ["", "fatal: not a git repository", "463ad5", "463AD56 dirty"])
+def test_garbled_commit_raises(tmp_path, commit):
+    build = copy_case(tmp_path)
+    (build / "commit").write_text(commit)
+    with pytest.raises(crossed.CrossedError):
+        generate(build, tmp_path)
+
+
+def test_garbled_changes_raises(tmp_path):
+    build = copy_case(tmp_path)
+    (build / "changes").write_text("fatal: not a git repository\n")
+    with pytest.raises(crossed.CrossedError):
+        generate(build, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Failure notes
+# ----------------------------------------------------------------------------
+
+def test_failed_run_names_its_note(tmp_path):
+    _, text = generate(CASE, tmp_path, notes=CASE / "notes")
+    assert table_rows(text, "## 3. Failed runs") == [
+        "| stress | slow_cold | 1 | Error: stress bench exited 1 | Stress at slow_cold: power-up stops |"]
+
+
+def test_failed_run_without_note(tmp_path):
+    build = copy_case(tmp_path)
+    (build / "bias" / "fast_hot" / "exit").write_text("1\n")
+    _, text = generate(build, tmp_path, notes=CASE / "notes")
+    failed = table_rows(text, "## 3. Failed runs")
+    assert failed[0].startswith("| bias | fast_hot | 1 |") and failed[0].endswith("| none yet |")
+    assert failed[1].endswith("| Stress at slow_cold: power-up stops |")
+
+
+def test_note_without_title_raises(tmp_path):
+    notes = tmp_path / "notes"
+    notes.mkdir()
+    (notes / "crossed-stress-slow_cold.md").write_text("## 1. Failure\n")
+    with pytest.raises(crossed.CrossedError):
+        generate(CASE, tmp_path, notes=notes)
