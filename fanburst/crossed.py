@@ -175,6 +175,7 @@ def markdown(runs, corners, date, commit, changes, notes=None):
                     results[key, run.corner] = "no run"
 
     lines = ["# Crossed corners", "",
+             "This file is written by `make crossed` through fanburst/crossed.py from the runs it names.", "",
              "## 1. Corners", "",
              "The crossed corners pair a process corner with the opposite end of temperature, or with "
              "passives from the other side. Each corner is listed below.", "",
@@ -225,7 +226,27 @@ def markdown(runs, corners, date, commit, changes, notes=None):
             lines.append(line)
     else:
         lines.append("Every run finished and printed its figures.")
+
+    earlier = earlier_failures(notes, [run for run in runs if not run.failed])
+    if earlier:
+        lines += ["", "## 4. Failures of earlier runs", "",
+                  "The runs below failed before the block was mended, and pass in this run. "
+                  "Each note gives the failure, its cause and the fix.", "",
+                  "| Bench | Corner | Note |", "|---|---|---|"]
+        lines += [f"| {bench} | {corner} | {title.replace('|', '/')} |" for bench, corner, title in earlier]
     return "\n".join(lines) + "\n"
+
+
+def earlier_failures(notes, passed):
+    """(bench, corner, title) of the failure notes whose run now passes."""
+    if notes is None:
+        return []
+    found = []
+    for run in passed:
+        title = note_title(notes, run.bench, run.corner)
+        if title:
+            found.append((run.bench, run.corner, title))
+    return found
 
 
 def main(argv=None):

@@ -178,3 +178,19 @@ def test_note_without_title_raises(tmp_path):
     (notes / "crossed-stress-slow_cold.md").write_text("## 1. Failure\n")
     with pytest.raises(crossed.CrossedError):
         generate(CASE, tmp_path, notes=notes)
+
+
+def test_note_of_a_passing_run_is_listed_as_an_earlier_failure(tmp_path):
+    notes = tmp_path / "notes"
+    shutil.copytree(CASE / "notes", notes)
+    (notes / "crossed-bias-fast_hot.md").write_text("# Bias at fast_hot: reference drifts\n")
+    _, text = generate(CASE, tmp_path, notes=notes)
+    assert table_rows(text, "## 4. Failures of earlier runs") == [
+        "| bias | fast_hot | Bias at fast_hot: reference drifts |"]
+    assert table_rows(text, "## 3. Failed runs")[0].startswith("| stress | slow_cold |")
+
+
+def test_no_earlier_failures_section_without_notes(tmp_path):
+    _, text = generate(CASE, tmp_path, notes=CASE / "notes")
+    assert "## 4." not in text
+    assert "written by `make crossed`" in text
