@@ -176,7 +176,7 @@ class Link:
 
     def __init__(self, char, channel, ctle_code, bits, seed, ppm=0.0, start_phase_ui=0.0,
                  offset_v=0.0, rj_rms_ui=model.RJ_RMS_UI, dj_pp_ui=model.DJ_PP_UI,
-                 drift=None, repeat=0):
+                 drift=None, repeat=0, phase0_s=None):
         if isinstance(char, dict) and "ctle" not in char:
             if channel not in char:
                 raise LinkError(f"no characterisation for the channel {channel!r}")
@@ -228,6 +228,13 @@ class Link:
         # time origin: with code 0 and no start phase, D0 decides on bit 0's eye
         centre = self.front.centre_s
         self.origin_s = UI * math.floor(centre / UI) - self.delays[0] - self.char["sampler_offset_s"]
+
+        # A bench phase 0 crossing given in absolute time puts the sampler
+        # clocks where the transistor lane has them, so its codes carry over.
+        if phase0_s is not None:
+            if isinstance(phase0_s, bool) or not math.isfinite(phase0_s):
+                raise LinkError("phase0_s must be a finite time")
+            self.start_s += float(phase0_s) - self.origin_s
 
         self.period = 0
         self.phases = None

@@ -46,7 +46,7 @@ if cocotb is not None:
         outputs = await harness.start(registers)
         bits = np.r_[prbs.preamble(link.PREAMBLE_BITS), prbs.prbs7(4 * 127)]
         channel_link = link.Link(char, setting["channel"], outputs["ctle_code"], bits, seed=setting["seed"],
-                                 repeat=link.PREAMBLE_BITS)
+                                 repeat=link.PREAMBLE_BITS, phase0_s=setting["phase0_s"])
         for index in range(WORDS):
             codes = {key: outputs[key] for key in ("pi_d0", "pi_e0", "pi_d1", "pi_e1", "ctle_code")}
             data, edge = channel_link.word(codes)
@@ -67,9 +67,11 @@ if cocotb is not None:
 # Command line
 # ----------------------------------------------------------------------------
 
-def train(characterisation, channel, out, calibrate=True, ctle_code=0, seed=1, build_dir=None):
+def train(characterisation, channel, out, calibrate=True, ctle_code=0, seed=1, build_dir=None,
+          phase0_s=None):
     """Run one burst of the RTL on the link model and return the codes it
-    ends with, also written to out as JSON."""
+    ends with, also written to out as JSON. With phase0_s (the bench phase 0
+    crossing after bit 0's launch) the codes apply to the transistor lane."""
     import simulate
 
     out = Path(out).resolve()
@@ -78,7 +80,8 @@ def train(characterisation, channel, out, calibrate=True, ctle_code=0, seed=1, b
         out.unlink()
     os.environ["FANBURST_TRAIN"] = json.dumps({
         "characterisation": str(Path(characterisation).resolve()), "channel": channel,
-        "calibrate": bool(calibrate), "ctle_code": int(ctle_code), "seed": int(seed), "out": str(out)})
+        "calibrate": bool(calibrate), "ctle_code": int(ctle_code), "seed": int(seed), "out": str(out),
+        "phase0_s": None if phase0_s is None else float(phase0_s)})
     cases = simulate.run("train", build_dir, testcases=["train_burst"])
     if not out.exists():
         raise TrainingError(f"training wrote no codes: {cases}")
@@ -96,10 +99,11 @@ def main(argv=None):
     parser.add_argument("--no-calibrate", action="store_true", help="keep --ctle instead of calibrating")
     parser.add_argument("--ctle", type=int, default=0)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--phase0", type=float, help="bench phase 0 crossing, s after bit 0's launch")
     args = parser.parse_args(argv)
     try:
         result = train(args.characterisation, args.channel, args.out, not args.no_calibrate,
-                       args.ctle, args.seed)
+                       args.ctle, args.seed, phase0_s=args.phase0)
     except Exception as error:
         print(f"training failed: {error}", file=sys.stderr)
         return 1

@@ -328,3 +328,23 @@ def test_settle_covers_logic_and_path():
         __module__ = "math"
     with pytest.raises(link.LinkError):
         link.settle_words(Nameless)
+
+
+# ----------------------------------------------------------------------------
+# Bench phase in absolute time
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase0", [10e-12, 237e-12])
+def test_phase0_places_d0_at_the_bench_phase_plus_its_delays(phase0):
+    char = plain()
+    item = quiet(char, phase0_s=phase0)
+    item.word(codes_for(40))
+    expected = phase0 + char["clock_delay_s"][40] + char["sampler_offset_s"]
+    assert item.last["data_s"][0] == pytest.approx(expected, abs=1e-16)
+    assert item.last["data_s"][4] - item.last["data_s"][0] == pytest.approx(link.PERIOD, abs=1e-16)
+
+
+@pytest.mark.parametrize("phase0", [float("nan"), True])
+def test_phase0_must_be_a_finite_time(phase0):
+    with pytest.raises(link.LinkError):
+        quiet(phase0_s=phase0)
