@@ -13,18 +13,21 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fanburst import channel, characterise, eye, lane, model, spice, wave  # noqa: E402
+from fanburst import agreement, asymmetry, channel, characterise, eye, lane, model, spice, wave  # noqa: E402
 
 CELLS      = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "demux",
               "demux_in", "c2c", "deser", "wclk", "bias"]
 CHANNEL    = "long"
 PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its start
 READ_AFTER = 250e-12              # sampler output read after its clock edge
+BEHAVIOURAL_DESER = "behavioural CMOS 1:4 deserialiser"
 
-# Integration method and largest step, tried in turn. Gear at 10 ps is a
-# little faster but has lost its step in the LA's input pair as the data
-# arrived, so it only follows.
-LADDER = [("trap", 5e-12), ("gear", 10e-12), ("gear", 4e-12)]
+# Integration settings, tried in turn. At ff the lane lost its step on
+# ordinary data edges in the CTLE (5.36 ns and 10.36 ns) with ngspice's
+# limit of ten Newton iterations a time point, and a limit of a hundred
+# carried it past. The limit only acts where ten do not converge.
+LADDER = [("method=trap itl4=100", 5e-12),
+          ("method=gear itl4=100", 10e-12)]
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -81,30 +84,63 @@ def characterisation(corner):
     return char, loads
 
 
+def lane_codes(char):
+    """CTLE code and the four interpolator codes the lane runs on.
+
+    They come from the model's eye: the CTLE code with the widest eye and
+    the interpolator code nearest its centre, with f = 0.
+    """
+    ctle_code, _ = model.choose_ctle(char)
+    middle = model.centre(char, ctle_code)
+    code, _ = model.choose_phase(char, middle, PHASE0)
+    return ctle_code, lane.pi_codes(code)
+
+
 # ----------------------------------------------------------------------------
 # Transistor lane
 # ----------------------------------------------------------------------------
 
-def lane_deck(run, bits, ctle_code, pi_code, loads):
-    deck = lane.lane(bits, ctle_code, pi_code, loads, channel=f"channel_{CHANNEL}")
+def expanded(path):
+    """Text of a netlist with its .include lines replaced by the files."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".include"):
+            lines += Path(line.split(None, 1)[1].strip()).read_text().splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def lane_deck(run, bits, ctle_code, codes, loads):
+    netlist = expanded(Path(spice.corner()["netlist"]))
+    if BEHAVIOURAL_DESER in netlist:
+        # the behavioural deser stands in whole, and once for the idle ones
+        stage = "\n".join([lane.input_stage(netlist, "deser", "deser_in", None),
+                           lane.input_stage(netlist, "deser", "deser_in_idle", None)])
+    else:
+        stage = "\n".join([lane.input_stage(netlist, "deser", "deser_in", lane.DESER_INPUT, lane.DESER_PINS),
+                           lane.input_stage(netlist, "deser", "deser_in_idle", lane.DESER_INPUT, lane.DESER_PINS,
+                                            lane.DESER_CELLS - 2)])
+    deck = lane.lane(bits, ctle_code, codes, loads, stage, channel=f"channel_{CHANNEL}")
     vectors = ["v(ctle_outp)", "v(ctle_outn)", "v(datap)", "v(datan)"]
     for name, *_ in lane.PI_TABLE:
         vectors += [f"v({name}p)", f"v({name}n)"]
     for name in ("d0", "d1", "d2", "d3"):
         vectors += [f"v({name}_qp)", f"v({name}_qn)"]
-    vectors += ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(wordclk)"]
+    vectors += ["v(div_ocp)", "v(div_ocn)", "v(stream)", "v(stream_a)", "v(bitclk)",
+                "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(wordclk)"]
 
-    # supply power once the ramped supplies are up
+    # supply power once the supplies are up
     window = f"from={lane.STARTED:g} to={run.stop:.6g}"
     measures = [f".meas tran i_vcc avg i(vcc) {window}", f".meas tran i_vdd avg i(vdd) {window}"]
     for name, _, has_vcc, has_vdd in deck.instances:
         for supply, present in (("vcc", has_vcc), ("vdd", has_vdd)):
             if present:
                 measures.append(f".meas tran i_{name}_{supply} avg i(vi_{name}_{supply}) {window}")
-    bodies = ["\n".join([f".options rshunt=1e9 method={method}", deck.text(), *measures, ".control",
+    bodies = ["\n".join([f".options rshunt=1e9 {setting}", deck.text(), *measures, ".control",
                           f"tran {characterise.TRAN_STEP:g} {run.stop:.6g} 0 {largest:g}",
                           f"wrdata lane.dat {' '.join(vectors)}", ".endc"])
-              for method, largest in LADDER]
+              for setting, largest in LADDER]
     return deck, bodies, [vector[2:-1] for vector in vectors]
 
 
@@ -125,86 +161,87 @@ def run_lane(bodies):
                 raise
 
 
-def instance_power(deck, values, vcc, vdd):
-    """mW of one instance of each cell in the lane.
-
-    A cell's figure is the mean of its instances, except c2c, whose missing
-    instances all convert data, so the data converter's own figure is used.
-    """
-    power = {}
-    for name, cell, has_vcc, has_vdd in deck.instances:
-        total = 0.0
-        if has_vcc:
-            total += vcc * characterise.need(values, f"i_{name}_vcc")[0]
-        if has_vdd:
-            total += vdd * characterise.need(values, f"i_{name}_vdd")[0]
-        power[name] = 1e3 * total
-    by_cell = {}
-    for name, cell, _, _ in deck.instances:
-        by_cell.setdefault(cell, []).append(power[name])
-    each = {cell: float(np.mean(values)) for cell, values in by_cell.items()}
-    each["c2c"] = power["c2c_data"]
-    return each
-
-
-def measure(table, run, bits, char, ctle_code, pi_code, vdd):
+def measure(table, run, bits, char, ctle_code, codes, vdd):
     figures = {}
     time = table["time"]
+    count = run.first + run.counted
+    offset = char["sampler_offset_s"]
+    clocks = {}
+    for name, *_, plus, minus, _ in lane.PI_TABLE:
+        clocks[plus] = table[f"{name}p"] - table[f"{name}n"]
+        clocks[minus] = -clocks[plus]
 
-    # data samplers, D2 and D3 on the minus outputs
-    clocks = {"d0": table["pi_d0p"] - table["pi_d0n"], "d2": table["pi_d0n"] - table["pi_d0p"],
-              "d1": table["pi_d1p"] - table["pi_d1n"], "d3": table["pi_d1n"] - table["pi_d1p"],
-              "e0": table["pi_e0p"] - table["pi_e0n"], "e2": table["pi_e0n"] - table["pi_e0p"],
-              "e1": table["pi_e1p"] - table["pi_e1n"], "e3": table["pi_e1n"] - table["pi_e1p"]}
-    streams = [lane.decisions(time, clocks[name], table[f"{name}_qp"] - table[f"{name}_qn"], READ_AFTER)
-               for name in ("d0", "d1", "d2", "d3")]
-    instants, received = lane.merge(streams)
-    errors, counted, lag = lane.align(bits, received, run.first, run.counted)
+    # transistor eye centre of bit 0 at the sampler inputs
+    sampler_starts = model.period_starts(char, ctle_code, count, run.first, at_sampler=True)
+    data_wave = table["datap"] - table["datan"]
+    centre = eye.bit_centre(time, data_wave, sampler_starts, bits, run.first)
+
+    # data samplers against the bits designed for their decision instants
+    errors, compared, phase = 0, 0, []
+    for sampler in range(4):
+        name = f"d{sampler}"
+        instants, decided = lane.decisions(time, clocks[name], table[f"{name}_qp"] - table[f"{name}_qn"],
+                                           READ_AFTER)
+        designed = agreement.designed_bits(instants, offset, centre, sampler)
+        window = (instants > lane.STARTED) & (designed >= run.first) & (designed < count)
+        errors += int(np.count_nonzero(decided[window] != bits[designed[window]]))
+        compared += int(np.count_nonzero(window))
+        phase.append(agreement.decision_error(instants[window], offset, centre, sampler))
     figures["sampler_errors"] = errors
-    figures["sampler_bits"] = counted
+    figures["sampler_bits"] = compared
 
-    # full stream through D2's deserialiser
-    outputs = [table[f"q{index}"] for index in range(4)]
-    _, words, load_phase = lane.read_words(time, outputs, table["wordclk"], vdd)
-    errors, counted, _ = lane.stream_errors(bits, words, 2, lane.STREAM_OUTPUT, run.first, run.counted)
+    # the D2 stream, read where the logic captures it
+    instants, _ = lane.decisions(time, clocks[lane.STREAM_SAMPLER], table["d2_qp"] - table["d2_qn"], READ_AFTER)
+    instants = instants[(instants > lane.STARTED) & (instants + READ_AFTER + lane.PERIOD < time[-1])]
+    designed = agreement.designed_bits(instants, offset, centre, 2)
+    outputs = lane.demux_outputs(instants, table["div_ocp"] - table["div_ocn"], time, READ_AFTER)
+    carried = designed[(outputs == lane.STREAM_OUTPUT) & (designed >= 0) & (designed < bits.size)]
+    outputs_q = [table[f"q{index}"] for index in range(4)]
+    _, words, setup, hold = lane.read_words(time, outputs_q, table["wordclk"], vdd, lane.STARTED)
+    errors, counted, latency = lane.stream_errors(bits, carried, words, run.first, run.counted)
     figures["stream_errors"] = errors
     figures["stream_bits"] = counted
-    figures["stream_load_phase_ps"] = 1e12 * load_phase
+    figures["stream_latency_bits"] = latency
+    figures["word_setup_ns"] = 1e9 * setup
+    figures["word_hold_ns"] = 1e9 * hold
+
+    # both demux groups into the deser cells, at their pins
+    shifts = wave.crossings(time, table["bitclk"], 0.5 * vdd, +1)
+    shifts = shifts[shifts > lane.STARTED]
+    for group, net in (("a", "stream_a"), ("b", "stream")):
+        changes = wave.crossings(time, table[net], 0.5 * vdd)
+        setup, hold = lane.margins(shifts, changes[changes > lane.STARTED])
+        figures[f"group_{group}_setup_ps"] = 1e12 * setup
+        figures[f"group_{group}_hold_ps"] = 1e12 * hold
 
     # CTLE eye over the counted bits, transistors and model
-    count = run.first + run.counted
     starts = model.period_starts(char, ctle_code, count, run.first, at_sampler=False)
     ctle_wave = table["ctle_outp"] - table["ctle_outn"]
     measured = eye.measure(time, ctle_wave, starts)
     predicted = model.predict(char, ctle_code, bits[:count])
     modelled = eye.measure(predicted.time, predicted.ctle, starts)
-    if not (measured.height_mv > 0 and measured.width_ui > 0):
-        raise lane.LaneError("the transistor CTLE eye is closed, so the gaps cannot be taken")
     figures["ctle_eye_height_mv"] = measured.height_mv
     figures["ctle_eye_width_ui"] = measured.width_ui
+    figures["ctle_eye_level_mv"] = 1e3 * measured.level_v
     figures["model_eye_height_mv"] = modelled.height_mv
     figures["model_eye_width_ui"] = modelled.width_ui
-    figures["eye_height_gap_pct"] = 100 * abs(modelled.height_mv - measured.height_mv) / measured.height_mv
-    figures["eye_width_gap_pct"] = 100 * abs(modelled.width_ui - measured.width_ui) / measured.width_ui
+    figures["eye_height_gap_pct"] = agreement.eye_gap(modelled.height_mv, measured.height_mv)
+    figures["eye_width_gap_pct"] = agreement.eye_gap(modelled.width_ui, measured.width_ui)
+    front = asymmetry.measure(time, data_wave, sampler_starts)
+    figures["sampler_input_level_mv"] = 1e3 * front.level_v
+    figures["sampler_input_skew_ps"] = 1e12 * front.skew_s
 
-    # decision instant against eye centre at the sampler inputs
-    sampler_starts = model.period_starts(char, ctle_code, count, run.first, at_sampler=True)
-    data_wave = table["datap"] - table["datan"]
-    centre = sampler_starts[0] + eye.centre(time, data_wave, sampler_starts)
-    window = (instants > sampler_starts[0]) & (instants < sampler_starts[-1])
-    decided = instants[window] + char["sampler_offset_s"]
-    transistor = float(np.mean((decided - centre + lane.UI / 2) % lane.UI - lane.UI / 2))
+    # decision instant against eye centre, not folded within a UI
+    transistor = float(np.mean(phase))
     middle = model.centre(char, ctle_code)
-    _, predicted_error = model.choose_phase(char, middle, PHASE0)
-    model_error = (predicted_error + lane.UI / 2) % lane.UI - lane.UI / 2
+    instant = PHASE0 + char["clock_delay_s"][codes["pi_d0"]] + offset
+    predicted_error = agreement.model_error(instant, middle)
     figures["phase_transistor_ui"] = transistor / lane.UI
-    figures["phase_model_ui"] = model_error / lane.UI
-    figures["phase_gap_ui"] = abs(transistor - model_error) / lane.UI
-
-    # the two halves of the gap: eye centre and clock arrival
-    figures["centre_shift_ps"] = 1e12 * (((centre - middle) + lane.UI / 2) % lane.UI - lane.UI / 2)
+    figures["phase_model_ui"] = predicted_error / lane.UI
+    figures["phase_gap_ui"] = agreement.phase_gap(transistor, predicted_error)
+    figures["centre_shift_ps"] = 1e12 * (centre - middle)
     d0_edges = wave.crossings(time, clocks["d0"], 0.0, +1)
-    arrival = np.mean((d0_edges[d0_edges > lane.STARTED] - PHASE0 - char["clock_delay_s"][pi_code]
+    arrival = np.mean((d0_edges[d0_edges > lane.STARTED] - PHASE0 - char["clock_delay_s"][codes["pi_d0"]]
                        + lane.PERIOD / 2) % lane.PERIOD - lane.PERIOD / 2)
     figures["clock_shift_ps"] = 1e12 * float(arrival)
 
@@ -244,15 +281,16 @@ def main(argv=None):
     raw, loads = characterisation(ctx["name"])
     (ctx["dir"] / "characterisation.json").write_text(json.dumps(model.to_json(raw)))
     char = model.characterisation(raw)
-    ctle_code, ctle_eyes = model.choose_ctle(char)
-    middle = model.centre(char, ctle_code)
-    pi_code, _ = model.choose_phase(char, middle, PHASE0)
+    figures["characterisation_cpu_s"] = spice.cpu_seconds()
+    ctle_code, codes = lane_codes(char)
     figures["ctle_code"] = ctle_code
-    figures["pi_code"] = pi_code
+    for name, code in codes.items():
+        figures[f"code_{name}"] = code
+    _, ctle_eyes = model.choose_ctle(char)
     for code, result in ctle_eyes.items():
         figures[f"model_eye_width_ui_c{code}"] = result.width_ui
     figures["sampler_offset_ps"] = 1e12 * char["sampler_offset_s"]
-    figures["clock_delay_ps"] = 1e12 * char["clock_delay_s"][pi_code]
+    figures["clock_delay_ps"] = 1e12 * char["clock_delay_s"][codes["pi_d0"]]
     for key, value in loads.items():
         figures[f"load_{key}_ff"] = 1e15 * value
 
@@ -267,19 +305,21 @@ def main(argv=None):
     figures["arrival_ns"] = 1e9 * arrival
     figures["bits_simulated"] = run.bits
 
-    deck, bodies, names = lane_deck(run, bits, ctle_code, pi_code, loads)
+    deck, bodies, names = lane_deck(run, bits, ctle_code, codes, loads)
     folder, log, attempt = run_lane(bodies)
     figures["lane_attempt"] = attempt
+    figures["transient_cpu_s"] = spice.cpu_seconds() - figures["characterisation_cpu_s"]
     values = spice.measures(log)
     table = spice.load_table(folder / "lane.dat", names)
     if table["time"][-1] < run.stop * 0.999:
         raise lane.LaneError("the lane transient stopped early")
-    figures.update(measure(table, run, bits, char, ctle_code, pi_code, ctx["vdd"]))
+    figures.update(measure(table, run, bits, char, ctle_code, codes, ctx["vdd"]))
 
     # power: lane supplies plus the instances the full slice adds
     i_vcc, i_vdd = characterise.need(values, "i_vcc", "i_vdd")
     lane_mw = -1e3 * (ctx["vcc"] * i_vcc + ctx["vdd"] * i_vdd)
-    by_cell = instance_power(deck, values, ctx["vcc"], ctx["vdd"])
+    by_cell = lane.cell_power(deck.instances, values, ctx["vcc"], ctx["vdd"],
+                              [f"c2c_{lane.STREAM_SAMPLER}", f"c2c_{lane.GROUP_A_SAMPLER}"], deck.copies)
     total, parts = lane.power_sum(lane_mw, by_cell, lane.extra_instances(deck.counts()))
     figures["power_mw"] = total
     for part, value in parts.items():

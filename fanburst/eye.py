@@ -24,7 +24,7 @@ UI          = 100e-12
 PHASES      = 200       # samples per UI
 LEVELS      = 201       # slicing levels searched
 MIN_PERIODS = 8
-MIN_SHARE   = 0.2       # least share of ones, and of zeros, at the centre
+MIN_SHARE   = 0.4       # least share of ones, and of zeros, at the centre
 
 
 @dataclass(frozen=True)
@@ -121,8 +121,11 @@ def measure(time, value, starts, ui=UI):
     """Eye at the slicing level that gives the widest opening.
 
     Levels are searched on an even grid between the lowest and highest
-    trace values. A level counts only where at least a fifth of the traces
-    lie on each side of it at the centre of its opening. Where several
+    trace values. A level counts only where at least two fifths of the
+    traces lie on each side of it at the centre of its opening. With a
+    fifth, an under-equalised eye whose runs of ones form a band of their
+    own was sliced between that band and the single ones, which gave a
+    wider opening than the data eye and chose a CTLE code by it. Where several
     levels give the same width, the middle one is kept, so a symmetric eye
     is sliced at its centre.
     """
@@ -155,3 +158,34 @@ def centre(time, value, starts, threshold=0.0, ui=UI):
     if eye.width_ui <= 0:
         raise ValueError(f"the eye is closed at {threshold:g} V")
     return eye.centre_s
+
+
+def bit_centre(time, value, starts, bits, first, threshold=0.0, ui=UI):
+    """Eye centre of bit 0, in s on the waveform's own time axis.
+
+    starts are the period starts of bits first, first + 1, ... The folded
+    eye gives the centre within a UI. The whole number of UI is the one
+    whose decisions at the centres reproduce the bits sent, and a centre
+    with any bit wrong is refused, so a slip of whole bits cannot hide in
+    the fold.
+    """
+    bits = np.asarray(bits)
+    starts = np.asarray(starts, dtype=float)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("sent bits must be a sequence of 0 and 1")
+    if first < 0 or first + starts.size > bits.size:
+        raise ValueError("the period starts run past the bits sent")
+    offset = centre(time, value, starts, threshold, ui)
+    time = np.asarray(time, dtype=float)
+
+    best = None
+    for shift in (-1, 0, 1):
+        instants = starts + offset + shift * ui
+        keep = (instants >= time[0]) & (instants <= time[-1])
+        decided = (wave.levels_at(time, value, instants[keep]) > threshold).astype(int)
+        errors = int(np.count_nonzero(decided != bits[first:first + starts.size][keep]))
+        if best is None or errors < best[0]:
+            best = (errors, shift)
+    if best[0] > 0:
+        raise ValueError(f"{best[0]} bits are wrong at the eye centre")
+    return float(starts[0] - first * ui + offset + best[1] * ui)

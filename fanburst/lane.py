@@ -26,19 +26,25 @@ PAD_CAP       = 150e-15
 CLOCK_EDGE    = 20e-12
 CLOCK_SWING   = 0.8
 
-# Cells with latches sit on rails ramped up from zero (vccr, vddr), because
-# the operating point of many bistable latches at full supply fails dynamic
-# gmin stepping. The others stay on the full supplies, so that the slow
-# start-up of bias and of the interpolators' own bias is left to the
-# operating point.
+# Every cell with VCC sits on the one VCC, because a CML cell powered after
+# its driver has its base-collector junctions forward-biased. The transient
+# starts from the operating point at VCC_START of VCC, where the latches'
+# tails are starved and the solution is unique, and VCC then ramps to full
+# value. From zero the bias mirror would take over 100 ns to turn on. The
+# far-end driver stays at its own common mode, since a step there reaches
+# the pads a channel delay later, in the counted bits. The CMOS cells with
+# latches (deser, wclk and the converters' output stages) sit on vddr,
+# which ramps from zero, since their operating point fails dynamic gmin
+# stepping. Measurements begin at STARTED.
 RAMP          = 0.5e-9
+VCC_START     = 0.6
 STARTED       = 2e-9
-RAMPED        = {"sampler", "divider", "demux", "c2c", "deser", "wclk"}
+RAMPED        = {"c2c", "deser", "deser_in", "wclk"}
 
 # Instances in the full slice (architecture, section 3)
 SLICE = {"rx_term": 1, "ctle": 1, "la": 1, "clkrx": 4, "pi": 4, "sampler": 8,
          "divider": 1, "demux": 8, "demux_in": 0, "c2c": 17, "deser": 16,
-         "wclk": 1, "bias": 1}
+         "deser_in": 0, "wclk": 1, "bias": 1}
 
 # Estimated wire loads per side. The LA's fan-out wiring brings its load to
 # about 250 fF per side with the eight sampler inputs (about 8 fF each).
@@ -123,27 +129,6 @@ def decisions(time, clock, output, delay=250e-12):
     return edges, wave.sample(time, output, edges + delay)
 
 
-def merge(streams):
-    """Interleave several samplers' (instants, bits) by time."""
-    instants = np.concatenate([item[0] for item in streams])
-    bits = np.concatenate([item[1] for item in streams])
-    order = np.argsort(instants, kind="stable")
-    return instants[order], bits[order]
-
-
-def align(sent, received, first, counted):
-    """Errors of received bits over the counted window.
-
-    received[k] is taken to be sent[k + lag], with the lag that gives the
-    lowest error rate over every sent bit from first on, among the lags
-    that score at least half as many bits as the best-covered one. Returns
-    (errors, bits compared in the counted window, lag).
-    """
-    received = np.asarray(received)
-    index = np.arange(received.size)
-    return _score(sent, received, index, first, counted, range(-received.size + 1, len(sent)))
-
-
 # ----------------------------------------------------------------------------
 # Stream map
 # ----------------------------------------------------------------------------
@@ -158,77 +143,175 @@ def stream_bit(sampler, output, position):
     return 8 * position + 4 * output + sampler
 
 
-def stream_errors(sent, words, sampler, output, first, counted):
-    """Errors of one deserialised stream, bit by bit.
+def demux_outputs(instants, clock, time, capture=250e-12):
+    """Demux output that carries each decision of its sampler.
 
-    words holds the four deser outputs (q0..q3) read once a word, in time
-    order. Word m, position j is taken to be sent bit base + 32 m +
-    stream_bit(sampler, output, j), with the base chosen as in align.
-    Returns (errors, bits compared in the counted window, base).
+    The q0 path's first latch is open while the demux clock is high, so it
+    captures on the clock's falling crossing, and the q1 path on the
+    rising one. Both are designed to capture the sampler's output near the
+    middle of its bit, which lies capture after the decision's clock edge.
+    A decision therefore goes to the output whose edge falls within half a
+    sampler period of that point. Returns an array of 0 and 1.
     """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0:
+        raise LaneError("no decisions to place on the demux outputs")
+    falls = wave.crossings(time, clock, 0.0, -1)
+    rises = wave.crossings(time, clock, 0.0, +1)
+    outputs = np.empty(instants.size, dtype=int)
+    for index, instant in enumerate(instants):
+        low, high = instant + capture - PERIOD / 2, instant + capture + PERIOD / 2
+        fell = np.count_nonzero((falls >= low) & (falls < high))
+        rose = np.count_nonzero((rises >= low) & (rises < high))
+        if (fell, rose) not in ((1, 0), (0, 1)):
+            raise LaneError(f"the demux clock has {fell} falling and {rose} rising edges "
+                            f"after the decision at {instant * 1e9:.3f} ns")
+        outputs[index] = 0 if fell else 1
+    if np.any(outputs[1:] == outputs[:-1]):
+        raise LaneError("the demux outputs do not alternate from decision to decision")
+    return outputs
+
+
+def stream_errors(sent, carried, words, first, counted):
+    """Errors of one deserialised stream against the bits its output carries.
+
+    carried holds, in time order, the sent bit at each decision that the
+    stream's sampler passed to this demux output, as the stream map places
+    it (the designed bit at the sampler's own decision instants and the
+    output its demux clock gives). Word m, position j is taken to hold
+    carried[k + 4 m + j]. Only the latency k is free. It is the one with
+    the lowest error rate over every carried bit from first on, among
+    those that score at least half as many bits as the best-covered one,
+    so a wrong sampler, a wrong output or a slipped bit counts errors.
+    Returns (errors, bits compared in the counted window, k).
+    """
+    sent = np.asarray(sent)
+    carried = np.asarray(carried)
     words = np.asarray(words)
     if words.ndim != 2 or words.shape[1] != 4 or words.shape[0] == 0:
         raise LaneError("stream words must be an array of four bits a word")
-    offsets = np.array([stream_bit(sampler, output, position) for position in range(4)])
-    index = ((WORD_BITS * np.arange(words.shape[0]))[:, None] + offsets[None, :]).ravel()
-    bases = range(-int(index.max()), len(sent))
-    return _score(sent, words.ravel(), index, first, counted, bases)
-
-
-def _score(sent, received, index, first, counted, lags):
-    sent = np.asarray(sent)
-    received = np.asarray(received)
+    if carried.ndim != 1 or carried.size == 0 or not np.issubdtype(carried.dtype, np.integer):
+        raise LaneError("the carried bit indices are missing")
+    if np.any(carried < 0) or np.any(carried >= sent.size):
+        raise LaneError("a carried bit lies outside the bits sent")
+    index = ((4 * np.arange(words.shape[0]))[:, None] + np.arange(4)[None, :]).ravel()
+    received = words.ravel()
     for name, bits in (("sent", sent), ("received", received)):
         if bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
             raise LaneError(f"{name} bits are missing or not all 0 or 1")
+
     scores = []
-    for lag in lags:
+    for lag in range(-int(index.max()), carried.size):
         where = index + lag
-        scored = (where >= first) & (where < sent.size)
+        inside = (where >= 0) & (where < carried.size)
+        bit = np.where(inside, carried[np.clip(where, 0, carried.size - 1)], -1)
+        scored = inside & (bit >= first)
         count = int(np.count_nonzero(scored))
         if count:
-            errors = int(np.count_nonzero(sent[where[scored]] != received[scored]))
+            errors = int(np.count_nonzero(sent[bit[scored]] != received[scored]))
             scores.append((errors, count, lag))
     if not scores:
-        raise LaneError("received bits do not overlap the sent ones")
+        raise LaneError("the stream words do not overlap the carried bits")
     most = max(count for _, count, _ in scores)
     _, _, lag = min((errors / count, -count, lag) for errors, count, lag in scores if count >= 0.5 * most)
     where = index + lag
-    window = (where >= first) & (where < first + counted)
-    errors = int(np.count_nonzero(sent[where[window]] != received[window]))
+    inside = (where >= 0) & (where < carried.size)
+    bit = np.where(inside, carried[np.clip(where, 0, carried.size - 1)], -1)
+    window = inside & (bit >= first) & (bit < first + counted)
+    errors = int(np.count_nonzero(sent[bit[window]] != received[window]))
     return errors, int(np.count_nonzero(window)), lag
 
 
-def read_words(time, outputs, word_clock, vdd):
-    """Deser outputs read once a word, half a word away from their changes.
+# ----------------------------------------------------------------------------
+# Capture timing
+# ----------------------------------------------------------------------------
 
-    The changes of q0..q3 are folded onto the word clock's rising edges,
-    and every word is read at the opposite phase. Returns (instants, words,
-    phase of the changes after the word clock edge).
+def margins(edges, changes):
+    """Setup and hold of a signal to the capturing edges, in s.
+
+    Setup is the least time from a change to the edge after it, hold the
+    least time from an edge to the change after it. Edges without a change
+    on both sides are left out.
     """
-    rising = wave.crossings(time, word_clock, 0.5 * vdd, +1)
-    if rising.size < 2:
+    edges = np.sort(np.asarray(edges, dtype=float))
+    changes = np.sort(np.asarray(changes, dtype=float))
+    if edges.size == 0 or changes.size == 0 or not (np.all(np.isfinite(edges))
+                                                    and np.all(np.isfinite(changes))):
+        raise LaneError("capture margins need edges and changes")
+    after = np.searchsorted(changes, edges, side="right")
+    keep = (after > 0) & (after < changes.size)
+    if not np.any(keep):
+        raise LaneError("no capture edge lies between two changes")
+    setup = edges[keep] - changes[after[keep] - 1]
+    hold = changes[after[keep]] - edges[keep]
+    return float(setup.min()), float(hold.min())
+
+
+def read_words(time, outputs, word_clock, vdd, start=0.0):
+    """Deser outputs as the logic captures them, on the word clock's
+    rising crossings at the deser pins after start.
+
+    Returns (edges, words, setup, hold), with the setup and hold of q0..q3
+    together to those edges.
+    """
+    edges = wave.crossings(time, word_clock, 0.5 * vdd, +1)
+    edges = edges[edges > start]
+    if edges.size < 2:
         raise LaneError("word clock has fewer than two rising edges")
+    words = np.stack([wave.sample(time, value, edges, 0.5 * vdd) for value in outputs], axis=1)
     changes = np.concatenate([wave.crossings(time, value, 0.5 * vdd) for value in outputs])
-    changes = changes[changes > rising[0]]
-    if changes.size == 0:
-        phase = 0.0
-    else:
-        before = rising[np.searchsorted(rising, changes, side="right") - 1]
-        angle = 2 * np.pi * (changes - before) / WORD
-        phase = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * WORD / (2 * np.pi)
-    instants = rising + (phase + WORD / 2) % WORD
-    instants = instants[instants < time[-1]]
-    words = np.stack([wave.sample(time, value, instants, 0.5 * vdd) for value in outputs], axis=1)
-    return instants, words, phase
+    changes = changes[changes > start]
+    setup, hold = margins(edges, changes)
+    return edges, words, setup, hold
 
 
 # ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------
 
+def cell_power(instances, currents, vcc, vdd, data_converters, copies=None):
+    """mW of one instance of each cell in the lane.
+
+    instances holds (name, cell, has_vcc, has_vdd), and currents the mean
+    supply current of every instance by name and supply, signed as the
+    ammeters read them (into the cell). copies gives the cells that an
+    instance holds in parallel, one where it is missing. A cell's figure
+    is the mean over its cells, except c2c, whose instances missing from
+    the lane all convert data, so it is the mean of the data converters
+    named.
+    """
+    copies = copies or {}
+    if not (vcc > 0 and vdd > 0):
+        raise LaneError("supplies must be positive")
+    power = {}
+    for name, cell, has_vcc, has_vdd in instances:
+        total = 0.0
+        for supply, present, volts in (("vcc", has_vcc, vcc), ("vdd", has_vdd, vdd)):
+            if present:
+                key = f"i_{name}_{supply}"
+                if key not in currents or not math.isfinite(currents[key]):
+                    raise LaneError(f"no supply current {key}")
+                total += volts * currents[key]
+        power[name] = 1e3 * total
+    by_cell = {}
+    for name, cell, _, _ in instances:
+        count = copies.get(name, 1)
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise LaneError(f"{name} holds {count!r} cells")
+        totals = by_cell.setdefault(cell, [0.0, 0])
+        totals[0] += power[name]
+        totals[1] += count
+    each = {cell: total / count for cell, (total, count) in by_cell.items()}
+    if "c2c" in each:
+        missing = [name for name in data_converters if name not in power]
+        if missing or not data_converters:
+            raise LaneError(f"no data converter in the lane: {', '.join(missing)}")
+        each["c2c"] = float(np.mean([power[name] for name in data_converters]))
+    return each
+
+
 def extra_instances(lane_counts):
-    """Instances the full slice has and the lane lacks, and the demux_in
+    """Instances the full slice has and the lane lacks, and the stand-in
     loads that the lane has and the slice does not (negative)."""
     extra = {}
     for cell, count in SLICE.items():
@@ -328,6 +411,115 @@ def cap(name, node, value):
 
 
 # ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+
+def supplies(ramped=True):
+    """VCC, VDD, the bias reference and vddr.
+
+    In a transient VCC ramps up from VCC_START and vddr from zero. For an
+    operating point or AC run they stand at full value. vccr is kept as a
+    name for VCC.
+    """
+    if ramped:
+        return [f"Vcc vcc 0 PWL(0 {{vcc*{VCC_START:g}}} {RAMP:g} {{vcc}})", "Vccr vccr vcc 0",
+                "Vdd vdd 0 {vdd}", "Iref iref 0 100u",
+                f"Vramp_vdd vdd vddr PWL(0 {{vdd}} {RAMP:g} 0)"]
+    return ["Vcc vcc 0 {vcc}", "Vccr vccr vcc 0", "Vdd vdd 0 {vdd}", "Iref iref 0 100u",
+            "Vramp_vdd vdd vddr 0"]
+
+
+def rail(cell, supply):
+    """Supply net of a cell: vddr for the CMOS cells with latches."""
+    return "vddr" if supply == "vdd" and cell in RAMPED else supply
+
+
+# ----------------------------------------------------------------------------
+# Input stages
+# ----------------------------------------------------------------------------
+
+# Devices of the deser cell kept in its input stage: the local clock buffer,
+# and the pass gate and inverter that d and wck each meet first. Fifteen of
+# these stand in for the deser cells that the lane does not carry, since
+# fifteen whole cells would more than double the transient's devices. Each
+# group must match at least one device, and each pin must reach one.
+DESER_INPUT = (("XRck", "XMck", "XCck"), ("XMsh0a", "XMsh0b"), ("XMwaa", "XMwab"))
+DESER_PINS  = ("d", "ck", "wck")
+
+
+def input_stage(netlist, cell, name, groups, pins=(), copies=1):
+    """Subcircuit name holding the devices of cell whose names begin with
+    a prefix of one of groups, on the cell's own ports, or all of them
+    when groups is None, with copies of each in parallel.
+
+    It is cut from the cell's text at run time, so it follows the cell. A
+    group that matches no device, or a pin of pins that no kept device
+    touches, raises.
+    """
+    lines = netlist.splitlines()
+    heads = [index for index, line in enumerate(lines)
+             if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(heads) != 1:
+        raise LaneError(f"the netlist holds {len(heads)} subcircuits {cell}")
+    head = heads[0]
+    header = [lines[head]]
+    index = head + 1
+    while index < len(lines) and lines[index].startswith("+"):
+        header.append(lines[index])
+        index += 1
+    body = []
+    while index < len(lines) and not lines[index].lower().startswith(".ends"):
+        body.append(lines[index])
+        index += 1
+    if index == len(lines):
+        raise LaneError(f"subcircuit {cell} has no .ends")
+
+    devices = [line for line in body if line.split() and line.split()[0][0].isalpha()]
+    kept = [] if groups is not None else devices
+    for group in groups or ():
+        found = [line for line in devices
+                 if any(line.split()[0].lower().startswith(prefix.lower()) for prefix in group)]
+        if not found:
+            raise LaneError(f"{cell} has no device {' or '.join(prefix + '*' for prefix in group)}")
+        kept += [line for line in found if line not in kept]
+    for pin in pins:
+        if not any(pin in line.split()[1:] for line in kept):
+            raise LaneError(f"no device of the {cell} input stage touches its pin {pin}")
+    ports = " ".join(" ".join(header).replace("+", " ").split()[2:])
+    kept = [parallel(line, copies) for line in kept] if copies != 1 else kept
+    return "\n".join([f".subckt {name} {ports}", *kept, f".ends {name}"])
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def parallel(line, copies):
+    """A device line as copies of the device in parallel.
+
+    MOS devices take a multiplier. The kit's cparasitic ignores one passed
+    down from an instance, so its value is scaled instead. Any other
+    device raises.
+    """
+    if isinstance(copies, bool) or not isinstance(copies, int) or copies < 1:
+        raise LaneError(f"copies must be a whole number from 1, not {copies!r}")
+    tokens = line.split()
+    if any(model in tokens for model in MOS_MODELS):
+        if any(token.lower().startswith("m=") for token in tokens):
+            raise LaneError(f"device already has a multiplier: {line}")
+        return f"{line} m={copies}"
+    if "cparasitic" in tokens:
+        values = [token for token in tokens if token.lower().startswith("c=")]
+        if len(values) != 1:
+            raise LaneError(f"cparasitic without one value: {line}")
+        text = values[0][2:]
+        unit = SCALE.get(text[-1].lower(), 1.0) if text[-1].isalpha() else 1.0
+        farads = float(text[:-1] if text[-1].isalpha() else text) * unit
+        return " ".join(f"c={farads * copies:.6g}" if token == values[0] else token for token in tokens)
+    raise LaneError(f"no way to put copies of this device in parallel: {line}")
+
+
+# ----------------------------------------------------------------------------
 # Lane deck
 # ----------------------------------------------------------------------------
 
@@ -340,20 +532,17 @@ PI_TABLE = [
 ]
 
 SAMPLERS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
+GROUP_A = ["d0", "e0", "d1", "e1"]
 STREAM_SAMPLER = "d2"
 STREAM_OUTPUT = 0
+GROUP_A_SAMPLER = "d0"
+DESER_CELLS = 16
 
 
-def supplies():
-    """Full supplies, and the ramped rails vccr and vddr."""
-    return ["Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", "Iref iref 0 100u",
-            f"Vramp_vcc vcc vccr PWL(0 {{vcc}} {RAMP:g} 0)",
-            f"Vramp_vdd vdd vddr PWL(0 {{vdd}} {RAMP:g} 0)"]
-
-
-def rail(cell, supply):
-    """Supply net of a cell: the ramped one for cells with latches."""
-    return supply + "r" if cell in RAMPED else supply
+def pi_codes(code, data_offset=0):
+    """Codes of the four interpolators for loop code c and data offset f."""
+    return {name: (code + step + (data_offset if data else 0)) % 128
+            for name, _, _, step, data, _, _, _ in PI_TABLE}
 
 
 class Deck:
@@ -363,6 +552,7 @@ class Deck:
     def __init__(self):
         self.lines = []
         self.instances = []
+        self.copies = {}
         self.bias_used = 0
 
     def add(self, *lines):
@@ -374,7 +564,7 @@ class Deck:
         self.bias_used += 1
         return f"ib{self.bias_used - 1}"
 
-    def cell(self, name, cell, pins, vcc=True, vdd=False, ibias=True):
+    def cell(self, name, cell, pins, vcc=True, vdd=False, ibias=True, subckt=None, copies=1):
         supplies = []
         if ibias:
             supplies.append(self.ibias())
@@ -385,34 +575,41 @@ class Deck:
             supplies.append(f"vdd_{name}")
             self.add(f"Vi_{name}_vdd {rail(cell, 'vdd')} vdd_{name} 0")
         self.instances.append((name, cell, vcc, vdd))
-        self.add(f"X{name} {pins} {' '.join(supplies)} 0 {cell}")
+        self.copies[name] = copies
+        self.add(f"X{name} {pins} {' '.join(supplies)} 0 {subckt or cell}")
 
     def counts(self):
         counts = {}
-        for _, cell, _, _ in self.instances:
-            counts[cell] = counts.get(cell, 0) + 1
+        for name, cell, _, _ in self.instances:
+            counts[cell] = counts.get(cell, 0) + self.copies.get(name, 1)
         return counts
 
     def text(self):
         return "\n".join(self.lines)
 
 
-def lane(bits, ctle_code, code, loads, channel="channel_long", data_offset=0):
+def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
     """The lane as a Deck, without its analysis.
 
-    The data interpolators take code + data_offset (f) and the edge ones
-    code, and pi_d1 and pi_e1 a quadrant more. loads holds the stand-in
-    pin capacitances (farads per pin) of the cells that the lane does not
-    instantiate: demux_clock, c2c_input, deser_clock, deser_word_clock and
-    divider_clock.
+    codes holds the four interpolator codes by name (see pi_codes). loads
+    holds the stand-in pin capacitances (farads per pin) of the converter
+    inputs on the demux outputs that carry no stream (c2c_input) and of
+    the dummy divider clock inputs (divider_clock). deser_input holds the
+    deser's input stage twice, from input_stage, as deser_in once and as
+    deser_in_idle with DESER_CELLS - 2 copies. They stand in for the deser
+    cells the lane does not carry in full.
     """
-    for key in ("demux_clock", "c2c_input", "deser_clock", "deser_word_clock", "divider_clock"):
+    for key in ("c2c_input", "divider_clock"):
         if key not in loads or not loads[key] >= 0:
             raise LaneError(f"stand-in load {key} is missing")
+    if sorted(codes) != sorted(name for name, *_ in PI_TABLE):
+        raise LaneError(f"codes must name the four interpolators, not {sorted(codes)}")
+    if ".subckt deser_in " not in deser_input or ".subckt deser_in_idle " not in deser_input:
+        raise LaneError("the deser input stages are missing")
     deck = Deck()
 
     # supplies and reference
-    deck.add(*supplies())
+    deck.add(*supplies(), deser_input)
 
     # far end and channel
     deck.add(*driver(bits))
@@ -432,8 +629,11 @@ def lane(bits, ctle_code, code, loads, channel="channel_long", data_offset=0):
         deck.cell(f"clkrx{degrees}", "clkrx", f"ph{degrees}p ph{degrees}n ck{degrees}p ck{degrees}n")
 
     # interpolators and samplers
-    for name, inphase, quadrature, step, data, plus, minus, divides in PI_TABLE:
-        lines, pins = code_pins(name, (code + step + (data_offset if data else 0)) % 128)
+    for name, inphase, quadrature, _, _, plus, minus, divides in PI_TABLE:
+        code = codes[name]
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 128:
+            raise LaneError(f"{name} code must be 0 to 127, not {code!r}")
+        lines, pins = code_pins(name, int(code))
         deck.add(*lines)
         deck.cell(name, "pi", f"{inphase}p {inphase}n {quadrature}p {quadrature}n "
                               f"{name}p {name}n {pins}", vdd=True)
@@ -445,31 +645,37 @@ def lane(bits, ctle_code, code, loads, channel="channel_long", data_offset=0):
             for node in (f"{name}p", f"{name}n"):
                 deck.add(cap(f"{node}_dummy", node, 2 * loads["divider_clock"]))
 
-    # divider
+    # divider, group A on the divide-by-two, group B on the retimer
     deck.cell("divider", "divider", "pi_e0n pi_e0p pi_e0p pi_e0n "
                                     "div_oap div_oan div_obp div_obn div_ocp div_ocn")
-    for index in range(4):
-        for node in ("div_obp", "div_obn"):
-            deck.add(cap(f"{node}_{index}", node, loads["demux_clock"]))
-    for index in range(3):
-        for node in ("div_ocp", "div_ocn"):
-            deck.add(cap(f"{node}_{index}", node, loads["demux_clock"]))
 
-    # full stream on D2, demux input loads on the others
-    deck.cell("demux", "demux", f"{STREAM_SAMPLER}_qp {STREAM_SAMPLER}_qn div_ocp div_ocn "
-                                "dm_q0p dm_q0n dm_q1p dm_q1n")
-    other = 1 - STREAM_OUTPUT
-    for node in (f"dm_q{other}p", f"dm_q{other}n"):
-        deck.add(cap(f"{node}_c2c", node, loads["c2c_input"]))
+    # a demux on every sampler, with converter inputs on the outputs that
+    # carry no stream
+    streams = {STREAM_SAMPLER: "stream", GROUP_A_SAMPLER: "stream_a"}
     for name in SAMPLERS:
-        if name != STREAM_SAMPLER:
-            deck.cell(f"din_{name}", "demux_in", f"{name}_qp {name}_qn")
-    deck.cell("c2c_data", "c2c", f"dm_q{STREAM_OUTPUT}p dm_q{STREAM_OUTPUT}n stream", vdd=True)
+        clock = "div_obp div_obn" if name in GROUP_A else "div_ocp div_ocn"
+        deck.cell(f"dm_{name}", "demux", f"{name}_qp {name}_qn {clock} "
+                                         f"{name}_m0p {name}_m0n {name}_m1p {name}_m1n")
+        for output in (0, 1):
+            if name in streams and output == STREAM_OUTPUT:
+                deck.cell(f"c2c_{name}", "c2c", f"{name}_m{output}p {name}_m{output}n {streams[name]}",
+                          vdd=True)
+                continue
+            for side in "pn":
+                node = f"{name}_m{output}{side}"
+                deck.add(cap(f"{node}_c2c", node, loads["c2c_input"]))
+
+    # clock converter, word clock and the sixteen deser clock inputs
     deck.cell("c2c_clock", "c2c", "div_oap div_oan bitclk", vdd=True)
     deck.cell("wclk", "wclk", "bitclk wordclk", vcc=False, vdd=True, ibias=False)
     deck.cell("deser", "deser", "stream bitclk wordclk q0 q1 q2 q3", vcc=False, vdd=True, ibias=False)
-    deck.add(cap("bitclk", "bitclk", 15 * loads["deser_clock"] + WIRE["word_clock"]),
-             cap("wordclk", "wordclk", 15 * loads["deser_word_clock"] + WIRE["word_clock"]))
+    # the stand-ins without data are alike, so they run as one instance of
+    # the input stage with every device in DESER_CELLS - 2 copies
+    deck.cell("din_a", "deser_in", "stream_a bitclk wordclk din_a_q0 din_a_q1 din_a_q2 din_a_q3",
+              vcc=False, vdd=True, ibias=False)
+    deck.cell("din_idle", "deser_in", "0 bitclk wordclk din_q0 din_q1 din_q2 din_q3",
+              vcc=False, vdd=True, ibias=False, subckt="deser_in_idle", copies=DESER_CELLS - 2)
+    deck.add(cap("bitclk", "bitclk", WIRE["word_clock"]), cap("wordclk", "wordclk", WIRE["word_clock"]))
     for index in range(4):
         deck.add(cap(f"q{index}", f"q{index}", WIRE["logic_pin"]))
 

@@ -151,3 +151,48 @@ def test_one_sided_data_fails():
     time, value = trapezoid(bits)
     with pytest.raises(ValueError):
         eye.measure(time, value, starts_for(bits))
+
+
+# ----------------------------------------------------------------------------
+# Centre of bit 0
+# ----------------------------------------------------------------------------
+
+def test_bit_centre_known_answer():
+    bits = random_bits(120)
+    time, value = trapezoid(bits, jitter=0.0)
+    # bit k is centred at (k + 0.5) UI; starts a little off the boundaries
+    starts = np.arange(10, 110) * UI + 20e-12
+    assert eye.bit_centre(time, value, starts, bits, 10) == pytest.approx(50e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("shift", [UI, -UI])
+def test_bit_centre_follows_a_whole_bit_slip(shift):
+    bits = random_bits(120)
+    time, value = trapezoid(bits, jitter=0.0)
+    # the same waveform a bit later or earlier moves bit 0 by a whole UI
+    starts = np.arange(10, 110) * UI + 20e-12 + shift
+    found = eye.bit_centre(time + shift, value, starts, bits, 10)
+    assert found == pytest.approx(50e-12 + shift, abs=1e-12)
+
+
+def test_bit_centre_refuses_wrong_bits():
+    bits = random_bits(120)
+    time, value = trapezoid(bits, jitter=0.0)
+    starts = np.arange(10, 110) * UI + 20e-12
+    with pytest.raises(ValueError):
+        eye.bit_centre(time, value, starts, 1 - bits, 10)
+    with pytest.raises(ValueError):
+        eye.bit_centre(time, value, starts, np.full(120, 2), 10)
+    with pytest.raises(ValueError):
+        eye.bit_centre(time, value, starts, bits, 30)
+
+
+def test_measure_slices_the_data_eye_not_a_band_of_runs():
+    bits = random_bits(300)
+    time, value = trapezoid(bits, jitter=0.0)
+    # the second and later ones of a run rise 0.3 V higher, as with too little boost
+    runs = np.r_[0, (bits[1:] == 1) & (bits[:-1] == 1)].astype(float)
+    value = value + np.interp(time, (np.arange(bits.size) + 0.5) * UI, 0.3 * runs)
+    starts = np.arange(10, 290) * UI + 0.5 * UI - 50e-12
+    found = eye.measure(time, value, starts)
+    assert abs(found.level_v) < 0.05

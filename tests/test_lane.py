@@ -31,44 +31,106 @@ def test_stream_bit_refuses_bad_indices(args):
         lane.stream_bit(*args)
 
 
+def carried_bits(sampler, output, base, count):
+    """Sent bits that demux output p of sampler s carries, in time order,
+    with word bit 0 of the first word at sent bit base."""
+    return np.array([base + 32 * word + lane.stream_bit(sampler, output, position)
+                     for word in range(count) for position in range(4)])
+
+
 def stream_words(sent, sampler, output, base, count):
     """Deser words as the map says they hold sent bits."""
-    return np.array([[sent[base + 32 * word + lane.stream_bit(sampler, output, position)]
-                      for position in range(4)] for word in range(count)])
+    return sent[carried_bits(sampler, output, base, count)].reshape(count, 4)
+
+
+SENT = np.r_[prbs.preamble(46), prbs.prbs7(214)]
 
 
 def test_stream_errors_clean_stream():
-    sent = np.r_[prbs.preamble(46), prbs.prbs7(214)]
-    words = stream_words(sent, 2, 0, 16, 7)
-    errors, bits, base = lane.stream_errors(sent, words, 2, 0, 30, 143)
-    assert (errors, base) == (0, 16)
+    carried = carried_bits(2, 0, 16, 7)
+    words = stream_words(SENT, 2, 0, 16, 7)
+    errors, bits, lag = lane.stream_errors(SENT, carried, words, 30, 143)
+    assert (errors, lag) == (0, 0)
     # bits 2 + 8k from 30 to 172, starting at 16 + 2 = 18: 34, 42, ..., 170
     assert bits == 18
 
 
-def test_stream_errors_catch_reversed_positions_and_wrong_output():
-    sent = np.r_[prbs.preamble(46), prbs.prbs7(214)]
-    words = stream_words(sent, 2, 0, 16, 7)
-    errors, bits, _ = lane.stream_errors(sent, words[:, ::-1], 2, 0, 30, 143)
-    assert errors > 0
-    # the other demux output shifts every bit by 4, so a base of 12 fits
-    errors, _, base = lane.stream_errors(sent, words, 2, 1, 30, 143)
-    assert (errors, base) == (0, 12)
+def test_stream_errors_finds_the_latency():
+    carried = carried_bits(2, 0, 16, 7)
+    words = stream_words(SENT, 2, 0, 24, 5)
+    errors, bits, lag = lane.stream_errors(SENT, carried, words, 30, 143)
+    assert (errors, lag) == (0, 1)
+
+
+def test_stream_errors_catch_a_wrong_sampler():
+    carried = carried_bits(2, 0, 16, 7)
+    for sampler in (0, 1, 3):
+        words = stream_words(SENT, sampler, 0, 16, 7)
+        assert lane.stream_errors(SENT, carried, words, 30, 143)[0] > 0
+
+
+def test_stream_errors_catch_a_wrong_output():
+    carried = carried_bits(2, 0, 16, 7)
+    words = stream_words(SENT, 2, 1, 16, 7)
+    assert lane.stream_errors(SENT, carried, words, 30, 143)[0] > 0
+
+
+def test_stream_errors_catch_a_slip():
+    carried = carried_bits(2, 0, 16, 7)
+    for base in (15, 17):
+        words = stream_words(SENT, 2, 0, base, 7)
+        assert lane.stream_errors(SENT, carried, words, 30, 143)[0] > 0
+
+
+def test_stream_errors_catch_reversed_positions():
+    carried = carried_bits(2, 0, 16, 7)
+    words = stream_words(SENT, 2, 0, 16, 7)
+    assert lane.stream_errors(SENT, carried, words[:, ::-1], 30, 143)[0] > 0
 
 
 def test_stream_errors_counts_one_flip():
-    sent = np.r_[prbs.preamble(46), prbs.prbs7(214)]
-    words = stream_words(sent, 2, 0, 16, 7)
+    carried = carried_bits(2, 0, 16, 7)
+    words = stream_words(SENT, 2, 0, 16, 7)
     words[3, 2] ^= 1
-    errors, bits, base = lane.stream_errors(sent, words, 2, 0, 30, 143)
-    assert (errors, bits, base) == (1, 18, 16)
+    assert lane.stream_errors(SENT, carried, words, 30, 143) == (1, 18, 0)
 
 
 @pytest.mark.parametrize("words", [np.zeros((3, 3), int), np.zeros((0, 4), int), np.full((3, 4), 2)])
 def test_stream_errors_refuse_garbled_words(words):
-    sent = prbs.prbs7(200)
     with pytest.raises(lane.LaneError):
-        lane.stream_errors(sent, words, 2, 0, 30, 143)
+        lane.stream_errors(SENT, carried_bits(2, 0, 16, 7), words, 30, 143)
+
+
+@pytest.mark.parametrize("carried", [np.array([], int), np.array([1.5, 2.5]), np.array([-4, 4]),
+                                     np.array([300, 308])])
+def test_stream_errors_refuse_garbled_bits(carried):
+    with pytest.raises(lane.LaneError):
+        lane.stream_errors(SENT, carried, stream_words(SENT, 2, 0, 16, 3), 30, 143)
+
+
+def demux_clock(phase, stop=8e-9):
+    """Differential demux clock of 800 ps, rising at phase + k 800 ps."""
+    time = np.linspace(0, stop, 80001)
+    return time, np.sin(2 * np.pi * (time - phase) / 800e-12)
+
+
+def test_demux_outputs_follow_the_clock():
+    # the clock falls at 1.0 ns + k 800 ps, 250 ps after the decisions at 0.75 ns, 1.55 ns, ...
+    time, clock = demux_clock(0.6e-9)
+    instants = 0.35e-9 + 400e-12 * np.arange(12)
+    outputs = lane.demux_outputs(instants, clock, time)
+    assert outputs[:4].tolist() == [1, 0, 1, 0]
+    # the other divider state swaps them
+    time, clock = demux_clock(0.2e-9)
+    assert lane.demux_outputs(instants, clock, time)[:4].tolist() == [0, 1, 0, 1]
+
+
+def test_demux_outputs_refuse_a_stopped_clock():
+    time = np.linspace(0, 8e-9, 8001)
+    with pytest.raises(lane.LaneError):
+        lane.demux_outputs(0.35e-9 + 400e-12 * np.arange(4), np.ones_like(time), time)
+    with pytest.raises(lane.LaneError):
+        lane.demux_outputs(np.array([]), np.sin(time / 1e-10), time)
 
 
 # ----------------------------------------------------------------------------
@@ -144,50 +206,31 @@ def test_decisions_without_clock_fail():
         lane.decisions(time, np.ones_like(time), np.ones_like(time))
 
 
-def test_merge_orders_by_time():
-    instants, bits = lane.merge([(np.array([0.0, 4.0]), np.array([1, 0])),
-                                 (np.array([1.0, 5.0]), np.array([0, 1]))])
-    assert list(instants) == [0.0, 1.0, 4.0, 5.0]
-    assert list(bits) == [1, 0, 0, 1]
-
-
-def test_align_finds_negative_lag_and_counts_window_only():
-    sent = np.r_[prbs.preamble(46), prbs.prbs7(214)]
-    received = np.r_[np.zeros(29, int), sent[:220]]      # 29 decisions before the data
-    received[10] ^= 1                                    # outside the counted window
-    errors, bits, lag = lane.align(sent, received, 30, 143)
-    assert (errors, bits, lag) == (0, 143, -29)
-    received[29 + 100] ^= 1                              # bit 100, inside
-    assert lane.align(sent, received, 30, 143)[:2] == (1, 143)
-
-
-def test_align_reports_missing_bits():
-    sent = np.r_[prbs.preamble(46), prbs.prbs7(214)]
-    received = sent[:150]
-    errors, bits, lag = lane.align(sent, received, 30, 143)
-    assert (errors, bits, lag) == (0, 120, 0)
-
-
-@pytest.mark.parametrize("received", [np.array([], int), np.array([0, 1, 2])])
-def test_align_refuses_garbled_bits(received):
-    with pytest.raises(lane.LaneError):
-        lane.align(prbs.prbs7(50), received, 0, 10)
-
-
-def test_read_words_reads_between_changes():
-    time = np.linspace(0, 16e-9, 160001)
-    word_clock = np.where((time % lane.WORD) < lane.WORD / 2, 0.0, 1.2)   # rises at 1.6 ns
-    values = [[1, 0, 1, 1, 0], [0, 0, 1, 0, 1], [1, 1, 0, 0, 1], [0, 1, 1, 1, 0]]
+def word_outputs(delay, values):
+    """Word clock rising at 1.6 ns + k 3.2 ns, and four outputs that change
+    delay after each rise."""
+    time = np.linspace(0, 17.6e-9, 176001)
+    word_clock = np.where((time % lane.WORD) < lane.WORD / 2, 0.0, 1.2)
     outputs = []
     for column in values:
-        # each output changes 400 ps after a word clock edge
-        index = np.clip(((time - 0.4e-9) // lane.WORD).astype(int), 0, 4)
+        index = np.clip(((time - lane.WORD / 2 - delay) // lane.WORD).astype(int), 0, len(column) - 1)
         outputs.append(1.2 * np.array(column)[index])
-    instants, words, phase = lane.read_words(time, outputs, word_clock, 1.2)
-    assert phase == pytest.approx(2.0e-9, abs=5e-12)
-    assert np.allclose(instants[:2], [2.0e-9, 5.2e-9], atol=5e-12)
-    assert words[0].tolist() == [values[0][0], values[1][0], values[2][0], values[3][0]]
-    assert words[1].tolist() == [values[0][1], values[1][1], values[2][1], values[3][1]]
+    return time, word_clock, outputs
+
+
+VALUES = [[1, 0, 1, 1, 0], [0, 0, 1, 0, 1], [1, 1, 0, 0, 1], [0, 1, 1, 1, 0]]
+
+
+@pytest.mark.parametrize("delay, setup, hold", [(1.0e-9, 2.2e-9, 1.0e-9), (2.5e-9, 0.7e-9, 2.5e-9)])
+def test_read_words_at_the_rising_edge(delay, setup, hold):
+    time, word_clock, outputs = word_outputs(delay, VALUES)
+    edges, words, found_setup, found_hold = lane.read_words(time, outputs, word_clock, 1.2)
+    assert np.allclose(edges[:2], [1.6e-9, 4.8e-9], atol=5e-12)
+    # the edge at 4.8 ns reads the word that changed after the one at 1.6 ns
+    assert words[1].tolist() == [column[0] for column in VALUES]
+    assert words[2].tolist() == [column[1] for column in VALUES]
+    assert found_setup == pytest.approx(setup, abs=5e-12)
+    assert found_hold == pytest.approx(hold, abs=5e-12)
 
 
 def test_read_words_needs_a_word_clock():
@@ -196,12 +239,39 @@ def test_read_words_needs_a_word_clock():
         lane.read_words(time, [np.zeros_like(time)] * 4, np.zeros_like(time), 1.2)
 
 
+def test_margins_known_answer_and_order():
+    edges = np.array([1.0, 2.0, 3.0])
+    assert lane.margins(edges, [0.7, 1.4, 2.6, 3.1]) == pytest.approx((0.3, 0.1))
+    assert lane.margins(edges, [0.9, 1.7, 2.8, 3.6]) == pytest.approx((0.1, 0.6))
+
+
+@pytest.mark.parametrize("changes", [[], [float("nan"), 1.5], [5.0, 6.0]])
+def test_margins_refuse_garbled_input(changes):
+    with pytest.raises(lane.LaneError):
+        lane.margins([1.0, 2.0, 3.0], changes)
+
+
 # ----------------------------------------------------------------------------
 # Lane deck
 # ----------------------------------------------------------------------------
 
-LOADS = {"demux_clock": 30e-15, "c2c_input": 2e-15, "deser_clock": 3e-15,
-         "deser_word_clock": 2e-15, "divider_clock": 14e-15}
+LOADS = {"c2c_input": 2e-15, "divider_clock": 14e-15}
+
+CELL = """\
+.subckt deser d ck wck q0 q1 q2 q3 vdd vss
+XRck     ck      cki     vss     rppd w=0.5u l=12u
+XMck1n   ckx     cki     vss     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMsh0an  sh0a    ckb     d       vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMsh1an  sh1a    ckb     s0      vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMwaan   waa     ckb     wck     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends deser
+"""
+
+GROUPS = (("XRck", "XMck"), ("XMsh0a",), ("XMwaa",))
+BUFFERED = CELL.replace("XRck     ck      cki     vss     rppd w=0.5u l=12u",
+                        "XMck0n   cki     ck      vss     vss  sg13_lv_nmos w=0.7u l=0.13u ng=1")
+STAGE = "\n".join([lane.input_stage(BUFFERED, "deser", "deser_in", GROUPS, ("d", "ck", "wck")),
+                    lane.input_stage(BUFFERED, "deser", "deser_in_idle", GROUPS, ("d", "ck", "wck"), 14)])
 
 
 def code_of(text, name):
@@ -215,8 +285,13 @@ def code_of(text, name):
     return 32 * quadrant + (weight if quadrant % 2 == 0 else 31 - weight)
 
 
+def test_pi_codes_known_values():
+    assert lane.pi_codes(70, 3) == {"pi_d0": 73, "pi_e0": 70, "pi_d1": 105, "pi_e1": 102}
+    assert lane.pi_codes(120)["pi_d1"] == 24
+
+
 def test_lane_deck_codes_and_counts():
-    deck = lane.lane(prbs.prbs7(40), 5, 70, LOADS, data_offset=3)
+    deck = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70, 3), LOADS, STAGE)
     text = deck.text()
     assert code_of(text, "pi_d0") == 73
     assert code_of(text, "pi_e0") == 70
@@ -227,16 +302,81 @@ def test_lane_deck_codes_and_counts():
     assert "Vctle_c0 ctle_c0 0 {vdd*1}" in text and "Vctle_c1 ctle_c1 0 {vdd*0}" in text
 
 
-def test_lane_deck_code_wraps():
-    text = lane.lane(prbs.prbs7(40), 0, 120, LOADS).text()
-    assert code_of(text, "pi_d1") == 24
+def test_lane_deck_counts_the_idle_deser_stand_ins():
+    deck = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE)
+    assert deck.copies["din_idle"] == 14
+    assert "Xdin_idle 0 bitclk wordclk din_q0 din_q1 din_q2 din_q3 vdd_din_idle 0 deser_in_idle" in deck.text()
+    assert "Xdin_a stream_a bitclk wordclk " in deck.text()
 
 
-def test_lane_deck_needs_every_load():
+def test_lane_deck_clocks_every_demux_from_its_group():
+    text = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE).text()
+    for name in lane.SAMPLERS:
+        line = next(line for line in text.splitlines() if line.startswith(f"Xdm_{name} "))
+        group = "div_obp div_obn" if name in ("d0", "e0", "d1", "e1") else "div_ocp div_ocn"
+        assert f"{name}_qp {name}_qn {group} " in line
+    assert "Xwclk bitclk wordclk " in text
+    assert "Xdeser stream bitclk wordclk q0 q1 q2 q3 " in text
+
+
+def test_lane_deck_puts_every_cml_cell_on_one_vcc():
+    deck = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE)
+    rails = {line.split()[1] for line in deck.text().splitlines() if line.startswith("Vi_") and "_vcc " in line}
+    assert rails == {"vcc"}
+    assert "Vcc vcc 0 PWL(0 {vcc*0.6} 5e-10 {vcc})" in deck.text()
+
+
+def test_lane_deck_refuses_missing_pieces():
     loads = dict(LOADS)
-    del loads["deser_clock"]
+    del loads["divider_clock"]
     with pytest.raises(lane.LaneError):
-        lane.lane(prbs.prbs7(40), 5, 70, loads)
+        lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), loads, STAGE)
+    codes = lane.pi_codes(70)
+    del codes["pi_e1"]
+    with pytest.raises(lane.LaneError):
+        lane.lane(prbs.prbs7(40), 5, codes, LOADS, STAGE)
+    with pytest.raises(lane.LaneError):
+        lane.lane(prbs.prbs7(40), 5, dict(lane.pi_codes(70), pi_d0=128), LOADS, STAGE)
+    with pytest.raises(lane.LaneError):
+        lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, "")
+
+
+def test_input_stage_keeps_the_named_devices():
+    lines = lane.input_stage(CELL, "deser", "deser_in", GROUPS).splitlines()
+    assert lines[0] == ".subckt deser_in d ck wck q0 q1 q2 q3 vdd vss"
+    assert [line.split()[0] for line in lines[1:-1]] == ["XRck", "XMck1n", "XMsh0an", "XMwaan"]
+    assert lines[-1] == ".ends deser_in"
+    whole = lane.input_stage(CELL, "deser", "deser_in", None)
+    assert len(whole.splitlines()) == 7
+
+
+def test_input_stage_puts_copies_in_parallel():
+    cell = CELL.replace(".ends deser", "XCckd    ckd     vss     cparasitic c=3f\n.ends deser")
+    lines = lane.input_stage(cell, "deser", "deser_in", (("XMck", "XCck"),), copies=14).splitlines()
+    assert lines[1].endswith("sg13_lv_nmos w=0.15u l=0.13u ng=1 m=14")
+    assert lines[2] == "XCckd ckd vss cparasitic c=4.2e-14"
+    with pytest.raises(lane.LaneError):
+        lane.input_stage(CELL, "deser", "deser_in", GROUPS, copies=14)      # the rppd takes no copies
+    with pytest.raises(lane.LaneError):
+        lane.input_stage(cell, "deser", "deser_in", (("XMck",),), copies=0)
+
+
+def test_input_stage_takes_any_prefix_of_a_group():
+    stage = lane.input_stage(CELL.replace("XRck", "XMck0n"), "deser", "deser_in", (("XRck", "XMck"),))
+    assert [line.split()[0] for line in stage.splitlines()[1:-1]] == ["XMck0n", "XMck1n"]
+
+
+@pytest.mark.parametrize("netlist, groups, pins", [
+    (CELL, (("XMnone",),), ()),
+    (CELL, (("XRck", "XMnone"), ("XMnone",)), ()),
+    (CELL.replace(".ends deser", ""), (("XRck",),), ()),
+    ("", (("XRck",),), ()),
+    (CELL + CELL, (("XRck",),), ()),
+    (CELL, (("XRck",), ("XMsh0a",)), ("d", "ck", "wck")),
+])
+def test_input_stage_refuses_a_missing_device_cell_or_pin(netlist, groups, pins):
+    with pytest.raises(lane.LaneError):
+        lane.input_stage(netlist, "deser", "deser_in", groups, pins)
 
 
 def test_driver_levels_and_edges():
@@ -247,34 +387,72 @@ def test_driver_levels_and_edges():
 
 
 # ----------------------------------------------------------------------------
-# Power sum
+# Power
 # ----------------------------------------------------------------------------
 
 LANE_COUNTS = {"rx_term": 1, "ctle": 1, "la": 1, "clkrx": 4, "pi": 4, "sampler": 8, "divider": 1,
-               "demux": 1, "demux_in": 7, "c2c": 2, "deser": 1, "wclk": 1, "bias": 1}
+               "demux": 8, "c2c": 3, "deser": 1, "deser_in": 15, "wclk": 1, "bias": 1}
 
 
 def test_extra_instances_of_the_lane():
-    assert lane.extra_instances(LANE_COUNTS) == {"demux": 7, "demux_in": -7, "c2c": 15, "deser": 15}
+    assert lane.extra_instances(LANE_COUNTS) == {"c2c": 14, "deser": 15, "deser_in": -15}
 
 
 def test_power_sum_known_parts():
-    each = {"demux": 5.0, "demux_in": 1.0, "c2c": 1.5, "deser": 0.4}
+    each = {"c2c": 1.5, "deser": 0.4, "deser_in": 0.1}
     total, parts = lane.power_sum(250.0, each, lane.extra_instances(LANE_COUNTS))
-    assert parts == {"lane": 250.0, "demux": 35.0, "demux_in": -7.0, "c2c": 22.5, "deser": 6.0}
-    assert total == pytest.approx(306.5)
+    assert parts == pytest.approx({"lane": 250.0, "c2c": 21.0, "deser": 6.0, "deser_in": -1.5})
+    assert total == pytest.approx(275.5)
 
 
 def test_power_sum_missing_part_fails():
     with pytest.raises(lane.LaneError):
-        lane.power_sum(250.0, {"demux": 5.0, "c2c": 1.5, "deser": 0.4},
-                       lane.extra_instances(LANE_COUNTS))
+        lane.power_sum(250.0, {"c2c": 1.5, "deser": 0.4}, lane.extra_instances(LANE_COUNTS))
 
 
 @pytest.mark.parametrize("lane_mw, part", [(0.0, 1.0), (float("nan"), 1.0), (250.0, float("nan")), (250.0, -1.0)])
 def test_power_sum_refuses_bad_figures(lane_mw, part):
     with pytest.raises(lane.LaneError):
         lane.power_sum(lane_mw, {"deser": part}, {"deser": 15})
+
+
+INSTANCES = [("c2c_d2", "c2c", True, True), ("c2c_d0", "c2c", True, True),
+             ("c2c_clock", "c2c", True, True), ("deser", "deser", False, True)]
+CURRENTS = {"i_c2c_d2_vcc": 1e-3, "i_c2c_d2_vdd": 2e-3, "i_c2c_d0_vcc": 1e-3, "i_c2c_d0_vdd": 1e-3,
+            "i_c2c_clock_vcc": 1e-3, "i_c2c_clock_vdd": 10e-3, "i_deser_vdd": 0.5e-3}
+
+
+def test_cell_power_prices_converters_as_data_converters():
+    each = lane.cell_power(INSTANCES, CURRENTS, 2.5, 1.2, ["c2c_d2", "c2c_d0"])
+    # 2.5 mW of vcc each, 2.4 and 1.2 mW of vdd: the clock converter's 12 mW is left out
+    assert each["c2c"] == pytest.approx(2.5 + 1.8)
+    assert each["deser"] == pytest.approx(0.6)
+
+
+def test_cell_power_divides_by_the_copies():
+    instances = [("din_a", "deser_in", False, True), ("din_idle", "deser_in", False, True)]
+    currents = {"i_din_a_vdd": 1e-3, "i_din_idle_vdd": 14e-3}
+    each = lane.cell_power(instances, currents, 2.5, 1.0, [], {"din_idle": 14})
+    assert each["deser_in"] == pytest.approx(1.0)
+    with pytest.raises(lane.LaneError):
+        lane.cell_power(instances, currents, 2.5, 1.0, [], {"din_idle": 0})
+
+
+def test_cell_power_multiplies_by_the_right_supply():
+    currents = dict(CURRENTS, i_deser_vdd=1e-3)
+    assert lane.cell_power(INSTANCES, currents, 2.5, 1.0, ["c2c_d2"])["deser"] == pytest.approx(1.0)
+    assert lane.cell_power(INSTANCES, currents, 1.0, 1.2, ["c2c_d2"])["deser"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("currents, converters", [
+    ({key: value for key, value in CURRENTS.items() if key != "i_deser_vdd"}, ["c2c_d2"]),
+    (dict(CURRENTS, i_c2c_d0_vcc=float("nan")), ["c2c_d2"]),
+    (CURRENTS, []),
+    (CURRENTS, ["c2c_d5"]),
+])
+def test_cell_power_refuses_missing_or_garbled_currents(currents, converters):
+    with pytest.raises(lane.LaneError):
+        lane.cell_power(INSTANCES, currents, 2.5, 1.2, converters)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,80 @@
+# ============================================================================
+# fanburst/agreement.py : model against transistors, eye and phase
+# ============================================================================
+import math
+
+import numpy as np
+
+UI     = 100e-12
+PERIOD = 4 * UI
+
+
+def _finite(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not a finite number")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Eye gaps
+# ----------------------------------------------------------------------------
+
+def eye_gap(modelled, measured):
+    """|model - transistors| / transistors, in percent."""
+    modelled = _finite("model figure", modelled)
+    measured = _finite("transistor figure", measured)
+    if measured <= 0 or modelled < 0:
+        raise ValueError(f"eye figures must be open: model {modelled:g}, transistors {measured:g}")
+    return 100.0 * abs(modelled - measured) / measured
+
+
+# ----------------------------------------------------------------------------
+# Phase against eye centre
+# ----------------------------------------------------------------------------
+
+def designed_bits(instants, offset, centre, sampler):
+    """Bit that each decision of sampler s is designed to take.
+
+    Ds takes bit 4n + s, so the bit is the one of that form whose eye
+    centre lies nearest the decision instant (clock crossing plus the
+    sampler's offset). centre is the eye centre of bit 0.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("decision instants are missing or not finite")
+    if isinstance(sampler, bool) or sampler not in (0, 1, 2, 3):
+        raise ValueError(f"sampler must be 0 to 3, not {sampler!r}")
+    offset = _finite("sampler offset", offset)
+    centre = _finite("eye centre", centre)
+    periods = np.round((instants + offset - centre - sampler * UI) / PERIOD).astype(int)
+    return 4 * periods + sampler
+
+
+def decision_error(instants, offset, centre, sampler):
+    """Mean of decision instant less the eye centre of the designed bit, s.
+
+    The error is not folded into one UI: a sampler that takes the bit
+    next to its own reads a whole UI of error. Only the sampler period is
+    folded, since which period a decision falls in is a matter of latency.
+    """
+    bits = designed_bits(instants, offset, centre, sampler)
+    error = np.asarray(instants, dtype=float) + float(offset) - (float(centre) + bits * UI)
+    return float(np.mean(error))
+
+
+def model_error(instant, centre):
+    """The model's decision instant less the eye centre of bits 4n, s."""
+    instant = _finite("model decision instant", instant)
+    centre = _finite("model eye centre", centre)
+    return (instant - centre + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def phase_gap(transistor_error, predicted_error):
+    """Distance between the two phase errors, in UI."""
+    transistor_error = _finite("transistor phase error", transistor_error)
+    predicted_error = _finite("model phase error", predicted_error)
+    for name, value in (("transistor", transistor_error), ("model", predicted_error)):
+        if abs(value) > PERIOD / 2:
+            raise ValueError(f"{name} phase error {value / UI:.3f} UI lies outside a sampler period")
+    return abs(transistor_error - predicted_error) / UI

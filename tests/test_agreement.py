@@ -1,0 +1,106 @@
+# ============================================================================
+# tests/test_agreement.py : eye gaps and phase gap
+# ============================================================================
+import numpy as np
+import pytest
+
+from fanburst import agreement
+
+UI = agreement.UI
+PERIOD = agreement.PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Eye gaps
+# ----------------------------------------------------------------------------
+
+def test_eye_gap_known_answer():
+    assert agreement.eye_gap(110.0, 100.0) == pytest.approx(10.0)
+
+
+def test_eye_gap_divides_by_the_transistors():
+    # dividing by the model's 110 would give 9.09 %
+    assert agreement.eye_gap(100.0, 110.0) == pytest.approx(100 * 10 / 110)
+    assert agreement.eye_gap(0.9, 1.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("modelled, measured", [(100.0, 0.0), (100.0, -5.0), (-1.0, 100.0),
+                                                (float("nan"), 100.0), (100.0, float("inf")), ("x", 1.0)])
+def test_eye_gap_refuses_garbled_figures(modelled, measured):
+    with pytest.raises(ValueError):
+        agreement.eye_gap(modelled, measured)
+
+
+# ----------------------------------------------------------------------------
+# Phase
+# ----------------------------------------------------------------------------
+
+CENTRE = 3.05e-9
+OFFSET = 6e-12
+
+
+def instants(sampler, error, count=12):
+    """Clock crossings of sampler s whose decisions land error after the
+    eye centres of bits 4n + s."""
+    bits = 4 * np.arange(40, 40 + count) + sampler
+    return CENTRE + bits * UI + error - OFFSET
+
+
+@pytest.mark.parametrize("sampler", [0, 1, 2, 3])
+def test_designed_bits_known_answer(sampler):
+    bits = agreement.designed_bits(instants(sampler, 30e-12), OFFSET, CENTRE, sampler)
+    assert bits.tolist() == list(4 * np.arange(40, 52) + sampler)
+
+
+@pytest.mark.parametrize("error", [7e-12, -7e-12, 40e-12])
+def test_decision_error_known_answer_and_sign(error):
+    for sampler in range(4):
+        found = agreement.decision_error(instants(sampler, error), OFFSET, CENTRE, sampler)
+        assert found == pytest.approx(error, abs=1e-15)
+
+
+def test_decision_error_keeps_a_whole_ui_slip():
+    # a sampler that takes the next bit reads a whole UI late, not 7 ps
+    found = agreement.decision_error(instants(0, UI + 7e-12), OFFSET, CENTRE, 0)
+    assert found == pytest.approx(UI + 7e-12, abs=1e-15)
+    found = agreement.decision_error(instants(2, -UI + 7e-12), OFFSET, CENTRE, 2)
+    assert found == pytest.approx(-UI + 7e-12, abs=1e-15)
+
+
+def test_decision_error_counts_the_sampler_offset():
+    found = agreement.decision_error(instants(1, 0.0), OFFSET + 5e-12, CENTRE, 1)
+    assert found == pytest.approx(5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("args", [(np.array([]), OFFSET, CENTRE, 0),
+                                  (np.array([1e-9, np.nan]), OFFSET, CENTRE, 0),
+                                  (instants(0, 0.0), OFFSET, CENTRE, 4),
+                                  (instants(0, 0.0), OFFSET, CENTRE, True),
+                                  (instants(0, 0.0), float("nan"), CENTRE, 0)])
+def test_decision_error_refuses_garbled_input(args):
+    with pytest.raises(ValueError):
+        agreement.decision_error(*args)
+
+
+def test_model_error_folds_only_the_sampler_period():
+    assert agreement.model_error(CENTRE + 12 * PERIOD + 9e-12, CENTRE) == pytest.approx(9e-12, abs=1e-15)
+    assert agreement.model_error(CENTRE + 12 * PERIOD + UI + 9e-12, CENTRE) == pytest.approx(UI + 9e-12,
+                                                                                          abs=1e-15)
+    assert agreement.model_error(CENTRE - 5 * PERIOD - 9e-12, CENTRE) == pytest.approx(-9e-12, abs=1e-15)
+
+
+def test_phase_gap_known_answer_and_order():
+    assert agreement.phase_gap(8e-12, -2e-12) == pytest.approx(0.1)
+    assert agreement.phase_gap(-2e-12, 8e-12) == pytest.approx(0.1)
+
+
+def test_phase_gap_sees_a_one_ui_slip():
+    transistor = agreement.decision_error(instants(0, UI + 3e-12), OFFSET, CENTRE, 0)
+    model = agreement.model_error(CENTRE + 3e-12, CENTRE)
+    assert agreement.phase_gap(transistor, model) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("transistor, model", [(float("nan"), 0.0), (0.0, float("inf")), (3 * UI, 0.0)])
+def test_phase_gap_refuses_garbled_errors(transistor, model):
+    with pytest.raises(ValueError):
+        agreement.phase_gap(transistor, model)

@@ -26,3 +26,14 @@ lane_attempt. The
 pin-load run uses bench references for the tail currents and starts its
 ramps as soon as the latches' rails are up. The bench still runs over its
 plan, and the interpolator's decode is the largest share left.
+
+The lane now carries the full slice's clock loads as cells: a demux on every sampler, and the deser, one deser input stage for the group A stream and one input stage holding fourteen copies of every device on the 1.25 GHz clock and the word clock. The fourteen idle stand-ins run as that one instance because their pins are alike. The bench prints the characterisation's CPU time and the transient's. The table below gives them for the lane runs of 2026-12-20 and 2026-12-21.
+
+| Run | Characterisation (s) | Transient (s) | Total (s) |
+|---|---|---|---|
+| tt, fifteen separate input stages | 243 | 1209 | 1452 |
+| tt, one stage of fourteen copies | 153 | 752 | 905 |
+| ss, one stage of fourteen copies | 138 | 1285 | 1424 |
+| ff, one stage of fourteen copies | 160 | 1031 | 1190 |
+
+The transient is about 85 % of the bench, so the lane stays well over its plan of 8 CPU minutes a corner. Its deck holds about 1,700 devices, of which the four interpolators hold 416 sg13_lv devices that stay static in the lane but are evaluated at every time point. The ss run shared the machine with more jobs than the tt runs.

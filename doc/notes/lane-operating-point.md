@@ -28,3 +28,5 @@ deck carries `.options rshunt=1e9`, with 1e10 and 1e8 tried in turn, and the
 first transient step is 10 ps, since 1 ps failed at the initial time point.
 The front-end AC run loads the LA with the samplers' charge-equivalent input
 capacitance, measured in the pin-load run, instead of the samplers.
+
+The split rails were later replaced by one VCC for every CML cell, started from its operating point at 60 % of VCC (note "Lane stop at the fast corner").
