@@ -14,10 +14,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from fanburst import agreement, asymmetry, channel, characterise, eye, lane, model, spice, wave  # noqa: E402
+sys.path.insert(0, str(ROOT / "tb"))
+import train  # noqa: E402
 
 CELLS      = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "demux",
               "demux_in", "c2c", "deser", "wclk", "bias"]
 CHANNEL    = "long"
+TRAIN_SEED = 1
 PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its start
 READ_AFTER = 250e-12              # sampler output read after its clock edge
 BEHAVIOURAL_DESER = "behavioural CMOS 1:4 deserialiser"
@@ -84,12 +87,25 @@ def characterisation(corner):
     return char, loads
 
 
-def lane_codes(char):
+def lane_codes(characterisation_file, folder):
     """CTLE code and the four interpolator codes the lane runs on.
 
-    They come from the model's eye: the CTLE code with the widest eye and
-    the interpolator code nearest its centre, with f = 0.
+    The RTL runs one burst in Icarus against the link model built from this
+    corner's characterisation, with the bench phases where the lane has
+    them, and calibrates the CTLE code on the way. Returns (ctle_code, codes,
+    the training result).
     """
+    result = train.train(characterisation_file, CHANNEL, folder / "codes.json", calibrate=True,
+                         seed=TRAIN_SEED, build_dir=folder / "build", phase0_s=PHASE0)
+    if not result["locked"] or result["timed_out"] or result["cal_failed"]:
+        raise lane.LaneError(f"the logic did not lock on the model: {result}")
+    codes = {name: int(result[name]) for name in ("pi_d0", "pi_e0", "pi_d1", "pi_e1")}
+    return int(result["ctle_code"]), codes, result
+
+
+def model_codes(char):
+    """Codes from the model's eye alone, printed beside the logic's: the CTLE
+    code with the widest eye and the interpolator code nearest its centre."""
     ctle_code, _ = model.choose_ctle(char)
     middle = model.centre(char, ctle_code)
     code, _ = model.choose_phase(char, middle, PHASE0)
@@ -282,10 +298,17 @@ def main(argv=None):
     (ctx["dir"] / "characterisation.json").write_text(json.dumps(model.to_json(raw)))
     char = model.characterisation(raw)
     figures["characterisation_cpu_s"] = spice.cpu_seconds()
-    ctle_code, codes = lane_codes(char)
+    training = ctx["dir"] / "train"
+    training.mkdir(parents=True, exist_ok=True)
+    ctle_code, codes, trained = lane_codes(ctx["dir"] / "characterisation.json", training)
     figures["ctle_code"] = ctle_code
     for name, code in codes.items():
         figures[f"code_{name}"] = code
+    figures["train_words"] = trained["words"]
+    figures["train_data_phase_ui"] = trained["data_phase_ui"]
+    eye_ctle, eye_codes = model_codes(char)
+    figures["model_ctle_code"] = eye_ctle
+    figures["model_code_pi_d0"] = eye_codes["pi_d0"]
     _, ctle_eyes = model.choose_ctle(char)
     for code, result in ctle_eyes.items():
         figures[f"model_eye_width_ui_c{code}"] = result.width_ui
@@ -335,7 +358,8 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, lane.LaneError, ValueError, KeyError, OSError) as error:
+    except (spice.SimulationError, lane.LaneError, train.TrainingError, ValueError, KeyError,
+            OSError) as error:
         traceback.print_exc()
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -666,7 +666,10 @@ def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
                 deck.add(cap(f"{node}_c2c", node, loads["c2c_input"]))
 
     # clock converter, word clock and the sixteen deser clock inputs
-    deck.cell("c2c_clock", "c2c", "div_oap div_oan bitclk", vdd=True)
+    # The converter takes the divide-by-two inverted, so the deser shifts about
+    # half a 1.25 GHz period after group A's data change and 200 ps after
+    # group B's, not on top of group A's change.
+    deck.cell("c2c_clock", "c2c", "div_oan div_oap bitclk", vdd=True)
     deck.cell("wclk", "wclk", "bitclk wordclk", vcc=False, vdd=True, ibias=False)
     deck.cell("deser", "deser", "stream bitclk wordclk q0 q1 q2 q3", vcc=False, vdd=True, ibias=False)
     # the stand-ins without data are alike, so they run as one instance of
