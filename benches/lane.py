@@ -28,9 +28,13 @@ BEHAVIOURAL_DESER = "behavioural CMOS 1:4 deserialiser"
 # Integration settings, tried in turn. At ff the lane lost its step on
 # ordinary data edges in the CTLE (5.36 ns and 10.36 ns) with ngspice's
 # limit of ten Newton iterations a time point, and a limit of a hundred
-# carried it past. The limit only acts where ten do not converge.
+# carried it past. The limit only acts where ten do not converge. On the
+# logic's codes the ff lane has still lost its step in the CTLE and LA input
+# pairs at 3.9 to 4.3 ns on both of those, so two finer steps follow.
 LADDER = [("method=trap itl4=100", 5e-12),
-          ("method=gear itl4=100", 10e-12)]
+          ("method=gear itl4=100", 10e-12),
+          ("method=gear itl4=100", 4e-12),
+          ("method=trap itl4=100", 2e-12)]
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -193,23 +197,28 @@ def measure(table, run, bits, char, ctle_code, codes, vdd):
     centre = eye.bit_centre(time, data_wave, sampler_starts, bits, run.first)
 
     # data samplers against the bits designed for their decision instants
-    errors, compared, phase = 0, 0, []
+    decisions = {}
     for sampler in range(4):
         name = f"d{sampler}"
-        instants, decided = lane.decisions(time, clocks[name], table[f"{name}_qp"] - table[f"{name}_qn"],
-                                           READ_AFTER)
-        designed = agreement.designed_bits(instants, offset, centre, sampler)
+        decisions[sampler] = lane.decisions(time, clocks[name], table[f"{name}_qp"] - table[f"{name}_qn"],
+                                            READ_AFTER)
+    first_instants = decisions[0][0][decisions[0][0] > lane.STARTED]
+    lag = agreement.lane_lag(first_instants, offset, centre)
+    errors, compared, phase = 0, 0, []
+    for sampler, (instants, decided) in decisions.items():
+        designed = agreement.designed_bits(instants, offset, centre, sampler, lag)
         window = (instants > lane.STARTED) & (designed >= run.first) & (designed < count)
         errors += int(np.count_nonzero(decided[window] != bits[designed[window]]))
         compared += int(np.count_nonzero(window))
-        phase.append(agreement.decision_error(instants[window], offset, centre, sampler))
+        phase.append(agreement.decision_error(instants[window], offset, centre, sampler, lag))
     figures["sampler_errors"] = errors
     figures["sampler_bits"] = compared
+    figures["lane_lag_ui"] = lag
 
     # the D2 stream, read where the logic captures it
     instants, _ = lane.decisions(time, clocks[lane.STREAM_SAMPLER], table["d2_qp"] - table["d2_qn"], READ_AFTER)
     instants = instants[(instants > lane.STARTED) & (instants + READ_AFTER + lane.PERIOD < time[-1])]
-    designed = agreement.designed_bits(instants, offset, centre, 2)
+    designed = agreement.designed_bits(instants, offset, centre, 2, lag)
     outputs = lane.demux_outputs(instants, table["div_ocp"] - table["div_ocn"], time, READ_AFTER)
     carried = designed[(outputs == lane.STREAM_OUTPUT) & (designed >= 0) & (designed < bits.size)]
     outputs_q = [table[f"q{index}"] for index in range(4)]
@@ -251,7 +260,7 @@ def measure(table, run, bits, char, ctle_code, codes, vdd):
     transistor = float(np.mean(phase))
     middle = model.centre(char, ctle_code)
     instant = PHASE0 + char["clock_delay_s"][codes["pi_d0"]] + offset
-    predicted_error = agreement.model_error(instant, middle)
+    predicted_error = agreement.model_error(instant, middle + lag * lane.UI)
     figures["phase_transistor_ui"] = transistor / lane.UI
     figures["phase_model_ui"] = predicted_error / lane.UI
     figures["phase_gap_ui"] = agreement.phase_gap(transistor, predicted_error)

@@ -33,10 +33,26 @@ def eye_gap(modelled, measured):
 # Phase against eye centre
 # ----------------------------------------------------------------------------
 
-def designed_bits(instants, offset, centre, sampler):
+def lane_lag(instants, offset, centre):
+    """Whole UI by which D0's decisions trail the bits 4n, from 0 to 3.
+
+    The channel's delay is no whole number of sampler periods, so the bit
+    that D0 takes is known only up to this latency. It is taken once, from
+    D0, and every sampler and stream is judged with it.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("decision instants are missing or not finite")
+    offset = _finite("sampler offset", offset)
+    centre = _finite("eye centre", centre)
+    lags = np.round((instants + offset - centre) / UI).astype(int) % 4
+    return int(np.argmax(np.bincount(lags, minlength=4)))
+
+
+def designed_bits(instants, offset, centre, sampler, lag=0):
     """Bit that each decision of sampler s is designed to take.
 
-    Ds takes bit 4n + s, so the bit is the one of that form whose eye
+    Ds takes bit 4n + s + lag, so the bit is the one of that form whose eye
     centre lies nearest the decision instant (clock crossing plus the
     sampler's offset). centre is the eye centre of bit 0.
     """
@@ -45,20 +61,22 @@ def designed_bits(instants, offset, centre, sampler):
         raise ValueError("decision instants are missing or not finite")
     if isinstance(sampler, bool) or sampler not in (0, 1, 2, 3):
         raise ValueError(f"sampler must be 0 to 3, not {sampler!r}")
+    if isinstance(lag, bool) or lag not in (0, 1, 2, 3):
+        raise ValueError(f"lag must be 0 to 3, not {lag!r}")
     offset = _finite("sampler offset", offset)
     centre = _finite("eye centre", centre)
-    periods = np.round((instants + offset - centre - sampler * UI) / PERIOD).astype(int)
-    return 4 * periods + sampler
+    periods = np.round((instants + offset - centre - (sampler + lag) * UI) / PERIOD).astype(int)
+    return 4 * periods + sampler + lag
 
 
-def decision_error(instants, offset, centre, sampler):
+def decision_error(instants, offset, centre, sampler, lag=0):
     """Mean of decision instant less the eye centre of the designed bit, s.
 
     The error is not folded into one UI: a sampler that takes the bit
     next to its own reads a whole UI of error. Only the sampler period is
     folded, since which period a decision falls in is a matter of latency.
     """
-    bits = designed_bits(instants, offset, centre, sampler)
+    bits = designed_bits(instants, offset, centre, sampler, lag)
     error = np.asarray(instants, dtype=float) + float(offset) - (float(centre) + bits * UI)
     return float(np.mean(error))
 

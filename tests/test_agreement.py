@@ -104,3 +104,46 @@ def test_phase_gap_sees_a_one_ui_slip():
 def test_phase_gap_refuses_garbled_errors(transistor, model):
     with pytest.raises(ValueError):
         agreement.phase_gap(transistor, model)
+
+
+# ----------------------------------------------------------------------------
+# Latency of the whole lane
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lag, count", [(0, 10), (1, 10), (2, 11), (3, 12), (1, 2)])
+def test_lane_lag_known_answer(lag, count):
+    centre, offset = 3.1e-9, 6e-12
+    instants = centre + (4 * np.arange(count) + lag) * agreement.UI - offset + 2e-12
+    assert agreement.lane_lag(instants, offset, centre) == lag
+
+
+def test_lane_lag_is_taken_by_vote_not_by_a_mean():
+    centre = 1e-9
+    instants = centre + np.r_[4 * np.arange(9) + 1, [2, 6]] * agreement.UI
+    assert agreement.lane_lag(instants, 0.0, centre) == 1
+
+
+@pytest.mark.parametrize("instants", [[], [float("nan")], [[1e-9, 2e-9]]])
+def test_lane_lag_refuses_garbled_instants(instants):
+    with pytest.raises(ValueError):
+        agreement.lane_lag(instants, 0.0, 1e-9)
+
+
+def test_designed_bits_with_a_lag():
+    centre = 2e-9
+    instants = centre + (4 * np.arange(5) + 2 + 1) * agreement.UI
+    assert list(agreement.designed_bits(instants, 0.0, centre, 2, 1)) == [3, 7, 11, 15, 19]
+    assert agreement.decision_error(instants, 0.0, centre, 2, 1) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_a_wrong_sampler_still_reads_a_whole_ui_with_the_lag():
+    centre = 2e-9
+    instants = centre + (4 * np.arange(5) + 2 + 1) * agreement.UI
+    error = agreement.decision_error(instants, 0.0, centre, 1, 1)
+    assert abs(error) == pytest.approx(agreement.UI, rel=1e-9)
+
+
+@pytest.mark.parametrize("lag", [4, -1, True, 1.5])
+def test_designed_bits_refuse_a_bad_lag(lag):
+    with pytest.raises(ValueError):
+        agreement.designed_bits([1e-9], 0.0, 1e-9, 0, lag)
