@@ -48,8 +48,8 @@ and stands in the pending list.
      - blocking
      - Second-order tracking with half-code proportional steps, a frequency term
        and a decimation of 1 to 4.
-     - open: model rows track_phase and lock_failures, logic bench case at
-       200 ppm (the logic is not built yet)
+     - model rows track_phase and lock_failures at every corner, with the
+       latency that the RTL reports (5 words); logic bench case tracking_200_ppm
    * - R4
      - Stage 2's emitters sat above VDD, forward-biasing the pMOS switch wells,
        and stage 1's collector-emitter voltage reached 1.725 V.
@@ -73,15 +73,20 @@ and stands in the pending list.
      - blocking
      - The model takes the insertion delays from benches at the same corner with
        the lane's loads.
-     - lane row lane_phase_gap; its planted clkrx delay fault is not built yet
+     - lane row lane_phase_gap; the planted clkrx delay was dropped as its test
+       (finding L5), and the planted interpolator weight fault moves the model
+       row track_phase instead
    * - R7
      - With one code for data and edges, sweeping the data phase walked the loop
        back, so calibration measured loop dynamics.
      - major
      - Data interpolators take c + f and edge interpolators c, with f swept
        while the edges hold lock.
-     - open: logic bench calibration cases (the logic is not built yet); the
-       model prints the eye width at each CTLE code
+     - logic bench cases calibration_picks_inner_code and
+       data_offset_shows_errors (long channel at CTLE code 2, whose error-free
+       range of f is about 0.47 UI, because at code 5 it is about 0.72 UI and a
+       0.3 UI offset stays error-free); the model bench prints the eye width at
+       each CTLE code
    * - R8
      - Sharp 36 ps current steps interpolated through a 20 ps summing node gave
        0.16 to 0.36 UI INL.
@@ -133,9 +138,11 @@ the run or pending row that carries it.
        retiming, so a 15 to 16 step with w4 early by 200 ps holds a weight of 31
        for that time and throws a sampling edge by up to 15 codes.
      - major
-     - Open. The pi bench's skew transient (20 ps of bit skew) shows the size of
-       the effect on the cell, but no retiming latch beside each interpolator
-       is built yet, and the lane and the INL runs hold the codes static.
+     - Open. The pi bench's skewed code changes now land 40 ps after the output
+       edge, inside its sweep, and with 20 ps of bit skew the 15 to 16 carry
+       moves one output period by 2.71 steps at tt. No retiming latch beside
+       each interpolator is built yet, and the lane and the INL runs hold the
+       codes static.
      - pending row ``pi_code_retiming``
    * - S2
      - With untrimmed amplifier offset a burst can start with the data samplers
@@ -143,36 +150,44 @@ the run or pending row that carries it.
        reads 1, the detector sees no transition and the sequencer times out on a
        good burst.
      - major
-     - Not built yet. The sequencer must count transitions in the edge word as
-       well, and step c by 16 codes when edges toggle but data don't. The
-       model's lock runs must include CTLE and LA offsets from mismatch runs.
-     - pending row ``burst_start_offset``
+     - Built. The sequencer counts transitions in the edge words as well, and
+       moves c by 16 codes once when the edge words show more transitions than
+       the data words over two words. The model's lock runs carry 17 mV of
+       input offset, three sigma of the CTLE and LA spread before the LA's
+       input devices were enlarged.
+     - logic bench case start_in_crossing_window (60 mVppd preamble, 5 mV
+       offset); model rows lock_failures at every corner
    * - S3
      - The lane carries one demux and one deserialiser cell, so the divided
        clocks are lightly loaded, and its full stream is in group B, which has
        200 ps more hold margin than group A.
      - major
-     - Partly handled. The deserialiser shifts on ck rising and loads its outputs
-       on ck falling once a word, and the logic reads them on wck rising. The
-       lane stands capacitors in for the slice's other clock loads, and no run
-       yet checks setup and hold for group A at every corner.
-     - pending row ``stream_group_timing``
+     - Built. The lane carries the slice's clock loads as real cells (a full
+       demux on every sampler, the deser and fifteen deser input stages), and
+       prints the setup and hold of both groups at the deser pins at every
+       corner. Group A's data first reached the deser 18 to 22 ps before the
+       shift edge, because group A and the clock converter share the
+       divide-by-two (doc/notes/lane-group-timing.md), so the converter now
+       takes the divide-by-two inverted.
+     - lane figures group_a_setup_ps, group_a_hold_ps, group_b_setup_ps and
+       group_b_hold_ps at every corner
    * - S4
      - The deserialiser outputs and the logic share one word-clock edge with no
        agreed timing, so at the fast corner some logic inputs can take the new
        word and others the old one.
      - major
-     - Not built yet. The deserialiser outputs change 1.00 to 1.03 ns after wck
-       rises (deser bench at ff), and the logic's flow must be constrained with
-       those minimum and maximum output delays at the matching corners.
+     - Not built yet. The deserialiser outputs change 1.497 to 1.544 ns after
+       wck rises, at every corner and both temperature ends (deser bench), and
+       the logic captures them on wck rising. The logic's flow must be
+       constrained with those minimum and maximum output delays.
      - pending row ``deser_logic_timing``
 
 3. Changes to the plan during design
 ====================================
 
-Two changes made while the cells were designed depart from the plan. Neither
-has had a review of its own yet, so both stand in the pending list under
-``plan_changes_review``.
+The changes below were made while the cells and the logic were designed and
+depart from the plan. None has had a review of its own yet, so all stand in
+the pending list under ``plan_changes_review``.
 
 .. list-table::
    :header-rows: 1
@@ -195,3 +210,181 @@ has had a review of its own yet, so both stand in the pending list under
        bias-dependent input load, which the divider note describes.
      - lane prints each stand-in load in fF; the pending row
        ``stream_group_timing``
+   * - The deserialiser's word register is four rising-edge flops with a
+       multiplexer in front, loading on the same ck edge as a shift, instead
+       of latches that load half a period after it. The clock pins lost their
+       rppd filter.
+     - At ss the word enable settled in 750 ps against 652 ps available, so the
+       latches loaded twice in one word (doc/notes/deser-word-load.md), and with
+       the real pin charge the filtered clocks stopped
+       (doc/notes/deser-clock-pin.md).
+     - deser bench rows deser_errors, deser_loads_low and deser_loads_high at
+       every corner and both temperature ends
+   * - The LA's first-stage input devices are eight separate npn13G2 instances
+       of Nx=1 each, and the second stage's four.
+     - The kit draws one area mismatch per instance whatever its Nx, so only
+       separate instances average the offset down
+       (doc/notes/la-input-offset.md).
+     - laff bench row laff_offset_3sigma at every corner
+   * - The CTLE's c2 switch is split into two halves with their wells on
+       opposite emitters.
+     - One well on one emitter made that emitter's load and the switch's body
+       effect depend on the signal's sign (doc/notes/ctle-edge-skew.md).
+     - ctle bench slicing_level_mv and edge_skew_ps, stress bench row
+       stress_lv (1.318 V at ff, 105 C, on xctle.xmc1)
+   * - Each divider clock pin reaches its bases through a 4 kohm rppd bypassed
+       by 150 fF, with 26 kohm to vss.
+     - The interpolator put the clock high level at the latch emitter node, and
+       its outputs float near 0.5 V at power-down
+       (doc/notes/divider-clock-level.md).
+     - stress bench row stress_vbc, divider bench at both temperature ends
+   * - The sequencer moves c by 16 codes once when the edge words show more
+       transitions than the data words over two words, not only when the data
+       do not toggle, and each search step votes on two words. Lock is declared
+       after six tracking decisions. The search and lock decision take 160 UI
+       more than the plan's 1,160 UI, and the worst lock takes 1,728 UI.
+     - Starts near the crossing on a wide eye passed the transition count and
+       searched the wrong way, and stale votes after the search carried c past
+       centre as the lock flag rose (doc/notes/logic-lock-margin.md).
+     - model rows lock_short, lock_long and lock_failures at every corner
+
+
+4. Findings on the first lane
+=============================
+
+The first transistor lane was reviewed after it landed, with one reading of
+the cells, one of the benches and measurements, and one set of measurements
+made independently from the lane's own waveforms. Each finding below gives
+its failing case, the fix and the run that covers it. L10 to L12 belong to
+the drawn interpolator and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``make build`` compared regenerated channels with the committed ones as
+       text, and 24 lines differ in the tenth digit on another machine.
+     - blocking
+     - The generator states its precision (10 significant digits) and the
+       check compares number by number within 1e-6 relative.
+     - unit tests: a 1e-9 change passes, a 1e-4 change fails; ``make build``
+   * - L2
+     - The D2 stream check tried every base and kept the best, so a wrong
+       sampler, output or slip scored no errors.
+     - blocking
+     - Every data sampler and D2's stream are judged against the bit sent at
+       their own decision instants, placed by the stream map and the demux
+       clock. One whole-UI latency, taken from D0, serves the whole lane, and
+       only the stream's word latency is free.
+     - unit tests in tests/test_lane.py and tests/test_agreement.py (a wrong
+       sampler, a wrong output, a slip and reversed positions count errors); on
+       the tt waveforms of a lane run a wrong sampler gave 7 errors, a wrong
+       output 5 and a one-UI slip 3
+   * - L3
+     - The lane read the deser words half a word from their changes, and at ss
+       the word latches loaded twice in one word because the word enable
+       settled too late.
+     - major
+     - The word register is four rising-edge flops with a multiplexer, loading
+       once a word on the same ck edge as a shift (section 3). The lane reads
+       q0 to q3 at the rising word-clock edge where the logic captures them
+       and prints setup and hold to it.
+     - deser bench rows deser_errors, deser_loads_low and deser_loads_high at
+       every corner and both temperature ends; the lane's word_setup_ns and
+       word_hold_ns at every corner
+   * - L4
+     - The eye gaps, phase gap and per-cell power lived in the lane bench with
+       no test.
+     - major
+     - The eye gaps and the phase gap are functions in fanburst/agreement.py,
+       and the per-cell power sum in fanburst/lane.py prices absent
+       converters as data converters.
+     - tests/test_agreement.py and tests/test_lane.py (known answers, the
+       denominator and the sign, garbled inputs)
+   * - L5
+     - The phase gap was folded modulo 1 UI, and the planned clkrx delay fault
+       is compensated by the characterisation.
+     - major
+     - The phase gap is judged unfolded against the designed latency. The
+       clkrx fault is dropped, and the planted interpolator weight fault
+       (pi_msb_weight) moves the model row track_phase.
+     - the one-UI slip case in tests/test_agreement.py; fault pi_msb_weight
+       on track_phase
+   * - L6
+     - Samplers, demux and divider sat on a ramped VCC while their drivers sat
+       on the full one, and the ff lane stopped.
+     - blocking at ff
+     - Every CML cell sits on the one VCC, started from the operating point at
+       60 % of VCC and ramped with the driver's common mode
+       (doc/notes/lane-ff-stop.md).
+     - lane rows at ff; stress bench power sequence on one VCC
+   * - L7
+     - The divide-by-two slave's clock transistor reached 0.435 V of
+       base-collector forward bias at ff.
+     - blocking
+     - Each divider clock pin reaches its bases through a level shift that
+       puts them about 0.2 V lower (section 3).
+     - stress_vbc at every corner and both temperature ends (0.394 V worst,
+       on the bias cell at ff, 105 C; 0.107 V worst on a divider clock
+       transistor)
+   * - L8
+     - No bench reached VCC 2.375 V at -5 C or 2.625 V at 105 C.
+     - major
+     - The stress, laff, divider, demux, c2c and deser benches also run at the
+       other end of the temperature range and print the worst of the two. The
+       crossed corners were run once outside CI.
+     - those benches at ss and ff; doc/crossed_corners.md (``make crossed``)
+   * - L9
+     - The stress bench loaded blocks with capacitors.
+     - major
+     - Four fixtures load each block with its real next stage, with the
+       deviations stated in doc/notes/stress-real-loads.md.
+     - stress rows at every corner
+   * - L10
+     - The bias cell serves 32 of the slice's 44 tails.
+     - major
+     - Open, with the drawn interpolator's neighbourhood.
+     - pending row ``bias_tails``
+   * - L11
+     - clkrx's resistor tail follows the bench's common mode.
+     - major
+     - Open, with the drawn interpolator's neighbourhood.
+     - pending row ``clkrx_tail``
+   * - L12
+     - The interpolator's code bits are not retimed, and a carry moves all 31
+       units.
+     - blocking in tracking
+     - Open, before the interpolator is drawn.
+     - pending row ``pi_code_retiming``
+   * - L13
+     - laff's 33 runs and the pi bench's 8 took 52 CPU minutes together.
+     - major
+     - laff uses smooth clocks and one transient, the pi bench runs its skewed
+       code changes inside its sweep. Neither reached its CPU target
+       (doc/notes/laff-cpu.md, doc/notes/pi-bench-cpu.md).
+     - each bench's printed cpu_s; pending row ``ci_cpu_minutes``
+   * - L14
+     - The LA's input offset had a one-sigma spread of up to 5.7 mV, because
+       the kit draws one mismatch per HBT instance.
+     - major (yield)
+     - The first stage's input devices are eight separate instances and the
+       second stage's four (section 3).
+     - laff_offset_3sigma: 6.85, 8.90 and 8.30 mV at tt, ss and ff (limit
+       10 mV), worse of both temperature ends
+   * - L15
+     - The CTLE output's best slicing level was +14.8 mV and falling edges
+       came 7 ps late at the samplers.
+     - major (margin)
+     - Almost all of it comes from the pattern (the pattern and its
+       complement flip both signs); the circuit's own part, from one CTLE
+       switch well on one emitter, was removed by splitting the switch. The
+       interpolator outputs' skew stays open with the drawn interpolator.
+     - ctle bench slicing_level_mv and edge_skew_ps; the lane's
+       sampler_input_level_mv and sampler_input_skew_ps; pending
+       row ``pi_output_skew``

@@ -19,4 +19,4 @@ The 1.25 GHz clock comes from the divide-by-two output through one c2c. Group A'
 
 ## 3. Fix
 
-None yet, since the divider and the deserialiser are not part of the lane's own cells. Moving the group A demux clock or the clock converter's input to a phase a quarter of a 1.25 GHz period away from group A's data would centre both groups. The lane's stream check runs on group B only, so a slip in group A would not show as stream errors there.
+The clock converter now takes the divide-by-two inverted (div_oan on its plus input), so the 1.25 GHz clock rises about half its period after group A's data change and about 200 ps after group B's. In the tt lane run of 2026-12-21 on that wiring (`signoff sim signoff/fanburst.toml lane --corner tt`, measured again from its waveforms with the lane's final measurement code) group A had 423 ps of setup and 370 ps of hold, and group B 214 ps and 579 ps. Both groups keep more than 200 ps on either side.
