@@ -14,7 +14,8 @@ Alexander detector, at each boundary with a data transition:
 
 A higher interpolator code delays the sampling clock by 1/32 UI a code.
 
-Tracking, once per decimated decision dir = sign(sum of votes over D words):
+Tracking, once per decimated decision dir = sign(sum of votes over D words),
+with D = 1 for the first FAST_WORDS words of tracking:
 
     proportional = dir * HALF_CODE
     integral     = freq
@@ -22,9 +23,9 @@ Tracking, once per decimated decision dir = sign(sum of votes over D words):
     freq        += dir * integral_gain
     c            = phase >> FRACTION
 
-The sequencer reports lock after lock_words decisions of tracking. Register
-writes through write() are taken at the next edge, as the RTL's port takes
-them.
+The sequencer reports lock after lock_words decisions at D that follow the
+FAST_WORDS words. Register writes through write() are taken at the next
+edge, as the RTL's port takes them.
 """
 from collections import deque
 
@@ -41,6 +42,7 @@ CHANNELS      = 16
 SWEEP_POINTS  = 32
 SEARCH_FIRST  = 8
 SEARCH_VOTES  = 2
+FAST_WORDS    = 10
 SHIFT_CODES   = 16
 ERROR_LIMIT   = 65535
 SYNC_LOSS     = 16
@@ -60,7 +62,7 @@ FIELDS = {
     "timeout":       (0x03, 0, 10, 24),
     "detect_min":    (0x04, 0, 7, 32),
     "settle":        (0x05, 0, 4, 7),
-    "lock_words":    (0x06, 0, 6, 6),
+    "lock_words":    (0x06, 0, 6, 3),
     "integral_gain": (0x07, 0, 4, 12),
     "override_code": (0x08, 0, 7, 0),
     "f":             (0x09, 0, 7, 0),
@@ -234,6 +236,7 @@ class Loop:
         self.vote_sum = 0
         self.decimated = 0
         self.lock_count = 0
+        self.fast_count = 0
         self.locked = 0
         self.timed_out = 0
         self.cal_failed = 0
@@ -422,11 +425,12 @@ class Loop:
         self.search_votes = 0
         self.wait = reg.settle
         if self.step_size == 1:
-            # No wait here, so that tracking takes up drift at once. Votes of
-            # the code before are still in flight and carry the phase past the
-            # lock point, so lock_words must outlast the latency.
+            # No wait here, so that tracking takes up drift at once. Votes in
+            # flight from the code before and from the fast words carry the
+            # phase past the lock point, so the lock_words decisions at the
+            # set decimation must outlast the latency.
             self.state, self.wait = TRACK, 0
-            self.vote_sum = self.decimated = self.lock_count = 0
+            self.vote_sum = self.decimated = self.lock_count = self.fast_count = 0
             self.freq = 0
         else:
             self.step_size >>= 1
@@ -436,9 +440,15 @@ class Loop:
             self.wait -= 1
             return
 
+        # The first FAST_WORDS words decide every word, to catch up the
+        # drift that builds up during the search before lock.
+        fast = self.state == TRACK and not self.locked and self.fast_count < FAST_WORDS
+        if fast:
+            self.fast_count += 1
+
         # loop filter
         total = self.vote_sum + votes
-        if self.decimated + 1 == reg.decimation:
+        if fast or self.decimated + 1 == reg.decimation:
             direction = sign(total)
             proportional = direction * HALF_CODE
             integral = self.freq
@@ -456,7 +466,7 @@ class Loop:
             self._sweep(reg)
         elif not self.locked:
             if self.lock_count < reg.lock_words:
-                self.lock_count += decided
+                self.lock_count += int(decided and not fast)
             elif self.cal_active:
                 self.state, self.cal_point, self.cal_wait = SWEEP, 0, reg.settle
                 self.cal_count = self.cal_error = self.run = self.best_run = 0

@@ -29,6 +29,7 @@ module burst_sequencer
   input  logic [6:0]        c,
   input  logic              decision,
   output logic              track,
+  output logic              fast,
   output logic              load,
   output logic [6:0]        load_c,
   output logic              clear,
@@ -57,6 +58,7 @@ module burst_sequencer
   logic [5:0] edge_sum;
   logic       shifted;
   logic [5:0] lock_count;
+  logic [3:0] fast_count;
   logic [2:0] cal_code;
   logic [3:0] cal_wait;
   logic [3:0] cal_count;
@@ -75,6 +77,7 @@ module burst_sequencer
   logic [5:0] n_edge_sum;
   logic       n_shifted;
   logic [5:0] n_lock_count;
+  logic [3:0] n_fast_count;
   logic       n_locked;
   logic       n_timed_out;
   logic       n_cal_failed;
@@ -108,6 +111,7 @@ module burst_sequencer
     n_edge_sum   = edge_sum;
     n_shifted    = shifted;
     n_lock_count = lock_count;
+    n_fast_count = fast_count;
     n_locked     = locked;
     n_timed_out  = timed_out;
     n_cal_failed = cal_failed;
@@ -124,6 +128,7 @@ module burst_sequencer
     n_best_code  = best_code;
     n_cal_result = cal_result;
     track        = 1'b0;
+    fast         = 1'b0;
     load         = 1'b0;
     load_c       = c;
     clear        = 1'b0;
@@ -204,12 +209,14 @@ module burst_sequencer
             n_wait_count   = settle;
             if (step_size == 4'd1) begin
               // No wait here, so that tracking takes up drift at once. Votes
-              // of the code before are still in flight and carry the phase
-              // past the lock point, so lock_words must outlast the latency.
+              // in flight from the code before and from the fast words carry
+              // the phase past the lock point, so the lock_words decisions
+              // at the set decimation must outlast the latency.
               n_wait_count = '0;
               n_state      = TRACK;
               clear        = 1'b1;
               n_lock_count = '0;
+              n_fast_count = '0;
             end else begin
               n_step_size = step_size >> 1;
             end
@@ -222,6 +229,13 @@ module burst_sequencer
             n_wait_count = wait_count - 4'd1;
           end else begin
             track = 1'b1;
+
+            // The first FAST_WORDS words decide every word, to catch up
+            // the drift that builds up during the search before lock.
+            fast = state == TRACK && !locked && fast_count < 4'(FAST_WORDS);
+            if (fast)
+              n_fast_count = fast_count + 4'd1;
+
             if (state == SWEEP) begin
               if (cal_wait != '0) begin
                 n_cal_wait = cal_wait - 4'd1;
@@ -271,7 +285,7 @@ module burst_sequencer
               end
             end else if (!locked) begin
               if (lock_count < lock_words) begin
-                n_lock_count = lock_count + 6'(decision);
+                n_lock_count = lock_count + 6'(decision && !fast);
               end else if (cal_active) begin
                 n_state     = SWEEP;
                 n_cal_point = '0;
@@ -306,6 +320,7 @@ module burst_sequencer
       edge_sum   <= '0;
       shifted    <= 1'b0;
       lock_count <= '0;
+      fast_count <= '0;
       locked     <= 1'b0;
       timed_out  <= 1'b0;
       cal_failed <= 1'b0;
@@ -331,6 +346,7 @@ module burst_sequencer
       edge_sum   <= n_edge_sum;
       shifted    <= n_shifted;
       lock_count <= n_lock_count;
+      fast_count <= n_fast_count;
       locked     <= n_locked;
       timed_out  <= n_timed_out;
       cal_failed <= n_cal_failed;

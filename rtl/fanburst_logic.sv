@@ -71,6 +71,7 @@ module fanburst_logic
   logic [2:0]         channel_ctle;
 
   logic               track;
+  logic               fast;
   logic               load;
   logic [6:0]         load_c;
   logic               clear;
@@ -130,13 +131,13 @@ module fanburst_logic
     .calibrate, .timeout, .detect_min, .settle, .lock_words, .cal_width,
     .cal_words, .channel_ctle,
     .votes, .data_count, .edge_count, .word_errors, .checked,
-    .c, .decision, .track, .load, .load_c, .clear,
+    .c, .decision, .track, .fast, .load, .load_c, .clear,
     .state, .locked, .timed_out, .cal_failed, .cal_active, .cal_point,
     .ctle(ctle_code), .cal_result, .table_write, .table_code
   );
 
   loop_filter u_loop_filter (
-    .clock, .reset, .track, .votes, .decimation, .integral_gain,
+    .clock, .reset, .track, .fast, .votes, .decimation, .integral_gain,
     .load, .load_c, .clear, .c, .freq, .decision
   );
 

@@ -11,6 +11,7 @@ package fanburst_pkg;
   localparam int FREQ_LIMIT   = 2047;
   localparam int SEARCH_FIRST = 8;
   localparam int SEARCH_VOTES = 2;
+  localparam int FAST_WORDS   = 10;
   localparam int SHIFT_CODES  = 16;
   localparam int SYNC_LOSS    = 16;
 

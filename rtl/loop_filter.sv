@@ -7,6 +7,7 @@ module loop_filter
   input  logic              clock,
   input  logic              reset,
   input  logic              track,
+  input  logic              fast,
   input  logic signed [6:0] votes,
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
@@ -29,7 +30,7 @@ module loop_filter
   logic signed [12:0]    freq_next;
 
   assign c        = phase[PHASE_BITS-1:FRACTION];
-  assign decision = track && (3'(decimated) + 3'd1 == decimation);
+  assign decision = track && (fast || 3'(decimated) + 3'd1 == decimation);
 
   always_comb begin
     total        = vote_sum + 9'(votes);

@@ -64,7 +64,7 @@ module register_block
       timeout       <= 10'd24;
       detect_min    <= 7'd32;
       settle        <= 4'd7;
-      lock_words    <= 6'd6;
+      lock_words    <= 6'd3;
       integral_gain <= 4'd12;
       override_code <= 7'd0;
       f             <= 7'd0;

@@ -99,9 +99,34 @@ def test_proportional_and_integral_terms():
     assert machine.freq == 10
 
 
+def test_fast_words_decide_every_word():
+    machine = loop.Loop({"settle": 2, "decimation": 2, "integral_gain": 0})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    phase = machine.phase
+    for word in range(loop.FAST_WORDS):
+        machine.step(PREAMBLE, EARLY)
+        assert machine.phase - phase == (word + 1) * loop.HALF_CODE
+    assert machine.lock_count == 0
+    machine.step(PREAMBLE, EARLY)
+    assert machine.phase - phase == loop.FAST_WORDS * loop.HALF_CODE
+
+
+def test_lock_after_fast_words_and_decisions():
+    machine = loop.Loop({"settle": 2, "decimation": 2, "lock_words": 3})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    words = 0
+    while not machine.locked:
+        machine.step(PREAMBLE, EARLY)
+        words += 1
+        assert words < 40
+    assert words == loop.FAST_WORDS + 3 * 2 + 1
+
+
 def test_decimation_sums_votes():
     machine = loop.Loop({"settle": 2, "decimation": 3, "integral_gain": 0})
     run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    for _ in range(loop.FAST_WORDS):
+        machine.step(PREAMBLE, EARLY)
     phase = machine.phase
     for _ in range(2):
         machine.step(PREAMBLE, EARLY)

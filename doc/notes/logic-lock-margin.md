@@ -50,3 +50,5 @@ The model bench runs with the adopted change are listed below. The stretch rows 
 The logic bench (`signoff sim signoff/fanburst.toml logic`, 2026-12-21) passes all 11 cases with the twin equal to the RTL, and its shared vectors now include words in which the data toggle less often than the edges. The planted interpolator weight fault still fails all 11 cases.
 
 The search reach depends on the interpolator's step spread. The timing budget allows 0.01 UI for it, and the ff table gives steps 12 to 22 % below nominal over codes 16 to 31 of every quadrant.
+
+The lock count has since changed again, to 10 fast words and 3 decisions (note "Acquisition at 200 ppm").
