@@ -6,7 +6,7 @@ CONFIG  := signoff/fanburst.toml
 CORNER  ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup build test channels plots eye lane lane-behav bench logic train crossed signoff check pending clean
+.PHONY: setup build test channels plots eye trace lane lane-behav bench logic train crossed signoff check pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -27,6 +27,11 @@ plots:
 eye:
 	$(PYTHON) -m fanburst.plots build/signoff/fanburst.sim.lane/spec/lane/$(CORNER) doc/lane_eye_$(CORNER).png \
 	    --title "CTLE output eye, $(CORNER), long channel (lane run)"
+
+# Training trace of one burst from the last model bench run at CORNER
+trace:
+	$(PYTHON) -m fanburst.plots --trace build/signoff/fanburst.sim.model/spec/model/$(CORNER)/characterisation_long.json \
+	    doc/training_trace.png --title "Training, long channel, $(CORNER) (model run)"
 
 # The committed channel subcircuits must agree with new fits, number by number.
 build:

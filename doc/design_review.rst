@@ -240,13 +240,18 @@ the pending list under ``plan_changes_review``.
      - stress bench row stress_vbc, divider bench at both temperature ends
    * - The sequencer moves c by 16 codes once when the edge words show more
        transitions than the data words over two words, not only when the data
-       do not toggle, and each search step votes on two words. Lock is declared
-       after six tracking decisions. The search and lock decision take 160 UI
-       more than the plan's 1,160 UI, and the worst lock takes 1,728 UI.
+       do not toggle, and each search step votes on two words. Tracking
+       starts with ten words at a decimation of 1, whatever the register
+       holds, and lock is declared three decisions later. Linear settling and
+       the lock decision take 544 UI against the plan's 260 UI, and the worst
+       lock takes 1,856 UI.
      - Starts near the crossing on a wide eye passed the transition count and
-       searched the wrong way, and stale votes after the search carried c past
-       centre as the lock flag rose (doc/notes/logic-lock-margin.md).
-     - model rows lock_short, lock_long and lock_failures at every corner
+       searched the wrong way, stale votes after the search carried c past
+       centre as the lock flag rose (doc/notes/logic-lock-margin.md), and at
+       200 ppm the lock flag rose while the phase still lagged by 0.19 UI
+       (doc/notes/logic-acquisition-200ppm.md).
+     - model rows lock_short, lock_long, lock_failures and track_phase at
+       every corner
 
 
 4. Findings on the first lane
