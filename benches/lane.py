@@ -30,11 +30,10 @@ BEHAVIOURAL_DESER = "behavioural CMOS 1:4 deserialiser"
 # limit of ten Newton iterations a time point, and a limit of a hundred
 # carried it past. The limit only acts where ten do not converge. On the
 # logic's codes the ff lane has still lost its step in the CTLE and LA input
-# pairs at 3.9 to 4.3 ns on both of those, so two finer steps follow.
+# pairs at 3.9 to 4.3 ns on both of those, so a finer gear step follows.
 LADDER = [("method=trap itl4=100", 5e-12),
           ("method=gear itl4=100", 10e-12),
-          ("method=gear itl4=100", 4e-12),
-          ("method=trap itl4=100", 2e-12)]
+          ("method=gear itl4=100", 4e-12)]
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
