@@ -6,7 +6,7 @@ The lane at ff (`signoff sim signoff/fanburst.toml lane --corner ff`, 2026-12-21
 
 ## 2. Cause
 
-Not found. The stops fall where the first edges of the preamble reach the front end, in the CTLE's and LA's input pairs, and neither the CTLE code nor the clock converter's wiring moves them. The last ff lane that ran through (2026-12-21, 01:08, CTLE code 5, c = 65, 0 errors in 143 bits) ran on the CTLE before its emitter capacitors were enlarged for the slow HBT with fast passives (doc/notes/crossed-ctle-slow_rcfast.md), so that change is the first suspect. A run of the same deck on the earlier capacitors was started and is recorded below if it ended in time.
+Not found. The stops fall where the first edges of the preamble reach the front end, in the CTLE's and LA's input pairs, and neither the CTLE code nor the clock converter's wiring moves them. The last ff lane that ran through (2026-12-21, 01:08, CTLE code 5, c = 65, 0 errors in 143 bits) ran on the CTLE before its emitter capacitors were enlarged for the slow HBT with fast passives (doc/notes/crossed-ctle-slow_rcfast.md), but the same deck cut to 9 ns on the earlier capacitors stopped too, at 4.66 ns in xctle.xq1, so that change is not the cause. Among what differs from the run that ended, the interpolator codes (c = 3 against 65) were not tried.
 
 ## 3. Fix
 
