@@ -4,15 +4,7 @@
 import numpy as np
 
 from fanburst import capture
-
-
-def _times(name, values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} must be a list of finite times")
-    if np.any(np.diff(values) <= 0):
-        raise ValueError(f"{name} times must rise strictly")
-    return values
+from fanburst.capture import _times
 
 
 def merged_changes(*outputs):
