@@ -21,6 +21,7 @@ CLOCK_EDGE   = 25e-12
 CLOCK_SOURCE = 800           # ohm per side, a divider latch load
 CLOCK_START  = 1.5e-9
 RAMP         = 1.0e-9
+RAMP_POINT   = 50e-12        # supply ramp breakpoints up to the clock start
 SETTLE       = 6             # clock periods left out at the start
 BITS_FULL    = 136
 BITS_SWEEP   = 32
@@ -37,10 +38,18 @@ RESOLUTION   = 7e-12
 # ----------------------------------------------------------------------------
 # Integration
 # ----------------------------------------------------------------------------
-# The HBT model now and then stops a run with a timestep too small, near a
-# fast edge. Such a run is repeated with tighter settings, and the bench
-# prints how many repeats were needed.
-SETTINGS = [{"<options>": ".options method=gear",             "<step>": "10p"},
+# The PULSE and PWL corners are breakpoints, so every clock and data edge is
+# stepped finely whatever the largest step. Between edges the circuit sits
+# still, and a 20 ps largest step there saves about 30% of the Newton
+# iterations and moves no crossing after the settling time by more than 0.3 ps.
+# At 40 ps the follower stalls at clock edges at ff and 105 C.
+# The clock follower now and then stops a run with a timestep too small just
+# after a rising clock edge, mostly on a probe next to the capture window
+# edge. Such a run is repeated with a tighter reltol and then with finer
+# steps, and the bench prints how many repeats were needed.
+SETTINGS = [{"<options>": ".options method=gear",             "<step>": "20p"},
+            {"<options>": ".options method=gear reltol=1e-4", "<step>": "20p"},
+            {"<options>": ".options method=gear",             "<step>": "10p"},
             {"<options>": ".options method=trap reltol=1e-4", "<step>": "5p"},
             {"<options>": ".options method=gear reltol=1e-4", "<step>": "2p"}]
 retries = 0
@@ -68,6 +77,16 @@ def data_pwl(bits, offset, high, low):
     return " ".join(f"{time * 1e12:.2f}p {value:.4f}" for time, value in points)
 
 
+def supply_ramp(supply):
+    """PWL points of a linear ramp from zero to a supply parameter, with a
+    point every RAMP_POINT up to the clock start."""
+    points = []
+    for index in range(int(round(CLOCK_START / RAMP_POINT)) + 1):
+        time = index * RAMP_POINT
+        points.append(f"{time * 1e12:.1f}p {{{supply}*{min(time / RAMP, 1.0):.4f}}}")
+    return " ".join(points)
+
+
 def deck(bits, offset):
     stop = CLOCK_START + (len(bits) + 2) * BIT
     plus = data_pwl(bits, offset, 0.0, -DATA_SWING)
@@ -77,10 +96,11 @@ def deck(bits, offset):
 * Supplies and references
 * ----------------------------------------------------------------------------
 * Supplies ramp up from zero because the operating point of many bistable
-* latches at full supply fails dynamic gmin stepping.
-Vcc    vcc    0      PWL(0 0 {RAMP} {{vcc}})
-Vdut   vdut   0      PWL(0 0 {RAMP} {{vcc}})
-Vdd    vdd    0      PWL(0 0 {RAMP} {{vdd}})
+* latches at full supply fails dynamic gmin stepping. Each ramp point is a
+* breakpoint, so the power-up is stepped finely.
+Vcc    vcc    0      PWL({supply_ramp("vcc")})
+Vdut   vdut   0      PWL({supply_ramp("vcc")})
+Vdd    vdd    0      PWL({supply_ramp("vdd")})
 Iref   vdut   ib     50u
 Iref0  vcc    ib0    50u
 Iref1  vcc    ib1    50u

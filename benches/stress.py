@@ -220,15 +220,21 @@ def fixture_stream(deck):
 
 
 # Name: cells needed, build, whether the operating point is found by a
-# transient with the inputs held. Gmin and source stepping fail on the many
-# latches of the clock fixture at some corners, while the bias fixture
-# needs them.
+# transient with the inputs held, matrix solver and largest step of the
+# power sequence. Gmin and source stepping fail on the many latches of the
+# clock fixture at some corners, while the bias fixture needs them.
+# KLU gives the HBT fixtures the same waveforms at a third of the factor
+# time. The stream fixture keeps the default solver, because its deser
+# latches settle on the other side under KLU, both at the operating point
+# and at power-up. Its power sequence runs at 5 ns, because at 10 ns it
+# stops in the clock converters while vcc is absent, and it reads the
+# deser's peak at the converters' first edge 16 mV low at ff.
 FIXTURES = {
-    "bias":   (["bias"], fixture_bias, False),
-    "front":  (["rx_term", "ctle", "la", "sampler"], fixture_front, False),
+    "bias":   (["bias"], fixture_bias, False, "klu", POWER_STEP),
+    "front":  (["rx_term", "ctle", "la", "sampler"], fixture_front, False, "klu", POWER_STEP),
     "clock":  (["clkrx", "pi", "sampler", "demux_in", "divider", "demux", "c2c"],
-               fixture_clock, True),
-    "stream": (["c2c", "deser", "wclk"], fixture_stream, False),
+               fixture_clock, True, "klu", POWER_STEP),
+    "stream": (["c2c", "deser", "wclk"], fixture_stream, False, "sparse", POWER_STEP / 2),
 }
 
 
@@ -236,13 +242,14 @@ FIXTURES = {
 # Runs
 # ----------------------------------------------------------------------------
 
-def simulate(name, build, cells_text, power, temp, settle=False, method="trap", slow=1):
+def simulate(name, build, cells_text, power, temp, settle=False, solver="sparse",
+             power_step=POWER_STEP, method="trap", slow=1):
     subckts, _ = stress.parse(cells_text)
     deck = Fixture(power, subckts)
     stop, measured = build(deck)
     if power:
         deck.add(f"Vcc vcc 0 {VCC_SEQUENCE}", f"Vdd vdd 0 {VDD_SEQUENCE}")
-        step, stop = POWER_STEP / slow, POWER_STOP
+        step, stop = power_step / slow, POWER_STOP
     else:
         deck.add("Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}")
         step = STEADY_STEP / slow
@@ -256,7 +263,7 @@ def simulate(name, build, cells_text, power, temp, settle=False, method="trap", 
     # node.
     body = [top]
     body += [".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks]
-    body += [f".option method={method} reltol={RELTOL:g}", ".control"]
+    body += [f".option {solver} method={method} reltol={RELTOL:g}", ".control"]
     body += [SETTLE] if settle and not power else []
     body += [f"tran {step:.4g} {stop:.4g}{' uic' if power else ''}"]
     body += [f"wrdata part{index}.txt " + " ".join(f"v({node})" for node in chunk)
@@ -285,10 +292,12 @@ def simulate(name, build, cells_text, power, temp, settle=False, method="trap", 
 ATTEMPTS = [{"method": "trap"}, {"method": "trap", "slow": 2}, {"method": "gear", "slow": 2}]
 
 
-def run_fixture(name, build, cells_text, power, temp, settle=False):
+def run_fixture(name, build, cells_text, power, temp, settle=False, solver="sparse",
+                power_step=POWER_STEP):
     for attempt, settings in enumerate(ATTEMPTS):
         try:
-            return simulate(name, build, cells_text, power, temp, settle, **settings)
+            return simulate(name, build, cells_text, power, temp, settle, solver, power_step,
+                            **settings)
         except spice.SimulationError as error:
             if attempt == len(ATTEMPTS) - 1:
                 raise
@@ -320,7 +329,7 @@ def main():
     worst = {end: {} for end in ends}
     problems = [f"cell {cell} is not in the netlist" for cell in missing]
     for end in ends:
-        for name, (cells, build, settle) in FIXTURES.items():
+        for name, (cells, build, settle, solver, power_step) in FIXTURES.items():
             absent = [cell for cell in cells if cell in missing]
             if absent:
                 problems.append(f"fixture {name}: not run, {', '.join(absent)} missing")
@@ -328,7 +337,8 @@ def main():
             for power in (False, True):
                 begin = spice.cpu_seconds()
                 try:
-                    found = run_fixture(name, build, cells_text, power, end, settle)
+                    found = run_fixture(name, build, cells_text, power, end, settle, solver,
+                                        power_step)
                 except (spice.SimulationError, stress.NetlistError, KeyError, ValueError) as error:
                     problems.append(f"fixture {name} at {end:g} C: {error}")
                     break
