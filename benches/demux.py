@@ -171,8 +171,8 @@ def run_case(name, bits, offset, lag=None, temp=None):
 
     captures = clock_edges[clock_edges > CLOCK_START + SETTLE * 2 * BIT]
     lead, trail = capture.worst_margins(captures, data_edges)
-    settled = time > CLOCK_START + SETTLE * 2 * BIT
-    power = -1e3 * spice.corner()["vcc"] * float(np.mean(table["supply"][settled]))
+    settled = CLOCK_START + SETTLE * 2 * BIT
+    power = -1e3 * spice.corner()["vcc"] * wave.time_average(time, table["supply"], settled)
     return errors, compared, lag, lead, trail, power
 
 

@@ -62,3 +62,16 @@ def sample(time, value, instants, threshold=0.0):
 def levels_at(time, value, instants):
     time, value = _check(time, value)
     return np.interp(np.asarray(instants, dtype=float), time, value)
+
+
+def time_average(time, value, start=None):
+    """Mean of value over time from start on, weighted by the time steps
+    (trapezoidal), so a dense stretch of time points counts no more than a
+    sparse one."""
+    time, value = _check(time, value)
+    if start is not None:
+        keep = time >= start
+        time, value = time[keep], value[keep]
+    if time.size < 2 or not time[-1] > time[0]:
+        raise ValueError("no time span to average over")
+    return float(np.sum((value[1:] + value[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0]))

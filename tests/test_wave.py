@@ -49,3 +49,21 @@ def test_garbled_waveform_fails():
     time, value = square(0.5, cycles=1)
     with pytest.raises(ValueError):
         wave.duty_cycle(time[: len(time) // 2], value[: len(time) // 2])
+
+
+def test_time_average_weights_by_time_not_points():
+    # 1 for 1 ns on ten points, then 3 for 3 ns on two: 2.5 by time, 1.33 by points
+    time = np.r_[np.linspace(0, 1e-9, 10), 1.000001e-9, 4e-9]
+    value = np.r_[np.ones(10), 3.0, 3.0]
+    assert wave.time_average(time, value) == pytest.approx(2.5, rel=1e-4)
+    assert wave.time_average(time, value, start=1.0000005e-9) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("time, value, start", [
+    ([0.0, 1.0], [1.0, np.nan], None),
+    ([0.0, 1.0, 2.0], [1.0, 2.0], None),
+    ([0.0, 1.0, 2.0], [1.0, 2.0, 3.0], 5.0),
+])
+def test_time_average_refuses_garbled_input(time, value, start):
+    with pytest.raises(ValueError):
+        wave.time_average(time, value, start)
