@@ -23,6 +23,7 @@ PRBS_BITS    = 64
 CLOCK_CYCLES = 6
 SETTLE       = 2             # clock periods left out of the duty cycle
 BENCH_EDGE   = 50e-12
+ROUNDING     = 0.2           # corner rounding of the smooth data deck sources, in half swings
 
 # ----------------------------------------------------------------------------
 # Loads
@@ -38,6 +39,54 @@ DATA_WIRE    = 5e-15
 
 def cml_source(name, plus, minus, levels, period):
     return stimulus.cml_source(name, plus, minus, levels, period, EDGE, START, SWING, SOURCE)
+
+
+# ----------------------------------------------------------------------------
+# Smooth sources
+# ----------------------------------------------------------------------------
+# The data deck's sources are sums of rounded linear ramps rather than PWL
+# sources, because every PWL corner is a breakpoint that restarts the time
+# step, and the 364 corners of the data and deser clock set a quarter of the
+# run's time points.
+
+def rounded(x):
+    return (np.sqrt((x + 1) ** 2 + ROUNDING ** 2) - np.sqrt((x - 1) ** 2 + ROUNDING ** 2)) / 2
+
+
+def ramp_scale():
+    """Scale on the ramp argument that keeps the 10-90 % edge of a linear ramp."""
+    low, high = 1.0, 2.0
+    for _ in range(60):
+        scale = (low + high) / 2
+        low, high = (scale, high) if rounded(0.8 * scale) < 0.8 else (low, scale)
+    return scale
+
+
+def smooth_levels(levels, period, edge, start):
+    """Expression from 0 to 1 of a stream of 0/1 levels, with the crossings
+    and 10-90 % edges of stimulus.levels_pwl."""
+    if len(levels) == 0:
+        raise ValueError("no levels to drive")
+    scale = ramp_scale()
+    terms = [f"{levels[0]}"]
+    for index in range(1, len(levels)):
+        step = levels[index] - levels[index - 1]
+        if step:
+            centre = start + index * period + edge / 2
+            x = f"{scale / (edge / 2):.6e}*(time-{centre:.6e})"
+            terms.append(f"{step / 4:+g}*(2+sqrt(({x}+1)^2+{ROUNDING ** 2:g})"
+                         f"-sqrt(({x}-1)^2+{ROUNDING ** 2:g}))")
+    return "".join(terms)
+
+
+def smooth_cml_source(name, plus, minus, levels, period):
+    shape = smooth_levels(list(levels), period, EDGE, START)
+    return f"""
+B{name}p  {name}_sp vcc    V = {-SWING:g}+{SWING:g}*({shape})
+B{name}n  {name}_sn vcc    V = {-SWING:g}*({shape})
+R{name}p  {name}_sp {plus}  {SOURCE}
+R{name}n  {name}_sn {minus} {SOURCE}
+"""
 
 
 def supplies():
@@ -60,14 +109,14 @@ Ibias  vcdut  ibias  50u
 def data_deck(bits):
     stop = START + (len(bits) + 1) * BIT
     clock = [index % 2 for index in range(2 * len(bits) + 4)]
-    clock_points = stimulus.levels_pwl(clock, BIT / 2, BENCH_EDGE, START, "{vdd}", "0")
+    clock_shape = smooth_levels(clock, BIT / 2, BENCH_EDGE, START)
     return supplies() + f"""
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-{cml_source("d", "inp", "inn", bits, BIT)}
+{smooth_cml_source("d", "inp", "inn", bits, BIT)}
 * bench clock for the loading deser, rising mid-bit
-Vck    cks    0      PWL({clock_points})
+Bck    cks    0      V = {{vdd}}*({clock_shape})
 Rck    cks    ck     100
 
 * ----------------------------------------------------------------------------

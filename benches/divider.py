@@ -14,7 +14,8 @@ from fanburst import capture, spice, stress, wave  # noqa: E402
 # Stimulus
 # ----------------------------------------------------------------------------
 PERIOD      = 400e-12
-EDGE        = 25e-12
+EDGE        = 25e-12         # as a linear ramp, 20 ps 10-90 %
+ROUNDING    = 0.2            # corner rounding of the smooth clock, in half swings
 SWING       = 0.275
 SOURCE      = 200            # ohm per side into the follower
 START       = 1.5e-9
@@ -26,11 +27,15 @@ DEMUXES     = 4              # on each of ob and oc
 # ----------------------------------------------------------------------------
 # Integration
 # ----------------------------------------------------------------------------
-# The HBT model now and then stops a run with a timestep too small, near a
-# fast edge. Such a run is repeated with tighter settings, and the bench
-# prints how many repeats were needed.
-SETTINGS = [{"<options>": ".options method=gear",             "<step>": "10p"},
-            {"<options>": ".options method=trap reltol=1e-4", "<step>": "5p"},
+# Trapezoidal steps of 10 ps put the output crossings within 0.2 ps of a
+# 2 ps run, where Gear at 10 ps lags by 1 to 2 ps. Longer steps stop with a
+# timestep too small at the first clock edge or during the supply ramp. At ff
+# and 105 C a demux clock transistor stops the 10 ps run at its first clock
+# edge under either method, so a stopped run is repeated at 5 ps, and the
+# bench prints the count. The last setting runs without KLU in case an
+# operating point fails under it.
+SETTINGS = [{"<options>": ".options method=trap klu",         "<step>": "10p"},
+            {"<options>": ".options method=trap klu",         "<step>": "5p"},
             {"<options>": ".options method=gear reltol=1e-4", "<step>": "2p"}]
 retries = 0
 
@@ -40,6 +45,34 @@ def simulate(name, body, temp=None):
     folder, log, attempt = spice.run_first(name, body, SETTINGS, temp=temp)
     retries += attempt
     return folder, log
+
+
+def rounded(x):
+    return (np.sqrt((x + 1) ** 2 + ROUNDING ** 2) - np.sqrt((x - 1) ** 2 + ROUNDING ** 2)) / 2
+
+
+def ramp_gain():
+    """Gain on the sine that gives the clock a 10-90 % edge of 0.8 EDGE."""
+    low, high = 1.0, 100.0
+    for _ in range(60):
+        gain = (low + high) / 2
+        level = rounded(gain * np.sin(np.pi * 0.8 * EDGE / PERIOD)) / rounded(gain)
+        low, high = (gain, high) if level < 0.8 else (low, gain)
+    return gain
+
+
+def clock_shape(crossing):
+    """Clock from -1 to 1, rising through zero at crossing.
+
+    A clipped sine with rounded corners, so the edges are the linear ramps of
+    the PULSE source it replaces, and no corner is a breakpoint. It holds -1
+    until the trough before crossing.
+    """
+    gain = ramp_gain()
+    sine = (f"{gain:.6f}*sin({2 * np.pi / PERIOD:.6e}*"
+            f"max(time-{crossing:.6e},{-PERIOD / 4:.6e}))")
+    return (f"(sqrt(({sine}+1)^2+{ROUNDING ** 2:g})-sqrt(({sine}-1)^2+{ROUNDING ** 2:g}))"
+            f"/{2 * rounded(gain):.6f}")
 
 
 def deck():
@@ -52,6 +85,7 @@ def deck():
             loads.append(f"Xmux{name} dhi dlo {plus} {minus} "
                          f"q0p{name} q0n{name} q1p{name} q1n{name} ib{name} vcc 0 demux")
     load_lines = "\n".join(loads)
+    shape = clock_shape(START + EDGE / 2)
     return f"""
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -71,9 +105,9 @@ Vlo    dlo    vcc    -{SWING}
 * ----------------------------------------------------------------------------
 * These bench followers run without self-heating, and a square clock fed
 * straight into the divider through 50 ohm made runs stop with a timestep too
-* small.
-Vpp    spp    vcc    PULSE(0 -{SWING} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-Vpn    spn    vcc    PULSE(-{SWING} 0 {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+* small. The first edge starts at {START * 1e9:g} ns, as a PULSE source's would.
+Bpp    spp    vcc    V = {-SWING / 2:g} - {SWING / 2:g}*{shape}
+Bpn    spn    vcc    V = {-SWING / 2:g} + {SWING / 2:g}*{shape}
 Rpp    spp    fpp    {SOURCE}
 Rpn    spn    fpn    {SOURCE}
 XQpp   vcc    fpp    pip    0      npn13G2 Nx=4 selft=0
@@ -131,7 +165,7 @@ def measure(name, temp=None):
     delay = {output: float(np.median(capture.delays(trigger, edges[output])))
              for output, trigger in (("oa", ca_rise), ("ob", ca_rise), ("oc", cb_rise))}
     vcc = spice.corner()["vcc"]
-    power = -1e3 * vcc * float(np.mean(table["supply"][settled]))
+    power = -1e3 * vcc * wave.time_average(time, table["supply"], begin)
     levels = {output: capture.settled_levels(time, table[f"{output}p"],
                                              edges[output][edges[output] > begin])
               for output in ("oa", "ob", "oc")}
