@@ -14,14 +14,13 @@ from fanburst import interpolator, spice, wave  # noqa: E402
 # Stimulus
 # ----------------------------------------------------------------------------
 PERIOD        = interpolator.PERIOD
-CLOCK_EDGE    = 20e-12
+CLOCK_EDGE    = 20e-12       # as a linear ramp, 16 ps 10-90 %
 CLOCK_OPEN    = 0.8          # V per side behind 50 ohm
 CLOCK_START   = 0.2e-9
 RAMP          = 1e-9         # latch supplies
-TSTEP         = "5p"
-CODE_EDGE     = 20e-12
+CODE_EDGE     = 20e-12       # as a linear ramp
 CODE_SOURCE   = 100          # ohm, a CMOS output
-SETTLE        = 6            # periods at code 0 before the sweep
+SETTLE        = 13           # periods at code 0 before the sweep
 DELAY_GUESS   = 100e-12      # bench phase to output, for placing the code changes
 DELAY_SPAN    = 80e-12       # largest allowed miss of that guess
 LEAD          = 150e-12      # code change ahead of the previous code's edge
@@ -29,11 +28,22 @@ CODE_SKEW     = 20e-12
 SKEW_CASES    = (16, 32, 64, 96, 0)
 SKEW_HOLD     = 5
 
+# The step divides the period, so the time points fall on the same places in
+# every period. A 6 ps step moves single codes by up to 1 ps against a 2.5 ps
+# run, and 7 ps and longer steps stop with a timestep too small.
+TSTEP         = "5p"
+
+# The bench phases are PULSE sources for the first GUARD periods only, because
+# every PULSE corner is a breakpoint that restarts the time step. Smooth phases
+# from the start stopped some runs with a timestep too small at a bench phase
+# edge before 4.4 ns. SETTLE holds code 0 past the guard, so every code is
+# measured on the even grid.
+GUARD         = 11
+
 # Each skewed change lands at the same place in the output period, because
 # the move it causes depends on that place (at tt, 15 to 16 moves one period
 # by 0.7 steps with the change 10 ps before the edge and 2.7 steps 40 ps after).
 CHANGE_AFTER  = 40e-12
-PINS          = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
 
 # s1 and w4 lead the other bits, so 15 to 16 passes through 31 and both
 # double quadrant steps pass through the wrong I sign
@@ -45,28 +55,40 @@ LATE_PINS     = {"s0", "w0", "w1", "w2", "w3"}
 # ----------------------------------------------------------------------------
 
 def phase_source(name, degrees):
-    start = CLOCK_START + degrees / 360 * PERIOD - CLOCK_EDGE / 2
+    # After GUARD pulses each phase goes on as a tanh of a sine with the same
+    # crossings and 10-90 % edge, which sets no breakpoints. The smooth part
+    # starts at a trough, where both parts sit low with no slope.
+    rising = CLOCK_START + degrees / 360 * PERIOD
+    handover = rising + GUARD * PERIOD - PERIOD / 4
+    sharpness = interpolator.sharpness(0.8 * CLOCK_EDGE)
+    shape = (f"tanh({sharpness:.6f}*sin({2 * np.pi / PERIOD:.6e}*(time-{rising:.6e})))"
+             f"/tanh({sharpness:.6f})")
+    smooth = f"(time < {handover:.6e} ? 0 : {CLOCK_OPEN / 2:g}*({shape}+1))"
     width = PERIOD / 2 - CLOCK_EDGE
-    timing = f"{start:.6g} {CLOCK_EDGE} {CLOCK_EDGE} {width:.6g} {PERIOD}"
-    return (f"V{name}p s{name}p vcc PULSE({-CLOCK_OPEN} 0 {timing})\n"
-            f"V{name}n s{name}n vcc PULSE(0 {-CLOCK_OPEN} {timing})\n"
+    timing = f"{rising - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE} {CLOCK_EDGE} {width:.6g} {PERIOD} {GUARD}"
+    return (f"V{name}p m{name}p vcc PULSE({-CLOCK_OPEN} 0 {timing})\n"
+            f"V{name}n m{name}n vcc PULSE(0 {-CLOCK_OPEN} {timing})\n"
+            f"B{name}p s{name}p m{name}p V = {smooth}\n"
+            f"B{name}n s{name}n m{name}n V = -{smooth}\n"
             f"R{name}p s{name}p c{name}p 50\n"
             f"R{name}n s{name}n c{name}n 50\n")
 
 
 def code_sources(changes):
+    # A sum of tanh steps, each centred where the 20 ps ramp crossed half way
+    # and with its 10-90 % edge, so the pins set no breakpoints either
+    width = 0.8 * CODE_EDGE / (2 * np.arctanh(0.8))
+    start = interpolator.switches(changes[0].code).bits
     lines = []
-    for pin in PINS:
-        level = interpolator.switches(changes[0].code).bits[pin]
-        points = [(0.0, level)]
-        for change in changes[1:]:
-            new = interpolator.switches(change.code).bits[pin]
-            if new != level:
-                edge = change.time + (CODE_SKEW if change.skewed and pin in LATE_PINS else 0.0)
-                points += [(edge, level), (edge + CODE_EDGE, new)]
-                level = new
-        text = " ".join(f"{t * 1e12:.3f}p {'{vdd}' if v else '0'}" for t, v in points)
-        lines.append(f"V{pin} d{pin} 0 PWL({text})\nR{pin} d{pin} {pin} {CODE_SOURCE}")
+    for pin, moves in interpolator.pin_edges(changes, CODE_SKEW, LATE_PINS).items():
+        terms = [f"{start[pin]}"]
+        level = start[pin]
+        for time, new in moves:
+            centre = time + CODE_EDGE / 2
+            terms.append(f"{(new - level) / 2:+g}*(1+tanh((time-{centre:.6e})/{width:.6e}))")
+            level = new
+        lines.append(f"B{pin} d{pin} 0 V = {{vdd}}*({''.join(terms)})\n"
+                     f"R{pin} d{pin} {pin} {CODE_SOURCE}")
     return "\n".join(lines)
 
 
@@ -114,6 +136,7 @@ Xsb    da db outn outp qbp qbn ibsb vlat 0 sampler
 Xdv    outn outp outp outn oap oan obp obn ocp ocn ibd vlat 0 divider
 
 .control
+save v(cip) v(cin) v(outp) v(outn) vpi#branch vdd#branch vrx#branch
 tran {TSTEP} {stop:.6g}
 wrdata pi.txt v(cip)-v(cin) v(outp)-v(outn) i(vpi) i(vdd) i(vrx)
 .endc

@@ -226,6 +226,33 @@ def sweep_plan(first, lead, settle, cases=(), case_after=40e-12, case_hold=5,
     return changes, windows, case_windows, stop
 
 
+def pin_edges(changes, skew=0.0, late=()):
+    """Start times and new levels of every code pin's moves, pin by pin.
+
+    A pin in late moves skew later than the others on a skewed change.
+    """
+    if skew < 0:
+        raise ValueError("skew must not be negative")
+    edges = {}
+    for pin in switches(changes[0].code).bits:
+        level = switches(changes[0].code).bits[pin]
+        moves = []
+        for change in changes[1:]:
+            new = switches(change.code).bits[pin]
+            if new != level:
+                moves.append((change.time + (skew if change.skewed and pin in late else 0.0), new))
+                level = new
+        edges[pin] = moves
+    return edges
+
+
+def sharpness(edge, period=PERIOD):
+    """k of a tanh(k sin(wt)) / tanh(k) clock whose 10-90 % edge takes edge seconds."""
+    if not 0 < edge < period / 4:
+        raise ValueError(f"edge {edge!r} s does not fit a quarter period")
+    return float(np.arctanh(0.8) / np.sin(np.pi * edge / period))
+
+
 def largest_move(edges, windows, count, period=PERIOD):
     """Largest change of one output period in each window, in steps of period/CODES.
 

@@ -238,3 +238,51 @@ def test_largest_move_missing_edges_fail():
     edges[3] = np.nan
     with pytest.raises(ValueError):
         pi.largest_move(edges, [(0, 9 * PERIOD)], 2)
+
+
+# ----------------------------------------------------------------------------
+# Code pin edges and clock shape
+# ----------------------------------------------------------------------------
+
+def test_pin_edges_known_moves():
+    changes = [pi.Change(0.0, 15, False), pi.Change(1e-9, 16, False), pi.Change(2e-9, 17, False)]
+    edges = pi.pin_edges(changes)
+    assert edges["w4"] == [(1e-9, 1)]
+    assert edges["w0"] == [(1e-9, 0), (2e-9, 1)]
+    assert edges["w1"] == [(1e-9, 0)]
+    assert edges["s0"] == [] and edges["s1"] == []
+
+
+def test_pin_edges_skew_only_late_pins_of_skewed_changes():
+    changes = [pi.Change(0.0, 15, False), pi.Change(1e-9, 16, True), pi.Change(2e-9, 17, False)]
+    edges = pi.pin_edges(changes, 20e-12, {"w0", "w1"})
+    assert edges["w4"] == [(1e-9, 1)]
+    assert edges["w1"] == [(1e-9 + 20e-12, 0)]
+    assert edges["w0"] == [(1e-9 + 20e-12, 0), (2e-9, 1)]
+
+
+def test_pin_edges_quadrant_moves_one_sign():
+    changes = [pi.Change(0.0, 31, False), pi.Change(1e-9, 32, False)]
+    edges = pi.pin_edges(changes)
+    assert edges["s0"] == [(1e-9, 1)]
+    assert all(edges[pin] == [] for pin in ("s1", "w0", "w1", "w2", "w3", "w4"))
+
+
+def test_pin_edges_rejects_negative_skew():
+    with pytest.raises(ValueError):
+        pi.pin_edges([pi.Change(0.0, 0, False)], -1e-12)
+
+
+def test_sharpness_gives_edge():
+    for edge in (16e-12, 40e-12):
+        k = pi.sharpness(edge)
+        time = np.linspace(0, PERIOD / 4, 200001)
+        clock = np.tanh(k * np.sin(2 * np.pi * time / PERIOD)) / np.tanh(k)
+        assert 2 * np.interp(0.8, clock, time) == pytest.approx(edge, rel=1e-4)
+    assert pi.sharpness(16e-12) > 2 * pi.sharpness(40e-12)
+
+
+@pytest.mark.parametrize("edge", [0.0, -1e-12, 100e-12])
+def test_sharpness_rejects_bad_edge(edge):
+    with pytest.raises(ValueError):
+        pi.sharpness(edge)

@@ -45,3 +45,5 @@ With the divider's clock level shift in place, signoff sim signoff/fanburst.toml
 | tt, mismatch sample 2 | 128 | 0.0516 | 1.761 | 94 |
 
 The remaining cost is set by the cell's device count and the 5 ps step that its npn13G2 devices need. The redrawn cell is the place to look again, for example at the number of decode devices per weight bit.
+
+The bench phases were later made smooth after a PULSE start, once a 2.5 ps reference run showed that the old phase table, not the smooth one, carried the larger error. The note PI bench: time grid and breakpoints records that comparison.
