@@ -24,6 +24,7 @@ CLOCK_EDGE  = 16e-12     # 10 to 90%
 AMPLITUDE   = 0.040      # Vppd at the LA input
 INPUT_DROP  = 0.4        # CTLE output level below vcc
 STEPS       = ("4p", "3p", "2p")   # largest step, then the retries
+SOLVERS     = {"klu": ".options klu", "sparse": "* sparse solver"}
 CLOCK_SWING = 0.275      # per side
 SOURCE_OHM  = 50
 FANOUT_WIRE = "190f"     # per side; with eight sampler inputs about 250 fF
@@ -93,7 +94,7 @@ def offset_deck():
     ])
 
 
-def deck(bits, eye_phase, stop, temp, step):
+def deck(bits, eye_phase, stop, temp, step, solver):
     half = AMPLITUDE / 4
     upper = [f"{INPUT_DROP - half if bit else INPUT_DROP + half:.4f}" for bit in bits]
     lower = [f"{INPUT_DROP + half if bit else INPUT_DROP - half:.4f}" for bit in bits]
@@ -149,16 +150,26 @@ def deck(bits, eye_phase, stop, temp, step):
 
     # Operating point guesses. Without them the self-heating HBT model sends
     # the first Newton pass to NaN and gmin stepping is reported as failed.
+    # The inner nodes of every cell are guessed too, because under KLU that
+    # NaN stops the operating point of some mismatch samples altogether.
     states = ["v(ib_la)=1.2", "v(dp)={vcc}", f"v(dn)={{vcc-{CLOCK_SWING}}}"]
+    states += [f"v(xla.{node})={{vcc-0.1}}" for node in ("ap", "an", "bp", "bn")]
+    states += ["v(xla.ea)={vcc-1.2}", "v(xla.eb)={vcc-0.95}", "v(xla.ec)={vcc-0.9}"]
     for name in samplers:
         states += [f"v(ib_s{name})=0.8", f"v(ib_m{name})=0.8",
                    f"v(q{name}p)={{vcc}}", f"v(q{name}n)={{vcc-{CLOCK_SWING}}}",
                    f"v(xs{name}.mp)={{vcc}}", f"v(xs{name}.mn)={{vcc-{CLOCK_SWING}}}"]
+        states += [f"v(xs{name}.{node})=0.73" for node in ("tm", "ts")]
+        states += [f"v(xs{name}.{node})={{vcc-0.8}}" for node in ("edm", "ehm", "eds", "ehs")]
+        states += [f"v(xm{name}.{node})={{vcc-0.14}}" for node in ("m1p", "m1n", "m3p", "m3n")]
+        states += [f"v(xm{name}.{node})={{vcc-0.95}}" for node in ("e1d", "e3d")]
+        states += [f"v(xm{name}.{node})=0.72" for node in ("t1", "t3")]
     lines += ["", ".nodeset " + " ".join(states)]
 
     vectors = ["v(dp)-v(dn)"] + [f"v(q{name}p)-v(q{name}n)" for name in ("d0", "d1", "d2", "d3")]
     lines += [
         "",
+        SOLVERS[solver],
         f".tran {step} {stop * 1e12:.1f}p",
         ".control",
         "run",
@@ -173,14 +184,33 @@ def deck(bits, eye_phase, stop, temp, step):
 # Runs
 # ----------------------------------------------------------------------------
 
+def operating_point_failed(name):
+    log = spice.work_dir() / name / f"{name}.log"
+    text = log.read_text().lower() if log.exists() else ""
+    return "operating point could not be simulated" in text or "initial timepoint" in text
+
+
 def simulate(name, build, counter, temp=None):
-    """Run a deck, again at a finer step each time the HBT model stalls it."""
-    for attempt, step in enumerate(STEPS):
+    """Run a deck, again at a finer step each time the HBT model stalls it.
+
+    KLU takes less than half the CPU time of Sparse here, with the same time
+    points. On some mismatch samples its operating point goes to NaN in the
+    first Newton pass, so such a deck is run again under Sparse at the same
+    step.
+    """
+    solver = "klu"
+    step_index = 0
+    while True:
         try:
-            return spice.run(name, build(step), temp=temp)
+            return spice.run(name, build(STEPS[step_index], solver), temp=temp)
         except spice.SimulationError:
-            if attempt == len(STEPS) - 1:
+            if solver == "klu" and operating_point_failed(name):
+                solver = "sparse"
+                counter["solver_changes"] += 1
+                continue
+            if step_index == len(STEPS) - 1:
                 raise
+            step_index += 1
             counter["retries"] += 1
 
 
@@ -197,8 +227,8 @@ def mismatch_sample():
 def eye_phase(suffix, temp, counter):
     """Eye centre at the LA output from a short 1010 run with a guessed phase."""
     stop = PROBE_BITS * UI
-    folder, _ = simulate(f"probe{suffix}", lambda step: deck(prbs.preamble(PROBE_BITS), UI / 2, stop,
-                                                             temp, step),
+    folder, _ = simulate(f"probe{suffix}", lambda step, solver: deck(prbs.preamble(PROBE_BITS), UI / 2,
+                                                                     stop, temp, step, solver),
                          counter, temp=temp)
     table = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
     return measure.eye_centre(table["time"], table["la"], 3 * UI, UI)
@@ -208,7 +238,7 @@ def prbs_run(suffix, temp, phase, counter):
     """Errors, bits, phase error, margin and supply current on PRBS7."""
     bits = np.concatenate([prbs.preamble(SETTLE_BITS), prbs.prbs7(PRBS_BITS)])
     stop = (bits.size + TAIL_BITS) * UI
-    folder, log = simulate(f"prbs{suffix}", lambda step: deck(bits, phase, stop, temp, step),
+    folder, log = simulate(f"prbs{suffix}", lambda step, solver: deck(bits, phase, stop, temp, step, solver),
                            counter, temp=temp)
     table = spice.load_table(folder / "laff.txt", ["la", "d0", "d1", "d2", "d3"])
     icc = spice.measures(log).get("icc")
@@ -239,7 +269,7 @@ def prbs_run(suffix, temp, phase, counter):
 def main():
     temp = spice.corner()["temp"]
     other = spice.other_end(temp)
-    counter = {"retries": 0}
+    counter = {"retries": 0, "solver_changes": 0}
 
     # Corner temperature
     offset = input_offset("", temp)
@@ -265,6 +295,7 @@ def main():
         figures = asymmetry.worst_of_ends(figures, at_other)
 
     figures["retries"] = counter["retries"]
+    figures["solver_changes"] = counter["solver_changes"]
     figures["cpu_s"] = round(spice.cpu_seconds(), 1)
     spice.report(figures)
 
