@@ -7,7 +7,7 @@ import numpy as np
 
 from fanburst import interpolator, spice, wave
 from fanburst.lane import (CLOCK_EDGE, DRIVER_CM, PAD_CAP, PERIOD, STARTED, UI,
-                           WIRE, LaneError, cap, clock_phase, pwl, supplies)
+                           WIRE, LaneError, cap, clock_phase, pwl_expression, supplies)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -34,6 +34,10 @@ CLOCK_LOW      = -1.18
 # turn when one fails.
 AIDS = ["rshunt=1e9", "rshunt=1e10", "rshunt=1e8"]
 
+# The plain Newton pass of an operating point fails on almost every deck
+# here before ngspice falls back to gmin stepping, so that pass is skipped.
+OP_START = "noopiter"
+
 # A first time step below about 10 ps has failed at the initial time point.
 TRAN_STEP = 10e-12
 
@@ -42,7 +46,7 @@ def simulate(name, body, includes=()):
     """spice.run with each convergence aid in turn; the last failure raises."""
     for attempt, aid in enumerate(AIDS):
         try:
-            return spice.run(name, f".options {aid}\n{body}", includes=includes)
+            return spice.run(name, f".options {aid} {OP_START}\n{body}", includes=includes)
         except spice.SimulationError:
             if attempt == len(AIDS) - 1:
                 raise
@@ -188,6 +192,26 @@ def front_end(loads, channel="channel_long", codes=range(8)):
 # Sampler decision instant
 # ----------------------------------------------------------------------------
 
+def sampler_clock(name, delay):
+    """Clock pair between CLOCK_LOW and CLOCK_HIGH, through 50 ohm a side.
+
+    The rising edge starts at delay and crosses half a CLOCK_EDGE later,
+    with the 10-90 time of a linear CLOCK_EDGE ramp. A tanh of a sine sets
+    no breakpoints, where the corners of a PULSE source restart the time
+    step.
+    """
+    crossing = delay + CLOCK_EDGE / 2
+    omega = 2 * np.pi / PERIOD
+    sharpness = 2 * np.arctanh(0.8) / (omega * 0.8 * CLOCK_EDGE)
+    shape = (f"tanh({sharpness:.6f}*sin({omega:.8e}*(time-{crossing:.6e})))"
+             f"/tanh({sharpness:.6f})")
+    half = (CLOCK_HIGH - CLOCK_LOW) / 2
+    return [f"B{name}p {name}p_s vcc V = {CLOCK_MID:g} + {half:g}*{shape}",
+            f"B{name}n {name}n_s vcc V = {CLOCK_MID:g} - {half:g}*{shape}",
+            f"R{name}p {name}p_s {name}p 50",
+            f"R{name}n {name}n_s {name}n 50"]
+
+
 def sampler_offset(la_input_v, samplers=8):
     """Decision instant of the sampler after its clock pins' zero crossing.
 
@@ -208,19 +232,15 @@ def sampler_offset(la_input_v, samplers=8):
         values += [swing[index - 1], swing[index]]
     below = la_input_v - spice.corner()["vcc"]
     bias = Bias()
-    body = [f"Vip inp_s vcc {pwl(times, [below + value for value in values])}",
-            f"Vin inn_s vcc {pwl(times, [below - value for value in values])}",
+    times, values = held(times, values)
+    body = [f"Bip inp_s vcc {pwl_expression(times, [below + value for value in values])}",
+            f"Bin inn_s vcc {pwl_expression(times, [below - value for value in values])}",
             "Rip inp_s inp 50", "Rin inn_s inn 50",
             f"Xla inp inn datap datan {bias.take()} vcc 0 la",
             *la_fanout(("datap", "datan"))]
     pairs = []
     for index in range(samplers):
-        timing = (f"{index * OFFSET_SPACING:.6g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} "
-                  f"{PERIOD / 2 - CLOCK_EDGE:.6g} {PERIOD:.6g}")
-        body += [f"Vck{index}p ck{index}p_s vcc PULSE({CLOCK_LOW} {CLOCK_HIGH} {timing})",
-                 f"Vck{index}n ck{index}n_s vcc PULSE({CLOCK_HIGH} {CLOCK_LOW} {timing})",
-                 f"Rck{index}p ck{index}p_s ck{index}p 50",
-                 f"Rck{index}n ck{index}n_s ck{index}n 50"]
+        body += sampler_clock(f"ck{index}", index * OFFSET_SPACING)
         pairs.append((f"ck{index}p", f"ck{index}n"))
     body += sampler_bank(bias, ("datap", "datan"), pairs)
     body += bias.lines()
@@ -314,15 +334,7 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
     for name, codes in schedules.items():
         for pin in pins:
             levels = [interpolator.switches(code).bits[pin] for code in codes]
-            times, values = [0.0], [levels[0]]
-            for index in range(1, count):
-                if levels[index] != levels[index - 1]:
-                    moment = changes[index]
-                    times += [moment, moment + CLOCK_EDGE]
-                    values += [levels[index - 1], levels[index]]
-            points = " ".join(f"{moment:.6g} {{vdd*{value}}}" for moment, value in zip(times, values))
-            body += [f"V{name}_{pin} {name}_{pin}_s 0 PWL({points})",
-                     f"R{name}_{pin} {name}_{pin}_s {name}_{pin} 100"]
+            body += code_pin(f"{name}_{pin}", levels, changes)
         body += [f"X{name} ck0p ck0n ck90p ck90n {name}p {name}n "
                  f"{' '.join(f'{name}_{pin}' for pin in pins)} {bias.take()} vcc vdd 0 pi",
                  cap(f"{name}p", f"{name}p", load), cap(f"{name}n", f"{name}n", load)]
@@ -348,6 +360,36 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
             measured[code] = (inside[-1] - phase0) % PERIOD
     codes = sorted(measured)
     return unwrap_codes(codes, [measured[code] for code in codes])
+
+
+def held(times, values):
+    """PWL corners with a last one a second later at the same level.
+
+    A B source's pwl() carries its last segment's slope on past the last
+    corner, so a run that ends after a ramp would see the level run away.
+    """
+    return [*times, times[-1] + 1.0], [*values, values[-1]]
+
+
+def code_pin(net, levels, changes):
+    """Code pin net through 100 ohm, at vdd times levels[i] from changes[i].
+
+    Each change is a CLOCK_EDGE ramp. The ramps are a B source's pwl() of
+    time, because the corners of a PWL source are breakpoints that restart
+    the time step.
+    """
+    times, values = [0.0], [levels[0]]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            times += [changes[index], changes[index] + CLOCK_EDGE]
+            values += [levels[index - 1], levels[index]]
+    if len(times) == 1:
+        source = f"V{net} {net}_s 0 {{vdd*{values[0]}}}"
+    else:
+        times, values = held(times, values)
+        points = ", ".join(f"{moment:.6g}, {value}" for moment, value in zip(times, values))
+        source = f"B{net} {net}_s 0 V = {{vdd}}*pwl(time, {points})"
+    return [source, f"R{net} {net}_s {net} 100"]
 
 
 def unwrap_codes(codes, delays, count=interpolator.CODES, period=PERIOD):
@@ -451,7 +493,7 @@ def pin_loads():
 # ----------------------------------------------------------------------------
 
 SHIFT_CODE    = 16           # mid-quadrant
-SHIFT_PERIODS = 6
+SHIFT_PERIODS = 2            # later edges move by under 0.03 ps a period
 SUPPLY_STEP   = 0.05
 VCC_NOMINAL   = 2.5
 
@@ -465,7 +507,7 @@ def simulate_at(name, body, temp=None):
     """simulate with the run moved to temp."""
     for attempt, aid in enumerate(DRIFT_AIDS):
         try:
-            return spice.run(name, f".options {aid}\n{body}", temp=temp)
+            return spice.run(name, f".options {aid} {OP_START}\n{body}", temp=temp)
         except spice.SimulationError:
             if attempt == len(DRIFT_AIDS) - 1:
                 raise

@@ -1,0 +1,90 @@
+# ============================================================================
+# tests/test_characterise.py : characterisation stimulus sources
+# ============================================================================
+import re
+
+import numpy as np
+import pytest
+
+from fanburst import characterise, wave
+from fanburst.characterise import CLOCK_EDGE, CLOCK_HIGH, CLOCK_LOW, PERIOD
+
+
+def source_value(line, time):
+    """Value of a B source line 'Bname plus minus V = expression' at time."""
+    expression = line.split(" V = ", 1)[1]
+    namespace = {"tanh": np.tanh, "sin": np.sin, "time": time}
+    return eval(expression, {"__builtins__": {}}, namespace)
+
+
+def clock_pair(delay):
+    lines = characterise.sampler_clock("ck", delay)
+    time = np.arange(0.0, 3 * PERIOD, 0.01e-12)
+    return time, source_value(lines[0], time), source_value(lines[1], time), lines
+
+
+# ----------------------------------------------------------------------------
+# Sampler clock
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delay", [0.0, 75e-12])
+def test_clock_crosses_as_the_ramp_did(delay):
+    time, plus, minus, _ = clock_pair(delay)
+    rising = wave.crossings(time, plus - minus, 0.0, +1)
+    falling = wave.crossings(time, plus - minus, 0.0, -1)
+    expected = delay + CLOCK_EDGE / 2 + PERIOD * np.arange(3)
+    assert rising[:3] == pytest.approx(expected, abs=0.05e-12)
+    assert falling[0] == pytest.approx(delay + CLOCK_EDGE / 2 + PERIOD / 2, abs=0.05e-12)
+
+
+def test_clock_levels_and_edge():
+    time, plus, minus, _ = clock_pair(0.0)
+    assert plus.max() == pytest.approx(CLOCK_HIGH, abs=1e-9)
+    assert plus.min() == pytest.approx(CLOCK_LOW, abs=1e-9)
+    assert minus.max() == pytest.approx(CLOCK_HIGH, abs=1e-9)
+
+    # 10-90 of the single-ended rising edge equals that of a linear ramp
+    swing = CLOCK_HIGH - CLOCK_LOW
+    window = time < PERIOD / 4
+    low = wave.crossings(time[window], plus[window], CLOCK_LOW + 0.1 * swing, +1)[0]
+    high = wave.crossings(time[window], plus[window], CLOCK_LOW + 0.9 * swing, +1)[0]
+    assert high - low == pytest.approx(0.8 * CLOCK_EDGE, abs=0.05e-12)
+
+
+def test_clock_sides_and_nets():
+    _, _, _, lines = clock_pair(0.0)
+    assert re.match(r"^Bckp ckp_s vcc V = ", lines[0])
+    assert re.match(r"^Bckn ckn_s vcc V = ", lines[1])
+    assert lines[2:] == ["Rckp ckp_s ckp 50", "Rckn ckn_s ckn 50"]
+
+
+# ----------------------------------------------------------------------------
+# Code pins
+# ----------------------------------------------------------------------------
+
+def pin_value(line, time, vdd=1.2):
+    expression = line.split(" V = ", 1)[1].replace("{vdd}", repr(vdd)).replace("pwl(time, ", "pwl(")
+
+    # ngspice's pwl() carries the end segments' slopes on beyond the corners
+    def pwl(*pairs):
+        corners, levels = np.array(pairs[0::2]), np.array(pairs[1::2])
+        value = np.interp(time, corners, levels)
+        slope = (levels[-1] - levels[-2]) / (corners[-1] - corners[-2])
+        return np.where(time > corners[-1], levels[-1] + slope * (time - corners[-1]), value)
+
+    return eval(expression, {"__builtins__": {}}, {"pwl": pwl})
+
+
+def test_code_pin_ramps_at_each_change():
+    changes = [2e-9, 3.6e-9, 5.2e-9, 6.8e-9]
+    lines = characterise.code_pin("pia_w0", [0, 1, 1, 0], changes)
+    assert lines[0].startswith("Bpia_w0 pia_w0_s 0 V = ")
+    assert lines[1] == "Rpia_w0 pia_w0_s pia_w0 100"
+    times = np.array([0.0, 3.6e-9, 3.6e-9 + CLOCK_EDGE / 2, 3.6e-9 + CLOCK_EDGE, 5.2e-9,
+                      6.8e-9 + CLOCK_EDGE, 9e-9, 20e-9])
+    assert pin_value(lines[0], times) == pytest.approx([0, 0, 0.6, 1.2, 1.2, 0, 0, 0], abs=1e-9)
+
+
+def test_code_pin_held_is_a_level():
+    lines = characterise.code_pin("pib_s1", [1, 1, 1], [2e-9, 3.6e-9, 5.2e-9])
+    assert lines == ["Vpib_s1 pib_s1_s 0 {vdd*1}", "Rpib_s1 pib_s1_s pib_s1 100"]
