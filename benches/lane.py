@@ -25,15 +25,17 @@ PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its
 READ_AFTER = 250e-12              # sampler output read after its clock edge
 BEHAVIOURAL_DESER = "behavioural CMOS 1:4 deserialiser"
 
-# Integration settings, tried in turn. At ff the lane lost its step on
-# ordinary data edges in the CTLE (5.36 ns and 10.36 ns) with ngspice's
-# limit of ten Newton iterations a time point, and a limit of a hundred
-# carried it past. The limit only acts where ten do not converge. On the
-# logic's codes the ff lane has still lost its step in the CTLE and LA input
-# pairs at 3.9 to 4.3 ns on both of those, so a finer gear step follows.
-LADDER = [("method=trap itl4=100", 5e-12),
-          ("method=gear itl4=100", 10e-12),
-          ("method=gear itl4=100", 4e-12)]
+# Transient settings, tried in turn: integration options, largest step and
+# whether the HBTs keep their self-heating. KLU takes a third less CPU than
+# the default solver at ss with the same figures. At ff (VCC 2.625 V)
+# ngspice-45's VBIC with self-heating loses Newton convergence a few
+# nanoseconds in, in the hottest devices (the CTLE and LA pairs, 7 to 14 K
+# above ambient), on every integration setting tried, and runs through with
+# selft=0, where the default solver needs fewer iterations than KLU. The
+# lane is then run again with self-heating off, and the bench says so. A
+# largest step of 10 ps loses the step at tt too.
+LADDER = [("method=trap itl4=100 klu", 5e-12, True),
+          ("method=trap itl4=100", 5e-12, False)]
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -159,7 +161,7 @@ def lane_deck(run, bits, ctle_code, codes, loads):
     bodies = ["\n".join([f".options rshunt=1e9 {setting}", deck.text(), *measures, ".control",
                           f"tran {characterise.TRAN_STEP:g} {run.stop:.6g} 0 {largest:g}",
                           f"wrdata lane.dat {' '.join(vectors)}", ".endc"])
-              for setting, largest in LADDER]
+              for setting, largest, _ in LADDER]
     return deck, bodies, [vector[2:-1] for vector in vectors]
 
 
@@ -167,13 +169,18 @@ def run_lane(bodies):
     """The lane transient with each setting of LADDER in turn.
 
     Each attempt has its own folder (lane, lane_1, ...), so the log of a
-    lost step is kept beside the run that followed it.
+    lost step is kept beside the run that followed it. An attempt without
+    self-heating runs on a copy of the cell netlist with selft=0.
     """
     channel_file = characterise.channel_file(f"channel_{CHANNEL}")
-    for attempt, body in enumerate(bodies):
+    for attempt, (body, (_, _, heating)) in enumerate(zip(bodies, LADDER)):
         name = "lane" if attempt == 0 else f"lane_{attempt}"
+        netlist = None
+        if not heating:
+            netlist = Path(spice.corner()["dir"]) / "cells_no_self_heating.spice"
+            netlist.write_text(lane.without_self_heating(Path(spice.corner()["netlist"]).read_text()))
         try:
-            folder, log = spice.run(name, body, includes=[channel_file])
+            folder, log = spice.run(name, body, includes=[channel_file], netlist=netlist)
             return folder, log, attempt
         except spice.SimulationError:
             if attempt == len(bodies) - 1:
@@ -339,6 +346,7 @@ def main(argv=None):
     deck, bodies, names = lane_deck(run, bits, ctle_code, codes, loads)
     folder, log, attempt = run_lane(bodies)
     figures["lane_attempt"] = attempt
+    figures["lane_self_heating"] = int(LADDER[attempt][2])
     figures["transient_cpu_s"] = spice.cpu_seconds() - figures["characterisation_cpu_s"]
     values = spice.measures(log)
     table = spice.load_table(folder / "lane.dat", names)

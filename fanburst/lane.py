@@ -349,6 +349,18 @@ def pwl(times, values):
     return f"PWL({pairs})"
 
 
+def pwl_expression(times, values):
+    """The same corners as a B source's pwl() of time, which sets no
+    breakpoints. A PWL source restarts the time step at every corner.
+
+    Past its last point pwl() carries on at the last segment's slope, so
+    a flat point a second later holds the last level.
+    """
+    times, values = [*times, times[-1] + 1.0], [*values, values[-1]]
+    pairs = ", ".join(f"{t:.6g}, {v:.6g}" for t, v in zip(times, values))
+    return f"V = pwl(time, {pairs})"
+
+
 def nrz_points(bits, level_high, level_low, edge=DRIVER_EDGE, start=0.0):
     """PWL corners of an NRZ pattern whose bit i starts at start + i UI."""
     levels = np.where(np.asarray(bits) > 0, level_high, level_low)
@@ -366,7 +378,7 @@ def driver(bits, plus="drvp", minus="drvn"):
     lines = [f"Vdrv_cm drv_cm 0 {DRIVER_CM}"]
     for side, sign in ((plus, 1), (minus, -1)):
         times, values = nrz_points(bits, sign * DRIVER_SWING / 4, -sign * DRIVER_SWING / 4)
-        lines += [f"Vs_{side} {side}_s drv_cm {pwl(times, values)}",
+        lines += [f"Bs_{side} {side}_s drv_cm {pwl_expression(times, values)}",
                   f"Rs_{side} {side}_s {side} 50",
                   f"Cs_{side} {side} 0 {PAD_CAP:.4g}"]
     return lines
@@ -376,16 +388,18 @@ def clock_phase(name, degrees, rail="vcc", period=PERIOD):
     """One bench phase pair at degrees, through 50 ohm per side.
 
     The levels hang from rail at a common mode 0.4 V below it. The plus
-    side's rising edge starts at degrees / 360 of a period, so its crossing
-    sits half an edge later.
+    side's rising edge starts at degrees / 360 of a period and crosses half
+    an edge later, with a 10-90 time of CLOCK_EDGE. The edges are a tanh of
+    a sine rather than PULSE corners, because each corner is a breakpoint
+    that restarts the time step.
     """
-    delay = degrees / 360.0 * period
-    high = -0.4 + CLOCK_SWING / 2
-    low = -0.4 - CLOCK_SWING / 2
-    width = period / 2 - CLOCK_EDGE
-    timing = f"{delay:.6g} {CLOCK_EDGE:.4g} {CLOCK_EDGE:.4g} {width:.6g} {period:.6g}"
-    return [f"V{name}p {name}p_s {rail} PULSE({low:g} {high:g} {timing})",
-            f"V{name}n {name}n_s {rail} PULSE({high:g} {low:g} {timing})",
+    crossing = degrees / 360.0 * period + CLOCK_EDGE / 2
+    omega = 2 * np.pi / period
+    sharpness = 2 * np.arctanh(0.8) / (omega * CLOCK_EDGE)
+    shape = (f"tanh({sharpness:.6f}*sin({omega:.8e}*(time-{crossing:.6e})))"
+             f"/tanh({sharpness:.6f})")
+    return [f"B{name}p {name}p_s {rail} V = -0.4 + {CLOCK_SWING / 2:g}*{shape}",
+            f"B{name}n {name}n_s {rail} V = -0.4 - {CLOCK_SWING / 2:g}*{shape}",
             f"R{name}p {name}p_s {name}p 50",
             f"R{name}n {name}n_s {name}n 50"]
 
@@ -445,6 +459,23 @@ def rail(cell, supply):
 # group must match at least one device, and each pin must reach one.
 DESER_INPUT = (("XRck", "XMck", "XCck"), ("XMsh0a", "XMsh0b"), ("XMwaa", "XMwab"))
 DESER_PINS  = ("d", "ck", "wck")
+
+
+def without_self_heating(netlist):
+    """The netlist with every npn13G2 instance's self-heating switched off
+    (the kit's selft instance parameter)."""
+    lines, count = [], 0
+    for line in netlist.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "Xx" and any(token.lower() == "npn13g2" for token in tokens):
+            if any(token.lower().startswith("selft=") for token in tokens):
+                raise LaneError(f"instance already sets selft: {line}")
+            code, mark, comment = line.partition("$")
+            line, count = code.rstrip() + " selft=0" + (f" {mark}{comment}" if mark else ""), count + 1
+        lines.append(line)
+    if count == 0:
+        raise LaneError("netlist has no npn13G2 instance")
+    return "\n".join(lines) + "\n"
 
 
 def input_stage(netlist, cell, name, groups, pins=(), copies=1):

@@ -74,11 +74,12 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(name, body, title=None, folder=None, includes=(), temp=None):
+def run(name, body, title=None, folder=None, includes=(), temp=None, netlist=None):
     """Run one deck built from the corner header, the cell netlist and body.
 
     With temp, a .temp line after the header moves the run to that
-    temperature (ngspice keeps the last .temp).
+    temperature (ngspice keeps the last .temp). netlist replaces the
+    corner's cell netlist.
 
     Returns the folder and the log text. A non-zero exit, an ngspice error
     line or a failed measure raises SimulationError, so the bench fails.
@@ -89,7 +90,7 @@ def run(name, body, title=None, folder=None, includes=(), temp=None):
     write_spiceinit(folder)
     lines = [title or f"fanburst {name}",
              f".include {ctx['header']}",
-             f".include {ctx['netlist']}"]
+             f".include {netlist or ctx['netlist']}"]
     if temp is not None:
         lines.append(f".temp {float(temp):g}")
     lines += [f".include {path}" for path in includes]

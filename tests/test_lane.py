@@ -381,9 +381,37 @@ def test_input_stage_refuses_a_missing_device_cell_or_pin(netlist, groups, pins)
 
 def test_driver_levels_and_edges():
     lines = lane.driver([1, 0, 0, 1])
-    plus = next(line for line in lines if line.startswith("Vs_drvp"))
+    plus = next(line for line in lines if line.startswith("Bs_drvp"))
     # 200 mV a side around the common mode, 25 ps edges at 100 ps and 300 ps
-    assert plus.endswith("PWL(0 0.2 1e-10 0.2 1.25e-10 -0.2 3e-10 -0.2 3.25e-10 0.2)")
+    assert plus.endswith("V = pwl(time, 0, 0.2, 1e-10, 0.2, 1.25e-10, -0.2, 3e-10, -0.2, 3.25e-10, 0.2, 1, 0.2)")
+    minus = next(line for line in lines if line.startswith("Bs_drvn"))
+    assert minus.endswith("V = pwl(time, 0, -0.2, 1e-10, -0.2, 1.25e-10, 0.2, 3e-10, 0.2, 3.25e-10, -0.2, 1, -0.2)")
+
+
+def clock_wave(line, time):
+    """Evaluate a clock_phase B source over time."""
+    expression = line.split("V = ", 1)[1]
+    return eval(expression, {"tanh": np.tanh, "sin": np.sin, "time": time})
+
+
+@pytest.mark.parametrize("degrees", [0, 45, 135])
+def test_clock_phase_crossing_and_edge(degrees):
+    plus, minus, *_ = lane.clock_phase("ph", degrees)
+    time = np.arange(0, 2 * lane.PERIOD, 0.01e-12)
+    high, low = clock_wave(plus, time), clock_wave(minus, time)
+    assert np.allclose(high + low, -0.8)
+    assert high.max() == pytest.approx(0.0, abs=1e-6) and high.min() == pytest.approx(-0.8, abs=1e-6)
+
+    # rising crossing half an edge after degrees / 360 of a period
+    rising = time[1:][(high[:-1] < -0.4) & (high[1:] >= -0.4)]
+    start = degrees / 360 * lane.PERIOD
+    assert rising[0] == pytest.approx(start + lane.CLOCK_EDGE / 2, abs=0.05e-12)
+
+    # 10-90 time of the rising edge
+    edge = (time > start - 50e-12) & (time < start + 70e-12)
+    ten = time[edge][np.argmax(high[edge] > -0.72)]
+    ninety = time[edge][np.argmax(high[edge] > -0.08)]
+    assert ninety - ten == pytest.approx(lane.CLOCK_EDGE, abs=0.5e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -499,3 +527,27 @@ def test_unwrap_codes_refuses_a_backward_step():
         characterise.unwrap_codes(codes, delays)
     with pytest.raises(lane.LaneError):
         characterise.unwrap_codes(codes[:3], delays[:3])
+
+
+# ----------------------------------------------------------------------------
+# Self-heating switch
+# ----------------------------------------------------------------------------
+
+def test_without_self_heating_marks_every_hbt_and_nothing_else():
+    netlist = "\n".join([".subckt cell a b vss",
+                         "XQ1   a  b  e  vss  npn13G2  Nx=1      $ input",
+                         "XQ2 a b e vss NPN13G2 Nx=2",
+                         "XR1 a b vss rppd w=1u l=2u",
+                         "* XQ3 a b e vss npn13G2 Nx=1",
+                         ".ends"])
+    lines = lane.without_self_heating(netlist).splitlines()
+    assert lines[1].split("$")[0].split()[-1] == "selft=0" and lines[1].endswith("$ input")
+    assert lines[2].endswith("Nx=2 selft=0")
+    assert "selft" not in lines[3] + lines[4]
+
+
+@pytest.mark.parametrize("netlist", ["XR1 a b vss rppd w=1u l=2u", "",
+                                     "XQ1 a b e vss npn13G2 Nx=1 selft=1"])
+def test_without_self_heating_refuses_no_hbt_or_a_set_switch(netlist):
+    with pytest.raises(lane.LaneError):
+        lane.without_self_heating(netlist)
