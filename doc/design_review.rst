@@ -327,7 +327,11 @@ the drawn interpolator and stay open.
      - blocking at ff
      - Every CML cell sits on the one VCC, started from the operating point at
        60 % of VCC and ramped with the driver's common mode
-       (doc/notes/lane-ff-stop.md).
+       (doc/notes/lane-ff-stop.md). The later ff stops, in the CTLE and LA
+       pairs, come from ngspice-45's VBIC with self-heating, which loses
+       Newton convergence in the hottest HBTs at VCC 2.625 V. The lane then
+       runs again with self-heating off and prints lane_self_heating
+       (doc/notes/lane-ff-step.md), which stands in signoff/pending.
      - lane rows at ff; stress bench power sequence on one VCC
    * - L7
      - The divide-by-two slave's clock transistor reached 0.435 V of

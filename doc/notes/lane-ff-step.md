@@ -1,15 +1,30 @@
-# Lane at the fast corner on the final cells
+# Lane at the fast corner
 
 ## 1. Failure
 
-The lane at ff (`signoff sim signoff/fanburst.toml lane --corner ff`, 2026-12-21, runs final_lane_ff and final_lane_ff2) gave no figures. On the codes that the logic found on the model (CTLE code 4, c = 3) every rung of the integration ladder lost its step within the first 6 ns: trapezoidal at 5 ps at 4.26 ns in xctle.xq1, gear at 10 ps at 3.86 ns in xla.xqc1, gear at 4 ps at 5.66 ns in xpi_e1.xqr1, and trapezoidal at 2 ps did not finish within the bench's 40 minutes. The same deck cut to 9 ns also stopped with trtol=1 (5.46 ns), gear with maxord=2 (4.86 ns), xmu=0.3 (4.66 ns), reltol=5e-4 with either method (4.26 and 4.66 ns) and itl4=500 with gmin=1e-11 (4.26 ns), each in an input pair of the CTLE or the LA. With CTLE code 5 in place of 4 it stopped at 3.56 ns in xctle.xq1, and with the clock converter's inputs back in their first order at 4.26 ns.
-
-The CI run of 2026-12-21 (`.ci/run` on a clean clone, commit 6156abc) ran the ff lane on the codes of the final loop (CTLE code 5, c = 33) with the ladder of trapezoidal at 5 ps, gear at 10 ps and gear at 4 ps. They stopped at 6.96 ns in xla.xqc1, 6.56 ns in xd0.xqm1 and 11.46 ns in xla.xqa1a.
+The lane at ff gave no figures on the final cells (runs final_lane_ff and final_lane_ff2, and the CI run of 2026-12-21 on commit 6156abc). Every setting of the integration ladder lost its step a few nanoseconds in: trapezoidal at 5 ps, gear at 10 ps and gear at 4 ps, and on a deck cut to 9 ns also trtol=1, gear with maxord=2, xmu=0.3, reltol=5e-4, itl4=500 with gmin=1e-11, CTLE code 4 or 5 and either order of the clock converter's inputs. The stops fell between 3.4 and 11.5 ns, each in an HBT (the CTLE and LA pairs mostly, once a sampler and once an interpolator), and ngspice named the device's VBIC instance each time.
 
 ## 2. Cause
 
-Not found. The stops fall where the first edges of the preamble reach the front end, in the CTLE's and LA's input pairs, and neither the CTLE code nor the clock converter's wiring moves them. The last ff lane that ran through (2026-12-21, 01:08, CTLE code 5, c = 65, 0 errors in 143 bits) ran on the CTLE before its emitter capacitors were enlarged for the slow HBT with fast passives (doc/notes/crossed-ctle-slow_rcfast.md), but the same deck cut to 9 ns on the earlier capacitors stopped too, at 4.66 ns in xctle.xq1, so that change is not the cause. Among what differs from the run that ended, the interpolator codes (c = 3 against 65) were not tried.
+The VBIC model of ngspice-45 with self-heating (the kit's npn13G2 with selft=1, its default) loses Newton convergence in the ff lane: ngspice cuts the step to 6e-24 s without converging. The runs below were made on 2026-12-21 on the ff deck of final_lane_ff2 (CTLE code 5, c = 33) cut to 3.8 ns, where the full deck stops at 3.56 ns.
+
+| Change to the deck | Result |
+|---|---|
+| none | stops at 3.56 ns in xctle.xq1 |
+| selft=0 on every npn13G2 | runs through |
+| VCC 2.5 V in place of 2.625 V | runs through |
+| 27 C in place of -5 C | stops at 3.76 ns |
+| cshunt=1e-16 | runs through 3.8 ns |
+| cshunt=1e-16 with the smooth sources below, full length | stops at 5.16 ns |
+| the same with abstol=1e-11 and vntol=1e-5 | stops at 5.16 ns |
+| KLU | stops at 0.60 ns |
+| tanh-of-sine bench clocks | stops at 3.36 ns |
+| driver as a B source without breakpoints | stops at 3.96 ns |
+
+The devices named are the lane's hottest: at the stop of a deck that stopped at 4.36 ns the CTLE pairs were 9 to 14 K above ambient, the LA's third stage 8.5 K and its second stage 7.2 K. With self-heating off the whole 26 ns ff lane ran through (1290 CPU-s). Which interpolator codes stop and which run through could not be predicted: the deck of the earlier ff lane that ran (c = 65) stopped at 4.36 ns on c = 33, and the final cells ran 12 ns on c = 65.
+
+The laff bench's step retries at ss have the same signature. Its ss sample 2 stopped at 0.54 ns in xla.xqc1 at a 4 ps step and ran through with selft=0.
 
 ## 3. Fix
 
-None yet. The lane rows at ff stand in the pending list with this note.
+The lane bench keeps self-heating on its first attempt. When that attempt loses its step, the lane is run again on a copy of the cell netlist with selft=0 on every npn13G2 instance, and the bench prints lane_self_heating = 0. The characterisation that feeds the model keeps self-heating at every corner, and so do all block benches. This stands in signoff/pending as lane_self_heating, because the lane figures at ff then come from HBTs without self-heating.
