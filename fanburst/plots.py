@@ -26,7 +26,8 @@ def lane_eye(folder, target, title):
         raise ValueError(f"{folder}: no ctle_code in command.log")
     code = int(match.group(1))
     char = model.load(folder / "characterisation.json")
-    table = spice.load_table(folder / "lane" / "lane.dat", _lane_columns(folder))
+    run_folder = _lane_run(folder, log)
+    table = spice.load_table(run_folder / "lane.dat", _lane_columns(run_folder))
     arrival = model.arrival(char, code, at_sampler=True)
     run = lane.plan(arrival)
     bits = lane.pattern(run)
@@ -53,11 +54,21 @@ def lane_eye(folder, target, title):
     plt.close(figure)
 
 
-def _lane_columns(folder):
-    deck = (Path(folder) / "lane" / "lane.sp").read_text()
+def _lane_run(folder, log):
+    """Folder of the lane attempt that ran (lane, lane_1, ...)."""
+    match = re.search(r"^lane_attempt = (\d+)$", log, re.MULTILINE)
+    if not match:
+        raise ValueError(f"{folder}: no lane_attempt in command.log")
+    attempt = int(match.group(1))
+    return Path(folder) / ("lane" if attempt == 0 else f"lane_{attempt}")
+
+
+def _lane_columns(run_folder):
+    run_folder = Path(run_folder)
+    deck = (run_folder / f"{run_folder.name}.sp").read_text()
     match = re.search(r"^wrdata lane\.dat (.+)$", deck, re.MULTILINE)
     if not match:
-        raise ValueError(f"{folder}: the lane deck writes no lane.dat")
+        raise ValueError(f"{run_folder}: the lane deck writes no lane.dat")
     return [name[2:-1] for name in match.group(1).split()]
 
 

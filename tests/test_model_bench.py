@@ -136,3 +136,16 @@ def test_training_trace_refuses_a_garbled_characterisation(tmp_path):
     source.write_text('{"ctle": {}}')
     with pytest.raises(ValueError):
         plots.training_trace(source, tmp_path / "trace.png", "garbled")
+
+
+def test_lane_eye_reads_the_attempt_that_ran(tmp_path):
+    from fanburst import plots
+    for name in ("lane", "lane_1"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / f"{name}.sp").write_text(f".control\nwrdata lane.dat v(a_{name}) v(b)\n.endc\n")
+    run = plots._lane_run(tmp_path, "ctle_code = 4\nlane_attempt = 1\n")
+    assert run == tmp_path / "lane_1"
+    assert plots._lane_columns(run) == ["a_lane_1", "b"]
+    assert plots._lane_columns(plots._lane_run(tmp_path, "lane_attempt = 0\n")) == ["a_lane", "b"]
+    with pytest.raises(ValueError):
+        plots._lane_run(tmp_path, "ctle_code = 4\n")

@@ -13,22 +13,22 @@ Each block is one hand-written ngspice subcircuit in `cells/`, built from the ki
 
 ## 1. Results
 
-The figures below come from one full run of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21, commit 6156abc), which runs `signoff run signoff/fanburst.toml`. Transistor figures are on the schematic: the cells' SPICE netlists with estimated wire loads, since no layout is extracted yet. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
+The figures below come from one full run of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21, commit 05141cd), which runs `signoff run signoff/fanburst.toml`. Transistor figures are on the schematic: the cells' SPICE netlists with estimated wire loads, since no layout is extracted yet. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lane, PRBS errors at the data samplers (bits compared) | 0 (at least 143) | transistors | 0 (143) | 0 (143) | no figure: the transient stops |
-| Lane, PRBS errors through the D2 stream (bits compared) | 0 (at least 16) | transistors | 0 (17) | 0 (17) | no figure: the transient stops |
-| Eye at the CTLE output, height / width | at least 60 mVppd / 0.45 UI at ss | transistors | 262 mVppd / 0.89 UI | 213 mVppd / 0.91 UI | no figure |
-| Model against transistors, eye height / width gap | at most 20 % | model and transistors | 11.4 % / 0.5 % | 11.2 % / 1.2 % | no figure |
-| Phase gap, transistors against the model | at most 0.1 UI | model and transistors | 0.077 UI | 0.077 UI | no figure |
-| Power of the analog path and deserialiser cells | at most 380 mW at tt | transistors | 259.3 mW |  |  |
+| Lane, PRBS errors at the data samplers (bits compared) | 0 (at least 143) | transistors | 0 (143) | 0 (143) | 0 (143) |
+| Lane, PRBS errors through the D2 stream (bits compared) | 0 (at least 16) | transistors | 0 (17) | 0 (17) | 0 (17) |
+| Eye at the CTLE output, height / width | at least 60 mVppd / 0.45 UI at ss | transistors | 290 mVppd / 0.90 UI | 212 mVppd / 0.91 UI | 299 mVppd / 0.83 UI |
+| Model against transistors, eye height / width gap | at most 20 % | model and transistors | 16.3 % / 2.8 % | 10.7 % / 1.1 % | 7.0 % / 11.7 % |
+| Phase gap, transistors against the model | at most 0.1 UI | model and transistors | 0.069 UI | 0.075 UI | 0.027 UI |
+| Power of the analog path and deserialiser cells | at most 380 mW at tt | transistors | 258.8 mW |  |  |
 | Lock time, short / long channel, worst of 1,000 starts each | at most 2,000 UI | model | 1856 / 1856 UI | 1856 / 1856 UI | 1856 / 1856 UI |
 | Starts that did not lock (of 2,000) | 0 | model | 0 | 0 | 0 |
-| Tracking at 200 ppm with drift and a supply step, worst phase (errors in bits) | at most 0.15 UI (0 in at least 100,000) | model | 0.108 UI (0 in 100000) | 0.108 UI (0 in 100000) | 0.118 UI (0 in 100000) |
+| Tracking at 200 ppm with drift and a supply step, worst phase (errors in bits) | at most 0.15 UI (0 in at least 100,000) | model | 0.108 UI (0 in 100000) | 0.114 UI (0 in 100000) | 0.118 UI (0 in 100000) |
 | Jitter assumed, random rms / deterministic pp | at least 0.01 / 0.05 UI | model | 0.01 / 0.05 UI | 0.01 / 0.05 UI | 0.01 / 0.05 UI |
 | Errors over the 20 dB channel (stretch) | 0 | model | 0 | 0 | 0 |
-| Interpolator monotonic codes / INL | 128 / at most 0.1 UI | transistors | 128 / 0.049 UI | 128 / 0.052 UI | 128 / 0.061 UI |
+| Interpolator monotonic codes / INL | 128 / at most 0.1 UI | transistors | 128 / 0.047 UI | 128 / 0.051 UI | 128 / 0.062 UI |
 | CTLE boost range, codes, largest step | 0 to at least 14 dB, at least 4, at most 5 dB | transistors | -2.75 to 16.26 dB, 8, 3.81 dB | -3.88 to 15.02 dB, 8, 3.86 dB | -1.43 to 16.70 dB, 8, 3.83 dB |
 | LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors | 0 | 0 | 0 |
 | LA input offset, three sigma over 10 samples | at most 10 mV | transistors | 6.85 mV | 8.90 mV | 8.30 mV |
@@ -41,9 +41,9 @@ The figures below come from one full run of `.ci/run` on a clean clone with noth
 | Largest npn13G2 base-collector forward bias | at most 0.4 V | transistors | 0.331 V | 0.343 V | 0.394 V |
 | Largest voltage across an sg13_lv device | at most 1.32 V | transistors | 1.251 V | 1.242 V | 1.318 V |
 
-A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. The whole run took 198.4 CPU minutes (about 41 minutes on eight cores), against the 120 planned, so CI's CPU budget is not met. Both planted faults were caught, and the verdict was SIGNOFF OPEN. The lane at ff gives no figure, because its transient loses its time step on every integration setting tried (doc/notes/lane-ff-step.md).
+A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. In this run the lane at tt and at ff ran without self-heating in its HBTs: at ff ngspice's VBIC model with self-heating lost its time step a few nanoseconds in, and at tt the first attempt on the KLU solver failed at its first time point, and the bench's rerun is the one without self-heating (doc/notes/lane-ff-step.md). The lane figures at tt and ff, the power among them, come from those reruns, and the ss lane kept self-heating. The whole run took 153.2 CPU minutes (about 50 minutes on eight cores), against the 120 planned, so CI's CPU budget is not met (doc/notes/ci-cpu.md). Both planted faults were caught, and the verdict was SIGNOFF OPEN.
 
-The eye below is the transistor CTLE output at tt over the 143 counted bits, with the model's prediction for the same bits, drawn by fanburst/plots.py (`make eye`) from the tt lane of the same CI run. The training trace shows one burst of the RTL's twin on the long channel in the model, drawn by `make trace` from a model bench characterisation at tt made before the CI run (2026-12-21), with the final loop.
+The eye below is the transistor CTLE output at tt over the 143 counted bits, with the model's prediction for the same bits, drawn by fanburst/plots.py (`make eye`) from the tt lane of the same CI run, its rerun without self-heating. The training trace shows one burst of the RTL's twin on the long channel in the model, drawn by `make trace` from a model bench characterisation at tt made before the CI run (2026-12-21), with the final loop.
 
 ![CTLE output eye at tt](doc/lane_eye_tt.png)
 

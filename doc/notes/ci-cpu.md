@@ -1,0 +1,32 @@
+# CI CPU time
+
+## 1. Failure
+
+The plan gives the whole CI run 120 CPU minutes (architecture, section 7). The CI run of 2026-12-21 on commit 6156abc took 198.4, and the run on commit 05141cd took 153.2 (both `.ci/run` on a clean clone, printed as ci_cpu_minutes).
+
+## 2. Cause
+
+The lane bench sets most of it. Its deck holds about 1,700 devices, of which 832 are sg13_lv MOS devices through OSDI (416 of them in the four interpolators' code decode, static in the lane) and 510 are npn13G2, and each Newton iteration costs 40 to 60 ms with device evaluation taking most of it. The 260 bits that the plan asks for take about 5,600 time points at a 5 ps largest step, and a 10 ps step loses the time step in the VBIC model with self-heating at tt as well. At ff the lane with self-heating loses its step and runs again without it (doc/notes/lane-ff-step.md), which costs more than the typical lane by itself. The model bench runs six times (three corners, and three more for the planted interpolator fault), and laff 33 times.
+
+## 3. Attempts
+
+The table below gives the CPU seconds of each bench in three rounds of work. The first column is the CI run of 2026-12-21 on commit 6156abc, the others come from `signoff sim` runs of 2026-12-21 and from the CI run on commit 05141cd. The machine's load changed between runs, so a single figure can move by a third.
+
+| Bench | CI 6156abc | Single runs after the changes | CI 05141cd |
+|---|---|---|---|
+| lane, tt / ss / ff | 1529 / 1912 / about 2,150 with no figures | 1011 / 991 / 2532 (KLU first) | 991 / 721 / 2387 |
+| laff, 33 runs | 2222 | means of 50 / 74 / 44 a run | 1256 |
+| pi, 8 runs | 887 | 66 to 91 a run | 814 |
+| model, 3 corners | 747 | 235 / 255 / 233 | 781 |
+| stress, 3 corners | 531 | 88 / 151 / 163 | 457 |
+| demux, divider, c2c | 295 / 294 / 165 | 31-65 / 30-53 / 22-52 | 208 / 104 / 156 |
+
+Attempt 1 (2026-12-20, the repair L13): the laff and pi benches lost their duplicate transients, the lane's idle deser inputs became one instance of fourteen copies, and the lane's settings ladder was shortened. The CI run of 6156abc still took 198.4 CPU minutes.
+
+Attempt 2 (2026-12-21): every block bench and the characterisation lost the breakpoints of their PULSE and PWL sources where the figures allowed it, KLU took over where the operating point held, and retries at finer steps were cut where their cause was found (doc/notes/demux-cpu.md, stress-cpu.md, divider-cpu.md, c2c-cpu.md, laff-solver.md, pi-bench-grid.md, characterise-cpu.md). Each bench kept its figures within its resolution. The block benches came down by a third to a half, but none reached the plan of under a minute a run at every corner.
+
+Attempt 3 (2026-12-21): the lane's bench clocks became tanh-of-sine sources and its driver a B source without breakpoints, and its first attempt runs on KLU. The typical lane's transient fell from 1,373 to 787 CPU seconds and the ss lane's from 1,735 to 742, with the same figures. A 10 ps largest step lost the step at tt, and KLU on the ff rerun without self-heating took 1,620 CPU seconds against 1,290 for the default solver, so neither was kept.
+
+## 4. Result
+
+The run stays over the plan, mostly by the ff lane. The figure stands in signoff/pending as ci_cpu_minutes with the best run.
