@@ -25,16 +25,17 @@ PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its
 READ_AFTER = 250e-12              # sampler output read after its clock edge
 BEHAVIOURAL_DESER = "behavioural CMOS 1:4 deserialiser"
 
-# Transient settings, tried in turn: integration options, largest step and
-# whether the HBTs keep their self-heating. KLU takes a third less CPU than
-# the default solver at ss with the same figures. At ff (VCC 2.625 V)
-# ngspice-45's VBIC with self-heating loses Newton convergence a few
-# nanoseconds in, in the hottest devices (the CTLE and LA pairs, 7 to 14 K
-# above ambient), on every integration setting tried, and runs through with
-# selft=0, where the default solver needs fewer iterations than KLU. The
-# lane is then run again with self-heating off, and the bench says so. A
-# largest step of 10 ps loses the step at tt too.
+# Transient settings, tried in the order that lane.next_rung gives:
+# integration options, largest step and whether the HBTs keep their
+# self-heating. KLU takes a third less CPU than the default solver at ss
+# with the same figures, but it can fail at the first time point. At ff
+# (VCC 2.625 V) ngspice-45's VBIC with self-heating loses Newton
+# convergence a few nanoseconds in, in the hottest devices (the CTLE and LA
+# pairs, 7 to 14 K above ambient), on every integration setting tried, and
+# runs through with selft=0. A largest step of 10 ps loses the step at tt
+# too.
 LADDER = [("method=trap itl4=100 klu", 5e-12, True),
+          ("method=trap itl4=100", 5e-12, True),
           ("method=trap itl4=100", 5e-12, False)]
 
 TYPICAL_HEADER = """\
@@ -166,25 +167,27 @@ def lane_deck(run, bits, ctle_code, codes, loads):
 
 
 def run_lane(bodies):
-    """The lane transient with each setting of LADDER in turn.
+    """The lane transient on the rungs of LADDER in turn.
 
     Each attempt has its own folder (lane, lane_1, ...), so the log of a
     lost step is kept beside the run that followed it. An attempt without
     self-heating runs on a copy of the cell netlist with selft=0.
     """
     channel_file = characterise.channel_file(f"channel_{CHANNEL}")
-    for attempt, (body, (_, _, heating)) in enumerate(zip(bodies, LADDER)):
-        name = "lane" if attempt == 0 else f"lane_{attempt}"
+    rung = 0
+    while True:
+        name = "lane" if rung == 0 else f"lane_{rung}"
         netlist = None
-        if not heating:
+        if not LADDER[rung][2]:
             netlist = Path(spice.corner()["dir"]) / "cells_no_self_heating.spice"
             netlist.write_text(lane.without_self_heating(Path(spice.corner()["netlist"]).read_text()))
         try:
-            folder, log = spice.run(name, body, includes=[channel_file], netlist=netlist)
-            return folder, log, attempt
-        except spice.SimulationError:
-            if attempt == len(bodies) - 1:
+            folder, log = spice.run(name, bodies[rung], includes=[channel_file], netlist=netlist)
+            return folder, log, rung
+        except spice.SimulationError as error:
+            if rung == len(bodies) - 1:
                 raise
+            rung = lane.next_rung(rung, str(error))
 
 
 def measure(table, run, bits, char, ctle_code, codes, vdd):

@@ -461,6 +461,20 @@ DESER_INPUT = (("XRck", "XMck", "XCck"), ("XMsh0a", "XMsh0b"), ("XMwaa", "XMwab"
 DESER_PINS  = ("d", "ck", "wck")
 
 
+def next_rung(rung, error):
+    """Rung of the lane's settings ladder after rung failed with error.
+
+    The ladder is KLU with self-heating, the default solver with
+    self-heating, the default solver without. KLU failing at the first time
+    point is a solver failure, so the default solver with self-heating comes
+    next. A step lost later in the run comes from the self-heating HBT
+    model, so the run without self-heating follows at once.
+    """
+    if rung == 0 and "initial timepoint" not in error.lower():
+        return 2
+    return rung + 1
+
+
 def without_self_heating(netlist):
     """The netlist with every npn13G2 instance's self-heating switched off
     (the kit's selft instance parameter)."""

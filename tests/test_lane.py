@@ -551,3 +551,12 @@ def test_without_self_heating_marks_every_hbt_and_nothing_else():
 def test_without_self_heating_refuses_no_hbt_or_a_set_switch(netlist):
     with pytest.raises(lane.LaneError):
         lane.without_self_heating(netlist)
+
+
+@pytest.mark.parametrize("rung, error, expected", [
+    (0, "lane: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xctle.xq1", 1),
+    (0, "lane: doAnalyses: TRAN:  Timestep too small; time = 4.97e-09, timestep = 6.25e-24", 2),
+    (1, "lane_1: doAnalyses: TRAN:  Timestep too small; time = 2.2e-08", 2),
+])
+def test_next_rung_tells_a_solver_failure_from_a_lost_step(rung, error, expected):
+    assert lane.next_rung(rung, error) == expected
