@@ -13,7 +13,7 @@ Each block is one hand-written ngspice subcircuit in `cells/`, built from the ki
 
 ## 1. Results
 
-The figures below come from one full run of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21, commit 05141cd), which runs `signoff run signoff/fanburst.toml`. Transistor figures are on the schematic: the cells' SPICE netlists with estimated wire loads, since no layout is extracted yet. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
+The figures below come from one full run of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21, commit c397b52), which runs `signoff run signoff/fanburst.toml`. Transistor figures are on the schematic: the cells' SPICE netlists with estimated wire loads, since no layout is extracted yet. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below come from one full run of `.ci/run` on a clean clone with noth
 | Largest npn13G2 base-collector forward bias | at most 0.4 V | transistors | 0.331 V | 0.343 V | 0.394 V |
 | Largest voltage across an sg13_lv device | at most 1.32 V | transistors | 1.251 V | 1.242 V | 1.318 V |
 
-A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. In this run the lane at tt and at ff ran without self-heating in its HBTs: at ff ngspice's VBIC model with self-heating lost its time step a few nanoseconds in, and at tt the first attempt on the KLU solver failed at its first time point, and the bench's rerun is the one without self-heating (doc/notes/lane-ff-step.md). The lane figures at tt and ff, the power among them, come from those reruns, and the ss lane kept self-heating. The whole run took 153.2 CPU minutes (about 50 minutes on eight cores), against the 120 planned, so CI's CPU budget is not met (doc/notes/ci-cpu.md). Both planted faults were caught, and the verdict was SIGNOFF OPEN.
+A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. In this run the lane at tt and at ff ran without self-heating in its HBTs, because ngspice's VBIC model with self-heating lost its time step a few nanoseconds in, at tt on CTLE code 4 after the KLU attempt had also failed at its first time point, and the bench then reruns the lane without self-heating (doc/notes/lane-ff-step.md). The lane figures at tt and ff, the power among them, come from those reruns, and the ss lane kept self-heating. The whole run took 169.6 CPU minutes (about 49 minutes on eight cores), against the 120 planned, so CI's CPU budget is not met (doc/notes/ci-cpu.md). Both planted faults were caught, and the verdict was SIGNOFF OPEN.
 
 The eye below is the transistor CTLE output at tt over the 143 counted bits, with the model's prediction for the same bits, drawn by fanburst/plots.py (`make eye`) from the tt lane of the same CI run, its rerun without self-heating. The training trace shows one burst of the RTL's twin on the long channel in the model, drawn by `make trace` from a model bench characterisation at tt made before the CI run (2026-12-21), with the final loop.
 

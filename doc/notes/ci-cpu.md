@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The plan gives the whole CI run 120 CPU minutes (architecture, section 7). The CI run of 2026-12-21 on commit 6156abc took 198.4, and the run on commit 05141cd took 153.2 (both `.ci/run` on a clean clone, printed as ci_cpu_minutes).
+The plan gives the whole CI run 120 CPU minutes (architecture, section 7). The CI run of 2026-12-21 on commit 6156abc took 198.4, the run on commit 05141cd took 153.2 and the run on commit c397b52 took 169.6 (all `.ci/run` on a clean clone, printed as ci_cpu_minutes).
 
 ## 2. Cause
 
@@ -30,3 +30,5 @@ Attempt 3 (2026-12-21): the lane's bench clocks became tanh-of-sine sources and 
 ## 4. Result
 
 The run stays over the plan, mostly by the ff lane. The figure stands in signoff/pending as ci_cpu_minutes with the best run.
+
+The run on commit c397b52 lost the step with self-heating at tt as well, on CTLE code 4, so its tt lane ran three attempts (1566 CPU seconds in all).
