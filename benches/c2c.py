@@ -49,16 +49,12 @@ def cml_source(name, plus, minus, levels, period):
 # step, and the 364 corners of the data and deser clock set a quarter of the
 # run's time points.
 
-def rounded(x):
-    return (np.sqrt((x + 1) ** 2 + ROUNDING ** 2) - np.sqrt((x - 1) ** 2 + ROUNDING ** 2)) / 2
-
-
 def ramp_scale():
     """Scale on the ramp argument that keeps the 10-90 % edge of a linear ramp."""
     low, high = 1.0, 2.0
     for _ in range(60):
         scale = (low + high) / 2
-        low, high = (scale, high) if rounded(0.8 * scale) < 0.8 else (low, scale)
+        low, high = (scale, high) if stimulus.rounded(0.8 * scale, ROUNDING) < 0.8 else (low, scale)
     return scale
 
 
@@ -74,8 +70,7 @@ def smooth_levels(levels, period, edge, start):
         if step:
             centre = start + index * period + edge / 2
             x = f"{scale / (edge / 2):.6e}*(time-{centre:.6e})"
-            terms.append(f"{step / 4:+g}*(2+sqrt(({x}+1)^2+{ROUNDING ** 2:g})"
-                         f"-sqrt(({x}-1)^2+{ROUNDING ** 2:g}))")
+            terms.append(f"{step / 4:+g}*(2+{stimulus.rounded_expression(x, ROUNDING)})")
     return "".join(terms)
 
 

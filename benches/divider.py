@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from fanburst import capture, spice, stress, wave  # noqa: E402
+from fanburst import capture, spice, stimulus, stress, wave  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus
@@ -47,16 +47,13 @@ def simulate(name, body, temp=None):
     return folder, log
 
 
-def rounded(x):
-    return (np.sqrt((x + 1) ** 2 + ROUNDING ** 2) - np.sqrt((x - 1) ** 2 + ROUNDING ** 2)) / 2
-
-
 def ramp_gain():
     """Gain on the sine that gives the clock a 10-90 % edge of 0.8 EDGE."""
     low, high = 1.0, 100.0
     for _ in range(60):
         gain = (low + high) / 2
-        level = rounded(gain * np.sin(np.pi * 0.8 * EDGE / PERIOD)) / rounded(gain)
+        level = (stimulus.rounded(gain * np.sin(np.pi * 0.8 * EDGE / PERIOD), ROUNDING)
+                 / stimulus.rounded(gain, ROUNDING))
         low, high = (gain, high) if level < 0.8 else (low, gain)
     return gain
 
@@ -71,8 +68,7 @@ def clock_shape(crossing):
     gain = ramp_gain()
     sine = (f"{gain:.6f}*sin({2 * np.pi / PERIOD:.6e}*"
             f"max(time-{crossing:.6e},{-PERIOD / 4:.6e}))")
-    return (f"(sqrt(({sine}+1)^2+{ROUNDING ** 2:g})-sqrt(({sine}-1)^2+{ROUNDING ** 2:g}))"
-            f"/{2 * rounded(gain):.6f}")
+    return f"{stimulus.rounded_expression(sine, ROUNDING)}/{2 * stimulus.rounded(gain, ROUNDING):.6f}"
 
 
 def deck():

@@ -1,6 +1,7 @@
 # ============================================================================
 # fanburst/stimulus.py : PWL bench sources for bit streams
 # ============================================================================
+import numpy as np
 
 
 def levels_pwl(levels, period, edge, start, high, low):
@@ -27,3 +28,18 @@ V{name}n  {name}_sn vcc    PWL({levels_pwl(inverse, period, edge, start, "0", f"
 R{name}p  {name}_sp {plus}  {resistance}
 R{name}n  {name}_sn {minus} {resistance}
 """
+
+
+# ----------------------------------------------------------------------------
+# Rounded clip
+# ----------------------------------------------------------------------------
+# A clip of x to -1..1 with hyperbolic corners of width rounding, so a smooth
+# bench source built from it sets no breakpoints.
+
+def rounded(x, rounding):
+    return (np.sqrt((x + 1) ** 2 + rounding ** 2) - np.sqrt((x - 1) ** 2 + rounding ** 2)) / 2
+
+
+def rounded_expression(x, rounding):
+    """ngspice expression of 2 * rounded(x), for an expression x."""
+    return f"(sqrt(({x}+1)^2+{rounding ** 2:g})-sqrt(({x}-1)^2+{rounding ** 2:g}))"

@@ -1,15 +1,11 @@
 # ============================================================================
 # tests/test_c2c.py : smooth sources of the c2c data deck
 # ============================================================================
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from fanburst import stimulus
 
-ROOT   = Path(__file__).resolve().parents[1]
 PERIOD = 800e-12
 EDGE   = 40e-12
 START  = 0.4e-9
@@ -17,11 +13,8 @@ LEVELS = [0, 1, 1, 0, 1, 0, 0, 1]
 
 
 @pytest.fixture(scope="module")
-def bench():
-    spec = importlib.util.spec_from_file_location("c2c_bench", ROOT / "benches" / "c2c.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench(load_bench):
+    return load_bench("c2c")
 
 
 def smooth(bench, time, levels=LEVELS):

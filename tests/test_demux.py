@@ -1,22 +1,16 @@
 # ============================================================================
 # tests/test_demux.py : supply ramp of the demux bench
 # ============================================================================
-import importlib.util
 import re
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def bench():
-    spec = importlib.util.spec_from_file_location("demux_bench", ROOT / "benches" / "demux.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench(load_bench):
+    return load_bench("demux")
 
 
 def ramp_points(text, supply):

@@ -1,21 +1,14 @@
 # ============================================================================
 # tests/test_divider.py : smooth bench clock of the divider bench
 # ============================================================================
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
-def bench():
-    spec = importlib.util.spec_from_file_location("divider_bench", ROOT / "benches" / "divider.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench(load_bench):
+    return load_bench("divider")
 
 
 def level(bench, crossing, time):

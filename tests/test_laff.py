@@ -1,12 +1,8 @@
 # ============================================================================
 # tests/test_laff.py : solver and step ladder of the laff bench
 # ============================================================================
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
 
 OP_FAILURE = """Warning: source stepping failed
 Error: Transient op failed, timestep too small
@@ -16,10 +12,8 @@ STALL = "doAnalyses: TRAN:  Timestep too small; time = 5.385e-10, timestep = 5e-
 
 
 @pytest.fixture()
-def bench(monkeypatch, tmp_path):
-    spec = importlib.util.spec_from_file_location("laff_bench", ROOT / "benches" / "laff.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+def bench(load_bench, monkeypatch, tmp_path):
+    module = load_bench("laff")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return module
 

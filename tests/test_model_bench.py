@@ -1,23 +1,12 @@
 # ============================================================================
 # tests/test_model_bench.py : clock drift measures and the model rows
 # ============================================================================
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from fanburst import characterise, lane, link, model
 
 PERIOD = characterise.PERIOD
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
 
 
 def clock(delay, period=PERIOD, stop=4.4e-9, step=1e-12):
@@ -78,8 +67,8 @@ def synthetic():
     return chars, codes
 
 
-def test_lock_rows_count_every_start(synthetic):
-    bench = load_bench()
+def test_lock_rows_count_every_start(synthetic, load_bench):
+    bench = load_bench("model")
     chars, codes = synthetic
     figures = {}
     bench.lock_rows(chars, codes, figures, starts=6)
@@ -89,8 +78,8 @@ def test_lock_rows_count_every_start(synthetic):
     assert 0 < figures["lock_ui_long"] <= link.LOCK_RUN_UI
 
 
-def test_track_rows_take_the_worst_sign(synthetic):
-    bench = load_bench()
+def test_track_rows_take_the_worst_sign(synthetic, load_bench):
+    bench = load_bench("model")
     chars, codes = synthetic
     figures = {}
     bench.track_rows(chars, codes, 3e-12, 0.5e-12, figures, bits=3000)
@@ -99,9 +88,9 @@ def test_track_rows_take_the_worst_sign(synthetic):
     assert figures["track_bits"] >= 3000
 
 
-def test_lock_failure_counts_against_the_row(synthetic, monkeypatch):
+def test_lock_failure_counts_against_the_row(synthetic, monkeypatch, load_bench):
     # A burst that never locks must count as a failure at the run's length.
-    bench = load_bench()
+    bench = load_bench("model")
     chars, codes = synthetic
     missed = link.Burst(False, float(link.LOCK_RUN_UI), True, 0.0, 0, 0, [])
     monkeypatch.setattr(bench.link, "lock_starts", lambda *args, **kwargs: [missed] * 3)
