@@ -6,7 +6,7 @@ CONFIG  := signoff/fanburst.toml
 CORNER  ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup build test channels plots eye trace lane lane-behav bench logic train crossed signoff check pending clean
+.PHONY: setup build layout layout-plot test channels plots eye trace lane lane-behav bench logic train crossed signoff check pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -34,8 +34,19 @@ trace:
 	    doc/training_trace.png --title "Training, long channel, $(CORNER) (model run)"
 
 # The committed channel subcircuits must agree with new fits, number by number.
-build:
+build: layout
 	$(PYTHON) -m fanburst.channel --check channels
+
+# Interpolator layout, drawn with KLayout's Python, and its extraction with
+# the small couplings grounded
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout:
+	$(PYTHON_EXE) layout/pi.py
+	signoff extract signoff/pi.toml pi -D extracted=
+	$(PYTHON) layout/reduce.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/pi.gds doc/pi_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests and benches

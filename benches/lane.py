@@ -13,11 +13,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fanburst import agreement, asymmetry, channel, characterise, eye, lane, model, spice, wave  # noqa: E402
+from fanburst import (agreement, asymmetry, channel, characterise, eye, interpolator, lane,  # noqa: E402
+                      model, spice, wave)
 sys.path.insert(0, str(ROOT / "tb"))
 import train  # noqa: E402
 
-CELLS      = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "demux",
+CELLS      = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "divider_in", "demux",
               "demux_in", "c2c", "deser", "wclk", "bias"]
 CHANNEL    = "long"
 TRAIN_SEED = 1
@@ -87,7 +88,7 @@ def characterisation(corner):
     loads = characterise.pin_loads()
     front = characterise.front_end(loads, f"channel_{CHANNEL}")
     offset = characterise.sampler_offset(front["levels"]["ctle_out_v"])
-    delays = characterise.clock_delays(loads, PHASE0)
+    delays = characterise.clock_delays(PHASE0)
     char = {"corner": corner, "ctle": front["ctle"], "la": front["la"],
             "sampler_offset_s": offset, "clock_delay_s": delays}
     return char, loads
@@ -290,6 +291,11 @@ def measure(table, run, bits, char, ctle_code, codes, vdd):
             raise lane.LaneError(f"no edge sampler crossing follows D{index}")
         spacing = edge_edges[following[keep]] - data_edges[keep]
         figures[f"spacing_d{index}_ps"] = 1e12 * float(np.mean(spacing))
+
+    # each interpolator's minus-output samplers against its plus-output ones
+    for name, *_, plus, minus, _ in lane.PI_TABLE:
+        skew = interpolator.duty_error(time, clocks[plus], [(lane.STARTED, time[-1])], lane.PERIOD)
+        figures[f"output_skew_{name}_ps"] = 1e12 * skew
     return figures
 
 

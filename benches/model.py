@@ -34,10 +34,10 @@ def characterisation(corner, figures):
     """One characterisation a channel, and the clock path's drift."""
     loads = characterise.pin_loads()
     fronts = {name: characterise.front_end(loads, net) for name, net in CHANNELS.items()}
-    delays = characterise.clock_delays(loads, PHASE0)
+    delays = characterise.clock_delays(PHASE0)
     figures["cpu_characterise_s"] = spice.cpu_seconds()
 
-    temperature, supply, drift = characterise.clock_drift(loads, PHASE0)
+    temperature, supply, drift = characterise.clock_drift(PHASE0)
     figures.update(drift)
     figures["drift_temperature_ps"] = 1e12 * temperature
     figures["drift_supply_ps"] = 1e12 * supply

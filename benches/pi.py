@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 # ============================================================================
-# benches/pi.py : phase interpolator code sweep from the bench phases
+# benches/pi.py : interpolator code sweep and retimed code changes
 # ============================================================================
+import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -24,9 +26,6 @@ SETTLE        = 13           # periods at code 0 before the sweep
 DELAY_GUESS   = 100e-12      # bench phase to output, for placing the code changes
 DELAY_SPAN    = 80e-12       # largest allowed miss of that guess
 LEAD          = 150e-12      # code change ahead of the previous code's edge
-CODE_SKEW     = 20e-12
-SKEW_CASES    = (16, 32, 64, 96, 0)
-SKEW_HOLD     = 5
 
 # The step divides the period, so the time points fall on the same places in
 # every period. A 6 ps step moves single codes by up to 1 ps against a 2.5 ps
@@ -40,21 +39,38 @@ TSTEP         = "5p"
 # measured on the even grid.
 GUARD         = 11
 
-# Each skewed change lands at the same place in the output period, because
-# the move it causes depends on that place (at tt, 15 to 16 moves one period
-# by 0.7 steps with the change 10 ps before the edge and 2.7 steps 40 ps after).
-CHANGE_AFTER  = 40e-12
+# ----------------------------------------------------------------------------
+# Retimed code changes
+# ----------------------------------------------------------------------------
+WORD          = interpolator.WORD
+WORD_EDGE     = 60e-12       # 10-90 %, a CMOS clock net
+LAUNCH        = 200e-12      # logic clock to code pin after the rising word clock
+CODE_SKEW     = 200e-12      # between any two code bits at the bank's inputs
+SETTLED       = 3            # periods that give a code's settled edge
+
+# The first falling word clock edge comes 280 ps before code 15's output edge
+# (at DELAY_GUESS), so at tt the bank's outputs move about 40 ps after that
+# edge, where an unretimed carry moved most. Each pair 16 codes higher lands
+# 50 ps earlier in its output period, so the eight pairs cover the period in
+# 50 ps steps, as the data interpolators do at their code offsets.
+FIRST_FALL    = CLOCK_START + DELAY_GUESS + 15 * PERIOD / interpolator.CODES - 280e-12 + 5 * PERIOD
 
 # s1 and w4 lead the other bits, so 15 to 16 passes through 31 and both
-# double quadrant steps pass through the wrong I sign
-LATE_PINS     = {"s0", "w0", "w1", "w2", "w3"}
+# double quadrant steps pass through the wrong I sign, or the other bits lead
+ORDERS        = ({"s0", "w0", "w1", "w2", "w3"}, {"s1", "w4"})
+
+# Both sides of every bench phase start at their crossing, so the operating
+# point splits each pair's current evenly. Started with one side on, the HBT
+# self-heating leaves the outputs with a duty error that decays over tens of
+# nanoseconds (3.8 ps at 5 ns, 0.2 ps at 36 ns, tt).
+BALANCE_END   = 100e-12
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def phase_source(name, degrees):
+def phase_source(name, degrees, balanced=False):
     # After GUARD pulses each phase goes on as a tanh of a sine with the same
     # crossings and 10-90 % edge, which sets no breakpoints. The smooth part
     # starts at a trough, where both parts sit low with no slope.
@@ -64,35 +80,53 @@ def phase_source(name, degrees):
     shape = (f"tanh({sharpness:.6f}*sin({2 * np.pi / PERIOD:.6e}*(time-{rising:.6e})))"
              f"/tanh({sharpness:.6f})")
     smooth = f"(time < {handover:.6e} ? 0 : {CLOCK_OPEN / 2:g}*({shape}+1))"
+    if balanced:
+        hold = f"{CLOCK_OPEN / 4:g}*(1-tanh((time-{BALANCE_END / 2:.6e})/{BALANCE_END / 10:.6e}))"
+        smooth = f"{smooth}+{hold}"
     width = PERIOD / 2 - CLOCK_EDGE
     timing = f"{rising - CLOCK_EDGE / 2:.6g} {CLOCK_EDGE} {CLOCK_EDGE} {width:.6g} {PERIOD} {GUARD}"
     return (f"V{name}p m{name}p vcc PULSE({-CLOCK_OPEN} 0 {timing})\n"
             f"V{name}n m{name}n vcc PULSE(0 {-CLOCK_OPEN} {timing})\n"
             f"B{name}p s{name}p m{name}p V = {smooth}\n"
-            f"B{name}n s{name}n m{name}n V = -{smooth}\n"
+            f"B{name}n s{name}n m{name}n V = -({smooth})\n"
             f"R{name}p s{name}p c{name}p 50\n"
             f"R{name}n s{name}n c{name}n 50\n")
 
 
-def code_sources(changes):
+def code_sources(changes, skew=0.0, source="d{pin}", node="{pin}"):
     # A sum of tanh steps, each centred where the 20 ps ramp crossed half way
     # and with its 10-90 % edge, so the pins set no breakpoints either
     width = 0.8 * CODE_EDGE / (2 * np.arctanh(0.8))
     start = interpolator.switches(changes[0].code).bits
     lines = []
-    for pin, moves in interpolator.pin_edges(changes, CODE_SKEW, LATE_PINS).items():
+    for pin, moves in interpolator.pin_edges(changes, skew).items():
         terms = [f"{start[pin]}"]
         level = start[pin]
         for time, new in moves:
             centre = time + CODE_EDGE / 2
             terms.append(f"{(new - level) / 2:+g}*(1+tanh((time-{centre:.6e})/{width:.6e}))")
             level = new
-        lines.append(f"B{pin} d{pin} 0 V = {{vdd}}*({''.join(terms)})\n"
-                     f"R{pin} d{pin} {pin} {CODE_SOURCE}")
+        lines.append(f"B{pin} {source.format(pin=pin)} 0 V = {{vdd}}*({''.join(terms)})\n"
+                     f"R{pin} {source.format(pin=pin)} {node.format(pin=pin)} {CODE_SOURCE}")
     return "\n".join(lines)
 
 
-def deck(changes, stop):
+def word_clock():
+    # 312.5 MHz from a CMOS source, falling at FIRST_FALL and every word after
+    sharpness = interpolator.sharpness(WORD_EDGE, WORD)
+    shape = (f"tanh({sharpness:.6f}*sin({2 * np.pi / WORD:.6e}*(time-{FIRST_FALL:.6e})))"
+             f"/tanh({sharpness:.6f})")
+    return (f"Bwck lwck 0 V = {{vdd}}*0.5*(1-{shape})\n"
+            f"Rwck lwck wck {CODE_SOURCE}")
+
+
+def retimed_codes(changes):
+    return f"""{code_sources(changes, CODE_SKEW, "l{pin}", "d{pin}")}
+{word_clock()}
+Xret   ds0 ds1 dw0 dw1 dw2 dw3 dw4 wck s0 s1 w0 w1 w2 w3 w4 vdd 0 pi_ret"""
+
+
+def deck(codes, stop, vectors, balanced=False):
     return f"""
 * ----------------------------------------------------------------------------
 * Supplies and bias references
@@ -115,8 +149,8 @@ Idv    vlat   ibd    PWL(0 0 {RAMP} 50u)
 * ----------------------------------------------------------------------------
 * Bench phases 0/180 and 90/270 into two clock receivers
 * ----------------------------------------------------------------------------
-{phase_source("i", 0)}
-{phase_source("q", 90)}
+{phase_source("i", 0, balanced)}
+{phase_source("q", 90, balanced)}
 Xrxi   cip cin ip in ibi vrx 0 clkrx
 Xrxq   cqp cqn qp qn ibq vrx 0 clkrx
 
@@ -124,7 +158,7 @@ Xrxq   cqp cqn qp qn ibq vrx 0 clkrx
 * Interpolator and code pins
 * ----------------------------------------------------------------------------
 Xpi    ip in qp qn outp outn s0 s1 w0 w1 w2 w3 w4 ibp vpi vdd 0 pi
-{code_sources(changes)}
+{codes}
 
 * ----------------------------------------------------------------------------
 * Load: two sampler clocks of opposite polarity and the divider's clocks
@@ -136,9 +170,9 @@ Xsb    da db outn outp qbp qbn ibsb vlat 0 sampler
 Xdv    outn outp outp outn oap oan obp obn ocp ocn ibd vlat 0 divider
 
 .control
-save v(cip) v(cin) v(outp) v(outn) vpi#branch vdd#branch vrx#branch
+save {" ".join(sorted(saved(vectors)))}
 tran {TSTEP} {stop:.6g}
-wrdata pi.txt v(cip)-v(cin) v(outp)-v(outn) i(vpi) i(vdd) i(vrx)
+wrdata pi.txt {" ".join(vectors)}
 .endc
 """
 
@@ -146,29 +180,39 @@ wrdata pi.txt v(cip)-v(cin) v(outp)-v(outn) i(vpi) i(vdd) i(vrx)
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+PINS = ("s0", "s1", "w0", "w1", "w2", "w3", "w4")
 
-def simulate(name, changes, stop):
-    folder, _ = spice.run(name, deck(changes, stop))
-    table = spice.load_table(folder / "pi.txt", ["reference", "output", "pi", "pi_vdd", "rx"])
+SWEEP_VECTORS  = {"reference": "v(cip)-v(cin)", "output": "v(outp)-v(outn)", "clkrx": "v(ip)-v(in)",
+                  "pi": "i(vpi)", "pi_vdd": "i(vdd)", "rx": "i(vrx)"}
+RETIME_VECTORS = {"output": "v(outp)-v(outn)", "wck": "v(wck)"} | {pin: f"v({pin})" for pin in PINS}
+
+
+def saved(vectors):
+    names = set()
+    for vector in vectors:
+        for kind, node in re.findall(r"([vi])\(([\w.]+)\)", vector):
+            names.add(f"v({node})" if kind == "v" else f"{node}#branch")
+    return names
+
+
+def simulate(name, codes, stop, vectors, balanced=False):
+    folder, _ = spice.run(name, deck(codes, stop, list(vectors.values()), balanced))
+    table = spice.load_table(folder / "pi.txt", list(vectors))
     if table["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"{name}: transient ended at {table['time'][-1]:.4g} s")
-    reference = wave.crossings(table["time"], table["reference"], 0.0, +1)
     edges = wave.crossings(table["time"], table["output"], 0.0, +1)
-    if reference.size < 3 or edges.size < 3:
-        raise spice.SimulationError(f"{name}: the clocks did not toggle")
-    return table, reference, edges
+    if edges.size < 3:
+        raise spice.SimulationError(f"{name}: the output did not toggle")
+    return table, edges
 
 
-def sweep(skew_cases):
-    """Phase table over the 128 codes, with the settled delay, swing and currents.
-
-    With skew_cases the quadrant and carry codes are entered with skewed
-    pins, and the largest period move after them comes back too.
-    """
-    cases = SKEW_CASES if skew_cases else ()
-    changes, windows, case_windows, stop = interpolator.sweep_plan(
-        CLOCK_START + DELAY_GUESS, LEAD, SETTLE, cases, CHANGE_AFTER, SKEW_HOLD)
-    table, reference, edges = simulate("sweep", changes, stop)
+def sweep():
+    """Phase table over the 128 codes, with the settled delay, swings and currents."""
+    changes, windows, stop = interpolator.sweep_plan(CLOCK_START + DELAY_GUESS, LEAD, SETTLE)
+    table, edges = simulate("sweep", code_sources(changes), stop, SWEEP_VECTORS)
+    reference = wave.crossings(table["time"], table["reference"], 0.0, +1)
+    if reference.size < 3:
+        raise spice.SimulationError("sweep: the bench phase did not toggle")
     phases = interpolator.phase_table(edges, reference, windows)
 
     delay = phases[0]
@@ -178,11 +222,28 @@ def sweep(skew_cases):
 
     # code 0 settled before the first change
     settled = (table["time"] > CLOCK_START + (SETTLE - 2) * PERIOD) & (table["time"] < changes[1].time)
-    swing = np.ptp(table["output"][settled]) / 2
+    swings = {name: np.ptp(table[name][settled]) / 2 for name in ("output", "clkrx")}
     currents = {name: -float(np.mean(table[name][settled])) for name in ("pi", "pi_vdd", "rx")}
+    return phases, delay, swings, currents
 
-    moves = interpolator.largest_move(edges, case_windows, SKEW_HOLD + 1) if case_windows else None
-    return phases, delay, swing, currents, moves
+
+def retimed(vdd):
+    """Largest edge displacement in codes, the bank's output spread and the
+    output duty error, from every carry and quadrant boundary taken through
+    the retiming bank."""
+    changes, cases, stop = interpolator.retime_plan(FIRST_FALL, LAUNCH, ORDERS)
+    table, edges = simulate("retime", retimed_codes(changes), stop, RETIME_VECTORS, balanced=True)
+    time = table["time"]
+    codes = interpolator.displacement(edges, cases, SETTLED)
+
+    # every falling edge after the one that loads the first code
+    falls = wave.crossings(time, table["wck"], vdd / 2, -1)
+    falls = falls[falls > FIRST_FALL + WORD / 2]
+    spread = interpolator.retime_spread(time, {pin: table[pin] for pin in PINS}, falls, vdd / 2, WORD / 2)
+
+    settled = [(end - SETTLED * PERIOD, end) for _, end in cases]
+    duty = interpolator.duty_error(time, table["output"], settled)
+    return codes, spread, duty
 
 
 # ----------------------------------------------------------------------------
@@ -190,9 +251,13 @@ def sweep(skew_cases):
 # ----------------------------------------------------------------------------
 
 def main():
+    parser = argparse.ArgumentParser(description="interpolator bench")
+    parser.add_argument("--sweep-only", action="store_true",
+                        help="run the code sweep alone and print its figures")
+    args = parser.parse_args()
     corner = spice.corner()
-    skew_cases = corner["name"] == "tt" and not corner["seed"]
-    table, delay, swing, currents, moves = sweep(skew_cases)
+
+    table, delay, swings, currents = sweep()
     step = interpolator.steps(table)
     figures = {
         "monotonic_codes": interpolator.monotonic_count(table),
@@ -200,14 +265,22 @@ def main():
         "step_min_ps":     float(step.min() * 1e12),
         "step_max_ps":     float(step.max() * 1e12),
         "delay_ps":        float(delay * 1e12),
-        "swing_mv":        float(swing * 1e3),
+        "swing_mv":        float(swings["output"] * 1e3),
         "pi_mw":           1e3 * (currents["pi"] * corner["vcc"] + currents["pi_vdd"] * corner["vdd"]),
         "clkrx_mw":        1e3 * currents["rx"] / 2 * corner["vcc"],
     }
-    if skew_cases:
-        figures["skew_max_steps"] = moves
     np.savetxt(spice.work_dir() / "phase_table.txt", table * 1e12, fmt="%.4f",
                header="output phase against the 0 degree bench phase, ps, codes 0 to 127")
+
+    # The mismatch samples serve only the sweep rows
+    if not args.sweep_only and not corner["seed"]:
+        codes, spread, duty = retimed(corner["vdd"])
+        figures.update({
+            "clkrx_swing_mv":  float(swings["clkrx"] * 1e3),
+            "skew_codes":      codes,
+            "retime_skew_ps":  spread * 1e12,
+            "output_skew_ps":  duty * 1e12,
+        })
     figures["cpu_s"] = float(spice.cpu_seconds())
     spice.report(figures)
 

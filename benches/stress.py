@@ -7,8 +7,8 @@ from pathlib import Path
 
 from fanburst import spice, stress
 
-LIBRARY = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider",
-           "demux", "demux_in", "c2c", "deser", "wclk", "bias"]
+LIBRARY = ["rx_term", "ctle", "la", "clkrx", "pi", "pi_ret", "sampler", "divider",
+           "divider_in", "demux", "demux_in", "c2c", "deser", "wclk", "bias"]
 
 # Power sequence: vcc up and down with vdd at 0, vdd up with vcc at 0, then
 # vcc up with vdd present. Inputs are held and scale with their own supply.
@@ -165,12 +165,14 @@ def fixture_clock(deck):
              "Xpi ip in qp qn pip pin s0 s1 w0 w1 w2 w3 w4 ib_pi vcc vdd 0 pi",
              "Xw_pip pip 0 cparasitic c=20f", "Xw_pin pin 0 cparasitic c=20f")
 
-    # pi_e1 shares the clock receivers, held at code 32
+    # pi_e1 shares the clock receivers, held at code 32, with its dummy
+    # divider clock inputs on its own reference
     for bit in PI_CODES:
         deck.cmos(f"h{bit}", "1" if bit == "s0" else "(-1)")
     deck.ibias("ib_ph")
     deck.add("Xph ip in qp qn php phn hs0 hs1 hw0 hw1 hw2 hw3 hw4 ib_ph vcc vdd 0 pi",
-             "Xw_php php 0 cparasitic c=20f", "Xw_phn phn 0 cparasitic c=20f")
+             "Xw_php php 0 cparasitic c=20f", "Xw_phn phn 0 cparasitic c=20f",
+             "Xphd phn php php phn ib_ph vcc 0 divider_in")
 
     # Edge samplers E0 and E2 on the LA's output level
     deck.cml("dp", "dn", deck.pattern("data", 200e-12, delay=50e-12), resistance=46)
@@ -197,7 +199,7 @@ def fixture_clock(deck):
             name = f"m{index}{output}"
             deck.ibias(f"ib_{name}")
             deck.add(f"X{name} {name}p {name}n {name}c ib_{name} vcc vdd 0 c2c")
-    return 1.2e-9, ["xclki", "xclkq", "xpi", "xe0", "xe2", "xn2", "xdivider", "xm0", "xm4"]
+    return 1.2e-9, ["xclki", "xclkq", "xpi", "xphd", "xe0", "xe2", "xn2", "xdivider", "xm0", "xm4"]
 
 
 def fixture_stream(deck):
@@ -216,7 +218,17 @@ def fixture_stream(deck):
              "Xw_ck ck 0 cparasitic c=60f", "Xw_wck wck 0 cparasitic c=60f")
     for pin in ("q0", "q1", "q2", "q3"):
         deck.add(f"Xw_{pin} {pin} 0 cparasitic c=5f")
-    return 7e-9, ["xcd", "xck", "xwclk", "xdeser"]
+
+    # An interpolator's code retiming bank on the word clock. Its outputs
+    # drive the interpolator's pin filters, an rppd into a cap_cmim, which
+    # draw no DC current and are given as wiring capacitance.
+    code = deck.pattern("code", 6.4e-9, delay=2.4e-9)
+    bits = ("s0", "s1", "w0", "w1", "w2", "w3", "w4")
+    for bit in bits:
+        deck.cmos(f"d{bit}", code)
+        deck.add(f"Xw_{bit} {bit} 0 cparasitic c=20f")
+    deck.add("Xret " + " ".join(f"d{bit}" for bit in bits) + " wck " + " ".join(bits) + " vdd 0 pi_ret")
+    return 7e-9, ["xcd", "xck", "xwclk", "xdeser", "xret"]
 
 
 # Name: cells needed, build, whether the operating point is found by a
@@ -232,9 +244,9 @@ def fixture_stream(deck):
 FIXTURES = {
     "bias":   (["bias"], fixture_bias, False, "klu", POWER_STEP),
     "front":  (["rx_term", "ctle", "la", "sampler"], fixture_front, False, "klu", POWER_STEP),
-    "clock":  (["clkrx", "pi", "sampler", "demux_in", "divider", "demux", "c2c"],
+    "clock":  (["clkrx", "pi", "sampler", "demux_in", "divider", "divider_in", "demux", "c2c"],
                fixture_clock, True, "klu", POWER_STEP),
-    "stream": (["c2c", "deser", "wclk"], fixture_stream, False, "sparse", POWER_STEP / 2),
+    "stream": (["c2c", "deser", "wclk", "pi_ret"], fixture_stream, False, "sparse", POWER_STEP / 2),
 }
 
 

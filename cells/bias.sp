@@ -1,9 +1,10 @@
 * ============================================================================
-* cells/bias.sp : reference mirror, 32 tail currents and VCM
+* cells/bias.sp : reference mirror, 44 tail currents and VCM
 * ============================================================================
 .subckt bias iref vcm
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15
 + ib16 ib17 ib18 ib19 ib20 ib21 ib22 ib23 ib24 ib25 ib26 ib27 ib28 ib29 ib30 ib31
++ ib32 ib33 ib34 ib35 ib36 ib37 ib38 ib39 ib40 ib41 ib42 ib43
 + vcc vss
 
 * ----------------------------------------------------------------------------
@@ -12,8 +13,8 @@
 * The bench sinks 100 uA out of iref, so iref is the pMOS mirror gate line.
 * Long hv devices keep every output within 1% from 0.5 V to vcc - 0.6 V.
 XMR    iref iref vcc vcc sg13_hv_pmos w=80u l=2u ng=8     $ two 50 uA units
-XCR    iref vcc cap_cmim w=25u l=25u                      $ gate line filter
-Xwref  iref vss cparasitic c=60f                          $ gate line to 32 outputs
+XCR    iref vcc cap_cmim w=28u l=28u                      $ gate line filter
+Xwref  iref vss cparasitic c=80f                          $ gate line to 44 outputs
 
 XMO0   ib0    iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
 XMO1   ib1    iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
@@ -47,6 +48,18 @@ XMO28  ib28   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
 XMO29  ib29   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
 XMO30  ib30   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
 XMO31  ib31   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO32  ib32   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO33  ib33   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO34  ib34   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO35  ib35   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO36  ib36   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO37  ib37   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO38  ib38   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO39  ib39   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO40  ib40   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO41  ib41   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO42  ib42   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
+XMO43  ib43   iref vcc vcc sg13_hv_pmos w=40u l=2u ng=4
 
 Xwo0   ib0    vss cparasitic c=20f
 Xwo1   ib1    vss cparasitic c=20f
@@ -80,6 +93,18 @@ Xwo28  ib28   vss cparasitic c=20f
 Xwo29  ib29   vss cparasitic c=20f
 Xwo30  ib30   vss cparasitic c=20f
 Xwo31  ib31   vss cparasitic c=20f
+Xwo32  ib32   vss cparasitic c=20f
+Xwo33  ib33   vss cparasitic c=20f
+Xwo34  ib34   vss cparasitic c=20f
+Xwo35  ib35   vss cparasitic c=20f
+Xwo36  ib36   vss cparasitic c=20f
+Xwo37  ib37   vss cparasitic c=20f
+Xwo38  ib38   vss cparasitic c=20f
+Xwo39  ib39   vss cparasitic c=20f
+Xwo40  ib40   vss cparasitic c=20f
+Xwo41  ib41   vss cparasitic c=20f
+Xwo42  ib42   vss cparasitic c=20f
+Xwo43  ib43   vss cparasitic c=20f
 
 * ----------------------------------------------------------------------------
 * VCM shunt regulator

@@ -15,19 +15,18 @@ XCt   tap   vss   cap_cmim w=18u l=18u          $ 0.5 pF keeps the tap quiet
 * ----------------------------------------------------------------------------
 XQ1   outn  ckp   tail vss npn13G2 Nx=2
 XQ2   outp  ckn   tail vss npn13G2 Nx=2
-XRl1  vcc   outp  vss  rppd w=4u l=2u           $ 147 ohm, 265 mV at 1.8 mA
+XRl1  vcc   outp  vss  rppd w=4u l=2u           $ 147 ohm
 XRl2  vcc   outn  vss  rppd w=4u l=2u
 
 * ----------------------------------------------------------------------------
 * Tail and bias
 * ----------------------------------------------------------------------------
-* The tail is a resistor because an npn tail biased from ibias saturates
-* while VCC ramps up. The bench sets the input common mode, so the tail
-* node sits one VBE below it. ibias is only terminated, so the bias output
-* stays in its working range.
-XRt   tail  vss   vss  rppd w=4u l=11.9u        $ 790 ohm, 1.8 mA at 1.42 V
-XQb   ibias ibias eb   vss npn13G2 Nx=1
-XRb   eb    vss   vss  rppd w=1u l=19u          $ 5 k
+* The tail mirrors ibias, so its current does not follow the bench's common
+* mode. It is an hv nMOS because the tail node sits one VBE below the high
+* input level (1.25 to 1.52 V), beyond sg13_lv, and an npn tail biased from
+* ibias saturated while VCC ramped up.
+XMb   ibias ibias vss  vss  sg13_hv_nmos w=1u  l=0.5u ng=1      $ 50 uA reference diode, pin 1.1 to 1.4 V
+XMt   tail  ibias vss  vss  sg13_hv_nmos w=36u l=0.5u ng=36     $ 1.8 mA, 257 to 294 mV swing
 
 * ----------------------------------------------------------------------------
 * Wiring

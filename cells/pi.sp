@@ -85,81 +85,90 @@ XMkqn cqn   ibias vss   vss sg13_lv_nmos w=2u l=1u ng=1
 * to Q, s1 inverts Q and s1 xor s0 inverts I, so a quadrant boundary moves
 * only the fixed unit and one sign.
 *
-* Every switch gate swings between VDD/3 and VDD through an rppd divider and
-* cap_cmim, with a time constant near 150 ps. The raised low level keeps both
-* switches of a pair conducting where their gates cross, so the unit source
-* never loses its drain voltage, and the slow ramps spread a code change
-* over time, which shrinks the error from skewed code bits. Every weight bit
-* is a scaled copy of bit 0, pin filter included, so the bits cross at the
-* same time in both directions. Bit 0 and the fixed unit carry 10% less
-* divider resistance and half the gate cap_cmim, because their small devices
-* have relatively more parasitic capacitance. The sign dividers set 0.55 VDD
-* as the low level, and their caps match the sign gates to the fixed unit. The pin filters keep a fast driver edge from
+* Every weight switch gate swings between 0.55 VDD and VDD through an rppd
+* divider and cap_cmim, with a time constant near 150 ps. The raised low
+* level keeps both switches of a pair conducting where their gates cross,
+* near 0.93 V, so the unit sources keep their drain voltage, and the slow
+* ramps spread a code change over time. With a VDD/3 low level the 31 units
+* of a carry crossed near 0.8 V, their drains fell by 0.19 V and the total
+* current dipped by a fifth, which moved the first output edge after a
+* retimed carry by up to 2.8 codes at ss. Every weight bit is a scaled copy
+* of bit 0, pin filter included, so the bits cross at the same time in both
+* directions. Bit 0 carries 10% less divider resistance and half the gate
+* cap_cmim, because its small devices have relatively more parasitic
+* capacitance. The wider resistors of the upper bits are relatively faster,
+* so the gate cap_cmim of bits 2, 3 and 4 is trimmed to 7.8, 17.5 and 37 um
+* long. Every switch pair then crosses within about 2 ps of the five bits'
+* mean at every corner in both directions, where plain scaling left bit 4
+* up to 9 ps early. The fixed unit keeps a VDD/3 low level (20 k and 40 k), since its
+* gates are timed to the sign gates. The sign
+* dividers set 0.55 VDD as the low level, and their caps match the sign
+* gates to the fixed unit. The pin filters keep a fast driver edge from
 * kicking the first inverters beyond the rails.
 
 * Weight bit 0
-XRf0  w0    w0f   vss  rppd w=0.5u l=12.6u      $ 6.7 k, 60 ps with the cap
-XCf0  w0f   vss   cap_cmim w=2u l=2u
-XMb0n b0    w0f   vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMb0p b0    w0f   vdd   vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XM0qn d0q   b0    vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM0qp d0q   b0    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XR0qd d0q   g0q   vss  rppd w=0.5u l=38.7u      $ 20 k, with 40 k to VDD a VDD/3 low
-XR0qu g0q   vdd   vss  rppd w=0.5u l=77.4u
-XC0q  g0q   vss   cap_cmim w=1u l=2u
-XM0in d0i   w0f   vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM0ip d0i   w0f   vdd   vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XR0id d0i   g0i   vss  rppd w=0.5u l=38.7u
-XR0iu g0i   vdd   vss  rppd w=0.5u l=77.4u
-XC0i  g0i   vss   cap_cmim w=1u l=2u
+XRf0  w0    w0f   vss  rppd w=1u l=12.6u        $ 6.7 k, 60 ps with the cap
+XCf0  w0f   vss   cap_cmim w=1.15u l=1.15u
+XMb0n b0    w0f   vss   vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XMb0p b0    w0f   vdd   vdd sg13_lv_pmos w=1.35u l=0.13u ng=1
+XM0qn d0q   b0    vss   vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XM0qp d0q   b0    vdd   vdd sg13_lv_pmos w=1.8u l=0.13u ng=1
+XR0qd d0q   g0q   vss  rppd w=1.5u l=57.3u      $ 30 k, with 24 k to VDD a 0.55 VDD low
+XR0qu g0q   vdd   vss  rppd w=1.5u l=46.9u
+XC0q  g0q   vss   cap_cmim w=1.15u l=1.15u
+XM0in d0i   w0f   vss   vss sg13_lv_nmos w=0.9u l=0.13u ng=1
+XM0ip d0i   w0f   vdd   vdd sg13_lv_pmos w=1.35u l=0.13u ng=1
+XR0id d0i   g0i   vss  rppd w=1.5u l=57.3u
+XR0iu g0i   vdd   vss  rppd w=1.5u l=46.9u
+XC0i  g0i   vss   cap_cmim w=1.15u l=1.15u
 
 * Weight bit 1
-XRf1  w1    w1f   vss  rppd w=1u l=12.6u
-XCf1  w1f   vss   cap_cmim w=2u l=4u
-XMb1n b1    w1f   vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=2
-XMb1p b1    w1f   vdd   vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
-XM1qn d1q   b1    vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=2
-XM1qp d1q   b1    vdd   vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
-XR1qd d1q   g1q   vss  rppd w=1u l=43u          $ 22.5 k / m, scaled with the bit
-XR1qu g1q   vdd   vss  rppd w=1u l=86u
+XRf1  w1    w1f   vss  rppd w=2u l=12.6u
+XCf1  w1f   vss   cap_cmim w=2u l=2.4u
+XMb1n b1    w1f   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+XMb1p b1    w1f   vdd   vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
+XM1qn d1q   b1    vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+XM1qp d1q   b1    vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+XR1qd d1q   g1q   vss  rppd w=2u l=63.7u        $ 33 k / m, scaled with the bit
+XR1qu g1q   vdd   vss  rppd w=2u l=52.1u
 XC1q  g1q   vss   cap_cmim w=2u l=3u
-XM1in d1i   w1f   vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=2
-XM1ip d1i   w1f   vdd   vdd sg13_lv_pmos w=0.9u l=0.13u ng=2
-XR1id d1i   g1i   vss  rppd w=1u l=43u
-XR1iu g1i   vdd   vss  rppd w=1u l=86u
+XM1in d1i   w1f   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=2
+XM1ip d1i   w1f   vdd   vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
+XR1id d1i   g1i   vss  rppd w=2u l=63.7u
+XR1iu g1i   vdd   vss  rppd w=2u l=52.1u
 XC1i  g1i   vss   cap_cmim w=2u l=3u
 
 * Weight bit 2
 XRf2  w2    w2f   vss  rppd w=2u l=12.6u
 XCf2  w2f   vss   cap_cmim w=2u l=8u
-XMb2n b2    w2f   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=4
-XMb2p b2    w2f   vdd   vdd sg13_lv_pmos w=1.8u l=0.13u ng=4
-XM2qn d2q   b2    vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=4
-XM2qp d2q   b2    vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=4
-XR2qd d2q   g2q   vss  rppd w=2u l=43u
-XR2qu g2q   vdd   vss  rppd w=2u l=86u
-XC2q  g2q   vss   cap_cmim w=2u l=8u
-XM2in d2i   w2f   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=4
-XM2ip d2i   w2f   vdd   vdd sg13_lv_pmos w=1.8u l=0.13u ng=4
-XR2id d2i   g2i   vss  rppd w=2u l=43u
-XR2iu g2i   vdd   vss  rppd w=2u l=86u
-XC2i  g2i   vss   cap_cmim w=2u l=8u
+XMb2n b2    w2f   vss   vss sg13_lv_nmos w=1.92u l=0.13u ng=4
+XMb2p b2    w2f   vdd   vdd sg13_lv_pmos w=2.88u l=0.13u ng=4
+XM2qn d2q   b2    vss   vss sg13_lv_nmos w=1.92u l=0.13u ng=4
+XM2qp d2q   b2    vdd   vdd sg13_lv_pmos w=3.84u l=0.13u ng=4
+XR2qd d2q   g2q   vss  rppd w=3.2u l=63.7u
+XR2qu g2q   vdd   vss  rppd w=3.2u l=52.1u
+XC2q  g2q   vss   cap_cmim w=2u l=7.4u
+XM2in d2i   w2f   vss   vss sg13_lv_nmos w=1.92u l=0.13u ng=4
+XM2ip d2i   w2f   vdd   vdd sg13_lv_pmos w=2.88u l=0.13u ng=4
+XR2id d2i   g2i   vss  rppd w=3.2u l=63.7u
+XR2iu g2i   vdd   vss  rppd w=3.2u l=52.1u
+XC2i  g2i   vss   cap_cmim w=2u l=7.4u
 
 * Weight bit 3
 XRf3  w3    w3f   vss  rppd w=4u l=12.6u
 XCf3  w3f   vss   cap_cmim w=2u l=16u
-XMb3n b3    w3f   vss   vss sg13_lv_nmos w=2.4u l=0.13u ng=8
-XMb3p b3    w3f   vdd   vdd sg13_lv_pmos w=3.6u l=0.13u ng=8
-XM3qn d3q   b3    vss   vss sg13_lv_nmos w=2.4u l=0.13u ng=8
-XM3qp d3q   b3    vdd   vdd sg13_lv_pmos w=4.8u l=0.13u ng=8
-XR3qd d3q   g3q   vss  rppd w=4u l=43u
-XR3qu g3q   vdd   vss  rppd w=4u l=86u
-XC3q  g3q   vss   cap_cmim w=2u l=16u
-XM3in d3i   w3f   vss   vss sg13_lv_nmos w=2.4u l=0.13u ng=8
-XM3ip d3i   w3f   vdd   vdd sg13_lv_pmos w=3.6u l=0.13u ng=8
-XR3id d3i   g3i   vss  rppd w=4u l=43u
-XR3iu g3i   vdd   vss  rppd w=4u l=86u
-XC3i  g3i   vss   cap_cmim w=2u l=16u
+XMb3n b3    w3f   vss   vss sg13_lv_nmos w=2.76u l=0.13u ng=8
+XMb3p b3    w3f   vdd   vdd sg13_lv_pmos w=4.16u l=0.13u ng=8
+XM3qn d3q   b3    vss   vss sg13_lv_nmos w=2.76u l=0.13u ng=8
+XM3qp d3q   b3    vdd   vdd sg13_lv_pmos w=5.52u l=0.13u ng=8
+XR3qd d3q   g3q   vss  rppd w=4.6u l=63.7u
+XR3qu g3q   vdd   vss  rppd w=4.6u l=52.1u
+XC3q  g3q   vss   cap_cmim w=2u l=17.5u
+XM3in d3i   w3f   vss   vss sg13_lv_nmos w=2.76u l=0.13u ng=8
+XM3ip d3i   w3f   vdd   vdd sg13_lv_pmos w=4.16u l=0.13u ng=8
+XR3id d3i   g3i   vss  rppd w=4.6u l=63.7u
+XR3iu g3i   vdd   vss  rppd w=4.6u l=52.1u
+XC3i  g3i   vss   cap_cmim w=2u l=17.5u
 
 * Weight bit 4
 XRf4  w4    w4f   vss  rppd w=8u l=12.6u
@@ -168,14 +177,14 @@ XMb4n b4    w4f   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XMb4p b4    w4f   vdd   vdd sg13_lv_pmos w=7.2u l=0.13u ng=16
 XM4qn d4q   b4    vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XM4qp d4q   b4    vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
-XR4qd d4q   g4q   vss  rppd w=8u l=43u
-XR4qu g4q   vdd   vss  rppd w=8u l=86u
-XC4q  g4q   vss   cap_cmim w=2u l=32u
+XR4qd d4q   g4q   vss  rppd w=8u l=63.7u
+XR4qu g4q   vdd   vss  rppd w=8u l=52.1u
+XC4q  g4q   vss   cap_cmim w=2u l=37u
 XM4in d4i   w4f   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XM4ip d4i   w4f   vdd   vdd sg13_lv_pmos w=7.2u l=0.13u ng=16
-XR4id d4i   g4i   vss  rppd w=8u l=43u
-XR4iu g4i   vdd   vss  rppd w=8u l=86u
-XC4i  g4i   vss   cap_cmim w=2u l=32u
+XR4id d4i   g4i   vss  rppd w=8u l=63.7u
+XR4iu g4i   vdd   vss  rppd w=8u l=52.1u
+XC4i  g4i   vss   cap_cmim w=2u l=37u
 
 * Q sign, scaled like a 16-unit bit
 XRfs1 s1    s1f   vss  rppd w=8u l=12.6u
@@ -298,17 +307,5 @@ XQc   vcs   vcs   vcd   vss npn13G2 Nx=1
 XMc   vcd   vcd   vss   vss sg13_lv_nmos w=6u l=1u ng=3
 XCc   vcs   vss   cap_cmim w=8u l=8u
 XRl   vcs   vss   vss  rppd w=1u l=115u         $ 30 k drains the line when VCC falls
-
-* ----------------------------------------------------------------------------
-* Wiring
-* ----------------------------------------------------------------------------
-XWsp  sump  vss   cparasitic c=10f
-XWsn  sumn  vss   cparasitic c=10f
-XWop  outp  vss   cparasitic c=15f
-XWon  outn  vss   cparasitic c=15f
-XWip  ip    vss   cparasitic c=10f
-XWin  in    vss   cparasitic c=10f
-XWqp  qp    vss   cparasitic c=10f
-XWqn  qn    vss   cparasitic c=10f
 
 .ends pi

@@ -40,8 +40,9 @@ and stands in the pending list.
      - The fixed unit follows s0 to the leading input and the weights are
        reflected in odd quadrants, so only the fixed unit and one sign change at
        a boundary.
-     - pi bench 128-code sweep (pi_monotonic) and its skew transient across the
-       quadrant boundaries and the 15 to 16 step
+     - pi bench 128-code sweep (pi_monotonic) and its retimed transient across
+       every quadrant boundary and every carry in both directions
+       (pi_skew_codes, finding L12)
    * - R3
      - A first-order loop with five words of latency overshoots to 0.15 to
        0.17 UI at 200 ppm.
@@ -106,16 +107,20 @@ and stands in the pending list.
        4 ps.
      - minor to major
      - Every interpolator carries the same load, with dummy divider clock inputs
-       on three of them.
-     - lane prints each sampler pair's data-to-edge spacing, pi bench with the
-       real load
+       on three of them (cell divider_in: the divider's clock-pin network, clock
+       pairs and tails, mirrored from the interpolator's own reference), in the
+       lane and in the characterisation.
+     - lane prints each sampler pair's data-to-edge spacing (49.99 to 50.02 ps
+       at tt with the dummies, lane run of 2026-12-21 before extraction), pi
+       bench with the real divider; unit tests that no interpolator output
+       carries a capacitor stand-in
    * - R11
      - The lock budget was misadded, the driver's common-mode current was not
        budgeted, and the 15 to 16 weight step moves every unit.
      - minor
-     - Budget corrected, the VCM buffer sinks 2.6 mA, the skew transient covers
-       the 15 to 16 step.
-     - bias bench (vcm error at 0 and 2.6 mA), pi skew transient
+     - Budget corrected, the VCM buffer sinks 2.6 mA, the retimed transient
+       covers every carry.
+     - bias bench (vcm error at 0 and 2.6 mA), pi bench row pi_skew_codes
 
 2. Cases from the second reading of the plan
 ============================================
@@ -260,8 +265,7 @@ the pending list under ``plan_changes_review``.
 The first transistor lane was reviewed after it landed, with one reading of
 the cells, one of the benches and measurements, and one set of measurements
 made independently from the lane's own waveforms. Each finding below gives
-its failing case, the fix and the run that covers it. L10 to L12 belong to
-the drawn interpolator and stay open.
+its failing case, the fix and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -358,19 +362,34 @@ the drawn interpolator and stay open.
    * - L10
      - The bias cell serves 32 of the slice's 44 tails.
      - major
-     - Open, with the drawn interpolator's neighbourhood.
-     - pending row ``bias_tails``
+     - bias has 44 outputs, one for every tail of the full slice, and no spare.
+       In the lane every tail takes one, and the 14 outputs of the converters
+       that the lane does not carry end in copies of the converter's reference
+       diode (doc/notes/bias-44.md).
+     - bias bench with every output loaded by the diode it serves
+       (bias_error 0.39, 0.45 and 0.44 % at tt, ss and ff, runs of
+       2026-12-21); unit test that the lane uses each of the 44 outputs once
    * - L11
      - clkrx's resistor tail follows the bench's common mode.
      - major
-     - Open, with the drawn interpolator's neighbourhood.
-     - pending row ``clkrx_tail``
+     - The tail is an sg13_hv nMOS mirror of clkrx's 50 uA reference, which
+       has no base-collector junction to forward-bias while VCC ramps
+       (doc/notes/clkrx-tail.md).
+     - pi bench figure clkrx_swing_mv at every corner (270, 288 and 253 mV at
+       tt, ss and ff, runs of 2026-12-21); stress rows at every corner
    * - L12
      - The interpolator's code bits are not retimed, and a carry moves all 31
        units.
      - blocking in tracking
-     - Open, before the interpolator is drawn.
-     - pending row ``pi_code_retiming``
+     - A retiming bank beside each interpolator (cell pi_ret) takes the code on
+       the word clock's falling edge, half a word after the logic launches it,
+       with drivers scaled to each pin. The weight gates now swing from
+       0.55 VDD, so a carry no longer starves the unit sources, and the gate
+       capacitors of bits 2 to 4 were matched so every bit crosses together
+       (doc/notes/pi-retime.md).
+     - pi bench row pi_skew_codes, at most 2 codes at tt, ss and ff, with
+       200 ps of skew into the bank on every carry and quadrant boundary in both
+       directions; fault pi_retime_slip (w4's flop on the wrong edge)
    * - L13
      - laff's 33 runs and the pi bench's 8 took 52 CPU minutes together.
      - major
@@ -393,7 +412,11 @@ the drawn interpolator and stay open.
      - Almost all of it comes from the pattern (the pattern and its
        complement flip both signs); the circuit's own part, from one CTLE
        switch well on one emitter, was removed by splitting the switch. The
-       interpolator outputs' skew stays open with the drawn interpolator.
+       interpolator outputs' skew came from the benches' start: with the bench
+       phases standing still at the operating point, one HBT of every pair
+       starts hot and self-heating leaves a duty error that decays over tens of
+       nanoseconds. The bench phases now grow from zero swing, so both halves
+       start even (doc/notes/pi-output-skew.md).
      - ctle bench slicing_level_mv and edge_skew_ps; the lane's
-       sampler_input_level_mv and sampler_input_skew_ps; pending
-       row ``pi_output_skew``
+       sampler_input_level_mv, sampler_input_skew_ps and each interpolator's
+       output_skew_*_ps; pi bench output_skew_ps

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from fanburst import interpolator, spice, wave
-from fanburst.lane import (CLOCK_EDGE, DRIVER_CM, PAD_CAP, PERIOD, STARTED, UI,
-                           WIRE, LaneError, cap, clock_phase, pwl_expression, supplies)
+from fanburst.lane import (BIAS_OUTPUTS, CLOCK_EDGE, DRIVER_CM, PAD_CAP, PERIOD, STARTED, UI,
+                           WIRE, LaneError, bias_input, cap, clock_phase, dummy_clock_pins,
+                           pwl_expression, supplies)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -64,7 +65,8 @@ def channel_file(name):
 # ----------------------------------------------------------------------------
 
 class Bias:
-    """Bias cell outputs handed out in order; spares are loaded at the end.
+    """Bias cell outputs handed out in order. The outputs left over end in a
+    converter's reference diode, the input that most of them serve.
 
     With ideal=True the outputs are bench references of 50 uA from vcc
     instead, which transients that need no VCM use to save time. In a
@@ -77,16 +79,16 @@ class Bias:
         self.ideal = ideal
 
     def take(self):
-        if self.used >= 32:
-            raise LaneError("the bias cell has 32 outputs")
+        if self.used >= BIAS_OUTPUTS:
+            raise LaneError(f"the bias cell has {BIAS_OUTPUTS} outputs")
         self.used += 1
         return f"ib{self.used - 1}"
 
     def lines(self, ramped=True):
         if self.ideal:
             return [*supplies(ramped), *(f"Iib{index} vcc ib{index} 50u" for index in range(self.used))]
-        spare = [f"Rspare{index} ib{index} 0 10k" for index in range(self.used, 32)]
-        outputs = " ".join(f"ib{index}" for index in range(32))
+        spare = [bias_input(f"ib{index}", f"ib{index}", "c2c") for index in range(self.used, BIAS_OUTPUTS)]
+        outputs = " ".join(f"ib{index}" for index in range(BIAS_OUTPUTS))
         return [*supplies(ramped), f"Xbias iref vcm {outputs} vcc 0 bias", *spare]
 
 
@@ -295,12 +297,12 @@ def decision_offset(time, data, edges, bits, span=60e-12, step=0.1e-12):
 # Clock path delay per interpolator code
 # ----------------------------------------------------------------------------
 
-def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
+def clock_delays(phase0, step=CODE_STEP, hold=CODE_PERIODS):
     """Bench phase 0 to a data sampler's clock pins, per interpolator code.
 
     Two interpolators hang on the receivers of phases 0 and 90, as pi_d0
-    and pi_d1 do in the lane, each with its two samplers, a stand-in for
-    the divider's clock inputs and its wiring. One transient steps the
+    and pi_d1 do in the lane, each with its two samplers, dummy divider
+    clock inputs and its wiring. One transient steps the
     first through every step-th code and the second through the same codes
     shifted by a quadrant and half a step, holding each for hold clock
     periods, or two more after a change across a quadrant, which can take
@@ -330,14 +332,12 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
 
     # code pins change at the start of each hold, with CMOS edges
     pins = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
-    load = WIRE["pi_out"] + 2 * loads["divider_clock"]
     for name, codes in schedules.items():
         for pin in pins:
             levels = [interpolator.switches(code).bits[pin] for code in codes]
             body += code_pin(f"{name}_{pin}", levels, changes)
-        body += [f"X{name} ck0p ck0n ck90p ck90n {name}p {name}n "
-                 f"{' '.join(f'{name}_{pin}' for pin in pins)} {bias.take()} vcc vdd 0 pi",
-                 cap(f"{name}p", f"{name}p", load), cap(f"{name}n", f"{name}n", load)]
+        body += interpolator_load(name, f"X{name} ck0p ck0n ck90p ck90n {name}p {name}n "
+                                        f"{' '.join(f'{name}_{pin}' for pin in pins)}", bias.take())
         body += sampler_bank(bias, ("datap", "datan"), [(f"{name}p", f"{name}n"), (f"{name}n", f"{name}p")],
                              prefix=f"{name}_s")
     body += bias.lines()
@@ -360,6 +360,15 @@ def clock_delays(loads, phase0, step=CODE_STEP, hold=CODE_PERIODS):
             measured[code] = (inside[-1] - phase0) % PERIOD
     codes = sorted(measured)
     return unwrap_codes(codes, [measured[code] for code in codes])
+
+
+def interpolator_load(name, head, reference):
+    """An interpolator instance line head, completed on its bias output
+    reference, with its wiring and the dummy divider clock inputs that
+    every interpolator but the divider's carries in the lane."""
+    return [f"{head} {reference} vcc vdd 0 pi",
+            cap(f"{name}p", f"{name}p", WIRE["pi_out"]), cap(f"{name}n", f"{name}n", WIRE["pi_out"]),
+            f"X{name}_div {dummy_clock_pins(name)} {reference} vcc 0 divider_in"]
 
 
 def held(times, values):
@@ -428,9 +437,8 @@ def pin_loads():
     After the supplies are up, each pin is ramped over its swing in 50 ps
     through 50 ohm, with the other pins held at their levels. The
     charge it takes, less its DC current, over the swing gives farads per
-    pin: demux_clock, c2c_input, deser_clock, deser_word_clock,
-    divider_clock (both clock pairs) and sampler_data (clock high and low).
-    Pairs of figures are averaged.
+    pin: demux_clock, c2c_input, deser_clock, deser_word_clock and
+    sampler_data (clock high and low, averaged).
     """
     bias = Bias(ideal=True)
     swings = {}
@@ -464,12 +472,6 @@ def pin_loads():
     body.append("Xdeser_a ground ds_ck ground a_q0 a_q1 a_q2 a_q3 vddr 0 deser")
     body += ramp("deser_wck", "ds_wck", -vdd, 0, vdd, "vddr")
     body.append("Xdeser_b ground ground ds_wck b_q0 b_q1 b_q2 b_q3 vddr 0 deser")
-    body += ramp("div_a", "dv_ca", CLOCK_LOW, CLOCK_HIGH, 0.28)
-    body.append(f"Xdiv_a dv_ca clock_mid clock_low clock_high a_oap a_oan a_obp a_obn a_ocp a_ocn "
-                f"{bias.take()} vccr 0 divider")
-    body += ramp("div_b", "dv_cb", CLOCK_LOW, CLOCK_HIGH, 0.28)
-    body.append(f"Xdiv_b clock_low clock_high dv_cb clock_mid b_oap b_oan b_obp b_obn b_ocp b_ocn "
-                f"{bias.take()} vccr 0 divider")
     for name, plus, minus in (("sampler_high", "clock_high", "clock_low"),
                               ("sampler_low", "clock_low", "clock_high")):
         body += ramp(name, f"{name}_dp", DATA_LOW, 0, 0.28)
@@ -484,7 +486,6 @@ def pin_loads():
     farads = {name: need(values, f"c_{name}")[0] / swing for name, swing in swings.items()}
     return {"demux_clock": farads["demux"], "c2c_input": farads["c2c"],
             "deser_clock": farads["deser_ck"], "deser_word_clock": farads["deser_wck"],
-            "divider_clock": 0.5 * (farads["div_a"] + farads["div_b"]),
             "sampler_data": 0.5 * (farads["sampler_high"] + farads["sampler_low"])}
 
 
@@ -513,7 +514,7 @@ def simulate_at(name, body, temp=None):
                 raise
 
 
-def clock_delay_at(loads, phase0, temp=None, supply=1.0, code=SHIFT_CODE, name="clock_shift"):
+def clock_delay_at(phase0, temp=None, supply=1.0, code=SHIFT_CODE, name="clock_shift"):
     """Bench phase 0 to a data sampler's clock pins at one fixed code, with
     the run at temp and both supplies scaled by supply.
 
@@ -534,13 +535,11 @@ def clock_delay_at(loads, phase0, temp=None, supply=1.0, code=SHIFT_CODE, name="
                     f"{bias.take()} vcc 0 clkrx")
     body += ["Vdatap datap vccr 0", f"Vdatan datan vccr {DATA_LOW}"]
 
-    load = WIRE["pi_out"] + 2 * loads["divider_clock"]
     pins = ["s0", "s1", "w0", "w1", "w2", "w3", "w4"]
     levels = interpolator.switches(code).bits
     body += [f"Vpia_{pin} pia_{pin} 0 {{vdd*{levels[pin]}}}" for pin in pins]
-    body += [f"Xpia ck0p ck0n ck90p ck90n piap pian {' '.join(f'pia_{pin}' for pin in pins)} "
-             f"{bias.take()} vcc vdd 0 pi",
-             cap("piap", "piap", load), cap("pian", "pian", load)]
+    body += interpolator_load("pia", f"Xpia ck0p ck0n ck90p ck90n piap pian "
+                                     f"{' '.join(f'pia_{pin}' for pin in pins)}", bias.take())
     body += sampler_bank(bias, ("datap", "datan"), [("piap", "pian"), ("pian", "piap")], prefix="pia_s")
     body += bias.lines()
     body += [".control", f"tran {TRAN_STEP:g} {stop:.6g} 0 5p",
@@ -569,7 +568,7 @@ def delay_change(after, before):
     return (after - before + PERIOD / 2) % PERIOD - PERIOD / 2
 
 
-def clock_drift(loads, phase0):
+def clock_drift(phase0):
     """Clock-path delay changes: from the cold to the hot end of the
     temperature range, and for a supply step of SUPPLY_STEP at the corner's
     temperature. Returns (temperature s, supply s, figures).
@@ -579,15 +578,15 @@ def clock_drift(loads, phase0):
     """
     ctx = spice.corner()
     scale = 1 + SUPPLY_STEP if ctx["vcc"] < VCC_NOMINAL - 1e-6 else 1 - SUPPLY_STEP
-    cold = clock_delay_at(loads, phase0, temp=spice.TEMP_LOW, name="clock_cold")
-    hot = clock_delay_at(loads, phase0, temp=spice.TEMP_HIGH, name="clock_hot")
+    cold = clock_delay_at(phase0, temp=spice.TEMP_LOW, name="clock_cold")
+    hot = clock_delay_at(phase0, temp=spice.TEMP_HIGH, name="clock_hot")
     if abs(ctx["temp"] - spice.TEMP_LOW) < 1e-9:
         nominal = cold
     elif abs(ctx["temp"] - spice.TEMP_HIGH) < 1e-9:
         nominal = hot
     else:
-        nominal = clock_delay_at(loads, phase0, name="clock_nominal")
-    stepped = clock_delay_at(loads, phase0, supply=scale, name="clock_supply")
+        nominal = clock_delay_at(phase0, name="clock_nominal")
+    stepped = clock_delay_at(phase0, supply=scale, name="clock_supply")
     figures = {"clock_cold_ps": 1e12 * cold, "clock_hot_ps": 1e12 * hot,
                "clock_nominal_ps": 1e12 * nominal, "clock_supply_ps": 1e12 * stepped,
                "supply_scale": scale}

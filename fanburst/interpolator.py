@@ -161,14 +161,14 @@ def ideal_table(rise=0.0, poles=(), sine=False, period=PERIOD, points=8192):
 
 
 # ----------------------------------------------------------------------------
-# Sweep plan and skew cases
+# Sweep plan
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Change:
     time: float
     code: int
-    skewed: bool
+    late: frozenset = frozenset()
 
 
 def changed_bits(code):
@@ -187,49 +187,36 @@ def code_hold(code, many_bits=3, boundary=4):
     return 2 if changed_bits(code) >= many_bits else 1
 
 
-def sweep_plan(first, lead, settle, cases=(), case_after=40e-12, case_hold=5,
-               holds=code_hold, period=PERIOD):
+def sweep_plan(first, lead, settle, holds=code_hold, period=PERIOD):
     """Code changes and measuring windows for one transient through every code.
 
     first is the expected rising output edge of code 0 where its settling
     starts, and every code is expected one step later than the one below.
-    A plain change comes lead ahead of the previous code's last edge, and
-    that edge is the previous code's measurement. A case code is entered
-    with skewed pins case_after past that edge instead, and held case_hold
-    periods. Code 0 in cases adds a last skewed change from 127 back to 0.
+    Each change comes lead ahead of the previous code's last edge, and that
+    edge is the previous code's measurement.
 
-    Returns the changes (the first holds from t = 0), one window a code,
-    one window a case and the stop time.
+    Returns the changes (the first holds from t = 0), one window a code and
+    the stop time.
     """
-    cases = set(cases)
-    if not cases <= set(range(CODES)) or settle < 1 or lead <= 0 or case_after <= 0:
+    if settle < 1 or lead <= 0:
         raise ValueError("bad sweep plan settings")
     step = period / CODES
-    changes, windows, case_windows = [Change(0.0, 0, False)], [], []
+    changes, windows = [Change(0.0, 0)], []
     periods = settle
     windows.append((first + settle * period - period / 2, first + settle * period + period / 2))
-    for code in range(1, CODES + (0 in cases)):
-        value = code % CODES
+    for code in range(1, CODES):
         last_edge = first + periods * period + (code - 1) * step
-        if value in cases:
-            time = last_edge + case_after
-            periods += case_hold
-            case_windows.append((time - period, time + case_hold * period))
-        else:
-            time = last_edge + step - lead
-            periods += holds(value)
-        changes.append(Change(time, value, value in cases))
-        if code < CODES:
-            centre = first + periods * period + code * step
-            windows.append((centre - period / 2, centre + period / 2))
-    stop = max([windows[-1][1]] + [end for _, end in case_windows]) + period / 4
-    return changes, windows, case_windows, stop
+        changes.append(Change(last_edge + step - lead, code))
+        periods += holds(code)
+        centre = first + periods * period + code * step
+        windows.append((centre - period / 2, centre + period / 2))
+    return changes, windows, windows[-1][1] + period / 4
 
 
-def pin_edges(changes, skew=0.0, late=()):
+def pin_edges(changes, skew=0.0):
     """Start times and new levels of every code pin's moves, pin by pin.
 
-    A pin in late moves skew later than the others on a skewed change.
+    The pins in a change's late set move skew later than the others.
     """
     if skew < 0:
         raise ValueError("skew must not be negative")
@@ -240,7 +227,7 @@ def pin_edges(changes, skew=0.0, late=()):
         for change in changes[1:]:
             new = switches(change.code).bits[pin]
             if new != level:
-                moves.append((change.time + (skew if change.skewed and pin in late else 0.0), new))
+                moves.append((change.time + (skew if pin in change.late else 0.0), new))
                 level = new
         edges[pin] = moves
     return edges
@@ -253,20 +240,112 @@ def sharpness(edge, period=PERIOD):
     return float(np.arctanh(0.8) / np.sin(np.pi * edge / period))
 
 
-def largest_move(edges, windows, count, period=PERIOD):
-    """Largest change of one output period in each window, in steps of period/CODES.
+# ----------------------------------------------------------------------------
+# Retimed carries and quadrant boundaries
+# ----------------------------------------------------------------------------
 
-    Every window must hold at least count edges. A short period counts as
-    much as a long one.
+WORD = 8 * PERIOD
+
+# Every carry and every quadrant boundary, lower code first
+CODE_PAIRS = ((15, 16), (31, 32), (47, 48), (63, 64), (79, 80), (95, 96), (111, 112), (127, 0))
+
+
+def retime_plan(first_fall, launch, orders, pairs=CODE_PAIRS, word=WORD):
+    """Code changes for a transient in which a bank retimes the code pins.
+
+    The logic launches a code launch after a rising word clock edge, and the
+    bank takes it on the next falling edge, half a word later. The falling
+    edge first_fall takes the first pair's lower code. From the next falling
+    edge on, each word enters a pair's upper code, returns to its lower code
+    or jumps to the next pair's lower code. Entries and returns are measured,
+    with late pins orders[0] and orders[1] on the first two pairs and the
+    other way round on the next two, and so on. Jumps have no late pins.
+
+    Returns the changes, one (falling edge, next falling edge) window for
+    every measured change, and the stop time.
+    """
+    if len(orders) != 2 or launch <= 0 or launch >= word / 2 or first_fall < word / 2:
+        raise ValueError("bad retime plan settings")
+    for low, high in pairs:
+        if not (0 <= low < CODES and high == (low + 1) % CODES):
+            raise ValueError(f"{low} and {high} are not neighbouring codes")
+    changes, cases = [Change(0.0, pairs[0][0])], []
+    fall = first_fall
+    for index, (low, high) in enumerate(pairs):
+        if index:
+            fall += word
+            changes.append(Change(fall - word / 2 + launch, low))
+        enter, leave = (orders[0], orders[1]) if index // 2 % 2 == 0 else (orders[1], orders[0])
+        for code, late in ((high, enter), (low, leave)):
+            fall += word
+            changes.append(Change(fall - word / 2 + launch, code, frozenset(late)))
+            cases.append((fall, fall + word))
+    return changes, cases, fall + word
+
+
+def displacement(edges, cases, settled=3, span=8, period=PERIOD):
+    """Largest distance of an output edge from the nearer of the old and new
+    codes' settled edges, in steps of period/CODES.
+
+    edges are the output's rising crossings and cases one (start, stop) pair
+    a code change, which takes effect after start and has settled before
+    stop. The old code's edge is the mean of the settled edges before start,
+    the new code's that of the last settled edges before stop, and every
+    edge from start to stop counts. Edges are counted whole periods apart,
+    so a lost or added period shows as a move of a period. A change whose
+    settled edges lie more than span steps apart counts that whole distance.
     """
     edges = np.asarray(edges, dtype=float)
-    if not np.all(np.isfinite(edges)) or len(windows) == 0:
-        raise ValueError("output edges are not finite or no window is given")
+    if not np.all(np.isfinite(edges)) or len(cases) == 0:
+        raise ValueError("output edges are not finite or no change is given")
+    step = period / CODES
     worst = 0.0
+    for start, stop in cases:
+        before = edges[edges < start][-settled:]
+        after = edges[(edges >= start) & (edges < stop)]
+        if before.size < settled or after.size < settled + 1:
+            raise ValueError(f"too few output edges around the change at {start:.4g} s")
+        sequence = np.r_[before, after]
+        phase = sequence - sequence[0] - np.arange(sequence.size) * period
+        old, new = np.mean(phase[:settled]), np.mean(phase[-settled:])
+        moved = phase[settled:]
+        distance = np.minimum(np.abs(moved - old), np.abs(moved - new))
+        worst = max(worst, float(np.max(distance)) / step)
+        if abs(new - old) > span * step:
+            worst = max(worst, abs(new - old) / step)
+    return worst
+
+
+def duty_error(time, value, windows, period=PERIOD):
+    """Mean time from a rising zero crossing to the next falling one, less
+    half a period, over the rising crossings inside the windows, in seconds."""
+    rising = wave.crossings(time, value, 0.0, +1)
+    falling = wave.crossings(time, value, 0.0, -1)
+    highs = []
     for start, stop in windows:
-        inside = edges[(edges >= start) & (edges < stop)]
-        if inside.size < count:
-            raise ValueError(f"{inside.size} output edges between {start:.4g} and {stop:.4g} s, "
-                             f"fewer than {count}")
-        worst = max(worst, float(np.max(np.abs(np.diff(inside) - period))))
-    return worst / (period / CODES)
+        for edge in rising[(rising >= start) & (rising < stop)]:
+            later = falling[falling > edge]
+            if later.size:
+                highs.append(later[0] - edge)
+    if not highs:
+        raise ValueError("no whole high phase inside the windows")
+    return float(np.mean(highs) - period / 2)
+
+
+def retime_spread(time, pins, clock_edges, threshold, window):
+    """Largest spread of the pins' first threshold crossings after each clock
+    edge, in seconds.
+
+    pins maps a name to its waveform. Only pins that cross within window
+    after an edge count, and an edge with fewer than two such pins is left out.
+    """
+    spread = None
+    crossings = {name: wave.crossings(time, value, threshold) for name, value in pins.items()}
+    for edge in clock_edges:
+        first = [found[(found > edge) & (found < edge + window)][:1] for found in crossings.values()]
+        first = np.concatenate(first)
+        if first.size >= 2:
+            spread = max(spread or 0.0, float(np.ptp(first)))
+    if spread is None:
+        raise ValueError("no clock edge moved two pins")
+    return spread

@@ -25,6 +25,7 @@ DRIVER_EDGE   = 25e-12
 PAD_CAP       = 150e-15
 CLOCK_EDGE    = 20e-12
 CLOCK_SWING   = 0.8
+CLOCK_RISE    = 300e-12
 
 # Every cell with VCC sits on the one VCC, because a CML cell powered after
 # its driver has its base-collector junctions forward-biased. The transient
@@ -43,8 +44,28 @@ RAMPED        = {"c2c", "deser", "deser_in", "wclk"}
 
 # Instances in the full slice (architecture, section 3)
 SLICE = {"rx_term": 1, "ctle": 1, "la": 1, "clkrx": 4, "pi": 4, "sampler": 8,
-         "divider": 1, "demux": 8, "demux_in": 0, "c2c": 17, "deser": 16,
-         "deser_in": 0, "wclk": 1, "bias": 1}
+         "divider": 1, "divider_in": 3, "demux": 8, "demux_in": 0, "c2c": 17,
+         "deser": 16, "deser_in": 0, "wclk": 1, "bias": 1}
+
+# Cells with a tail reference, each taking one bias output, and the lane
+# loads that take the output of the cell they stand in for
+TAIL_CELLS   = ("ctle", "la", "clkrx", "pi", "sampler", "divider", "demux", "c2c")
+SERVES       = {"demux_in": "demux"}
+BIAS_OUTPUTS = sum(SLICE[cell] for cell in TAIL_CELLS)
+
+# Reference diode at the ibias pin of each of those cells. A bias output
+# whose cell a deck does not carry ends in that cell's diode. The unit tests
+# hold these to the cells.
+BIAS_INPUTS = {
+    "ctle":    "sg13_hv_nmos w=1u l=0.5u ng=1",
+    "la":      "sg13_hv_nmos w=1u l=0.5u ng=1",
+    "clkrx":   "sg13_hv_nmos w=1u l=0.5u ng=1",
+    "pi":      "sg13_lv_nmos w=2u l=1u ng=1",
+    "sampler": "sg13_lv_nmos w=1u l=1u ng=1",
+    "divider": "sg13_lv_nmos w=2u l=1u ng=1",
+    "demux":   "sg13_lv_nmos w=2u l=1u ng=1",
+    "c2c":     "sg13_lv_nmos w=1u l=0.5u ng=1",
+}
 
 # Estimated wire loads per side. The LA's fan-out wiring brings its load to
 # about 250 fF per side with the eight sampler inputs (about 8 fF each).
@@ -54,6 +75,11 @@ WIRE = {
     "word_clock": 30e-15,
     "logic_pin":  5e-15,
 }
+
+# The four code retiming banks hang on the word clock. The lane holds its
+# codes, so it carries their clock inputs only, each the gates of the
+# bank's first inverter (3 um nMOS and 6 um pMOS).
+RETIME_CLOCK_PIN = 10e-15
 
 
 class LaneError(RuntimeError):
@@ -384,20 +410,30 @@ def driver(bits, plus="drvp", minus="drvn"):
     return lines
 
 
+def clock_envelope():
+    # Both sides of every bench phase start at the common mode, so the
+    # operating point splits each pair's current evenly. Started with one
+    # side on, the HBTs' self-heating leaves the interpolator outputs with a
+    # duty error that decays over tens of nanoseconds.
+    centre = CLOCK_RISE / 2
+    return f"0.5*(1+tanh((time-{centre:.6e})/{CLOCK_RISE / 6:.6e}))"
+
+
 def clock_phase(name, degrees, rail="vcc", period=PERIOD):
     """One bench phase pair at degrees, through 50 ohm per side.
 
     The levels hang from rail at a common mode 0.4 V below it. The plus
     side's rising edge starts at degrees / 360 of a period and crosses half
-    an edge later, with a 10-90 time of CLOCK_EDGE. The edges are a tanh of
-    a sine rather than PULSE corners, because each corner is a breakpoint
+    an edge later, with a 10-90 time of CLOCK_EDGE, once the swing has
+    grown from zero over the first CLOCK_RISE. The edges are a tanh of a
+    sine rather than PULSE corners, because each corner is a breakpoint
     that restarts the time step.
     """
     crossing = degrees / 360.0 * period + CLOCK_EDGE / 2
     omega = 2 * np.pi / period
     sharpness = 2 * np.arctanh(0.8) / (omega * CLOCK_EDGE)
     shape = (f"tanh({sharpness:.6f}*sin({omega:.8e}*(time-{crossing:.6e})))"
-             f"/tanh({sharpness:.6f})")
+             f"/tanh({sharpness:.6f})*{clock_envelope()}")
     return [f"B{name}p {name}p_s {rail} V = -0.4 + {CLOCK_SWING / 2:g}*{shape}",
             f"B{name}n {name}n_s {rail} V = -0.4 - {CLOCK_SWING / 2:g}*{shape}",
             f"R{name}p {name}p_s {name}p 50",
@@ -422,6 +458,13 @@ def ctle_pins(prefix, code):
 def cap(name, node, value):
     """Estimated wire or pin load as the kit's parasitic capacitor."""
     return f"Xw_{name} {node} 0 cparasitic c={value:.4g}"
+
+
+def bias_input(name, node, cell):
+    """Stand-in for the ibias pin of cell on node: the cell's reference diode."""
+    if cell not in BIAS_INPUTS:
+        raise LaneError(f"no reference diode known for {cell}")
+    return f"Xb_{name} {node} {node} 0 0 {BIAS_INPUTS[cell]}"
 
 
 # ----------------------------------------------------------------------------
@@ -591,28 +634,38 @@ def pi_codes(code, data_offset=0):
 
 
 class Deck:
-    """Lines of the lane deck, with a supply ammeter and a bias output for
-    every instance."""
+    """Lines of the lane deck, with a supply ammeter for every instance and
+    a bias output for every tail reference."""
 
     def __init__(self):
         self.lines = []
         self.instances = []
         self.copies = {}
         self.bias_used = 0
+        self.served = {}
 
     def add(self, *lines):
         self.lines += lines
 
     def ibias(self):
-        if self.bias_used >= 32:
-            raise LaneError("the bias cell has 32 outputs")
+        if self.bias_used >= BIAS_OUTPUTS:
+            raise LaneError(f"the bias cell has {BIAS_OUTPUTS} outputs")
         self.bias_used += 1
         return f"ib{self.bias_used - 1}"
 
     def cell(self, name, cell, pins, vcc=True, vdd=False, ibias=True, subckt=None, copies=1):
+        """Add an instance and return its ibias net. ibias is True for a bias
+        output of its own, False for none, or the net to share."""
         supplies = []
-        if ibias:
-            supplies.append(self.ibias())
+        net = None
+        if ibias is True:
+            net = self.ibias()
+            tail = SERVES.get(cell, cell)
+            self.served[tail] = self.served.get(tail, 0) + copies
+        elif ibias:
+            net = ibias
+        if net:
+            supplies.append(net)
         if vcc:
             supplies.append(f"vcc_{name}")
             self.add(f"Vi_{name}_vcc {rail(cell, 'vcc')} vcc_{name} 0")
@@ -622,6 +675,20 @@ class Deck:
         self.instances.append((name, cell, vcc, vdd))
         self.copies[name] = copies
         self.add(f"X{name} {pins} {' '.join(supplies)} 0 {subckt or cell}")
+        return net
+
+    def end_bias(self):
+        """End the bias outputs of the tails that the deck does not carry in
+        their cells' diodes, so every output serves one tail of the slice."""
+        for cell in TAIL_CELLS:
+            missing = SLICE[cell] - self.served.get(cell, 0)
+            if missing < 0:
+                raise LaneError(f"the deck carries more {cell} tails than the slice")
+            for _ in range(missing):
+                node = self.ibias()
+                self.add(bias_input(node, node, cell))
+        if self.bias_used != BIAS_OUTPUTS:
+            raise LaneError(f"{self.bias_used} of {BIAS_OUTPUTS} bias outputs are used")
 
     def counts(self):
         counts = {}
@@ -637,14 +704,13 @@ def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
     """The lane as a Deck, without its analysis.
 
     codes holds the four interpolator codes by name (see pi_codes). loads
-    holds the stand-in pin capacitances (farads per pin) of the converter
-    inputs on the demux outputs that carry no stream (c2c_input) and of
-    the dummy divider clock inputs (divider_clock). deser_input holds the
-    deser's input stage twice, from input_stage, as deser_in once and as
-    deser_in_idle with DESER_CELLS - 2 copies. They stand in for the deser
-    cells the lane does not carry in full.
+    holds the stand-in pin capacitance (farads per pin) of the converter
+    inputs on the demux outputs that carry no stream (c2c_input). deser_input
+    holds the deser's input stage twice, from input_stage, as deser_in once
+    and as deser_in_idle with DESER_CELLS - 2 copies. They stand in for the
+    deser cells the lane does not carry in full.
     """
-    for key in ("c2c_input", "divider_clock"):
+    for key in ("c2c_input",):
         if key not in loads or not loads[key] >= 0:
             raise LaneError(f"stand-in load {key} is missing")
     if sorted(codes) != sorted(name for name, *_ in PI_TABLE):
@@ -680,18 +746,17 @@ def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
             raise LaneError(f"{name} code must be 0 to 127, not {code!r}")
         lines, pins = code_pins(name, int(code))
         deck.add(*lines)
-        deck.cell(name, "pi", f"{inphase}p {inphase}n {quadrature}p {quadrature}n "
-                              f"{name}p {name}n {pins}", vdd=True)
+        reference = deck.cell(name, "pi", f"{inphase}p {inphase}n {quadrature}p {quadrature}n "
+                                          f"{name}p {name}n {pins}", vdd=True)
         deck.add(cap(f"{name}_p", f"{name}p", WIRE["pi_out"]), cap(f"{name}_n", f"{name}n", WIRE["pi_out"]))
         deck.cell(plus, "sampler", f"datap datan {name}p {name}n {plus}_qp {plus}_qn")
         deck.cell(minus, "sampler", f"datap datan {name}n {name}p {minus}_qp {minus}_qn")
         if not divides:
             # dummy divider clock inputs, ca on the minus output and cb on the plus
-            for node in (f"{name}p", f"{name}n"):
-                deck.add(cap(f"{node}_dummy", node, 2 * loads["divider_clock"]))
+            deck.cell(f"{name}_div", "divider_in", dummy_clock_pins(name), ibias=reference)
 
     # divider, group A on the divide-by-two, group B on the retimer
-    deck.cell("divider", "divider", "pi_e0n pi_e0p pi_e0p pi_e0n "
+    deck.cell("divider", "divider", f"{dummy_clock_pins('pi_e0')} "
                                     "div_oap div_oan div_obp div_obn div_ocp div_ocn")
 
     # a demux on every sampler, with converter inputs on the outputs that
@@ -723,17 +788,19 @@ def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
               vcc=False, vdd=True, ibias=False)
     deck.cell("din_idle", "deser_in", "0 bitclk wordclk din_q0 din_q1 din_q2 din_q3",
               vcc=False, vdd=True, ibias=False, subckt="deser_in_idle", copies=DESER_CELLS - 2)
-    deck.add(cap("bitclk", "bitclk", WIRE["word_clock"]), cap("wordclk", "wordclk", WIRE["word_clock"]))
+    deck.add(cap("bitclk", "bitclk", WIRE["word_clock"]), cap("wordclk", "wordclk", WIRE["word_clock"]),
+             cap("retime_banks", "wordclk", 4 * RETIME_CLOCK_PIN))
     for index in range(4):
         deck.add(cap(f"q{index}", f"q{index}", WIRE["logic_pin"]))
 
-    # bias, with the spare outputs loaded
-    spare = []
-    while deck.bias_used < 32:
-        node = deck.ibias()
-        spare.append(f"Rspare_{node} {node} 0 10k")
+    # bias, with the outputs of the tails the lane lacks in their diodes
+    deck.end_bias()
     deck.instances.append(("bias", "bias", True, False))
     deck.add("Vi_bias_vcc vcc vcc_bias 0",
-             "Xbias iref vcm " + " ".join(f"ib{index}" for index in range(32)) + " vcc_bias 0 bias",
-             *spare)
+             "Xbias iref vcm " + " ".join(f"ib{index}" for index in range(BIAS_OUTPUTS)) + " vcc_bias 0 bias")
     return deck
+
+
+def dummy_clock_pins(name):
+    """Divider clock pins on an interpolator's outputs: ca on minus, cb on plus."""
+    return f"{name}n {name}p {name}p {name}n"

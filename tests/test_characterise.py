@@ -1,5 +1,5 @@
 # ============================================================================
-# tests/test_characterise.py : characterisation stimulus sources
+# tests/test_characterise.py : characterisation sources and loads
 # ============================================================================
 import re
 
@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from fanburst import characterise, wave
-from fanburst.characterise import CLOCK_EDGE, CLOCK_HIGH, CLOCK_LOW, PERIOD
+from fanburst.characterise import CLOCK_EDGE, CLOCK_HIGH, CLOCK_LOW, PERIOD, WIRE
 
 
 def source_value(line, time):
@@ -88,3 +88,31 @@ def test_code_pin_ramps_at_each_change():
 def test_code_pin_held_is_a_level():
     lines = characterise.code_pin("pib_s1", [1, 1, 1], [2e-9, 3.6e-9, 5.2e-9])
     assert lines == ["Vpib_s1 pib_s1_s 0 {vdd*1}", "Rpib_s1 pib_s1_s pib_s1 100"]
+
+
+# ----------------------------------------------------------------------------
+# Interpolator load and bias outputs
+# ----------------------------------------------------------------------------
+
+def test_interpolator_load_is_the_dummy_divider_on_its_own_reference():
+    lines = characterise.interpolator_load("pia", "Xpia ck0p ck0n ck90p ck90n piap pian s0 s1 w0 w1 w2 w3 w4",
+                                           "ib7")
+    assert lines[0].endswith(" piap pian s0 s1 w0 w1 w2 w3 w4 ib7 vcc vdd 0 pi")
+    assert "Xpia_div pian piap piap pian ib7 vcc 0 divider_in" in lines
+    caps = [line for line in lines if "cparasitic" in line]
+    assert len(caps) == 2 and all(f"c={WIRE['pi_out']:.4g}" in line for line in caps)
+
+
+def test_bias_ends_every_spare_output_in_a_diode():
+    bias = characterise.Bias()
+    taken = [bias.take() for _ in range(5)]
+    lines = bias.lines(ramped=False)
+    cell = next(line for line in lines if line.startswith("Xbias "))
+    assert cell.split()[3:-3] == [f"ib{index}" for index in range(44)]
+    spare = [line for line in lines if line.startswith("Xb_")]
+    assert len(spare) == 39 and not any(f"Xb_{net} " in " ".join(spare) for net in taken)
+    assert not [line for line in lines if line.startswith("R")]
+    for _ in range(39):
+        bias.take()
+    with pytest.raises(characterise.LaneError):
+        bias.take()

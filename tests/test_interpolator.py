@@ -155,9 +155,9 @@ def test_holds_of_known_codes():
 
 
 def test_plan_visits_every_code_in_order():
-    changes, windows, case_windows, stop = pi.sweep_plan(0.3e-9, 150e-12, 6)
+    changes, windows, stop = pi.sweep_plan(0.3e-9, 150e-12, 6)
     assert [change.code for change in changes] == list(range(128))
-    assert not any(change.skewed for change in changes) and case_windows == []
+    assert not any(change.late for change in changes)
     assert len(windows) == 128
     times = [change.time for change in changes]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
@@ -166,7 +166,7 @@ def test_plan_visits_every_code_in_order():
 
 def test_plan_known_times():
     first = 0.3e-9
-    changes, windows, _, _ = pi.sweep_plan(first, 150e-12, 6)
+    changes, windows, _ = pi.sweep_plan(first, 150e-12, 6)
     # code 0 is measured after six periods, and code 1 comes 150 ps before that edge plus a step
     assert np.mean(windows[0]) == pytest.approx(first + 6 * PERIOD)
     assert changes[1].time == pytest.approx(first + 6 * PERIOD + STEP - 150e-12)
@@ -180,64 +180,176 @@ def test_plan_known_times():
         assert window[0] < change.time < np.mean(window)
 
 
-def test_plan_skew_cases():
-    first = 0.3e-9
-    plain = pi.sweep_plan(first, 150e-12, 6)
-    changes, windows, case_windows, stop = pi.sweep_plan(first, 150e-12, 6, (16, 32, 0), 40e-12, 5)
-    skewed = [change for change in changes if change.skewed]
-    assert [change.code for change in skewed] == [16, 32, 0]
-    assert changes[-1].code == 0 and len(windows) == 128 and len(case_windows) == 3
-    # a case change comes 40 ps after the edge that measures the code before it
-    assert skewed[0].time == pytest.approx(np.mean(windows[15]) + 40e-12)
-    assert skewed[2].time == pytest.approx(np.mean(windows[127]) + 40e-12)
-    assert case_windows[0] == pytest.approx((skewed[0].time - PERIOD, skewed[0].time + 5 * PERIOD))
-    # the case code is held five periods, three more than 16 and one more than 32 get
-    assert np.mean(windows[16]) - np.mean(windows[15]) == pytest.approx(5 * PERIOD + STEP)
-    assert np.mean(windows[127]) - np.mean(plain[1][127]) == pytest.approx(4 * PERIOD)
-    assert stop > case_windows[-1][1]
-
-
 def test_plan_rejects_bad_settings():
     with pytest.raises(ValueError):
         pi.sweep_plan(0.3e-9, 150e-12, 0)
-    with pytest.raises(ValueError):
-        pi.sweep_plan(0.3e-9, 150e-12, 6, (128,))
     with pytest.raises(ValueError):
         pi.sweep_plan(0.3e-9, -1e-12, 6)
 
 
 # ----------------------------------------------------------------------------
-# Largest period move
+# Retime plan
 # ----------------------------------------------------------------------------
 
-def test_largest_move_known_answer():
-    edges = np.arange(20) * PERIOD
-    edges[8:] += 2.5 * STEP          # one period 2.5 steps long
-    edges[14:] -= 1.0 * STEP         # and a later one a step short
-    windows = [(5 * PERIOD - 1e-12, 11 * PERIOD), (12 * PERIOD - 1e-12, 18 * PERIOD)]
-    assert pi.largest_move(edges, windows, 6) == pytest.approx(2.5)
-    assert pi.largest_move(edges, windows[1:], 6) == pytest.approx(1.0)
+WORD = 8 * PERIOD
+LEADING, TRAILING = {"s0", "w0", "w1", "w2", "w3"}, {"s1", "w4"}
 
 
-def test_largest_move_short_period_counts():
-    edges = np.arange(20) * PERIOD
-    edges[10:] -= 3.0 * STEP
-    late = np.arange(20) * PERIOD
-    late[10:] += 3.0 * STEP
-    window = [(5 * PERIOD - 1e-12, 15 * PERIOD)]
-    assert pi.largest_move(edges, window, 6) == pytest.approx(pi.largest_move(late, window, 6))
-    assert pi.largest_move(edges, window, 6) == pytest.approx(3.0)
+def test_retime_plan_visits_both_directions_of_every_pair():
+    changes, cases, stop = pi.retime_plan(2e-9, 200e-12, (LEADING, TRAILING))
+    codes = [change.code for change in changes]
+    assert codes[:7] == [15, 16, 15, 31, 32, 31, 47]
+    assert codes[-3:] == [127, 0, 127]
+    measured = [change for change in changes[1:] if change.late]
+    moves = {(before.code, after.code) for before, after in zip(changes, changes[1:]) if after.late}
+    for low, high in pi.CODE_PAIRS:
+        assert (low, high) in moves and (high, low) in moves
+    assert len(measured) == len(cases) == 16
+    assert stop == pytest.approx(cases[-1][1])
 
 
-def test_largest_move_missing_edges_fail():
-    edges = np.arange(10) * PERIOD
+def test_retime_plan_times_and_orders():
+    changes, cases, _ = pi.retime_plan(2e-9, 200e-12, (LEADING, TRAILING))
+    # the first entry is launched 200 ps after the rising edge before the second falling edge
+    assert changes[1].time == pytest.approx(2e-9 + WORD - WORD / 2 + 200e-12)
+    assert cases[0] == pytest.approx((2e-9 + WORD, 2e-9 + 2 * WORD))
+    # one change a word, and every measured one taken at its window's falling edge
+    times = np.array([change.time for change in changes[1:]])
+    assert np.diff(times) == pytest.approx(WORD)
+    for change, (start, stop) in zip([c for c in changes if c.late], cases):
+        assert change.time == pytest.approx(start - WORD / 2 + 200e-12)
+        assert stop - start == pytest.approx(WORD)
+    # both orders in both directions, on carries and on quadrant boundaries
+    entries = [change for change in changes if change.late and change.code % 16 == 0]
+    returns = [change for change in changes if change.late and change.code % 16 == 15]
+    assert entries[0].late == LEADING and entries[2].late == TRAILING
+    assert returns[0].late == TRAILING and returns[2].late == LEADING
+    assert entries[1].late == LEADING and entries[3].late == TRAILING
+    # jumps carry no skew
+    assert changes[3].code == 31 and not changes[3].late
+
+
+def test_retime_plan_rejects_bad_settings():
     with pytest.raises(ValueError):
-        pi.largest_move(edges, [(2 * PERIOD, 5 * PERIOD)], 6)
+        pi.retime_plan(2e-9, 200e-12, (LEADING,))
     with pytest.raises(ValueError):
-        pi.largest_move(edges, [], 6)
-    edges[3] = np.nan
+        pi.retime_plan(2e-9, WORD, (LEADING, TRAILING))
     with pytest.raises(ValueError):
-        pi.largest_move(edges, [(0, 9 * PERIOD)], 2)
+        pi.retime_plan(2e-9, 200e-12, (LEADING, TRAILING), ((15, 17),))
+
+
+# ----------------------------------------------------------------------------
+# Edge displacement
+# ----------------------------------------------------------------------------
+
+def edges_with(phases, start=0.0):
+    """Rising edges one period apart, each moved by its phase."""
+    return start + np.arange(len(phases)) * PERIOD + np.asarray(phases)
+
+
+def test_displacement_clean_step_is_zero():
+    phases = [0.0] * 6 + [STEP] * 8
+    edges = edges_with(phases)
+    case = [(5.5 * PERIOD, 14 * PERIOD)]
+    assert pi.displacement(edges, case) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_displacement_known_answer():
+    # old at 0, new one step later, one edge 2.5 steps late and one 1.5 steps early
+    phases = [0.0] * 6 + [3.5 * STEP, -1.5 * STEP] + [STEP] * 6
+    edges = edges_with(phases, 1e-9)
+    case = [(1e-9 + 5.5 * PERIOD, 1e-9 + 14 * PERIOD)]
+    assert pi.displacement(edges, case) == pytest.approx(2.5)
+
+
+def test_displacement_edge_between_codes_counts_to_the_nearer():
+    phases = [0.0] * 6 + [0.4 * STEP] + [STEP] * 6
+    case = [(5.5 * PERIOD, 13 * PERIOD)]
+    assert pi.displacement(edges_with(phases), case) == pytest.approx(0.4)
+
+
+def test_displacement_sign_and_direction_do_not_matter():
+    up = [0.0] * 6 + [-2.0 * STEP] + [STEP] * 6
+    down = [0.0] * 6 + [2.0 * STEP] + [-STEP] * 6
+    case = [(5.5 * PERIOD, 13 * PERIOD)]
+    assert pi.displacement(edges_with(up), case) == pytest.approx(2.0)
+    assert pi.displacement(edges_with(down), case) == pytest.approx(2.0)
+
+
+def test_displacement_lost_period_counts_whole():
+    edges = edges_with([0.0] * 14)
+    edges = np.delete(edges, 8)
+    case = [(5.5 * PERIOD, 14 * PERIOD)]
+    assert pi.displacement(edges, case) == pytest.approx(128.0)
+
+
+def test_displacement_worst_case_wins():
+    phases = [0.0] * 6 + [1.0 * STEP] * 8 + [1.0 * STEP + 3.0 * STEP] + [0.0] * 7
+    edges = edges_with(phases)
+    cases = [(5.5 * PERIOD, 13.5 * PERIOD), (13.5 * PERIOD, 22 * PERIOD)]
+    assert pi.displacement(edges, cases) == pytest.approx(3.0)
+    assert pi.displacement(edges, cases[:1]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_displacement_missing_edges_fail():
+    edges = edges_with([0.0] * 10)
+    with pytest.raises(ValueError):
+        pi.displacement(edges, [(1.5 * PERIOD, 9 * PERIOD)])
+    with pytest.raises(ValueError):
+        pi.displacement(edges, [(5.5 * PERIOD, 7 * PERIOD)])
+    with pytest.raises(ValueError):
+        pi.displacement(edges, [])
+    edges[7] = np.nan
+    with pytest.raises(ValueError):
+        pi.displacement(edges, [(5.5 * PERIOD, 9 * PERIOD)])
+
+
+# ----------------------------------------------------------------------------
+# Duty error and retimed pin spread
+# ----------------------------------------------------------------------------
+
+def square(high, periods=10, points=4000):
+    """A +-1 clock that is high for high seconds of every period, with 1 ps ramps."""
+    time = np.linspace(0, periods * PERIOD, periods * points + 1)
+    phase = time % PERIOD
+    ramp = 1e-12
+    value = np.clip(np.minimum(phase, high - phase) / ramp * 2, -1, 1)
+    return time, value
+
+
+def test_duty_error_known_answer():
+    time, value = square(PERIOD / 2 + 3e-12)
+    windows = [(2 * PERIOD, 5 * PERIOD), (6 * PERIOD, 8 * PERIOD)]
+    assert pi.duty_error(time, value, windows) == pytest.approx(3e-12, abs=0.05e-12)
+    time, value = square(PERIOD / 2 - 2e-12)
+    assert pi.duty_error(time, value, windows) == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_duty_error_needs_a_whole_high_phase():
+    time, value = square(PERIOD / 2)
+    with pytest.raises(ValueError):
+        pi.duty_error(time, value, [(9.9 * PERIOD, 10 * PERIOD)])
+
+
+def step_wave(time, at, rising=True, edge=30e-12):
+    value = 0.6 * (1 + np.tanh((time - at) / edge))
+    return value if rising else 1.2 - value
+
+
+def test_retime_spread_known_answer():
+    time = np.linspace(0, 10e-9, 100001)
+    pins = {"w4": step_wave(time, 1.30e-9), "w3": step_wave(time, 1.31e-9, False),
+            "w0": step_wave(time, 1.317e-9, False), "s1": np.zeros_like(time),
+            "w1": step_wave(time, 5.30e-9) + step_wave(time, 5.304e-9, False) - 1.2}
+    spread = pi.retime_spread(time, pins, [1e-9, 5e-9], 0.6, 1.6e-9)
+    assert spread == pytest.approx(17e-12, abs=0.1e-12)
+
+
+def test_retime_spread_needs_two_pins():
+    time = np.linspace(0, 10e-9, 10001)
+    pins = {"w4": step_wave(time, 1.3e-9), "w3": np.zeros_like(time)}
+    with pytest.raises(ValueError):
+        pi.retime_spread(time, pins, [1e-9], 0.6, 1.6e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -245,7 +357,7 @@ def test_largest_move_missing_edges_fail():
 # ----------------------------------------------------------------------------
 
 def test_pin_edges_known_moves():
-    changes = [pi.Change(0.0, 15, False), pi.Change(1e-9, 16, False), pi.Change(2e-9, 17, False)]
+    changes = [pi.Change(0.0, 15), pi.Change(1e-9, 16), pi.Change(2e-9, 17)]
     edges = pi.pin_edges(changes)
     assert edges["w4"] == [(1e-9, 1)]
     assert edges["w0"] == [(1e-9, 0), (2e-9, 1)]
@@ -253,16 +365,16 @@ def test_pin_edges_known_moves():
     assert edges["s0"] == [] and edges["s1"] == []
 
 
-def test_pin_edges_skew_only_late_pins_of_skewed_changes():
-    changes = [pi.Change(0.0, 15, False), pi.Change(1e-9, 16, True), pi.Change(2e-9, 17, False)]
-    edges = pi.pin_edges(changes, 20e-12, {"w0", "w1"})
+def test_pin_edges_skew_only_late_pins_of_each_change():
+    changes = [pi.Change(0.0, 15), pi.Change(1e-9, 16, frozenset({"w0", "w1"})), pi.Change(2e-9, 17)]
+    edges = pi.pin_edges(changes, 20e-12)
     assert edges["w4"] == [(1e-9, 1)]
     assert edges["w1"] == [(1e-9 + 20e-12, 0)]
     assert edges["w0"] == [(1e-9 + 20e-12, 0), (2e-9, 1)]
 
 
 def test_pin_edges_quadrant_moves_one_sign():
-    changes = [pi.Change(0.0, 31, False), pi.Change(1e-9, 32, False)]
+    changes = [pi.Change(0.0, 31), pi.Change(1e-9, 32)]
     edges = pi.pin_edges(changes)
     assert edges["s0"] == [(1e-9, 1)]
     assert all(edges[pin] == [] for pin in ("s1", "w0", "w1", "w2", "w3", "w4"))
@@ -270,7 +382,7 @@ def test_pin_edges_quadrant_moves_one_sign():
 
 def test_pin_edges_rejects_negative_skew():
     with pytest.raises(ValueError):
-        pi.pin_edges([pi.Change(0.0, 0, False)], -1e-12)
+        pi.pin_edges([pi.Change(0.0, 0)], -1e-12)
 
 
 def test_sharpness_gives_edge():

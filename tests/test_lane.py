@@ -1,10 +1,15 @@
 # ============================================================================
 # tests/test_lane.py : lane run length, stream map, alignment and power
 # ============================================================================
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from fanburst import characterise, lane, prbs
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
 
 UI = lane.UI
 
@@ -255,7 +260,7 @@ def test_margins_refuse_garbled_input(changes):
 # Lane deck
 # ----------------------------------------------------------------------------
 
-LOADS = {"c2c_input": 2e-15, "divider_clock": 14e-15}
+LOADS = {"c2c_input": 2e-15}
 
 CELL = """\
 .subckt deser d ck wck q0 q1 q2 q3 vdd vss
@@ -298,7 +303,7 @@ def test_lane_deck_codes_and_counts():
     assert code_of(text, "pi_d1") == 105
     assert code_of(text, "pi_e1") == 102
     assert deck.counts() == LANE_COUNTS
-    assert deck.bias_used == 32
+    assert deck.bias_used == 44
     assert "Vctle_c0 ctle_c0 0 {vdd*1}" in text and "Vctle_c1 ctle_c1 0 {vdd*0}" in text
 
 
@@ -328,7 +333,7 @@ def test_lane_deck_puts_every_cml_cell_on_one_vcc():
 
 def test_lane_deck_refuses_missing_pieces():
     loads = dict(LOADS)
-    del loads["divider_clock"]
+    del loads["c2c_input"]
     with pytest.raises(lane.LaneError):
         lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), loads, STAGE)
     codes = lane.pi_codes(70)
@@ -339,6 +344,101 @@ def test_lane_deck_refuses_missing_pieces():
         lane.lane(prbs.prbs7(40), 5, dict(lane.pi_codes(70), pi_d0=128), LOADS, STAGE)
     with pytest.raises(lane.LaneError):
         lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, "")
+
+
+def bias_users(text):
+    """Instances on each bias output net, the bias cell left out."""
+    users = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].startswith("X") and tokens[0] != "Xbias":
+            for token in tokens[1:]:
+                if re.fullmatch(r"ib\d+", token):
+                    users.setdefault(token, set()).add(tokens[0])
+    return users
+
+
+def test_lane_deck_serves_every_tail_of_the_slice_once():
+    deck = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE)
+    text = deck.text()
+    assert lane.BIAS_OUTPUTS == 44
+    bias = next(line for line in text.splitlines() if line.startswith("Xbias "))
+    assert bias.split()[3:3 + 44] == [f"ib{index}" for index in range(44)]
+    users = bias_users(text)
+    assert sorted(users, key=lambda net: int(net[2:])) == [f"ib{index}" for index in range(44)]
+
+    # one tail a net, and the dummy divider inputs only on their interpolator's net
+    for net, names in users.items():
+        dummies = {name for name in names if name.endswith("_div")}
+        assert len(names - dummies) == 1, (net, names)
+        assert all(name[:-len("_div")] in names for name in dummies)
+    stand_ins = [line for line in text.splitlines() if line.startswith("Xb_")]
+    assert len(stand_ins) == 14
+    assert all(line.endswith(lane.BIAS_INPUTS["c2c"]) for line in stand_ins)
+    assert "10k" not in text and not re.search(r"^R\w* ib\d+ ", text, re.M)
+
+
+def test_lane_deck_loads_every_interpolator_with_divider_inputs():
+    text = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE).text()
+    lines = text.splitlines()
+    for name, *_, divides in lane.PI_TABLE:
+        pi = next(line for line in lines if line.startswith(f"X{name} "))
+        reference = pi.split()[-5]
+        clocks = [line for line in lines if " divider" in line and f" {name}n {name}p {name}p {name}n " in line]
+        assert len(clocks) == 1
+        assert clocks[0].split()[-1] == ("divider" if divides else "divider_in")
+        if not divides:
+            assert clocks[0].split()[5] == reference
+        # the wiring is the only capacitor on the outputs
+        caps = [line for line in lines if "cparasitic" in line and
+                (f" {name}p " in line or f" {name}n " in line)]
+        assert len(caps) == 2 and all(f"c={lane.WIRE['pi_out']:.4g}" in line for line in caps)
+
+
+def test_lane_deck_refuses_more_tails_than_the_slice():
+    deck = lane.Deck()
+    for index in range(18):
+        deck.cell(f"c2c_{index}", "c2c", f"a{index} b{index} o{index}", vdd=True)
+    with pytest.raises(lane.LaneError):
+        deck.end_bias()
+
+
+def diode_of(cell):
+    """The device between ibias and itself, as model and sizes."""
+    for line in (CELLS / f"{cell}.sp").read_text().splitlines():
+        tokens = line.split("$")[0].split()
+        if len(tokens) > 5 and tokens[0].startswith("X") and tokens[1:3] == ["ibias", "ibias"]:
+            return " ".join(tokens[5:])
+    raise AssertionError(f"{cell} has no ibias diode")
+
+
+@pytest.mark.parametrize("cell", lane.TAIL_CELLS)
+def test_bias_stand_ins_are_the_cells_own_diodes(cell):
+    assert lane.BIAS_INPUTS[cell] == diode_of(cell)
+
+
+def devices(cell):
+    found = {}
+    for line in (CELLS / f"{cell}.sp").read_text().splitlines():
+        tokens = line.split("$")[0].split()
+        if tokens and tokens[0].startswith("X"):
+            found[tokens[0]] = tokens[1:]
+    return found
+
+
+def test_dummy_divider_inputs_follow_the_divider():
+    divider, dummy = devices("divider"), devices("divider_in")
+
+    # level shift and clock pin wiring are the divider's own lines
+    clock_pins = [name for name in divider if re.fullmatch(r"X(Rs|Cs|Rp)[ab][pn]|Xwk?[ab][pn]", name)]
+    assert len(clock_pins) == 20
+    assert all(dummy[name] == divider[name] for name in clock_pins)
+    for latch in "1234":
+        for side in "ef":
+            assert dummy[f"XQ{latch}{side}"] == divider[f"XQ{latch}{side}"]
+        tail = divider[f"XM{latch}"]
+        assert dummy[f"XM{latch}"] == [tail[0], "gate", *tail[2:]]
+    assert dummy["XRf"][:2] == ["ibias", "gate"]
 
 
 def test_input_stage_keeps_the_named_devices():
@@ -397,14 +497,19 @@ def clock_wave(line, time):
 @pytest.mark.parametrize("degrees", [0, 45, 135])
 def test_clock_phase_crossing_and_edge(degrees):
     plus, minus, *_ = lane.clock_phase("ph", degrees)
-    time = np.arange(0, 2 * lane.PERIOD, 0.01e-12)
+    time = np.arange(0, 3 * lane.PERIOD, 0.01e-12)
     high, low = clock_wave(plus, time), clock_wave(minus, time)
     assert np.allclose(high + low, -0.8)
-    assert high.max() == pytest.approx(0.0, abs=1e-6) and high.min() == pytest.approx(-0.8, abs=1e-6)
+    grown = time > lane.CLOCK_RISE
+    assert high[grown].max() == pytest.approx(0.0, abs=1e-6)
+    assert high[grown].min() == pytest.approx(-0.8, abs=1e-6)
 
-    # rising crossing half an edge after degrees / 360 of a period
-    rising = time[1:][(high[:-1] < -0.4) & (high[1:] >= -0.4)]
-    start = degrees / 360 * lane.PERIOD
+    # both sides start at the common mode
+    assert high[0] == pytest.approx(-0.4, abs=1e-3)
+
+    # rising crossing half an edge after degrees / 360 of a period, once grown
+    rising = time[1:][(high[:-1] < -0.4) & (high[1:] >= -0.4) & grown[1:]]
+    start = degrees / 360 * lane.PERIOD + lane.PERIOD
     assert rising[0] == pytest.approx(start + lane.CLOCK_EDGE / 2, abs=0.05e-12)
 
     # 10-90 time of the rising edge
@@ -419,7 +524,7 @@ def test_clock_phase_crossing_and_edge(degrees):
 # ----------------------------------------------------------------------------
 
 LANE_COUNTS = {"rx_term": 1, "ctle": 1, "la": 1, "clkrx": 4, "pi": 4, "sampler": 8, "divider": 1,
-               "demux": 8, "c2c": 3, "deser": 1, "deser_in": 15, "wclk": 1, "bias": 1}
+               "divider_in": 3, "demux": 8, "c2c": 3, "deser": 1, "deser_in": 15, "wclk": 1, "bias": 1}
 
 
 def test_extra_instances_of_the_lane():

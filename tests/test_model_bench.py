@@ -53,7 +53,7 @@ def test_delay_change_across_the_period(after, before, expect):
 
 def test_clock_delay_at_refuses_a_large_supply_scale():
     with pytest.raises(lane.LaneError):
-        characterise.clock_delay_at({}, 0.0, supply=1.3)
+        characterise.clock_delay_at(0.0, supply=1.3)
 
 
 # ----------------------------------------------------------------------------
