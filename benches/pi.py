@@ -195,8 +195,18 @@ def saved(vectors):
     return names
 
 
+# The HBT model stops a run on its time step now and then (the retimed
+# transient at tt, at 3.95 ns in xpi.xqa1). A failed run is repeated at half
+# the step, then also with Gear integration. Both steps divide the period.
+ATTEMPTS = [{},
+            {f"tran {TSTEP} ": "tran 2.5p "},
+            {f"tran {TSTEP} ": "tran 2.5p ", ".control\n": ".option method=gear\n.control\n"}]
+
+
 def simulate(name, codes, stop, vectors, balanced=False):
-    folder, _ = spice.run(name, deck(codes, stop, list(vectors.values()), balanced))
+    folder, _, attempt = spice.run_first(name, deck(codes, stop, list(vectors.values()), balanced), ATTEMPTS)
+    if attempt:
+        print(f"{name}: ran on attempt {attempt + 1} ({ATTEMPTS[attempt]})")
     table = spice.load_table(folder / "pi.txt", list(vectors))
     if table["time"][-1] < 0.999 * stop:
         raise spice.SimulationError(f"{name}: transient ended at {table['time'][-1]:.4g} s")

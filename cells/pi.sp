@@ -92,28 +92,41 @@ XMkqn cqn   ibias vss   vss sg13_lv_nmos w=2u l=1u ng=1
 * ramps spread a code change over time. With a VDD/3 low level the 31 units
 * of a carry crossed near 0.8 V, their drains fell by 0.19 V and the total
 * current dipped by a fifth, which moved the first output edge after a
-* retimed carry by up to 2.8 codes at ss. Every weight bit is a scaled copy
-* of bit 0, pin filter included, so the bits cross at the same time in both
-* directions. Bit 0 carries 10% less divider resistance and half the gate
-* cap_cmim, because its small devices have relatively more parasitic
-* capacitance. The wider resistors of the upper bits are relatively faster,
-* so the gate cap_cmim of bits 2, 3 and 4 is trimmed to 7.8, 17.5 and 37 um
-* long. Every switch pair then crosses within about 2 ps of the five bits'
-* mean at every corner in both directions, where plain scaling left bit 4
-* up to 9 ps early. The fixed unit keeps a VDD/3 low level (20 k and 40 k), since its
-* gates are timed to the sign gates. The sign
-* dividers set 0.55 VDD as the low level, and their caps match the sign
-* gates to the fixed unit. The pin filters keep a fast driver edge from
-* kicking the first inverters beyond the rails.
+* retimed carry by up to 2.8 codes at ss.
+*
+* The five bits must cross at the same time in both directions. The drawn
+* wiring does not scale with the bit: it adds 5 to 13 fF to each node of bit
+* 0 and 12 to 27 fF to those of bit 4, so a plain scaled copy of bit 0
+* crossed about 300 ps after bit 4 in the extracted cell. The decode of the
+* lower bits is therefore sized up against its wiring. The inverters and
+* divider resistors of bits 0, 1, 2 and 3 are 3, 2, 1.6 and 1.15 times as
+* wide as a scaled copy, which keeps the gate levels, and bits 0 and 1 take
+* the pin filter resistors of bits 1 and 2. The pin filter cap_cmim of bits
+* 0 and 1 is cut, and bit 0 uses a MIM near the kit's smallest for its
+* filter and gates. Bit 0 keeps 10% less divider resistance, and the gate
+* cap_cmim of bits 2, 3 and 4 is trimmed to 7.4, 17.5 and 37 um long,
+* because their wide resistors are relatively fast. Behind equal 100 ohm
+* sources every switch pair of the extracted cell then crosses within 4 ps
+* of the five bits' mean at tt. Behind drivers scaled like the retiming
+* bank bit 0 crosses 12 to 15 ps after the mean and bit 4 11 to 12 ps
+* before it, because bits 0 and 1 see a larger share of driver resistance.
+* The bits are aligned for the equal sources, since an alignment for the
+* bank cost four monotonic codes at tt and did not lower the displacement
+* of the retimed carries.
+*
+* The fixed unit keeps a VDD/3 low level (4 k and 8 k), since its gates are
+* timed to the sign gates. The sign dividers set 0.55 VDD as the low level,
+* and their caps match the sign gates to the fixed unit. The pin filters
+* keep a fast driver edge from kicking the first inverters beyond the rails.
 
 * Weight bit 0
-XRf0  w0    w0f   vss  rppd w=1u l=12.6u        $ 6.7 k, 60 ps with the cap
+XRf0  w0    w0f   vss  rppd w=1u l=12.6u        $ 3.35 k
 XCf0  w0f   vss   cap_cmim w=1.15u l=1.15u
 XMb0n b0    w0f   vss   vss sg13_lv_nmos w=0.9u l=0.13u ng=1
 XMb0p b0    w0f   vdd   vdd sg13_lv_pmos w=1.35u l=0.13u ng=1
 XM0qn d0q   b0    vss   vss sg13_lv_nmos w=0.9u l=0.13u ng=1
 XM0qp d0q   b0    vdd   vdd sg13_lv_pmos w=1.8u l=0.13u ng=1
-XR0qd d0q   g0q   vss  rppd w=1.5u l=57.3u      $ 30 k, with 24 k to VDD a 0.55 VDD low
+XR0qd d0q   g0q   vss  rppd w=1.5u l=57.3u      $ 10 k, with 8 k to VDD a 0.55 VDD low
 XR0qu g0q   vdd   vss  rppd w=1.5u l=46.9u
 XC0q  g0q   vss   cap_cmim w=1.15u l=1.15u
 XM0in d0i   w0f   vss   vss sg13_lv_nmos w=0.9u l=0.13u ng=1
@@ -129,7 +142,7 @@ XMb1n b1    w1f   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 XMb1p b1    w1f   vdd   vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
 XM1qn d1q   b1    vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 XM1qp d1q   b1    vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
-XR1qd d1q   g1q   vss  rppd w=2u l=63.7u        $ 33 k / m, scaled with the bit
+XR1qd d1q   g1q   vss  rppd w=2u l=63.7u        $ 8.3 k
 XR1qu g1q   vdd   vss  rppd w=2u l=52.1u
 XC1q  g1q   vss   cap_cmim w=2u l=3u
 XM1in d1i   w1f   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=2
@@ -157,14 +170,14 @@ XC2i  g2i   vss   cap_cmim w=2u l=7.4u
 * Weight bit 3
 XRf3  w3    w3f   vss  rppd w=4u l=12.6u
 XCf3  w3f   vss   cap_cmim w=2u l=16u
-XMb3n b3    w3f   vss   vss sg13_lv_nmos w=2.76u l=0.13u ng=8
+XMb3n b3    w3f   vss   vss sg13_lv_nmos w=2.8u l=0.13u ng=8
 XMb3p b3    w3f   vdd   vdd sg13_lv_pmos w=4.16u l=0.13u ng=8
-XM3qn d3q   b3    vss   vss sg13_lv_nmos w=2.76u l=0.13u ng=8
+XM3qn d3q   b3    vss   vss sg13_lv_nmos w=2.8u l=0.13u ng=8
 XM3qp d3q   b3    vdd   vdd sg13_lv_pmos w=5.52u l=0.13u ng=8
 XR3qd d3q   g3q   vss  rppd w=4.6u l=63.7u
 XR3qu g3q   vdd   vss  rppd w=4.6u l=52.1u
 XC3q  g3q   vss   cap_cmim w=2u l=17.5u
-XM3in d3i   w3f   vss   vss sg13_lv_nmos w=2.76u l=0.13u ng=8
+XM3in d3i   w3f   vss   vss sg13_lv_nmos w=2.8u l=0.13u ng=8
 XM3ip d3i   w3f   vdd   vdd sg13_lv_pmos w=4.16u l=0.13u ng=8
 XR3id d3i   g3i   vss  rppd w=4.6u l=63.7u
 XR3iu g3i   vdd   vss  rppd w=4.6u l=52.1u
@@ -186,11 +199,12 @@ XR4id d4i   g4i   vss  rppd w=8u l=63.7u
 XR4iu g4i   vdd   vss  rppd w=8u l=52.1u
 XC4i  g4i   vss   cap_cmim w=2u l=37u
 
-* Q sign, scaled like a 16-unit bit
+* Q sign, scaled like a 16-unit bit. Its first inverter is twice that and
+* its filter cap_cmim a third, against the 60 fF of wiring on s1f and bs1.
 XRfs1 s1    s1f   vss  rppd w=8u l=12.6u
-XCfs1 s1f   vss   cap_cmim w=8u l=8u
-XMbs1n bs1  s1f   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
-XMbs1p bs1  s1f   vdd   vdd sg13_lv_pmos w=7.2u l=0.13u ng=16
+XCfs1 s1f   vss   cap_cmim w=4.5u l=4.5u
+XMbs1n bs1  s1f   vss   vss sg13_lv_nmos w=9.6u l=0.13u ng=16
+XMbs1p bs1  s1f   vdd   vdd sg13_lv_pmos w=14.4u l=0.13u ng=16
 XMqnn dqn   bs1   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XMqnp dqn   bs1   vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
 XRqnd dqn   gqn   vss  rppd w=8u l=64.2u
@@ -203,69 +217,75 @@ XRqpu gqp   vdd   vss  rppd w=8u l=52.5u
 XCqp  gqp   vss   cap_cmim w=11u l=11u
 
 * I sign from s1 xor s0, with its own pin filters
-XRx0  s0    s0x   vss  rppd w=0.5u l=12.6u
-XCx0  s0x   vss   cap_cmim w=2u l=2u
-XRx1  s1    s1x   vss  rppd w=0.5u l=12.6u
-XCx1  s1x   vss   cap_cmim w=2u l=2u
-XMy0n xb0   s0x   vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMy0p xb0   s0x   vdd   vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMy1n xb1   s1x   vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMy1p xb1   s1x   vdd   vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMx1  xo    s1x   xa    vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMx2  xa    s0x   vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMx3  xo    xb1   xb    vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMx4  xb    xb0   vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMx5  xc    s1x   vdd   vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMx6  xc    s0x   vdd   vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMx7  xo    xb1   xc    vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMx8  xo    xb0   xc    vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XRx0  s0    s0x   vss  rppd w=1u l=12.6u
+XCx0  s0x   vss   cap_cmim w=1.15u l=1.15u
+XRx1  s1    s1x   vss  rppd w=1u l=12.6u
+XCx1  s1x   vss   cap_cmim w=1.15u l=1.15u
+XMy0n xb0   s0x   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMy0p xb0   s0x   vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+XMy1n xb1   s1x   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMy1p xb1   s1x   vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+XMx1  xo    s1x   xa    vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMx2  xa    s0x   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMx3  xo    xb1   xb    vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMx4  xb    xb0   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMx5  xc    s1x   vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+XMx6  xc    s0x   vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+XMx7  xo    xb1   xc    vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+XMx8  xo    xb0   xc    vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
 
 * A 20 ps skew between s1 and s0 makes a pulse at xo, which this RC keeps
 * below threshold. The I sign reaches its switches about 700 ps after the
-* pins, and the fixed unit waits for it.
-XRx   xo    x     vss  rppd w=0.5u l=20u
-XCx   x     vss   cap_cmim w=4u l=4u
-XMxan xs1   x     vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMxap xs1   x     vdd   vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMxbn xs2   xs1   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=4
-XMxbp xs2   xs1   vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=4
-XMxcn xi    xs2   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=4
-XMxcp xi    xs2   vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=4
+* pins, and the fixed unit waits for it. The xor, its pin filters, this RC
+* and the buffers after it are sized against 11 to 34 fF of wiring on each
+* of their nodes. Sized for the schematic alone they brought the I sign to
+* its switches 2.4 ns after s0 at ss, after the hold of a boundary code.
+XRx   xo    x     vss  rppd w=1.5u l=20u
+XCx   x     vss   cap_cmim w=1.5u l=1.5u
+XMxan xs1   x     vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMxap xs1   x     vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+XMxbn xs2   xs1   vss   vss sg13_lv_nmos w=2.4u l=0.13u ng=4
+XMxbp xs2   xs1   vdd   vdd sg13_lv_pmos w=4.8u l=0.13u ng=4
+XMxcn xi    xs2   vss   vss sg13_lv_nmos w=2.4u l=0.13u ng=4
+XMxcp xi    xs2   vdd   vdd sg13_lv_pmos w=4.8u l=0.13u ng=4
 XMinn din   xi    vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XMinp din   xi    vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
 XRind din   gin   vss  rppd w=8u l=64.2u
 XRinu gin   vdd   vss  rppd w=8u l=52.5u
-XCin  gin   vss   cap_cmim w=3.5u l=3.5u
+XCin  gin   vss   cap_cmim w=2.5u l=2.5u
 XMipn dip   xs2   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XMipp dip   xs2   vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
 XRipd dip   gip   vss  rppd w=8u l=64.2u
 XRipu gip   vdd   vss  rppd w=8u l=52.5u
-XCip  gip   vss   cap_cmim w=3.5u l=3.5u
+XCip  gip   vss   cap_cmim w=2.5u l=2.5u
 
 * Fixed unit
 * The fixed unit follows s1 xor x, which equals s0 once settled. It then
 * moves together with whichever sign changes at a boundary, and never sits
 * on a bus while that bus turns over. Skew between s1 and s0 cannot reach it.
-XMz1  fs    s1f   za    vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMz2  za    x     vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMz3  fs    bs1   zb    vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMz4  zb    xs1   vss   vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMz5  zc    s1f   vdd   vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMz6  zc    x     vdd   vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMz7  fs    bs1   zc    vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMz8  fs    xs1   zc    vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMbfn bf    fs    vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMbfp bf    fs    vdd   vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XMfqn dfq   bf    vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMfqp dfq   bf    vdd   vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XRfqd dfq   gfq   vss  rppd w=0.5u l=38.7u
-XRfqu gfq   vdd   vss  rppd w=0.5u l=77.4u
-XCfq  gfq   vss   cap_cmim w=1u l=2u
-XMfin dfi   fs    vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMfip dfi   fs    vdd   vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
-XRfid dfi   gfi   vss  rppd w=0.5u l=38.7u
-XRfiu gfi   vdd   vss  rppd w=0.5u l=77.4u
-XCfi  gfi   vss   cap_cmim w=1u l=2u
+* The gate and the fixed unit's drivers are five to six times the smallest
+* size, for the 29 fF of wiring on fs and 14 fF on dfi, so the fixed unit
+* still crosses with the I sign.
+XMz1  fs    s1f   za    vss sg13_lv_nmos w=3.6u l=0.13u ng=2
+XMz2  za    x     vss   vss sg13_lv_nmos w=3.6u l=0.13u ng=2
+XMz3  fs    bs1   zb    vss sg13_lv_nmos w=3.6u l=0.13u ng=2
+XMz4  zb    xs1   vss   vss sg13_lv_nmos w=3.6u l=0.13u ng=2
+XMz5  zc    s1f   vdd   vdd sg13_lv_pmos w=7.2u l=0.13u ng=4
+XMz6  zc    x     vdd   vdd sg13_lv_pmos w=7.2u l=0.13u ng=4
+XMz7  fs    bs1   zc    vdd sg13_lv_pmos w=7.2u l=0.13u ng=4
+XMz8  fs    xs1   zc    vdd sg13_lv_pmos w=7.2u l=0.13u ng=4
+XMbfn bf    fs    vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMbfp bf    fs    vdd   vdd sg13_lv_pmos w=2.25u l=0.13u ng=1
+XMfqn dfq   bf    vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMfqp dfq   bf    vdd   vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XRfqd dfq   gfq   vss  rppd w=2.5u l=38.7u
+XRfqu gfq   vdd   vss  rppd w=2.5u l=77.4u
+XCfq  gfq   vss   cap_cmim w=1.15u l=1.15u
+XMfin dfi   fs    vss   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMfip dfi   fs    vdd   vdd sg13_lv_pmos w=2.25u l=0.13u ng=1
+XRfid dfi   gfi   vss  rppd w=2.5u l=38.7u
+XRfiu gfi   vdd   vss  rppd w=2.5u l=77.4u
+XCfi  gfi   vss   cap_cmim w=1.15u l=1.15u
 
 * ----------------------------------------------------------------------------
 * Restoring stages and output followers

@@ -37,18 +37,23 @@ XMck6p   ckd    ckb    vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1
 * slice, one for each unit of the pin filter it drives (2^k for weight bit k,
 * 1 for s0 and 17 for s1). Every pin then sees the same ratio of driver to
 * filter resistance and every node the same load per copy, so the seven
-* outputs cross within about 7 ps in both directions at every corner. Copies
+* outputs cross within about 8 ps in both directions at every corner. Copies
 * are used, not fingers, because the drain area per finger of a multi-finger
 * device differs from that of a single one. The drivers add about a tenth to
 * the 60 ps pin filters.
 *
 * An inverter kicks its output past the rail through its gate-drain
 * capacitance before it switches, by about 2.5 mV for each V/ns of its
-* input's steepest slope at ff, whatever its width. Every stage is therefore a weak driver into a
-* heavy gate, as in the deserialiser, so the internal edges stay slow. The
-* code pins are filtered like the interpolator's own pins, because a fast
-* code edge through the 49 open master pass gates lifted ckd 0.11 V past vdd.
-* The slow edges cost about 90 ps of clock-to-output delay at ff.
+* input's steepest slope at ff, whatever its width. Every stage is therefore
+* a weak driver into a heavy gate, as in the deserialiser, so the internal
+* edges stay slow. The code pins are filtered like the interpolator's own
+* pins, because a fast code edge through the 49 open master pass gates
+* lifted ckd 0.11 V past vdd. The slow edges cost about 85 ps of
+* clock-to-output delay at ff and 165 ps at ss.
+*
+* The slave inverter sets the balance of rising and falling outputs, since
+* its heavy load makes it the slowest stage. At ss 0.05 um more or less on
+* its pMOS moves the two directions apart by about 16 ps.
 
 * Weight bit 0, one unit
 XRw0i    dw0    w0mi   vss    rppd              w=0.5u   l=12.6u                  $ 6.7 k, 60 ps with the cap
@@ -63,8 +68,8 @@ XMw0dn   w0ma   ckb    w0mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
 XMw0dp   w0ma   ckd    w0mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
 XMw0en   w0sa   ckb    w0mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1          $ slave pass gate, open while wck is low
 XMw0ep   w0sa   ckd    w0mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=1
-XMw0fn   w0sb   w0sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1          $ sized with the next inverter so rising and falling outputs leave together
-XMw0fp   w0sb   w0sa   vdd    vdd  sg13_lv_pmos w=0.45u  l=0.13u ng=1 m=1
+XMw0fn   w0sb   w0sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1          $ 0.465 um balances rising and falling outputs
+XMw0fp   w0sb   w0sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=1
 XMw0gn   w0sc   w0sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=1          $ heavy keeper, a lighter one let sb kick sc 50 mV at ff
 XMw0gp   w0sc   w0sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=1
 XMw0hn   w0sa   ckd    w0sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
@@ -88,7 +93,7 @@ XMw1dp   w1ma   ckd    w1mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
 XMw1en   w1sa   ckb    w1mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=2
 XMw1ep   w1sa   ckd    w1mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=2
 XMw1fn   w1sb   w1sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=2
-XMw1fp   w1sb   w1sa   vdd    vdd  sg13_lv_pmos w=0.45u  l=0.13u ng=1 m=2
+XMw1fp   w1sb   w1sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=2
 XMw1gn   w1sc   w1sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=2
 XMw1gp   w1sc   w1sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=2
 XMw1hn   w1sa   ckd    w1sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
@@ -112,7 +117,7 @@ XMw2dp   w2ma   ckd    w2mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=4
 XMw2en   w2sa   ckb    w2mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=4
 XMw2ep   w2sa   ckd    w2mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=4
 XMw2fn   w2sb   w2sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=4
-XMw2fp   w2sb   w2sa   vdd    vdd  sg13_lv_pmos w=0.45u  l=0.13u ng=1 m=4
+XMw2fp   w2sb   w2sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=4
 XMw2gn   w2sc   w2sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=4
 XMw2gp   w2sc   w2sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=4
 XMw2hn   w2sa   ckd    w2sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=4
@@ -136,7 +141,7 @@ XMw3dp   w3ma   ckd    w3mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=8
 XMw3en   w3sa   ckb    w3mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=8
 XMw3ep   w3sa   ckd    w3mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=8
 XMw3fn   w3sb   w3sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=8
-XMw3fp   w3sb   w3sa   vdd    vdd  sg13_lv_pmos w=0.45u  l=0.13u ng=1 m=8
+XMw3fp   w3sb   w3sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=8
 XMw3gn   w3sc   w3sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=8
 XMw3gp   w3sc   w3sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=8
 XMw3hn   w3sa   ckd    w3sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=8
@@ -160,7 +165,7 @@ XMw4dp   w4ma   ckd    w4mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=16
 XMw4en   w4sa   ckb    w4mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=16
 XMw4ep   w4sa   ckd    w4mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=16
 XMw4fn   w4sb   w4sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=16
-XMw4fp   w4sb   w4sa   vdd    vdd  sg13_lv_pmos w=0.45u  l=0.13u ng=1 m=16
+XMw4fp   w4sb   w4sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=16
 XMw4gn   w4sc   w4sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=16
 XMw4gp   w4sc   w4sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=16
 XMw4hn   w4sa   ckd    w4sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=16
@@ -184,7 +189,7 @@ XMs0dp   s0ma   ckd    s0mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
 XMs0en   s0sa   ckb    s0mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1
 XMs0ep   s0sa   ckd    s0mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=1
 XMs0fn   s0sb   s0sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1
-XMs0fp   s0sb   s0sa   vdd    vdd  sg13_lv_pmos w=0.45u  l=0.13u ng=1 m=1
+XMs0fp   s0sb   s0sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=1
 XMs0gn   s0sc   s0sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=1
 XMs0gp   s0sc   s0sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=1
 XMs0hn   s0sa   ckd    s0sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
@@ -208,7 +213,7 @@ XMs1dp   s1ma   ckd    s1mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=17
 XMs1en   s1sa   ckb    s1mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=17
 XMs1ep   s1sa   ckd    s1mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=17
 XMs1fn   s1sb   s1sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=17
-XMs1fp   s1sb   s1sa   vdd    vdd  sg13_lv_pmos w=0.45u  l=0.13u ng=1 m=17
+XMs1fp   s1sb   s1sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=17
 XMs1gn   s1sc   s1sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=17
 XMs1gp   s1sc   s1sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=17
 XMs1hn   s1sa   ckd    s1sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=17

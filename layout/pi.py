@@ -116,14 +116,14 @@ R2iu   rppd  g2i    vdd           3.2u   52.1u
 C2i    cmim  g2i    vss           2u     7.4u
 Rf3    rppd  w3     w3f           4u     12.6u
 Cf3    cmim  w3f    vss           2u     16u
-Mb3n   nmos  b3     w3f    vss    2.76u  0.13u  8
+Mb3n   nmos  b3     w3f    vss    2.8u   0.13u  8
 Mb3p   pmos  b3     w3f    vdd    4.16u  0.13u  8
-M3qn   nmos  d3q    b3     vss    2.76u  0.13u  8
+M3qn   nmos  d3q    b3     vss    2.8u   0.13u  8
 M3qp   pmos  d3q    b3     vdd    5.52u  0.13u  8
 R3qd   rppd  d3q    g3q           4.6u   63.7u
 R3qu   rppd  g3q    vdd           4.6u   52.1u
 C3q    cmim  g3q    vss           2u     17.5u
-M3in   nmos  d3i    w3f    vss    2.76u  0.13u  8
+M3in   nmos  d3i    w3f    vss    2.8u   0.13u  8
 M3ip   pmos  d3i    w3f    vdd    4.16u  0.13u  8
 R3id   rppd  d3i    g3i           4.6u   63.7u
 R3iu   rppd  g3i    vdd           4.6u   52.1u
@@ -143,9 +143,9 @@ R4id   rppd  d4i    g4i           8u     63.7u
 R4iu   rppd  g4i    vdd           8u     52.1u
 C4i    cmim  g4i    vss           2u     37u
 Rfs1   rppd  s1     s1f           8u     12.6u
-Cfs1   cmim  s1f    vss           8u     8u
-Mbs1n  nmos  bs1    s1f    vss    4.8u   0.13u  16
-Mbs1p  pmos  bs1    s1f    vdd    7.2u   0.13u  16
+Cfs1   cmim  s1f    vss           4.5u   4.5u
+Mbs1n  nmos  bs1    s1f    vss    9.6u   0.13u  16
+Mbs1p  pmos  bs1    s1f    vdd    14.4u  0.13u  16
 Mqnn   nmos  dqn    bs1    vss    4.8u   0.13u  16
 Mqnp   pmos  dqn    bs1    vdd    9.6u   0.13u  16
 Rqnd   rppd  dqn    gqn           8u     64.2u
@@ -156,60 +156,60 @@ Mqpp   pmos  dqp    s1f    vdd    7.2u   0.13u  16
 Rqpd   rppd  dqp    gqp           8u     64.2u
 Rqpu   rppd  gqp    vdd           8u     52.5u
 Cqp    cmim  gqp    vss           11u    11u
-Rx0    rppd  s0     s0x           0.5u   12.6u
-Cx0    cmim  s0x    vss           2u     2u
-Rx1    rppd  s1     s1x           0.5u   12.6u
-Cx1    cmim  s1x    vss           2u     2u
-My0n   nmos  xb0    s0x    vss    0.6u   0.13u  1
-My0p   pmos  xb0    s0x    vdd    1.2u   0.13u  1
-My1n   nmos  xb1    s1x    vss    0.6u   0.13u  1
-My1p   pmos  xb1    s1x    vdd    1.2u   0.13u  1
-Mx1    nmos  xo     s1x    xa     0.6u   0.13u  1
-Mx2    nmos  xa     s0x    vss    0.6u   0.13u  1
-Mx3    nmos  xo     xb1    xb     0.6u   0.13u  1
-Mx4    nmos  xb     xb0    vss    0.6u   0.13u  1
-Mx5    pmos  xc     s1x    vdd    1.2u   0.13u  1
-Mx6    pmos  xc     s0x    vdd    1.2u   0.13u  1
-Mx7    pmos  xo     xb1    xc     1.2u   0.13u  1
-Mx8    pmos  xo     xb0    xc     1.2u   0.13u  1
-Rx     rppd  xo     x             0.5u   20u
-Cx     cmim  x      vss           4u     4u
-Mxan   nmos  xs1    x      vss    0.3u   0.13u  1
-Mxap   pmos  xs1    x      vdd    0.6u   0.13u  1
-Mxbn   nmos  xs2    xs1    vss    1.2u   0.13u  4
-Mxbp   pmos  xs2    xs1    vdd    2.4u   0.13u  4
-Mxcn   nmos  xi     xs2    vss    1.2u   0.13u  4
-Mxcp   pmos  xi     xs2    vdd    2.4u   0.13u  4
+Rx0    rppd  s0     s0x           1u     12.6u
+Cx0    cmim  s0x    vss           1.15u  1.15u
+Rx1    rppd  s1     s1x           1u     12.6u
+Cx1    cmim  s1x    vss           1.15u  1.15u
+My0n   nmos  xb0    s0x    vss    1.2u   0.13u  1
+My0p   pmos  xb0    s0x    vdd    2.4u   0.13u  2
+My1n   nmos  xb1    s1x    vss    1.2u   0.13u  1
+My1p   pmos  xb1    s1x    vdd    2.4u   0.13u  2
+Mx1    nmos  xo     s1x    xa     1.2u   0.13u  1
+Mx2    nmos  xa     s0x    vss    1.2u   0.13u  1
+Mx3    nmos  xo     xb1    xb     1.2u   0.13u  1
+Mx4    nmos  xb     xb0    vss    1.2u   0.13u  1
+Mx5    pmos  xc     s1x    vdd    2.4u   0.13u  2
+Mx6    pmos  xc     s0x    vdd    2.4u   0.13u  2
+Mx7    pmos  xo     xb1    xc     2.4u   0.13u  2
+Mx8    pmos  xo     xb0    xc     2.4u   0.13u  2
+Rx     rppd  xo     x             1.5u   20u
+Cx     cmim  x      vss           1.5u   1.5u
+Mxan   nmos  xs1    x      vss    1.2u   0.13u  1
+Mxap   pmos  xs1    x      vdd    2.4u   0.13u  2
+Mxbn   nmos  xs2    xs1    vss    2.4u   0.13u  4
+Mxbp   pmos  xs2    xs1    vdd    4.8u   0.13u  4
+Mxcn   nmos  xi     xs2    vss    2.4u   0.13u  4
+Mxcp   pmos  xi     xs2    vdd    4.8u   0.13u  4
 Minn   nmos  din    xi     vss    4.8u   0.13u  16
 Minp   pmos  din    xi     vdd    9.6u   0.13u  16
 Rind   rppd  din    gin           8u     64.2u
 Rinu   rppd  gin    vdd           8u     52.5u
-Cin    cmim  gin    vss           3.5u   3.5u
+Cin    cmim  gin    vss           2.5u   2.5u
 Mipn   nmos  dip    xs2    vss    4.8u   0.13u  16
 Mipp   pmos  dip    xs2    vdd    9.6u   0.13u  16
 Ripd   rppd  dip    gip           8u     64.2u
 Ripu   rppd  gip    vdd           8u     52.5u
-Cip    cmim  gip    vss           3.5u   3.5u
-Mz1    nmos  fs     s1f    za     0.6u   0.13u  1
-Mz2    nmos  za     x      vss    0.6u   0.13u  1
-Mz3    nmos  fs     bs1    zb     0.6u   0.13u  1
-Mz4    nmos  zb     xs1    vss    0.6u   0.13u  1
-Mz5    pmos  zc     s1f    vdd    1.2u   0.13u  1
-Mz6    pmos  zc     x      vdd    1.2u   0.13u  1
-Mz7    pmos  fs     bs1    zc     1.2u   0.13u  1
-Mz8    pmos  fs     xs1    zc     1.2u   0.13u  1
-Mbfn   nmos  bf     fs     vss    0.3u   0.13u  1
-Mbfp   pmos  bf     fs     vdd    0.45u  0.13u  1
-Mfqn   nmos  dfq    bf     vss    0.3u   0.13u  1
-Mfqp   pmos  dfq    bf     vdd    0.6u   0.13u  1
-Rfqd   rppd  dfq    gfq           0.5u   38.7u
-Rfqu   rppd  gfq    vdd           0.5u   77.4u
-Cfq    cmim  gfq    vss           1u     2u
-Mfin   nmos  dfi    fs     vss    0.3u   0.13u  1
-Mfip   pmos  dfi    fs     vdd    0.45u  0.13u  1
-Rfid   rppd  dfi    gfi           0.5u   38.7u
-Rfiu   rppd  gfi    vdd           0.5u   77.4u
-Cfi    cmim  gfi    vss           1u     2u
+Cip    cmim  gip    vss           2.5u   2.5u
+Mz1    nmos  fs     s1f    za     3.6u   0.13u  2
+Mz2    nmos  za     x      vss    3.6u   0.13u  2
+Mz3    nmos  fs     bs1    zb     3.6u   0.13u  2
+Mz4    nmos  zb     xs1    vss    3.6u   0.13u  2
+Mz5    pmos  zc     s1f    vdd    7.2u   0.13u  4
+Mz6    pmos  zc     x      vdd    7.2u   0.13u  4
+Mz7    pmos  fs     bs1    zc     7.2u   0.13u  4
+Mz8    pmos  fs     xs1    zc     7.2u   0.13u  4
+Mbfn   nmos  bf     fs     vss    1.5u   0.13u  1
+Mbfp   pmos  bf     fs     vdd    2.25u  0.13u  1
+Mfqn   nmos  dfq    bf     vss    1.5u   0.13u  1
+Mfqp   pmos  dfq    bf     vdd    3u     0.13u  2
+Rfqd   rppd  dfq    gfq           2.5u   38.7u
+Rfqu   rppd  gfq    vdd           2.5u   77.4u
+Cfq    cmim  gfq    vss           1.15u  1.15u
+Mfin   nmos  dfi    fs     vss    1.5u   0.13u  1
+Mfip   pmos  dfi    fs     vdd    2.25u  0.13u  1
+Rfid   rppd  dfi    gfi           2.5u   38.7u
+Rfiu   rppd  gfi    vdd           2.5u   77.4u
+Cfi    cmim  gfi    vss           1.15u  1.15u
 Qa1    npn   ln     sump   ta     1
 Qa2    npn   lp     sumn   ta     1
 Rap    rppd  vcc    lp            1u     1.65u
@@ -310,6 +310,11 @@ TAP = 1000
 TALLEST = 13500          # resistor segments and capacitors
 TOP_METAL_SPACE = 1640
 
+# A pMOS finger taller than this gives an NWell over 3 um in both directions,
+# from which the kit's deck generates buried n-layer that breaks NBL.a beside
+# the well tie
+PMOS_FINGER = 2300
+
 VIA_STEP = 410           # via pitch in an array
 
 
@@ -407,6 +412,8 @@ def mos(layout, kind, drain, gate, source, width, length, fingers):
     cell = pcell(layout, kind, {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "ng": fingers})
     block.place(cell.cell_index(), db.Trans(), layout)
     finger = width // fingers
+    if kind == "pmos" and finger > PMOS_FINGER:
+        sys.exit(f"layout/pi.py: a pMOS finger of {finger} nm is wider than {PMOS_FINGER} nm; raise its ng")
     strips = [box for box in shapes_of(layout, cell, "Metal1") if box.bottom >= 0 and box.top <= finger]
     polys = [box for box in shapes_of(layout, cell, "GatPoly")]
     sources, drains = strips[0::2], strips[1::2]
@@ -421,7 +428,7 @@ def mos(layout, kind, drain, gate, source, width, length, fingers):
     block.pin(source, source_x, bar.center().y, "Metal4", "Metal4")
 
     # drains
-    drain_y = max(140, min(finger // 2, finger - 160))
+    drain_y = max(140, min(finger // 2, finger - 160)) // 5 * 5
     for strip in drains:
         x = strip.center().x
         block.add("Metal1", db.Box(x - 145, drain_y - 160, x + 145, drain_y + 160))

@@ -36,4 +36,4 @@ The wiring still slows the smallest bits against the largest. Bit 0's pin filter
 | ss | 0.069 | 119 | -0.61 | 9.8 |
 | ff | 0.061 | 127 | -2.26 | 8.3 |
 
-The INL row holds at every corner, but the filters and gate capacitors of bits 0 and 1 in the schematic need retuning on the extracted netlist.
+The INL row holds at every corner. The decode was then resized against this wiring (note PI: code decode retuned to the drawn wiring).

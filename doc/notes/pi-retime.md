@@ -13,7 +13,7 @@ The ports are listed in the table below.
 | s0 s1 w0 to w4 | out | retimed code bits to the interpolator's pins |
 | vdd vss | supply | 1.2 V CMOS supply and ground |
 
-A local clock buffer makes the two clock phases, matched as in the deserialiser, and all seven flops hang on these two nets. Every slice (flop and two-inverter driver) is m copies of weight bit 0's slice, with m equal to the units of the interpolator pin filter it drives: 2^k for weight bit k, 1 for s0 and 17 for s1. Each pin then sees the same ratio of driver to filter resistance, so the seven outputs cross together into filters whose sizes differ by up to 17 times. Copies are used in place of fingers, because a multi-finger device carries less drain area per finger than a single one and the smaller slices were up to 36 ps slower. The n and p widths of the slave's output inverter and the first driver stage balance rising and falling outputs. Every code pin has an rppd and cap_cmim filter of about 60 ps, scaled with its slice, and every stage of the flop is a weak driver into a heavy gate, so that no device exceeds its voltage limit at ff (note PI: thin-oxide overstress in the code retiming bank). From the falling word clock edge to the outputs the bank takes about DTT ps at tt, DSS ps at ss and DFF ps at ff (scratch runs of the bank on the interpolator's pin filters, 2026-12-21).
+A local clock buffer makes the two clock phases, matched as in the deserialiser, and all seven flops hang on these two nets. Every slice (flop and two-inverter driver) is m copies of weight bit 0's slice, with m equal to the units of the interpolator pin filter it drives: 2^k for weight bit k, 1 for s0 and 17 for s1. Each pin then sees the same ratio of driver to filter resistance, so the seven outputs cross together into filters whose sizes differ by up to 17 times. Copies are used in place of fingers, because a multi-finger device carries less drain area per finger than a single one and the smaller slices were up to 36 ps slower. The n and p widths of the slave's output inverter and the first driver stage balance rising and falling outputs. Every code pin has an rppd and cap_cmim filter of about 60 ps, scaled with its slice, and every stage of the flop is a weak driver into a heavy gate, so that no device exceeds its voltage limit at ff (note PI: thin-oxide overstress in the code retiming bank). From the falling word clock edge to the outputs the bank takes about 433 ps at tt, 606 ps at ss and 315 ps at ff (scratch runs of the bank on the interpolator's pin filters, 2026-12-21). The first cut took 316, 440 and 231 ps.
 
 ## 2. Retimed transient
 
@@ -40,7 +40,7 @@ A carry moves all 31 weight units at once. With the weight switch gates swinging
 
 ## 4. Results
 
-The bench gave the figures below after both changes (signoff sim signoff/fanburst.toml pi, one corner a run, build/signoff/retime-pi-tt, -ss and -ff, 2026-12-21).
+The bench gave the figures below after both changes, with the first cut of the bank (signoff sim signoff/fanburst.toml pi, one corner a run, build/signoff/retime-pi-tt, -ss and -ff, 2026-12-21).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -55,4 +55,22 @@ The bench gave the figures below after both changes (signoff sim signoff/fanburs
 
 clkrx_swing_mv is half the peak-to-peak of the clock receiver's differential output, v(ip)-v(in), while code 0 settles before the sweep, which equals its single-ended swing. These runs used the clock receiver with its mirrored tail. Against the note PI bench: time grid and breakpoints, the INL moved from 0.0472, 0.0513 and 0.0619 UI at tt, ss and ff to the values above and the smallest step at ss from 0.406 to 1.004 ps, with both interpolator changes and the new clock receiver tail in between.
 
+The bank was then changed against thin-oxide overstress (section 5). Its retimed transient was repeated on the same interpolator, clock receiver and load netlists as the runs above, with only pi_ret replaced (scratch runs of the bench's retimed transient, 2026-12-21). The table below compares the two banks.
+
+| Figure | Bank | tt | ss | ff |
+|---|---|---|---|---|
+| skew_codes | first cut | 0.643 | 1.319 | 0.514 |
+| skew_codes | final | 0.788 | 1.563 | 0.640 |
+| retime_skew_ps | first cut | 6.39 | 7.26 | 4.74 |
+| retime_skew_ps | final | 7.10 | 8.40 | 4.27 |
+| output_skew_ps | final | 0.043 | -0.035 | 0.002 |
+
+The sweep does not use the bank, so its figures stand. At tt the transient with the final bank stopped on an HBT time step at 3.95 ns in the interpolator, and the bench makes no second attempt, so the tt figures come from a repeat at half the time step (2.5 ps).
+
 The largest bank output spread comes at the carries, where bit 0 leaves 4 to 7 ps after bits 3 and 4, and bits 1 and 2 fall in between. Loads that do not scale with the bit, the 2 fF wire estimate and the pin filters' edge capacitance, weigh most on the single-copy driver, which most likely explains the order. The quadrant bits spread by up to 5.4 ps at tt and 6.7 ps at ss. The worst case is a carry taken downwards at every corner (80 to 79 at ss). The retimed transient adds about 200 CPU seconds a corner to the sweep's 150, because the bank's 154 MOS devices about double the cost of a time point.
+
+## 5. Device stress
+
+The first cut of the bank put up to 1.378 V across its devices on the stress bench at ff, against 1.32 V. The code edges of the bench's sources reached the 49 open master pass gates and lifted ckd and ckb up to 0.12 V past the rails, and every inverter with a fast input kicked its output 40 to 90 mV past the rail through its gate-drain capacitance. Each code pin now has a 60 ps pin filter, and every flop stage is a weak driver into a heavy gate, as in the deserialiser. The bank's largest device voltage at ff is 1.301 V at -5 C and 1.296 V at 105 C (run retstress-stress-ff). The slower edges add 85 to 165 ps of delay and about 1 ps of output spread, and the slave inverter's pMOS width sets the balance of rising and falling outputs. The note PI: thin-oxide overstress in the code retiming bank gives the cause, the fix and the figures at every corner.
+
+The interpolator's decode was later sized again to the drawn wiring, so the gate capacitor lengths of section 3 and the figures of section 4 belong to the schematic before that change (note PI: code decode retuned to the drawn wiring).
