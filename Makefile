@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 # Set-up
 # ----------------------------------------------------------------------------
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest cocotb
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest cocotb klayout
 
 # ----------------------------------------------------------------------------
 # Generated channels and plots
@@ -37,16 +37,15 @@ trace:
 build: layout
 	$(PYTHON) -m fanburst.channel --check channels
 
-# Interpolator layout, drawn with KLayout's Python, and its extraction with
-# the small couplings grounded
-PYTHON_EXE ?= /opt/eda/bin/python3
+# Interpolator layout, drawn with KLayout's Python module, and its extraction
+# with the small couplings grounded
 layout:
-	$(PYTHON_EXE) layout/pi.py
+	$(PYTHON) layout/pi.py
 	signoff extract signoff/pi.toml pi -D extracted=
 	$(PYTHON) layout/reduce.py
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/gds/pi.gds doc/pi_layout.png
+	$(PYTHON) layout/plot.py build/gds/pi.gds doc/pi_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests and benches

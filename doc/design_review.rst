@@ -389,7 +389,11 @@ its failing case, the fix and the run that covers it.
        (doc/notes/pi-retime.md).
      - pi bench row pi_skew_codes, at most 2 codes at tt, ss and ff, with
        200 ps of skew into the bank on every carry and quadrant boundary in both
-       directions; fault pi_retime_slip (w4's flop on the wrong edge)
+       directions; fault pi_retime_slip (w4's flop on the wrong edge). Met on
+       the schematic (0.64, 1.32 and 0.51 codes, pi bench runs of
+       2026-12-21); on the extracted interpolator it is still missed at tt
+       and ss (2.63 and 2.29 codes) because of the switch buses' wiring, and
+       stands in the pending list (doc/notes/pi-extracted-bits.md)
    * - L13
      - laff's 33 runs and the pi bench's 8 took 52 CPU minutes together.
      - major

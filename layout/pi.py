@@ -10,7 +10,9 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+if "PDK_ROOT" not in os.environ:
+    sys.exit("layout/pi.py: PDK_ROOT is not set")
+PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 FIXED_CELLS = PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 OUTPUT = ROOT / "build/gds/pi.gds"
 

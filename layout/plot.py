@@ -4,13 +4,16 @@
 # ============================================================================
 import argparse
 import os
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-COLOURS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+if "PDK_ROOT" not in os.environ:
+    sys.exit("layout/plot.py: PDK_ROOT is not set")
+COLOURS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def main():

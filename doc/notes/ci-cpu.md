@@ -32,3 +32,5 @@ Attempt 3 (2026-12-21): the lane's bench clocks became tanh-of-sine sources and 
 The run stays over the plan, mostly by the ff lane. The figure stands in signoff/pending as ci_cpu_minutes with the best run.
 
 The run on commit c397b52 lost the step with self-heating at tt as well, on CTLE code 4, so its tt lane ran three attempts (1566 CPU seconds in all).
+
+The run on commit b87c046 carried the extracted interpolator in every bench, the retimed transient in the pi bench and the interpolator's own configuration. Its lane lost the step with self-heating at every corner and took 1335, 2124 and 2423 CPU seconds at tt, ss and ff, and the pi bench took 723 and 769 s at tt and ss and passed its bound at ff. The interpolator's DRC took 1186 s in the run of its own configuration before it. That run was stopped before it finished, so it printed no total.

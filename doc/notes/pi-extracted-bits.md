@@ -67,3 +67,7 @@ A variant aligned for pin drivers scaled like the retiming bank (bits 0 to 3 siz
 The monotonic row still fails at ff, and the retimed transient misses pi_skew_codes at tt and ss. The worst cases are carries (15 to 16 and 16 to 15 at tt, 112 to 111 and 79 to 80 at ss). On the extracted cell the first output edge after such a carry moves 2 to 3 codes the wrong way before it settles, where the schematic moved 0.4 and 1.4 codes in the direction of the new code. The bit alignment is not the main cause, since the bank-aligned variant did worse. The likely cause is the wiring of the switch buses. ibus and qbus carry 261 and 226 fF of wiring, the cascode emitters cip to cqn 72 to 121 fF and ibias 266 fF, because every weight row reaches them through the spine and a full-width track. A carry moves 31 units between the buses, and these nodes take longer to settle than in the schematic. The likely fix is in the floor plan, with all weight and sign switches placed in one row below the cascodes so that the buses stay short.
 
 The retiming bank sizes its slices to the pin filters. Bits 0 and 1 and the xor filters now have half the filter resistance the bank assumes, so its slices for w0, w1 and s0 would need twice as many copies, and s1 one more, to keep its ratio of driver to filter resistance.
+
+## 6. CI run of commit b87c046
+
+The first CI run with the extracted interpolator in every bench (2026-12-21) gave 128 monotonic codes and 0.054 and 0.047 UI of INL at tt and ss, and 2.63 and 2.29 codes in the retimed transient. At ff the pi bench lost its step in the sweep at 5 ps, ran it again at 2.5 ps and then passed its 15-minute bound, so no ff figure came from the run; the bound is now 40 minutes. The model, with the extracted phase table, lost one start of 1,000 on the short channel at tt and at ff (0.155 and 0.160 UI from eye centre after lock, against 0.15 UI), where the schematic's table lost none. The transistor lane was error-free at every corner, and its interpolators showed duty errors of up to 2.6 ps with self-heating off, where the schematic lane gave under 0.02 ps, so the drawn halves are not yet matched (sump carries 42 fF of wiring, sumn 37 fF).
