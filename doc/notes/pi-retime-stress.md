@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-With the retiming bank in the stress bench's stream fixture, the first cut of pi_ret put 1.373 V across xret.xmw0dn at -5 C and 1.378 V across xret.xmck4n at 105 C at ff, against 1.32 V for any sg13_lv device (signoff sim signoff/fanburst.toml stress at ff, run lead-stress-ff). At ff vdd is 1.26 V, so a node may pass a rail by only 60 mV.
+With the retiming bank in the stress bench's stream fixture, the first cut of pi_ret put 1.373 V across xret.xmw0dn at -5 C and 1.378 V across xret.xmck4n at 105 C at ff, against 1.32 V for any sg13_lv device (signoff sim signoff/fanburst.toml stress at ff, 2026-12-21, before the fix). At ff vdd is 1.26 V, so a node may pass a rail by only 60 mV.
 
 ## 2. Cause
 
