@@ -29,7 +29,7 @@ The figures below come from one full run of `.ci/run` on a clean clone with noth
 | Jitter assumed, random rms / deterministic pp | at least 0.01 / 0.05 UI | model | 0.01 / 0.05 UI | 0.01 / 0.05 UI | 0.01 / 0.05 UI |
 | Errors over the 20 dB channel (stretch) | 0 | model | 0 | 0 | 0 |
 | Interpolator monotonic codes / INL | 128 / at most 0.1 UI | extracted | 128 / 0.054 UI | 128 / 0.047 UI | 124 / 0.062 UI (pi bench run outside CI, 2026-12-21) |
-| Interpolator edge displacement at a retimed carry or boundary (project row) | at most 2 codes | extracted | 2.63 codes | 2.29 codes | no figure |
+| Interpolator edge displacement at a retimed carry or boundary (project row) | at most 2 codes | extracted | 2.63 codes | 2.29 codes | 3.71 codes (pi bench run outside CI, 2026-12-21) |
 | Clock receiver output swing | 250 to 300 mV | transistors | 270 mV | 288 mV | 253 mV (pi bench run of 2026-12-21 on the schematic) |
 | CTLE boost range, codes, largest step | 0 to at least 14 dB, at least 4, at most 5 dB | transistors | -2.75 to 16.26 dB, 8, 3.81 dB | -3.88 to 15.02 dB, 8, 3.86 dB | -1.43 to 16.70 dB, 8, 3.83 dB |
 | LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors | 0 | 0 | 0 |
