@@ -43,7 +43,7 @@ The figures below come from one full run of `.ci/run` on a clean clone with noth
 | Largest npn13G2 base-collector forward bias | at most 0.4 V | transistors | 0.330 V | 0.342 V | 0.395 V |
 | Largest voltage across an sg13_lv device | at most 1.32 V | transistors | 1.262 V | 1.241 V | 1.318 V |
 
-A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. In this run the lane ran without self-heating in its HBTs at all three corners, because ngspice's VBIC model with self-heating lost its time step a few nanoseconds in and the bench then reruns the lane without it (doc/notes/lane-ff-step.md); the lane figures, the power among them, come from those reruns. The run was stopped before its planted faults and the interpolator's own configuration had finished, so it printed no CPU total; its lane alone took 1335, 2124 and 2423 CPU seconds at tt, ss and ff, and the whole run stays well over the 120 CPU minutes planned (doc/notes/ci-cpu.md).
+A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. In this run the lane ran without self-heating in its HBTs at all three corners, because ngspice's VBIC model with self-heating lost its time step a few nanoseconds in and the bench then reruns the lane without it (doc/notes/lane-ff-step.md); the lane figures, the power among them, come from those reruns. The whole run took 293.8 CPU minutes, against the 120 planned (doc/notes/ci-cpu.md); its lane took 1335, 2124 and 2423 CPU seconds at tt, ss and ff. In its faults phase pi_msb_weight gave no value, because its patch changed the schematic but not the layout (mended since, see signoff/pending), and pi_retime_slip could catch nothing while pi_skew_codes fails without it; logic_reflected_weight was caught. The verdict of signoff/fanburst.toml was SIGNOFF FAIL, and of signoff/pi.toml SIGNOFF PASS.
 
 The eye below is the transistor CTLE output at tt over the 143 counted bits, with the model's prediction for the same bits, drawn by fanburst/plots.py (`make eye`) from the tt lane of the CI run of commit c397b52, before the interpolator was drawn, its rerun without self-heating. The training trace shows one burst of the RTL's twin on the long channel in the model, drawn by `make trace` from a model bench characterisation at tt made before the CI run (2026-12-21), with the final loop.
 
@@ -51,7 +51,7 @@ The eye below is the transistor CTLE output at tt over the 143 counted bits, wit
 
 ![Training trace](doc/training_trace.png)
 
-The interpolator's layout below is drawn by `layout/pi.py` from the kit's PCells and plotted from its GDS by `layout/plot.py` (`make layout-plot`). Its own configuration, signoff/pi.toml, found no DRC violation, matched 208 devices and 17 ports in LVS, and gave an area of 92,906 um2, 3,747 fF of wiring capacitance and an INL of at most 0.062 UI (at ff) on the extracted netlist at tt, ss and ff, with the verdict SIGNOFF PASS (`signoff run signoff/pi.toml` on the layout of commit b87c046, 2026-12-21). The planted layout fault, a via left out, was caught by LVS in that run. The benches simulate Magic's extraction with its couplings under 1 fF moved to ground and each transistor's fingers joined (`layout/reduce.py`), which runs about 18 times faster than Magic's netlist as written (doc/notes/pi-layout-sim-time.md).
+The interpolator's layout below is drawn by `layout/pi.py` from the kit's PCells and plotted from its GDS by `layout/plot.py` (`make layout-plot`). Its own configuration, signoff/pi.toml, found no DRC violation, matched 208 devices and 17 ports in LVS, and gave an area of 92,906 um2, 3,747 fF of wiring capacitance and an INL of at most 0.062 UI (at ff) on the extracted netlist at tt, ss and ff, with the verdict SIGNOFF PASS (`signoff run signoff/pi.toml` in the CI run of commit b87c046, 2026-12-21). The planted layout fault, a via left out, was caught by LVS in that run. The benches simulate Magic's extraction with its couplings under 1 fF moved to ground and each transistor's fingers joined (`layout/reduce.py`), which runs about 18 times faster than Magic's netlist as written (doc/notes/pi-layout-sim-time.md).
 
 ![Interpolator layout](doc/pi_layout.png)
 

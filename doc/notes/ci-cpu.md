@@ -33,4 +33,4 @@ The run stays over the plan, mostly by the ff lane. The figure stands in signoff
 
 The run on commit c397b52 lost the step with self-heating at tt as well, on CTLE code 4, so its tt lane ran three attempts (1566 CPU seconds in all).
 
-The run on commit b87c046 carried the extracted interpolator in every bench, the retimed transient in the pi bench and the interpolator's own configuration. Its lane lost the step with self-heating at every corner and took 1335, 2124 and 2423 CPU seconds at tt, ss and ff, and the pi bench took 723 and 769 s at tt and ss and passed its bound at ff. The interpolator's DRC took 1186 s in the run of its own configuration before it. That run was stopped before it finished, so it printed no total.
+The run on commit b87c046 carried the extracted interpolator in every bench, the retimed transient in the pi bench and the interpolator's own configuration. Its lane lost the step with self-heating at every corner and took 1335, 2124 and 2423 CPU seconds at tt, ss and ff, and the pi bench took 723 and 769 s at tt and ss and passed its bound at ff. The interpolator's DRC took 1186 s in the run of its own configuration before it. The whole run took 293.8 CPU minutes, with the pi bench at ff passing its 15-minute bound twice (in the spec phase and in the retiming fault); in the CI run itself the interpolator's DRC took 10 s.
