@@ -424,3 +424,194 @@ its failing case, the fix and the run that covers it.
      - ctle bench slicing_level_mv and edge_skew_ps; the lane's
        sampler_input_level_mv, sampler_input_skew_ps and each interpolator's
        output_skew_*_ps; pi bench output_skew_ps
+
+
+5. Findings on the drawn interpolator, the logic and the plan changes
+=====================================================================
+
+The work after the first drawn interpolator was read in four parts: the
+drawn interpolator and its code path, the lane with its thermal state and CI
+cost, the logic with its readiness for the stock flow, and the changes of
+section 3. The readings ran small decks (the reduced extraction on its own,
+a two-stage CML deck with and without self-heating, the loop's Python twin,
+and a placement of the logic on the kit's slow library). D7, D8, D13, D14
+and D15 came from the reading of section 3's changes, so those changes now
+have had their review. A finding marked open has no covering run yet and
+stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Full-swing decode outputs ran beside ibus and qbus and kicked about
+       16 to 18 fC into them at a carry, so the carry moved the first edge
+       2.3 to 3.7 codes the wrong way.
+     - serious
+     - The decode sits inside its own substrate-tie ring, and only filtered
+       gate lines enter the unit-cell array, behind a vss shield.
+     - pi_skew bench row pi_skew_codes at tt, ss and ff on the redrawn
+       extraction; the carry kick in doc/notes/pi-floorplan.md
+   * - D2
+     - The sweep changed a code's pins 150 ps before its predecessor's
+       measuring edge, so four codes read a moved edge and stepped back at ff.
+     - serious
+     - Each code's pins change just after its predecessor's measuring edge,
+       and every code is held two periods.
+     - pi bench rows pi_monotonic and pi_inl at tt, ss and ff
+   * - D3
+     - The layout script assigned every net a channel track and kept its own
+       copy of the netlist, which put ibias between the buses and made them
+       about 2 mm long.
+     - serious
+     - A hand-placed floor plan in explicit coordinates that reads the device
+       sizes from the cell's netlist.
+     - the wiring capacitance of each named net against its aim
+       (doc/notes/pi-floorplan.md); the block's area
+   * - D4
+     - The binary unit sources sat in five rows with no common centroid and
+       no dummies.
+     - serious
+     - One array of unit cells in common-centroid order with edge dummies.
+     - the layout plot; the centroid table in doc/notes/pi-floorplan.md;
+       tests/test_layout.py
+   * - D5
+     - Lane figures came from HBTs at ambient while the characterisation ran
+       with self-heating, and failed attempts cost about 1,500 to 2,000 CPU
+       seconds a run.
+     - serious
+     - Every transient runs on a frozen thermal state taken from a balanced
+       operating point with self-heating, in one attempt.
+     - the frozen against full self-heating deck at ff
+       (doc/notes/thermal-frozen.md); unit test that every npn13G2 of a
+       frozen netlist carries its dtemp; the lane at tt, ss and ff
+   * - D6
+     - The phase gap compared the mean of four data samplers with D0's
+       prediction, so one sampler 0.4 UI off passed.
+     - serious
+     - The gap is taken per data sampler against the model's prediction for
+       its own code and output, and the worst is printed.
+     - lane row lane_phase_gap; unit test with one sampler moved 0.4 UI
+   * - D7
+     - The model applied a new code to the whole next word, while the
+       retiming bank delivers it two thirds of the way in.
+     - serious
+     - The model applies each change at its bit, per corner.
+     - open: model rows lock_failures and track_phase on the bank's delay
+   * - D8
+     - Lock was counted in decisions, so the lock rows held at the default
+       decimation only.
+     - serious
+     - Lock declared after the latency and two decisions at the set
+       decimation; the lock rows at every allowed setting.
+     - open
+   * - D9
+     - The frequency term learnt in the fast words was applied once a
+       decision after them, halving its rate at decimation 2.
+     - serious
+     - Rescale the frequency term when the fast words end.
+     - open: lock_failures at three corners
+   * - D10
+     - A preamble followed by silence locked and never timed out.
+     - serious
+     - Lock decisions count only with transitions, the time-out runs until
+       lock, and the detection threshold rises to 48 to 56.
+     - open: logic bench case, preamble then silence
+   * - D11
+     - The reset test sampled the outputs once and missed internal flops
+       without reset.
+     - serious
+     - Unknowns counted on every edge for 64 cycles after reset, with a
+       register walk.
+     - open: planted missing reset on logic_reset_unknowns
+   * - D12
+     - On the kit's slow library the logic misses its 3.2 ns cycle by 7.9 ns.
+     - serious
+     - Pipelined checker, calibration bookkeeping and loop adders.
+     - open: flow rows at slow and fast
+   * - D13
+     - The divider's tails sit near triode at ss and -5 C.
+     - minor
+     - A tail with a lower saturation voltage, or less level shift.
+     - open: divider bench printing the tail's drain voltage
+   * - D14
+     - The deser bench's word clock leaves out the retiming banks' pins.
+     - minor
+     - The banks' clock pins on the deser bench's word clock.
+     - open: the deser bench's printed delays
+   * - D15
+     - No bench pairs VCC and VDD at opposite ends, where the CTLE's c2
+       switch leaks and xctle.xmc1 reads 1.318 V.
+     - minor
+     - The stress and CTLE benches also run with the supplies at opposite
+       ends.
+     - open
+   * - D16
+     - The reduction added drain area to drain area where alternate fingers
+       swap drain and source.
+     - minor
+     - Junction areas and perimeters summed by terminal net.
+     - unit test with two fingers that swap drain and source
+   * - D17
+     - The retiming bank's w0, w1 and s0 slices drove their pin filters about
+       twice as hard as w2 to w4.
+     - minor
+     - w0, w1 and s0 slices doubled and s1 one more.
+     - pi_skew_codes
+   * - D18
+     - The lane read each sampler by its sign and carried a full demux on all
+       eight samplers.
+     - minor
+     - Samplers without a stream end in demux_in, the remaining demux clock
+       inputs are real clock input stages, and the smallest output swing at
+       the read instant is printed.
+     - the lane rows at tt, ss and ff; unit tests of the swing figure
+   * - D19
+     - The retiming fault reran the whole pi bench at three corners.
+     - minor
+     - The retimed transient is a bench of its own, pi_skew.
+     - fault pi_retime_slip on pi_skew_codes
+   * - D20
+     - burst_start, reset and the register port had no synchroniser, and the
+       twin was not compared on every register-visible value.
+     - minor
+     - Synchronisers, a held error count, a stepped override and a fuller
+       twin comparison.
+     - open: logic bench cases
+   * - D21
+     - A frozen state taken with the inputs at a full level gives a pair's on
+       device twice its mean rise, a built-in offset of tens of mV.
+     - serious
+     - The operating point is taken with every differential input and clock
+       balanced, and the largest rise difference within a pair is printed.
+     - that printed figure; the frozen against full self-heating deck
+   * - D22
+     - The plan's bench table added to about 200 CPU minutes against 120.
+     - serious
+     - The aim is 30 minutes on eight cores and about 200 CPU minutes, with
+       120 kept as the goal; no lane attempt or fault reruns more than it
+       must.
+     - ci_cpu_minutes and ci_wall_minutes that .ci/run prints
+   * - D23
+     - The RTL votes in every search step on a word partly sampled on the old
+       code.
+     - serious
+     - Search steps and the lock window wait for the first word sampled
+       wholly on the new code.
+     - open: logic bench assertion on vote words
+   * - D24
+     - A fixed lock window would reach about 1,920 UI at every decimation.
+     - minor
+     - Two decisions at the set decimation, and a register that refuses a
+       decimation the model does not fit.
+     - open: lock rows at every allowed decimation
+   * - D25
+     - laff_offset_3sigma bounded only the positive side.
+     - minor
+     - A second row bounds the negative side at -10 mV.
+     - laff_offset_3sigma and laff_offset_3sigma_low at tt, ss and ff
