@@ -191,8 +191,9 @@ the run or pending row that carries it.
 ====================================
 
 The changes below were made while the cells and the logic were designed and
-depart from the plan. None has had a review of its own yet, so all stand in
-the pending list under ``plan_changes_review``.
+depart from the plan. They were read in the review of section 5, whose
+findings D7, D8, D13, D14 and D15 came from them, and D16 and D18 from the
+reduced extraction and the lane's stand-in loads.
 
 .. list-table::
    :header-rows: 1
