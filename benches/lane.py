@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 import train  # noqa: E402
 
 CELLS      = ["rx_term", "ctle", "la", "clkrx", "pi", "sampler", "divider", "divider_in", "demux",
-              "demux_in", "c2c", "deser", "wclk", "bias"]
+              "demux_in", "demux_clock_in", "c2c", "deser", "wclk", "bias"]
 CHANNEL    = "long"
 TRAIN_SEED = 1
 PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its start
@@ -138,19 +138,17 @@ def lane_deck(run, bits, ctle_code, codes, loads):
     netlist = expanded(Path(spice.corner()["netlist"]))
     if BEHAVIOURAL_DESER in netlist:
         # the behavioural deser stands in whole, and once for the idle ones
-        stage = "\n".join([lane.input_stage(netlist, "deser", "deser_in", None),
-                           lane.input_stage(netlist, "deser", "deser_in_idle", None)])
+        stage = lane.input_stage(netlist, "deser", "deser_in_idle", None)
     else:
-        stage = "\n".join([lane.input_stage(netlist, "deser", "deser_in", lane.DESER_INPUT, lane.DESER_PINS),
-                           lane.input_stage(netlist, "deser", "deser_in_idle", lane.DESER_INPUT, lane.DESER_PINS,
-                                            lane.DESER_CELLS - 2)])
+        stage = lane.input_stage(netlist, "deser", "deser_in_idle", lane.DESER_INPUT, lane.DESER_PINS,
+                                 lane.DESER_IDLE)
     deck = lane.lane(bits, ctle_code, codes, loads, stage, channel=f"channel_{CHANNEL}")
     vectors = ["v(ctle_outp)", "v(ctle_outn)", "v(datap)", "v(datan)"]
     for name, *_ in lane.PI_TABLE:
         vectors += [f"v({name}p)", f"v({name}n)"]
-    for name in ("d0", "d1", "d2", "d3"):
+    for name in lane.SAMPLERS:
         vectors += [f"v({name}_qp)", f"v({name}_qn)"]
-    vectors += ["v(div_ocp)", "v(div_ocn)", "v(stream)", "v(stream_a)", "v(bitclk)",
+    vectors += ["v(div_obp)", "v(div_obn)", "v(div_ocp)", "v(div_ocn)", "v(stream)", "v(bitclk)",
                 "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(wordclk)"]
 
     # supply power once the supplies are up
@@ -196,10 +194,12 @@ def measure(table, run, bits, char, ctle_code, codes, vdd):
     time = table["time"]
     count = run.first + run.counted
     offset = char["sampler_offset_s"]
-    clocks = {}
+    clocks, outputs = {}, {}
     for name, *_, plus, minus, _ in lane.PI_TABLE:
         clocks[plus] = table[f"{name}p"] - table[f"{name}n"]
         clocks[minus] = -clocks[plus]
+    for name in lane.SAMPLERS:
+        outputs[name] = table[f"{name}_qp"] - table[f"{name}_qn"]
 
     # transistor eye centre of bit 0 at the sampler inputs
     sampler_starts = model.period_starts(char, ctle_code, count, run.first, at_sampler=True)
@@ -207,47 +207,69 @@ def measure(table, run, bits, char, ctle_code, codes, vdd):
     centre = eye.bit_centre(time, data_wave, sampler_starts, bits, run.first)
 
     # data samplers against the bits designed for their decision instants
-    decisions = {}
-    for sampler in range(4):
-        name = f"d{sampler}"
-        decisions[sampler] = lane.decisions(time, clocks[name], table[f"{name}_qp"] - table[f"{name}_qn"],
-                                            READ_AFTER)
+    decisions = {sampler: lane.decisions(time, clocks[f"d{sampler}"], outputs[f"d{sampler}"], READ_AFTER)
+                 for sampler in range(4)}
     first_instants = decisions[0][0][decisions[0][0] > lane.STARTED]
     lag = agreement.lane_lag(first_instants, offset, centre)
-    errors, compared, phase = 0, 0, []
+    errors, compared, transistor, counted = 0, 0, {}, {}
     for sampler, (instants, decided) in decisions.items():
         designed = agreement.designed_bits(instants, offset, centre, sampler, lag)
         window = (instants > lane.STARTED) & (designed >= run.first) & (designed < count)
         errors += int(np.count_nonzero(decided[window] != bits[designed[window]]))
         compared += int(np.count_nonzero(window))
-        phase.append(agreement.decision_error(instants[window], offset, centre, sampler, lag))
+        transistor[sampler] = agreement.decision_error(instants[window], offset, centre, sampler, lag)
+        counted[f"d{sampler}"] = instants[window]
     figures["sampler_errors"] = errors
     figures["sampler_bits"] = compared
     figures["lane_lag_ui"] = lag
 
+    # edge sampler Es reads the boundary after bit 4n + s, counted where
+    # both bits beside it are
+    for sampler in range(4):
+        name = f"e{sampler}"
+        instants, _ = lane.decisions(time, clocks[name], outputs[name], READ_AFTER)
+        before = agreement.designed_bits(instants - lane.UI / 2, offset, centre, sampler, lag)
+        counted[name] = instants[(instants > lane.STARTED) & (before >= run.first) & (before + 1 < count)]
+
+    # every sampler's output where it is read, against its nominal swing
+    swings = {name: lane.swing_fractions(time, outputs[name], counted[name], READ_AFTER)
+              for name in lane.SAMPLERS}
+    for name, values in swings.items():
+        figures[f"sampler_swing_min_frac_{name}"] = float(np.min(values))
+    _, figures["sampler_swing_min_frac"] = lane.smallest_swing(swings)
+    figures["sampler_swing_nominal_mv"] = 1e3 * lane.SAMPLER_SWING
+
     # the D2 stream, read where the logic captures it
-    instants, _ = lane.decisions(time, clocks[lane.STREAM_SAMPLER], table["d2_qp"] - table["d2_qn"], READ_AFTER)
+    instants, _ = lane.decisions(time, clocks[lane.STREAM_SAMPLER], outputs[lane.STREAM_SAMPLER], READ_AFTER)
     instants = instants[(instants > lane.STARTED) & (instants + READ_AFTER + lane.PERIOD < time[-1])]
     designed = agreement.designed_bits(instants, offset, centre, 2, lag)
-    outputs = lane.demux_outputs(instants, table["div_ocp"] - table["div_ocn"], time, READ_AFTER)
-    carried = designed[(outputs == lane.STREAM_OUTPUT) & (designed >= 0) & (designed < bits.size)]
+    demuxed = lane.demux_outputs(instants, table["div_ocp"] - table["div_ocn"], time, READ_AFTER)
+    carried = designed[(demuxed == lane.STREAM_OUTPUT) & (designed >= 0) & (designed < bits.size)]
     outputs_q = [table[f"q{index}"] for index in range(4)]
     _, words, setup, hold = lane.read_words(time, outputs_q, table["wordclk"], vdd, lane.STARTED)
-    errors, counted, latency = lane.stream_errors(bits, carried, words, run.first, run.counted)
+    errors, stream_counted, latency = lane.stream_errors(bits, carried, words, run.first, run.counted)
     figures["stream_errors"] = errors
-    figures["stream_bits"] = counted
+    figures["stream_bits"] = stream_counted
     figures["stream_latency_bits"] = latency
     figures["word_setup_ns"] = 1e9 * setup
     figures["word_hold_ns"] = 1e9 * hold
 
-    # both demux groups into the deser cells, at their pins
+    # group B's stream into its deser at the pins, and the spacing of the
+    # two demux clocks, since group A carries no stream in the lane
     shifts = wave.crossings(time, table["bitclk"], 0.5 * vdd, +1)
     shifts = shifts[shifts > lane.STARTED]
-    for group, net in (("a", "stream_a"), ("b", "stream")):
-        changes = wave.crossings(time, table[net], 0.5 * vdd)
-        setup, hold = lane.margins(shifts, changes[changes > lane.STARTED])
-        figures[f"group_{group}_setup_ps"] = 1e12 * setup
-        figures[f"group_{group}_hold_ps"] = 1e12 * hold
+    changes = wave.crossings(time, table["stream"], 0.5 * vdd)
+    setup, hold = lane.margins(shifts, changes[changes > lane.STARTED])
+    figures["group_b_setup_ps"] = 1e12 * setup
+    figures["group_b_hold_ps"] = 1e12 * hold
+    group_a = wave.crossings(time, table["div_obp"] - table["div_obn"], 0.0, +1)
+    group_b = wave.crossings(time, table["div_ocp"] - table["div_ocn"], 0.0, +1)
+    group_a = group_a[group_a > lane.STARTED]
+    following = np.searchsorted(group_b, group_a)
+    keep = following < group_b.size
+    if not np.any(keep):
+        raise lane.LaneError("no group B demux clock edge follows group A's")
+    figures["demux_clock_spacing_ps"] = 1e12 * float(np.mean(group_b[following[keep]] - group_a[keep]))
 
     # CTLE eye over the counted bits, transistors and model
     starts = model.period_starts(char, ctle_code, count, run.first, at_sampler=False)
@@ -266,14 +288,20 @@ def measure(table, run, bits, char, ctle_code, codes, vdd):
     figures["sampler_input_level_mv"] = 1e3 * front.level_v
     figures["sampler_input_skew_ps"] = 1e12 * front.skew_s
 
-    # decision instant against eye centre, not folded within a UI
-    transistor = float(np.mean(phase))
+    # each data sampler's decision instant against eye centre, not folded
+    # within a UI, on transistors and in the model for its own code and output
     middle = model.centre(char, ctle_code)
-    instant = PHASE0 + char["clock_delay_s"][codes["pi_d0"]] + offset
-    predicted_error = agreement.model_error(instant, middle + lag * lane.UI)
-    figures["phase_transistor_ui"] = transistor / lane.UI
-    figures["phase_model_ui"] = predicted_error / lane.UI
-    figures["phase_gap_ui"] = agreement.phase_gap(transistor, predicted_error)
+    expected = {}
+    for sampler in range(4):
+        name, minus = lane.data_clock(sampler)
+        instant = agreement.model_instant(PHASE0, char["clock_delay_s"], codes[name], minus, offset)
+        expected[sampler] = agreement.model_sampler_error(instant, middle, sampler, lag)
+    gaps, worst = agreement.phase_gaps(transistor, expected)
+    for sampler in range(4):
+        figures[f"phase_transistor_d{sampler}_ui"] = transistor[sampler] / lane.UI
+        figures[f"phase_model_d{sampler}_ui"] = expected[sampler] / lane.UI
+        figures[f"phase_gap_d{sampler}_ui"] = gaps[sampler]
+    figures["phase_gap_ui"] = worst
     figures["centre_shift_ps"] = 1e12 * (centre - middle)
     d0_edges = wave.crossings(time, clocks["d0"], 0.0, +1)
     arrival = np.mean((d0_edges[d0_edges > lane.STARTED] - PHASE0 - char["clock_delay_s"][codes["pi_d0"]]
@@ -367,7 +395,7 @@ def main(argv=None):
     i_vcc, i_vdd = characterise.need(values, "i_vcc", "i_vdd")
     lane_mw = -1e3 * (ctx["vcc"] * i_vcc + ctx["vdd"] * i_vdd)
     by_cell = lane.cell_power(deck.instances, values, ctx["vcc"], ctx["vdd"],
-                              [f"c2c_{lane.STREAM_SAMPLER}", f"c2c_{lane.GROUP_A_SAMPLER}"], deck.copies)
+                              [f"c2c_{lane.STREAM_SAMPLER}"], deck.copies)
     total, parts = lane.power_sum(lane_mw, by_cell, lane.extra_instances(deck.counts()))
     figures["power_mw"] = total
     for part, value in parts.items():

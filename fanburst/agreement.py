@@ -88,6 +88,36 @@ def model_error(instant, centre):
     return (instant - centre + PERIOD / 2) % PERIOD - PERIOD / 2
 
 
+def model_instant(phase0, delays, code, minus, offset):
+    """The model's decision instant of a data sampler, s.
+
+    It is bench phase 0 plus the clock path's delay at the sampler's own
+    interpolator code, plus the sampler's offset. The clock path is
+    characterised on the plus output, so a sampler on the minus output is
+    placed half a sampler period later.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise ValueError("clock path delays are missing or not finite")
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < delays.size:
+        raise ValueError(f"code must be 0 to {delays.size - 1}, not {code!r}")
+    if not isinstance(minus, (bool, np.bool_)):
+        raise ValueError(f"minus must be True or False, not {minus!r}")
+    return (_finite("bench phase", phase0) + float(delays[code]) + (PERIOD / 2 if minus else 0.0)
+            + _finite("sampler offset", offset))
+
+
+def model_sampler_error(instant, centre, sampler, lag=0):
+    """The model's decision instant of Ds less the eye centre of its
+    designed bits 4n + s + lag, s, folded only within a sampler period.
+    centre is the model's eye centre of bit 0."""
+    if isinstance(sampler, bool) or sampler not in (0, 1, 2, 3):
+        raise ValueError(f"sampler must be 0 to 3, not {sampler!r}")
+    if isinstance(lag, bool) or lag not in (0, 1, 2, 3):
+        raise ValueError(f"lag must be 0 to 3, not {lag!r}")
+    return model_error(_finite("model decision instant", instant) - (sampler + lag) * UI, centre)
+
+
 def phase_gap(transistor_error, predicted_error):
     """Distance between the two phase errors, in UI."""
     transistor_error = _finite("transistor phase error", transistor_error)
@@ -96,3 +126,19 @@ def phase_gap(transistor_error, predicted_error):
         if abs(value) > PERIOD / 2:
             raise ValueError(f"{name} phase error {value / UI:.3f} UI lies outside a sampler period")
     return abs(transistor_error - predicted_error) / UI
+
+
+def phase_gaps(transistor_errors, predicted_errors):
+    """Phase gap of each data sampler, transistors against the model's
+    prediction for that sampler, and the worst of the four, in UI.
+
+    Both map the sampler index (0 to 3) to its phase error in s. Returns
+    ({sampler: gap}, worst).
+    """
+    for name, errors in (("transistor", transistor_errors), ("model", predicted_errors)):
+        if not isinstance(errors, dict) or any(isinstance(key, bool) for key in errors) \
+                or set(errors) != {0, 1, 2, 3}:
+            raise ValueError(f"{name} phase errors must name the data samplers 0 to 3")
+    gaps = {sampler: phase_gap(transistor_errors[sampler], predicted_errors[sampler])
+            for sampler in range(4)}
+    return gaps, max(gaps.values())

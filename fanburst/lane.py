@@ -44,8 +44,8 @@ RAMPED        = {"c2c", "deser", "deser_in", "wclk"}
 
 # Instances in the full slice (architecture, section 3)
 SLICE = {"rx_term": 1, "ctle": 1, "la": 1, "clkrx": 4, "pi": 4, "sampler": 8,
-         "divider": 1, "divider_in": 3, "demux": 8, "demux_in": 0, "c2c": 17,
-         "deser": 16, "deser_in": 0, "wclk": 1, "bias": 1}
+         "divider": 1, "divider_in": 3, "demux": 8, "demux_in": 0, "demux_clock_in": 0,
+         "c2c": 17, "deser": 16, "deser_in": 0, "wclk": 1, "bias": 1}
 
 # Cells with a tail reference, each taking one bias output, and the lane
 # loads that take the output of the cell they stand in for
@@ -153,6 +153,43 @@ def decisions(time, clock, output, delay=250e-12):
     if edges.size == 0:
         raise LaneError("sampler clock has no rising crossing")
     return edges, wave.sample(time, output, edges + delay)
+
+
+def swing_fractions(time, output, instants, delay=250e-12, nominal=None):
+    """Differential output of a sampler where it is read, a fixed time
+    after each of its clock crossings, as a fraction of nominal (by
+    default SAMPLER_SWING)."""
+    nominal = SAMPLER_SWING if nominal is None else nominal
+    if isinstance(nominal, bool) or not isinstance(nominal, (int, float)) or not nominal > 0 \
+            or not math.isfinite(nominal):
+        raise LaneError(f"nominal swing {nominal!r} is not a positive number")
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise LaneError("no decisions to read the swing at")
+    time = np.asarray(time, dtype=float)
+    reads = instants + delay
+    if time.ndim != 1 or time.size < 2 or reads.min() < time[0] or reads.max() > time[-1]:
+        raise LaneError("a sampler is read outside its waveform")
+    try:
+        levels = wave.levels_at(time, output, reads)
+    except ValueError as error:
+        raise LaneError(f"sampler output: {error}") from error
+    return np.abs(levels) / nominal
+
+
+def smallest_swing(fractions):
+    """Sampler and value of the smallest swing fraction over every
+    sampler's counted decisions."""
+    if not fractions:
+        raise LaneError("no sampler swing to compare")
+    lowest = {}
+    for name, values in fractions.items():
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise LaneError(f"sampler {name} has no counted swing")
+        lowest[name] = float(values.min())
+    name = min(lowest, key=lowest.get)
+    return name, lowest[name]
 
 
 # ----------------------------------------------------------------------------
@@ -619,12 +656,27 @@ PI_TABLE = [
     ("pi_e1", "ck45", "ck135", 32,   False, "e1", "e3",  False),
 ]
 
-SAMPLERS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
-GROUP_A = ["d0", "e0", "d1", "e1"]
+SAMPLERS       = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
+GROUP_A        = ["d0", "e0", "d1", "e1"]
 STREAM_SAMPLER = "d2"
-STREAM_OUTPUT = 0
-GROUP_A_SAMPLER = "d0"
-DESER_CELLS = 16
+STREAM_OUTPUT  = 0
+DESER_CELLS    = 16
+DESER_IDLE     = DESER_CELLS - 1
+
+# Nominal sampler output swing, single-ended and so also the differential
+# level of a settled decision: the slave latch's 255 ohm loads at its
+# 1.03 mA tail (cells/sampler.sp)
+SAMPLER_SWING  = 0.265
+
+
+def data_clock(sampler):
+    """Interpolator of data sampler Ds and whether Ds sits on its minus
+    output. Returns (name, minus)."""
+    name = f"d{sampler}" if not isinstance(sampler, bool) else None
+    for pi, *_, data, plus, minus, _ in PI_TABLE:
+        if data and name in (plus, minus):
+            return pi, name == minus
+    raise LaneError(f"no data sampler {sampler!r}")
 
 
 def pi_codes(code, data_offset=0):
@@ -705,18 +757,18 @@ def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
 
     codes holds the four interpolator codes by name (see pi_codes). loads
     holds the stand-in pin capacitance (farads per pin) of the converter
-    inputs on the demux outputs that carry no stream (c2c_input). deser_input
-    holds the deser's input stage twice, from input_stage, as deser_in once
-    and as deser_in_idle with DESER_CELLS - 2 copies. They stand in for the
-    deser cells the lane does not carry in full.
+    inputs on the stream demux's output that carries no stream (c2c_input).
+    deser_input holds the deser's input stage as deser_in_idle, from
+    input_stage with DESER_IDLE copies, which stands in for the deser cells
+    the lane does not carry in full.
     """
     for key in ("c2c_input",):
         if key not in loads or not loads[key] >= 0:
             raise LaneError(f"stand-in load {key} is missing")
     if sorted(codes) != sorted(name for name, *_ in PI_TABLE):
         raise LaneError(f"codes must name the four interpolators, not {sorted(codes)}")
-    if ".subckt deser_in " not in deser_input or ".subckt deser_in_idle " not in deser_input:
-        raise LaneError("the deser input stages are missing")
+    if ".subckt deser_in_idle " not in deser_input:
+        raise LaneError("the deser input stage is missing")
     deck = Deck()
 
     # supplies and reference
@@ -759,17 +811,21 @@ def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
     deck.cell("divider", "divider", f"{dummy_clock_pins('pi_e0')} "
                                     "div_oap div_oan div_obp div_obn div_ocp div_ocn")
 
-    # a demux on every sampler, with converter inputs on the outputs that
-    # carry no stream
-    streams = {STREAM_SAMPLER: "stream", GROUP_A_SAMPLER: "stream_a"}
+    # D2's demux and converter, and a demux input stage on every other
+    # sampler. Each demux that the lane lacks leaves its clock input stage
+    # on its group's divider output, so both groups keep four demux clock
+    # loads. The clock stage mirrors its input stage's bias diode.
     for name in SAMPLERS:
         clock = "div_obp div_obn" if name in GROUP_A else "div_ocp div_ocn"
+        if name != STREAM_SAMPLER:
+            reference = deck.cell(f"dmi_{name}", "demux_in", f"{name}_qp {name}_qn")
+            deck.cell(f"dmc_{name}", "demux_clock_in", clock, ibias=reference)
+            continue
         deck.cell(f"dm_{name}", "demux", f"{name}_qp {name}_qn {clock} "
                                          f"{name}_m0p {name}_m0n {name}_m1p {name}_m1n")
         for output in (0, 1):
-            if name in streams and output == STREAM_OUTPUT:
-                deck.cell(f"c2c_{name}", "c2c", f"{name}_m{output}p {name}_m{output}n {streams[name]}",
-                          vdd=True)
+            if output == STREAM_OUTPUT:
+                deck.cell(f"c2c_{name}", "c2c", f"{name}_m{output}p {name}_m{output}n stream", vdd=True)
                 continue
             for side in "pn":
                 node = f"{name}_m{output}{side}"
@@ -782,12 +838,10 @@ def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
     deck.cell("c2c_clock", "c2c", "div_oan div_oap bitclk", vdd=True)
     deck.cell("wclk", "wclk", "bitclk wordclk", vcc=False, vdd=True, ibias=False)
     deck.cell("deser", "deser", "stream bitclk wordclk q0 q1 q2 q3", vcc=False, vdd=True, ibias=False)
-    # the stand-ins without data are alike, so they run as one instance of
-    # the input stage with every device in DESER_CELLS - 2 copies
-    deck.cell("din_a", "deser_in", "stream_a bitclk wordclk din_a_q0 din_a_q1 din_a_q2 din_a_q3",
-              vcc=False, vdd=True, ibias=False)
+    # the stand-ins carry no data and are alike, so they run as one instance
+    # of the input stage with every device in DESER_IDLE copies
     deck.cell("din_idle", "deser_in", "0 bitclk wordclk din_q0 din_q1 din_q2 din_q3",
-              vcc=False, vdd=True, ibias=False, subckt="deser_in_idle", copies=DESER_CELLS - 2)
+              vcc=False, vdd=True, ibias=False, subckt="deser_in_idle", copies=DESER_IDLE)
     deck.add(cap("bitclk", "bitclk", WIRE["word_clock"]), cap("wordclk", "wordclk", WIRE["word_clock"]),
              cap("retime_banks", "wordclk", 4 * RETIME_CLOCK_PIN))
     for index in range(4):

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from fanburst import agreement
+from fanburst import agreement, lane
 
 UI = agreement.UI
 PERIOD = agreement.PERIOD
@@ -104,6 +104,97 @@ def test_phase_gap_sees_a_one_ui_slip():
 def test_phase_gap_refuses_garbled_errors(transistor, model):
     with pytest.raises(ValueError):
         agreement.phase_gap(transistor, model)
+
+
+# ----------------------------------------------------------------------------
+# Phase gap of each data sampler
+# ----------------------------------------------------------------------------
+
+PHASE0 = 10e-12
+DELAYS = 60e-12 + np.arange(128) * PERIOD / 128
+CODES = lane.pi_codes(20)
+MIDDLE = PHASE0 + DELAYS[20] + OFFSET - 7 * PERIOD
+
+
+def modelled(sampler, lag=0):
+    name, minus = lane.data_clock(sampler)
+    instant = agreement.model_instant(PHASE0, DELAYS, CODES[name], minus, OFFSET)
+    return agreement.model_sampler_error(instant, MIDDLE - lag * UI, sampler, lag)
+
+
+def test_data_clocks_follow_the_interpolator_table():
+    assert [lane.data_clock(sampler) for sampler in range(4)] == [
+        ("pi_d0", False), ("pi_d1", False), ("pi_d0", True), ("pi_d1", True)]
+    with pytest.raises(lane.LaneError):
+        lane.data_clock(4)
+
+
+def test_model_instant_known_answer():
+    assert agreement.model_instant(PHASE0, DELAYS, 20, False, OFFSET) == pytest.approx(138.5e-12, abs=1e-16)
+    assert agreement.model_instant(PHASE0, DELAYS, 52, False, OFFSET) == pytest.approx(238.5e-12, abs=1e-16)
+    assert agreement.model_instant(PHASE0, DELAYS, 20, True, OFFSET) == pytest.approx(338.5e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("args", [(PHASE0, DELAYS, 128, False, OFFSET), (PHASE0, DELAYS, True, False, OFFSET),
+                                  (PHASE0, DELAYS, 20, 1, OFFSET), (PHASE0, [], 20, False, OFFSET),
+                                  (PHASE0, np.r_[DELAYS[:-1], np.nan], 20, False, OFFSET),
+                                  (float("nan"), DELAYS, 20, False, OFFSET)])
+def test_model_instant_refuses_garbled_input(args):
+    with pytest.raises(ValueError):
+        agreement.model_instant(*args)
+
+
+@pytest.mark.parametrize("lag", [0, 1, 3])
+def test_model_places_each_sampler_on_its_own_bit(lag):
+    for sampler in range(4):
+        assert modelled(sampler, lag) == pytest.approx(0.0, abs=1e-16)
+    # a model one UI off on D3 alone reads a whole UI on D3
+    name, minus = lane.data_clock(3)
+    late = agreement.model_instant(PHASE0, DELAYS, CODES[name], minus, OFFSET) + UI
+    assert agreement.model_sampler_error(late, MIDDLE, 3) == pytest.approx(UI, abs=1e-16)
+
+
+def gaps_with(moved, error):
+    transistor = {sampler: agreement.decision_error(instants(sampler, error if sampler == moved else 0.0),
+                                                    OFFSET, CENTRE, sampler)
+                  for sampler in range(4)}
+    return agreement.phase_gaps(transistor, {sampler: modelled(sampler) for sampler in range(4)})
+
+
+@pytest.mark.parametrize("moved", [0, 1, 2, 3])
+def test_one_sampler_moved_four_tenths_of_a_ui_fails_the_row(moved):
+    gaps, worst = gaps_with(moved, 0.4 * UI)
+    assert worst > 0.1
+    assert worst == pytest.approx(0.4, abs=1e-6)
+    assert gaps[moved] == pytest.approx(0.4, abs=1e-6)
+    assert all(gaps[sampler] == pytest.approx(0.0, abs=1e-6) for sampler in range(4) if sampler != moved)
+    # the mean over the four samplers would have read 0.1 UI
+    assert np.mean(list(gaps.values())) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_phase_gaps_see_a_one_ui_slip_on_one_sampler():
+    gaps, worst = gaps_with(3, -UI + 2e-12)
+    assert worst == pytest.approx(0.98, abs=1e-6) and gaps[3] == worst
+
+
+def test_phase_gaps_take_the_worst_in_both_orders():
+    model = {sampler: 0.0 for sampler in range(4)}
+    _, worst = agreement.phase_gaps({0: 3e-12, 1: -8e-12, 2: 0.0, 3: 1e-12}, model)
+    assert worst == pytest.approx(0.08)
+    _, worst = agreement.phase_gaps({0: -8e-12, 1: 3e-12, 2: 0.0, 3: 1e-12}, model)
+    assert worst == pytest.approx(0.08)
+    # against a model that is itself off, the gap is the difference
+    gaps, worst = agreement.phase_gaps({0: 5e-12, 1: 5e-12, 2: 5e-12, 3: 5e-12},
+                                       {0: 5e-12, 1: -5e-12, 2: 5e-12, 3: 5e-12})
+    assert gaps[1] == pytest.approx(0.1) and worst == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("transistor", [{0: 0.0, 1: 0.0, 2: 0.0}, {0: 0.0, 1: 0.0, 2: 0.0, 3: float("nan")},
+                                        {"d0": 0.0, "d1": 0.0, "d2": 0.0, "d3": 0.0},
+                                        {False: 0.0, True: 0.0, 2: 0.0, 3: 0.0}, [0.0, 0.0, 0.0, 0.0]])
+def test_phase_gaps_refuse_a_missing_or_garbled_sampler(transistor):
+    with pytest.raises(ValueError):
+        agreement.phase_gaps(transistor, {sampler: 0.0 for sampler in range(4)})
 
 
 # ----------------------------------------------------------------------------

@@ -211,6 +211,61 @@ def test_decisions_without_clock_fail():
         lane.decisions(time, np.ones_like(time), np.ones_like(time))
 
 
+def sampler_output(level):
+    """A sampler output that settles to +-level 60 ps after each clock
+    rise at k 400 ps and holds, alternating sign."""
+    time = np.linspace(0, 2.4e-9, 24001)
+    since = time % 400e-12
+    sign = np.where((time // 400e-12) % 2 == 0, 1.0, -1.0)
+    return time, sign * level * np.clip(since / 60e-12, 0.0, 1.0)
+
+
+def test_swing_fractions_known_answer():
+    time, output = sampler_output(0.2)
+    edges = np.arange(1, 5) * 400e-12
+    fractions = lane.swing_fractions(time, output, edges, 250e-12)
+    assert np.allclose(fractions, 0.2 / lane.SAMPLER_SWING, rtol=1e-6)
+    assert lane.SAMPLER_SWING == pytest.approx(0.265)
+    # read 30 ps after the edge the output is half way there
+    early = lane.swing_fractions(time, output, edges, 30e-12, nominal=0.2)
+    assert np.allclose(early, 0.5, rtol=1e-3)
+
+
+def test_a_collapsed_swing_reads_below_half_yet_decides_right():
+    time, output = sampler_output(0.1)
+    edges = np.arange(1, 5) * 400e-12
+    fractions = lane.swing_fractions(time, output, edges, 250e-12)
+    assert np.all(fractions < 0.5)
+    _, bits = lane.decisions(time, np.sin(2 * np.pi * time / 400e-12), output, 250e-12)
+    assert list(bits[1:5]) == [0, 1, 0, 1]
+
+
+def test_smallest_swing_in_both_orders():
+    assert lane.smallest_swing({"d0": [0.9, 0.8], "e2": [0.95, 0.45]}) == ("e2", pytest.approx(0.45))
+    assert lane.smallest_swing({"d0": [0.9, 0.45], "e2": [0.95, 0.8]}) == ("d0", pytest.approx(0.45))
+
+
+@pytest.mark.parametrize("fractions", [{}, {"d0": []}, {"d0": [0.9, float("nan")]}])
+def test_smallest_swing_refuses_a_missing_sampler(fractions):
+    with pytest.raises(lane.LaneError):
+        lane.smallest_swing(fractions)
+
+
+@pytest.mark.parametrize("instants, nominal", [([], None), ([2.3e-9], None), ([float("nan")], None),
+                                               ([400e-12], 0.0), ([400e-12], float("nan"))])
+def test_swing_fractions_refuse_garbled_input(instants, nominal):
+    time, output = sampler_output(0.2)
+    with pytest.raises(lane.LaneError):
+        lane.swing_fractions(time, output, instants, 250e-12, nominal)
+
+
+def test_swing_fractions_refuse_a_garbled_waveform():
+    time, output = sampler_output(0.2)
+    output[100] = float("nan")
+    with pytest.raises(lane.LaneError):
+        lane.swing_fractions(time, output, [400e-12], 250e-12)
+
+
 def word_outputs(delay, values):
     """Word clock rising at 1.6 ns + k 3.2 ns, and four outputs that change
     delay after each rise."""
@@ -275,8 +330,7 @@ XMwaan   waa     ckb     wck     vss  sg13_lv_nmos w=0.15u l=0.13u ng=1
 GROUPS = (("XRck", "XMck"), ("XMsh0a",), ("XMwaa",))
 BUFFERED = CELL.replace("XRck     ck      cki     vss     rppd w=0.5u l=12u",
                         "XMck0n   cki     ck      vss     vss  sg13_lv_nmos w=0.7u l=0.13u ng=1")
-STAGE = "\n".join([lane.input_stage(BUFFERED, "deser", "deser_in", GROUPS, ("d", "ck", "wck")),
-                    lane.input_stage(BUFFERED, "deser", "deser_in_idle", GROUPS, ("d", "ck", "wck"), 14)])
+STAGE = lane.input_stage(BUFFERED, "deser", "deser_in_idle", GROUPS, ("d", "ck", "wck"), lane.DESER_IDLE)
 
 
 def code_of(text, name):
@@ -309,19 +363,36 @@ def test_lane_deck_codes_and_counts():
 
 def test_lane_deck_counts_the_idle_deser_stand_ins():
     deck = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE)
-    assert deck.copies["din_idle"] == 14
+    assert deck.copies["din_idle"] == 15
     assert "Xdin_idle 0 bitclk wordclk din_q0 din_q1 din_q2 din_q3 vdd_din_idle 0 deser_in_idle" in deck.text()
-    assert "Xdin_a stream_a bitclk wordclk " in deck.text()
+    assert "stream_a" not in deck.text()
 
 
-def test_lane_deck_clocks_every_demux_from_its_group():
-    text = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE).text()
+def test_lane_deck_ends_every_other_sampler_in_a_demux_input_stage():
+    lines = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE).text().splitlines()
     for name in lane.SAMPLERS:
-        line = next(line for line in text.splitlines() if line.startswith(f"Xdm_{name} "))
-        group = "div_obp div_obn" if name in ("d0", "e0", "d1", "e1") else "div_ocp div_ocn"
-        assert f"{name}_qp {name}_qn {group} " in line
-    assert "Xwclk bitclk wordclk " in text
-    assert "Xdeser stream bitclk wordclk q0 q1 q2 q3 " in text
+        users = [line.split()[0] for line in lines if line.startswith("X") and f" {name}_qp {name}_qn " in line]
+        assert users == [f"X{name}", f"Xdm_{name}" if name == "d2" else f"Xdmi_{name}"]
+        if name != "d2":
+            assert next(line for line in lines if line.startswith(f"Xdmi_{name} ")).endswith(" demux_in")
+    converters = [line for line in lines if line.startswith("Xc2c_")]
+    assert [line.split()[0] for line in converters] == ["Xc2c_d2", "Xc2c_clock"]
+    assert converters[0].startswith("Xc2c_d2 d2_m0p d2_m0n stream ")
+
+
+def test_lane_deck_keeps_eight_demux_clock_loads_on_the_divider():
+    lines = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE).text().splitlines()
+    for group, members in (("div_obp div_obn", ("d0", "e0", "d1", "e1")),
+                           ("div_ocp div_ocn", ("d2", "e2", "d3", "e3"))):
+        loads = sorted(line.split()[0] for line in lines if line.startswith("X") and f" {group} " in line
+                       and not line.startswith("Xdivider "))
+        expected = sorted("Xdm_d2" if name == "d2" else f"Xdmc_{name}" for name in members)
+        assert loads == expected
+    for line in lines:
+        if line.startswith("Xdmc_"):
+            assert line.endswith(" demux_clock_in")
+    assert "Xwclk bitclk wordclk " in "\n".join(lines)
+    assert "Xdeser stream bitclk wordclk q0 q1 q2 q3 " in "\n".join(lines)
 
 
 def test_lane_deck_puts_every_cml_cell_on_one_vcc():
@@ -367,13 +438,15 @@ def test_lane_deck_serves_every_tail_of_the_slice_once():
     users = bias_users(text)
     assert sorted(users, key=lambda net: int(net[2:])) == [f"ib{index}" for index in range(44)]
 
-    # one tail a net, and the dummy divider inputs only on their interpolator's net
+    # one tail a net, the dummy divider inputs only on their interpolator's
+    # net and each demux clock stage on its demux input stage's
     for net, names in users.items():
-        dummies = {name for name in names if name.endswith("_div")}
+        dummies = {name for name in names if name.endswith("_div") or name.startswith("Xdmc_")}
         assert len(names - dummies) == 1, (net, names)
-        assert all(name[:-len("_div")] in names for name in dummies)
+        assert all(name[:-len("_div")] in names for name in dummies if name.endswith("_div"))
+        assert all(name.replace("Xdmc_", "Xdmi_") in names for name in dummies if name.startswith("Xdmc_"))
     stand_ins = [line for line in text.splitlines() if line.startswith("Xb_")]
-    assert len(stand_ins) == 14
+    assert len(stand_ins) == 15
     assert all(line.endswith(lane.BIAS_INPUTS["c2c"]) for line in stand_ins)
     assert "10k" not in text and not re.search(r"^R\w* ib\d+ ", text, re.M)
 
@@ -424,6 +497,34 @@ def devices(cell):
         if tokens and tokens[0].startswith("X"):
             found[tokens[0]] = tokens[1:]
     return found
+
+
+def test_demux_clock_inputs_follow_the_demux():
+    demux, stage = devices("demux"), devices("demux_clock_in")
+
+    # clock pairs and clock pin wiring are the demux's own lines
+    for latch in "12345":
+        for side in "ef":
+            assert stage[f"XQ{latch}{side}"] == demux[f"XQ{latch}{side}"]
+        tail = demux[f"XM{latch}"]
+        assert stage[f"XM{latch}"] == [tail[0], "gate", *tail[2:]]
+    for wire in ("Xwcp", "Xwcn"):
+        assert stage[wire] == demux[wire]
+
+    # each collector held from vcc, and no diode of its own on ibias
+    collectors = {demux[f"XQ{latch}{side}"][0] for latch in "12345" for side in "ef"}
+    held = {tokens[2] for name, tokens in stage.items() if name.startswith("XH") and tokens[:2] == ["vcc", "vcc"]}
+    assert held == collectors and len(collectors) == 10
+    assert not any(tokens[:2] == ["ibias", "ibias"] for tokens in stage.values())
+
+
+def test_demux_input_stage_follows_the_demux():
+    demux, stage = devices("demux"), devices("demux_in")
+    for latch in "13":
+        for side in "ab":
+            assert stage[f"XQ{latch}{side}"] == demux[f"XQ{latch}{side}"]
+        assert stage[f"XM{latch}"] == demux[f"XM{latch}"]
+    assert stage["XMb"] == demux["XMb"]
 
 
 def test_dummy_divider_inputs_follow_the_divider():
@@ -524,23 +625,59 @@ def test_clock_phase_crossing_and_edge(degrees):
 # ----------------------------------------------------------------------------
 
 LANE_COUNTS = {"rx_term": 1, "ctle": 1, "la": 1, "clkrx": 4, "pi": 4, "sampler": 8, "divider": 1,
-               "divider_in": 3, "demux": 8, "c2c": 3, "deser": 1, "deser_in": 15, "wclk": 1, "bias": 1}
+               "divider_in": 3, "demux": 1, "demux_in": 7, "demux_clock_in": 7, "c2c": 2, "deser": 1,
+               "deser_in": 15, "wclk": 1, "bias": 1}
+EXTRA = {"demux": 7, "demux_in": -7, "demux_clock_in": -7, "c2c": 15, "deser": 15, "deser_in": -15}
 
 
 def test_extra_instances_of_the_lane():
-    assert lane.extra_instances(LANE_COUNTS) == {"c2c": 14, "deser": 15, "deser_in": -15}
+    assert lane.extra_instances(LANE_COUNTS) == EXTRA
+    deck = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE)
+    assert deck.counts() == LANE_COUNTS
 
 
 def test_power_sum_known_parts():
-    each = {"c2c": 1.5, "deser": 0.4, "deser_in": 0.1}
+    each = {"demux": 5.0, "demux_in": 2.0, "demux_clock_in": 4.0, "c2c": 1.5, "deser": 0.4, "deser_in": 0.1}
     total, parts = lane.power_sum(250.0, each, lane.extra_instances(LANE_COUNTS))
-    assert parts == pytest.approx({"lane": 250.0, "c2c": 21.0, "deser": 6.0, "deser_in": -1.5})
-    assert total == pytest.approx(275.5)
+    assert parts == pytest.approx({"lane": 250.0, "demux": 35.0, "demux_in": -14.0, "demux_clock_in": -28.0,
+                                   "c2c": 22.5, "deser": 6.0, "deser_in": -1.5})
+    assert total == pytest.approx(270.0)
 
 
 def test_power_sum_missing_part_fails():
+    each = {"demux": 5.0, "demux_in": 2.0, "c2c": 1.5, "deser": 0.4, "deser_in": 0.1}
     with pytest.raises(lane.LaneError):
-        lane.power_sum(250.0, {"c2c": 1.5, "deser": 0.4}, lane.extra_instances(LANE_COUNTS))
+        lane.power_sum(250.0, each, lane.extra_instances(LANE_COUNTS))
+
+
+def deck_power(load_ma):
+    """Slice power of the lane deck with each of its cells drawing 1 mA
+    from each of its supplies and the demux stand-ins load_ma, the lane's
+    supply total being the sum of them."""
+    deck = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE)
+    currents, lane_mw = {}, 0.0
+    for name, cell, has_vcc, has_vdd in deck.instances:
+        for supply, present, volts in (("vcc", has_vcc, 2.5), ("vdd", has_vdd, 1.2)):
+            if present:
+                amps = 1e-3 * (load_ma if cell in ("demux_in", "demux_clock_in") else deck.copies.get(name, 1))
+                currents[f"i_{name}_{supply}"] = amps
+                lane_mw += 1e3 * volts * amps
+    each = lane.cell_power(deck.instances, currents, 2.5, 1.2, ["c2c_d2"], deck.copies)
+    return lane.power_sum(lane_mw, each, lane.extra_instances(deck.counts())), each
+
+
+def test_slice_power_counts_eight_demuxes_and_no_lane_load():
+    (total, parts), each = deck_power(1.0)
+    # eight demuxes at the lane's one, 2.5 mW each
+    assert each["demux"] == pytest.approx(2.5)
+    assert parts["demux"] == pytest.approx(7 * 2.5)
+    # sixteen data converters at c2c_d2's 3.7 mW
+    assert each["c2c"] == pytest.approx(2.5 + 1.2)
+    assert parts["c2c"] == pytest.approx(15 * 3.7)
+    # the demux stand-ins come out whatever they draw
+    (heavier, _), _ = deck_power(3.0)
+    assert heavier == pytest.approx(total)
+    assert parts["demux_in"] == pytest.approx(-7 * 2.5) and parts["demux_clock_in"] == pytest.approx(-7 * 2.5)
 
 
 @pytest.mark.parametrize("lane_mw, part", [(0.0, 1.0), (float("nan"), 1.0), (250.0, float("nan")), (250.0, -1.0)])
