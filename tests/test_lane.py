@@ -506,8 +506,7 @@ def test_demux_clock_inputs_follow_the_demux():
     for latch in "12345":
         for side in "ef":
             assert stage[f"XQ{latch}{side}"] == demux[f"XQ{latch}{side}"]
-        tail = demux[f"XM{latch}"]
-        assert stage[f"XM{latch}"] == [tail[0], "gate", *tail[2:]]
+        assert stage[f"XM{latch}"] == demux[f"XM{latch}"]
     for wire in ("Xwcp", "Xwcn"):
         assert stage[wire] == demux[wire]
 
