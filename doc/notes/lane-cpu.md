@@ -37,3 +37,5 @@ The lane now carries the full slice's clock loads as cells: a demux on every sam
 | ff, one stage of fourteen copies | 160 | 1031 | 1190 |
 
 The transient is about 85 % of the bench, so the lane stays well over its plan of 8 CPU minutes a corner. Its deck holds about 1,700 devices, of which the four interpolators hold 416 sg13_lv devices that stay static in the lane but are evaluated at every time point. The ss run shared the machine with more jobs than the tt runs.
+
+Since commit 65d322e the lane carries one demux (D2's), a demux input stage on each of the other seven samplers and seven demux clock input stages, and the deser input stand-in holds fifteen copies, since no group A stream is left. The note on the lane's demux loads gives the CPU time of its tt runs.

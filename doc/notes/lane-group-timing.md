@@ -20,3 +20,7 @@ The 1.25 GHz clock comes from the divide-by-two output through one c2c. Group A'
 ## 3. Fix
 
 The clock converter now takes the divide-by-two inverted (div_oan on its plus input), so the 1.25 GHz clock rises about half its period after group A's data change and about 200 ps after group B's. In the tt lane run of 2026-12-21 on that wiring (`signoff sim signoff/fanburst.toml lane --corner tt`, measured again from its waveforms with the lane's final measurement code) group A had 423 ps of setup and 370 ps of hold, and group B 214 ps and 579 ps. Both groups keep more than 200 ps on either side.
+
+## 4. Group A in the lane
+
+Since commit 65d322e only D2 carries a stream in the lane, and the other samplers end in demux input stages, so group A's setup and hold into the deser are no longer printed. Where group A's timing is covered now, and the demux clock spacing that the lane prints in its place, is given in the note on the lane's demux loads.
