@@ -12,6 +12,7 @@ SUPPLIES = {"vss", "vdd", "vcc"}
 GROUND = "vss"
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+MATES = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 # Magic's netlist couples almost every pair of signal nets that cross, most
 # of them by under 0.1 fF, and gives every gate finger a device of its own.
@@ -47,10 +48,10 @@ def reduced(text, smallest=SMALLEST):
             values = dict(field.split("=") for field in fields[6:])
             key = (min(drain, source), max(drain, source), gate, body, fields[5], values["l"], values["w"])
             if key in fingers:
-                fingers[key][1].append(values)
+                fingers[key][1].append((drain, values))
                 counts["fingers"] += 1
                 continue
-            fingers[key] = (fields[:6], [values])
+            fingers[key] = (fields[:6], [(drain, values)])
             lines.append(key)
             continue
 
@@ -61,13 +62,20 @@ def reduced(text, smallest=SMALLEST):
 
 
 def joined(head, fingers):
-    values = dict(fingers[0])
+    values = dict(fingers[0][1])
     if len(fingers) > 1:
         values["w"] = f"{number(values['w']) * len(fingers):.6g}"
         values["ng"] = str(len(fingers))
-        for key in ("ad", "as", "pd", "ps"):
-            if key in values:
-                values[key] = f"{sum(number(finger[key]) for finger in fingers):.6g}"
+
+        # A finger that lists drain and source the other way round holds its
+        # drain junction on the joined device's source net, and so it counts there.
+        for key, mate in MATES.items():
+            if key not in values:
+                continue
+            if any(key not in finger or mate not in finger for _, finger in fingers):
+                raise ValueError(f"{head[0]}: a finger of the device has no {key} or {mate}")
+            total = sum(number(finger[key if drain == head[1] else mate]) for drain, finger in fingers)
+            values[key] = f"{total:.6g}"
     return " ".join(head + [f"{key}={value}" for key, value in values.items()])
 
 

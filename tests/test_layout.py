@@ -126,7 +126,7 @@ def test_fingers_of_one_transistor_join(reduce):
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert counts["fingers"] == 1
     assert len(devices) == 2
-    assert "w=2e-06" in devices[0] and "ng=2" in devices[0] and "ad=4e-13" in devices[0] and "ps=6e-06" in devices[0]
+    assert "w=2e-06" in devices[0] and "ng=2" in devices[0] and "ad=5e-13" in devices[0] and "ps=5e-06" in devices[0]
     assert "ng=" not in devices[1]
 
 
