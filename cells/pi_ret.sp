@@ -20,7 +20,7 @@ XMck1n   ckx    ckn    vss    vss  sg13_lv_nmos w=2u     l=0.13u ng=2
 XMck1p   ckx    ckn    vdd    vdd  sg13_lv_pmos w=4u     l=0.13u ng=2
 XMck2n   cky    vdd    ckn    vss  sg13_lv_nmos w=3u     l=0.13u ng=2     $ pass gate, matches the delay of ck1
 XMck2p   cky    vss    ckn    vdd  sg13_lv_pmos w=3u     l=0.13u ng=2
-XMck3n   ckb    ckx    vss    vss  sg13_lv_nmos w=6u     l=0.13u ng=4     $ 49 unit slices, about 40 fF of gates a phase
+XMck3n   ckb    ckx    vss    vss  sg13_lv_nmos w=6u     l=0.13u ng=4     $ 54 unit slices, about 44 fF of gates a phase
 XMck3p   ckb    ckx    vdd    vdd  sg13_lv_pmos w=12u    l=0.13u ng=4
 XMck4n   ckd    cky    vss    vss  sg13_lv_nmos w=6u     l=0.13u ng=4
 XMck4p   ckd    cky    vdd    vdd  sg13_lv_pmos w=12u    l=0.13u ng=4
@@ -33,9 +33,10 @@ XMck6p   ckd    ckb    vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1
 * Flops and pin drivers
 * ----------------------------------------------------------------------------
 * Each slice is a code pin filter, a master-slave pass-gate flop with static
-* keepers and a two-inverter driver. Every slice is m copies of weight bit 0's
-* slice, one for each unit of the pin filter it drives (2^k for weight bit k,
-* 1 for s0 and 17 for s1). Every pin then sees the same ratio of driver to
+* keepers and a two-inverter driver. Every slice is m copies of one unit
+* slice, one for each 0.5 um of rppd width in the interpolator pin filters it
+* drives (2 for w0, 4 for w1 and w2, 8 for w3, 16 for w4, 2 for s0 and 18 for
+* s1). Every pin then sees the same ratio of driver to
 * filter resistance and every node the same load per copy, so the seven
 * outputs cross within about 8 ps in both directions at every corner. Copies
 * are used, not fingers, because the drain area per finger of a multi-finger
@@ -55,53 +56,53 @@ XMck6p   ckd    ckb    vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1
 * its heavy load makes it the slowest stage. At ss 0.05 um more or less on
 * its pMOS moves the two directions apart by about 16 ps.
 
-* Weight bit 0, one unit
-XRw0i    dw0    w0mi   vss    rppd              w=0.5u   l=12.6u                  $ 6.7 k, 60 ps with the cap
-XCw0i    w0mi   vss           cap_cmim          w=2u     l=2u
-XMw0an   w0ma   ckd    w0mi   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1          $ master pass gate, open while wck is high
-XMw0ap   w0ma   ckb    w0mi   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
-XMw0bn   w0mb   w0ma   vss    vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1          $ weak, its output edge stays slow
-XMw0bp   w0mb   w0ma   vdd    vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=1
-XMw0cn   w0mc   w0mb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=1          $ heavy keeper slows the stage before it
-XMw0cp   w0mc   w0mb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=1
-XMw0dn   w0ma   ckb    w0mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
-XMw0dp   w0ma   ckd    w0mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
-XMw0en   w0sa   ckb    w0mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1          $ slave pass gate, open while wck is low
-XMw0ep   w0sa   ckd    w0mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=1
-XMw0fn   w0sb   w0sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1          $ 0.465 um balances rising and falling outputs
-XMw0fp   w0sb   w0sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=1
-XMw0gn   w0sc   w0sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=1          $ heavy keeper, a lighter one let sb kick sc 50 mV at ff
-XMw0gp   w0sc   w0sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=1
-XMw0hn   w0sa   ckd    w0sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
-XMw0hp   w0sa   ckb    w0sc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
-XMw0in   w0so   w0sb   vss    vss  sg13_lv_nmos w=0.25u  l=0.13u ng=1 m=1          $ a fifth of the next stage, so the output kick stays near 35 mV
-XMw0ip   w0so   w0sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=1
-XMw0jn   w0     w0so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=1          $ about 700 ohm, a tenth of the pin filter
-XMw0jp   w0     w0so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=1
+* Weight bit 0, 2 units
+XRw0i    dw0    w0mi   vss    rppd              w=1u     l=12.6u                  $ 3.35 k, 60 ps with the cap
+XCw0i    w0mi   vss           cap_cmim          w=2u     l=4u
+XMw0an   w0ma   ckd    w0mi   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2          $ master pass gate, open while wck is high
+XMw0ap   w0ma   ckb    w0mi   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
+XMw0bn   w0mb   w0ma   vss    vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2          $ weak, its output edge stays slow
+XMw0bp   w0mb   w0ma   vdd    vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=2
+XMw0cn   w0mc   w0mb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=2          $ heavy keeper slows the stage before it
+XMw0cp   w0mc   w0mb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=2
+XMw0dn   w0ma   ckb    w0mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
+XMw0dp   w0ma   ckd    w0mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
+XMw0en   w0sa   ckb    w0mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=2          $ slave pass gate, open while wck is low
+XMw0ep   w0sa   ckd    w0mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=2
+XMw0fn   w0sb   w0sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=2          $ 0.465 um balances rising and falling outputs
+XMw0fp   w0sb   w0sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=2
+XMw0gn   w0sc   w0sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=2          $ heavy keeper, a lighter one let sb kick sc 50 mV at ff
+XMw0gp   w0sc   w0sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=2
+XMw0hn   w0sa   ckd    w0sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
+XMw0hp   w0sa   ckb    w0sc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
+XMw0in   w0so   w0sb   vss    vss  sg13_lv_nmos w=0.25u  l=0.13u ng=1 m=2          $ a fifth of the next stage, so the output kick stays near 35 mV
+XMw0ip   w0so   w0sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=2
+XMw0jn   w0     w0so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=2          $ about 700 ohm a copy, a tenth of a unit pin filter
+XMw0jp   w0     w0so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=2
 
-* Weight bit 1, 2 units
-XRw1i    dw1    w1mi   vss    rppd              w=1u     l=12.6u
-XCw1i    w1mi   vss           cap_cmim          w=2u     l=4u
-XMw1an   w1ma   ckd    w1mi   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
-XMw1ap   w1ma   ckb    w1mi   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
-XMw1bn   w1mb   w1ma   vss    vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
-XMw1bp   w1mb   w1ma   vdd    vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=2
-XMw1cn   w1mc   w1mb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=2
-XMw1cp   w1mc   w1mb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=2
-XMw1dn   w1ma   ckb    w1mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
-XMw1dp   w1ma   ckd    w1mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
-XMw1en   w1sa   ckb    w1mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=2
-XMw1ep   w1sa   ckd    w1mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=2
-XMw1fn   w1sb   w1sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=2
-XMw1fp   w1sb   w1sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=2
-XMw1gn   w1sc   w1sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=2
-XMw1gp   w1sc   w1sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=2
-XMw1hn   w1sa   ckd    w1sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
-XMw1hp   w1sa   ckb    w1sc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
-XMw1in   w1so   w1sb   vss    vss  sg13_lv_nmos w=0.25u  l=0.13u ng=1 m=2
-XMw1ip   w1so   w1sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=2
-XMw1jn   w1     w1so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=2
-XMw1jp   w1     w1so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=2
+* Weight bit 1, 4 units
+XRw1i    dw1    w1mi   vss    rppd              w=2u     l=12.6u
+XCw1i    w1mi   vss           cap_cmim          w=2u     l=8u
+XMw1an   w1ma   ckd    w1mi   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=4
+XMw1ap   w1ma   ckb    w1mi   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=4
+XMw1bn   w1mb   w1ma   vss    vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=4
+XMw1bp   w1mb   w1ma   vdd    vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=4
+XMw1cn   w1mc   w1mb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=4
+XMw1cp   w1mc   w1mb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=4
+XMw1dn   w1ma   ckb    w1mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=4
+XMw1dp   w1ma   ckd    w1mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=4
+XMw1en   w1sa   ckb    w1mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=4
+XMw1ep   w1sa   ckd    w1mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=4
+XMw1fn   w1sb   w1sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=4
+XMw1fp   w1sb   w1sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=4
+XMw1gn   w1sc   w1sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=4
+XMw1gp   w1sc   w1sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=4
+XMw1hn   w1sa   ckd    w1sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=4
+XMw1hp   w1sa   ckb    w1sc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=4
+XMw1in   w1so   w1sb   vss    vss  sg13_lv_nmos w=0.25u  l=0.13u ng=1 m=4
+XMw1ip   w1so   w1sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=4
+XMw1jn   w1     w1so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=4
+XMw1jp   w1     w1so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=4
 
 * Weight bit 2, 4 units
 XRw2i    dw2    w2mi   vss    rppd              w=2u     l=12.6u
@@ -175,53 +176,53 @@ XMw4ip   w4so   w4sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=16
 XMw4jn   w4     w4so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=16
 XMw4jp   w4     w4so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=16
 
-* Quadrant bit 0, one unit for the xor's pin filter
-XRs0i    ds0    s0mi   vss    rppd              w=0.5u   l=12.6u
-XCs0i    s0mi   vss           cap_cmim          w=2u     l=2u
-XMs0an   s0ma   ckd    s0mi   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
-XMs0ap   s0ma   ckb    s0mi   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
-XMs0bn   s0mb   s0ma   vss    vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
-XMs0bp   s0mb   s0ma   vdd    vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=1
-XMs0cn   s0mc   s0mb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=1
-XMs0cp   s0mc   s0mb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=1
-XMs0dn   s0ma   ckb    s0mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
-XMs0dp   s0ma   ckd    s0mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
-XMs0en   s0sa   ckb    s0mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1
-XMs0ep   s0sa   ckd    s0mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=1
-XMs0fn   s0sb   s0sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=1
-XMs0fp   s0sb   s0sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=1
-XMs0gn   s0sc   s0sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=1
-XMs0gp   s0sc   s0sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=1
-XMs0hn   s0sa   ckd    s0sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=1
-XMs0hp   s0sa   ckb    s0sc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=1
-XMs0in   s0so   s0sb   vss    vss  sg13_lv_nmos w=0.25u  l=0.13u ng=1 m=1
-XMs0ip   s0so   s0sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=1
-XMs0jn   s0     s0so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=1
-XMs0jp   s0     s0so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=1
+* Quadrant bit 0, 2 units for the xor's pin filter
+XRs0i    ds0    s0mi   vss    rppd              w=1u     l=12.6u
+XCs0i    s0mi   vss           cap_cmim          w=2u     l=4u
+XMs0an   s0ma   ckd    s0mi   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
+XMs0ap   s0ma   ckb    s0mi   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
+XMs0bn   s0mb   s0ma   vss    vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
+XMs0bp   s0mb   s0ma   vdd    vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=2
+XMs0cn   s0mc   s0mb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=2
+XMs0cp   s0mc   s0mb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=2
+XMs0dn   s0ma   ckb    s0mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
+XMs0dp   s0ma   ckd    s0mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
+XMs0en   s0sa   ckb    s0mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=2
+XMs0ep   s0sa   ckd    s0mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=2
+XMs0fn   s0sb   s0sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=2
+XMs0fp   s0sb   s0sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=2
+XMs0gn   s0sc   s0sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=2
+XMs0gp   s0sc   s0sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=2
+XMs0hn   s0sa   ckd    s0sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=2
+XMs0hp   s0sa   ckb    s0sc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=2
+XMs0in   s0so   s0sb   vss    vss  sg13_lv_nmos w=0.25u  l=0.13u ng=1 m=2
+XMs0ip   s0so   s0sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=2
+XMs0jn   s0     s0so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=2
+XMs0jp   s0     s0so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=2
 
-* Quadrant bit 1, 17 units for the Q sign's pin filter and the xor's
-XRs1i    ds1    s1mi   vss    rppd              w=8.5u   l=12.6u
-XCs1i    s1mi   vss           cap_cmim          w=4u     l=17u
-XMs1an   s1ma   ckd    s1mi   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=17
-XMs1ap   s1ma   ckb    s1mi   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=17
-XMs1bn   s1mb   s1ma   vss    vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=17
-XMs1bp   s1mb   s1ma   vdd    vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=17
-XMs1cn   s1mc   s1mb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=17
-XMs1cp   s1mc   s1mb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=17
-XMs1dn   s1ma   ckb    s1mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=17
-XMs1dp   s1ma   ckd    s1mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=17
-XMs1en   s1sa   ckb    s1mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=17
-XMs1ep   s1sa   ckd    s1mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=17
-XMs1fn   s1sb   s1sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=17
-XMs1fp   s1sb   s1sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=17
-XMs1gn   s1sc   s1sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=17
-XMs1gp   s1sc   s1sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=17
-XMs1hn   s1sa   ckd    s1sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=17
-XMs1hp   s1sa   ckb    s1sc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=17
-XMs1in   s1so   s1sb   vss    vss  sg13_lv_nmos w=0.25u  l=0.13u ng=1 m=17
-XMs1ip   s1so   s1sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=17
-XMs1jn   s1     s1so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=17
-XMs1jp   s1     s1so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=17
+* Quadrant bit 1, 18 units for the Q sign's pin filter and the xor's
+XRs1i    ds1    s1mi   vss    rppd              w=9u     l=12.6u
+XCs1i    s1mi   vss           cap_cmim          w=4u     l=18u
+XMs1an   s1ma   ckd    s1mi   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=18
+XMs1ap   s1ma   ckb    s1mi   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=18
+XMs1bn   s1mb   s1ma   vss    vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=18
+XMs1bp   s1mb   s1ma   vdd    vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=18
+XMs1cn   s1mc   s1mb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=18
+XMs1cp   s1mc   s1mb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=18
+XMs1dn   s1ma   ckb    s1mc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=18
+XMs1dp   s1ma   ckd    s1mc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=18
+XMs1en   s1sa   ckb    s1mb   vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=18
+XMs1ep   s1sa   ckd    s1mb   vdd  sg13_lv_pmos w=0.3u   l=0.13u ng=1 m=18
+XMs1fn   s1sb   s1sa   vss    vss  sg13_lv_nmos w=0.3u   l=0.13u ng=1 m=18
+XMs1fp   s1sb   s1sa   vdd    vdd  sg13_lv_pmos w=0.465u l=0.13u ng=1 m=18
+XMs1gn   s1sc   s1sb   vss    vss  sg13_lv_nmos w=1u     l=0.13u ng=1 m=18
+XMs1gp   s1sc   s1sb   vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1 m=18
+XMs1hn   s1sa   ckd    s1sc   vss  sg13_lv_nmos w=0.15u  l=0.13u ng=1 m=18
+XMs1hp   s1sa   ckb    s1sc   vdd  sg13_lv_pmos w=0.15u  l=0.13u ng=1 m=18
+XMs1in   s1so   s1sb   vss    vss  sg13_lv_nmos w=0.25u  l=0.13u ng=1 m=18
+XMs1ip   s1so   s1sb   vdd    vdd  sg13_lv_pmos w=0.6u   l=0.13u ng=1 m=18
+XMs1jn   s1     s1so   vss    vss  sg13_lv_nmos w=1.5u   l=0.13u ng=1 m=18
+XMs1jp   s1     s1so   vdd    vdd  sg13_lv_pmos w=3u     l=0.13u ng=1 m=18
 
 * ----------------------------------------------------------------------------
 * Wiring
