@@ -25,7 +25,7 @@ CODE_SOURCE   = 100          # ohm, a CMOS output
 SETTLE        = 13           # periods at code 0 before the sweep
 DELAY_GUESS   = 100e-12      # bench phase to output, for placing the code changes
 DELAY_SPAN    = 80e-12       # largest allowed miss of that guess
-LEAD          = 150e-12      # code change ahead of the previous code's edge
+AFTER         = 60e-12       # code change after the previous code's measured edge
 
 # The step divides the period, so the time points fall on the same places in
 # every period. A 6 ps step moves single codes by up to 1 ps against a 2.5 ps
@@ -217,9 +217,10 @@ def simulate(name, codes, stop, vectors, balanced=False):
 
 
 def sweep():
-    """Phase table over the 128 codes, with the settled delay, swings and currents."""
-    changes, windows, stop = interpolator.sweep_plan(CLOCK_START + DELAY_GUESS, LEAD, SETTLE)
-    table, edges = simulate("sweep", code_sources(changes), stop, SWEEP_VECTORS)
+    """Phase table and duty error over the 128 codes, with the settled delay,
+    swings and currents."""
+    changes, windows, stop = interpolator.sweep_plan(CLOCK_START + DELAY_GUESS, AFTER, SETTLE)
+    table, edges = simulate("sweep", code_sources(changes), stop, SWEEP_VECTORS, balanced=True)
     reference = wave.crossings(table["time"], table["reference"], 0.0, +1)
     if reference.size < 3:
         raise spice.SimulationError("sweep: the bench phase did not toggle")
@@ -230,11 +231,25 @@ def sweep():
         raise spice.SimulationError(f"sweep: delay {delay * 1e12:.1f} ps is too far from the "
                                     f"{DELAY_GUESS * 1e12:.0f} ps that places the code changes")
 
+    # every change must follow the edge that measures the code it leaves
+    measured = interpolator.measured_edges(edges, windows)
+    margins = interpolator.change_margins(changes, measured)
+    if margins.min() <= 0 or margins.max() >= PERIOD / 4:
+        raise spice.SimulationError(f"sweep: code changes {margins.min() * 1e12:.1f} to "
+                                    f"{margins.max() * 1e12:.1f} ps after the measured edges")
+    # Codes entered by more than bit 0 still move at the falling edges
+    # around their measured edge (up to 4.6 ps on the schematic at tt), so
+    # the duty error is read on the 64 codes entered by bit 0 alone.
+    falling = wave.crossings(table["time"], table["output"], 0.0, -1)
+    duty = np.full(interpolator.CODES, np.nan)
+    quiet = interpolator.single_bit_codes()
+    duty[quiet] = interpolator.code_duty(edges, falling, measured[quiet])
+
     # code 0 settled before the first change
     settled = (table["time"] > CLOCK_START + (SETTLE - 2) * PERIOD) & (table["time"] < changes[1].time)
     swings = {name: np.ptp(table[name][settled]) / 2 for name in ("output", "clkrx")}
     currents = {name: -float(np.mean(table[name][settled])) for name in ("pi", "pi_vdd", "rx")}
-    return phases, delay, swings, currents
+    return phases, duty, margins, delay, swings, currents
 
 
 def retimed(vdd):
@@ -260,37 +275,45 @@ def retimed(vdd):
 # Figures
 # ----------------------------------------------------------------------------
 
+def sweep_figures(corner):
+    table, duty, margins, delay, swings, currents = sweep()
+    step = interpolator.steps(table)
+    quiet = interpolator.single_bit_codes()
+    skew, index = interpolator.worst(duty[quiet])
+    np.savetxt(spice.work_dir() / "phase_table.txt", np.c_[table, duty] * 1e12, fmt="%.4f",
+               header="output phase against the 0 degree bench phase and duty error (nan where not read), ps, codes 0 to 127")
+    return {
+        "monotonic_codes":  interpolator.monotonic_count(table),
+        "inl_ui":           interpolator.inl(table),
+        "step_min_ps":      float(step.min() * 1e12),
+        "step_max_ps":      float(step.max() * 1e12),
+        "delay_ps":         float(delay * 1e12),
+        "change_after_ps":  float(margins.min() * 1e12),
+        "swing_mv":         float(swings["output"] * 1e3),
+        "clkrx_swing_mv":   float(swings["clkrx"] * 1e3),
+        "output_skew_ps":   skew * 1e12,
+        "output_skew_code": quiet[index],
+        "pi_mw":            1e3 * (currents["pi"] * corner["vcc"] + currents["pi_vdd"] * corner["vdd"]),
+        "clkrx_mw":         1e3 * currents["rx"] / 2 * corner["vcc"],
+    }
+
+
+def skew_figures(corner):
+    codes, spread, duty = retimed(corner["vdd"])
+    return {
+        "skew_codes":     codes,
+        "retime_skew_ps": spread * 1e12,
+        "output_skew_ps": duty * 1e12,
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="interpolator bench")
-    parser.add_argument("--sweep-only", action="store_true",
-                        help="run the code sweep alone and print its figures")
+    parser.add_argument("--skew", action="store_true",
+                        help="run the retimed carries and quadrant boundaries in place of the code sweep")
     args = parser.parse_args()
     corner = spice.corner()
-
-    table, delay, swings, currents = sweep()
-    step = interpolator.steps(table)
-    figures = {
-        "monotonic_codes": interpolator.monotonic_count(table),
-        "inl_ui":          interpolator.inl(table),
-        "step_min_ps":     float(step.min() * 1e12),
-        "step_max_ps":     float(step.max() * 1e12),
-        "delay_ps":        float(delay * 1e12),
-        "swing_mv":        float(swings["output"] * 1e3),
-        "pi_mw":           1e3 * (currents["pi"] * corner["vcc"] + currents["pi_vdd"] * corner["vdd"]),
-        "clkrx_mw":        1e3 * currents["rx"] / 2 * corner["vcc"],
-    }
-    np.savetxt(spice.work_dir() / "phase_table.txt", table * 1e12, fmt="%.4f",
-               header="output phase against the 0 degree bench phase, ps, codes 0 to 127")
-
-    # The mismatch samples serve only the sweep rows
-    if not args.sweep_only and not corner["seed"]:
-        codes, spread, duty = retimed(corner["vdd"])
-        figures.update({
-            "clkrx_swing_mv":  float(swings["clkrx"] * 1e3),
-            "skew_codes":      codes,
-            "retime_skew_ps":  spread * 1e12,
-            "output_skew_ps":  duty * 1e12,
-        })
+    figures = skew_figures(corner) if args.skew else sweep_figures(corner)
     figures["cpu_s"] = float(spice.cpu_seconds())
     spice.report(figures)
 

@@ -171,46 +171,95 @@ class Change:
     late: frozenset = frozenset()
 
 
-def changed_bits(code):
-    """Weight bits that differ from the previous code (127 before 0)."""
-    return bin(switches(code).weight ^ switches((code - 1) % CODES).weight).count("1")
-
-
-def code_hold(code, many_bits=3, boundary=4):
+def code_hold(code, boundary=4):
     """Periods a sweep holds code, entered from the code below it.
 
-    A code entered across a quadrant waits for the filtered I sign, and a
-    code that moves many weight bits at once settles more slowly.
+    A code entered across a quadrant waits for the filtered I sign, which
+    reaches its switches up to 1.3 ns after the pins.
     """
-    if code % UNITS == 0:
-        return boundary
-    return 2 if changed_bits(code) >= many_bits else 1
+    return boundary if code % UNITS == 0 else 2
 
 
-def sweep_plan(first, lead, settle, holds=code_hold, period=PERIOD):
+def sweep_plan(first, after, settle, holds=code_hold, period=PERIOD):
     """Code changes and measuring windows for one transient through every code.
 
     first is the expected rising output edge of code 0 where its settling
     starts, and every code is expected one step later than the one below.
-    Each change comes lead ahead of the previous code's last edge, and that
-    edge is the previous code's measurement.
+    Each code is measured on the last rising edge of its hold, and the next
+    change comes after that edge, so no measured edge sees the next code.
 
     Returns the changes (the first holds from t = 0), one window a code and
     the stop time.
     """
-    if settle < 1 or lead <= 0:
+    if settle < 1 or not 0 < after < period / 2:
         raise ValueError("bad sweep plan settings")
     step = period / CODES
     changes, windows = [Change(0.0, 0)], []
     periods = settle
-    windows.append((first + settle * period - period / 2, first + settle * period + period / 2))
+    measured = first + settle * period
+    windows.append((measured - period / 2, measured + period / 2))
     for code in range(1, CODES):
-        last_edge = first + periods * period + (code - 1) * step
-        changes.append(Change(last_edge + step - lead, code))
+        changes.append(Change(measured + after, code))
         periods += holds(code)
-        centre = first + periods * period + code * step
-        windows.append((centre - period / 2, centre + period / 2))
+        measured = first + periods * period + code * step
+        windows.append((measured - period / 2, measured + period / 2))
     return changes, windows, windows[-1][1] + period / 4
+
+
+def measured_edges(edges, windows):
+    """First rising edge inside each window."""
+    edges = np.asarray(edges, dtype=float)
+    found = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size == 0:
+            raise ValueError(f"no output edge between {start:.4g} and {stop:.4g} s")
+        found.append(inside[0])
+    return np.array(found)
+
+
+def change_margins(changes, measured):
+    """Time from each code's measured edge to the next code's change."""
+    times = np.array([change.time for change in changes[1:]])
+    if times.size != len(measured) - 1:
+        raise ValueError("one measured edge a code is needed")
+    return times - np.asarray(measured, dtype=float)[:-1]
+
+
+def code_duty(rising, falling, measured, period=PERIOD):
+    """Duty error at each measured rising edge, in seconds: the mean of the
+    falling edges before and after it, less the edge itself.
+
+    Taking both falling edges cancels a phase that still drifts evenly
+    across the period.
+    """
+    falling = np.asarray(falling, dtype=float)
+    duty = []
+    for edge in np.asarray(measured, dtype=float):
+        before, after = falling[falling < edge], falling[falling > edge]
+        if before.size == 0 or after.size == 0 or after[0] - before[-1] >= 1.5 * period:
+            raise ValueError(f"no falling edges on both sides of {edge:.4g} s")
+        duty.append((before[-1] + after[0]) / 2 - edge)
+    return np.array(duty)
+
+
+def single_bit_codes():
+    """Codes whose pins differ from those of the code below in w0 alone."""
+    found = []
+    for code in range(CODES):
+        old, new = switches((code - 1) % CODES).bits, switches(code).bits
+        if [pin for pin in new if new[pin] != old[pin]] == ["w0"]:
+            found.append(code)
+    return found
+
+
+def worst(values):
+    """Largest magnitude among values, and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("values are missing or not finite")
+    index = int(np.argmax(np.abs(values)))
+    return float(abs(values[index])), index
 
 
 def pin_edges(changes, skew=0.0):

@@ -150,12 +150,11 @@ STEP = PERIOD / 128
 
 def test_holds_of_known_codes():
     assert [pi.code_hold(code) for code in (1, 2, 4, 15, 16, 32, 33, 64, 96, 127)] == \
-           [1, 1, 2, 1, 2, 4, 1, 4, 4, 1]
-    assert pi.changed_bits(16) == 5 and pi.changed_bits(33) == 1 and pi.changed_bits(0) == 0
+           [2, 2, 2, 2, 2, 4, 2, 4, 4, 2]
 
 
 def test_plan_visits_every_code_in_order():
-    changes, windows, stop = pi.sweep_plan(0.3e-9, 150e-12, 6)
+    changes, windows, stop = pi.sweep_plan(0.3e-9, 60e-12, 6)
     assert [change.code for change in changes] == list(range(128))
     assert not any(change.late for change in changes)
     assert len(windows) == 128
@@ -166,25 +165,98 @@ def test_plan_visits_every_code_in_order():
 
 def test_plan_known_times():
     first = 0.3e-9
-    changes, windows, _ = pi.sweep_plan(first, 150e-12, 6)
-    # code 0 is measured after six periods, and code 1 comes 150 ps before that edge plus a step
+    changes, windows, _ = pi.sweep_plan(first, 60e-12, 6)
+    # code 0 is measured after six periods, and code 1 comes 60 ps after that edge
     assert np.mean(windows[0]) == pytest.approx(first + 6 * PERIOD)
-    assert changes[1].time == pytest.approx(first + 6 * PERIOD + STEP - 150e-12)
-    # code 1 is held one period and measured one step later than code 0
-    assert np.mean(windows[1]) == pytest.approx(first + 7 * PERIOD + STEP)
-    # code 4 is held two periods, code 32 four
+    assert changes[1].time == pytest.approx(first + 6 * PERIOD + 60e-12)
+    # code 1 is held two periods and measured one step later than code 0
+    assert np.mean(windows[1]) == pytest.approx(first + 8 * PERIOD + STEP)
     assert np.mean(windows[4]) - np.mean(windows[3]) == pytest.approx(2 * PERIOD + STEP)
     assert np.mean(windows[32]) - np.mean(windows[31]) == pytest.approx(4 * PERIOD + STEP)
-    # every change comes before the edge that measures the code it leaves
+    # every change comes after the edge that measures the code it leaves
     for change, window in zip(changes[1:], windows[:-1]):
-        assert window[0] < change.time < np.mean(window)
+        assert np.mean(window) < change.time < window[1]
+    # 13 periods of settling and 124 codes of two and 3 of four
+    _, windows, _ = pi.sweep_plan(first, 60e-12, 13)
+    assert np.mean(windows[-1]) == pytest.approx(first + (13 + 124 * 2 + 3 * 4) * PERIOD + 127 * STEP)
 
 
 def test_plan_rejects_bad_settings():
     with pytest.raises(ValueError):
-        pi.sweep_plan(0.3e-9, 150e-12, 0)
+        pi.sweep_plan(0.3e-9, 60e-12, 0)
     with pytest.raises(ValueError):
         pi.sweep_plan(0.3e-9, -1e-12, 6)
+    with pytest.raises(ValueError):
+        pi.sweep_plan(0.3e-9, PERIOD / 2, 6)
+
+
+def test_changes_follow_their_measured_edges():
+    changes, windows, _ = pi.sweep_plan(0.3e-9, 60e-12, 6)
+    centres = np.array([np.mean(window) for window in windows])
+    edges = np.sort(np.r_[centres + 20e-12, centres - PERIOD + 20e-12])
+    measured = pi.measured_edges(edges, windows)
+    assert measured == pytest.approx(centres + 20e-12)
+    margins = pi.change_margins(changes, measured)
+    assert margins == pytest.approx(np.full(127, 40e-12))
+    # an output 80 ps late puts every change ahead of its edge
+    late = pi.change_margins(changes, pi.measured_edges(edges + 60e-12, windows))
+    assert np.all(late < 0)
+
+
+def test_measured_edges_need_one_a_window():
+    with pytest.raises(ValueError):
+        pi.measured_edges([1e-9, 2e-9], [(0.9e-9, 1.1e-9), (1.2e-9, 1.4e-9)])
+    with pytest.raises(ValueError):
+        pi.change_margins([pi.Change(0.0, 0), pi.Change(1e-9, 1)], [0.5e-9])
+
+
+# ----------------------------------------------------------------------------
+# Duty error of each code
+# ----------------------------------------------------------------------------
+
+def test_code_duty_known_answer():
+    # a clock whose high phase is 206 ps and low phase 194 ps: +3 ps
+    rising = np.arange(1, 6) * PERIOD
+    falling = rising + PERIOD / 2 + 3e-12
+    duty = pi.code_duty(rising, falling, rising[1:4])
+    assert duty == pytest.approx([3e-12] * 3, abs=1e-16)
+    # and a high phase of 196 ps: -2 ps
+    duty = pi.code_duty(rising, rising + PERIOD / 2 - 2e-12, rising[1:4])
+    assert duty == pytest.approx([-2e-12] * 3, abs=1e-16)
+
+
+def test_code_duty_cancels_an_even_drift():
+    # every edge 0.5 ps later than the one before it, and a +1 ps duty error
+    rising = np.arange(1, 6) * PERIOD + np.arange(0, 10, 2) * 0.5e-12
+    falling = np.arange(1, 6) * PERIOD + PERIOD / 2 + np.arange(1, 11, 2) * 0.5e-12 + 1e-12
+    assert pi.code_duty(rising, falling, rising[1:4]) == pytest.approx([1e-12] * 3, abs=1e-16)
+
+
+def test_code_duty_needs_falling_edges_on_both_sides():
+    with pytest.raises(ValueError):
+        pi.code_duty([1e-9], [], [1e-9])
+    with pytest.raises(ValueError):
+        pi.code_duty([2e-9], [1.8e-9], [2e-9])
+    with pytest.raises(ValueError):
+        pi.code_duty([2e-9], [2.2e-9], [2e-9])
+
+
+def test_single_bit_codes():
+    codes = pi.single_bit_codes()
+    assert len(codes) == 64
+    assert codes[:4] == [1, 3, 5, 7] and 33 in codes and 127 in codes
+    assert not {0, 2, 16, 32, 64, 96} & set(codes)
+
+
+def test_worst_takes_the_largest_magnitude_either_order():
+    assert pi.worst([1e-12, -3e-12, 2e-12]) == (pytest.approx(3e-12), 1)
+    assert pi.worst([-1e-12, 3e-12, -2e-12]) == (pytest.approx(3e-12), 1)
+    assert pi.worst([4e-12, -3e-12]) == (pytest.approx(4e-12), 0)
+    assert pi.worst([-3e-12, 4e-12]) == (pytest.approx(4e-12), 1)
+    with pytest.raises(ValueError):
+        pi.worst([])
+    with pytest.raises(ValueError):
+        pi.worst([1.0, np.nan])
 
 
 # ----------------------------------------------------------------------------
