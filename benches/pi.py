@@ -237,6 +237,7 @@ def sweep():
     if margins.min() <= 0 or margins.max() >= PERIOD / 4:
         raise spice.SimulationError(f"sweep: code changes {margins.min() * 1e12:.1f} to "
                                     f"{margins.max() * 1e12:.1f} ps after the measured edges")
+
     # Codes entered by more than bit 0 still move at the falling edges
     # around their measured edge (up to 4.6 ps on the schematic at tt), so
     # the duty error is read on the 64 codes entered by bit 0 alone.

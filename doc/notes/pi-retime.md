@@ -13,15 +13,15 @@ The ports are listed in the table below.
 | s0 s1 w0 to w4 | out | retimed code bits to the interpolator's pins |
 | vdd vss | supply | 1.2 V CMOS supply and ground |
 
-A local clock buffer makes the two clock phases, matched as in the deserialiser, and all seven flops hang on these two nets. Every slice (flop and two-inverter driver) is m copies of weight bit 0's slice, with m equal to the units of the interpolator pin filter it drives: 2^k for weight bit k, 1 for s0 and 17 for s1. Each pin then sees the same ratio of driver to filter resistance, so the seven outputs cross together into filters whose sizes differ by up to 17 times. Copies are used in place of fingers, because a multi-finger device carries less drain area per finger than a single one and the smaller slices were up to 36 ps slower. The n and p widths of the slave's output inverter and the first driver stage balance rising and falling outputs. Every code pin has an rppd and cap_cmim filter of about 60 ps, scaled with its slice, and every stage of the flop is a weak driver into a heavy gate, so that no device exceeds its voltage limit at ff (note PI: thin-oxide overstress in the code retiming bank). From the falling word clock edge to the outputs the bank takes about 433 ps at tt, 606 ps at ss and 315 ps at ff (scratch runs of the bank on the interpolator's pin filters, 2026-12-21). The first cut took 316, 440 and 231 ps.
+A local clock buffer makes the two clock phases, matched as in the deserialiser, and all seven flops hang on these two nets. Every slice (flop and two-inverter driver) is m copies of one unit slice, with m equal to the units of the interpolator pin filters it drives, one unit for each 0.5 um of rppd width: 2 for w0, 4 for w1 and w2, 8 for w3, 16 for w4, 2 for s0 and 18 for s1 (note PI: retiming bank slices for the retuned pin filters). Each pin then sees the same ratio of driver to filter resistance, so the seven outputs cross together into filters whose sizes differ by up to 17 times. Copies are used in place of fingers, because a multi-finger device carries less drain area per finger than a single one and the smaller slices were up to 36 ps slower. The n and p widths of the slave's output inverter and the first driver stage balance rising and falling outputs. Every code pin has an rppd and cap_cmim filter of about 60 ps, scaled with its slice, and every stage of the flop is a weak driver into a heavy gate, so that no device exceeds its voltage limit at ff (note PI: thin-oxide overstress in the code retiming bank). From the falling word clock edge to the outputs the bank takes about 433 ps at tt, 606 ps at ss and 315 ps at ff (scratch runs of the bank on the interpolator's pin filters, 2026-12-21). The first cut took 316, 440 and 231 ps.
 
 ## 2. Retimed transient
 
-The pi bench runs, besides its code sweep, one transient in which the code bits come from a stand-in for the logic through the bank. The bits reach the bank 200 ps after the rising word clock edge, with 200 ps of skew between the bits that lead and those that follow, either s1 and w4 first or the other five first. The word clock is a 312.5 MHz CMOS source with 60 ps edges behind 100 ohm. The transient enters every carry (15/16, 47/48, 79/80, 111/112) and every quadrant boundary (31/32, 63/64, 95/96, 127/0) from below and returns, one change a word, with a jump to the next pair in between. Both bit orders occur in both directions, for carries and for boundaries.
+The pi_skew bench (benches/pi.py --skew) runs one transient in which the code bits come from a stand-in for the logic through the bank. The bits reach the bank 200 ps after the rising word clock edge, with 200 ps of skew between the bits that lead and those that follow, either s1 and w4 first or the other five first. The word clock is a 312.5 MHz CMOS source with 60 ps edges behind 100 ohm. The transient enters every carry (15/16, 47/48, 79/80, 111/112) and every quadrant boundary (31/32, 63/64, 95/96, 127/0) from below and returns, one change a word, with a jump to the next pair in between. Both bit orders occur in both directions, for carries and for boundaries.
 
 The word clock keeps one phase against the bench phases while the output edge moves by 50 ps from one pair to the next (16 codes). The eight pairs therefore take the code change at eight places 50 ps apart in the output period, which covers the offsets at which the data interpolators run from pi_e0. At tt the first carry's outputs move about 40 ps after the output edge, where an unretimed carry moved most.
 
-The bench prints pi.skew_codes, the largest distance of any output edge from the nearer of the old and new codes' settled edges, in steps of 400/128 ps. The settled edges are the means of the last three edges before the change and before the next one. The bench also prints pi.retime_skew_ps, the largest spread of the bank outputs' VDD/2 crossings after one falling edge, and pi.output_skew_ps (note PI: output duty error at the bench start). Mismatch samples run the sweep alone, and the flag --sweep-only does so for any run.
+The bench prints pi_skew.skew_codes, the largest distance of any output edge from the nearer of the old and new codes' settled edges, in steps of 400/128 ps. The settled edges are the means of the last three edges before the change and before the next one. The bench also prints pi_skew.retime_skew_ps, the largest spread of the bank outputs' VDD/2 crossings after one falling edge, and pi_skew.output_skew_ps, the mean duty error over the last three periods of its 16 measured code holds (note PI: output duty error). The pi bench runs the code sweep alone.
 
 ## 3. Failures found by the retimed transient
 

@@ -14,3 +14,5 @@ a quadrant get four, because the I sign reaches its switches about 700 ps
 after the pins and the fixed unit waits for it. A sweep is then 173 periods
 with the settling at code 0, and one corner takes about two CPU minutes, not
 one.
+
+The sweep has since moved to two-period holds that start after the measured edge, 277 periods in all (note PI: settled code sweep).
