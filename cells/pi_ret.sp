@@ -36,9 +36,9 @@ XMck6p   ckd    ckb    vdd    vdd  sg13_lv_pmos w=2u     l=0.13u ng=1
 * keepers and a two-inverter driver. Every slice is m copies of one unit
 * slice, one for each 0.5 um of rppd width in the interpolator pin filters it
 * drives (2 for w0, 4 for w1 and w2, 8 for w3, 16 for w4, 2 for s0 and 18 for
-* s1). Every pin then sees the same ratio of driver to
-* filter resistance and every node the same load per copy, so the seven
-* outputs cross within about 8 ps in both directions at every corner. Copies
+* s1). Every pin then sees the same ratio of driver to filter resistance and
+* every node the same load per copy, so the seven outputs cross within about
+* 8 ps in both directions at every corner. Copies
 * are used, not fingers, because the drain area per finger of a multi-finger
 * device differs from that of a single one. The drivers add about a tenth to
 * the 60 ps pin filters.

@@ -66,7 +66,7 @@ A variant aligned for pin drivers scaled like the retiming bank (bits 0 to 3 siz
 
 The monotonic row still fails at ff, and the retimed transient misses pi_skew_codes at tt and ss. The worst cases are carries (15 to 16 and 16 to 15 at tt, 112 to 111 and 79 to 80 at ss). On the extracted cell the first output edge after such a carry moves 2 to 3 codes the wrong way before it settles, where the schematic moved 0.4 and 1.4 codes in the direction of the new code. The bit alignment is not the main cause, since the bank-aligned variant did worse. The likely cause is the wiring of the switch buses. ibus and qbus carry 261 and 226 fF of wiring, the cascode emitters cip to cqn 72 to 121 fF and ibias 266 fF, because every weight row reaches them through the spine and a full-width track. A carry moves 31 units between the buses, and these nodes take longer to settle than in the schematic. The likely fix is in the floor plan, with all weight and sign switches placed in one row below the cascodes so that the buses stay short.
 
-The retiming bank sizes its slices to the pin filters. Bits 0 and 1 and the xor filters now have half the filter resistance the bank assumes, so its slices for w0, w1 and s0 would need twice as many copies, and s1 one more, to keep its ratio of driver to filter resistance.
+The retiming bank sizes its slices to the pin filters. Bits 0 and 1 and the xor filters now have half the filter resistance the bank assumes, so its slices for w0, w1 and s0 would need twice as many copies, and s1 one more, to keep its ratio of driver to filter resistance. The bank has since been resized so (note PI: retiming bank slices for the retuned pin filters).
 
 ## 6. CI run of commit b87c046
 
