@@ -171,11 +171,13 @@ class Change:
     late: frozenset = frozenset()
 
 
-def code_hold(code, boundary=4):
+def code_hold(code, boundary=6):
     """Periods a sweep holds code, entered from the code below it.
 
     A code entered across a quadrant waits for the filtered I sign, which
-    reaches its switches up to 1.3 ns after the pins.
+    reaches its switches up to 1.3 ns after the pins at ss. Its edge then
+    overshoots by several picoseconds, and four periods read code 32 at ss
+    0.4 ps after code 33.
     """
     return boundary if code % UNITS == 0 else 2
 

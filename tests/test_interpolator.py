@@ -150,7 +150,7 @@ STEP = PERIOD / 128
 
 def test_holds_of_known_codes():
     assert [pi.code_hold(code) for code in (1, 2, 4, 15, 16, 32, 33, 64, 96, 127)] == \
-           [2, 2, 2, 2, 2, 4, 2, 4, 4, 2]
+           [2, 2, 2, 2, 2, 6, 2, 6, 6, 2]
 
 
 def test_plan_visits_every_code_in_order():
@@ -172,13 +172,13 @@ def test_plan_known_times():
     # code 1 is held two periods and measured one step later than code 0
     assert np.mean(windows[1]) == pytest.approx(first + 8 * PERIOD + STEP)
     assert np.mean(windows[4]) - np.mean(windows[3]) == pytest.approx(2 * PERIOD + STEP)
-    assert np.mean(windows[32]) - np.mean(windows[31]) == pytest.approx(4 * PERIOD + STEP)
+    assert np.mean(windows[32]) - np.mean(windows[31]) == pytest.approx(6 * PERIOD + STEP)
     # every change comes after the edge that measures the code it leaves
     for change, window in zip(changes[1:], windows[:-1]):
         assert np.mean(window) < change.time < window[1]
-    # 13 periods of settling and 124 codes of two and 3 of four
+    # 13 periods of settling and 124 codes of two and 3 of six
     _, windows, _ = pi.sweep_plan(first, 60e-12, 13)
-    assert np.mean(windows[-1]) == pytest.approx(first + (13 + 124 * 2 + 3 * 4) * PERIOD + 127 * STEP)
+    assert np.mean(windows[-1]) == pytest.approx(first + (13 + 124 * 2 + 3 * 6) * PERIOD + 127 * STEP)
 
 
 def test_plan_rejects_bad_settings():

@@ -22,12 +22,12 @@ The local clock buffer now drives 54 unit slices in place of 49, about 44 fF of 
 
 ## 3. Results
 
-The pi_skew bench gave the figures below on the reduced extraction of the present layout (signoff sim signoff/fanburst.toml pi_skew, one corner a run, no mismatch samples, 2026-12-21). The figures before the fix at tt come from the note PI: code decode retuned to the drawn wiring, and at ff from the pi bench run at ff on commit b87c046.
+The pi_skew bench gave the figures below on the reduced extraction of the present layout (signoff sim signoff/fanburst.toml pi_skew, one corner a run, no mismatch samples, 2026-12-21). The figures before the fix at tt and ss come from the note PI: code decode retuned to the drawn wiring, and the displacement at ff from the pi bench run at ff outside CI on commit b87c046. No bank spread at ff was recorded before the fix.
 
-| Figure | tt before | tt now | ff before | ff now |
-|---|---|---|---|---|
-| retime_skew_ps | 14.1 | 5.88 | | 2.94 |
-| skew_codes | 2.63 | 2.59 | 3.71 | 3.73 |
+| Figure | tt before | tt now | ss before | ss now | ff before | ff now |
+|---|---|---|---|---|---|---|
+| retime_skew_ps | 14.1 | 5.88 | 21.5 | 5.70 | | 2.94 |
+| skew_codes | 2.63 | 2.59 | 2.29 | 2.31 | 3.71 | 3.73 |
 
 The bank's outputs now cross within 6 ps of each other. The edge displacement hardly moves, because it is set by the kick of the decode's full-swing nets on the buses at a carry, which the bank's timing does not reach (the design review, D1).
 
