@@ -37,7 +37,8 @@ The pi bench now reads the duty error of every code in its sweep. A code entered
 | Run | Quadrant 0 (ps) | Quadrant 1 (ps) | Quadrant 2 (ps) | Quadrant 3 (ps) | Largest (ps), code |
 |---|---|---|---|---|---|
 | schematic, tt | -0.03 | +0.02 | +0.01 | +0.02 | 0.32, code 5 |
-| extraction, tt | +0.69 | -0.13 | -0.57 | -1.42 | 2.76, code 99 |
+| extraction, tt | +0.69 | -0.14 | -0.57 | -1.42 | 2.76, code 99 |
+| extraction, ss | +0.27 | -0.94 | -1.13 | -2.10 | 3.19, code 99 |
 | extraction, ff | +0.62 | +0.37 | -0.42 | -0.92 | 2.25, code 99 |
 
 The lane's figures lie in this range, so the difference between the lane and a deck of the block alone can come from the codes each runs on. It does not come from self-heating, which is on in these runs and off in the lane's, since the scratch decks below read almost the same error without it.
