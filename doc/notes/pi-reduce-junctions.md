@@ -12,4 +12,4 @@ Each finger's area and perimeter are now added to the joined device's terminal o
 
 The unit tests join a two-finger device whose second finger lists drain and source the other way round, with unequal areas on the four junctions, in both orders, and check that every net keeps the junction area and perimeter that the fingers gave it.
 
-Rerun on Magic's netlist of the present layout (build of 2026-12-21), the reduction joins 434 fingers and grounds 1,993 couplings as before. 70 of the 104 device lines change, and the drain area moves by 0.045 to 0.60 um2. The pi bench figures of the note PI: settled code sweep come from the corrected reduction.
+Rerun on Magic's netlist of the present layout (build of 2026-12-21), the reduction joins 434 fingers and grounds 1,993 couplings as before. 70 of the 104 device lines change, and the drain area moves by 0.045 to 0.60 um2. The pi bench figures of the note PI: settled code sweep come from the corrected reduction. The same bench on the old reduction at tt gave phases within 0.014 ps of these for every code, an INL of 0.050981 against 0.050978 UI and a smallest step of 2.149 against 2.153 ps (signoff sim on a copy of the tree with the old reduced netlist, 2026-12-21), so the fix changes no figure that a row reads.
