@@ -50,7 +50,7 @@ Scratch decks of the pi bench with one code held for 30 periods and a balanced s
 | reduced extraction | -2.33 | +0.57 |
 | sump to cqn (9.47 fF) grounded | -0.33 | +0.07 |
 | ta to cqp (15.99 fF) grounded | -2.34 | +0.57 |
-| cip to cin and cqp to cqn (30.7 and 46.0 fF) grounded | -2.34 | not run |
+| cip to cin and cqp to cqn (30.7 and 46.0 fF) grounded | -2.34 | +0.60 |
 | sump to cqn grounded, 4.34 fF added on sumn | -0.27 | +0.07 |
 | reduced extraction, self-heating off in every npn13G2 (selft=0) | -2.37 | +0.63 |
 
