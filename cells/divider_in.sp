@@ -8,8 +8,10 @@
 * ----------------------------------------------------------------------------
 * ibias is the node of the interpolator beside it, not a bias output. The
 * tails mirror that interpolator's 50 uA diode (the divider's unit) and draw
-* no current from it. The gate filter keeps their kickback off its units.
-XRf   ibias gate  vss   rppd  w=0.5u l=38u                   $ 20 k
+* no current from it. The gate filter keeps their kickback off its units,
+* with a pole near 160 MHz, so the gates follow ibias within about 1 ns.
+* At 20 k the gates held start-up charge for about 10 ns.
+XRf   ibias gate  vss   rppd  w=0.5u l=3.6u                  $ 2 k
 XCf   gate  vss   cap_cmim w=10u l=10u                       $ 150 fF
 
 * ----------------------------------------------------------------------------
