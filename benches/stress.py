@@ -8,7 +8,7 @@ from pathlib import Path
 from fanburst import spice, stress
 
 LIBRARY = ["rx_term", "ctle", "la", "clkrx", "pi", "pi_ret", "sampler", "divider",
-           "divider_in", "demux", "demux_in", "c2c", "deser", "wclk", "bias"]
+           "divider_in", "demux", "demux_in", "demux_clock_in", "c2c", "deser", "wclk", "bias"]
 
 # Power sequence: vcc up and down with vdd at 0, vdd up with vcc at 0, then
 # vcc up with vdd present. Inputs are held and scale with their own supply.
@@ -185,10 +185,15 @@ def fixture_clock(deck):
     deck.ibias("ib_ck")
     deck.add("Xck oap oan ck ib_ck vcc vdd 0 c2c")
 
-    # Four demuxes on each divider clock, with their converters
+    # Four demux clock inputs on each divider clock, with the converters of
+    # two demuxes. The fourth on ob is the lane's demux clock stage, on the
+    # diode of the demux_in above, as the lane puts it.
     deck.cml("mdp", "mdn", deck.pattern("mdata", 800e-12, delay=200e-12), resistance=255)
     deck.cml("hdp", "hdn", "1", resistance=255)
+    deck.add("Xmc3 obp obn ib_n2 vcc 0 demux_clock_in")
     for index in range(8):
+        if index == 3:
+            continue
         clock = "obp obn" if index < 4 else "ocp ocn"
         data = {0: "e0p e0n", 4: "mdp mdn"}.get(index, "hdp hdn")
         deck.ibias(f"ib_m{index}")
@@ -199,7 +204,8 @@ def fixture_clock(deck):
             name = f"m{index}{output}"
             deck.ibias(f"ib_{name}")
             deck.add(f"X{name} {name}p {name}n {name}c ib_{name} vcc vdd 0 c2c")
-    return 1.2e-9, ["xclki", "xclkq", "xpi", "xphd", "xe0", "xe2", "xn2", "xdivider", "xm0", "xm4"]
+    return 1.2e-9, ["xclki", "xclkq", "xpi", "xphd", "xe0", "xe2", "xn2", "xmc3", "xdivider", "xm0",
+                    "xm4"]
 
 
 def fixture_stream(deck):
@@ -244,7 +250,8 @@ def fixture_stream(deck):
 FIXTURES = {
     "bias":   (["bias"], fixture_bias, False, "klu", POWER_STEP),
     "front":  (["rx_term", "ctle", "la", "sampler"], fixture_front, False, "klu", POWER_STEP),
-    "clock":  (["clkrx", "pi", "sampler", "demux_in", "divider", "divider_in", "demux", "c2c"],
+    "clock":  (["clkrx", "pi", "sampler", "demux_in", "demux_clock_in", "divider", "divider_in",
+                "demux", "c2c"],
                fixture_clock, True, "klu", POWER_STEP),
     "stream": (["c2c", "deser", "wclk", "pi_ret"], fixture_stream, False, "sparse", POWER_STEP / 2),
 }

@@ -166,3 +166,39 @@ def test_worst_of_ends_without_other_end():
 def test_worst_of_ends_garbled_fails(own, other):
     with pytest.raises((KeyError, ValueError)):
         stress.worst_of_ends(own, other, ("errors",))
+
+
+# ----------------------------------------------------------------------------
+# Clock fixture loads
+# ----------------------------------------------------------------------------
+
+def clock_fixture(load_bench):
+    bench = load_bench("stress")
+    deck = bench.Fixture(False, {})
+    _, measured = bench.fixture_clock(deck)
+    instances = {line.split()[0].lower(): line.split() for line in deck.lines if line.startswith("X")}
+    return bench, instances, measured
+
+
+def test_clock_fixture_measures_every_lane_load(load_bench):
+    bench, instances, measured = clock_fixture(load_bench)
+    for cell in ("divider_in", "demux_in", "demux_clock_in"):
+        named = [name for name, tokens in instances.items() if tokens[-1] == cell]
+        assert named and all(name in measured for name in named), cell
+        assert cell in bench.LIBRARY and cell in bench.FIXTURES["clock"][0]
+
+
+def test_clock_fixture_keeps_four_demux_clock_loads_on_each_divider_output(load_bench):
+    _, instances, _ = clock_fixture(load_bench)
+    for clock in (["obp", "obn"], ["ocp", "ocn"]):
+        loads = [name for name, tokens in instances.items()
+                 if tokens[-1] in ("demux", "demux_clock_in") and tokens[3:5] == clock
+                 or tokens[-1] == "demux_clock_in" and tokens[1:3] == clock]
+        assert len(loads) == 4, clock
+
+
+def test_demux_clock_stage_mirrors_the_demux_input_diode(load_bench):
+    _, instances, _ = clock_fixture(load_bench)
+    stage = instances["xmc3"]
+    source = [tokens for tokens in instances.values() if tokens[-1] == "demux_in"]
+    assert len(source) == 1 and stage[3] == source[0][3]
