@@ -25,8 +25,9 @@ puts them, one VBE below vcc, held by diode-connected npn13G2 (Nx=1) in
 place of the latch pairs. The slice has no spare bias output, so the tails
 mirror the reference diode of the interpolator beside the dummy (its ibias
 pin, a w=2u l=1u sg13_lv nMOS at 50 uA, the divider's unit). The dummy
-draws no current from that node, and a 20 kohm and 150 fF filter keeps its
-tails' kickback off the interpolator's units. A dummy draws 0.98 mA from
+draws no current from that node, and a 2 kohm and 150 fF filter keeps its
+tails' kickback off the interpolator's units (20 kohm at first, see
+section 4). A dummy draws 0.98 mA from
 vcc at tt once its reference has settled.
 The unit tests hold its clock-pin lines to the divider's.
 
@@ -66,5 +67,56 @@ at 0.6 of vcc. The interpolator references were at 0.71 V at 2 ns and
 that holds its interpolator's reference 2 to 7 mV above pi_e0's over 2 to
 7 ns (a shortened copy of the lane deck). A 2 kohm filter doubled that
 difference, and a 100 kohm filter cut it to 2 mV but left the dummy
-drawing 1.56 mA at 7 ns, so 20 kohm was kept. The even data-to-edge
+drawing 1.56 mA at 7 ns, so 20 kohm was kept then. The even data-to-edge
 spacing shows no effect on the sampling phases.
+
+## 4. Gate filter
+
+In the tt lane run of 2026-12-21 on commit 65d322e each dummy drew 3.48 mW
+(about 1.39 mA) over the lane's power window, against 0.98 mA once settled.
+Behind 20 kohm the tail gates carry the 150 fF filter and about 320 fF of
+gate, a time constant near 9 ns, so the charge that the supply ramp leaves
+on them outlasts the lane's first counted bits. In the short deck of
+doc/notes/lane-start-bias.md the dummy drew 1.64 mA at 1 ns, 1.56 mA at
+6 ns and 1.29 mA at 18 ns, with its gates 25 to 50 mV above its
+interpolator's reference.
+
+The filter is now 2 kohm (rppd w=0.5u l=3.6u) with the same 150 fF, a
+pole near 160 MHz. Its gates then follow the reference within about 1 ns,
+while the tails' ripple at the clock's harmonics (5 GHz and up) is still
+cut by a factor of about 30. Without a filter the ripple on the
+interpolator's reference grew to 2.7 times that of pi_e0, whose divider
+sits on a bias output of its own. The table below gives the ripple on the
+reference of the interpolator with the dummy (pi_d0) and of pi_e0 in the
+short deck at tt, over the last 2.4 ns of each run, after a 400 ps moving
+mean was taken out.
+
+| Dummy gate filter | pi_d0 reference, pp | pi_e0 reference, pp | Window |
+|---|---|---|---|
+| 20 kohm | 0.73 mV | 0.71 mV | 17.6 to 20 ns |
+| 2 kohm | 0.73 mV | 0.68 mV | 9.6 to 12 ns |
+| none | 1.81 mV | 0.68 mV | 9.6 to 12 ns |
+
+A second deck put two interpolators on the same clock receivers and the
+same code, one with the divider and one with the 2 kohm dummy on its own
+reference, each with two samplers, and compared their output crossings
+from 3 to 7 ns (tt, bias cell started at full VCC). The table below gives
+the results.
+
+| Code | Dummy against divider, crossing | Reference ripple, dummy / divider | Dummy supply, 5 to 7 ns |
+|---|---|---|---|
+| 0 | -0.09 ps | not saved | 1.35 mA |
+| 24 | -0.18 ps | 0.85 / 0.80 mV pp | 1.34 mA |
+| 48 | -0.09 ps | 0.81 / 0.78 mV pp | 1.34 mA |
+| 100 | -0.03 ps | 0.89 / 0.84 mV pp | 1.35 mA |
+
+The two interpolators' phases agree within 0.06 of a code, and the ripple
+on the reference beside the dummy is 4 to 6% above that of the reference
+beside the divider, the same as with 20 kohm. The dummy still draws about
+1.34 mA at 5 to 7 ns, because the interpolator's reference that it mirrors
+is itself still high after the ramp (0.693 V against 0.639 V at the
+operating point), and the reference beside a dummy sits about 15 mV above
+pi_e0's over that time, since it carries the dummy's tail gates as well.
+Neither comes from the filter, and neither is fixed
+(doc/notes/lane-start-bias.md). The dummy does not draw its designed
+current from the lane's first counted bit.

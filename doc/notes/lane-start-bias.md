@@ -1,0 +1,50 @@
+# Lane start and the bias nodes
+
+## 1. Design
+
+The lane starts from its operating point with VCC at 0.6 of its value, where the latches' tails are starved and the solution is unique, and VCC then ramps to full value in 0.5 ns. Every CML cell sits on that one VCC. The bias cell is the exception: its supply (vccb) stands at full VCC from the operating point on, as it would after a chip's supply ramp of microseconds. vccb is VCC plus a series step that falls to zero over the ramp, so the bias cell's current still flows through the VCC source and the lane's power figure counts it. The outputs' mirror currents are the same at both supplies (49.9 uA into a sampler's diode with VCC at 1.5 V, 50.1 uA at 2.5 V), so the cells' operating point at the start does not change.
+
+## 2. Failure
+
+In the tt lane run of 2026-12-21 (commit 65d322e) every bias node started about 0.1 V high after the ramp and settled over tens of nanoseconds, so the tails ran high through the lane's power window (2 ns to the end) and the lane's power figure (277.9 mW) read high.
+
+## 3. Cause
+
+There are two causes, one slow and one fast.
+
+The slow one is the bias cell's mirror gate line (iref). It carries the gates of the reference, the 44 outputs and the VCM regulator's two mirrors, and only the reference diode can move it. Most of that capacitance returns to VCC, but the drain overlaps and the gate line wiring return to nodes that do not follow VCC, so a 1 V ramp in 0.5 ns leaves the line behind. A deck of the bias cell alone, with each output in the diode of the cell it serves and the lane's ramp, gave the figures below (tt, 2026-12-21).
+
+| Time | Source-gate voltage of the mirror | Output current |
+|---|---|---|
+| operating point, VCC 1.5 V or 2.5 V | 1.069 V | 50.1 uA |
+| 1 ns | 1.095 V | 57.6 uA |
+| 2 ns | 1.093 V | 55.9 uA |
+| 20 ns | 1.093 V | 55.9 uA |
+| 40 ns | 1.084 V | 53.7 uA |
+| 59 ns | 1.078 V | 52.3 uA |
+
+The fast one is the tails themselves. At 0.6 of VCC the tails of the interpolators and the other CML cells sit in triode, and as VCC ramps they move into saturation, so their gate capacitance falls and the charge left on each bias node lifts it. Each node then recovers through its own diode, with a time constant near 5 ns on an interpolator's reference, where 32 units and the dummy divider inputs share one 50 uA diode.
+
+## 4. Fix
+
+The bias cell starts at full VCC (`supplies()` in fanburst/lane.py), which removes the slow part. The bias cell itself is not at fault, because a chip's supply ramp is about a thousand times slower than the mirror line's time constant.
+
+The fast part remains. A start from an operating point at full VCC would remove it, but ngspice finds none: on a short deck of four clock receivers, two interpolators, four samplers, the divider, one dummy divider input and the bias cell, dynamic and true gmin stepping, source stepping and the transient operating point all failed at full VCC (tt, 2026-12-21), as they do on the whole lane. A start that carries the operating point at 0.6 of VCC up to full VCC by a DC sweep of the supply, and hands the last point's node voltages to the transient as initial conditions, would do it, and it belongs to the lane bench's control section. It was not tried.
+
+The characterisation's decks (fanburst/characterise.py) still put the bias cell on the ramped VCC, so the block figures that the model takes come from tails that run high in the same way.
+
+## 5. Runs
+
+The short deck above (clock receivers, pi_d0 with a dummy divider input, pi_e0 with the divider, each with its two samplers on held data, and the bias cell with every other output in its cell's diode) was run at tt on 2026-12-21 with the lane's ramp, before and after the change, with the 20 kohm and then the 2 kohm dummy gate filter (doc/notes/divider-dummy.md). The table below gives each figure as its mean over 0.8 ns from the time given.
+
+| Time | Mirror source-gate voltage, before / after | pi_e0 reference, before / after | pi_d0 reference, before / after | Divider supply, before / after |
+|---|---|---|---|---|
+| 0 (operating point) | 1.069 / 1.069 V | 0.639 / 0.639 V | 0.639 / 0.639 V | |
+| 1 ns | 1.094 / 1.069 V | 0.779 / 0.768 V | 0.777 / 0.763 V | 4.19 / 4.11 mA |
+| 2 ns | 1.093 / 1.069 V | 0.751 / 0.738 V | 0.749 / 0.738 V | 4.09 / 4.01 mA |
+| 3 ns | 1.092 / 1.069 V | 0.729 / 0.715 V | 0.729 / 0.722 V | 4.03 / 3.95 mA |
+| 6 ns | 1.093 / 1.069 V | 0.691 / 0.674 V | 0.695 / 0.689 V | 3.97 / 3.89 mA |
+| 10 ns | 1.096 / 1.069 V | 0.672 / 0.651 V | 0.679 / 0.665 V | 3.96 / 3.88 mA |
+| 18 ns | 1.094 V / not run | 0.664 V / not run | 0.670 V / not run | 3.96 mA / not run |
+
+The run before lasted 20 ns and took 168 CPU seconds, and the run after lasted 12 ns. The lane run that shows the effect on the power figure is listed in doc/notes/divider-dummy.md.
