@@ -78,8 +78,8 @@ Behind 20 kohm the tail gates carry the 150 fF filter and about 320 fF of
 gate, a time constant near 9 ns, so the charge that the supply ramp leaves
 on them outlasts the lane's first counted bits. In the short deck of
 doc/notes/lane-start-bias.md the dummy drew 1.64 mA at 1 ns, 1.56 mA at
-6 ns and 1.29 mA at 18 ns, with its gates 25 to 50 mV above its
-interpolator's reference.
+6 ns and 1.29 mA at 18 ns, with its gates lagging its interpolator's
+reference by up to 46 mV (25 mV above it at 18 ns).
 
 The filter is now 2 kohm (rppd w=0.5u l=3.6u) with the same 150 fF, a
 pole near 160 MHz. Its gates then follow the reference within about 1 ns,
@@ -94,8 +94,25 @@ mean was taken out.
 | Dummy gate filter | pi_d0 reference, pp | pi_e0 reference, pp | Window |
 |---|---|---|---|
 | 20 kohm | 0.73 mV | 0.71 mV | 17.6 to 20 ns |
+| 2 kohm | 0.67 mV | 0.64 mV | 17.6 to 20 ns |
 | 2 kohm | 0.73 mV | 0.68 mV | 9.6 to 12 ns |
 | none | 1.81 mV | 0.68 mV | 9.6 to 12 ns |
+
+The 20 kohm row comes from the run before the bias cell was started at
+full VCC, and the others from runs after it. The table below gives the
+dummy's supply current against time in the same deck, as its mean over
+0.8 ns from the time given, with the 20 kohm filter and the old start
+(before) and with the 2 kohm filter and the bias cell started at full VCC
+(after).
+
+| Time | Dummy supply, before | Dummy supply, after | pi_d0 reference, after |
+|---|---|---|---|
+| 1 ns | 1.64 mA | 1.70 mA | 0.763 V |
+| 2 ns | 1.64 mA | 1.64 mA | 0.738 V |
+| 3 ns | 1.63 mA | 1.54 mA | 0.722 V |
+| 6 ns | 1.56 mA | 1.31 mA | 0.689 V |
+| 10 ns | 1.45 mA | 1.15 mA | 0.665 V |
+| 18 ns | 1.29 mA | 1.04 mA | 0.646 V |
 
 A second deck put two interpolators on the same clock receivers and the
 same code, one with the divider and one with the 2 kohm dummy on its own
@@ -112,7 +129,7 @@ the results.
 
 The two interpolators' phases agree within 0.06 of a code, and the ripple
 on the reference beside the dummy is 4 to 6% above that of the reference
-beside the divider, the same as with 20 kohm. The dummy still draws about
+beside the divider, against 3% with 20 kohm. The dummy still draws about
 1.34 mA at 5 to 7 ns, because the interpolator's reference that it mirrors
 is itself still high after the ramp (0.693 V against 0.639 V at the
 operating point), and the reference beside a dummy sits about 15 mV above

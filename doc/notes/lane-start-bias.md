@@ -23,13 +23,13 @@ The slow one is the bias cell's mirror gate line (iref). It carries the gates of
 | 40 ns | 1.084 V | 53.7 uA |
 | 59 ns | 1.078 V | 52.3 uA |
 
-The fast one is the tails themselves. At 0.6 of VCC the tails of the interpolators and the other CML cells sit in triode, and as VCC ramps they move into saturation, so their gate capacitance falls and the charge left on each bias node lifts it. Each node then recovers through its own diode, with a time constant near 5 ns on an interpolator's reference, where 32 units and the dummy divider inputs share one 50 uA diode.
+The fast one is the tails themselves. At 0.6 of VCC the tails of the interpolators and the other CML cells sit in triode, and as VCC ramps they move into saturation, so their gate capacitance falls and the charge left on each bias node lifts it. Each node then recovers through its own diode, with a time constant near 4 ns on an interpolator's reference, where 32 units and the dummy divider inputs share one 50 uA diode.
 
 ## 4. Fix
 
-The bias cell starts at full VCC (`supplies()` in fanburst/lane.py), which removes the slow part. The bias cell itself is not at fault, because a chip's supply ramp is about a thousand times slower than the mirror line's time constant.
+The bias cell starts at full VCC (`supplies()` in fanburst/lane.py), which removes the slow part. The bias cell itself is not at fault, because a chip's supply ramps over microseconds, far slower than the mirror line settles.
 
-The fast part remains. A start from an operating point at full VCC would remove it, but ngspice finds none: on a short deck of four clock receivers, two interpolators, four samplers, the divider, one dummy divider input and the bias cell, dynamic and true gmin stepping, source stepping and the transient operating point all failed at full VCC (tt, 2026-12-21), as they do on the whole lane. A start that carries the operating point at 0.6 of VCC up to full VCC by a DC sweep of the supply, and hands the last point's node voltages to the transient as initial conditions, would do it, and it belongs to the lane bench's control section. It was not tried.
+The fast part remains. A start from an operating point at full VCC would remove it, but ngspice finds none: on a short deck of four clock receivers, two interpolators, four samplers, the divider, one dummy divider input and the bias cell, dynamic and true gmin stepping, source stepping and the transient operating point all failed at full VCC (tt, 2026-12-21), as they do on the whole lane. A start that carries the operating point up to full VCC by a DC sweep of the supply, and hands the last point's node voltages to the transient as initial conditions, was tried on the same short deck (tt, 2026-12-21): its sweep from 1.5 V in 25 mV steps lost convergence at 1.825 V in a clock receiver's input device, so it gives no start either.
 
 The characterisation's decks (fanburst/characterise.py) still put the bias cell on the ramped VCC, so the block figures that the model takes come from tails that run high in the same way.
 
@@ -45,6 +45,8 @@ The short deck above (clock receivers, pi_d0 with a dummy divider input, pi_e0 w
 | 3 ns | 1.092 / 1.069 V | 0.729 / 0.715 V | 0.729 / 0.722 V | 4.03 / 3.95 mA |
 | 6 ns | 1.093 / 1.069 V | 0.691 / 0.674 V | 0.695 / 0.689 V | 3.97 / 3.89 mA |
 | 10 ns | 1.096 / 1.069 V | 0.672 / 0.651 V | 0.679 / 0.665 V | 3.96 / 3.88 mA |
-| 18 ns | 1.094 V / not run | 0.664 V / not run | 0.670 V / not run | 3.96 mA / not run |
+| 18 ns | 1.094 / 1.069 V | 0.664 / 0.641 V | 0.670 / 0.646 V | 3.96 / 3.87 mA |
 
-The run before lasted 20 ns and took 168 CPU seconds, and the run after lasted 12 ns. The lane run that shows the effect on the power figure is listed in doc/notes/divider-dummy.md.
+Each run lasted 20 ns, and they took 168 and 125 CPU seconds. After the change the references come within 2 and 7 mV of the operating point by 18 ns, where before they were still 25 and 31 mV above it.
+
+In the tt lane run on this change (CTLE code 5, codes 63 and 95, 2026-12-21) the first attempt, KLU with self-heating, stopped at its first time point in xctle.xq1. The same deck with the bias cell back on the ramped VCC stopped there too, in xctle.xq2, after dynamic gmin stepping had found its operating point (transients of 30 ps, 69 and 39 CPU seconds), so that attempt fails on this deck either way.
