@@ -137,3 +137,7 @@ pi_e0's over that time, since it carries the dummy's tail gates as well.
 Neither comes from the filter, and neither is fixed
 (doc/notes/lane-start-bias.md). The dummy does not draw its designed
 current from the lane's first counted bit.
+
+In the tt lane run on this change (run lane_tt of 2026-12-21, with the
+bias cell started at full VCC) each dummy drew 2.91 mW (1.16 mA) over the
+lane's power window, against 3.48 mW before.

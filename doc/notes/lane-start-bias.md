@@ -49,4 +49,22 @@ The short deck above (clock receivers, pi_d0 with a dummy divider input, pi_e0 w
 
 Each run lasted 20 ns, and they took 168 and 125 CPU seconds. After the change the references come within 2 and 7 mV of the operating point by 18 ns, where before they were still 25 and 31 mV above it.
 
+The lane was run at tt on this change (`signoff sim signoff/fanburst.toml lane --corner tt`, run lane_tt of 2026-12-21, with the dummy divider inputs' 2 kohm filter). The table below compares it with the run of commit eeb3e93 (doc/notes/lane-demux-loads.md). Both ran without self-heating, after the attempts with it had lost the step.
+
+| Figure | Commit eeb3e93 | This change |
+|---|---|---|
+| Sampler errors (bits compared) | 0 (143) | 0 (143) |
+| D2 stream errors (bits compared) | 0 (17) | 0 (17) |
+| Slice power | 277.9 mW | 258.9 mW |
+| D2 demux | 5.16 mW (2.06 mA) | 4.70 mW (1.88 mA) |
+| divider_in, each | 3.48 mW (1.39 mA) | 2.91 mW (1.16 mA) |
+| CTLE output eye, height / width | 290.6 mVppd / 0.900 UI | 252.6 mVppd / 0.888 UI |
+| Model against transistors, eye height / width gap | 16.5 % / 2.8 % | 8.0 % / 0.4 % |
+| Phase gap D0 / D1 / D2 / D3 | 0.068 / 0.070 / 0.070 / 0.048 UI | 0.093 / 0.091 / 0.090 / 0.071 UI |
+| Smallest swing fraction | 1.096 | 1.000 |
+| Group B setup / hold at the deser pins | 215 / 578 ps | 214 / 576 ps |
+| Bench CPU (characterisation, transient attempts) | 1214 s | 1268 s (250, 1017) |
+
+The power fell by 19.0 mW. The D2 demux still draws 4% more than at its operating point (1.80 mA) and each dummy 18% more than its settled 0.98 mA, because of the fast part of section 3. The eye at the CTLE output is 38 mVppd lower, and the model's eye, taken from the characterisation, now agrees with it within 8%. The phase gap grew by about 0.023 UI on all four data samplers and stands at 0.093 UI against the specification's 0.1 UI. Its cause was not traced. In the short deck the clock path (clock receiver and interpolator) moved by only 0.3 to 0.5 ps between the two starts, so the shift lies in the data path or in the characterisation, whose transients still start the bias cell on the ramped VCC.
+
 In the tt lane run on this change (CTLE code 5, codes 63 and 95, 2026-12-21) the first attempt, KLU with self-heating, stopped at its first time point in xctle.xq1. The same deck with the bias cell back on the ramped VCC stopped there too, in xctle.xq2, after dynamic gmin stepping had found its operating point (transients of 30 ps, 69 and 39 CPU seconds), so that attempt fails on this deck either way.
