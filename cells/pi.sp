@@ -26,7 +26,10 @@ XQcqn tqn   vcs   cqn   vss npn13G2 Nx=2
 * ----------------------------------------------------------------------------
 XRsp  vcc   sump  vss  rppd w=4u l=2.9u         $ 190 ohm
 XRsn  vcc   sumn  vss  rppd w=4u l=2.9u
-XCs   sump  sumn  cap_cmim w=16u l=16u          $ one pole near 165 ps, 140 ps at ff
+* Cs is drawn as two halves with their plates crossed, so sump and sumn each
+* carry one top and one bottom plate
+XCsa  sump  sumn  cap_cmim w=16u l=8u           $ one pole near 165 ps, 140 ps at ff
+XCsb  sumn  sump  cap_cmim w=16u l=8u
 
 * ----------------------------------------------------------------------------
 * Sign switches
@@ -46,29 +49,115 @@ XMdqn cqn   gqp   cqn   vss sg13_lv_nmos w=16u l=0.13u ng=4
 * ----------------------------------------------------------------------------
 * Weight switches and unit sources
 * ----------------------------------------------------------------------------
+* Every weight is drawn as unit cells, one 50 uA source with its own I and Q
+* switch, so each unit has a source node of its own and the units of a weight
+* sit apart in the common-centroid array.
 XMfi  ibus  gfi   nf    vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMfq  qbus  gfq   nf    vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMf   nf    ibias vss   vss sg13_lv_nmos w=2u l=1u ng=1   $ 50 uA unit, a copy of the bias diode
 
-XM0i  ibus  g0i   n0    vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM0q  qbus  g0q   n0    vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XM0   n0    ibias vss   vss sg13_lv_nmos w=2u l=1u ng=1
+* Weight bit 0, 1 unit
+XM0i_1  ibus  g0i   n0_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM0q_1  qbus  g0q   n0_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM0_1   n0_1   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
 
-XM1i  ibus  g1i   n1    vss sg13_lv_nmos w=3u l=0.13u ng=2
-XM1q  qbus  g1q   n1    vss sg13_lv_nmos w=3u l=0.13u ng=2
-XM1   n1    ibias vss   vss sg13_lv_nmos w=4u l=1u ng=2
+* Weight bit 1, 2 units
+XM1i_1  ibus  g1i   n1_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM1q_1  qbus  g1q   n1_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM1_1   n1_1   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM1i_2  ibus  g1i   n1_2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM1q_2  qbus  g1q   n1_2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM1_2   n1_2   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
 
-XM2i  ibus  g2i   n2    vss sg13_lv_nmos w=6u l=0.13u ng=2
-XM2q  qbus  g2q   n2    vss sg13_lv_nmos w=6u l=0.13u ng=2
-XM2   n2    ibias vss   vss sg13_lv_nmos w=8u l=1u ng=4
+* Weight bit 2, 4 units
+XM2i_1  ibus  g2i   n2_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM2q_1  qbus  g2q   n2_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM2_1   n2_1   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM2i_2  ibus  g2i   n2_2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM2q_2  qbus  g2q   n2_2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM2_2   n2_2   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM2i_3  ibus  g2i   n2_3   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM2q_3  qbus  g2q   n2_3   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM2_3   n2_3   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM2i_4  ibus  g2i   n2_4   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM2q_4  qbus  g2q   n2_4   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM2_4   n2_4   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
 
-XM3i  ibus  g3i   n3    vss sg13_lv_nmos w=12u l=0.13u ng=4
-XM3q  qbus  g3q   n3    vss sg13_lv_nmos w=12u l=0.13u ng=4
-XM3   n3    ibias vss   vss sg13_lv_nmos w=16u l=1u ng=8
+* Weight bit 3, 8 units
+XM3i_1  ibus  g3i   n3_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3q_1  qbus  g3q   n3_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3_1   n3_1   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM3i_2  ibus  g3i   n3_2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3q_2  qbus  g3q   n3_2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3_2   n3_2   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM3i_3  ibus  g3i   n3_3   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3q_3  qbus  g3q   n3_3   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3_3   n3_3   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM3i_4  ibus  g3i   n3_4   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3q_4  qbus  g3q   n3_4   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3_4   n3_4   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM3i_5  ibus  g3i   n3_5   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3q_5  qbus  g3q   n3_5   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3_5   n3_5   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM3i_6  ibus  g3i   n3_6   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3q_6  qbus  g3q   n3_6   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3_6   n3_6   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM3i_7  ibus  g3i   n3_7   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3q_7  qbus  g3q   n3_7   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3_7   n3_7   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM3i_8  ibus  g3i   n3_8   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3q_8  qbus  g3q   n3_8   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM3_8   n3_8   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
 
-XM4i  ibus  g4i   n4    vss sg13_lv_nmos w=24u l=0.13u ng=8
-XM4q  qbus  g4q   n4    vss sg13_lv_nmos w=24u l=0.13u ng=8
-XM4   n4    ibias vss   vss sg13_lv_nmos w=32u l=1u ng=16
+* Weight bit 4, 16 units
+XM4i_1  ibus  g4i   n4_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_1  qbus  g4q   n4_1   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_1   n4_1   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_2  ibus  g4i   n4_2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_2  qbus  g4q   n4_2   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_2   n4_2   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_3  ibus  g4i   n4_3   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_3  qbus  g4q   n4_3   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_3   n4_3   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_4  ibus  g4i   n4_4   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_4  qbus  g4q   n4_4   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_4   n4_4   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_5  ibus  g4i   n4_5   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_5  qbus  g4q   n4_5   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_5   n4_5   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_6  ibus  g4i   n4_6   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_6  qbus  g4q   n4_6   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_6   n4_6   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_7  ibus  g4i   n4_7   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_7  qbus  g4q   n4_7   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_7   n4_7   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_8  ibus  g4i   n4_8   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_8  qbus  g4q   n4_8   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_8   n4_8   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_9  ibus  g4i   n4_9   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_9  qbus  g4q   n4_9   vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_9   n4_9   ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_10 ibus  g4i   n4_10  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_10 qbus  g4q   n4_10  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_10  n4_10  ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_11 ibus  g4i   n4_11  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_11 qbus  g4q   n4_11  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_11  n4_11  ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_12 ibus  g4i   n4_12  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_12 qbus  g4q   n4_12  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_12  n4_12  ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_13 ibus  g4i   n4_13  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_13 qbus  g4q   n4_13  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_13  n4_13  ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_14 ibus  g4i   n4_14  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_14 qbus  g4q   n4_14  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_14  n4_14  ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_15 ibus  g4i   n4_15  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_15 qbus  g4q   n4_15  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_15  n4_15  ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
+XM4i_16 ibus  g4i   n4_16  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4q_16 qbus  g4q   n4_16  vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XM4_16  n4_16  ibias vss    vss sg13_lv_nmos w=2u l=1u ng=1
 
 * One unit held in every cascode keeps the idle bus and the unselected sign
 * node near their working voltage. The four units cancel at the summing node.
@@ -76,6 +165,18 @@ XMkip cip   ibias vss   vss sg13_lv_nmos w=2u l=1u ng=1
 XMkin cin   ibias vss   vss sg13_lv_nmos w=2u l=1u ng=1
 XMkqp cqp   ibias vss   vss sg13_lv_nmos w=2u l=1u ng=1
 XMkqn cqn   ibias vss   vss sg13_lv_nmos w=2u l=1u ng=1
+
+* Dummy sources at both ends of each array row and beside the held units,
+* with every terminal on vss, so every unit sees the same neighbours
+XMe1   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
+XMe2   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
+XMe3   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
+XMe4   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
+XMe5   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
+XMe6   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
+XMe7   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
+XMe8   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
+XMe9   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
 
 * ----------------------------------------------------------------------------
 * Code decode

@@ -1,294 +1,247 @@
 #!/usr/bin/env python3
 # ============================================================================
-# layout/pi.py : drawn phase interpolator on IHP SG13G2
+# layout/pi.py : hand-placed phase interpolator on IHP SG13G2
 # ============================================================================
 import os
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-import klayout.db as db
-
 ROOT = Path(__file__).resolve().parents[1]
-if "PDK_ROOT" not in os.environ:
-    sys.exit("layout/pi.py: PDK_ROOT is not set")
-PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-FIXED_CELLS = PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+SCHEMATIC = ROOT / "cells/pi.sp"
 OUTPUT = ROOT / "build/gds/pi.gds"
 
-# The kit's PCells, as KLayout's own start-up would load them
-for folder in ("python", "python/pycell4klayout-api/source/python"):
-    sys.path.append(str(PDK / "libs.tech/klayout" / folder))
-import sg13g2_pycell_lib  # noqa: E402,F401
+MODELS = {"npn13G2": "npn", "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
+TERMINALS = {"npn": 4, "nmos": 4, "pmos": 4, "rppd": 3, "cmim": 2}
+PARAMETERS = {"npn": {"Nx"}, "nmos": {"w", "l", "ng"}, "pmos": {"w", "l", "ng"}, "rppd": {"w", "l"},
+              "cmim": {"w", "l"}}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def um(text):
+    return round(float(text.rstrip("u")) * 1000)
+
 
 # ----------------------------------------------------------------------------
-# Devices
+# Schematic
 # ----------------------------------------------------------------------------
-# Nets are collector base emitter (npn), drain gate source (nmos, pmos), the
-# two ends (rppd) and top plate then bottom plate (cmim). Bodies are vss and
-# vdd, and the substrate is vss. An npn of Nx = n is drawn as n of the kit's
-# fixed Nx = 1 cells in parallel, which pass the kit's DRC deck as drawn.
-DEVICES = """
-Qip1   npn   sumn   ip     tip    1
-Qip2   npn   sump   in     tip    1
-Qin1   npn   sump   ip     tin    1
-Qin2   npn   sumn   in     tin    1
-Qqp1   npn   sumn   qp     tqp    1
-Qqp2   npn   sump   qn     tqp    1
-Qqn1   npn   sump   qp     tqn    1
-Qqn2   npn   sumn   qn     tqn    1
-Qcip   npn   tip    vcs    cip    2
-Qcin   npn   tin    vcs    cin    2
-Qcqp   npn   tqp    vcs    cqp    2
-Qcqn   npn   tqn    vcs    cqn    2
-Rsp    rppd  vcc    sump          4u     2.9u
-Rsn    rppd  vcc    sumn          4u     2.9u
-Cs     cmim  sump   sumn          16u    16u
-Msip   nmos  cip    gip    ibus   32u    0.13u  8
-Msin   nmos  cin    gin    ibus   32u    0.13u  8
-Msqp   nmos  cqp    gqp    qbus   32u    0.13u  8
-Msqn   nmos  cqn    gqn    qbus   32u    0.13u  8
-Mdip   nmos  cip    gin    cip    16u    0.13u  4
-Mdin   nmos  cin    gip    cin    16u    0.13u  4
-Mdqp   nmos  cqp    gqn    cqp    16u    0.13u  4
-Mdqn   nmos  cqn    gqp    cqn    16u    0.13u  4
-Mfi    nmos  ibus   gfi    nf     1.5u   0.13u  1
-Mfq    nmos  qbus   gfq    nf     1.5u   0.13u  1
-Mf     nmos  nf     ibias  vss    2u     1u     1
-M0i    nmos  ibus   g0i    n0     1.5u   0.13u  1
-M0q    nmos  qbus   g0q    n0     1.5u   0.13u  1
-M0     nmos  n0     ibias  vss    2u     1u     1
-M1i    nmos  ibus   g1i    n1     3u     0.13u  2
-M1q    nmos  qbus   g1q    n1     3u     0.13u  2
-M1     nmos  n1     ibias  vss    4u     1u     2
-M2i    nmos  ibus   g2i    n2     6u     0.13u  2
-M2q    nmos  qbus   g2q    n2     6u     0.13u  2
-M2     nmos  n2     ibias  vss    8u     1u     4
-M3i    nmos  ibus   g3i    n3     12u    0.13u  4
-M3q    nmos  qbus   g3q    n3     12u    0.13u  4
-M3     nmos  n3     ibias  vss    16u    1u     8
-M4i    nmos  ibus   g4i    n4     24u    0.13u  8
-M4q    nmos  qbus   g4q    n4     24u    0.13u  8
-M4     nmos  n4     ibias  vss    32u    1u     16
-Mkip   nmos  cip    ibias  vss    2u     1u     1
-Mkin   nmos  cin    ibias  vss    2u     1u     1
-Mkqp   nmos  cqp    ibias  vss    2u     1u     1
-Mkqn   nmos  cqn    ibias  vss    2u     1u     1
-Rf0    rppd  w0     w0f           1u     12.6u
-Cf0    cmim  w0f    vss           1.15u  1.15u
-Mb0n   nmos  b0     w0f    vss    0.9u   0.13u  1
-Mb0p   pmos  b0     w0f    vdd    1.35u  0.13u  1
-M0qn   nmos  d0q    b0     vss    0.9u   0.13u  1
-M0qp   pmos  d0q    b0     vdd    1.8u   0.13u  1
-R0qd   rppd  d0q    g0q           1.5u   57.3u
-R0qu   rppd  g0q    vdd           1.5u   46.9u
-C0q    cmim  g0q    vss           1.15u  1.15u
-M0in   nmos  d0i    w0f    vss    0.9u   0.13u  1
-M0ip   pmos  d0i    w0f    vdd    1.35u  0.13u  1
-R0id   rppd  d0i    g0i           1.5u   57.3u
-R0iu   rppd  g0i    vdd           1.5u   46.9u
-C0i    cmim  g0i    vss           1.15u  1.15u
-Rf1    rppd  w1     w1f           2u     12.6u
-Cf1    cmim  w1f    vss           2u     2.4u
-Mb1n   nmos  b1     w1f    vss    1.2u   0.13u  2
-Mb1p   pmos  b1     w1f    vdd    1.8u   0.13u  2
-M1qn   nmos  d1q    b1     vss    1.2u   0.13u  2
-M1qp   pmos  d1q    b1     vdd    2.4u   0.13u  2
-R1qd   rppd  d1q    g1q           2u     63.7u
-R1qu   rppd  g1q    vdd           2u     52.1u
-C1q    cmim  g1q    vss           2u     3u
-M1in   nmos  d1i    w1f    vss    1.2u   0.13u  2
-M1ip   pmos  d1i    w1f    vdd    1.8u   0.13u  2
-R1id   rppd  d1i    g1i           2u     63.7u
-R1iu   rppd  g1i    vdd           2u     52.1u
-C1i    cmim  g1i    vss           2u     3u
-Rf2    rppd  w2     w2f           2u     12.6u
-Cf2    cmim  w2f    vss           2u     8u
-Mb2n   nmos  b2     w2f    vss    1.92u  0.13u  4
-Mb2p   pmos  b2     w2f    vdd    2.88u  0.13u  4
-M2qn   nmos  d2q    b2     vss    1.92u  0.13u  4
-M2qp   pmos  d2q    b2     vdd    3.84u  0.13u  4
-R2qd   rppd  d2q    g2q           3.2u   63.7u
-R2qu   rppd  g2q    vdd           3.2u   52.1u
-C2q    cmim  g2q    vss           2u     7.4u
-M2in   nmos  d2i    w2f    vss    1.92u  0.13u  4
-M2ip   pmos  d2i    w2f    vdd    2.88u  0.13u  4
-R2id   rppd  d2i    g2i           3.2u   63.7u
-R2iu   rppd  g2i    vdd           3.2u   52.1u
-C2i    cmim  g2i    vss           2u     7.4u
-Rf3    rppd  w3     w3f           4u     12.6u
-Cf3    cmim  w3f    vss           2u     16u
-Mb3n   nmos  b3     w3f    vss    2.8u   0.13u  8
-Mb3p   pmos  b3     w3f    vdd    4.16u  0.13u  8
-M3qn   nmos  d3q    b3     vss    2.8u   0.13u  8
-M3qp   pmos  d3q    b3     vdd    5.52u  0.13u  8
-R3qd   rppd  d3q    g3q           4.6u   63.7u
-R3qu   rppd  g3q    vdd           4.6u   52.1u
-C3q    cmim  g3q    vss           2u     17.5u
-M3in   nmos  d3i    w3f    vss    2.8u   0.13u  8
-M3ip   pmos  d3i    w3f    vdd    4.16u  0.13u  8
-R3id   rppd  d3i    g3i           4.6u   63.7u
-R3iu   rppd  g3i    vdd           4.6u   52.1u
-C3i    cmim  g3i    vss           2u     17.5u
-Rf4    rppd  w4     w4f           8u     12.6u
-Cf4    cmim  w4f    vss           2u     32u
-Mb4n   nmos  b4     w4f    vss    4.8u   0.13u  16
-Mb4p   pmos  b4     w4f    vdd    7.2u   0.13u  16
-M4qn   nmos  d4q    b4     vss    4.8u   0.13u  16
-M4qp   pmos  d4q    b4     vdd    9.6u   0.13u  16
-R4qd   rppd  d4q    g4q           8u     63.7u
-R4qu   rppd  g4q    vdd           8u     52.1u
-C4q    cmim  g4q    vss           2u     37u
-M4in   nmos  d4i    w4f    vss    4.8u   0.13u  16
-M4ip   pmos  d4i    w4f    vdd    7.2u   0.13u  16
-R4id   rppd  d4i    g4i           8u     63.7u
-R4iu   rppd  g4i    vdd           8u     52.1u
-C4i    cmim  g4i    vss           2u     37u
-Rfs1   rppd  s1     s1f           8u     12.6u
-Cfs1   cmim  s1f    vss           4.5u   4.5u
-Mbs1n  nmos  bs1    s1f    vss    9.6u   0.13u  16
-Mbs1p  pmos  bs1    s1f    vdd    14.4u  0.13u  16
-Mqnn   nmos  dqn    bs1    vss    4.8u   0.13u  16
-Mqnp   pmos  dqn    bs1    vdd    9.6u   0.13u  16
-Rqnd   rppd  dqn    gqn           8u     64.2u
-Rqnu   rppd  gqn    vdd           8u     52.5u
-Cqn    cmim  gqn    vss           11u    11u
-Mqpn   nmos  dqp    s1f    vss    4.8u   0.13u  16
-Mqpp   pmos  dqp    s1f    vdd    7.2u   0.13u  16
-Rqpd   rppd  dqp    gqp           8u     64.2u
-Rqpu   rppd  gqp    vdd           8u     52.5u
-Cqp    cmim  gqp    vss           11u    11u
-Rx0    rppd  s0     s0x           1u     12.6u
-Cx0    cmim  s0x    vss           1.15u  1.15u
-Rx1    rppd  s1     s1x           1u     12.6u
-Cx1    cmim  s1x    vss           1.15u  1.15u
-My0n   nmos  xb0    s0x    vss    1.2u   0.13u  1
-My0p   pmos  xb0    s0x    vdd    2.4u   0.13u  2
-My1n   nmos  xb1    s1x    vss    1.2u   0.13u  1
-My1p   pmos  xb1    s1x    vdd    2.4u   0.13u  2
-Mx1    nmos  xo     s1x    xa     1.2u   0.13u  1
-Mx2    nmos  xa     s0x    vss    1.2u   0.13u  1
-Mx3    nmos  xo     xb1    xb     1.2u   0.13u  1
-Mx4    nmos  xb     xb0    vss    1.2u   0.13u  1
-Mx5    pmos  xc     s1x    vdd    2.4u   0.13u  2
-Mx6    pmos  xc     s0x    vdd    2.4u   0.13u  2
-Mx7    pmos  xo     xb1    xc     2.4u   0.13u  2
-Mx8    pmos  xo     xb0    xc     2.4u   0.13u  2
-Rx     rppd  xo     x             1.5u   20u
-Cx     cmim  x      vss           1.5u   1.5u
-Mxan   nmos  xs1    x      vss    1.2u   0.13u  1
-Mxap   pmos  xs1    x      vdd    2.4u   0.13u  2
-Mxbn   nmos  xs2    xs1    vss    2.4u   0.13u  4
-Mxbp   pmos  xs2    xs1    vdd    4.8u   0.13u  4
-Mxcn   nmos  xi     xs2    vss    2.4u   0.13u  4
-Mxcp   pmos  xi     xs2    vdd    4.8u   0.13u  4
-Minn   nmos  din    xi     vss    4.8u   0.13u  16
-Minp   pmos  din    xi     vdd    9.6u   0.13u  16
-Rind   rppd  din    gin           8u     64.2u
-Rinu   rppd  gin    vdd           8u     52.5u
-Cin    cmim  gin    vss           2.5u   2.5u
-Mipn   nmos  dip    xs2    vss    4.8u   0.13u  16
-Mipp   pmos  dip    xs2    vdd    9.6u   0.13u  16
-Ripd   rppd  dip    gip           8u     64.2u
-Ripu   rppd  gip    vdd           8u     52.5u
-Cip    cmim  gip    vss           2.5u   2.5u
-Mz1    nmos  fs     s1f    za     3.6u   0.13u  2
-Mz2    nmos  za     x      vss    3.6u   0.13u  2
-Mz3    nmos  fs     bs1    zb     3.6u   0.13u  2
-Mz4    nmos  zb     xs1    vss    3.6u   0.13u  2
-Mz5    pmos  zc     s1f    vdd    7.2u   0.13u  4
-Mz6    pmos  zc     x      vdd    7.2u   0.13u  4
-Mz7    pmos  fs     bs1    zc     7.2u   0.13u  4
-Mz8    pmos  fs     xs1    zc     7.2u   0.13u  4
-Mbfn   nmos  bf     fs     vss    1.5u   0.13u  1
-Mbfp   pmos  bf     fs     vdd    2.25u  0.13u  1
-Mfqn   nmos  dfq    bf     vss    1.5u   0.13u  1
-Mfqp   pmos  dfq    bf     vdd    3u     0.13u  2
-Rfqd   rppd  dfq    gfq           2.5u   38.7u
-Rfqu   rppd  gfq    vdd           2.5u   77.4u
-Cfq    cmim  gfq    vss           1.15u  1.15u
-Mfin   nmos  dfi    fs     vss    1.5u   0.13u  1
-Mfip   pmos  dfi    fs     vdd    2.25u  0.13u  1
-Rfid   rppd  dfi    gfi           2.5u   38.7u
-Rfiu   rppd  gfi    vdd           2.5u   77.4u
-Cfi    cmim  gfi    vss           1.15u  1.15u
-Qa1    npn   ln     sump   ta     1
-Qa2    npn   lp     sumn   ta     1
-Rap    rppd  vcc    lp            1u     1.65u
-Ran    rppd  vcc    ln            1u     1.65u
-Qta    npn   ta     vcs    eta    1
-Rta    rppd  eta    vss           1u     3.9u
-Qr1    npn   yn     lp     tr     2
-Qr2    npn   yp     ln     tr     2
-Ryp    rppd  vcc    yp            4u     2u
-Ryn    rppd  vcc    yn            4u     2u
-Qtr    npn   tr     vcs    etr    4
-Rtr    rppd  etr    vss           4u     5u
-Qfp    npn   vcc    yp     outp   2
-Qfn    npn   vcc    yn     outn   2
-Qtp    npn   outp   vcs    etp    2
-Rtp    rppd  etp    vss           2u     5.3u
-Qtn    npn   outn   vcs    etn    2
-Rtn    rppd  etn    vss           2u     5.3u
-Mn     nmos  ibias  ibias  vss    2u     1u     1
-Qd     npn   vcc    vcc    vd     1
-Rd     rppd  vd     vcs           1u     4.5u
-Qc     npn   vcs    vcs    vcd    1
-Mc     nmos  vcd    vcd    vss    6u     1u     3
-Cc     cmim  vcs    vss           8u     8u
-Rl     rppd  vcs    vss           1u     115u
-"""
+def read_netlist(text):
+    """Ports and devices of .subckt pi. Devices map a name (without its X) to
+    (kind, nets, sizes): nets are drain gate source, collector base emitter or
+    the two ends, and sizes are nm and counts."""
+    ports, devices, inside = None, {}, False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            if fields[1:2] == ["pi"]:
+                ports, inside = fields[2:], True
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        if line.startswith("+") or not line.startswith("X"):
+            raise NetlistError(f"line {number}: not a device of the kit: {raw.strip()}")
+        models = [field for field in fields if field in MODELS]
+        if len(models) != 1:
+            raise NetlistError(f"line {number}: no model of the kit: {raw.strip()}")
+        kind = MODELS[models[0]]
+        at = fields.index(models[0])
+        nodes = fields[1:at]
+        if len(nodes) != TERMINALS[kind]:
+            raise NetlistError(f"line {number}: {len(nodes)} terminals for a {models[0]}")
+        values = {}
+        for field in fields[at + 1:]:
+            key, equals, value = field.partition("=")
+            if not equals or not value:
+                raise NetlistError(f"line {number}: garbled parameter {field}")
+            values[key] = value
+        if set(values) != PARAMETERS[kind]:
+            raise NetlistError(f"line {number}: parameters {sorted(values)} for a {models[0]}")
+        name = fields[0][1:]
+        if name in devices:
+            raise NetlistError(f"line {number}: {name} given twice")
+        try:
+            if kind == "npn":
+                devices[name] = (kind, nodes[:3], (int(values["Nx"]),))
+            elif kind in ("nmos", "pmos"):
+                if nodes[3] != ("vss" if kind == "nmos" else "vdd"):
+                    raise NetlistError(f"line {number}: the layout ties every body to its rail")
+                devices[name] = (kind, nodes[:3], (um(values["w"]), um(values["l"]), int(values["ng"])))
+            else:
+                devices[name] = (kind, nodes[:2], (um(values["w"]), um(values["l"])))
+        except ValueError as error:
+            if isinstance(error, NetlistError):
+                raise
+            raise NetlistError(f"line {number}: garbled size in {raw.strip()}") from error
+    if ports is None:
+        raise NetlistError("no .subckt pi")
+    if inside:
+        raise NetlistError(".subckt pi has no .ends")
+    return ports, devices
+
 
 # ----------------------------------------------------------------------------
-# Floor plan
+# Unit array
 # ----------------------------------------------------------------------------
-# Rows from the bottom up. Every row brings its pins up into one channel of
-# horizontal Metal3 tracks above it, and a net that reaches several channels
-# rises in its own Metal2 column on the left. An npn entry stands for all of
-# its cells and "tap" is a substrate tie. Long resistors are drawn in series
-# segments, "R/4" in four, and "C/6" draws a capacitor 6 um high. Devices
-# after "|" are drawn mirrored, which makes the core row a mirror image about
-# the summing capacitor, so every p net has an n twin of the same shape. A
-# "-" mirrors one device, so that a divider's gate end faces its switch.
-ROWS = [
-    # outputs, restoring stages and input pairs, mirrored about the summing capacitor
-    ["tap", "Rtp", "Qtp", "Qfp", "Ryp", "Qr2", "Ran", "Qa1", "Rsp", "Qcip", "Qip1", "Qip2", "Qcin", "Qin1", "Qin2",
-     "Cs/6", "|",
-     "Qqn1", "Qqn2", "Qcqn", "Qqp1", "Qqp2", "Qcqp", "Rsn", "Qa2", "Rap", "Qr1", "Ryn", "Qfn", "Qtn", "Rtn", "tap"],
-    # tails, the cascode base line, the held units and weight bit 3
-    ["tap", "Qta", "Rta", "Qtr", "Rtr", "tap", "Qd", "Rd", "Qc", "Mc", "Cc", "Rl", "Mn",
-     "Mkip", "Mkin", "Mkqp", "Mkqn",
-     "Rf3", "Cf3", "M3in", "M3ip", "Mb3n", "Mb3p", "M3qn", "M3qp", "R3qd", "C3q", "M3q",
-     "R3qu", "M3", "-R3iu", "M3i", "C3i", "-R3id"],
-    # I sign drivers and switches, and weight bit 2
-    ["Minn", "Minp", "Rind", "Cin", "Msin", "Mdip", "Rinu", "-Ripu", "Msip", "Mdin", "Cip", "-Ripd",
-     "Rf2", "Cf2", "M2in", "M2ip", "Mb2n", "Mb2p", "M2qn", "M2qp", "R2qd", "C2q", "M2q",
-     "R2qu", "M2", "-R2iu", "M2i", "C2i", "-R2id"],
-    # s1 xor s0, its filter, the buffers of the I sign and the fixed unit, all
-    # low, since their nodes are slow and lightly loaded
-    ["Rx0/3", "Cx0", "My0n", "My0p", "Rx1/3", "Cx1", "My1n", "My1p", "Mx1", "Mx2", "Mx3", "Mx4", "Mx5", "Mx6", "Mx7",
-     "Mx8", "Rx/4", "Cx", "Mxan", "Mxap", "Mz2", "Mz6", "Mz4", "Mz8", "Mxbn", "Mxbp", "Mxcn", "Mxcp", "Mipn", "Mipp",
-     "Mz1", "Mz3", "Mz5", "Mz7", "Mfin", "Mfip", "Mbfn", "Mbfp", "Mfqn", "Mfqp",
-     "Rfqd/8", "Cfq", "Mfq", "Rfqu/16", "Mf", "-Rfiu/16", "Mfi", "Cfi", "-Rfid/8"],
-    # Q sign and its switches
-    ["Rfs1", "Cfs1", "Mbs1n", "Mbs1p", "Mqnn", "Mqnp", "Mqpn", "Mqpp", "Rqnd", "Cqn", "Msqn", "Mdqp", "Rqnu",
-     "-Rqpu", "Msqp", "Mdqn", "Cqp", "-Rqpd"],
-    # weight bits 0 and 1, in short segments, since their gate capacitors are
-    # the smallest and every micrometre of lead adds to them
-    ["Rf0/3", "Cf0", "M0in", "M0ip", "Mb0n", "Mb0p", "M0qn", "M0qp", "R0qd/12", "C0q", "M0q",
-     "R0qu/10", "M0", "-R0iu/10", "M0i", "C0i", "-R0id/12",
-     "Rf1/3", "Cf1", "M1in", "M1ip", "Mb1n", "Mb1p", "M1qn", "M1qp", "R1qd/13", "C1q", "M1q",
-     "R1qu/11", "M1", "-R1iu/11", "M1i", "C1i", "-R1id/13"],
-    # weight bit 4
-    ["Rf4", "Cf4", "M4in", "M4ip", "Mb4n", "Mb4p", "M4qn", "M4qp", "R4qd", "C4q", "M4q",
-     "R4qu", "M4", "-R4iu", "M4i", "C4i", "-R4id"],
+# Two rows of unit sources, mirrored about the bus channel between them. A
+# slot (row, column) holds a source, and a switched unit its I and Q switch
+# beside the bus channel. Slots pair up point-symmetrically about the centre,
+# (0, c) with (1, C - 1 - c), so a weight of whole pairs has its centroid at
+# the centre. Bit 0 and the fixed unit share the centre column, the held
+# units sit in the upper row beside it, facing the sign switches, with the
+# bias diode and three dummies as their partners, and a dummy closes each end
+# of each row.
+ARRAY_PITCH = 4600       # column
+HELD = ("Mkip", "Mkin", "Mkqp", "Mkqn")
+
+
+def array_groups(devices):
+    """The array's sources by role: bit units, fixed, held, diode, dummies."""
+    groups = defaultdict(list)
+    switches = {}
+    for name, (kind, nets, sizes) in devices.items():
+        if kind == "nmos" and nets[0] in ("ibus", "qbus") and sizes == (1500, 130, 1):
+            switches.setdefault(nets[2], {})[nets[0]] = (name, nets[1])
+    for name, (kind, nets, sizes) in sorted(devices.items()):
+        if kind != "nmos" or sizes != (2000, 1000, 1) or nets[2] != "vss":
+            continue
+        drain, gate, _ = nets
+        if drain in switches:
+            gates = {gate for _, gate in switches[drain].values()}
+            if set(switches[drain]) != {"ibus", "qbus"} or gate != "ibias":
+                raise SystemExit(f"layout/pi.py: unit {name} lacks an I or Q switch")
+            match = re.fullmatch(r"g([0-9f])i", switches[drain]["ibus"][1])
+            if not match or switches[drain]["qbus"][1] != f"g{match[1]}q":
+                raise SystemExit(f"layout/pi.py: unit {name} has switch gates {sorted(gates)}")
+            groups["fixed" if match[1] == "f" else f"bit{match[1]}"].append(name)
+        elif drain in ("cip", "cin", "cqp", "cqn") and gate == "ibias":
+            groups["held"].append(name)
+        elif drain == gate == "ibias":
+            groups["diode"].append(name)
+        elif drain == gate == "vss":
+            groups["dummy"].append(name)
+    return groups, switches
+
+
+def array_slots(groups):
+    """(row, column) of every source of the array; columns -1 and C are the ends."""
+    pairs_of = {}
+    for bit in range(1, 5):
+        units = groups.get(f"bit{bit}", [])
+        if len(units) % 2:
+            raise SystemExit(f"layout/pi.py: weight bit {bit} has an odd number of units ({len(units)})")
+        pairs_of[bit] = [units[index:index + 2] for index in range(0, len(units), 2)]
+    count = sum(len(pairs) for pairs in pairs_of.values())
+    if count % 2 == 0:
+        raise SystemExit(f"layout/pi.py: {count} unit pairs leave no centre column")
+    columns = count + 6
+    centre = (columns - 1) // 2
+    need = {"bit0": 1, "fixed": 1, "held": 4, "diode": 1, "dummy": 9}
+    for group, number in need.items():
+        if len(groups.get(group, [])) != number:
+            raise SystemExit(f"layout/pi.py: the array needs {number} {group} source(s), the schematic has "
+                             f"{len(groups.get(group, []))}")
+    dummies = list(groups["dummy"])
+    slots = {(0, centre): groups["bit0"][0], (1, centre): groups["fixed"][0]}
+    order = sorted(groups["held"], key=lambda name: HELD.index(name) if name in HELD else 9)
+    for offset, name in zip((-2, -1, 1, 2), order):
+        slots[(1, centre + offset)] = name
+    slots[(0, centre + 1)] = groups["diode"][0]
+    for offset in (-2, -1, 2):
+        slots[(0, centre + offset)] = dummies.pop()
+
+    # the remaining pairs from the centre out, the outermost one spare
+    sides = [column for column in range(columns) if abs(column - centre) > 2]
+    sides.sort(key=lambda column: (abs(column - centre), column))
+    spare = sides.pop()
+    slots[(0, spare)], slots[(1, columns - 1 - spare)] = dummies.pop(), dummies.pop()
+    placed = defaultdict(int)
+    for index, column in enumerate(sides):
+        bit = max(pairs_of, key=lambda bit: (len(pairs_of[bit]) * (index + 1) / len(sides) - placed[bit], -bit))
+        first, second = pairs_of[bit][placed[bit]]
+        placed[bit] += 1
+        slots[(0, column)], slots[(1, columns - 1 - column)] = first, second
+    for row in (0, 1):
+        slots[(row, -1)], slots[(row, columns)] = dummies.pop(), dummies.pop()
+    return slots, columns
+
+
+def slot_centre(row, column, columns):
+    """Centre of a slot's source in nm, the array's centre at the origin."""
+    centre = (columns - 1) // 2
+    return (column - centre) * ARRAY_PITCH, (-1 if row == 0 else 1) * SOURCE_ROW
+
+
+# ----------------------------------------------------------------------------
+# Floor plan of the core
+# ----------------------------------------------------------------------------
+# From the top: the summing loads, the pair row with an output stage at each
+# end, the cascodes under their pairs, the sign switches and their dummies,
+# then the array. x = 0 is the axis of the matched halves, and every device
+# of the right half is the mirror image of its twin on the left. Each entry
+# is (device, x of its centre in nm); a leading "-" mirrors the device.
+HBT = 7500               # pitch of the fixed npn13G2 cells
+PAIRS = [("Qip1", -3.5), ("Qip2", -2.5), ("Qin1", -1.5), ("Qin2", -0.5),
+         ("-Qqp2", 0.5), ("-Qqp1", 1.5), ("-Qqn2", 2.5), ("-Qqn1", 3.5)]
+CASCODES = [("Qcip", -3.5), ("Qcin", -1.5), ("-Qcqp", 1.5), ("-Qcqn", 3.5)]
+OUTPUT_STAGE = [("Qa1", -4.5), ("Qr2", -6.5), ("Qfp", -8.5), ("Qtp", -10.5)]
+OUTPUT_TWIN = {"Qa1": "Qa2", "Qr2": "Qr1", "Qfp": "Qfn", "Qtp": "Qtn"}
+SIGNS = [("Msip", -27000), ("Mdip", -19500), ("Mdin", -12000), ("Msin", -6500)]
+SIGN_TWIN = {"Msip": "Msqn", "Mdip": "Mdqn", "Mdin": "Mdqp", "Msin": "Msqp"}
+HELD_RISERS = {"cip": -22000, "cin": -9010, "cqp": 9010, "cqn": 22000}
+LOADS = [("Rsp", -25000), ("Csa", -18500), ("Ran", -38000), ("Ryp", -50000)]
+LOAD_TWIN = {"Rsp": "Rsn", "Csa": "Csb", "Ran": "Rap", "Ryp": "Ryn"}
+TAILS = [("Rtp", -91000)]
+TAIL_TWIN = {"Rtp": "Rtn"}
+# tails and bias at the right end of the cascode row, which the decode does
+# not reach
+BIAS = ["Qtr", "Rtr", "Qta", "Rta", "Qd", "Rd", "Qc", "Mc", "Cc", "Rl"]
+
+# ----------------------------------------------------------------------------
+# Floor plan of the decode
+# ----------------------------------------------------------------------------
+# Rows from the array up, each a row of devices and a channel of tracks above
+# it, in the order written. A leading "-" mirrors a divider so that its gate
+# end faces its capacitor. Every net of a row has its level in the row's
+# channel, full-swing nets low and the gate lines, which leave the row for the
+# array, above them, with the supplies on top.
+DECODE = [
+    (["Rf0", "Cf0", "M0in", "M0ip", "Mb0n", "Mb0p", "M0qn", "M0qp", "R0qd", "C0q", "R0qu",
+      "R0id", "C0i", "R0iu", "Rf1", "Cf1", "M1in", "M1ip", "Mb1n", "Mb1p", "M1qn", "M1qp",
+      "R1qd", "C1q", "R1qu", "R1id", "C1i", "R1iu"],
+     ["w0f", "b0", "d0q", "d0i", "w0", "w1f", "b1", "d1q", "d1i", "w1", "vss", "g0q", "g0i", "g1q", "g1i", "vdd"]),
+    (["Rf2", "Cf2", "M2in", "M2ip", "Mb2n", "Mb2p", "M2qn", "M2qp", "R2qd", "C2q", "R2qu", "R2id", "C2i", "R2iu"],
+     ["w2f", "b2", "d2q", "d2i", "w2", "vss", "g2q", "g2i", "vdd"]),
+    (["Rf3", "Cf3", "M3in", "M3ip", "Mb3n", "Mb3p", "M3qn", "M3qp", "R3qd", "C3q", "R3qu", "R3id", "C3i", "R3iu"],
+     ["w3f", "b3", "d3q", "d3i", "w3", "vss", "g3q", "g3i", "vdd"]),
+    (["Rf4", "Cf4", "M4in", "M4ip", "Mb4n", "Mb4p", "M4qn", "M4qp", "R4qd", "C4q", "R4qu", "R4id", "C4i", "R4iu"],
+     ["w4f", "b4", "d4q", "d4i", "w4", "vss", "g4q", "g4i", "vdd"]),
+    (["Mz1", "Mz2", "Mz3", "Mz4", "Mz5", "Mz6", "Mz7", "Mz8", "Mbfn", "Mbfp", "Mfqn", "Mfqp", "Mfin", "Mfip",
+      "Rfqd", "Cfq", "Rfqu", "Rfid", "Cfi", "Rfiu"],
+     ["za", "zb", "zc", "fs", "bf", "dfq", "dfi", "s1f", "bs1", "x", "xs1", "vss", "gfq", "gfi", "vdd"]),
+    (["Rfs1", "Cfs1", "Mbs1n", "Mbs1p", "Mqnn", "Mqnp", "Mqpn", "Mqpp", "Rqnd", "Cqn", "Rqnu", "Rqpd", "Cqp", "Rqpu"],
+     ["s1f", "bs1", "dqn", "dqp", "s1", "vss", "gqn", "gqp", "vdd"]),
+    (["Rx0", "Cx0", "Rx1", "Cx1", "My0n", "My0p", "My1n", "My1p", "Mx1", "Mx2", "Mx3", "Mx4", "Mx5", "Mx6",
+      "Mx7", "Mx8", "Rx", "Cx", "Mxan", "Mxap", "Mxbn", "Mxbp", "Mxcn", "Mxcp", "Minn", "Minp", "Mipn", "Mipp",
+      "Rind", "Cin", "Rinu", "Ripd", "Cip", "Ripu"],
+     ["s0x", "s1x", "xb0", "xb1", "xa", "xb", "xc", "xo", "xs2", "xi", "din", "dip", "s0", "s1", "x", "xs1",
+      "vss", "gin", "gip", "vdd"]),
 ]
-
-# Matched pairs get neighbouring tracks
-PAIRS = [("sump", "sumn"), ("lp", "ln"), ("yp", "yn"), ("outp", "outn"), ("ip", "in"), ("qp", "qn"),
-         ("tip", "tin"), ("tqp", "tqn"), ("cip", "cin"), ("cqp", "cqn")]
-SUPPLIES = {"vss": 1000, "vcc": 1000, "vdd": 600}
-PORTS = "ip in qp qn outp outn s0 s1 w0 w1 w2 w3 w4 ibias vcc vdd vss"
+# nets shared by two decode rows rise at the decode's left edge
+DECODE_RISERS = ["s1", "s1f", "bs1", "x", "xs1"]
+GATE_LINES = ["g4i", "g3i", "g2i", "g1i", "g0i", "gfi", "gfq", "g0q", "g1q", "g2q", "g3q", "g4q"]
+SIGN_GATES = ["gip", "gin", "gqp", "gqn"]
+PORTS_ON = {"w0": "w0", "w1": "w1", "w2": "w2", "w3": "w3", "w4": "w4", "s0": "s0", "s1": "s1"}
 
 # ----------------------------------------------------------------------------
 # Layers and rules (nm)
@@ -300,28 +253,23 @@ LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NW
 LABEL = (30, 25)         # Metal3 text
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
+SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210, "Metal5": 210}
 
 VIA = 190                # Via1 to Via4
 PAD = 290                # metal around a via, endcaps included
 WIRE = 200               # Metal2 to Metal4
-TRACK_GAP = 600          # edge to edge between channel tracks
+LEVEL = 800              # track pitch in a channel
+MARGIN = 700             # device edge to the nearest track edge
 DEVICE_GAP = 800
-ROW_GAP = 800
-COLUMN_GAP = 1000
 TAP = 1000
 TALLEST = 13500          # resistor segments and capacitors
 TOP_METAL_SPACE = 1640
+SOURCE_ROW = 14580       # array centre to the drain pins of a source row
 
 # A pMOS finger taller than this gives an NWell over 3 um in both directions,
 # from which the kit's deck generates buried n-layer that breaks NBL.a beside
 # the well tie
 PMOS_FINGER = 2300
-
-VIA_STEP = 410           # via pitch in an array
-
-
-def um(text):
-    return round(float(text.rstrip("u")) * 1000)
 
 
 # ----------------------------------------------------------------------------
@@ -332,22 +280,22 @@ class Block:
 
     def __init__(self, name):
         self.name = name
-        self.shapes = []        # (layer, box)
+        self.shapes = []        # (layer, box, net)
         self.instances = []     # (cell index, trans)
-        self.pins = []          # (net, x, y, pin layer, stub layer)
-        self.box = db.Box()
-        self.mirrored = False
+        self.pins = []          # (net, role, x, y, layer)
+        self.box = None
 
-    def add(self, layer, box):
-        self.shapes.append((layer, box))
-        self.box += box
+    def add(self, layer, box, net=None):
+        self.shapes.append((layer, box, net))
+        self.box = box if self.box is None else self.box + box
 
     def place(self, cell, trans, layout):
         self.instances.append((cell, trans))
-        self.box += layout.cell(cell).bbox().transformed(trans)
+        box = layout.cell(cell).bbox().transformed(trans)
+        self.box = box if self.box is None else self.box + box
 
-    def pin(self, net, x, y, layer, stub):
-        self.pins.append((net, x, y, layer, stub))
+    def pin(self, net, role, x, y, layer):
+        self.pins.append((net, role, x, y, layer))
 
 
 def square(x, y, size):
@@ -355,28 +303,17 @@ def square(x, y, size):
     return db.Box(x - half, y - half, x + half, y + half)
 
 
-def via_stack(block, x, y, bottom, top):
+def via_stack(block, x, y, bottom, top, net):
     """Vias from one metal up to another at a point, with pads on each metal."""
     low, high = METALS.index(bottom), METALS.index(top)
     for level in range(low, high + 1):
         if low < level < high:
             # a pad that meets no wire must still hold the minimum area
-            block.add(METALS[level], db.Box(x - 250, y - PAD // 2, x + 250, y + PAD // 2))
+            block.add(METALS[level], db.Box(x - 250, y - PAD // 2, x + 250, y + PAD // 2), net)
         else:
-            block.add(METALS[level], square(x, y, PAD))
+            block.add(METALS[level], square(x, y, PAD), net)
     for level in range(low, high):
         block.add(VIAS[level], square(x, y, VIA))
-
-
-def via_array(shapes, box, via):
-    """Fills the overlap of two wires with vias, one at least."""
-    columns = max(1, (box.width() - 2 * 50 - VIA) // VIA_STEP + 1)
-    rows = max(1, (box.height() - 2 * 50 - VIA) // VIA_STEP + 1)
-    x0 = (box.center().x - (columns - 1) * VIA_STEP // 2) // 5 * 5
-    y0 = (box.center().y - (rows - 1) * VIA_STEP // 2) // 5 * 5
-    for column in range(columns):
-        for row in range(rows):
-            shapes.append((via, square(x0 + column * VIA_STEP, y0 + row * VIA_STEP, VIA)))
 
 
 # ----------------------------------------------------------------------------
@@ -402,14 +339,15 @@ def tap(layout, kind, net):
     block = Block(kind)
     cell = pcell(layout, kind, {"w": "1u", "l": "1u"})
     block.place(cell.cell_index(), db.Trans(), layout)
-    via_stack(block, TAP // 2, TAP // 2, "Metal1", "Metal2")
-    block.pin(net, TAP // 2, TAP // 2, "Metal2", "Metal2")
+    block.add("Metal1", db.Box(80, 30, 920, 970), net)
+    via_stack(block, TAP // 2, TAP // 2, "Metal1", "Metal2", net)
+    block.pin(net, "tie", TAP // 2, TAP // 2, "Metal2")
     return block
 
 
-def mos(layout, kind, drain, gate, source, width, length, fingers):
-    """One transistor with its tie. Sources join below on Metal1, drains on
-    Metal2 across the fingers, and gates above on a poly bar."""
+def mos(layout, kind, drain, gate, source, width, length, fingers, tie=True):
+    """One transistor, with its tie unless it shares one. Sources join below
+    on Metal1, drains on Metal2 across the fingers, and gates above on a poly bar."""
     block = Block(kind)
     cell = pcell(layout, kind, {"w": f"{width / 1000:g}u", "l": f"{length / 1000:g}u", "ng": fingers})
     block.place(cell.cell_index(), db.Trans(), layout)
@@ -422,22 +360,24 @@ def mos(layout, kind, drain, gate, source, width, length, fingers):
 
     # sources
     bar = db.Box(sources[0].left, -480, sources[-1].right, -200)
-    block.add("Metal1", bar)
+    block.add("Metal1", bar, source)
     for strip in sources:
-        block.add("Metal1", db.Box(strip.left, bar.bottom, strip.right, 0))
+        block.add("Metal1", db.Box(strip.left, bar.bottom, strip.right, strip.top), source)
     source_x = sources[0].center().x
-    via_stack(block, source_x, bar.center().y, "Metal1", "Metal4")
-    block.pin(source, source_x, bar.center().y, "Metal4", "Metal4")
+    via_stack(block, source_x, bar.center().y, "Metal1", "Metal4", source)
+    block.pin(source, "s", source_x, bar.center().y, "Metal4")
 
     # drains
     drain_y = max(140, min(finger // 2, finger - 160)) // 5 * 5
     for strip in drains:
         x = strip.center().x
-        block.add("Metal1", db.Box(x - 145, drain_y - 160, x + 145, drain_y + 160))
+        block.add("Metal1", db.Box(x - 145, drain_y - 160, x + 145, drain_y + 160), drain)
+        block.add("Metal1", strip, drain)
         block.add("Via1", square(x, drain_y, VIA))
-    block.add("Metal2", db.Box(drains[0].center().x - 145, drain_y - 100, drains[-1].center().x + 145, drain_y + 100))
+    block.add("Metal2", db.Box(drains[0].center().x - 145, drain_y - 100, drains[-1].center().x + 145,
+                               drain_y + 100), drain)
     drain_x = drains[-1].center().x
-    block.pin(drain, drain_x, drain_y, "Metal2", "Metal2")
+    block.pin(drain, "d", drain_x, drain_y, "Metal2")
 
     # gates
     gate_x = min(polys[0].center().x, drain_x - 1200)
@@ -447,40 +387,45 @@ def mos(layout, kind, drain, gate, source, width, length, fingers):
     for x in contacts:
         block.add("Cont", db.Box(x - 80, finger + 245, x + 80, finger + 405))
     block.add("Metal1", db.Box(min(gate_x - 145, contacts[0] - 130), finger + 180,
-                               max(contacts[-1] + 130, gate_x + 200), finger + 470))
-    via_stack(block, gate_x, finger + 325, "Metal1", "Metal2")
-    block.pin(gate, gate_x, finger + 325, "Metal2", "Metal2")
+                               max(contacts[-1] + 130, gate_x + 200), finger + 470), gate)
+    via_stack(block, gate_x, finger + 325, "Metal1", "Metal2", gate)
+    block.pin(gate, "g", gate_x, finger + 325, "Metal2")
 
     # tie to the left, in a well of its own drawn around both for a pMOS
-    tie = tap(layout, "ntap1" if kind == "pmos" else "ptap1", "vdd" if kind == "pmos" else "vss")
-    shift = block.box.left - DEVICE_GAP - tie.box.right
-    merge(block, tie, db.Trans(shift, 0))
-    if kind == "pmos":
-        top = max(finger + 310, TAP + 240)
-        block.add("NWell", db.Box(shift - 240, -310, cell.bbox().right, top))
+    if tie:
+        tie = tap(layout, "ntap1" if kind == "pmos" else "ptap1", "vdd" if kind == "pmos" else "vss")
+        shift = block.box.left - DEVICE_GAP - tie.box.right
+        merge(block, tie, db.Trans(shift, 0))
+        if kind == "pmos":
+            top = max(finger + 310, TAP + 240)
+            block.add("NWell", db.Box(shift - 240, -310, cell.bbox().right, top))
     return block
 
 
 def merge(block, other, trans):
-    for layer, box in other.shapes:
-        block.add(layer, box.transformed(trans))
+    for layer, box, net in other.shapes:
+        block.add(layer, box.transformed(trans), net)
     for cell, place in other.instances:
         block.instances.append((cell, trans * place))
     block.box += other.box.transformed(trans)
-    for net, x, y, layer, stub in other.pins:
+    for net, role, x, y, layer in other.pins:
         point = trans * db.Point(x, y)
-        block.pin(net, point.x, point.y, layer, stub)
+        block.pin(net, role, point.x, point.y, layer)
 
 
 def npn(layout, fixed, collector, base, emitter):
-    """The kit's fixed npn13G2 cell, centred on its emitter."""
+    """The kit's fixed npn13G2 cell, centred on its emitter. The emitter
+    leaves 0.7 um right of centre, clear of the base stack in both directions."""
     block = Block("npn13G2")
     block.place(fixed, db.Trans(), layout)
-    via_stack(block, -600, 1130, "Metal1", "Metal2")
-    block.pin(collector, -600, 1130, "Metal2", "Metal2")
-    block.pin(emitter, 500, 0, "Metal2", "Metal2")
-    via_stack(block, 0, -1140, "Metal1", "Metal4")
-    block.pin(base, 0, -1140, "Metal4", "Metal4")
+    block.add("Metal1", db.Box(-925, 1010, 925, 1250), collector)
+    block.add("Metal2", db.Box(-925, -785, 925, 770), emitter)
+    via_stack(block, -600, 1130, "Metal1", "Metal2", collector)
+    block.pin(collector, "c", -600, 1130, "Metal2")
+    block.pin(emitter, "e", 700, 0, "Metal2")
+    block.add("Metal1", db.Box(-975, -1260, 975, -1020), base)
+    via_stack(block, 0, -1140, "Metal1", "Metal4", base)
+    block.pin(base, "b", 0, -1140, "Metal4")
     return block
 
 
@@ -497,15 +442,15 @@ def rppd(layout, first, second, width, length, segments):
         y = top_y if segment % 2 == 0 else bottom_y
         block.add("Metal1", db.Box(segment * pitch + 20, y - 150, (segment + 1) * pitch + width - 20, y + 150))
     middle = width // 2
-    via_stack(block, middle, bottom_y, "Metal1", "Metal4")
-    block.pin(first, middle, bottom_y, "Metal4", "Metal4")
+    via_stack(block, middle, bottom_y, "Metal1", "Metal4", first)
+    block.pin(first, "1", middle, bottom_y, "Metal4")
     last = (segments - 1) * pitch + middle
     if segments % 2:
-        via_stack(block, last, top_y, "Metal1", "Metal2")
-        block.pin(second, last, top_y, "Metal2", "Metal2")
+        via_stack(block, last, top_y, "Metal1", "Metal2", second)
+        block.pin(second, "2", last, top_y, "Metal2")
     else:
-        via_stack(block, last, bottom_y, "Metal1", "Metal4")
-        block.pin(second, last, bottom_y, "Metal4", "Metal4")
+        via_stack(block, last, bottom_y, "Metal1", "Metal4", second)
+        block.pin(second, "2", last, bottom_y, "Metal4")
     return block
 
 
@@ -517,49 +462,20 @@ def cmim(layout, top, bottom, width, length):
     block.place(cell.cell_index(), db.Trans(), layout)
     middle = width // 10 * 5
     island_y = length + 600 + 300 + 310
-    block.add("Metal5", square(middle, island_y, 620))
+    block.add("Metal5", square(middle, island_y, 620), top)
     block.add("TopVia1", square(middle, island_y, 420))
     block.add("Via4", square(middle, island_y, VIA))
-    block.add("Metal4", square(middle, island_y, PAD))
+    block.add("Metal4", square(middle, island_y, PAD), top)
     plate = shapes_of(layout, cell, "TopMetal1")[0]
     block.add("TopMetal1", db.Box(min(plate.left, middle - 820), plate.bottom,
                                   max(plate.right, middle + 820), island_y + 210 + 420))
-    block.pin(top, middle, island_y, "Metal4", "Metal4")
+    block.pin(top, "t", middle, island_y, "Metal4")
     plate_x, plate_y = -300, length + 300
+    block.add("Metal5", db.Box(-600, -600, width + 600, length + 600), bottom)
     block.add("Via4", square(plate_x, plate_y, VIA))
-    block.add("Metal4", square(plate_x, plate_y, PAD))
-    block.pin(bottom, plate_x, plate_y, "Metal4", "Metal4")
+    block.add("Metal4", square(plate_x, plate_y, PAD), bottom)
+    block.pin(bottom, "b", plate_x, plate_y, "Metal4")
     return block
-
-
-# ----------------------------------------------------------------------------
-# Rows
-# ----------------------------------------------------------------------------
-def read_devices():
-    devices = {}
-    for line in DEVICES.strip().splitlines():
-        name, kind, *fields = line.split()
-        if kind == "npn":
-            devices[name] = (kind, fields[:3], [int(fields[3])])
-        elif kind in ("nmos", "pmos"):
-            devices[name] = (kind, fields[:3], [um(fields[3]), um(fields[4]), int(fields[5])])
-        else:
-            devices[name] = (kind, fields[:2], [um(fields[2]), um(fields[3])])
-    return devices
-
-
-def blocks_of(layout, fixed, devices, entry):
-    if entry == "tap":
-        return [tap(layout, "ptap1", "vss")]
-    name, _, segments = entry.partition("/")
-    kind, nets, sizes = devices[name]
-    if kind == "npn":
-        return [npn(layout, fixed, *nets) for _ in range(sizes[0])]
-    if kind in ("nmos", "pmos"):
-        return [mos(layout, kind, *nets, *sizes)]
-    if kind == "rppd":
-        return [rppd(layout, *nets, *sizes, int(segments or -(-sizes[1] // TALLEST)))]
-    return [cmim(layout, *nets, *mim_shape(*sizes, um(segments) if segments else TALLEST))]
 
 
 def mim_shape(width, length, tallest):
@@ -572,37 +488,152 @@ def mim_shape(width, length, tallest):
     return width, height
 
 
-def draw_block(top, block, trans):
-    layout = top.layout()
-    for layer, box in block.shapes:
-        top.shapes(layout.layer(*LAYER[layer])).insert(box.transformed(trans))
-    for cell, place in block.instances:
-        top.insert(db.CellInstArray(cell, trans * place))
-    pins = []
-    for net, x, y, layer, stub in block.pins:
-        point = trans * db.Point(x, y)
-        pins.append((net, point.x, point.y, layer, stub))
-    return pins
-
-
-def add(top, layer, box):
-    top.shapes(top.layout().layer(*LAYER[layer])).insert(box)
-
-
-def crossing(top, box, lower, upper, via):
-    """A via array where two wires cross, with pads for the endcaps."""
-    shapes = []
-    via_array(shapes, box, via)
-    for layer, cut in shapes:
-        add(top, layer, cut)
-    centre = box.center()
-    add(top, lower, square(centre.x, centre.y, PAD))
-    add(top, upper, square(centre.x, centre.y, PAD))
+def device_block(layout, fixed, device, tallest=TALLEST, tie=True, segments=None):
+    kind, nets, sizes = device
+    if kind == "npn":
+        blocks = [npn(layout, fixed, *nets) for _ in range(sizes[0])]
+        return blocks
+    if kind in ("nmos", "pmos"):
+        return [mos(layout, kind, *nets, *sizes, tie=tie)]
+    if kind == "rppd":
+        return [rppd(layout, *nets, *sizes, segments or max(1, -(-sizes[1] // tallest)))]
+    return [cmim(layout, *nets, *mim_shape(*sizes, tallest))]
 
 
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
+class Drawing:
+    """The top cell, its placed devices and its wires, every shape with its net."""
+
+    def __init__(self, layout, top, devices):
+        self.layout, self.top, self.devices = layout, top, devices
+        self.placed = defaultdict(int)
+        self.metal = defaultdict(list)      # (layer, net): boxes
+        self.spans = {}                     # (net, y): [left, right, width]
+        self.pins = {}                      # device: [(net, role, x, y, layer)]
+        self.extent = db.Box()
+        self.cuts = defaultdict(list)       # (via level, net): centres
+
+    def add(self, layer, box, net=None):
+        self.top.shapes(self.layout.layer(*LAYER[layer])).insert(box)
+        if net is not None and layer in SPACE:
+            self.metal[(layer, net)].append(box)
+
+    def put(self, name, block, x, y, mirror=False, flip=False):
+        """A device's block with its origin at (x, y), mirrored in x or y."""
+        code = {(False, False): db.Trans.R0, (True, False): db.Trans.M90, (False, True): db.Trans.M0,
+                (True, True): db.Trans.R180}[(mirror, flip)]
+        trans = db.Trans(code, x, y)
+        for layer, box, net in block.shapes:
+            self.add(layer, box.transformed(trans), net)
+        for cell, place in block.instances:
+            self.top.insert(db.CellInstArray(cell, trans * place))
+        self.extent += block.box.transformed(trans)
+        pins = []
+        for net, role, px, py, layer in block.pins:
+            point = trans * db.Point(px, py)
+            pins.append((net, role, point.x, point.y, layer))
+        self.pins.setdefault(name, []).extend(pins)
+        return pins
+
+    def device(self, name, x, y, mirror=False, flip=False, tallest=TALLEST, tie=True, pitch=HBT, reverse=False,
+               segments=None):
+        """Every block of a schematic device, the cells of an npn side by side.
+        A resistor may be turned end for end or given its number of segments."""
+        if name not in self.devices:
+            raise SystemExit(f"layout/pi.py: the floor plan places {name}, which the schematic lacks")
+        self.placed[name] += 1
+        kind, nets, sizes = self.devices[name]
+        device = (kind, nets[::-1] if reverse else nets, sizes)
+        blocks = device_block(self.layout, self.fixed, device, tallest, tie, segments)
+        pins = []
+        for index, block in enumerate(blocks):
+            step = -pitch if mirror else pitch
+            pins += self.put(name, block, x + index * step, y, mirror, flip)
+        return pins
+
+    def connect(self, pin, y, layer=None):
+        """A straight lead from a pin to the track of its net at y, on the
+        pin's metal or, through a via at the pin, on another."""
+        net, _, px, py, own = pin
+        layer = layer or own
+        if layer != own:
+            # pads stretched along the lead, since the pin's own pad is too
+            # small for the metal's minimum area once the lead leaves it
+            self.via(net, px, py, own, layer, db.Box(px - PAD // 2, py - 260, px + PAD // 2, py + 260))
+        self.add(layer, db.Box(px - WIRE // 2, min(py, y) - WIRE // 2, px + WIRE // 2, max(py, y) + WIRE // 2), net)
+        self.via(net, px, y, layer, "Metal3")
+        self.reach(net, y, px)
+
+    def via(self, net, x, y, lower, upper, pad=None):
+        """Vias between two metals at a point. A via closer than the cut
+        space to another of its net is left out, and their pads are joined."""
+        low, high = METALS.index(lower), METALS.index(upper)
+        if low > high:
+            low, high = high, low
+        for level in range(low, high + 1):
+            self.add(METALS[level], pad or square(x, y, PAD), net)
+        for level in range(low, high):
+            near = [(vx, vy) for vx, vy in self.cuts[(level, net)] if abs(vx - x) < 410 and abs(vy - y) < 410]
+            if near:
+                vx, vy = near[0]
+                bridge = db.Box(min(vx, x) - PAD // 2, min(vy, y) - PAD // 2, max(vx, x) + PAD // 2, max(vy, y) + PAD // 2)
+                self.add(METALS[level], bridge, net)
+                self.add(METALS[level + 1], bridge, net)
+                continue
+            self.cuts[(level, net)].append((x, y))
+            self.add(VIAS[level], square(x, y, VIA))
+
+    def reach(self, net, y, x, width=WIRE):
+        span = self.spans.setdefault((net, y), [x, x, width])
+        span[0], span[1], span[2] = min(span[0], x), max(span[1], x), max(span[2], width)
+
+    def riser(self, net, x, levels, layer="Metal2", width=WIRE):
+        """A vertical wire joining the tracks of a net at the given levels."""
+        self.add(layer, db.Box(x - width // 2, min(levels) - PAD // 2, x + width // 2, max(levels) + PAD // 2), net)
+        for y in levels:
+            self.via(net, x, y, layer, "Metal3")
+            self.reach(net, y, x)
+
+    def tracks(self):
+        for (net, y), (left, right, width) in self.spans.items():
+            if right - left < 1000:
+                right = left + 1000
+            self.add("Metal3", db.Box(left - PAD // 2, y - width // 2, right + PAD // 2, y + width // 2), net)
+
+    def label(self, net):
+        spans = [(y, span) for (name, y), span in self.spans.items() if name == net]
+        if not spans:
+            raise SystemExit(f"layout/pi.py: the port {net} has no track")
+        y, (left, right, _) = min(spans, key=lambda item: (item[1][0], item[0]))
+        self.top.shapes(self.layout.layer(*LABEL)).insert(db.Text(net, db.Trans(left, y)))
+
+    def conflicts(self):
+        """Places where wires of two nets touch or come closer than the metal's space."""
+        found = []
+        for layer, space in SPACE.items():
+            boxes = []
+            for (name, net), shapes in self.metal.items():
+                if name == layer:
+                    boxes += [(box.enlarged(space // 2 - 1, space // 2 - 1), net) for box in shapes]
+            boxes.sort(key=lambda item: item[0].left)
+            active = []
+            for box, net in boxes:
+                active = [(other, name) for other, name in active if other.right >= box.left]
+                for other, name in active:
+                    if name != net and other.overlaps(box):
+                        centre = (other & box).center()
+                        found.append(f"{layer} {net} / {name} at {centre.x / 1000:.2f}, {centre.y / 1000:.2f} um")
+                active.append((box, net))
+        return found
+
+
+def channel(levels, bottom):
+    """y of each level of a channel above a row whose top is at bottom."""
+    return {net: bottom + MARGIN + index * LEVEL for index, net in enumerate(levels)}
+
+
 def build():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -611,130 +642,305 @@ def build():
     kit.read(str(FIXED_CELLS))
     fixed = layout.create_cell("npn13G2")
     fixed.copy_tree(kit.cell("npn13G2"))
-    devices = read_devices()
+    ports, devices = read_netlist(SCHEMATIC.read_text())
+    draw = Drawing(layout, top, devices)
+    draw.fixed = fixed.cell_index()
 
-    placed = [name.lstrip("-").partition("/")[0] for row in ROWS for name in row if name not in ("tap", "|")]
-    missing = sorted(set(devices) - set(placed))
-    twice = sorted({name for name in placed if placed.count(name) > 1})
-    if missing or twice or set(placed) - set(devices):
-        sys.exit(f"layout/pi.py: floor plan and device table disagree: missing {missing}, "
-                 f"placed twice {twice}, unknown {sorted(set(placed) - set(devices))}")
+    array_right, array_left, vss_right = draw_array(draw, devices)
+    core = draw_core(draw, devices, array_left, array_right)
+    draw_decode(draw, devices, core)
+    draw.tracks()
 
-    # rows of devices, and one channel of tracks above each
-    rows = []
-    for row in ROWS:
-        blocks, mirrored = [], False
-        for entry in row:
-            if entry == "|":
-                mirrored = True
-                continue
-            for block in blocks_of(layout, fixed.cell_index(), devices, entry.lstrip("-")):
-                block.mirrored = mirrored != entry.startswith("-")
-                blocks.append(block)
-        rows.append(blocks)
-    shared = spine_nets(rows)
-    columns, spine_right = spine(shared)
-    left = spine_right + 2000
-    bottom = 0
-    tracks = defaultdict(list)      # net: (channel, box)
-    for number, row in enumerate(rows):
-        x = left
-        pins = []
-        for block, after in zip(row, row[1:] + [None]):
-            flip = db.Trans(db.Trans.M90, 0, 0) if block.mirrored else db.Trans()
-            box = block.box.transformed(flip)
-            trans = db.Trans(x - box.left, bottom - box.bottom) * flip
-            pins += draw_block(top, block, trans)
-            x += block.box.width() + DEVICE_GAP
-            if block.name == "cmim" and after and after.name == "cmim":
-                x += TOP_METAL_SPACE
-        row_top = max(block.box.height() for block in row) + bottom
-        bottom = channel(top, number, pins, row_top + 600, columns, tracks) + ROW_GAP
-
-    # risers in the spine
-    for net, (x, width) in columns.items():
-        boxes = [box for _, box in tracks[net]]
-        riser = db.Box(x - width // 2, min(box.bottom for box in boxes), x + width // 2, max(box.top for box in boxes))
-        add(top, "Metal2", riser)
-        for box in boxes:
-            crossing(top, box & riser, "Metal2", "Metal3", "Via2")
-
-    # port labels on the first track of each port
-    for port in PORTS.split():
-        if not tracks[port]:
-            sys.exit(f"layout/pi.py: the port {port} has no track")
-        box = min(tracks[port], key=lambda item: item[0])[1]
-        top.shapes(layout.layer(*LABEL)).insert(
-            db.Text(port, db.Trans(box.right - 150, box.center().y)))
-    return layout, top
+    missing = sorted(set(devices) - set(draw.placed))
+    twice = sorted(name for name, count in draw.placed.items() if count > 1)
+    if missing or twice:
+        raise SystemExit(f"layout/pi.py: floor plan and schematic disagree: not placed {missing}, placed twice {twice}")
+    for port in ports:
+        draw.label(port)
+    return layout, draw
 
 
-def spine_nets(rows):
-    channels = defaultdict(set)
-    for number, row in enumerate(rows):
-        for block in row:
-            for net, *_ in block.pins:
-                channels[net].add(number)
-    return [net for net in channels if len(channels[net]) > 1]
+# ----------------------------------------------------------------------------
+# Array
+# ----------------------------------------------------------------------------
+# Channel B, on the axis, holds the buses and between them the gate lines,
+# each side shielded by vss. The lower half is drawn first and the upper one
+# as its mirror image.
+BUS_CHANNEL = ["vss", "ibus", "vss"] + GATE_LINES + ["vss", "qbus", "vss"]
+SWITCH_Q = 1800          # Q switch right of the I switch
+SOURCE_X = 2000          # source's origin in its column
+SWITCH_X = 1000          # I switch's origin in its column
 
 
-def spine(nets):
-    """One Metal2 column for each net that reaches several channels, supplies first."""
-    columns, x = {}, 1000
-    for net in sorted(nets, key=lambda net: (net not in SUPPLIES, net)):
-        width = 2 * SUPPLIES[net] if net in SUPPLIES else WIRE
-        columns[net] = (x + width // 2, width)
-        x += width + COLUMN_GAP
-    return columns, x
+def draw_array(draw, devices):
+    groups, switches = array_groups(devices)
+    slots, columns = array_slots(groups)
+    centre = (columns - 1) // 2
+    levels = [round((index - (len(BUS_CHANNEL) - 1) / 2) * LEVEL) for index in range(len(BUS_CHANNEL))]
+    bus_y = {net: y for net, y in zip(BUS_CHANNEL, levels) if net != "vss"}
+    shields = [y for net, y in zip(BUS_CHANNEL, levels) if net == "vss"]
 
+    # rows below the axis, in y of the lower half; the upper half negates them
+    switch_dy = min(levels) - WIRE // 2 - 600 - 2000
+    unit_top = switch_dy - 480 - MARGIN
+    local = {"n": unit_top, "vss": unit_top - LEVEL, "ibias": unit_top - 2 * LEVEL}
+    source_dy = local["ibias"] - 100 - 600 - 2500
+    rail = source_dy - 480 - MARGIN - 100
+    held_levels = {"ibus": -rail + LEVEL, "qbus": -rail + LEVEL, "cip": -rail + 2 * LEVEL,
+                   "cqn": -rail + 2 * LEVEL, "cin": -rail + 3 * LEVEL, "cqp": -rail + 3 * LEVEL}
+    left_x = (-1 - centre) * ARRAY_PITCH - 2500
+    right_x = (columns - centre) * ARRAY_PITCH + 5000
 
-def channel(top, number, pins, base, columns, tracks):
-    """Tracks for the nets of one row, and a stub from every pin up to its track."""
-    spans = {}
-    for net, x, *_ in pins:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    for net, (x, width) in columns.items():
-        if net in spans:
-            spans[net] = (min(spans[net][0], x), spans[net][1])
-    partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
-
-    # short local nets take the low tracks and so the short stubs, and the
-    # supplies, which have the most stubs and care least, the top ones
-    order = []
-    for net in sorted(spans, key=lambda net: (net in SUPPLIES, spans[net][1] - spans[net][0], net)):
-        if net in order:
+    for (row, column), name in sorted(slots.items()):
+        sign = 1 if row else -1
+        x = (column - centre) * ARRAY_PITCH - ARRAY_PITCH // 2
+        flip = bool(row)
+        pins = draw.device(name, x + SOURCE_X, -source_dy if row else source_dy, flip=flip)
+        kind, (drain, gate, source), _ = devices[name]
+        for pin in pins:
+            net, role = pin[0], pin[1]
+            if role == "s":
+                draw.connect(pin, sign * -rail)
+            elif role == "tie":
+                draw.connect(pin, sign * -local["vss"])
+            elif role == "g":
+                draw.connect(pin, sign * -(local["vss"] if net == "vss" else local["ibias"]))
+            elif net == "ibias":
+                draw.connect(pin, sign * -local["ibias"])
+            elif net == "vss":
+                draw.connect(pin, sign * -local["vss"])
+            elif net in HELD_RISERS:
+                draw.connect(pin, held_levels[net])
+            else:
+                draw.connect(pin, sign * -local["n"])
+        if drain not in switches:
             continue
-        order.append(net)
-        if partner.get(net) in spans:
-            order.append(partner[net])
+        for index, bus_net in enumerate(("ibus", "qbus")):
+            switch, gate_net = switches[drain][bus_net]
+            # the upper row's leads cross the channel on Metal4, clear of the lower row's
+            y = -switch_dy if row else switch_dy
+            for pin in draw.device(switch, x + SWITCH_X + index * SWITCH_Q, y, flip=flip, tie=False):
+                if pin[1] == "s":
+                    draw.connect(pin, sign * -local["n"])
+                else:
+                    draw.connect(pin, bus_y[pin[0]], "Metal4" if row else "Metal2")
 
-    y, place = base, {}
-    for net in order:
-        width = SUPPLIES.get(net, WIRE)
-        low, high = spans[net]
-        high = max(high, low + 1000)
-        box = db.Box(low - PAD // 2, y, high + PAD // 2, y + width)
-        add(top, "Metal3", box)
-        tracks[net].append((number, box))
-        place[net] = box.center().y
-        y += width + TRACK_GAP
+    # supplies and bias: shields and rails end on vss risers at both edges,
+    # and ibias joins its two tracks at the right edge, away from the decode
+    vss_levels = shields + [rail, -rail, local["vss"], -local["vss"]]
+    draw.riser("vss", left_x - 1600, vss_levels, width=600)
+    draw.riser("vss", right_x + 1600, vss_levels, width=600)
+    draw.riser("ibias", right_x, [local["ibias"], -local["ibias"]])
+    draw.ibus_riser = (left_x - 600, [bus_y["ibus"], held_levels["ibus"]])
+    draw.qbus_riser = (right_x - 1000, [bus_y["qbus"], held_levels["qbus"]])
+    draw.riser("ibus", *draw.ibus_riser)
+    draw.riser("qbus", *draw.qbus_riser)
+    draw.array = {"bus": bus_y, "rail": -rail, "held": held_levels, "bottom": rail - 300,
+                  "centre_column": centre, "columns": columns, "slots": slots}
+    return right_x, left_x - 2200, right_x + 1600
 
-    for net, x, y0, layer, stub in pins:
-        y1 = place[net]
-        add(top, stub, db.Box(x - WIRE // 2, y0, x + WIRE // 2, y1))
-        add(top, stub, square(x, y1, PAD))
-        add(top, "Metal3", square(x, y1, PAD))
-        add(top, "Via2" if stub == "Metal2" else "Via3", square(x, y1, VIA))
-    return y - TRACK_GAP
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+def draw_core(draw, devices, array_left, array_right):
+    held = draw.array["held"]
+    sign_dy = max(held.values()) + WIRE // 2 + MARGIN + 480
+    for name, x in SIGNS:
+        for twin, mirror, position in ((name, False, x), (SIGN_TWIN[name], True, -x)):
+            pins = draw.device(twin, position, sign_dy, mirror=mirror)
+            draw.sign_pins = getattr(draw, "sign_pins", []) + pins
+    sign_top = sign_dy + 4500
+    c_levels = ["gip", "gin", "gqp", "gqn", "vss", "cip", "cin"]
+    c_channel = channel(c_levels, sign_top)
+    c_channel.update({"cqn": c_channel["cip"], "cqp": c_channel["cin"], "eta": c_channel["cip"],
+                      "etr": c_channel["cip"]})
+    for pin in draw.sign_pins:
+        net, role = pin[0], pin[1]
+        if role == "s" and net in ("ibus", "qbus"):
+            draw.connect(pin, held[net])
+        elif role == "tie":
+            draw.connect(pin, c_channel["vss"])
+        else:
+            draw.connect(pin, c_channel[net])
+    for net, x in HELD_RISERS.items():
+        draw.riser(net, x, [held[net], c_channel[net]])
+
+    # cascodes and, at the right end, tails and bias
+    cascode_y = c_channel["cin"] + WIRE // 2 + MARGIN + 3330
+    p_levels = ["vcs", "tip", "eta", "etr", "vd", "vcd", "vcc", "ta", "tr", "etp", "vss", "ip", "in"]
+    p_channel = channel(p_levels, cascode_y + 3780)
+    p_channel.update({"qp": p_channel["ip"], "qn": p_channel["in"], "etn": p_channel["etp"]})
+    for tail in ("tin", "tqp", "tqn"):
+        p_channel[tail] = p_channel["tip"]
+    for name, slot in CASCODES:
+        mirror = name.startswith("-")
+        for pin in draw.device(name.lstrip("-"), round(slot * HBT), cascode_y, mirror=mirror):
+            if pin[1] == "e":
+                draw.connect(pin, c_channel[pin[0]])
+            else:
+                draw.connect(pin, p_channel[pin[0]])
+
+    x = 4.5 * HBT
+    bias_pins = []
+    for name in BIAS:
+        kind = devices[name][0]
+        if kind == "npn":
+            x += HBT // 2 + 500
+            bias_pins += draw.device(name, x, cascode_y)
+            x += (devices[name][2][0] - 1) * HBT + HBT // 2
+        else:
+            block_pins = draw.device(name, x + 2000, cascode_y - 3000, tallest=6000, reverse=name in ("Rta", "Rtr"))
+            bias_pins += block_pins
+            box = draw.extent
+            x = max(p[2] for p in block_pins) + 2500
+    for pin in bias_pins:
+        net = pin[0]
+        if net == "vss":
+            draw.connect(pin, c_channel["vss"])
+        else:
+            draw.connect(pin, p_channel[net])
+    core_right = x
+
+    # pairs, and the output stages at the two ends
+    pair_y = p_channel["in"] + WIRE // 2 + MARGIN + 3330
+    s_levels = ["vss", "sump", "sumn", "vss", "l", "y", "out", "vcc"]
+    s_channel = channel(s_levels, pair_y + 3780)
+    for net, level in (("ln", "l"), ("lp", "l"), ("yp", "y"), ("yn", "y"), ("outp", "out"), ("outn", "out")):
+        s_channel[net] = s_channel[level]
+    for name, slot in PAIRS:
+        mirror = name.startswith("-")
+        for pin in draw.device(name.lstrip("-"), round(slot * HBT), pair_y, mirror=mirror):
+            draw.connect(pin, s_channel[pin[0]] if pin[1] == "c" else p_channel[pin[0]])
+    for name, slot in OUTPUT_STAGE:
+        for twin, mirror, position in ((name, False, round(slot * HBT)), (OUTPUT_TWIN[name], True, -round(slot * HBT))):
+            for pin in draw.device(twin, position, pair_y, mirror=mirror):
+                net, role = pin[0], pin[1]
+                if role == "e" and net in ("ta", "tr", "etp", "etn"):
+                    draw.connect(pin, p_channel[net])
+                elif role == "b" and net == "vcs":
+                    draw.connect(pin, p_channel[net])
+                else:
+                    draw.connect(pin, s_channel[net])
+    for name, x in TAILS:
+        for twin, mirror, position in ((name, False, x), (TAIL_TWIN[name], True, -x)):
+            for pin in draw.device(twin, position, pair_y - 2000, mirror=mirror, segments=2):
+                draw.connect(pin, p_channel["vss"] if pin[0] == "vss" else p_channel[pin[0]])
+
+    # summing loads
+    load_y = s_channel["vcc"] + WIRE // 2 + MARGIN + 300
+    t_channel = {"vcc": load_y + 11500}
+    for name, x in LOADS:
+        for twin, mirror, position in ((name, False, x), (LOAD_TWIN[name], True, -x)):
+            kind = devices[twin][0]
+            for pin in draw.device(twin, position, load_y + (280 if kind == "rppd" else 600),
+                                   mirror=mirror, tallest=8000, reverse=kind == "rppd"):
+                net = pin[0]
+                draw.connect(pin, t_channel["vcc"] if net == "vcc" else s_channel[net])
+
+    # supplies at the ends of the core
+    left_end = -94000
+    right_end = max(core_right, -left_end)
+    vss_levels = [c_channel["vss"], p_channel["vss"], s_channel["vss"]]
+    for x in (left_end, right_end):
+        draw.riser("vss", x, vss_levels + [draw.array["rail"]], width=600)
+        draw.riser("vcc", x + (1200 if x > 0 else -1200), [s_channel["vcc"], t_channel["vcc"]], width=600)
+    draw.riser("vcc", right_end + 1200, [p_channel["vcc"], s_channel["vcc"]], width=600)
+    return {"c": c_channel, "left": left_end - 2000, "bottom": draw.array["bottom"]}
+
+
+# ----------------------------------------------------------------------------
+# Decode
+# ----------------------------------------------------------------------------
+def draw_decode(draw, devices, core):
+    """Rows of the decode left of the core, inside a substrate-tie ring, and
+    the gate lines from their rows to the array and the sign switches."""
+    bundle = {net: core["left"] - 1500 - index * LEVEL for index, net in enumerate(GATE_LINES + SIGN_GATES)}
+    shield_x = min(bundle.values()) - 1500
+    right = shield_x - 2500
+    y = core["bottom"]
+    rows = []
+    riser_x = {}
+    for names, levels in DECODE:
+        blocks = []
+        for entry in names:
+            name = entry.lstrip("-")
+            kind = devices[name][0]
+            tallest = TALLEST
+            blocks.append((name, entry.startswith("-"), device_block(draw.layout, draw.fixed, devices[name], tallest)))
+        rows.append((blocks, levels))
+
+    left_edge = right
+    for blocks, levels in rows:
+        width = sum(block.box.width() + DEVICE_GAP for _, _, parts in blocks for block in parts)
+        x = right - width
+        left_edge = min(left_edge, x)
+        bottom = y + 1000
+        height = max(block.box.height() for _, _, parts in blocks for block in parts)
+        pins = []
+        for name, mirror, parts in blocks:
+            draw.placed[name] += 1
+            if name not in devices:
+                raise SystemExit(f"layout/pi.py: the floor plan places {name}, which the schematic lacks")
+            for block in parts:
+                box = block.box
+                trans_x = x - box.left
+                pins += draw.put(name, block, trans_x, bottom - box.bottom)
+                x += box.width() + DEVICE_GAP
+        tracks = channel(levels, bottom + height)
+        for pin in pins:
+            if pin[0] not in tracks:
+                raise SystemExit(f"layout/pi.py: decode net {pin[0]} has no level in its row")
+            draw.connect(pin, tracks[pin[0]])
+        for net in levels:
+            if net in bundle:
+                draw.riser(net, bundle[net], [tracks[net]])
+            if net in DECODE_RISERS:
+                riser_x.setdefault(net, []).append(tracks[net])
+            if net in ("vss", "vdd"):
+                riser_x.setdefault(net, []).append(tracks[net])
+        draw.decode_tracks = getattr(draw, "decode_tracks", {})
+        for net in levels:
+            draw.decode_tracks.setdefault(net, []).append(tracks[net])
+        y = tracks[levels[-1]] + WIRE // 2 + 300
+
+    # nets shared by rows and the supplies rise at the decode's left edge
+    x = left_edge - 2000
+    for net in DECODE_RISERS + ["vss", "vdd"]:
+        levels = riser_x.get(net, [])
+        if len(levels) > 1 or net in ("vss", "vdd"):
+            draw.riser(net, x, levels, width=600 if net in ("vss", "vdd") else WIRE)
+            x -= 1500
+
+    # gate lines into the array and the sign row, behind the vss shield
+    bus = draw.array["bus"]
+    for net in GATE_LINES:
+        draw.riser(net, bundle[net], draw.decode_tracks[net] + [bus[net]])
+    for net in SIGN_GATES:
+        draw.riser(net, bundle[net], draw.decode_tracks[net] + [core["c"][net]])
+    draw.riser("vss", shield_x, draw.decode_tracks["vss"] + [draw.array["rail"], core["c"]["vss"]], width=600)
 
 
 def main():
-    layout, _ = build()
+    layout, draw = build()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
     print(f"layout/pi.py: wrote {OUTPUT.relative_to(ROOT)}")
+    found = draw.conflicts()
+    for line in found[:40]:
+        print(f"layout/pi.py: too close: {line}")
+    if found:
+        sys.exit(f"layout/pi.py: {len(found)} places where two nets touch or crowd")
 
 
 if __name__ == "__main__":
+    import klayout.db as db
+
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("layout/pi.py: PDK_ROOT is not set")
+    PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    FIXED_CELLS = PDK / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+    for folder in ("python", "python/pycell4klayout-api/source/python"):
+        sys.path.append(str(PDK / "libs.tech/klayout" / folder))
+    import sg13g2_pycell_lib  # noqa: E402,F401
     main()
