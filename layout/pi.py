@@ -191,6 +191,7 @@ def slot_centre(row, column, columns):
 # of the right half is the mirror image of its twin on the left. Each entry
 # is (device, x of its centre in nm); a leading "-" mirrors the device.
 HBT = 7500               # pitch of the fixed npn13G2 cells
+TWIST = 700              # crossing of the summing nodes, either side of the axis
 PAIRS = [("Qip1", -3.5), ("Qip2", -2.5), ("Qin1", -1.5), ("Qin2", -0.5),
          ("-Qqp2", 0.5), ("-Qqp1", 1.5), ("-Qqn2", 2.5), ("-Qqn1", 3.5)]
 CASCODES = [("Qcip", -3.5), ("Qcin", -1.5), ("-Qcqp", 1.5), ("-Qcqn", 3.5)]
@@ -553,7 +554,7 @@ class Drawing:
             pins += self.put(name, block, x + index * step, y, mirror, flip)
         return pins
 
-    def connect(self, pin, y, layer=None):
+    def connect(self, pin, y, layer=None, piece=None):
         """A straight lead from a pin to the track of its net at y, on the
         pin's metal or, through a via at the pin, on another."""
         net, _, px, py, own = pin
@@ -564,7 +565,7 @@ class Drawing:
             self.via(net, px, py, own, layer, db.Box(px - PAD // 2, py - 260, px + PAD // 2, py + 260))
         self.add(layer, db.Box(px - WIRE // 2, min(py, y) - WIRE // 2, px + WIRE // 2, max(py, y) + WIRE // 2), net)
         self.via(net, px, y, layer, "Metal3")
-        self.reach(net, y, px)
+        self.reach(net, y, px, piece=piece)
 
     def via(self, net, x, y, lower, upper, pad=None):
         """Vias between two metals at a point. A via closer than the cut
@@ -585,8 +586,9 @@ class Drawing:
             self.cuts[(level, net)].append((x, y))
             self.add(VIAS[level], square(x, y, VIA))
 
-    def reach(self, net, y, x, width=WIRE):
-        span = self.spans.setdefault((net, y), [x, x, width])
+    def reach(self, net, y, x, width=WIRE, piece=None):
+        """Stretches the track of a net at y, or a separate piece of it, to x."""
+        span = self.spans.setdefault((net, y, piece), [x, x, width])
         span[0], span[1], span[2] = min(span[0], x), max(span[1], x), max(span[2], width)
 
     def riser(self, net, x, levels, layer="Metal2", width=WIRE):
@@ -597,13 +599,13 @@ class Drawing:
             self.reach(net, y, x)
 
     def tracks(self):
-        for (net, y), (left, right, width) in self.spans.items():
+        for (net, y, _), (left, right, width) in self.spans.items():
             if right - left < 1000:
                 right = left + 1000
             self.add("Metal3", db.Box(left - PAD // 2, y - width // 2, right + PAD // 2, y + width // 2), net)
 
     def label(self, net):
-        spans = [(y, span) for (name, y), span in self.spans.items() if name == net]
+        spans = [(y, span) for (name, y, _), span in self.spans.items() if name == net]
         if not spans:
             raise SystemExit(f"layout/pi.py: the port {net} has no track")
         y, (left, right, _) = min(spans, key=lambda item: (item[1][0], item[0]))
@@ -663,31 +665,34 @@ def build():
 # ----------------------------------------------------------------------------
 # Array
 # ----------------------------------------------------------------------------
-# Channel B, on the axis, holds the buses and between them the gate lines,
-# each side shielded by vss. The lower half is drawn first and the upper one
-# as its mirror image.
-BUS_CHANNEL = ["vss", "ibus", "vss"] + GATE_LINES + ["vss", "qbus", "vss"]
+# Channel B, on the axis, holds the gate lines and, on each side of them, a
+# copy of each bus for the switch row on that side, so that no bus lead
+# crosses a gate line. The lower half is drawn first and the upper one as
+# its mirror image.
+BUS_GAP = 1800           # gate lines to the nearer bus
+BUS_PITCH = 2400         # between the two buses of one side
 SWITCH_Q = 1800          # Q switch right of the I switch
 SOURCE_X = 2000          # source's origin in its column
 SWITCH_X = 1000          # I switch's origin in its column
+LOCAL_GAP = 1600         # unit nodes to the ibias line
 
 
 def draw_array(draw, devices):
     groups, switches = array_groups(devices)
     slots, columns = array_slots(groups)
     centre = (columns - 1) // 2
-    levels = [round((index - (len(BUS_CHANNEL) - 1) / 2) * LEVEL) for index in range(len(BUS_CHANNEL))]
-    bus_y = {net: y for net, y in zip(BUS_CHANNEL, levels) if net != "vss"}
-    shields = [y for net, y in zip(BUS_CHANNEL, levels) if net == "vss"]
+    gates = {net: round((index - (len(GATE_LINES) - 1) / 2) * LEVEL) for index, net in enumerate(GATE_LINES)}
+    edge = max(gates.values()) + BUS_GAP
+    buses = {("qbus", 0): -edge, ("ibus", 0): -edge - BUS_PITCH, ("qbus", 1): edge, ("ibus", 1): edge + BUS_PITCH}
 
     # rows below the axis, in y of the lower half; the upper half negates them
-    switch_dy = min(levels) - WIRE // 2 - 600 - 2000
+    switch_dy = -edge - BUS_PITCH - WIRE // 2 - 600 - 2000
     unit_top = switch_dy - 480 - MARGIN
-    local = {"n": unit_top, "vss": unit_top - LEVEL, "ibias": unit_top - 2 * LEVEL}
+    local = {"n": unit_top, "ibias": unit_top - LOCAL_GAP}
     source_dy = local["ibias"] - 100 - 600 - 2500
     rail = source_dy - 480 - MARGIN - 100
-    held_levels = {"ibus": -rail + LEVEL, "qbus": -rail + LEVEL, "cip": -rail + 2 * LEVEL,
-                   "cqn": -rail + 2 * LEVEL, "cin": -rail + 3 * LEVEL, "cqp": -rail + 3 * LEVEL}
+    held_levels = {"cip": -rail + 1200, "cqn": -rail + 1200, "cin": -rail + 2000, "cqp": -rail + 2000,
+                   "ibus": -rail + 3200, "qbus": -rail + 3200}
     left_x = (-1 - centre) * ARRAY_PITCH - 2500
     right_x = (columns - centre) * ARRAY_PITCH + 5000
 
@@ -699,16 +704,17 @@ def draw_array(draw, devices):
         kind, (drain, gate, source), _ = devices[name]
         for pin in pins:
             net, role = pin[0], pin[1]
-            if role == "s":
+
+            # ties and sources drop to the rail; a dummy's gate and drain
+            # meet on a short piece of vss at the unit node level
+            if role in ("s", "tie"):
                 draw.connect(pin, sign * -rail)
-            elif role == "tie":
-                draw.connect(pin, sign * -local["vss"])
-            elif role == "g":
-                draw.connect(pin, sign * -(local["vss"] if net == "vss" else local["ibias"]))
+            elif net == "vss":
+                draw.connect(pin, sign * -local["n"], piece=(row, column))
+                if role == "d":
+                    draw.connect(pin, sign * -rail)
             elif net == "ibias":
                 draw.connect(pin, sign * -local["ibias"])
-            elif net == "vss":
-                draw.connect(pin, sign * -local["vss"])
             elif net in HELD_RISERS:
                 draw.connect(pin, held_levels[net])
             else:
@@ -722,20 +728,20 @@ def draw_array(draw, devices):
             for pin in draw.device(switch, x + SWITCH_X + index * SWITCH_Q, y, flip=flip, tie=False):
                 if pin[1] == "s":
                     draw.connect(pin, sign * -local["n"])
+                elif pin[0] in gates:
+                    draw.connect(pin, gates[pin[0]], "Metal4" if row else "Metal2")
                 else:
-                    draw.connect(pin, bus_y[pin[0]], "Metal4" if row else "Metal2")
+                    draw.connect(pin, buses[(pin[0], row)], "Metal4" if row else "Metal2")
 
-    # supplies and bias: shields and rails end on vss risers at both edges,
-    # and ibias joins its two tracks at the right edge, away from the decode
-    vss_levels = shields + [rail, -rail, local["vss"], -local["vss"]]
-    draw.riser("vss", left_x - 1600, vss_levels, width=600)
-    draw.riser("vss", right_x + 1600, vss_levels, width=600)
+    # rails end on vss risers at both edges, ibias joins its two tracks at
+    # the right edge, away from the decode, and each bus its two copies at
+    # its own edge
+    draw.riser("vss", left_x - 1600, [rail, -rail], width=600)
+    draw.riser("vss", right_x + 1600, [rail, -rail], width=600)
     draw.riser("ibias", right_x, [local["ibias"], -local["ibias"]])
-    draw.ibus_riser = (left_x - 600, [bus_y["ibus"], held_levels["ibus"]])
-    draw.qbus_riser = (right_x - 1000, [bus_y["qbus"], held_levels["qbus"]])
-    draw.riser("ibus", *draw.ibus_riser)
-    draw.riser("qbus", *draw.qbus_riser)
-    draw.array = {"bus": bus_y, "rail": -rail, "held": held_levels, "bottom": rail - 300,
+    draw.riser("ibus", left_x - 600, [buses[("ibus", 0)], buses[("ibus", 1)], held_levels["ibus"]])
+    draw.riser("qbus", right_x - 1000, [buses[("qbus", 0)], buses[("qbus", 1)], held_levels["qbus"]])
+    draw.array = {"bus": gates, "rail": -rail, "held": held_levels, "bottom": rail - 300,
                   "centre_column": centre, "columns": columns, "slots": slots}
     return right_x, left_x - 2200, right_x + 1600
 
@@ -751,7 +757,7 @@ def draw_core(draw, devices, array_left, array_right):
             pins = draw.device(twin, position, sign_dy, mirror=mirror)
             draw.sign_pins = getattr(draw, "sign_pins", []) + pins
     sign_top = sign_dy + 4500
-    c_levels = ["gip", "gin", "gqp", "gqn", "vss", "cip", "cin"]
+    c_levels = ["vss", "gip", "gin", "gqp", "gqn", "cip", "cin"]
     c_channel = channel(c_levels, sign_top)
     c_channel.update({"cqn": c_channel["cip"], "cqp": c_channel["cin"], "eta": c_channel["cip"],
                       "etr": c_channel["cip"]})
@@ -804,14 +810,22 @@ def draw_core(draw, devices, array_left, array_right):
 
     # pairs, and the output stages at the two ends
     pair_y = p_channel["in"] + WIRE // 2 + MARGIN + 3330
-    s_levels = ["vss", "sump", "sumn", "vss", "l", "y", "out", "vcc"]
+    s_levels = ["vss", "sum1", "sum2", "vss", "l", "y", "out", "vcc"]
     s_channel = channel(s_levels, pair_y + 3780)
+
+    # sump runs low on the left and high on the right, sumn the other way
+    # round, and they cross over at the axis, so each sees both levels alike
+    def s_level(net, x):
+        if net not in ("sump", "sumn"):
+            return s_channel[net]
+        return s_channel["sum1" if (net == "sump") == (x < 0) else "sum2"]
+
     for net, level in (("ln", "l"), ("lp", "l"), ("yp", "y"), ("yn", "y"), ("outp", "out"), ("outn", "out")):
         s_channel[net] = s_channel[level]
     for name, slot in PAIRS:
         mirror = name.startswith("-")
         for pin in draw.device(name.lstrip("-"), round(slot * HBT), pair_y, mirror=mirror):
-            draw.connect(pin, s_channel[pin[0]] if pin[1] == "c" else p_channel[pin[0]])
+            draw.connect(pin, s_level(pin[0], pin[2]) if pin[1] == "c" else p_channel[pin[0]])
     for name, slot in OUTPUT_STAGE:
         for twin, mirror, position in ((name, False, round(slot * HBT)), (OUTPUT_TWIN[name], True, -round(slot * HBT))):
             for pin in draw.device(twin, position, pair_y, mirror=mirror):
@@ -821,7 +835,7 @@ def draw_core(draw, devices, array_left, array_right):
                 elif role == "b" and net == "vcs":
                     draw.connect(pin, p_channel[net])
                 else:
-                    draw.connect(pin, s_channel[net])
+                    draw.connect(pin, s_level(net, pin[2]))
     for name, x in TAILS:
         for twin, mirror, position in ((name, False, x), (TAIL_TWIN[name], True, -x)):
             for pin in draw.device(twin, position, pair_y - 2000, mirror=mirror, segments=2):
@@ -836,7 +850,19 @@ def draw_core(draw, devices, array_left, array_right):
             for pin in draw.device(twin, position, load_y + (280 if kind == "rppd" else 600),
                                    mirror=mirror, tallest=8000, reverse=kind == "rppd"):
                 net = pin[0]
-                draw.connect(pin, t_channel["vcc"] if net == "vcc" else s_channel[net])
+                draw.connect(pin, t_channel["vcc"] if net == "vcc" else s_level(net, pin[2]))
+
+    low, high, middle = s_channel["sum1"], s_channel["sum2"], (s_channel["sum1"] + s_channel["sum2"]) // 2
+    for net, start, end, layer in (("sump", low, high, "Metal4"), ("sumn", high, low, "Metal2")):
+        draw.via(net, -TWIST, start, "Metal3", layer)
+        draw.via(net, TWIST, end, "Metal3", layer)
+        draw.add(layer, db.Box(-TWIST - WIRE // 2, min(start, middle) - WIRE // 2, -TWIST + WIRE // 2,
+                               max(start, middle) + WIRE // 2), net)
+        draw.add(layer, db.Box(-TWIST - WIRE // 2, middle - WIRE // 2, TWIST + WIRE // 2, middle + WIRE // 2), net)
+        draw.add(layer, db.Box(TWIST - WIRE // 2, min(end, middle) - WIRE // 2, TWIST + WIRE // 2,
+                               max(end, middle) + WIRE // 2), net)
+        draw.reach(net, start, -TWIST)
+        draw.reach(net, end, TWIST)
 
     # supplies at the ends of the core
     left_end = -94000
@@ -855,7 +881,7 @@ def draw_core(draw, devices, array_left, array_right):
 def draw_decode(draw, devices, core):
     """Rows of the decode left of the core, inside a substrate-tie ring, and
     the gate lines from their rows to the array and the sign switches."""
-    bundle = {net: core["left"] - 1500 - index * LEVEL for index, net in enumerate(GATE_LINES + SIGN_GATES)}
+    bundle = {net: core["left"] - 1500 - index * LEVEL for index, net in enumerate(SIGN_GATES + GATE_LINES)}
     shield_x = min(bundle.values()) - 1500
     right = shield_x - 2500
     y = core["bottom"]
@@ -921,7 +947,95 @@ def draw_decode(draw, devices, core):
     draw.riser("vss", shield_x, draw.decode_tracks["vss"] + [draw.array["rail"], core["c"]["vss"]], width=600)
 
 
+# ----------------------------------------------------------------------------
+# Wiring figures from an extraction
+# ----------------------------------------------------------------------------
+SUPPLIES = ("vss", "vdd", "vcc")
+SWING = 1.2              # V, a full-swing decode net
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    text = text.lower()
+    try:
+        return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
+    except (ValueError, IndexError) as error:
+        raise NetlistError(f"garbled capacitance {text}") from error
+
+
+def couplings(text):
+    """Capacitance between each pair of nets of an extracted netlist, in F."""
+    pairs = defaultdict(float)
+    found = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not re.fullmatch(r"C\w*", fields[0]):
+            continue
+        if len(fields) < 4:
+            raise NetlistError(f"garbled capacitor: {line}")
+        found = True
+        first, second = sorted(fields[1:3])
+        pairs[(first, second)] += farads(fields[3])
+    if not found:
+        raise NetlistError("the extraction holds no capacitor")
+    return pairs
+
+
+def wiring(pairs):
+    """Total wiring capacitance of every net."""
+    total = defaultdict(float)
+    for (first, second), value in pairs.items():
+        total[first] += value
+        total[second] += value
+    return total
+
+
+def between(pairs, net, others):
+    return sum(value for (first, second), value in pairs.items()
+               if (first == net and second in others) or (second == net and first in others))
+
+
+def decode_nets(devices):
+    """Nets of the decode that swing rail to rail: every net of its devices
+    but the supplies and the filtered gate lines."""
+    names = {name for names, _ in DECODE for name in names}
+    nets = {net for name in names for net in devices[name][1]}
+    return nets - set(SUPPLIES) - set(GATE_LINES) - set(SIGN_GATES)
+
+
+def figures(pairs, devices):
+    total = wiring(pairs)
+    swinging = decode_nets(devices)
+    rows = {}
+    for net in ("sump", "sumn", "ibus", "qbus", "ibias", "cip", "cin", "cqp", "cqn"):
+        rows[net] = total.get(net, 0.0)
+    rows["sump - sumn"] = abs(rows["sump"] - rows["sumn"])
+    rows["ibias to a bus"] = max(between(pairs, "ibias", {"ibus"}), between(pairs, "ibias", {"qbus"}))
+    for bus in ("ibus", "qbus"):
+        rows[f"kick into {bus}"] = between(pairs, bus, swinging) * SWING
+    return rows
+
+
+AIMS = {"sump - sumn": 0.5e-15, "ibus": 30e-15, "qbus": 30e-15, "ibias": 30e-15, "ibias to a bus": 2e-15,
+        "cip": 10e-15, "cin": 10e-15, "cqp": 10e-15, "cqn": 10e-15, "kick into ibus": 1e-15,
+        "kick into qbus": 1e-15}
+
+
+def report(path):
+    _, devices = read_netlist(SCHEMATIC.read_text())
+    rows = figures(couplings(Path(path).read_text()), devices)
+    for name, value in rows.items():
+        unit = "fC" if name.startswith("kick") else "fF"
+        aim = f"under {AIMS[name] * 1e15:g} {unit}" if name in AIMS else ""
+        verdict = "" if name not in AIMS else ("met" if value < AIMS[name] else "missed")
+        print(f"{name:16} {value * 1e15:8.2f} {unit}  {aim:14} {verdict}")
+    return rows
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--report":
+        report(sys.argv[2])
+        return
     layout, draw = build()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
@@ -934,6 +1048,9 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["--report"]:
+        main()
+        sys.exit(0)
     import klayout.db as db
 
     if "PDK_ROOT" not in os.environ:
