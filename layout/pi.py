@@ -856,11 +856,10 @@ def draw_core(draw, devices, array_left, array_right):
     for net, start, end, layer in (("sump", low, high, "Metal4"), ("sumn", high, low, "Metal2")):
         draw.via(net, -TWIST, start, "Metal3", layer)
         draw.via(net, TWIST, end, "Metal3", layer)
-        draw.add(layer, db.Box(-TWIST - WIRE // 2, min(start, middle) - WIRE // 2, -TWIST + WIRE // 2,
-                               max(start, middle) + WIRE // 2), net)
-        draw.add(layer, db.Box(-TWIST - WIRE // 2, middle - WIRE // 2, TWIST + WIRE // 2, middle + WIRE // 2), net)
-        draw.add(layer, db.Box(TWIST - WIRE // 2, min(end, middle) - WIRE // 2, TWIST + WIRE // 2,
-                               max(end, middle) + WIRE // 2), net)
+        half = PAD // 2
+        draw.add(layer, db.Box(-TWIST - half, min(start, middle) - half, -TWIST + half, max(start, middle) + half), net)
+        draw.add(layer, db.Box(-TWIST - half, middle - half, TWIST + half, middle + half), net)
+        draw.add(layer, db.Box(TWIST - half, min(end, middle) - half, TWIST + half, max(end, middle) + half), net)
         draw.reach(net, start, -TWIST)
         draw.reach(net, end, TWIST)
 
