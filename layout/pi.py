@@ -195,15 +195,18 @@ TWIST = 700              # crossing of the summing nodes, either side of the axi
 PAIRS = [("Qip1", -3.5), ("Qip2", -2.5), ("Qin1", -1.5), ("Qin2", -0.5),
          ("-Qqp2", 0.5), ("-Qqp1", 1.5), ("-Qqn2", 2.5), ("-Qqn1", 3.5)]
 CASCODES = [("Qcip", -3.5), ("Qcin", -1.5), ("-Qcqp", 1.5), ("-Qcqn", 3.5)]
-OUTPUT_STAGE = [("Qa1", -4.5), ("Qr2", -6.5), ("Qfp", -8.5), ("Qtp", -10.5)]
-OUTPUT_TWIN = {"Qa1": "Qa2", "Qr2": "Qr1", "Qfp": "Qfn", "Qtp": "Qtn"}
+# The restoring stages end the pair row. Their followers and tails sit below
+# them at the ends of the cascode row, the followers outside the pair row so
+# that their bases rise straight to the y nodes.
+OUTPUT_STAGE = [("Qa1", -4.5), ("Qr2", -6.5)]
+FOLLOWERS = [("Qtp", -5.5), ("Rtp", -51000), ("Qfp", -8.5)]
+OUTPUT_TWIN = {"Qa1": "Qa2", "Qr2": "Qr1", "Qfp": "Qfn", "Qtp": "Qtn", "Rtp": "Rtn"}
+CORE_END = 68600         # axis to the vss riser at each end of the core
 SIGNS = [("Msip", -27000), ("Mdip", -19500), ("Mdin", -12000), ("Msin", -6500)]
 SIGN_TWIN = {"Msip": "Msqn", "Mdip": "Mdqn", "Mdin": "Mdqp", "Msin": "Msqp"}
 HELD_RISERS = {"cip": -22000, "cin": -9010, "cqp": 9010, "cqn": 22000}
 LOADS = [("Rsp", -25000), ("Csa", -18500), ("Ran", -38000), ("Ryp", -50000)]
 LOAD_TWIN = {"Rsp": "Rsn", "Csa": "Csb", "Ran": "Rap", "Ryp": "Ryn"}
-TAILS = [("Rtp", -91000)]
-TAIL_TWIN = {"Rtp": "Rtn"}
 # tails and bias at the right end of the cascode row, which the decode does
 # not reach
 BIAS = ["Qtr", "Rtr", "Qta", "Rta", "Qd", "Rd", "Qc", "Mc", "Cc", "Rl"]
@@ -212,34 +215,36 @@ BIAS = ["Qtr", "Rtr", "Qta", "Rta", "Qd", "Rd", "Qc", "Mc", "Cc", "Rl"]
 # Floor plan of the decode
 # ----------------------------------------------------------------------------
 # Rows from the array up, each a row of devices and a channel of tracks above
-# it, in the order written. A leading "-" mirrors a divider so that its gate
-# end faces its capacitor. Every net of a row has its level in the row's
-# channel, full-swing nets low and the gate lines, which leave the row for the
-# array, above them, with the supplies on top.
+# it, in the order written. Every net of a row has its level in the row's
+# channel, full-swing nets low, the supplies above them and the gate lines,
+# which leave the row for the array, on top with an empty level between them.
+# The rows with the smallest gate capacitors lie nearest the array, and bit 0
+# ends its row, beside the gate lines' way out.
 DECODE = [
-    (["Rf0", "Cf0", "M0in", "M0ip", "Mb0n", "Mb0p", "M0qn", "M0qp", "R0qd", "C0q", "R0qu",
-      "R0id", "C0i", "R0iu", "Rf1", "Cf1", "M1in", "M1ip", "Mb1n", "Mb1p", "M1qn", "M1qp",
-      "R1qd", "C1q", "R1qu", "R1id", "C1i", "R1iu"],
-     ["w0f", "b0", "d0q", "d0i", "w0", "w1f", "b1", "d1q", "d1i", "w1", "vss", "g0q", "g0i", "g1q", "g1i", "vdd"]),
-    (["Rf2", "Cf2", "M2in", "M2ip", "Mb2n", "Mb2p", "M2qn", "M2qp", "R2qd", "C2q", "R2qu", "R2id", "C2i", "R2iu"],
-     ["w2f", "b2", "d2q", "d2i", "w2", "vss", "g2q", "g2i", "vdd"]),
-    (["Rf3", "Cf3", "M3in", "M3ip", "Mb3n", "Mb3p", "M3qn", "M3qp", "R3qd", "C3q", "R3qu", "R3id", "C3i", "R3iu"],
-     ["w3f", "b3", "d3q", "d3i", "w3", "vss", "g3q", "g3i", "vdd"]),
-    (["Rf4", "Cf4", "M4in", "M4ip", "Mb4n", "Mb4p", "M4qn", "M4qp", "R4qd", "C4q", "R4qu", "R4id", "C4i", "R4iu"],
-     ["w4f", "b4", "d4q", "d4i", "w4", "vss", "g4q", "g4i", "vdd"]),
+    (["Rf1", "Cf1", "M1in", "M1ip", "Mb1n", "Mb1p", "M1qn", "M1qp", "R1qd", "C1q", "R1qu", "R1id", "C1i", "R1iu",
+      "Rf0", "Cf0", "M0in", "M0ip", "Mb0n", "Mb0p", "M0qn", "M0qp", "R0qd", "C0q", "R0qu", "R0id", "C0i", "R0iu"],
+     ["w1f", "b1", "d1q", "d1i", "w1", "w0f", "b0", "d0q", "d0i", "w0", "vss", "vdd",
+      "g1q", "", "g1i", "", "g0q", "", "g0i"]),
     (["Mz1", "Mz2", "Mz3", "Mz4", "Mz5", "Mz6", "Mz7", "Mz8", "Mbfn", "Mbfp", "Mfqn", "Mfqp", "Mfin", "Mfip",
       "Rfqd", "Cfq", "Rfqu", "Rfid", "Cfi", "Rfiu"],
-     ["za", "zb", "zc", "fs", "bf", "dfq", "dfi", "s1f", "bs1", "x", "xs1", "vss", "gfq", "gfi", "vdd"]),
-    (["Rfs1", "Cfs1", "Mbs1n", "Mbs1p", "Mqnn", "Mqnp", "Mqpn", "Mqpp", "Rqnd", "Cqn", "Rqnu", "Rqpd", "Cqp", "Rqpu"],
-     ["s1f", "bs1", "dqn", "dqp", "s1", "vss", "gqn", "gqp", "vdd"]),
+     ["za", "zb", "zc", "fs", "bf", "dfq", "dfi", "s1f", "bs1", "x", "xs1", "vss", "vdd", "gfq", "", "gfi"]),
     (["Rx0", "Cx0", "Rx1", "Cx1", "My0n", "My0p", "My1n", "My1p", "Mx1", "Mx2", "Mx3", "Mx4", "Mx5", "Mx6",
       "Mx7", "Mx8", "Rx", "Cx", "Mxan", "Mxap", "Mxbn", "Mxbp", "Mxcn", "Mxcp", "Minn", "Minp", "Mipn", "Mipp",
       "Rind", "Cin", "Rinu", "Ripd", "Cip", "Ripu"],
      ["s0x", "s1x", "xb0", "xb1", "xa", "xb", "xc", "xo", "xs2", "xi", "din", "dip", "s0", "s1", "x", "xs1",
-      "vss", "gin", "gip", "vdd"]),
+      "vss", "vdd", "gin", "", "gip"]),
+    (["Rf2", "Cf2", "M2in", "M2ip", "Mb2n", "Mb2p", "M2qn", "M2qp", "R2qd", "C2q", "R2qu", "R2id", "C2i", "R2iu"],
+     ["w2f", "b2", "d2q", "d2i", "w2", "vss", "vdd", "g2q", "", "g2i"]),
+    (["Rfs1", "Cfs1", "Mbs1n", "Mbs1p", "Mqnn", "Mqnp", "Mqpn", "Mqpp", "Rqnd", "Cqn", "Rqnu", "Rqpd", "Cqp", "Rqpu"],
+     ["s1f", "bs1", "dqn", "dqp", "s1", "vss", "vdd", "gqn", "", "gqp"]),
+    (["Rf3", "Cf3", "M3in", "M3ip", "Mb3n", "Mb3p", "M3qn", "M3qp", "R3qd", "C3q", "R3qu", "R3id", "C3i", "R3iu"],
+     ["w3f", "b3", "d3q", "d3i", "w3", "vss", "vdd", "g3q", "", "g3i"]),
+    (["Rf4", "Cf4", "M4in", "M4ip", "Mb4n", "Mb4p", "M4qn", "M4qp", "R4qd", "C4q", "R4qu", "R4id", "C4i", "R4iu"],
+     ["w4f", "b4", "d4q", "d4i", "w4", "vss", "vdd", "g4q", "", "g4i"]),
 ]
 # nets shared by two decode rows rise at the decode's left edge
 DECODE_RISERS = ["s1", "s1f", "bs1", "x", "xs1"]
+BUNDLE_PITCH = 1000      # gate lines rising beside the decode
 GATE_LINES = ["g4i", "g3i", "g2i", "g1i", "g0i", "gfi", "gfq", "g0q", "g1q", "g2q", "g3q", "g4q"]
 SIGN_GATES = ["gip", "gin", "gqp", "gqn"]
 PORTS_ON = {"w0": "w0", "w1": "w1", "w2": "w2", "w3": "w3", "w4": "w4", "s0": "s0", "s1": "s1"}
@@ -632,8 +637,9 @@ class Drawing:
 
 
 def channel(levels, bottom):
-    """y of each level of a channel above a row whose top is at bottom."""
-    return {net: bottom + MARGIN + index * LEVEL for index, net in enumerate(levels)}
+    """y of each level of a channel above a row whose top is at bottom; an
+    empty name keeps a level free."""
+    return {net: bottom + MARGIN + index * LEVEL for index, net in enumerate(levels) if net}
 
 
 def build():
@@ -669,6 +675,7 @@ def build():
 # copy of each bus for the switch row on that side, so that no bus lead
 # crosses a gate line. The lower half is drawn first and the upper one as
 # its mirror image.
+GATE_PITCH = 1200        # gate lines, 1 um apart
 BUS_GAP = 1800           # gate lines to the nearer bus
 BUS_PITCH = 2400         # between the two buses of one side
 SWITCH_Q = 1800          # Q switch right of the I switch
@@ -681,7 +688,7 @@ def draw_array(draw, devices):
     groups, switches = array_groups(devices)
     slots, columns = array_slots(groups)
     centre = (columns - 1) // 2
-    gates = {net: round((index - (len(GATE_LINES) - 1) / 2) * LEVEL) for index, net in enumerate(GATE_LINES)}
+    gates = {net: round((index - (len(GATE_LINES) - 1) / 2) * GATE_PITCH) for index, net in enumerate(GATE_LINES)}
     edge = max(gates.values()) + BUS_GAP
     buses = {("qbus", 0): -edge, ("ibus", 0): -edge - BUS_PITCH, ("qbus", 1): edge, ("ibus", 1): edge + BUS_PITCH}
 
@@ -759,8 +766,8 @@ def draw_core(draw, devices, array_left, array_right):
     sign_top = sign_dy + 4500
     c_levels = ["vss", "gip", "gin", "gqp", "gqn", "cip", "cin"]
     c_channel = channel(c_levels, sign_top)
-    c_channel.update({"cqn": c_channel["cip"], "cqp": c_channel["cin"], "eta": c_channel["cip"],
-                      "etr": c_channel["cip"]})
+    c_channel.update({"cqn": c_channel["cip"], "cqp": c_channel["cin"], "etp": c_channel["cip"],
+                      "etn": c_channel["cip"]})
     for pin in draw.sign_pins:
         net, role = pin[0], pin[1]
         if role == "s" and net in ("ibus", "qbus"):
@@ -774,9 +781,9 @@ def draw_core(draw, devices, array_left, array_right):
 
     # cascodes and, at the right end, tails and bias
     cascode_y = c_channel["cin"] + WIRE // 2 + MARGIN + 3330
-    p_levels = ["vcs", "tip", "eta", "etr", "vd", "vcd", "vcc", "ta", "tr", "etp", "vss", "ip", "in"]
+    p_levels = ["vcs", "tip", "eta", "etr", "vd", "vcd", "vcc", "ta", "tr", "outp", "vss", "ip", "in"]
     p_channel = channel(p_levels, cascode_y + 3780)
-    p_channel.update({"qp": p_channel["ip"], "qn": p_channel["in"], "etn": p_channel["etp"]})
+    p_channel.update({"qp": p_channel["ip"], "qn": p_channel["in"], "outn": p_channel["outp"]})
     for tail in ("tin", "tqp", "tqn"):
         p_channel[tail] = p_channel["tip"]
     for name, slot in CASCODES:
@@ -787,7 +794,17 @@ def draw_core(draw, devices, array_left, array_right):
             else:
                 draw.connect(pin, p_channel[pin[0]])
 
-    x = 4.5 * HBT
+    # followers and their tails, the base of each rising to its y node
+    follower_pins = []
+    for name, slot in FOLLOWERS:
+        for twin, mirror in ((name, False), (OUTPUT_TWIN[name], True)):
+            if devices[twin][0] == "npn":
+                x = round(slot * HBT) * (-1 if mirror else 1)
+                follower_pins += draw.device(twin, x, cascode_y, mirror=mirror)
+            else:
+                x = slot * (-1 if mirror else 1)
+                follower_pins += draw.device(twin, x, cascode_y - 2500, mirror=mirror, segments=2)
+    x = CORE_END
     bias_pins = []
     for name in BIAS:
         kind = devices[name][0]
@@ -810,7 +827,7 @@ def draw_core(draw, devices, array_left, array_right):
 
     # pairs, and the output stages at the two ends
     pair_y = p_channel["in"] + WIRE // 2 + MARGIN + 3330
-    s_levels = ["vss", "sum1", "sum2", "vss", "l", "y", "out", "vcc"]
+    s_levels = ["vss", "sum1", "sum2", "vss", "l", "y"]
     s_channel = channel(s_levels, pair_y + 3780)
 
     # sump runs low on the left and high on the right, sumn the other way
@@ -820,8 +837,16 @@ def draw_core(draw, devices, array_left, array_right):
             return s_channel[net]
         return s_channel["sum1" if (net == "sump") == (x < 0) else "sum2"]
 
-    for net, level in (("ln", "l"), ("lp", "l"), ("yp", "y"), ("yn", "y"), ("outp", "out"), ("outn", "out")):
+    for net, level in (("ln", "l"), ("lp", "l"), ("yp", "y"), ("yn", "y")):
         s_channel[net] = s_channel[level]
+    for pin in follower_pins:
+        net, role = pin[0], pin[1]
+        if net in ("vss", "etp", "etn"):
+            draw.connect(pin, c_channel[net])
+        elif role == "b" and net != "vcs":
+            draw.connect(pin, s_channel[net])
+        else:
+            draw.connect(pin, p_channel[net])
     for name, slot in PAIRS:
         mirror = name.startswith("-")
         for pin in draw.device(name.lstrip("-"), round(slot * HBT), pair_y, mirror=mirror):
@@ -830,19 +855,13 @@ def draw_core(draw, devices, array_left, array_right):
         for twin, mirror, position in ((name, False, round(slot * HBT)), (OUTPUT_TWIN[name], True, -round(slot * HBT))):
             for pin in draw.device(twin, position, pair_y, mirror=mirror):
                 net, role = pin[0], pin[1]
-                if role == "e" and net in ("ta", "tr", "etp", "etn"):
-                    draw.connect(pin, p_channel[net])
-                elif role == "b" and net == "vcs":
+                if role == "e":
                     draw.connect(pin, p_channel[net])
                 else:
                     draw.connect(pin, s_level(net, pin[2]))
-    for name, x in TAILS:
-        for twin, mirror, position in ((name, False, x), (TAIL_TWIN[name], True, -x)):
-            for pin in draw.device(twin, position, pair_y - 2000, mirror=mirror, segments=2):
-                draw.connect(pin, p_channel["vss"] if pin[0] == "vss" else p_channel[pin[0]])
 
     # summing loads
-    load_y = s_channel["vcc"] + WIRE // 2 + MARGIN + 300
+    load_y = s_channel["y"] + WIRE // 2 + MARGIN + 300
     t_channel = {"vcc": load_y + 11500}
     for name, x in LOADS:
         for twin, mirror, position in ((name, False, x), (LOAD_TWIN[name], True, -x)):
@@ -864,14 +883,14 @@ def draw_core(draw, devices, array_left, array_right):
         draw.reach(net, end, TWIST)
 
     # supplies at the ends of the core
-    left_end = -94000
-    right_end = max(core_right, -left_end)
+    left_end = -CORE_END
+    right_end = max(core_right, CORE_END)
     vss_levels = [c_channel["vss"], p_channel["vss"], s_channel["vss"]]
     for x in (left_end, right_end):
         draw.riser("vss", x, vss_levels + [draw.array["rail"]], width=600)
-        draw.riser("vcc", x + (1200 if x > 0 else -1200), [s_channel["vcc"], t_channel["vcc"]], width=600)
-    draw.riser("vcc", right_end + 1200, [p_channel["vcc"], s_channel["vcc"]], width=600)
-    return {"c": c_channel, "left": left_end - 2000, "bottom": draw.array["bottom"]}
+        draw.riser("vcc", x + (1200 if x > 0 else -1200), [p_channel["vcc"], t_channel["vcc"]], width=600)
+    return {"c": c_channel, "left": left_end - 2000, "bottom": draw.array["bottom"], "vss_x": left_end,
+            "vss_span": (draw.array["rail"], s_channel["vss"])}
 
 
 # ----------------------------------------------------------------------------
@@ -880,33 +899,33 @@ def draw_core(draw, devices, array_left, array_right):
 def draw_decode(draw, devices, core):
     """Rows of the decode left of the core, inside a substrate-tie ring, and
     the gate lines from their rows to the array and the sign switches."""
-    bundle = {net: core["left"] - 1500 - index * LEVEL for index, net in enumerate(SIGN_GATES + GATE_LINES)}
+    bundle = {net: core["left"] - 1500 - index * BUNDLE_PITCH for index, net in enumerate(SIGN_GATES + GATE_LINES)}
     shield_x = min(bundle.values()) - 1500
     right = shield_x - 2500
-    y = core["bottom"]
+    # the first row's gate lines run just below those of the array's channel
+    y = None
     rows = []
     riser_x = {}
     for names, levels in DECODE:
-        blocks = []
-        for entry in names:
-            name = entry.lstrip("-")
-            kind = devices[name][0]
-            tallest = TALLEST
-            blocks.append((name, entry.startswith("-"), device_block(draw.layout, draw.fixed, devices[name], tallest)))
-        rows.append((blocks, levels))
+        for name in names:
+            if name not in devices:
+                raise SystemExit(f"layout/pi.py: the floor plan places {name}, which the schematic lacks")
+        rows.append(([(name, device_block(draw.layout, draw.fixed, devices[name])) for name in names], levels))
 
+    first, levels = rows[0]
+    height = max(block.box.height() for _, parts in first for block in parts)
+    y = min(draw.array["bus"].values()) - LEVEL - (1000 + height + MARGIN + (len(levels) - 1) * LEVEL)
     left_edge = right
+    first_bottom = y
     for blocks, levels in rows:
-        width = sum(block.box.width() + DEVICE_GAP for _, _, parts in blocks for block in parts)
+        width = sum(block.box.width() + DEVICE_GAP for _, parts in blocks for block in parts)
         x = right - width
         left_edge = min(left_edge, x)
         bottom = y + 1000
-        height = max(block.box.height() for _, _, parts in blocks for block in parts)
+        height = max(block.box.height() for _, parts in blocks for block in parts)
         pins = []
-        for name, mirror, parts in blocks:
+        for name, parts in blocks:
             draw.placed[name] += 1
-            if name not in devices:
-                raise SystemExit(f"layout/pi.py: the floor plan places {name}, which the schematic lacks")
             for block in parts:
                 box = block.box
                 trans_x = x - box.left
@@ -917,7 +936,7 @@ def draw_decode(draw, devices, core):
             if pin[0] not in tracks:
                 raise SystemExit(f"layout/pi.py: decode net {pin[0]} has no level in its row")
             draw.connect(pin, tracks[pin[0]])
-        for net in levels:
+        for net in tracks:
             if net in bundle:
                 draw.riser(net, bundle[net], [tracks[net]])
             if net in DECODE_RISERS:
@@ -925,9 +944,9 @@ def draw_decode(draw, devices, core):
             if net in ("vss", "vdd"):
                 riser_x.setdefault(net, []).append(tracks[net])
         draw.decode_tracks = getattr(draw, "decode_tracks", {})
-        for net in levels:
-            draw.decode_tracks.setdefault(net, []).append(tracks[net])
-        y = tracks[levels[-1]] + WIRE // 2 + 300
+        for net, y_level in tracks.items():
+            draw.decode_tracks.setdefault(net, []).append(y_level)
+        y = max(tracks.values()) + WIRE // 2 + 300
 
     # nets shared by rows and the supplies rise at the decode's left edge
     x = left_edge - 2000
@@ -937,13 +956,37 @@ def draw_decode(draw, devices, core):
             draw.riser(net, x, levels, width=600 if net in ("vss", "vdd") else WIRE)
             x -= 1500
 
+    # substrate-tie ring, its sides joined on Metal1 across the corners and
+    # tied to the shield through vias along the right side
+    bottom, top = first_bottom - 1500, y + 500
+    left = x - 500
+    sides = [(left - 1000, bottom, 1000, top - bottom), (shield_x - 500, bottom, 1000, top - bottom),
+             (left + 1000, bottom, shield_x - left - 2500, 1000), (left + 1000, top - 1000, shield_x - left - 2500, 1000)]
+    for x0, y0, width, height in sides:
+        cell = pcell(draw.layout, "ptap1", {"w": f"{width / 1000:g}u", "l": f"{height / 1000:g}u"})
+        draw.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x0, y0)))
+    for y0 in (bottom, top - 1000):
+        draw.add("Metal1", db.Box(left - 920, y0 + 80, shield_x - 420, y0 + 920), "vss")
+    shield_levels = draw.decode_tracks["vss"]
+    for y0 in range(min(shield_levels) + 1000, min(max(shield_levels), top - 1000) - 1000, 2000):
+        draw.via("vss", shield_x, y0, "Metal1", "Metal2")
+
     # gate lines into the array and the sign row, behind the vss shield
     bus = draw.array["bus"]
     for net in GATE_LINES:
         draw.riser(net, bundle[net], draw.decode_tracks[net] + [bus[net]])
     for net in SIGN_GATES:
         draw.riser(net, bundle[net], draw.decode_tracks[net] + [core["c"][net]])
-    draw.riser("vss", shield_x, draw.decode_tracks["vss"] + [draw.array["rail"], core["c"]["vss"]], width=600)
+    draw.riser("vss", shield_x, draw.decode_tracks["vss"], width=600)
+
+    # one vss track of the decode goes on to the core's vss riser, at a
+    # height where it meets no track of the sign row's channel
+    low, high = core["vss_span"]
+    joins = [y for y in draw.decode_tracks["vss"] if low + 1000 < y < high - 1000
+             and all(abs(y - level) > 1000 for level in core["c"].values())]
+    if not joins:
+        raise SystemExit("layout/pi.py: no decode vss track reaches the core's vss riser")
+    draw.riser("vss", core["vss_x"], joins[:1], width=600)
 
 
 # ----------------------------------------------------------------------------
