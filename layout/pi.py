@@ -214,37 +214,45 @@ BIAS = ["Qtr", "Rtr", "Qta", "Rta", "Qd", "Rd", "Qc", "Mc", "Cc", "Rl"]
 # ----------------------------------------------------------------------------
 # Floor plan of the decode
 # ----------------------------------------------------------------------------
-# Rows from the array up, each a row of devices and a channel of tracks above
-# it, in the order written. Every net of a row has its level in the row's
-# channel, full-swing nets low, the supplies above them and the gate lines,
-# which leave the row for the array, on top with an empty level between them.
-# The rows with the smallest gate capacitors lie nearest the array, and bit 0
-# ends its row, beside the gate lines' way out.
-DECODE = [
-    (["Rf1", "Cf1", "M1in", "M1ip", "Mb1n", "Mb1p", "M1qn", "M1qp", "R1qd", "C1q", "R1qu", "R1id", "C1i", "R1iu",
-      "Rf0", "Cf0", "M0in", "M0ip", "Mb0n", "Mb0p", "M0qn", "M0qp", "R0qd", "C0q", "R0qu", "R0id", "C0i", "R0iu"],
+# Rows stacked away from the gate lines of the array's channel, below it and
+# above it, nearest first, each a row of devices and a channel of tracks
+# between the row and the array's channel, in the order written from the row
+# outward. The rows above are drawn upside down. Full-swing nets lie nearest
+# the devices, then the supplies, and the gate lines, which leave the row for
+# the array, outermost with an empty level between them. The rows with the
+# smallest gate capacitors lie nearest the array, and the dividers end their
+# rows, beside the gate lines' way out.
+DECODE_BELOW = [
+    (["Rf1", "Cf1", "M1in", "M1ip", "Mb1n", "Mb1p", "M1qn", "M1qp", "Rf0", "Cf0", "M0in", "M0ip", "Mb0n", "Mb0p",
+      "M0qn", "M0qp", "R1qd", "C1q", "R1qu", "R1id", "C1i", "R1iu", "R0qd", "C0q", "R0qu", "R0id", "C0i", "R0iu"],
      ["w1f", "b1", "d1q", "d1i", "w1", "w0f", "b0", "d0q", "d0i", "w0", "vss", "vdd",
-      "g1q", "", "g1i", "", "g0q", "", "g0i"]),
-    (["Mz1", "Mz2", "Mz3", "Mz4", "Mz5", "Mz6", "Mz7", "Mz8", "Mbfn", "Mbfp", "Mfqn", "Mfqp", "Mfin", "Mfip",
-      "Rfqd", "Cfq", "Rfqu", "Rfid", "Cfi", "Rfiu"],
-     ["za", "zb", "zc", "fs", "bf", "dfq", "dfi", "s1f", "bs1", "x", "xs1", "vss", "vdd", "gfq", "", "gfi"]),
-    (["Rx0", "Cx0", "Rx1", "Cx1", "My0n", "My0p", "My1n", "My1p", "Mx1", "Mx2", "Mx3", "Mx4", "Mx5", "Mx6",
-      "Mx7", "Mx8", "Rx", "Cx", "Mxan", "Mxap", "Mxbn", "Mxbp", "Mxcn", "Mxcp", "Minn", "Minp", "Mipn", "Mipp",
-      "Rind", "Cin", "Rinu", "Ripd", "Cip", "Ripu"],
-     ["s0x", "s1x", "xb0", "xb1", "xa", "xb", "xc", "xo", "xs2", "xi", "din", "dip", "s0", "s1", "x", "xs1",
-      "vss", "vdd", "gin", "", "gip"]),
+      "", "g1q", "", "g1i", "", "g0q", "", "g0i"]),
     (["Rf2", "Cf2", "M2in", "M2ip", "Mb2n", "Mb2p", "M2qn", "M2qp", "R2qd", "C2q", "R2qu", "R2id", "C2i", "R2iu"],
-     ["w2f", "b2", "d2q", "d2i", "w2", "vss", "vdd", "g2q", "", "g2i"]),
-    (["Rfs1", "Cfs1", "Mbs1n", "Mbs1p", "Mqnn", "Mqnp", "Mqpn", "Mqpp", "Rqnd", "Cqn", "Rqnu", "Rqpd", "Cqp", "Rqpu"],
-     ["s1f", "bs1", "dqn", "dqp", "s1", "vss", "vdd", "gqn", "", "gqp"]),
+     ["w2f", "b2", "d2q", "d2i", "w2", "vss", "vdd", "", "g2q", "", "g2i"]),
     (["Rf3", "Cf3", "M3in", "M3ip", "Mb3n", "Mb3p", "M3qn", "M3qp", "R3qd", "C3q", "R3qu", "R3id", "C3i", "R3iu"],
-     ["w3f", "b3", "d3q", "d3i", "w3", "vss", "vdd", "g3q", "", "g3i"]),
+     ["w3f", "b3", "d3q", "d3i", "w3", "vss", "vdd", "", "g3q", "", "g3i"]),
     (["Rf4", "Cf4", "M4in", "M4ip", "Mb4n", "Mb4p", "M4qn", "M4qp", "R4qd", "C4q", "R4qu", "R4id", "C4i", "R4iu"],
-     ["w4f", "b4", "d4q", "d4i", "w4", "vss", "vdd", "g4q", "", "g4i"]),
+     ["w4f", "b4", "d4q", "d4i", "w4", "vss", "vdd", "", "g4q", "", "g4i"]),
 ]
-# nets shared by two decode rows rise at the decode's left edge
-DECODE_RISERS = ["s1", "s1f", "bs1", "x", "xs1"]
+DECODE_ABOVE = [
+    (["Rx0", "Cx0", "Rx1", "Cx1", "My0n", "My0p", "My1n", "My1p", "Mx1", "Mx2", "Mx3", "Mx4", "Mx5", "Mx6",
+      "Mx7", "Mx8", "Rx", "Cx", "Mxan", "Mxap", "Mxbn", "Mxbp", "Mxcn", "Mxcp",
+      "Mz1", "Mz2", "Mz3", "Mz4", "Mz5", "Mz6", "Mz7", "Mz8", "Mbfn", "Mbfp", "Mfqn", "Mfqp", "Mfin", "Mfip",
+      "Rfqd", "Cfq", "Rfqu", "Rfid", "Cfi", "Rfiu"],
+     ["s0x", "s1x", "xb0", "xb1", "xa", "xb", "xc", "xo", "x", "xs1", "xs2", "xi", "za", "zb", "zc", "fs", "bf",
+      "dfq", "dfi", "s0", "s1", "s1f", "bs1", "vss", "vdd", "", "gfq", "", "gfi"]),
+    (["Minn", "Minp", "Mipn", "Mipp", "Rind", "Cin", "Rinu", "Ripd", "Cip", "Ripu"],
+     ["din", "dip", "xi", "xs2", "vss", "vdd", "", "gin", "", "gip"]),
+    (["Rfs1", "Cfs1", "Mbs1n", "Mbs1p", "Mqnn", "Mqnp", "Mqpn", "Mqpp", "Rqnd", "Cqn", "Rqnu", "Rqpd", "Cqp", "Rqpu"],
+     ["s1f", "bs1", "dqn", "dqp", "s1", "vss", "vdd", "", "gqn", "", "gqp"]),
+]
+DECODE = DECODE_BELOW + DECODE_ABOVE
+# nets shared by two decode rows rise beside the narrowest row between them
+DECODE_RISERS = ["xi", "xs2", "s1", "s1f", "bs1"]
 BUNDLE_PITCH = 1000      # gate lines rising beside the decode
+# from the array outward, the lines with the smallest capacitors first
+BUNDLE = ["g0i", "g0q", "gfi", "gfq", "g1i", "g1q", "gip", "gin", "g2i", "g2q", "gqp", "gqn", "g3i", "g3q",
+          "g4i", "g4q"]
 GATE_LINES = ["g4i", "g3i", "g2i", "g1i", "g0i", "gfi", "gfq", "g0q", "g1q", "g2q", "g3q", "g4q"]
 SIGN_GATES = ["gip", "gin", "gqp", "gqn"]
 PORTS_ON = {"w0": "w0", "w1": "w1", "w2": "w2", "w3": "w3", "w4": "w4", "s0": "s0", "s1": "s1"}
@@ -899,66 +907,68 @@ def draw_core(draw, devices, array_left, array_right):
 def draw_decode(draw, devices, core):
     """Rows of the decode left of the core, inside a substrate-tie ring, and
     the gate lines from their rows to the array and the sign switches."""
-    bundle = {net: core["left"] - 1500 - index * BUNDLE_PITCH for index, net in enumerate(SIGN_GATES + GATE_LINES)}
+    bundle = {net: core["left"] - 1500 - index * BUNDLE_PITCH for index, net in enumerate(BUNDLE)}
     shield_x = min(bundle.values()) - 1500
     right = shield_x - 2500
-    # the first row's gate lines run just below those of the array's channel
-    y = None
-    rows = []
-    riser_x = {}
-    for names, levels in DECODE:
+    for names, _ in DECODE:
         for name in names:
             if name not in devices:
                 raise SystemExit(f"layout/pi.py: the floor plan places {name}, which the schematic lacks")
-        rows.append(([(name, device_block(draw.layout, draw.fixed, devices[name])) for name in names], levels))
 
-    first, levels = rows[0]
-    height = max(block.box.height() for _, parts in first for block in parts)
-    y = min(draw.array["bus"].values()) - LEVEL - (1000 + height + MARGIN + (len(levels) - 1) * LEVEL)
-    left_edge = right
-    first_bottom = y
-    for blocks, levels in rows:
-        width = sum(block.box.width() + DEVICE_GAP for _, parts in blocks for block in parts)
-        x = right - width
-        left_edge = min(left_edge, x)
-        bottom = y + 1000
-        height = max(block.box.height() for _, parts in blocks for block in parts)
-        pins = []
-        for name, parts in blocks:
-            draw.placed[name] += 1
-            for block in parts:
+    # each side from the array's gate lines outward; the upper rows upside down
+    draw.decode_tracks = defaultdict(list)
+    spans = []                  # (bottom, top, left) of every row
+    shared = defaultdict(list)
+    gates = draw.array["bus"].values()
+    for rows, sign, start in ((DECODE_BELOW, -1, min(gates) - LEVEL), (DECODE_ABOVE, 1, max(gates) + LEVEL)):
+        edge = start
+        for names, levels in rows:
+            blocks = [(name, block) for name in names for block in device_block(draw.layout, draw.fixed, devices[name])]
+            width = sum(block.box.width() + DEVICE_GAP for _, block in blocks)
+            height = max(block.box.height() for _, block in blocks)
+            tracks = {net: edge + sign * (len(levels) - 1 - index) * LEVEL for index, net in enumerate(levels) if net}
+            inner = edge + sign * (len(levels) - 1) * LEVEL + sign * (WIRE // 2 + MARGIN)
+            x = right - width
+            pins = []
+            for name, block in blocks:
                 box = block.box
-                trans_x = x - box.left
-                pins += draw.put(name, block, trans_x, bottom - box.bottom)
+                if sign < 0:
+                    pins += draw.put(name, block, x - box.left, inner - box.top)
+                else:
+                    pins += draw.put(name, block, x - box.left, inner + box.top, flip=True)
                 x += box.width() + DEVICE_GAP
-        tracks = channel(levels, bottom + height)
-        for pin in pins:
-            if pin[0] not in tracks:
-                raise SystemExit(f"layout/pi.py: decode net {pin[0]} has no level in its row")
-            draw.connect(pin, tracks[pin[0]])
-        for net in tracks:
-            if net in bundle:
-                draw.riser(net, bundle[net], [tracks[net]])
-            if net in DECODE_RISERS:
-                riser_x.setdefault(net, []).append(tracks[net])
-            if net in ("vss", "vdd"):
-                riser_x.setdefault(net, []).append(tracks[net])
-        draw.decode_tracks = getattr(draw, "decode_tracks", {})
-        for net, y_level in tracks.items():
-            draw.decode_tracks.setdefault(net, []).append(y_level)
-        y = max(tracks.values()) + WIRE // 2 + 300
+            for name in names:
+                draw.placed[name] += 1
+            for pin in pins:
+                if pin[0] not in tracks:
+                    raise SystemExit(f"layout/pi.py: decode net {pin[0]} has no level in its row")
+                draw.connect(pin, tracks[pin[0]])
+            for net, level in tracks.items():
+                draw.decode_tracks[net].append(level)
+                if net in bundle:
+                    draw.riser(net, bundle[net], [level])
+                if net in DECODE_RISERS:
+                    shared[net].append(level)
+            far = inner + sign * height
+            spans.append((min(edge, far), max(edge, far), right - width))
+            edge = far + sign * 1300
 
-    # nets shared by rows and the supplies rise at the decode's left edge
-    x = left_edge - 2000
-    for net in DECODE_RISERS + ["vss", "vdd"]:
-        levels = riser_x.get(net, [])
-        if len(levels) > 1 or net in ("vss", "vdd"):
-            draw.riser(net, x, levels, width=600 if net in ("vss", "vdd") else WIRE)
-            x -= 1500
+    # nets shared by rows rise beside the narrowest row they pass, and the
+    # supplies at the decode's left edge
+    for index, net in enumerate(DECODE_RISERS):
+        low, high = min(shared[net]), max(shared[net])
+        left = min(row_left for bottom, top, row_left in spans if bottom < high and top > low)
+        draw.riser(net, left - 2000 - index * 1500, shared[net])
+    x = min(row_left for _, _, row_left in spans) - 2000 - len(DECODE_RISERS) * 1500
+    for net in ("vss", "vdd"):
+        draw.riser(net, x, draw.decode_tracks[net], width=600)
+        x -= 1500
+    first_bottom = min(bottom for bottom, _, _ in spans)
+    y = max(top for _, top, _ in spans)
 
     # substrate-tie ring, its sides joined on Metal1 across the corners and
     # tied to the shield through vias along the right side
-    bottom, top = first_bottom - 1500, y + 500
+    bottom, top = first_bottom - 1500, y + 1500
     left = x - 500
     sides = [(left - 1000, bottom, 1000, top - bottom), (shield_x - 500, bottom, 1000, top - bottom),
              (left + 1000, bottom, shield_x - left - 2500, 1000), (left + 1000, top - 1000, shield_x - left - 2500, 1000)]
