@@ -650,6 +650,32 @@ def channel(levels, bottom):
     return {net: bottom + MARGIN + index * LEVEL for index, net in enumerate(levels) if net}
 
 
+def floor_plan(devices):
+    """Every device that the floor plan places, once for each time it does."""
+    groups, switches = array_groups(devices)
+    slots, _ = array_slots(groups)
+    names = list(slots.values())
+    for name in slots.values():
+        drain = devices[name][1][0]
+        names += [switch for switch, _ in switches.get(drain, {}).values()]
+    for table, twins in ((SIGNS, SIGN_TWIN), (OUTPUT_STAGE, OUTPUT_TWIN), (FOLLOWERS, OUTPUT_TWIN), (LOADS, LOAD_TWIN)):
+        for name, _ in table:
+            names += [name, twins[name]]
+    names += [name.lstrip("-") for name, _ in PAIRS + CASCODES] + BIAS
+    names += [name for row, _ in DECODE for name in row]
+    return names
+
+
+def check_floor_plan(devices):
+    names = floor_plan(devices)
+    missing = sorted(set(devices) - set(names))
+    twice = sorted({name for name in names if names.count(name) > 1})
+    unknown = sorted(set(names) - set(devices))
+    if missing or twice or unknown:
+        raise SystemExit(f"layout/pi.py: floor plan and schematic disagree: not placed {missing}, "
+                         f"placed twice {twice}, not in the schematic {unknown}")
+
+
 def build():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -659,6 +685,7 @@ def build():
     fixed = layout.create_cell("npn13G2")
     fixed.copy_tree(kit.cell("npn13G2"))
     ports, devices = read_netlist(SCHEMATIC.read_text())
+    check_floor_plan(devices)
     draw = Drawing(layout, top, devices)
     draw.fixed = fixed.cell_index()
 
