@@ -162,7 +162,9 @@ def array_slots(groups):
 
     # the remaining pairs from the centre out, the outermost one spare
     sides = [column for column in range(columns) if abs(column - centre) > 2]
-    sides.sort(key=lambda column: (abs(column - centre), column))
+    # from the centre out, the side taken first alternating, so that no
+    # weight keeps to one side of a row
+    sides.sort(key=lambda column: (abs(column - centre), (column - centre) * (-1) ** abs(column - centre)))
     spare = sides.pop()
     slots[(0, spare)], slots[(1, columns - 1 - spare)] = dummies.pop(), dummies.pop()
     placed = defaultdict(int)
