@@ -209,9 +209,9 @@ SIGN_TWIN = {"Msip": "Msqn", "Mdip": "Mdqn", "Mdin": "Mdqp", "Msin": "Msqp"}
 HELD_RISERS = {"cip": -22000, "cin": -9010, "cqp": 9010, "cqn": 22000}
 LOADS = [("Rsp", -25000), ("Csa", -18500), ("Ran", -38000), ("Ryp", -50000)]
 LOAD_TWIN = {"Rsp": "Rsn", "Csa": "Csb", "Ran": "Rap", "Ryp": "Ryn"}
-# tails and bias at the right end of the cascode row, which the decode does
-# not reach
+# tails and bias in a row of their own below the array, from its left end
 BIAS = ["Qtr", "Rtr", "Qta", "Rta", "Qd", "Rd", "Qc", "Mc", "Cc", "Rl"]
+BIAS_LEFT = -64000
 
 # ----------------------------------------------------------------------------
 # Floor plan of the decode
@@ -583,15 +583,16 @@ class Drawing:
         self.reach(net, y, px, piece=piece)
 
     def via(self, net, x, y, lower, upper, pad=None):
-        """Vias between two metals at a point. A via closer than the cut
-        space to another of its net is left out, and their pads are joined."""
+        """Vias between two metals at a point. A via whose pads would come
+        closer than the metal space to another of its net is left out, and
+        their pads are joined."""
         low, high = METALS.index(lower), METALS.index(upper)
         if low > high:
             low, high = high, low
         for level in range(low, high + 1):
             self.add(METALS[level], pad or square(x, y, PAD), net)
         for level in range(low, high):
-            near = [(vx, vy) for vx, vy in self.cuts[(level, net)] if abs(vx - x) < 410 and abs(vy - y) < 410]
+            near = [(vx, vy) for vx, vy in self.cuts[(level, net)] if abs(vx - x) < 500 and abs(vy - y) < 500]
             if near:
                 vx, vy = near[0]
                 bridge = db.Box(min(vx, x) - PAD // 2, min(vy, y) - PAD // 2, max(vx, x) + PAD // 2, max(vy, y) + PAD // 2)
@@ -816,9 +817,9 @@ def draw_core(draw, devices, array_left, array_right):
     for net, x in HELD_RISERS.items():
         draw.riser(net, x, [held[net], c_channel[net]])
 
-    # cascodes and, at the right end, tails and bias
+    # cascodes under their pairs
     cascode_y = c_channel["cin"] + WIRE // 2 + MARGIN + 3330
-    p_levels = ["vcs", "tip", "eta", "etr", "vd", "vcd", "vcc", "ta", "tr", "outp", "vss", "ip", "in"]
+    p_levels = ["vcs", "tip", "vcc", "ta", "tr", "outp", "vss", "ip", "in"]
     p_channel = channel(p_levels, cascode_y + 3780)
     p_channel.update({"qp": p_channel["ip"], "qn": p_channel["in"], "outn": p_channel["outp"]})
     for tail in ("tin", "tqp", "tqn"):
@@ -841,26 +842,25 @@ def draw_core(draw, devices, array_left, array_right):
             else:
                 x = slot * (-1 if mirror else 1)
                 follower_pins += draw.device(twin, x, cascode_y - 2500, mirror=mirror, segments=2)
-    x = CORE_END
-    bias_pins = []
+    # tails and bias in a row below the array, under its lower rail, with
+    # their lines rising right of the array to the cascode row's channel
+    rail = -draw.array["rail"]
+    z_levels = ["vss", "vcc", "vcs", "ta", "tr", "eta", "etr", "vd", "vcd"]
+    z_channel = {net: rail - index * LEVEL for index, net in enumerate(z_levels)}
+    top = min(z_channel.values()) - WIRE // 2 - MARGIN
+    x = BIAS_LEFT
     for name in BIAS:
-        kind = devices[name][0]
-        if kind == "npn":
-            x += HBT // 2 + 500
-            bias_pins += draw.device(name, x, cascode_y)
-            x += (devices[name][2][0] - 1) * HBT + HBT // 2
-        else:
-            block_pins = draw.device(name, x + 2000, cascode_y - 3000, tallest=6000, reverse=name in ("Rta", "Rtr"))
-            bias_pins += block_pins
-            box = draw.extent
-            x = max(p[2] for p in block_pins) + 2500
-    for pin in bias_pins:
-        net = pin[0]
-        if net == "vss":
-            draw.connect(pin, c_channel["vss"])
-        else:
-            draw.connect(pin, p_channel[net])
-    core_right = x
+        draw.placed[name] += 1
+        for block in device_block(draw.layout, draw.fixed, devices[name], tallest=12000):
+            box = block.box
+            for pin in draw.put(name, block, x - box.left, top - box.top):
+                draw.connect(pin, z_channel[pin[0]])
+            x += box.width() + DEVICE_GAP
+    if x > CORE_END:
+        raise SystemExit(f"layout/pi.py: the bias row ends at {x / 1000:.1f} um, past the core's end")
+    for index, net in enumerate(("vcs", "ta", "tr", "vcc")):
+        draw.riser(net, CORE_END + 2500 + index * 1200, [z_channel[net], p_channel[net]])
+    core_right = CORE_END + 2500 + 3 * 1200
 
     # pairs, and the output stages at the two ends
     pair_y = p_channel["in"] + WIRE // 2 + MARGIN + 3330
@@ -921,7 +921,7 @@ def draw_core(draw, devices, array_left, array_right):
 
     # supplies at the ends of the core
     left_end = -CORE_END
-    right_end = max(core_right, CORE_END)
+    right_end = CORE_END
     vss_levels = [c_channel["vss"], p_channel["vss"], s_channel["vss"]]
     for x in (left_end, right_end):
         draw.riser("vss", x, vss_levels + [draw.array["rail"]], width=600)
