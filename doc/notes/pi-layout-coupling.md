@@ -37,3 +37,7 @@ The wiring still slows the smallest bits against the largest. Bit 0's pin filter
 | ff | 0.061 | 127 | -2.26 | 8.3 |
 
 The INL row holds at every corner. The decode was then resized against this wiring (note PI: code decode retuned to the drawn wiring).
+
+## 5. Later
+
+The rows and channels of this note were replaced by the hand-placed floor plan of the architecture, section 3, whose wiring is given in the note PI floor plan: hand-placed interpolator.
