@@ -160,10 +160,10 @@ def array_slots(groups):
     for offset in (-2, -1, 2):
         slots[(0, centre + offset)] = dummies.pop()
 
-    # the remaining pairs from the centre out, the outermost one spare
+    # the remaining pairs from the centre out, the side taken first
+    # alternating so that no weight keeps to one side of a row, and the
+    # outermost pair spare
     sides = [column for column in range(columns) if abs(column - centre) > 2]
-    # from the centre out, the side taken first alternating, so that no
-    # weight keeps to one side of a row
     sides.sort(key=lambda column: (abs(column - centre), (column - centre) * (-1) ** abs(column - centre)))
     spare = sides.pop()
     slots[(0, spare)], slots[(1, columns - 1 - spare)] = dummies.pop(), dummies.pop()
@@ -179,9 +179,15 @@ def array_slots(groups):
 
 
 def slot_centre(row, column, columns):
-    """Centre of a slot's source in nm, the array's centre at the origin."""
+    """Centre of a slot's source gate in nm, against the same point of the
+    centre column's lower and upper sources."""
     centre = (columns - 1) // 2
-    return (column - centre) * ARRAY_PITCH, (-1 if row == 0 else 1) * SOURCE_ROW
+    return (column - centre) * ARRAY_PITCH, (-1 if row == 0 else 1) * source_row()
+
+
+def source_row():
+    """Axis of the array to the middle of a source's channel."""
+    return -(array_levels()[4] + SOURCE_HALF)
 
 
 # ----------------------------------------------------------------------------
@@ -190,8 +196,9 @@ def slot_centre(row, column, columns):
 # From the top: the summing loads, the pair row with an output stage at each
 # end, the cascodes under their pairs, the sign switches and their dummies,
 # then the array. x = 0 is the axis of the matched halves, and every device
-# of the right half is the mirror image of its twin on the left. Each entry
-# is (device, x of its centre in nm); a leading "-" mirrors the device.
+# of the right half is the mirror image of its twin on the left. An HBT is
+# placed by its cell's slot in HBT pitches from the axis, any other device by
+# the x of its origin in nm, and a leading "-" mirrors the device.
 HBT = 7500               # pitch of the fixed npn13G2 cells
 TWIST = 700              # crossing of the summing nodes, either side of the axis
 PAIRS = [("Qip1", -3.5), ("Qip2", -2.5), ("Qin1", -1.5), ("Qin2", -0.5),
@@ -280,7 +287,7 @@ DEVICE_GAP = 800
 TAP = 1000
 TALLEST = 13500          # resistor segments and capacitors
 TOP_METAL_SPACE = 1640
-SOURCE_ROW = 14580       # array centre to the drain pins of a source row
+SOURCE_HALF = 1000       # a source's origin to the middle of its 2 um channel
 
 # A pMOS finger taller than this gives an NWell over 3 um in both directions,
 # from which the kit's deck generates buried n-layer that breaks NBL.a beside
@@ -692,8 +699,8 @@ def build():
     draw = Drawing(layout, top, devices)
     draw.fixed = fixed.cell_index()
 
-    array_right, array_left, vss_right = draw_array(draw, devices)
-    core = draw_core(draw, devices, array_left, array_right)
+    draw_array(draw, devices)
+    core = draw_core(draw, devices)
     draw_decode(draw, devices, core)
     draw.tracks()
 
@@ -722,20 +729,25 @@ SWITCH_X = 1000          # I switch's origin in its column
 LOCAL_GAP = 1600         # unit nodes to the ibias line
 
 
-def draw_array(draw, devices):
-    groups, switches = array_groups(devices)
-    slots, columns = array_slots(groups)
-    centre = (columns - 1) // 2
+def array_levels():
+    """Heights of the array's tracks and rows below its axis; the upper half
+    negates them."""
     gates = {net: round((index - (len(GATE_LINES) - 1) / 2) * GATE_PITCH) for index, net in enumerate(GATE_LINES)}
     edge = max(gates.values()) + BUS_GAP
     buses = {("qbus", 0): -edge, ("ibus", 0): -edge - BUS_PITCH, ("qbus", 1): edge, ("ibus", 1): edge + BUS_PITCH}
-
-    # rows below the axis, in y of the lower half; the upper half negates them
     switch_dy = -edge - BUS_PITCH - WIRE // 2 - 600 - 2000
     unit_top = switch_dy - 480 - MARGIN
     local = {"n": unit_top, "ibias": unit_top - LOCAL_GAP}
     source_dy = local["ibias"] - 100 - 600 - 2500
     rail = source_dy - 480 - MARGIN - 100
+    return gates, buses, switch_dy, local, source_dy, rail
+
+
+def draw_array(draw, devices):
+    groups, switches = array_groups(devices)
+    slots, columns = array_slots(groups)
+    centre = (columns - 1) // 2
+    gates, buses, switch_dy, local, source_dy, rail = array_levels()
     held_levels = {"cip": -rail + 1200, "cqn": -rail + 1200, "cin": -rail + 2000, "cqp": -rail + 2000,
                    "ibus": -rail + 3200, "qbus": -rail + 3200}
     left_x = (-1 - centre) * ARRAY_PITCH - 2500
@@ -788,25 +800,25 @@ def draw_array(draw, devices):
     draw.riser("qbus", right_x - 1000, [buses[("qbus", 0)], buses[("qbus", 1)], held_levels["qbus"]])
     draw.array = {"bus": gates, "rail": -rail, "held": held_levels, "bottom": rail - 300,
                   "centre_column": centre, "columns": columns, "slots": slots}
-    return right_x, left_x - 2200, right_x + 1600
+
 
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-def draw_core(draw, devices, array_left, array_right):
+def draw_core(draw, devices):
     held = draw.array["held"]
     sign_dy = max(held.values()) + WIRE // 2 + MARGIN + 480
+    sign_pins = []
     for name, x in SIGNS:
         for twin, mirror, position in ((name, False, x), (SIGN_TWIN[name], True, -x)):
-            pins = draw.device(twin, position, sign_dy, mirror=mirror)
-            draw.sign_pins = getattr(draw, "sign_pins", []) + pins
+            sign_pins += draw.device(twin, position, sign_dy, mirror=mirror)
     sign_top = sign_dy + 4500
     c_levels = ["vss", "gip", "gin", "gqp", "gqn", "cip", "cin"]
     c_channel = channel(c_levels, sign_top)
     c_channel.update({"cqn": c_channel["cip"], "cqp": c_channel["cin"], "etp": c_channel["cip"],
                       "etn": c_channel["cip"]})
-    for pin in draw.sign_pins:
+    for pin in sign_pins:
         net, role = pin[0], pin[1]
         if role == "s" and net in ("ibus", "qbus"):
             draw.connect(pin, held[net])

@@ -157,7 +157,7 @@ def test_each_weight_has_its_centroid_at_the_array_centre(pi, devices):
 
     # one unit cannot straddle the rows: bit 0 sits in the centre column
     x, y = found["bit0"]
-    assert abs(x) < 1 and abs(y) == pi.SOURCE_ROW
+    assert abs(x) < 1 and abs(y) == pi.source_row()
 
 
 def test_array_slots_hold_every_source_once_with_dummies_at_the_ends(pi, devices):

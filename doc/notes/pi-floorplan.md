@@ -30,14 +30,14 @@ The centroid of each group against the array's centre is given below, from the s
 
 | Group | Units | Centroid x (um) | Centroid y (um) |
 |---|---|---|---|
-| Bit 0 | 1 | 0 | -14.58 |
+| Bit 0 | 1 | 0 | -18.48 |
 | Bit 1 | 2 | 0 | 0 |
 | Bit 2 | 4 | 0 | 0 |
 | Bit 3 | 8 | 0 | 0 |
 | Bit 4 | 16 | 0 | 0 |
-| Fixed unit | 1 | 0 | +14.58 |
-| Held units | 4 | 0 | +14.58 |
-| Bias diode | 1 | +4.6 | -14.58 |
+| Fixed unit | 1 | 0 | +18.48 |
+| Held units | 4 | 0 | +18.48 |
+| Bias diode | 1 | +4.6 | -18.48 |
 
 A single unit cannot straddle the two rows, so bit 0 sits half the row spacing off centre in y, and the fixed unit as far the other way.
 
