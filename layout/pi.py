@@ -211,6 +211,7 @@ OUTPUT_STAGE = [("Qa1", -4.5), ("Qr2", -6.5)]
 FOLLOWERS = [("Qtp", -5.5), ("Rtp", -51000), ("Qfp", -8.5)]
 OUTPUT_TWIN = {"Qa1": "Qa2", "Qr2": "Qr1", "Qfp": "Qfn", "Qtp": "Qtn", "Rtp": "Rtn"}
 CORE_END = 68600         # axis to the vss riser at each end of the core
+TIE_END = 66000          # axis to each end of the ties along the HBT rows
 SIGNS = [("Msip", -27000), ("Mdip", -19500), ("Mdin", -12000), ("Msin", -6500)]
 SIGN_TWIN = {"Msip": "Msqn", "Mdip": "Mdqn", "Mdin": "Mdqp", "Msin": "Msqp"}
 HELD_RISERS = {"cip": -22000, "cin": -9010, "cqp": 9010, "cqn": 22000}
@@ -597,7 +598,11 @@ class Drawing:
         if low > high:
             low, high = high, low
         for level in range(low, high + 1):
-            self.add(METALS[level], pad or square(x, y, PAD), net)
+            if pad is None and low < level < high:
+                # a pad that meets no wire must still hold the minimum area
+                self.add(METALS[level], db.Box(x - 250, y - PAD // 2, x + 250, y + PAD // 2), net)
+            else:
+                self.add(METALS[level], pad or square(x, y, PAD), net)
         for level in range(low, high):
             near = [(vx, vy) for vx, vy in self.cuts[(level, net)] if abs(vx - x) < 500 and abs(vy - y) < 500]
             if near:
@@ -908,6 +913,16 @@ def draw_core(draw, devices):
                     draw.connect(pin, p_channel[net])
                 else:
                     draw.connect(pin, s_level(net, pin[2]))
+
+    # substrate ties along the HBT rows, under the vss tracks of the
+    # channels above the cascodes and the pairs, tied up at every gap
+    # between two HBT cells
+    for y in (p_channel["vss"], s_channel["vss"]):
+        cell = pcell(draw.layout, "ptap1", {"w": f"{2 * TIE_END / 1000:g}u", "l": "1u"})
+        draw.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(-TIE_END, y - 500)))
+        for slot in range(-(TIE_END // HBT), TIE_END // HBT + 1):
+            draw.via("vss", slot * HBT, y, "Metal1", "Metal3")
+            draw.reach("vss", y, slot * HBT)
 
     # summing loads
     load_y = s_channel["y"] + WIRE // 2 + MARGIN + 300
