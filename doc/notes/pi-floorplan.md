@@ -7,7 +7,7 @@ The interpolator is drawn by layout/pi.py from the kit's PCells, placed by hand 
 The core holds, from the top:
 
 1. The summing loads Rsp and Rsn and the summing capacitor as two 16 um by 8 um halves (Csa, Csb) with their plates crossed, so that sump and sumn each carry one top and one bottom plate.
-2. The eight pair HBTs in one row, with the collectors of sump and sumn at mirrored places. The restoring stages Qa1, Qr2 and their twins end the row. The summing trunks run low on one side of the axis and high on the other and cross over at it, so each sees both track levels alike.
+2. The eight pair HBTs in one row, with the collectors of sump and sumn at mirrored places and a substrate tie along the row above and below it, tied to vss at every gap between two cells. The tie below also serves the cascode row. The restoring stages Qa1, Qr2 and their twins end the row. The summing trunks run low on one side of the axis and high on the other and cross over at it, so each sees both track levels alike.
 3. The cascodes under their pairs, with the output followers and their tails at the two ends of the row.
 4. The sign switches with their half-size dummies under the cascodes.
 5. The unit array (section 2), with the gate lines and both buses in the channel along its middle.
@@ -43,17 +43,17 @@ A single unit cannot straddle the two rows, so bit 0 sits half the row spacing o
 
 ## 3. Wiring
 
-The figures below are wiring capacitance alone, from Magic's netlist of the layout (`make layout`, then `python3 layout/pi.py --report build/extracted/pi.spice`, commit e88ce4d, 2026-12-21). The previous layout is the script of commit b77541c, drawn and extracted the same way. A net's figure sums every capacitor on it, to ground and to other nets. The kick is the coupling of every decode net other than the supplies and the filtered gate lines into the bus, times the 1.2 V swing, so it is an upper bound on the charge of one carry.
+The figures below are wiring capacitance alone, from Magic's netlist of the layout (`make layout`, then `python3 layout/pi.py --report build/extracted/pi.spice`, commit 67af4f5, 2026-12-21). The previous layout is the script of commit b77541c, drawn and extracted the same way. A net's figure sums every capacitor on it, to ground and to other nets. The kick is the coupling of every decode net other than the supplies and the filtered gate lines into the bus, times the 1.2 V swing, so it is an upper bound on the charge of one carry.
 
 | Figure | Aim | Previous layout | Hand-placed |
 |---|---|---|---|
-| sump / sumn (fF) | within 0.5 fF | 41.6 / 37.2 | 23.14 / 23.17 |
+| sump / sumn (fF) | within 0.5 fF | 41.6 / 37.2 | 23.40 / 23.46 |
 | ibus / qbus (fF) | under 30 | 261.9 / 226.4 | 50.7 / 53.9 |
 | ibias (fF) | under 30 | 266.0 | 42.9 |
 | ibias to a bus (fF) | under 2 | 100.5 | 1.46 |
 | cip / cin / cqp / cqn (fF) | under 10 | 72 / 85 / 121 / 111 | 12.8 / 11.8 / 11.6 / 12.4 |
 | Kick into ibus / qbus (fC) | under 1 | 21.9 / 68.5 | 0 / 0 |
-| All wiring (fF) | none | 3,547 | 2,806 |
+| All wiring (fF) | none | 3,547 | 2,809 |
 
 The summing nodes, the bias line's coupling and the kick meet their aims. The buses, ibias and the cascode emitters do not (note PI layout: bus and bias wiring after three attempts).
 

@@ -8,6 +8,7 @@ The hand-placed layout was checked with the kit's DRC deck after every change of
 | npnG2.d1, npnG2.d2 | Rtp and Rtn beside the follower tails | The resistor's poly and salicide block came within 0.9 um of the npn13G2 emitter window | The resistors moved 4 um out |
 | V2.b | Cascode emitter tracks | Two leads of one net met their track 0.12 um apart, and their Via2 cuts were closer than 0.22 um | A via whose pads would come within the metal space of another of its net is left out, and the two pads are joined |
 | M2.b, M4.b | Crossover of sump and sumn at the axis | The 0.2 um jog left a notch against the 0.29 um via pads | The jog is drawn at pad width |
-| M2.b, M3.b | Bias row channel | Two pads of one net 0.45 um apart left a notch | The joining of section V2.b now applies up to 0.5 um |
+| M2.b, M3.b | Bias row channel | Two pads of one net 0.45 um apart left a notch | The joining of the V2.b row now applies up to 0.5 um |
+| M1.d, M2.d | Ties along the HBT rows | The Metal2 pad in the middle of each tie's via stack to Metal3 was under the minimum area, and the outermost stacks fell beyond the tie's own Metal1 | Middle pads of a stack are 0.5 um by 0.29 um, and the stacks stay on the tie |
 
 The script also checks its own wiring before it writes the GDS: every wire it draws carries its net, and it stops where wires of two nets on one metal touch or come closer than the metal's space. That check found the first short of the LVS note and several track clashes before any DRC run.
