@@ -216,11 +216,11 @@ XMe9   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
 * of the retimed carries.
 *
 * In the hand-placed layout the gate lines run from the decode beside the
-* array to unit cells spread over it, and add 10 to 53 fF to each gate node.
-* Every gate cap_cmim is cut by its own line's added wiring, down to the kit's
-* smallest, so bits 3 and 4 and the Q sign keep their time constants. Bits 0,
-* 1 and 2, the fixed unit and the I sign still carry 1 to 16 fF more than the
-* drawn cell they were sized against.
+* array to unit cells spread over it, and add 12 to 54 fF to each gate node,
+* which lengthens each bit's divider time constant by 44 to 58 ps, and 76 ps
+* on bit 1. Bit 0 is already at the kit's smallest cap_cmim, so the other
+* bits keep theirs and cross with it, and only bit 1's are cut to match.
+* The fixed unit gains about 40 ps and the sign gates 10 to 25 ps.
 *
 * The fixed unit keeps a VDD/3 low level (4 k and 8 k), since its gates are
 * timed to the sign gates. The sign dividers set 0.55 VDD as the low level,
@@ -252,12 +252,12 @@ XM1qn d1q   b1    vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 XM1qp d1q   b1    vdd   vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
 XR1qd d1q   g1q   vss  rppd w=2u l=63.7u        $ 8.3 k
 XR1qu g1q   vdd   vss  rppd w=2u l=52.1u
-XC1q  g1q   vss   cap_cmim w=1.15u l=1.15u     $ was 2u x 3u, before 22 fF of gate line
+XC1q  g1q   vss   cap_cmim w=1.15u l=1.15u     $ was 2u x 3u, cut to cross with the other bits
 XM1in d1i   w1f   vss   vss sg13_lv_nmos w=1.2u l=0.13u ng=2
 XM1ip d1i   w1f   vdd   vdd sg13_lv_pmos w=1.8u l=0.13u ng=2
 XR1id d1i   g1i   vss  rppd w=2u l=63.7u
 XR1iu g1i   vdd   vss  rppd w=2u l=52.1u
-XC1i  g1i   vss   cap_cmim w=1.15u l=1.15u     $ was 2u x 3u, before 19 fF of gate line
+XC1i  g1i   vss   cap_cmim w=2u l=1.35u        $ was 2u x 3u, cut to cross with the other bits
 
 * Weight bit 2
 XRf2  w2    w2f   vss  rppd w=2u l=12.6u
@@ -268,12 +268,12 @@ XM2qn d2q   b2    vss   vss sg13_lv_nmos w=1.92u l=0.13u ng=4
 XM2qp d2q   b2    vdd   vdd sg13_lv_pmos w=3.84u l=0.13u ng=4
 XR2qd d2q   g2q   vss  rppd w=3.2u l=63.7u
 XR2qu g2q   vdd   vss  rppd w=3.2u l=52.1u
-XC2q  g2q   vss   cap_cmim w=1.15u l=1.15u     $ was 2u x 7.4u, before 25 fF of gate line
+XC2q  g2q   vss   cap_cmim w=2u l=7.4u
 XM2in d2i   w2f   vss   vss sg13_lv_nmos w=1.92u l=0.13u ng=4
 XM2ip d2i   w2f   vdd   vdd sg13_lv_pmos w=2.88u l=0.13u ng=4
 XR2id d2i   g2i   vss  rppd w=3.2u l=63.7u
 XR2iu g2i   vdd   vss  rppd w=3.2u l=52.1u
-XC2i  g2i   vss   cap_cmim w=1.15u l=1.15u     $ was 2u x 7.4u, before 21 fF of gate line
+XC2i  g2i   vss   cap_cmim w=2u l=7.4u
 
 * Weight bit 3
 XRf3  w3    w3f   vss  rppd w=4u l=12.6u
@@ -284,12 +284,12 @@ XM3qn d3q   b3    vss   vss sg13_lv_nmos w=2.8u l=0.13u ng=8
 XM3qp d3q   b3    vdd   vdd sg13_lv_pmos w=5.52u l=0.13u ng=8
 XR3qd d3q   g3q   vss  rppd w=4.6u l=63.7u
 XR3qu g3q   vdd   vss  rppd w=4.6u l=52.1u
-XC3q  g3q   vss   cap_cmim w=2u l=5.5u         $ 17.5u less 36 fF of gate line
+XC3q  g3q   vss   cap_cmim w=2u l=17.5u
 XM3in d3i   w3f   vss   vss sg13_lv_nmos w=2.8u l=0.13u ng=8
 XM3ip d3i   w3f   vdd   vdd sg13_lv_pmos w=4.16u l=0.13u ng=8
 XR3id d3i   g3i   vss  rppd w=4.6u l=63.7u
 XR3iu g3i   vdd   vss  rppd w=4.6u l=52.1u
-XC3i  g3i   vss   cap_cmim w=2u l=8u           $ 17.5u less 29 fF of gate line
+XC3i  g3i   vss   cap_cmim w=2u l=17.5u
 
 * Weight bit 4
 XRf4  w4    w4f   vss  rppd w=8u l=12.6u
@@ -300,12 +300,12 @@ XM4qn d4q   b4    vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XM4qp d4q   b4    vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
 XR4qd d4q   g4q   vss  rppd w=8u l=63.7u
 XR4qu g4q   vdd   vss  rppd w=8u l=52.1u
-XC4q  g4q   vss   cap_cmim w=2u l=19.3u        $ 37u less 53 fF of gate line
+XC4q  g4q   vss   cap_cmim w=2u l=37u
 XM4in d4i   w4f   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XM4ip d4i   w4f   vdd   vdd sg13_lv_pmos w=7.2u l=0.13u ng=16
 XR4id d4i   g4i   vss  rppd w=8u l=63.7u
 XR4iu g4i   vdd   vss  rppd w=8u l=52.1u
-XC4i  g4i   vss   cap_cmim w=2u l=23.5u        $ 37u less 41 fF of gate line
+XC4i  g4i   vss   cap_cmim w=2u l=37u
 
 * Q sign, scaled like a 16-unit bit. Its first inverter is twice that and
 * its filter cap_cmim a third, against the 60 fF of wiring on s1f and bs1.
@@ -317,12 +317,12 @@ XMqnn dqn   bs1   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XMqnp dqn   bs1   vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
 XRqnd dqn   gqn   vss  rppd w=8u l=64.2u
 XRqnu gqn   vdd   vss  rppd w=8u l=52.5u
-XCqn  gqn   vss   cap_cmim w=10.2u l=10.2u     $ 11u square less 26 fF of gate line
+XCqn  gqn   vss   cap_cmim w=11u l=11u
 XMqpn dqp   s1f   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XMqpp dqp   s1f   vdd   vdd sg13_lv_pmos w=7.2u l=0.13u ng=16
 XRqpd dqp   gqp   vss  rppd w=8u l=64.2u
 XRqpu gqp   vdd   vss  rppd w=8u l=52.5u
-XCqp  gqp   vss   cap_cmim w=10.4u l=10.4u     $ 11u square less 20 fF of gate line
+XCqp  gqp   vss   cap_cmim w=11u l=11u
 
 * I sign from s1 xor s0, with its own pin filters
 XRx0  s0    s0x   vss  rppd w=1u l=12.6u
@@ -360,12 +360,12 @@ XMinn din   xi    vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XMinp din   xi    vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
 XRind din   gin   vss  rppd w=8u l=64.2u
 XRinu gin   vdd   vss  rppd w=8u l=52.5u
-XCin  gin   vss   cap_cmim w=1.15u l=1.15u     $ was 2.5u square, before 17 fF of gate line
+XCin  gin   vss   cap_cmim w=2.5u l=2.5u
 XMipn dip   xs2   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XMipp dip   xs2   vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
 XRipd dip   gip   vss  rppd w=8u l=64.2u
 XRipu gip   vdd   vss  rppd w=8u l=52.5u
-XCip  gip   vss   cap_cmim w=1.15u l=1.15u     $ was 2.5u square, before 10 fF of gate line
+XCip  gip   vss   cap_cmim w=2.5u l=2.5u
 
 * Fixed unit
 * The fixed unit follows s1 xor x, which equals s0 once settled. It then
