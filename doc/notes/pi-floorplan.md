@@ -43,7 +43,7 @@ A single unit cannot straddle the two rows, so bit 0 sits half the row spacing o
 
 ## 3. Wiring
 
-The figures below are wiring capacitance alone, from Magic's netlist of the layout (`make layout`, then `python3 layout/pi.py --report build/extracted/pi.spice`, commit 67af4f5, 2026-12-21). The previous layout is the script of commit b77541c, drawn and extracted the same way. A net's figure sums every capacitor on it, to ground and to other nets. The kick is the coupling of every decode net other than the supplies and the filtered gate lines into the bus, times the 1.2 V swing, so it is an upper bound on the charge of one carry.
+The figures below are wiring capacitance alone, from Magic's netlist of the layout (`make layout`, then `python3 layout/pi.py --report build/extracted/pi.spice`, commit 7ccebf4, 2026-12-21). The previous layout is the script of commit b77541c, drawn and extracted the same way. A net's figure sums every capacitor on it, to ground and to other nets. The kick is the coupling of every decode net other than the supplies and the filtered gate lines into the bus, times the 1.2 V swing, so it is an upper bound on the charge of one carry.
 
 | Figure | Aim | Previous layout | Hand-placed |
 |---|---|---|---|
@@ -53,12 +53,24 @@ The figures below are wiring capacitance alone, from Magic's netlist of the layo
 | ibias to a bus (fF) | under 2 | 100.5 | 1.46 |
 | cip / cin / cqp / cqn (fF) | under 10 | 72 / 85 / 121 / 111 | 12.8 / 11.8 / 11.6 / 12.4 |
 | Kick into ibus / qbus (fC) | under 1 | 21.9 / 68.5 | 0 / 0 |
-| All wiring (fF) | none | 3,547 | 2,809 |
+| All wiring (fF) | none | 3,547 | 2,816 |
 
 The summing nodes, the bias line's coupling and the kick meet their aims. The buses, ibias and the cascode emitters do not (note PI layout: bus and bias wiring after three attempts).
 
-The gate lines now run from the decode to unit cells spread over the array, so they carry more wiring than in the previous layout, where each bit's decode sat beside its own switches. The gate cap_cmim of each bit was cut by its line's added wiring as far as the kit's smallest MIM allows (note PI layout: gate lines into the array).
+The gate lines now run from the decode to unit cells spread over the array, so they carry 12 to 54 fF more wiring than in the previous layout, where each bit's decode sat beside its own switches (note PI layout: gate lines into the array).
 
 ## 4. Area
 
-The cell's bounding box is 453.2 um by 209.9 um, 95,150 um2 (`signoff run signoff/pi.toml`, figure pi.area_um2), against 92,906 um2 for the previous layout. The decode and its ring take 290 um of the width.
+The cell's bounding box is 454.6 um by 209.9 um, 95,444 um2 (`signoff run signoff/pi.toml`, figure pi.area_um2), against 92,906 um2 for the previous layout. The decode and its ring take 292 um of the width.
+
+## 5. Simulation
+
+The interpolator's own configuration (`signoff run signoff/pi.toml -j 1`, commit 7ccebf4, 2026-12-21) passed DRC and LVS, caught the planted via fault in LVS and gave the sweep figures below on the reduced extraction, with the verdict SIGNOFF PASS.
+
+| Corner | Monotonic codes | INL (UI) | Smallest step (ps) | Largest step (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 128 | 0.048 | 1.50 | 4.97 | 298 |
+| ss | 128 | 0.042 | 0.83 | 6.52 | 292 |
+| ff | 128 | 0.054 | 1.91 | 5.02 | 308 |
+
+The previous layout gave 124 monotonic codes at ff. The slice's pi bench at tt on the same extraction (`signoff sim signoff/fanburst.toml pi --corner tt --samples 0 -j 1`, 742 CPU seconds) gave 128 codes, an INL of 0.048 UI, an output duty error of -0.011 ps, and a largest edge displacement at a retimed carry or boundary of 2.19 codes, against 2.63 codes on the previous layout and the project row's 2 codes. Since the carry's kick is gone and the displacement did not move when the gate capacitors were changed (note PI layout: gate lines into the array), what is left of it lies elsewhere than the layout's couplings and was not traced.

@@ -23,15 +23,15 @@ Most of what is left is the run along the array's channel, 60 to 130 um of Metal
 
 ## 3. Fix
 
-Each gate cap_cmim of cells/pi.sp was cut by its line's added wiring at the kit's 1.5 fF/um2, so that the node keeps its capacitance and its time constant. Bits 3 and 4 and the Q sign are fully compensated. C1q, C1i, C2q, C2i, Cip and Cin went down to the kit's smallest MIM (1.15 um square) and still carry 1 to 16 fF more than the cell they were sized against, and bit 0 and the fixed unit, already at the smallest MIM, carry 12 to 16 fF more. Their pin-to-gate timing is therefore slower than before, which the pi bench judges.
+The first fix cut each gate cap_cmim by its line's added wiring at the kit's 1.5 fF/um2, so that each node would keep its own time constant. That holds for bits 3 and 4 and the Q sign, but bits 0, 1 and 2, the fixed unit and the I sign reached the kit's smallest MIM (1.15 um square) and stayed 1 to 16 fF heavy, so bits 0 and 1 crossed about 50 ps after bits 3 and 4. The final fix keeps the bits together instead. From each divider's resistance and the added wiring, the gate lines lengthen the divider time constants of bits 0, 2, 3 and 4 by 58, 53, 51 and 44 ps with their cap_cmim as before, and bit 1's by 76 ps. Bit 0 is already at the smallest MIM, so the capacitors of bits 2, 3 and 4 and of the signs are kept, and only bit 1's are cut (C1q to 1.15 um square, C1i to 2u by 1.35u) to cross with the others. The fixed unit gains about 40 ps and the sign gates 10 to 25 ps, so the fixed unit follows its sign 15 to 30 ps later than before.
 
-| Capacitor | Was | Now |
+Both fixes were run on the same layout (commits 67af4f5 and 7ccebf4, 2026-12-21), and the table below compares them (`signoff run signoff/pi.toml -j 1` for the sweep at each corner, and the slice's pi bench at tt with `--samples 0 -j 1` for the displacement).
+
+| Figure | Capacitors cut by the wiring | Capacitors kept, bit 1 cut |
 |---|---|---|
-| C4q / C4i | 2u x 37u | 2u x 19.3u / 2u x 23.5u |
-| C3q / C3i | 2u x 17.5u | 2u x 5.5u / 2u x 8u |
-| C2q / C2i | 2u x 7.4u | 1.15u x 1.15u |
-| C1q / C1i | 2u x 3u | 1.15u x 1.15u |
-| Cqn / Cqp | 11u x 11u | 10.2u x 10.2u / 10.4u x 10.4u |
-| Cin / Cip | 2.5u x 2.5u | 1.15u x 1.15u |
+| INL at tt / ss / ff (UI) | 0.0487 / 0.0424 / 0.0543 | 0.0483 / 0.0417 / 0.0540 |
+| Monotonic codes at tt / ss / ff | 128 / 128 / 128 | 128 / 128 / 128 |
+| Smallest step at tt (ps) | 1.75 | 1.50 |
+| Largest displacement at a retimed carry or boundary, tt (codes) | 2.20 | 2.19 |
 
-On this extraction the interpolator's own configuration gave 128 monotonic codes at tt, ss and ff, with an INL of 0.049, 0.043 and 0.055 UI and steps of 1.74 to 4.93 ps at tt (`signoff run signoff/pi.toml`, 2026-12-21, with the bias group still at the right end of the cascode row).
+The second fix was kept, for its slightly lower INL at every corner and because it keeps the bits crossing together, which the decode was sized for. The displacement stays above the project row's 2 codes with either.
