@@ -23,7 +23,7 @@ Most of what is left is the run along the array's channel, 60 to 130 um of Metal
 
 ## 3. Fix
 
-The first fix cut each gate cap_cmim by its line's added wiring at the kit's 1.5 fF/um2, so that each node would keep its own time constant. That holds for bits 3 and 4 and the Q sign, but bits 0, 1 and 2, the fixed unit and the I sign reached the kit's smallest MIM (1.15 um square) and stayed 1 to 16 fF heavy, so bits 0 and 1 crossed about 50 ps after bits 3 and 4. The final fix keeps the bits together instead. From each divider's resistance and the added wiring, the gate lines lengthen the divider time constants of bits 0, 2, 3 and 4 by 58, 53, 51 and 44 ps with their cap_cmim as before, and bit 1's by 76 ps. Bit 0 is already at the smallest MIM, so the capacitors of bits 2, 3 and 4 and of the signs are kept, and only bit 1's are cut (C1q to 1.15 um square, C1i to 2u by 1.35u) to cross with the others. The fixed unit gains about 40 ps and the sign gates 10 to 25 ps, so the fixed unit follows its sign 15 to 30 ps later than before.
+The first fix cut each gate cap_cmim by its line's added wiring at the kit's 1.5 fF/um2, so that each node would keep its own time constant. That holds for bits 3 and 4 and the Q sign, but bits 0, 1 and 2, the fixed unit and the I sign reached the kit's smallest MIM (1.15 um square) and stayed 1 to 16 fF heavy, so the time constants of bits 0 and 1 grew by about 50 ps against those of bits 3 and 4 (an estimate from each divider's resistance and the added wiring). The final fix keeps the bits together instead. By the same estimate the gate lines lengthen the divider time constants of bits 0, 2, 3 and 4 by 58, 53, 51 and 44 ps with their cap_cmim as before, and bit 1's by 76 ps. Bit 0 is already at the smallest MIM, so the capacitors of bits 2, 3 and 4 and of the signs are kept, and only bit 1's are cut (C1q to 1.15 um square, C1i to 2u by 1.35u) to cross with the others. The fixed unit gains about 40 ps and the sign gates 10 to 25 ps, so by this estimate the fixed unit follows its sign 15 to 30 ps later than before.
 
 Both fixes were run on the same layout (commits 67af4f5 and 7ccebf4, 2026-12-21), and the table below compares them (`signoff run signoff/pi.toml -j 1` for the sweep at each corner, and the slice's pi bench at tt with `--samples 0 -j 1` for the displacement).
 
