@@ -217,7 +217,7 @@ XMe9   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
 *
 * In the hand-placed layout the gate lines run from the decode beside the
 * array to unit cells spread over it, and add 12 to 54 fF to each gate node,
-* which lengthens each bit's divider time constant by 44 to 58 ps, and 76 ps
+* which lengthens each bit's divider time constant by about 44 to 58 ps, 76 ps
 * on bit 1. Bit 0 is already at the kit's smallest cap_cmim, so the other
 * bits keep theirs and cross with it, and only bit 1's are cut to match.
 * The fixed unit gains about 40 ps and the sign gates 10 to 25 ps.
