@@ -65,12 +65,12 @@ The cell's bounding box is 454.6 um by 209.9 um, 95,444 um2 (`signoff run signof
 
 ## 5. Simulation
 
-The interpolator's own configuration (`signoff run signoff/pi.toml -j 1`, commit 7ccebf4, 2026-12-21) passed DRC and LVS, caught the planted via fault in LVS and gave the sweep figures below on the reduced extraction, with the verdict SIGNOFF PASS.
+The interpolator's own configuration (`signoff run signoff/pi.toml -j 1`, commit eed4651, 2026-12-21) passed DRC and LVS, caught the planted via fault in LVS and gave the sweep figures below on the reduced extraction, with the verdict SIGNOFF PASS.
 
 | Corner | Monotonic codes | INL (UI) | Smallest step (ps) | Largest step (ps) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 128 | 0.048 | 1.50 | 4.97 | 298 |
-| ss | 128 | 0.042 | 0.83 | 6.52 | 292 |
-| ff | 128 | 0.054 | 1.91 | 5.02 | 308 |
+| tt | 128 | 0.048 | 1.50 | 4.97 | 255 |
+| ss | 128 | 0.042 | 0.83 | 6.52 | 270 |
+| ff | 128 | 0.054 | 1.91 | 5.02 | 333 |
 
-The previous layout gave 124 monotonic codes at ff. The slice's pi bench at tt on the same extraction (`signoff sim signoff/fanburst.toml pi --corner tt --samples 0 -j 1`, 742 CPU seconds) gave 128 codes, an INL of 0.048 UI, an output duty error of -0.011 ps, and a largest edge displacement at a retimed carry or boundary of 2.19 codes, against 2.63 codes on the previous layout and the project row's 2 codes. Since the carry's kick is gone and the displacement did not move when the gate capacitors were changed (note PI layout: gate lines into the array), what is left of it lies elsewhere than the layout's couplings and was not traced.
+The previous layout gave 124 monotonic codes at ff. The slice's pi bench at tt on the same extraction (`signoff sim signoff/fanburst.toml pi --corner tt --samples 0 -j 1`, commit 7ccebf4, 742 CPU seconds) gave 128 codes, an INL of 0.048 UI, an output duty error of -0.011 ps, and a largest edge displacement at a retimed carry or boundary of 2.19 codes, against 2.63 codes on the previous layout and the project row's 2 codes. Since the carry's kick is gone and the displacement did not move when the gate capacitors were changed (note PI layout: gate lines into the array), what is left of it lies elsewhere than the layout's couplings and was not traced.
