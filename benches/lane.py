@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from fanburst import (agreement, asymmetry, channel, characterise, eye, interpolator, lane,  # noqa: E402
-                      model, spice, wave)
+                      model, spice, thermal, wave)
 sys.path.insert(0, str(ROOT / "tb"))
 import train  # noqa: E402
 
@@ -26,18 +26,11 @@ PHASE0     = lane.CLOCK_EDGE / 2  # bench phase 0 crosses half an edge after its
 READ_AFTER = 250e-12              # sampler output read after its clock edge
 BEHAVIOURAL_DESER = "behavioural CMOS 1:4 deserialiser"
 
-# Transient settings, tried in the order that lane.next_rung gives:
-# integration options, largest step and whether the HBTs keep their
-# self-heating. KLU takes a third less CPU than the default solver at ss
-# with the same figures, but it can fail at the first time point. At ff
-# (VCC 2.625 V) ngspice-45's VBIC with self-heating loses Newton
-# convergence a few nanoseconds in, in the hottest devices (the CTLE and LA
-# pairs, 7 to 14 K above ambient), on every integration setting tried, and
-# runs through with selft=0. A largest step of 10 ps loses the step at tt
-# too.
-LADDER = [("method=trap itl4=100 klu", 5e-12, True),
-          ("method=trap itl4=100", 5e-12, True),
-          ("method=trap itl4=100", 5e-12, False)]
+# Transient settings: integration options and largest step. The lane runs
+# once, on the frozen thermal state (fanburst.thermal), and a lost step
+# fails the bench. KLU has failed at the first time point of this deck, so
+# the default solver runs it. A largest step of 10 ps has lost the step.
+SETTINGS = ("method=trap itl4=100", 5e-12)
 
 TYPICAL_HEADER = """\
 .lib {models}/cornerMOSlv.lib mos_tt
@@ -160,35 +153,17 @@ def lane_deck(run, bits, ctle_code, codes, loads):
         for supply, present in (("vcc", has_vcc), ("vdd", has_vdd)):
             if present:
                 measures.append(f".meas tran i_{name}_{supply} avg i(vi_{name}_{supply}) {window}")
-    bodies = ["\n".join([f".options rshunt=1e9 {setting}", deck.text(), *measures, ".control",
-                          f"tran {characterise.TRAN_STEP:g} {run.stop:.6g} 0 {largest:g}",
-                          f"wrdata lane.dat {' '.join(vectors)}", ".endc"])
-              for setting, largest, _ in LADDER]
-    return deck, bodies, [vector[2:-1] for vector in vectors]
+    setting, largest = SETTINGS
+    body = "\n".join([f".options rshunt=1e9 {setting}", deck.text(), *measures, ".control",
+                       f"tran {characterise.TRAN_STEP:g} {run.stop:.6g} 0 {largest:g}",
+                       f"wrdata lane.dat {' '.join(vectors)}", ".endc"])
+    return deck, body, [vector[2:-1] for vector in vectors]
 
 
-def run_lane(bodies):
-    """The lane transient on the rungs of LADDER in turn.
-
-    Each attempt has its own folder (lane, lane_1, ...), so the log of a
-    lost step is kept beside the run that followed it. An attempt without
-    self-heating runs on a copy of the cell netlist with selft=0.
-    """
+def run_lane(body):
+    """The lane transient, once, on the corner's frozen thermal state."""
     channel_file = characterise.channel_file(f"channel_{CHANNEL}")
-    rung = 0
-    while True:
-        name = "lane" if rung == 0 else f"lane_{rung}"
-        netlist = None
-        if not LADDER[rung][2]:
-            netlist = Path(spice.corner()["dir"]) / "cells_no_self_heating.spice"
-            netlist.write_text(lane.without_self_heating(Path(spice.corner()["netlist"]).read_text()))
-        try:
-            folder, log = spice.run(name, bodies[rung], includes=[channel_file], netlist=netlist)
-            return folder, log, rung
-        except spice.SimulationError as error:
-            if rung == len(bodies) - 1:
-                raise
-            rung = lane.next_rung(rung, str(error))
+    return spice.run("lane", body, includes=[channel_file])
 
 
 def measure(table, run, bits, char, ctle_code, codes, vdd):
@@ -352,10 +327,13 @@ def main(argv=None):
     figures["arrival_ns"] = 1e9 * arrival
     figures["bits_simulated"] = run.bits
 
-    deck, bodies, names = lane_deck(run, bits, ctle_code, codes, loads)
-    folder, log, attempt = run_lane(bodies)
-    figures["lane_attempt"] = attempt
-    figures["lane_self_heating"] = int(LADDER[attempt][2])
+    deck, body, names = lane_deck(run, bits, ctle_code, codes, loads)
+    folder, log = run_lane(body)
+    frozen = thermal.state()
+    figures["lane_attempt"] = 0
+    figures["lane_frozen"] = 1
+    figures["lane_pair_rise_k"] = frozen.pair_rise_k
+    figures["lane_hottest_k"] = max(rise for cell in frozen.rises.values() for rise in cell.values())
     figures["transient_cpu_s"] = spice.cpu_seconds() - figures["characterisation_cpu_s"]
     values = spice.measures(log)
     table = spice.load_table(folder / "lane.dat", names)

@@ -504,37 +504,6 @@ DESER_INPUT = (("XRck", "XMck", "XCck"), ("XMsh0a", "XMsh0b"), ("XMwaa", "XMwab"
 DESER_PINS  = ("d", "ck", "wck")
 
 
-def next_rung(rung, error):
-    """Rung of the lane's settings ladder after rung failed with error.
-
-    The ladder is KLU with self-heating, the default solver with
-    self-heating, the default solver without. KLU failing at the first time
-    point is a solver failure, so the default solver with self-heating comes
-    next. A step lost later in the run comes from the self-heating HBT
-    model, so the run without self-heating follows at once.
-    """
-    if rung == 0 and "initial timepoint" not in error.lower():
-        return 2
-    return rung + 1
-
-
-def without_self_heating(netlist):
-    """The netlist with every npn13G2 instance's self-heating switched off
-    (the kit's selft instance parameter)."""
-    lines, count = [], 0
-    for line in netlist.splitlines():
-        tokens = line.split()
-        if tokens and tokens[0][0] in "Xx" and any(token.lower() == "npn13g2" for token in tokens):
-            if any(token.lower().startswith("selft=") for token in tokens):
-                raise LaneError(f"instance already sets selft: {line}")
-            code, mark, comment = line.partition("$")
-            line, count = code.rstrip() + " selft=0" + (f" {mark}{comment}" if mark else ""), count + 1
-        lines.append(line)
-    if count == 0:
-        raise LaneError("netlist has no npn13G2 instance")
-    return "\n".join(lines) + "\n"
-
-
 def input_stage(netlist, cell, name, groups, pins=(), copies=1):
     """Subcircuit name holding the devices of cell whose names begin with
     a prefix of one of groups, on the cell's own ports, or all of them

@@ -78,19 +78,23 @@ def run(name, body, title=None, folder=None, includes=(), temp=None, netlist=Non
     """Run one deck built from the corner header, the cell netlist and body.
 
     With temp, a .temp line after the header moves the run to that
-    temperature (ngspice keeps the last .temp). netlist replaces the
-    corner's cell netlist.
+    temperature (ngspice keeps the last .temp). Without netlist the run
+    takes the frozen thermal state of the corner's cell netlist at its
+    temperature (fanburst.thermal); netlist replaces it as it stands.
 
     Returns the folder and the log text. A non-zero exit, an ngspice error
     line or a failed measure raises SimulationError, so the bench fails.
     """
     ctx = corner()
+    if netlist is None:
+        from fanburst import thermal
+        netlist = thermal.state(temp).netlist
     folder = Path(folder or ctx["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     lines = [title or f"fanburst {name}",
              f".include {ctx['header']}",
-             f".include {netlist or ctx['netlist']}"]
+             f".include {netlist}"]
     if temp is not None:
         lines.append(f".temp {float(temp):g}")
     lines += [f".include {path}" for path in includes]

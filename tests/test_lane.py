@@ -632,36 +632,3 @@ def test_unwrap_codes_refuses_a_backward_step():
         characterise.unwrap_codes(codes, delays)
     with pytest.raises(lane.LaneError):
         characterise.unwrap_codes(codes[:3], delays[:3])
-
-
-# ----------------------------------------------------------------------------
-# Self-heating switch
-# ----------------------------------------------------------------------------
-
-def test_without_self_heating_marks_every_hbt_and_nothing_else():
-    netlist = "\n".join([".subckt cell a b vss",
-                         "XQ1   a  b  e  vss  npn13G2  Nx=1      $ input",
-                         "XQ2 a b e vss NPN13G2 Nx=2",
-                         "XR1 a b vss rppd w=1u l=2u",
-                         "* XQ3 a b e vss npn13G2 Nx=1",
-                         ".ends"])
-    lines = lane.without_self_heating(netlist).splitlines()
-    assert lines[1].split("$")[0].split()[-1] == "selft=0" and lines[1].endswith("$ input")
-    assert lines[2].endswith("Nx=2 selft=0")
-    assert "selft" not in lines[3] + lines[4]
-
-
-@pytest.mark.parametrize("netlist", ["XR1 a b vss rppd w=1u l=2u", "",
-                                     "XQ1 a b e vss npn13G2 Nx=1 selft=1"])
-def test_without_self_heating_refuses_no_hbt_or_a_set_switch(netlist):
-    with pytest.raises(lane.LaneError):
-        lane.without_self_heating(netlist)
-
-
-@pytest.mark.parametrize("rung, error, expected", [
-    (0, "lane: doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xctle.xq1", 1),
-    (0, "lane: doAnalyses: TRAN:  Timestep too small; time = 4.97e-09, timestep = 6.25e-24", 2),
-    (1, "lane_1: doAnalyses: TRAN:  Timestep too small; time = 2.2e-08", 2),
-])
-def test_next_rung_tells_a_solver_failure_from_a_lost_step(rung, error, expected):
-    assert lane.next_rung(rung, error) == expected
