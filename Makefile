@@ -6,7 +6,7 @@ CONFIG  := signoff/fanburst.toml
 CORNER  ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup build layout layout-plot test channels plots eye trace lane lane-behav bench logic train crossed signoff check pending clean
+.PHONY: setup build layout layout-plot test channels plots eye trace lane lane-behav bench logic train crossed thermal-check signoff check pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -94,6 +94,14 @@ crossed:
 	    done; \
 	done
 	$(PYTHON) -m fanburst.crossed build/crossed $(CROSSED) $(CROSSED_DOC) --benches $(CROSSED_BENCHES) --notes doc/notes
+
+# ----------------------------------------------------------------------------
+# Frozen thermal state against full self-heating, outside CI
+# ----------------------------------------------------------------------------
+# The CTLE into the LA on a short pattern at ff, with every HBT frozen and
+# with full self-heating, and the dtemp route checked on one device.
+thermal-check:
+	signoff sim benches/thermal.toml thermal --corner ff --out build/runs/thermal_check
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -1,12 +1,13 @@
 # ============================================================================
 # fanburst/thermal.py : frozen HBT temperature rise for transients
 # ============================================================================
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from fanburst import lane, spice
+import numpy as np
+
+from fanburst import lane, spice, wave
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -115,11 +116,14 @@ def subcircuits(text):
 
 def frozen(text, rises):
     """The netlist with every npn13G2 instance inside a subcircuit set to
-    selft=0 and its rise as dtemp. rises maps cell to device to kelvin."""
+    selft=0 and its rise as dtemp. rises maps cell to device to kelvin.
+
+    An instance continued on '+' lines gets the two on its last line.
+    """
     lines = text.splitlines()
+    joined = logical_lines(lines)
     current = None
-    out = []
-    for line in lines:
+    for number, (first, line) in enumerate(joined):
         tokens = code_part(line).split()
         head = tokens[0].lower() if tokens else ""
         if head == ".subckt":
@@ -137,10 +141,10 @@ def frozen(text, rises):
                 rise = rises[current][device]
             except KeyError:
                 raise ThermalError(f"no rise for {device} in {current}") from None
-            code, mark, comment = line.partition("$")
-            line = f"{code.rstrip()} selft=0 dtemp={rise:.4f}" + (f" {mark}{comment}" if mark else "")
-        out.append(line)
-    return "\n".join(out) + "\n"
+            last = joined[number + 1][0] - 1 if number + 1 < len(joined) else len(lines) - 1
+            code, mark, comment = lines[last].partition("$")
+            lines[last] = f"{code.rstrip()} selft=0 dtemp={rise:.4f}" + (f" {mark}{comment}" if mark else "")
+    return "\n".join(lines) + "\n"
 
 
 def check_frozen(text):
@@ -440,3 +444,59 @@ def table_text(result):
         for device, rise in sorted(rises.items()):
             lines.append(f"{cell:12s} {device:10s} {rise:8.3f}")
     return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Frozen against full self-heating
+# ----------------------------------------------------------------------------
+
+def crossing_shift(first, second, start=0.0, limit=20e-12):
+    """Largest time between matching zero crossings of two (time, value)
+    waveforms after start, signed as second minus first.
+
+    Each crossing of first at least limit inside the window is matched with
+    the nearest crossing of second in the same direction. A crossing with no
+    partner within limit, or a waveform without crossings, raises.
+    """
+    stop = min(np.max(first[0]), np.max(second[0]))
+    worst = 0.0
+    found = False
+    for direction in (+1, -1):
+        ours = wave.crossings(*first, 0.0, direction)
+        theirs = wave.crossings(*second, 0.0, direction)
+        ours = ours[(ours > start + limit) & (ours < stop - limit)]
+        if ours.size == 0:
+            continue
+        if theirs.size == 0:
+            raise ThermalError("the second waveform does not cross zero")
+        index = np.searchsorted(theirs, ours)
+        left = theirs[np.clip(index - 1, 0, theirs.size - 1)]
+        right = theirs[np.clip(index, 0, theirs.size - 1)]
+        nearest = np.where(np.abs(left - ours) <= np.abs(right - ours), left, right)
+        shift = nearest - ours
+        if np.any(np.abs(shift) > limit):
+            raise ThermalError(f"a crossing has no partner within {limit * 1e12:g} ps")
+        found = True
+        largest = shift[np.argmax(np.abs(shift))]
+        if abs(largest) > abs(worst):
+            worst = float(largest)
+    if not found:
+        raise ThermalError("the first waveform does not cross zero")
+    return worst
+
+
+def gain_change(first, second, start, stop, step=1e-12):
+    """RMS of second over the RMS of first between start and stop, less one,
+    in percent, both interpolated on one grid."""
+    grid = np.arange(start, stop, step)
+    if grid.size < 2:
+        raise ThermalError("the comparison window is empty")
+    levels = []
+    for time, value in (first, second):
+        time, value = np.asarray(time, float), np.asarray(value, float)
+        if time.size < 2 or time[0] > start or time[-1] < stop or not np.all(np.isfinite(value)):
+            raise ThermalError("a waveform does not cover the comparison window")
+        levels.append(float(np.sqrt(np.mean(np.interp(grid, time, value) ** 2))))
+    if levels[0] <= 0.0:
+        raise ThermalError("the first waveform is flat")
+    return 100.0 * (levels[1] / levels[0] - 1.0)
