@@ -329,11 +329,8 @@ def main(argv=None):
 
     deck, body, names = lane_deck(run, bits, ctle_code, codes, loads)
     folder, log = run_lane(body)
-    frozen = thermal.state()
     figures["lane_attempt"] = 0
-    figures["lane_frozen"] = 1
-    figures["lane_pair_rise_k"] = frozen.pair_rise_k
-    figures["lane_hottest_k"] = max(rise for cell in frozen.rises.values() for rise in cell.values())
+    figures.update(thermal.figures("lane"))
     figures["transient_cpu_s"] = spice.cpu_seconds() - figures["characterisation_cpu_s"]
     values = spice.measures(log)
     table = spice.load_table(folder / "lane.dat", names)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from fanburst import characterise, lane, link, loop, model, spice  # noqa: E402
+from fanburst import characterise, lane, link, loop, model, spice, thermal  # noqa: E402
 
 PHASE0       = lane.CLOCK_EDGE / 2
 CHANNELS     = {"short": "channel_short", "long": "channel_long", "20db": "channel_20db"}
@@ -138,6 +138,7 @@ def main(argv=None):
     track_rows(chars, codes, temperature, supply, figures, args.track_bits)
     stretch_rows(chars, codes, figures)
     figures["cpu_loop_s"] = spice.cpu_seconds() - start
+    figures.update(thermal.figures())
     figures["cpu_s"] = spice.cpu_seconds()
     spice.report(figures)
     return 0

@@ -9,15 +9,18 @@ import numpy as np
 
 from fanburst import characterise, lane, prbs, spice, thermal
 
-CTLE_CODE  = 4
-START      = 0.3e-9        # pattern start, inputs balanced before it
-BITS       = 48
-STOP       = START + (BITS + 2) * lane.UI
-MEASURED   = START + 5 * lane.UI
-LARGEST    = 1e-12
-SHIFT_MAX  = 0.5e-12
-GAIN_MAX   = 0.5
-DEVICES    = {"ctle": ["xq1", "xq2", "xq3", "xq4"], "la": ["xqa1a", "xqa2a", "xqb1a", "xqb2a", "xqc1", "xqc2"]}
+CTLE_CODE        = 4
+START            = 0.3e-9        # pattern start, inputs balanced before it
+BITS             = 150
+STOP             = START + (BITS + 2) * lane.UI
+MEASURED         = START + 5 * lane.UI
+LARGEST          = 1e-12
+SHIFT_MAX        = 0.5e-12
+GAIN_MAX         = 0.5
+AMBIENT_MATCH_MV = 0.01
+MOVED_RANGE      = (90.0, 110.0)
+DEVICES          = {"ctle": ["xq1", "xq2", "xq3", "xq4"],
+                    "la":   ["xqa1a", "xqa2a", "xqb1a", "xqb2a", "xqc1", "xqc2"]}
 
 # Probe of the dtemp route: one npn13G2 at a fixed emitter current, inside a
 # subcircuit as the cells hold it
@@ -62,11 +65,16 @@ def dtemp_route():
     frozen = thermal.frozen(PROBE, {"probe": {"xq": rise}})
     thermal.check_frozen(frozen)
     cold = thermal.frozen(PROBE, {"probe": {"xq": 0.0}})
-    return {"probe_rise_k": rise,
-            "probe_vbe_self_heating_mv": 1e3 * hot["vbe"],
-            "probe_vbe_frozen_mv": 1e3 * probe("frozen", frozen)["vbe"],
-            "probe_vbe_cold_mv": 1e3 * probe("cold", cold)["vbe"],
-            "probe_vbe_warmer_ambient_mv": 1e3 * probe("warmer", cold, temp=temp + rise)["vbe"]}
+    figures = {"probe_rise_k": rise,
+               "probe_vbe_self_heating_mv": 1e3 * hot["vbe"],
+               "probe_vbe_frozen_mv": 1e3 * probe("frozen", frozen)["vbe"],
+               "probe_vbe_cold_mv": 1e3 * probe("cold", cold)["vbe"],
+               "probe_vbe_warmer_ambient_mv": 1e3 * probe("warmer", cold, temp=temp + rise)["vbe"]}
+    moved = figures["probe_vbe_cold_mv"] - figures["probe_vbe_self_heating_mv"]
+    if moved <= 0.0:
+        raise spice.SimulationError("self-heating did not lower the probe's VBE")
+    figures["probe_moved_pct"] = 100.0 * (figures["probe_vbe_cold_mv"] - figures["probe_vbe_frozen_mv"]) / moved
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -162,8 +170,8 @@ def main():
               for what, key, limit in (("crossings", "crossing_shift_ps", 1e12 * SHIFT_MAX),
                                        ("gain", "gain_change_pct", GAIN_MAX))
               if abs(figures[f"{cell}_{key}"]) > limit]
-    moved = abs(figures["probe_vbe_frozen_mv"] - figures["probe_vbe_self_heating_mv"])
-    if moved > 0.1 or abs(figures["probe_vbe_frozen_mv"] - figures["probe_vbe_warmer_ambient_mv"]) > 0.1:
+    if abs(figures["probe_vbe_frozen_mv"] - figures["probe_vbe_warmer_ambient_mv"]) > AMBIENT_MATCH_MV \
+            or not MOVED_RANGE[0] <= figures["probe_moved_pct"] <= MOVED_RANGE[1]:
         failed.append("dtemp route")
     if failed:
         print("thermal check failed: " + ", ".join(failed), file=sys.stderr)

@@ -43,6 +43,7 @@ class State:
     pair_rise_k: float   # largest rise difference within one pair
     pair: str            # instance and emitter node of that pair
     devices: int         # npn13G2 instances frozen in the netlist
+    cpu_s: float = 0.0   # CPU time of the fixture's operating point
 
 
 # ----------------------------------------------------------------------------
@@ -405,7 +406,9 @@ def state(temp=None):
     _, instances = fixture()
     source = folder / "cells_self_heating.spice"
     source.write_text(fixture_netlist(text, set(instances)))
+    start = spice.cpu_seconds()
     values, instances = operating_point(label, source, temp)
+    cpu = spice.cpu_seconds() - start
     everything = subcircuits(source.read_text())
     table = rises_from(values, everything, instances)
     pair_k, pair = pair_difference(everything, table)
@@ -414,12 +417,12 @@ def state(temp=None):
     netlist = folder / "cells_frozen.spice"
     netlist.write_text(frozen(text, rises))
     devices = check_frozen(netlist.read_text())
-    result = State(temp, netlist, rises, pair_k, pair, devices)
+    result = State(temp, netlist, rises, pair_k, pair, devices, cpu)
     (folder / "rises.txt").write_text(table_text(result))
     _states[key] = result
     hottest = max(rise for cell in rises.values() for rise in cell.values())
     print(f"frozen thermal state at {temp:g} C: {devices} npn13G2, hottest {hottest:.2f} K, "
-          f"largest pair difference {pair_k:.3f} K ({pair})", file=sys.stderr)
+          f"largest pair difference {pair_k:.3f} K ({pair}), fixture {cpu:.1f} CPU s", file=sys.stderr)
     if pair_k > PAIR_LIMIT:
         raise ThermalError(f"the balanced fixture leaves {pair_k:.3f} K within a pair ({pair}), "
                            f"above {PAIR_LIMIT:g} K")

@@ -276,3 +276,26 @@ def test_gain_change_needs_the_whole_window():
         thermal.gain_change((TIME, np.zeros_like(TIME)), sine(), 0.1e-9, 1.9e-9)
     with pytest.raises(thermal.ThermalError):
         thermal.gain_change(sine(), sine(), 1.0e-9, 1.0e-9)
+
+
+def test_figures_take_the_worst_temperature(monkeypatch, tmp_path):
+    states = {27.0: thermal.State(27.0, tmp_path, {"amp": {"xq1": 4.0}}, 0.2, "xa e", 1),
+              105.0: thermal.State(105.0, tmp_path, {"amp": {"xq1": 3.0}}, 0.5, "xa e", 1)}
+    monkeypatch.setattr(thermal, "_states", states)
+    assert thermal.figures("lane") == {"lane_frozen": 1, "lane_pair_rise_k": 0.5, "lane_hottest_k": 4.0}
+
+
+def test_check_driver_stands_balanced_until_the_pattern(load_bench):
+    bench = load_bench("thermal")
+    lines = bench.driver([1, 0, 0, 1])
+    sides = {}
+    for line in lines:
+        if line.startswith("Bdrv"):
+            numbers = [float(value) for value in line.split("pwl(time,", 1)[1].rstrip(")").split(",")]
+            sides[line.split()[0]] = (numbers[0::2], numbers[1::2])
+    times, plus = sides["Bdrvp"]
+    _, minus = sides["Bdrvn"]
+    assert np.allclose(plus, -np.asarray(minus))
+    assert np.interp(bench.START, times, plus) == 0.0 and plus[0] == 0.0
+    assert np.interp(bench.START + 0.5 * bench.lane.UI, times, plus) > 0.0
+    assert np.interp(bench.START + 1.5 * bench.lane.UI, times, plus) < 0.0
