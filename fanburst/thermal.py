@@ -419,13 +419,13 @@ def state(temp=None):
     devices = check_frozen(netlist.read_text())
     result = State(temp, netlist, rises, pair_k, pair, devices, cpu)
     (folder / "rises.txt").write_text(table_text(result))
-    _states[key] = result
     hottest = max(rise for cell in rises.values() for rise in cell.values())
     print(f"frozen thermal state at {temp:g} C: {devices} npn13G2, hottest {hottest:.2f} K, "
           f"largest pair difference {pair_k:.3f} K ({pair}), fixture {cpu:.1f} CPU s", file=sys.stderr)
     if pair_k > PAIR_LIMIT:
         raise ThermalError(f"the balanced fixture leaves {pair_k:.3f} K within a pair ({pair}), "
                            f"above {PAIR_LIMIT:g} K")
+    _states[key] = result
     return result
 
 
@@ -435,6 +435,7 @@ def figures(prefix="thermal"):
         raise ThermalError("no frozen state was made in this process")
     states = list(_states.values())
     return {f"{prefix}_frozen": 1,
+            f"{prefix}_frozen_hbts": max(item.devices for item in states),
             f"{prefix}_pair_rise_k": max(item.pair_rise_k for item in states),
             f"{prefix}_hottest_k": max((rise for item in states for cell in item.rises.values()
                                         for rise in cell.values()), default=0.0)}

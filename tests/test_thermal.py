@@ -282,7 +282,8 @@ def test_figures_take_the_worst_temperature(monkeypatch, tmp_path):
     states = {27.0: thermal.State(27.0, tmp_path, {"amp": {"xq1": 4.0}}, 0.2, "xa e", 1),
               105.0: thermal.State(105.0, tmp_path, {"amp": {"xq1": 3.0}}, 0.5, "xa e", 1)}
     monkeypatch.setattr(thermal, "_states", states)
-    assert thermal.figures("lane") == {"lane_frozen": 1, "lane_pair_rise_k": 0.5, "lane_hottest_k": 4.0}
+    assert thermal.figures("lane") == {"lane_frozen": 1, "lane_frozen_hbts": 1, "lane_pair_rise_k": 0.5,
+                                       "lane_hottest_k": 4.0}
 
 
 def test_check_driver_stands_balanced_until_the_pattern(load_bench):
@@ -299,3 +300,25 @@ def test_check_driver_stands_balanced_until_the_pattern(load_bench):
     assert np.interp(bench.START, times, plus) == 0.0 and plus[0] == 0.0
     assert np.interp(bench.START + 0.5 * bench.lane.UI, times, plus) > 0.0
     assert np.interp(bench.START + 1.5 * bench.lane.UI, times, plus) < 0.0
+
+
+def fake_fixture(monkeypatch, values):
+    monkeypatch.setattr(thermal, "fixture", lambda: ([], {"amp": ["xa"]}))
+    monkeypatch.setattr(thermal, "operating_point", lambda name, netlist, temp: (values, {"amp": ["xa"]}))
+
+
+def test_state_freezes_the_netlist_from_the_fixture(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path, CELL)
+    fake_fixture(monkeypatch, {"v(xa.xq1.t)": 3.0, "v(xa.xq2.t)": 2.9, "v(xa.xq3.t)": 1.0})
+    state = thermal.state()
+    assert state.devices == 3 and state.pair_rise_k == pytest.approx(0.1)
+    assert "dtemp=2.9000" in state.netlist.read_text()
+    assert thermal.state() is state
+
+
+def test_state_refuses_an_unbalanced_fixture(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path, CELL)
+    fake_fixture(monkeypatch, {"v(xa.xq1.t)": 3.0, "v(xa.xq2.t)": 1.5, "v(xa.xq3.t)": 1.0})
+    for _ in range(2):
+        with pytest.raises(thermal.ThermalError):
+            thermal.state()
