@@ -6,15 +6,22 @@ Every ngspice run of the benches, the characterisation and the lane takes a froz
 
 The bench's own cells are used, so the extracted interpolator and a planted fault are frozen as they are simulated. A cell that the fixture needs as a driver but the bench does not carry is read from cells/. The fixture, the frozen netlist and a table of rises (rises.txt) are written to a thermal_* folder of the bench's run and are not shared between benches.
 
-The table below gives the fixture's figures from the first runs on this mechanism.
+The table below gives the fixture's figures in the runs made on this mechanism (2026-12-21). The largest difference fell in a sampler's clock pair each time.
 
-| Run (2026-12-21) | Ambient | npn13G2 frozen | Hottest | Largest rise difference in a pair |
-|---|---|---|---|---|
-| ctle bench at ss | 105 C | 30 | 12.39 K | 0.020 K (sampler clock pair) |
-| lane bench at ff | -5 C | 152 | 13.14 K | 0.057 K (sampler clock pair) |
-| thermal check at ff | -5 C | 82 | 13.14 K | 0.057 K (sampler clock pair) |
+| Run | Ambient | npn13G2 frozen | Hottest in the bench | Largest rise difference in a pair | Fixture CPU |
+|---|---|---|---|---|---|
+| lane bench at ff | -5 C | 152 | 13.14 K | 0.057 K | |
+| model bench at tt | 27 C | 152 | 12.97 K | 0.040 K | 11.0 s |
+| model bench at tt, cold end | -5 C | 152 | 13.25 K | 0.049 K | 8.1 s |
+| model bench at tt, hot end | 105 C | 152 | 12.25 K | 0.022 K | 17.9 s |
+| ctle bench at ss | 105 C | 30 | 12.39 K | 0.020 K | |
+| laff bench at tt, nominal | 27 C | 44 | 5.84 K | 0.040 K | 8.9 s |
+| divider bench at ss | 105 C | 60 | 3.51 K | 0.020 K | 12.3 s |
+| divider bench at ss, cold end | -5 C | 60 | 3.64 K | 0.047 K | 4.4 s |
+| bias bench at tt | 27 C | 2 | 5.28 K | 0.040 K | 6.6 s |
+| thermal check at ff | -5 C | 82 | 13.14 K | 0.057 K | |
 
-The fixture's operating point took 13.3 CPU seconds at tt in a scratch run on all the cells, and every bench pays it once for each temperature that it runs.
+Every bench pays the fixture's operating point once for each temperature that it runs (the first three runs above predate the printed CPU figure). The block benches run on it gave these results: the ctle bench at ss met its four rows (boost -4.97 to 14.77 dB, largest step 4.04 dB, 40 CPU seconds), the laff bench at tt without mismatch samples gave no errors in 128 bits with no retries (36.6 CPU seconds), the divider bench at ss gave no errors at either end (58.3 CPU seconds), and the bias bench at tt gave a bias error of 0.39 % (8.5 CPU seconds).
 
 ## 2. Latches in the fixture
 
