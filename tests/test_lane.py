@@ -632,3 +632,22 @@ def test_unwrap_codes_refuses_a_backward_step():
         characterise.unwrap_codes(codes, delays)
     with pytest.raises(lane.LaneError):
         characterise.unwrap_codes(codes[:3], delays[:3])
+
+
+# ----------------------------------------------------------------------------
+# One attempt
+# ----------------------------------------------------------------------------
+
+def test_the_lane_runs_once_on_the_frozen_state(load_bench, monkeypatch):
+    bench = load_bench("lane")
+    calls = []
+
+    def lost(name, body, **options):
+        calls.append((name, options))
+        raise bench.spice.SimulationError(f"{name}: Timestep too small; time = 4.97e-09")
+
+    monkeypatch.setattr(bench.spice, "run", lost)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.run_lane("* body")
+    assert len(calls) == 1 and calls[0][0] == "lane"
+    assert "netlist" not in calls[0][1]
