@@ -21,7 +21,7 @@ The table below gives the fixture's figures in the runs made on this mechanism (
 | bias bench at tt | 27 C | 2 | 5.28 K | 0.040 K | 6.6 s |
 | thermal check at ff | -5 C | 82 | 13.14 K | 0.057 K | |
 
-Every bench pays the fixture's operating point once for each temperature that it runs (the first three runs above predate the printed CPU figure). The block benches run on it gave these results: the ctle bench at ss met its four rows (boost -4.97 to 14.77 dB, largest step 4.04 dB, 40 CPU seconds), the laff bench at tt without mismatch samples gave no errors in 128 bits with no retries (36.6 CPU seconds), the divider bench at ss gave no errors at either end (58.3 CPU seconds), and the bias bench at tt gave a bias error of 0.39 % (8.5 CPU seconds).
+Every bench pays the fixture's operating point once for each temperature that it runs (the first three runs above predate the printed CPU figure). The block benches run on it gave these results: the ctle bench at ss met its four rows (boost -4.97 to 14.77 dB, largest step 4.04 dB, 40 CPU seconds), the laff bench at tt without mismatch samples gave no errors in 128 bits with no retries (36.6 CPU seconds), the divider bench at ss gave no errors at either end (58.3 CPU seconds), and the bias bench at tt gave a bias error of 0.39 % (8.5 CPU seconds). At tt without mismatch samples the term, demux, c2c, deser and stress benches met their rows: return loss 17.7 dB (13.8 CPU seconds), no demux, c2c or deser errors (69.4, 68.5 and 57.4 CPU seconds), clock c2c duty cycle 49.6 %, and largest collector-emitter, base-collector and sg13_lv voltages of 1.408, 0.330 and 1.263 V (176 CPU seconds). The fixture took 9.0 to 15.5 CPU seconds of each.
 
 ## 2. Latches in the fixture
 
@@ -56,6 +56,8 @@ The self-heating run started within 0.0004 K of the frozen rises. The transient 
 ## 5. What the frozen state leaves out
 
 A pair that switches fully carries its tail in the on device at the low collector level, so its mean dissipation is below that of the balanced pair, and each device cools once the data start. The self-heating run of the thermal check shows it. Averaged over its last 5 ns, the CTLE devices ran 0.7 to 1.5 K and the LA's last stage 1.1 to 1.6 K below their frozen rises, and the swings of single devices reached 2.1 K. The two devices of a pair differed by up to 0.5 K over that span, which is the thermal tail of the pattern's run lengths. These moved crossings by at most 0.13 ps and gain by at most 0.08 %, as given in section 4. The frozen state therefore holds the HBTs about 1 to 2 K warmer than switching data would, and it carries no pattern-dependent drift.
+
+Each device of a cell carries the mean of its rises over the fixture's instances of that cell, and the instances agree within 0.003 K except in the interpolator. There the sign and weight pairs steer the tail by code, and at the fixture's codes (16 for two interpolators, 48 for the other two) the same device differs by up to 4.9 K between instances (the cascode xqcin, lane fixture at ff). An interpolator in a run at a fixed code therefore holds its on pairs up to about 2.4 K cooler, and its off pairs warmer, than that code alone would make them. Both devices of a pair share the error, so it adds no offset within the pair.
 
 ## 6. Small-signal runs below the thermal pole
 
