@@ -4,7 +4,7 @@
 
 Every ngspice run of the benches, the characterisation and the lane takes a frozen thermal state in place of the kit's self-heating. fanburst/thermal.py makes it once per bench process and temperature. A balanced fixture holds every cell with an npn13G2 as the lane wires it: the driver at its common mode behind 50 ohm on each pad, the four bench phase pairs at their common mode, the interpolators at code 16 (mid-quadrant), the bias cell feeding every tail, and the full supplies of the corner. Its operating point with self-heating gives each device's rise, read from the kit subcircuit's thermal node t. Each device of a cell then gets the mean rise over the fixture's instances of that cell, and spice.run includes a copy of the corner's cell netlist in which every npn13G2 instance carries selft=0 and that rise as dtemp. A run that names its own netlist (the fixture itself, and the self-heating half of the comparison below) keeps it as it stands.
 
-The bench's own cells are used, so the extracted interpolator and a planted fault are frozen as they are simulated. A cell that the fixture needs as a driver but the bench does not carry is read from cells/. The fixture, the frozen netlist and a table of rises (rises.txt) are written to a thermal_* folder of the bench's run and are not shared between benches.
+The bench's own cells are used, so the extracted interpolator and a planted fault are frozen as they are simulated. A cell that the fixture needs as a driver but the bench does not carry is read from cells/. The fixture, the frozen netlist and a table of rises (rises.txt) are written to a thermal_* folder of the bench's run and are not shared between benches. Every bench prints the state's largest rise difference within a pair (devices that share an emitter node in one instance) to its log, and a bench fails when the fixture leaves more than 1 K there.
 
 The table below gives the fixture's figures in the runs made on this mechanism (2026-12-21). The largest difference fell in a sampler's clock pair each time.
 
@@ -61,4 +61,4 @@ Each device of a cell carries the mean of its rises over the fixture's instances
 
 ## 6. Small-signal runs below the thermal pole
 
-An AC run with self-heating includes the device's thermal feedback below about 30 MHz, and a frozen run does not. The CTLE bench reads its DC gain at 1 MHz, so its boost figures moved when the bench was frozen. At ss, code 7, the AC gain at 1 MHz was -12.33 dB with self-heating and -12.08 dB frozen, while at 100 MHz the two were -11.98 and -11.96 dB and at 5 GHz 2.674 and 2.678 dB (the ctle bench deck of code 7 from the ss run of 2026-12-21, rerun by hand on the corner's own netlist). The boost at ss (code 7) therefore reads 14.77 dB frozen where it read about 0.25 dB more with self-heating. The frozen figure is the gain that data well above 30 MHz see.
+An AC run with self-heating includes the device's thermal feedback below about 30 MHz, and a frozen run does not. The CTLE bench reads its DC gain at 1 MHz, so its boost figures moved when the bench was frozen. At ss, code 7, the AC gain at 1 MHz was -12.33 dB with self-heating and -12.08 dB frozen, while at 100 MHz the two were -11.98 and -11.96 dB and at 5 GHz 2.674 and 2.678 dB (the ctle bench deck of code 7 from the ss run of 2026-12-21, rerun in a scratch folder on the corner's own netlist). The boost at ss (code 7) therefore reads 14.77 dB frozen where it read about 0.25 dB more with self-heating. The frozen figure is the gain that data well above 30 MHz see.
