@@ -21,7 +21,7 @@ The table below gives the fixture's figures in the runs made on this mechanism (
 | bias bench at tt | 27 C | 2 | 5.28 K | 0.040 K | 6.6 s |
 | thermal check at ff | -5 C | 82 | 13.14 K | 0.057 K | |
 
-Every bench pays the fixture's operating point once for each temperature that it runs (the first three runs above predate the printed CPU figure). The block benches run on it gave these results: the ctle bench at ss met its four rows (boost -4.97 to 14.77 dB, largest step 4.04 dB, 40 CPU seconds), the laff bench at tt without mismatch samples gave no errors in 128 bits with no retries (36.6 CPU seconds), the divider bench at ss gave no errors at either end (58.3 CPU seconds), and the bias bench at tt gave a bias error of 0.39 % (8.5 CPU seconds). At tt without mismatch samples the term, demux, c2c, deser and stress benches met their rows: return loss 17.7 dB (13.8 CPU seconds), no demux, c2c or deser errors (69.4, 68.5 and 57.4 CPU seconds), clock c2c duty cycle 49.6 %, and largest collector-emitter, base-collector and sg13_lv voltages of 1.408, 0.330 and 1.263 V (176 CPU seconds). The fixture took 9.0 to 15.5 CPU seconds of each.
+Every bench pays the fixture's operating point once for each temperature that it runs (the first three runs above predate the printed CPU figure). The block benches run on it gave these results: the ctle bench at ss met its four rows (boost -4.97 to 14.77 dB, largest step 4.04 dB, 40 CPU seconds), the laff bench at tt without mismatch samples gave no errors in 128 bits with no retries (36.6 CPU seconds), the divider bench at ss gave no errors at either end (58.3 CPU seconds), and the bias bench at tt gave a bias error of 0.39 % (8.5 CPU seconds). At tt without mismatch samples the term, demux, c2c, deser and stress benches met their rows: return loss 17.7 dB (13.8 CPU seconds), no demux, c2c or deser errors (69.4, 68.5 and 57.4 CPU seconds), clock c2c duty cycle 49.6 %, and largest collector-emitter, base-collector and sg13_lv voltages of 1.408, 0.330 and 1.263 V (176 CPU seconds). The pi bench at tt without mismatch samples, whose script is unchanged, ran on the frozen extracted interpolator with 128 monotonic codes, an INL of 0.055 UI and 2.63 codes of carry displacement against the 2 allowed, the failure that stands pending (662 CPU seconds). The fixture took 9.0 to 15.5 CPU seconds of each.
 
 ## 2. Latches in the fixture
 
