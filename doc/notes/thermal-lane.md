@@ -27,3 +27,20 @@ The lane ran through at ff on its one attempt (`signoff sim signoff/fanburst.tom
 | Lane CPU | 1,615 s | 2,423 s |
 
 The CTLE code was 5 and the interpolator codes 96, 96, 0 and 0. The transient CPU figure counts the training and the one lane run. Against the 2,423 CPU seconds of the CI run, which held the attempts that lost their step, the whole lane took 33 % less and its transient alone 42 % less.
+
+The lane at tt ran through on its one attempt as well (`signoff sim signoff/fanburst.toml lane --corner tt`, 2026-12-21, build/runs/lane_tt), on CTLE code 4 and interpolator code 66 for D0. The table below sets it beside the tt lane of the same CI run.
+
+| Figure | Frozen, one attempt | CI run of b87c046, rerun at ambient |
+|---|---|---|
+| Sampler errors (bits compared) | 0 (143) | 0 (143) |
+| D2 stream errors (bits compared) | 0 (18) | 0 (17) |
+| CTLE eye height / width | 284.6 mVppd / 0.901 UI | 291 mVppd / 0.90 UI |
+| Model eye height / width gap | 14.4 % / 2.70 % | 16.5 % / 2.8 % |
+| Phase gap | 0.071 UI | 0.069 UI |
+| Power | 278.3 mW | 277.9 mW |
+| Largest rise difference within a pair | 0.040 K | |
+| Characterisation CPU | 233 s | |
+| Transient CPU, after the characterisation | 1,004 s | |
+| Lane CPU | 1,237 s | 1,335 s |
+
+The ss lane was not run on the frozen state.
