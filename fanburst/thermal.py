@@ -124,7 +124,7 @@ def frozen(text, rises):
     lines = text.splitlines()
     joined = logical_lines(lines)
     current = None
-    for number, (first, line) in enumerate(joined):
+    for number, (_, line) in enumerate(joined):
         tokens = code_part(line).split()
         head = tokens[0].lower() if tokens else ""
         if head == ".subckt":
