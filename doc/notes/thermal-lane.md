@@ -43,4 +43,18 @@ The lane at tt ran through on its one attempt as well (`signoff sim signoff/fanb
 | Transient CPU, after the characterisation | 1,004 s | |
 | Lane CPU | 1,237 s | 1,335 s |
 
-The ss lane was not run on the frozen state.
+The lane at ss ran through on its one attempt too (build/runs/lane_ss, 2026-12-21), on CTLE code 4 and interpolator code 35 for D0. The table below sets it beside the ss lane of the same CI run.
+
+| Figure | Frozen, one attempt | CI run of b87c046, rerun at ambient |
+|---|---|---|
+| Sampler errors (bits compared) | 0 (143) | 0 (143) |
+| D2 stream errors (bits compared) | 0 (17) | 0 (17) |
+| CTLE eye height / width | 213.2 mVppd / 0.908 UI | 217 mVppd / 0.91 UI |
+| Model eye height / width gap | 11.0 % / 1.40 % | 12.8 % / 1.1 % |
+| Phase gap | 0.073 UI | 0.067 UI |
+| Largest rise difference within a pair | 0.020 K | |
+| Characterisation CPU | 184 s | |
+| Transient CPU, after the characterisation | 796 s | |
+| Lane CPU | 980 s | 2,124 s |
+
+Over the three corners the lane took 3,832 CPU seconds on one attempt each, against 5,882 in the CI run of commit b87c046.
