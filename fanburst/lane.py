@@ -36,7 +36,8 @@ CLOCK_RISE    = 300e-12
 # the pads a channel delay later, in the counted bits. The CMOS cells with
 # latches (deser, wclk and the converters' output stages) sit on vddr,
 # which ramps from zero, since their operating point fails dynamic gmin
-# stepping. Measurements begin at STARTED.
+# stepping. The bias cell alone starts at full VCC (see supplies).
+# Measurements begin at STARTED.
 RAMP          = 0.5e-9
 VCC_START     = 0.6
 STARTED       = 2e-9
@@ -511,16 +512,24 @@ def bias_input(name, node, cell):
 def supplies(ramped=True):
     """VCC, VDD, the bias reference and vddr.
 
-    In a transient VCC ramps up from VCC_START and vddr from zero. For an
-    operating point or AC run they stand at full value. vccr is kept as a
-    name for VCC.
+    In a transient VCC ramps up from VCC_START and vddr from zero, while
+    vccb, the bias cell's supply, stands at full VCC throughout. For an
+    operating point or AC run they all stand at full value. vccr is kept
+    as a name for VCC.
     """
+    # The bias cell starts from its operating point at full VCC, as after a
+    # chip's ramp of microseconds. Its mirror gate line recovers only
+    # through the reference diode, over tens of nanoseconds. Ramped with the
+    # cells in 0.5 ns, it lagged VCC by 25 mV, and every output still ran
+    # 5% high 60 ns later. vccb is VCC plus a step that falls to zero over
+    # the ramp, so the bias current still flows through Vcc.
     if ramped:
         return [f"Vcc vcc 0 PWL(0 {{vcc*{VCC_START:g}}} {RAMP:g} {{vcc}})", "Vccr vccr vcc 0",
+                f"Vramp_vccb vccb vcc PWL(0 {{vcc*{1 - VCC_START:g}}} {RAMP:g} 0)",
                 "Vdd vdd 0 {vdd}", "Iref iref 0 100u",
                 f"Vramp_vdd vdd vddr PWL(0 {{vdd}} {RAMP:g} 0)"]
-    return ["Vcc vcc 0 {vcc}", "Vccr vccr vcc 0", "Vdd vdd 0 {vdd}", "Iref iref 0 100u",
-            "Vramp_vdd vdd vddr 0"]
+    return ["Vcc vcc 0 {vcc}", "Vccr vccr vcc 0", "Vramp_vccb vccb vcc 0",
+            "Vdd vdd 0 {vdd}", "Iref iref 0 100u", "Vramp_vdd vdd vddr 0"]
 
 
 def rail(cell, supply):
@@ -819,7 +828,7 @@ def lane(bits, ctle_code, codes, loads, deser_input, channel="channel_long"):
     # bias, with the outputs of the tails the lane lacks in their diodes
     deck.end_bias()
     deck.instances.append(("bias", "bias", True, False))
-    deck.add("Vi_bias_vcc vcc vcc_bias 0",
+    deck.add("Vi_bias_vcc vccb vcc_bias 0",
              "Xbias iref vcm " + " ".join(f"ib{index}" for index in range(BIAS_OUTPUTS)) + " vcc_bias 0 bias")
     return deck
 

@@ -397,9 +397,31 @@ def test_lane_deck_keeps_eight_demux_clock_loads_on_the_divider():
 
 def test_lane_deck_puts_every_cml_cell_on_one_vcc():
     deck = lane.lane(prbs.prbs7(40), 5, lane.pi_codes(70), LOADS, STAGE)
-    rails = {line.split()[1] for line in deck.text().splitlines() if line.startswith("Vi_") and "_vcc " in line}
-    assert rails == {"vcc"}
+    rails = {line.split()[0]: line.split()[1] for line in deck.text().splitlines()
+             if line.startswith("Vi_") and "_vcc " in line}
+    assert rails.pop("Vi_bias_vcc") == "vccb"
+    assert set(rails.values()) == {"vcc"}
     assert "Vcc vcc 0 PWL(0 {vcc*0.6} 5e-10 {vcc})" in deck.text()
+
+
+def pwl_volts(source, vcc, times):
+    def number(token):
+        token = token.strip("{}")
+        return vcc * float(token[4:] or 1) if token.startswith("vcc") else float(token)
+    points = [number(token) for token in source.split("PWL(")[1].rstrip(")").split()]
+    return np.interp(times, points[0::2], points[1::2])
+
+
+def test_bias_supply_stands_at_full_vcc_through_the_ramp():
+    lines = {line.split()[0]: line for line in lane.supplies()}
+    assert lines["Vramp_vccb"].split()[1:3] == ["vccb", "vcc"]
+    assert lines["Vcc"].split()[1:3] == ["vcc", "0"]
+    times = np.linspace(0, 2 * lane.RAMP, 9)
+    vcc = pwl_volts(lines["Vcc"], 2.5, times)
+    assert vcc[0] == pytest.approx(1.5) and vcc[-1] == pytest.approx(2.5)
+    assert vcc + pwl_volts(lines["Vramp_vccb"], 2.5, times) == pytest.approx(np.full(9, 2.5))
+    steady = {line.split()[0]: line.split()[1:] for line in lane.supplies(ramped=False)}
+    assert steady["Vramp_vccb"] == ["vccb", "vcc", "0"]
 
 
 def test_lane_deck_refuses_missing_pieces():
@@ -539,6 +561,26 @@ def test_dummy_divider_inputs_follow_the_divider():
         tail = divider[f"XM{latch}"]
         assert dummy[f"XM{latch}"] == [tail[0], "gate", *tail[2:]]
     assert dummy["XRf"][:2] == ["ibias", "gate"]
+
+
+def size(tokens, key):
+    value = next(token for token in tokens if token.startswith(f"{key}="))[len(key) + 1:]
+    return float(value.rstrip("u")) * 1e-6
+
+
+def test_dummy_divider_gate_filter_settles_within_a_nanosecond():
+    dummy = devices("divider_in")
+    resistor, capacitor = dummy["XRf"], dummy["XCf"]
+    assert resistor[:2] == ["ibias", "gate"] and capacitor[:2] == ["gate", "vss"]
+
+    # rppd at 260 ohm/sq, cap_cmim near 1.5 fF/um2, and the tail gates
+    ohms = 260.0 * size(resistor, "l") / size(resistor, "w")
+    farads = 1.5e-3 * size(capacitor, "w") * size(capacitor, "l")
+    gates = sum(size(tokens, "w") * size(tokens, "l") for name, tokens in dummy.items()
+                if re.fullmatch(r"XM\d", name) and tokens[1] == "gate")
+    farads += 8e-3 * gates
+    assert 1e3 < ohms < 3e3
+    assert ohms * farads < 1e-9
 
 
 def test_input_stage_keeps_the_named_devices():
