@@ -89,7 +89,7 @@ class Bias:
             return [*supplies(ramped), *(f"Iib{index} vcc ib{index} 50u" for index in range(self.used))]
         spare = [bias_input(f"ib{index}", f"ib{index}", "c2c") for index in range(self.used, BIAS_OUTPUTS)]
         outputs = " ".join(f"ib{index}" for index in range(BIAS_OUTPUTS))
-        return [*supplies(ramped), f"Xbias iref vcm {outputs} vcc 0 bias", *spare]
+        return [*supplies(ramped), f"Xbias iref vcm {outputs} vccb 0 bias", *spare]
 
 
 def sampler_bank(bias, data, clocks, prefix="s"):

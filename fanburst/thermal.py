@@ -215,14 +215,16 @@ def fixture():
                                     "div_oap div_oan div_obp div_obn div_ocp div_ocn")
 
     # a demux on every sampler but one, which carries the demux input stage
+    # and a demux clock input stage
     for name in lane.SAMPLERS:
-        if name == lane.STREAM_SAMPLER:
-            deck.cell(f"dm_{name}", "demux_in", f"{name}_qp {name}_qn")
-            continue
         clock = "div_obp div_obn" if name in lane.GROUP_A else "div_ocp div_ocn"
+        if name == lane.STREAM_SAMPLER:
+            reference = deck.cell(f"dm_{name}", "demux_in", f"{name}_qp {name}_qn")
+            deck.cell(f"dmc_{name}", "demux_clock_in", clock, ibias=reference)
+            continue
         deck.cell(f"dm_{name}", "demux", f"{name}_qp {name}_qn {clock} "
                                          f"{name}_m0p {name}_m0n {name}_m1p {name}_m1n")
-    deck.cell("c2c_data", "c2c", f"{lane.GROUP_A_SAMPLER}_m0p {lane.GROUP_A_SAMPLER}_m0n c2c_data_out",
+    deck.cell("c2c_data", "c2c", f"{lane.GROUP_A[0]}_m0p {lane.GROUP_A[0]}_m0n c2c_data_out",
               vdd=True)
     deck.cell("c2c_clock", "c2c", "div_oan div_oap c2c_clock_out", vdd=True)
 
