@@ -218,8 +218,11 @@ XMe9   vss   vss   vss   vss sg13_lv_nmos w=2u l=1u ng=1
 * In the hand-placed layout the gate lines run from the decode beside the
 * array to unit cells spread over it, and add 12 to 54 fF to each gate node,
 * which lengthens each bit's divider time constant by about 44 to 58 ps, 76 ps
-* on bit 1. Bit 0 is already at the kit's smallest cap_cmim, so the other
-* bits keep theirs and cross with it, and only bit 1's are cut to match.
+* on bit 1. Bit 0 is already at the kit's smallest cap_cmim, so bit 1's are
+* cut to match. The gate cap_cmim of bits 2, 3 and 4 is shortened, so that
+* these bits lead bit 0 by another 5 to 15 ps. The retimed carries moved
+* 1.84 codes at tt this way, against 2.36 with the caps kept and 2.77 with
+* them lengthened by the same amount.
 * The fixed unit gains about 40 ps and the sign gates 10 to 25 ps.
 *
 * The fixed unit keeps a VDD/3 low level (4 k and 8 k), since its gates are
@@ -268,12 +271,12 @@ XM2qn d2q   b2    vss   vss sg13_lv_nmos w=1.92u l=0.13u ng=4
 XM2qp d2q   b2    vdd   vdd sg13_lv_pmos w=3.84u l=0.13u ng=4
 XR2qd d2q   g2q   vss  rppd w=3.2u l=63.7u
 XR2qu g2q   vdd   vss  rppd w=3.2u l=52.1u
-XC2q  g2q   vss   cap_cmim w=2u l=7.4u
+XC2q  g2q   vss   cap_cmim w=2u l=6.5u       $ 7.4u before the gate lines, shortened for the retimed carries
 XM2in d2i   w2f   vss   vss sg13_lv_nmos w=1.92u l=0.13u ng=4
 XM2ip d2i   w2f   vdd   vdd sg13_lv_pmos w=2.88u l=0.13u ng=4
 XR2id d2i   g2i   vss  rppd w=3.2u l=63.7u
 XR2iu g2i   vdd   vss  rppd w=3.2u l=52.1u
-XC2i  g2i   vss   cap_cmim w=2u l=7.4u
+XC2i  g2i   vss   cap_cmim w=2u l=6.4u       $ 7.4u before the gate lines, shortened for the retimed carries
 
 * Weight bit 3
 XRf3  w3    w3f   vss  rppd w=4u l=12.6u
@@ -284,12 +287,12 @@ XM3qn d3q   b3    vss   vss sg13_lv_nmos w=2.8u l=0.13u ng=8
 XM3qp d3q   b3    vdd   vdd sg13_lv_pmos w=5.52u l=0.13u ng=8
 XR3qd d3q   g3q   vss  rppd w=4.6u l=63.7u
 XR3qu g3q   vdd   vss  rppd w=4.6u l=52.1u
-XC3q  g3q   vss   cap_cmim w=2u l=17.5u
+XC3q  g3q   vss   cap_cmim w=2u l=16.3u      $ 17.5u before the gate lines, shortened for the retimed carries
 XM3in d3i   w3f   vss   vss sg13_lv_nmos w=2.8u l=0.13u ng=8
 XM3ip d3i   w3f   vdd   vdd sg13_lv_pmos w=4.16u l=0.13u ng=8
 XR3id d3i   g3i   vss  rppd w=4.6u l=63.7u
 XR3iu g3i   vdd   vss  rppd w=4.6u l=52.1u
-XC3i  g3i   vss   cap_cmim w=2u l=17.5u
+XC3i  g3i   vss   cap_cmim w=2u l=15.2u      $ 17.5u before the gate lines, shortened for the retimed carries
 
 * Weight bit 4
 XRf4  w4    w4f   vss  rppd w=8u l=12.6u
@@ -300,12 +303,12 @@ XM4qn d4q   b4    vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XM4qp d4q   b4    vdd   vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
 XR4qd d4q   g4q   vss  rppd w=8u l=63.7u
 XR4qu g4q   vdd   vss  rppd w=8u l=52.1u
-XC4q  g4q   vss   cap_cmim w=2u l=37u
+XC4q  g4q   vss   cap_cmim w=2u l=32.4u      $ 37u before the gate lines, shortened for the retimed carries
 XM4in d4i   w4f   vss   vss sg13_lv_nmos w=4.8u l=0.13u ng=16
 XM4ip d4i   w4f   vdd   vdd sg13_lv_pmos w=7.2u l=0.13u ng=16
 XR4id d4i   g4i   vss  rppd w=8u l=63.7u
 XR4iu g4i   vdd   vss  rppd w=8u l=52.1u
-XC4i  g4i   vss   cap_cmim w=2u l=37u
+XC4i  g4i   vss   cap_cmim w=2u l=31.7u      $ 37u before the gate lines, shortened for the retimed carries
 
 * Q sign, scaled like a 16-unit bit. Its first inverter is twice that and
 * its filter cap_cmim a third, against the 60 fF of wiring on s1f and bs1.
