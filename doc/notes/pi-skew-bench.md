@@ -44,7 +44,9 @@ The extracted wiring of each gate line moved by less than 1.1 fF with either cha
 |---|---|---|---|---|---|---|
 | lengthened | caps-skew-tt | tt | 2.77 | 6.72 | -0.022 | 355 |
 | shortened | short-skew-tt | tt | 1.84 | 6.72 | -0.022 | 367 |
+| shortened | short-skew-ss | ss | 1.57 | 6.65 | 0.064 | 366 |
+| shortened | short-skew-ff | ff | 1.30 | 3.58 | -0.034 | 367 |
 
-The shortened capacitors are kept, since they bring the row under its 2 codes at tt. The direction disagrees with the estimate, which suggests that the retiming bank's drivers already make bit 0 the latest bit at its switches (the interpolator's own comment gives 12 to 15 ps behind drivers scaled like the bank), but the gate crossings must be measured to confirm this.
+The shortened capacitors are kept, since they bring the row under its 2 codes at every corner. The direction disagrees with the estimate, which suggests that the retiming bank's drivers already make bit 0 the latest bit at its switches (the interpolator's own comment gives 12 to 15 ps behind drivers scaled like the bank), but the gate crossings must be measured to confirm this.
 
 `signoff run signoff/pi.toml -j 1` was run on each change. DRC, LVS, extraction and the planted faults passed both times, and the spec step failed at all three corners before any INL figure. The bench's thermal fixture left 4.297 K within a sampler pair (xe3 ehm with the first change, xd0 ehm with the second), above its 1 K limit. The fixture solves an operating point, in which the capacitors are open, and gave the same 4.297 K with both sets of capacitors. It has carried a demux clock input stage since commit 5d21ef4. The INL and monotonic rows of the drawn interpolator therefore have no figure on either change.
