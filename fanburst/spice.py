@@ -92,8 +92,10 @@ def run(name, body, title=None, folder=None, includes=(), temp=None, netlist=Non
     folder = Path(folder or ctx["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
+    header = folder / "header.spice"
+    header.write_text(header_without(Path(ctx["header"]).read_text(), Path(netlist).read_text()))
     lines = [title or f"fanburst {name}",
-             f".include {ctx['header']}",
+             f".include {header}",
              f".include {netlist}"]
     if temp is not None:
         lines.append(f".temp {float(temp):g}")
@@ -112,6 +114,35 @@ def run(name, body, title=None, folder=None, includes=(), temp=None, netlist=Non
     if bad:
         raise SimulationError(f"{name}: " + "; ".join(bad[:5]))
     return folder, log
+
+
+def subckt_names(text):
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.strip().lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def header_without(header, netlist):
+    """The corner header less its .include lines of cell files whose every
+    subcircuit the netlist defines.
+
+    ngspice keeps the first definition of a subcircuit and ignores the
+    rest, so a cell that a configuration includes in its header would
+    otherwise shadow the netlist's frozen (or balanced) copy of it.
+    """
+    defined = subckt_names(netlist)
+    lines = []
+    for line in header.splitlines():
+        tokens = line.split(None, 1)
+        if len(tokens) == 2 and tokens[0].lower() == ".include":
+            path = Path(tokens[1].strip().strip('"'))
+            if path.parent.name == "cells" and path.suffix == ".sp":
+                if not path.exists():
+                    raise SimulationError(f"header includes {path}, which is missing")
+                names = subckt_names(path.read_text())
+                if names and names <= defined:
+                    continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def run_first(name, body, variants, temp=None):

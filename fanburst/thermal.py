@@ -272,6 +272,19 @@ def balanced_latches(text):
     return "\n".join(out) + "\n"
 
 
+def header_cells(header):
+    """Text of the cell files that the corner header includes, so that a
+    configuration's bench fixtures are frozen with the rest."""
+    parts = []
+    for line in Path(header).read_text().splitlines():
+        tokens = line.split(None, 1)
+        if len(tokens) == 2 and tokens[0].lower() == ".include":
+            path = Path(tokens[1].strip().strip('"'))
+            if path.parent.name == "cells" and path.suffix == ".sp":
+                parts.append(path.read_text())
+    return "\n" + "\n".join(parts) if parts else ""
+
+
 def fixture_netlist(text, needed):
     """Subcircuit text for the fixture: the bench's own cells, and for each
     cell the fixture needs that the bench lacks, its schematic in cells/,
@@ -397,7 +410,7 @@ def state(temp=None):
     label = f"thermal_{'m' if temp < 0 else ''}{abs(temp):g}".replace(".", "p")
     folder = Path(ctx["dir"]) / label
     folder.mkdir(parents=True, exist_ok=True)
-    text = expanded(Path(ctx["netlist"]).read_text())
+    text = expanded(Path(ctx["netlist"]).read_text()) + header_cells(ctx["header"])
     cells = subcircuits(text)
     hot = [cell for cell, (_, devices) in cells.items() if devices]
     if not hot:

@@ -99,4 +99,20 @@ def test_run_places_the_other_temperature_after_the_header(tmp_path, monkeypatch
     current = {name: abs(spice.measures(log)["current"]) for name, log in (("hot", hot), ("cold", cold))}
     assert current["hot"] > 100 * current["cold"]
     deck = (tmp_path / "cold" / "cold.sp").read_text().splitlines()
-    assert deck.index(".temp -5") > deck.index(f".include {header}")
+    assert deck.index(".temp -5") > deck.index(f".include {tmp_path / 'cold' / 'header.spice'}")
+
+
+def test_header_loses_only_the_cells_that_the_netlist_defines(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "sampler.sp").write_text(".subckt sampler a b\n.ends\n")
+    (cells / "clkrx.sp").write_text(".subckt clkrx a b\n.ends\n")
+    header = "\n".join([".temp 27", f'.include "{cells / "sampler.sp"}"', f'.include "{cells / "clkrx.sp"}"'])
+    text = spice.header_without(header, ".subckt sampler a b\nR1 a b 1\n.ends\n")
+    assert ".temp 27" in text and "clkrx.sp" in text and "sampler.sp" not in text
+
+
+def test_header_with_a_missing_cell_file_fails(tmp_path):
+    missing = tmp_path / "cells" / "sampler.sp"
+    with pytest.raises(spice.SimulationError):
+        spice.header_without(f'.include "{missing}"', ".subckt sampler a b\n.ends\n")

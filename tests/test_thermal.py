@@ -194,7 +194,9 @@ def test_cell_rises_average_the_instances():
 def corner(monkeypatch, tmp_path, netlist):
     path = tmp_path / "cells.spice"
     path.write_text(netlist)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    header = tmp_path / "corner_header.spice"
+    header.write_text("* corner\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     for key, value in (("VDD", "1.2"), ("VCC", "2.5"), ("TEMP", "27")):
@@ -212,6 +214,7 @@ def test_a_netlist_without_hbts_runs_as_it_stands(monkeypatch, tmp_path):
 def test_every_run_takes_the_frozen_netlist(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path, CELL)
     frozen = tmp_path / "frozen.spice"
+    frozen.write_text(CELL)
     seen = {}
     monkeypatch.setattr(thermal, "state", lambda temp=None: thermal.State(27.0, frozen, {}, 0.0, "", 3))
 
