@@ -169,6 +169,10 @@ Xsa    da db outp outn qap qan ibsa vlat 0 sampler
 Xsb    da db outn outp qbp qbn ibsb vlat 0 sampler
 Xdv    outn outp outp outn oap oan obp obn ocp ocn ibd vlat 0 divider
 
+* Extracted nets joined only through capacitors float at DC, and the
+* operating point at ss found no pivot on them without a shunt
+.options rshunt=1e12
+
 .control
 save {" ".join(sorted(saved(vectors)))}
 tran {TSTEP} {stop:.6g}
