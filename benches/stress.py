@@ -262,7 +262,7 @@ FIXTURES = {
 # ----------------------------------------------------------------------------
 
 def simulate(name, build, cells_text, power, temp, settle=False, solver="sparse",
-             power_step=POWER_STEP, method="trap", slow=1):
+             power_step=POWER_STEP, method="trap", slow=1, aid=""):
     subckts, _ = stress.parse(cells_text)
     deck = Fixture(power, subckts)
     stop, measured = build(deck)
@@ -282,7 +282,7 @@ def simulate(name, build, cells_text, power, temp, settle=False, solver="sparse"
     # node.
     body = [top]
     body += [".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks]
-    body += [f".option {solver} method={method} reltol={RELTOL:g}", ".control"]
+    body += [f".option {solver} method={method} reltol={RELTOL:g} {aid}".rstrip(), ".control"]
     body += [SETTLE] if settle and not power else []
     body += [f"tran {step:.4g} {stop:.4g}{' uic' if power else ''}"]
     body += [f"wrdata part{index}.txt " + " ".join(f"v({node})" for node in chunk)
@@ -307,16 +307,21 @@ def simulate(name, build, cells_text, power, temp, settle=False, solver="sparse"
 
 # The HBT model stops a run on a timestep now and then, at a different place
 # under each rule and step. A failed run is repeated with half the step, then
-# also with Gear integration.
-ATTEMPTS = [{"method": "trap"}, {"method": "trap", "slow": 2}, {"method": "gear", "slow": 2}]
+# also with Gear integration. The last attempt leaves KLU and shunts every
+# node, because on the frozen thermal state the front fixture's operating
+# point at ff and 105 C found no pivot under KLU.
+ATTEMPTS = [{"method": "trap"}, {"method": "trap", "slow": 2}, {"method": "gear", "slow": 2},
+            {"method": "gear", "slow": 2, "solver": "sparse", "aid": "rshunt=1e9"}]
 
 
 def run_fixture(name, build, cells_text, power, temp, settle=False, solver="sparse",
                 power_step=POWER_STEP):
     for attempt, settings in enumerate(ATTEMPTS):
+        options = dict(settings)
+        chosen = options.pop("solver", solver)
         try:
-            return simulate(name, build, cells_text, power, temp, settle, solver, power_step,
-                            **settings)
+            return simulate(name, build, cells_text, power, temp, settle, chosen, power_step,
+                            **options)
         except spice.SimulationError as error:
             if attempt == len(ATTEMPTS) - 1:
                 raise
