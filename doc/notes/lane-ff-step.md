@@ -32,3 +32,5 @@ The lane bench keeps self-heating on its first attempt. When that attempt loses 
 In the CI run of commit 05141cd (2026-12-21) the tt lane's first attempt, on KLU with self-heating, failed at its first time point in xctle.xq1 on CTLE code 4, where the same bench had run through on code 5 earlier that day. The rerun without self-heating then carried the tt lane, with an eye height gap of 16.3 % against 11.1 % with self-heating on code 5. A failure at the first time point comes from KLU, not from the self-heating, so the ladder now tries the default solver with self-heating after such a failure, before it switches self-heating off (lane.next_rung).
 
 In the CI run of commit c397b52 the tt lane on CTLE code 4 lost the step with self-heating on the default solver too, at 5.37 ns in xctle.xq1, after KLU had failed at the first time point, and ran on the rerun without self-heating. The self-heating stop is therefore not confined to ff.
+
+The rerun has since been replaced. Every run now takes the frozen thermal state of doc/notes/thermal-frozen.md: each npn13G2 carries the rise that a balanced operating point with self-heating gives it, as its dtemp, with self-heating off. The lane makes one attempt on the default solver and a lost step fails the bench. On that state the lane ran through at ff, tt and ss in one attempt each (doc/notes/thermal-lane.md).
