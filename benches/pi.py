@@ -60,9 +60,8 @@ FIRST_FALL    = CLOCK_START + DELAY_GUESS + 15 * PERIOD / interpolator.CODES - 2
 ORDERS        = ({"s0", "w0", "w1", "w2", "w3"}, {"s1", "w4"})
 
 # Both sides of every bench phase start at their crossing, so the operating
-# point splits each pair's current evenly. Started with one side on, the HBT
-# self-heating leaves the outputs with a duty error that decays over tens of
-# nanoseconds (3.8 ps at 5 ns, 0.2 ps at 36 ns, tt).
+# point splits each pair's current evenly, as the frozen thermal state
+# assumes.
 BALANCE_END   = 100e-12
 
 

@@ -450,9 +450,8 @@ def driver(bits, plus="drvp", minus="drvn"):
 
 def clock_envelope():
     # Both sides of every bench phase start at the common mode, so the
-    # operating point splits each pair's current evenly. Started with one
-    # side on, the HBTs' self-heating leaves the interpolator outputs with a
-    # duty error that decays over tens of nanoseconds.
+    # operating point splits each pair's current evenly, as the frozen
+    # thermal state assumes.
     centre = CLOCK_RISE / 2
     return f"0.5*(1+tanh((time-{centre:.6e})/{CLOCK_RISE / 6:.6e}))"
 
