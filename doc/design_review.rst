@@ -334,9 +334,9 @@ its failing case, the fix and the run that covers it.
        60 % of VCC and ramped with the driver's common mode
        (doc/notes/lane-ff-stop.md). The later ff stops, in the CTLE and LA
        pairs, come from ngspice-45's VBIC with self-heating, which loses
-       Newton convergence in the hottest HBTs at VCC 2.625 V. The lane then
-       runs again with self-heating off and prints lane_self_heating
-       (doc/notes/lane-ff-step.md), which stands in signoff/pending.
+       Newton convergence in the hottest HBTs at VCC 2.625 V. Every run now
+       takes the frozen thermal state of finding D5, and the lane runs once
+       (doc/notes/lane-ff-step.md, doc/notes/thermal-frozen.md).
      - lane rows at ff; stress bench power sequence on one VCC
    * - L7
      - The divide-by-two slave's clock transistor reached 0.435 V of
@@ -392,9 +392,10 @@ its failing case, the fix and the run that covers it.
        200 ps of skew into the bank on every carry and quadrant boundary in both
        directions; fault pi_retime_slip (w4's flop on the wrong edge). Met on
        the schematic (0.64, 1.32 and 0.51 codes, pi bench runs of
-       2026-12-21); on the extracted interpolator it is still missed at tt
-       and ss (2.63 and 2.29 codes) because of the switch buses' wiring, and
-       stands in the pending list (doc/notes/pi-extracted-bits.md)
+       2026-12-21); on the first drawn interpolator it was missed (2.63 and
+       2.29 codes at tt and ss) because of the decode's kick into the
+       switch buses, and it is met on the redrawn one (finding D1, pi_skew
+       bench, doc/notes/pi-skew-bench.md)
    * - L13
      - laff's 33 runs and the pi bench's 8 took 52 CPU minutes together.
      - major
