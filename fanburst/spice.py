@@ -74,13 +74,14 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(name, body, title=None, folder=None, includes=(), temp=None, netlist=None):
+def run(name, body, title=None, folder=None, includes=(), temp=None, netlist=None, nominal=False):
     """Run one deck built from the corner header, the cell netlist and body.
 
     With temp, a .temp line after the header moves the run to that
     temperature (ngspice keeps the last .temp). Without netlist the run
     takes the frozen thermal state of the corner's cell netlist at its
     temperature (fanburst.thermal); netlist replaces it as it stands.
+    nominal runs on the corner's libraries without their mismatch.
 
     Returns the folder and the log text. A non-zero exit, an ngspice error
     line or a failed measure raises SimulationError, so the bench fails.
@@ -93,7 +94,10 @@ def run(name, body, title=None, folder=None, includes=(), temp=None, netlist=Non
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     header = folder / "header.spice"
-    header.write_text(header_without(Path(ctx["header"]).read_text(), Path(netlist).read_text()))
+    text = Path(ctx["header"]).read_text()
+    if nominal:
+        text = without_mismatch(text)
+    header.write_text(header_without(text, Path(netlist).read_text()))
     lines = [title or f"fanburst {name}",
              f".include {header}",
              f".include {netlist}"]
@@ -119,6 +123,12 @@ def run(name, body, title=None, folder=None, includes=(), temp=None, netlist=Non
 def subckt_names(text):
     return {line.split()[1].lower() for line in text.splitlines()
             if line.strip().lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def without_mismatch(header):
+    """The header with each model library's mismatch section replaced by
+    its nominal one (mos_tt_mismatch becomes mos_tt)."""
+    return re.sub(r"^(\.lib\s+\S+\s+\S+?)_mismatch\s*$", r"\1", header, flags=re.MULTILINE | re.IGNORECASE)
 
 
 def header_without(header, netlist):

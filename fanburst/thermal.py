@@ -379,13 +379,18 @@ def cell_rises(cells, table):
 
 
 def operating_point(name, netlist, temp):
-    """The fixture's operating point with self-heating, as raw values."""
+    """The fixture's operating point with self-heating, as raw values.
+
+    It runs on the nominal devices, because a mismatch sample's latch
+    leaves the balanced point and the state must hold each device's mean
+    rise; the sample's own devices then run on that state.
+    """
     lines, instances = fixture()
     body = [*lines, ".control", "op", "set filetype=ascii", "write thermal.raw", ".endc"]
     for attempt, aid in enumerate(AIDS):
         try:
             folder, _ = spice.run(name, "\n".join([f".options {aid} {OP_START}", *body]),
-                                  temp=temp, netlist=netlist)
+                                  temp=temp, netlist=netlist, nominal=True)
             return read_raw(folder / "thermal.raw"), instances
         except spice.SimulationError:
             if attempt == len(AIDS) - 1:

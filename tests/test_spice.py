@@ -116,3 +116,11 @@ def test_header_with_a_missing_cell_file_fails(tmp_path):
     missing = tmp_path / "cells" / "sampler.sp"
     with pytest.raises(spice.SimulationError):
         spice.header_without(f'.include "{missing}"', ".subckt sampler a b\n.ends\n")
+
+
+def test_nominal_header_drops_only_the_mismatch_sections():
+    header = "\n".join([".lib /kit/cornerMOSlv.lib mos_ss_mismatch", ".lib /kit/cornerHBT.lib hbt_wcs_mismatch",
+                        ".lib /kit/cornerDIO.lib dio_ss", ".option seed=3"])
+    text = spice.without_mismatch(header).splitlines()
+    assert text == [".lib /kit/cornerMOSlv.lib mos_ss", ".lib /kit/cornerHBT.lib hbt_wcs",
+                    ".lib /kit/cornerDIO.lib dio_ss", ".option seed=3"]
