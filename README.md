@@ -13,49 +13,54 @@ Each block is one hand-written ngspice subcircuit in `cells/`, built from the ki
 
 ## 1. Results
 
-The figures below come from one full run of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21, commit b87c046), which runs `signoff run` on signoff/fanburst.toml and signoff/pi.toml. That run did not pass: the model row lock_failures failed at tt and ff, and the pi bench at ff ran past its 15-minute bound, so pi_inl, pi_monotonic and pi_skew_codes have no ff figure from it. Every row that failed stands in `signoff/pending` with its reason. The interpolator is simulated as its extracted layout in every bench (Source "extracted"), and every other cell as its schematic, the cells' SPICE netlists with estimated wire loads. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two. The CTLE, LA, termination and converter rows come from cells that did not change since the CI run of commit c397b52, and their figures are that run's.
+The figures below come from one run of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21, commit b593257), which runs `signoff run` on signoff/fanburst.toml and signoff/pi.toml, and from the runs named in the table where that run gave no figure. The interpolator is the redrawn, hand-placed layout, simulated as its reduced extraction in every bench (Source "extracted"), and every other cell as its schematic, the cells' SPICE netlists with estimated wire loads. Every run takes the frozen thermal state described below. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
-| Lane, PRBS errors at the data samplers (bits compared) | 0 (at least 143) | transistors | 0 (143) | 0 (143) | 0 (143) |
-| Lane, PRBS errors through the D2 stream (bits compared) | 0 (at least 16) | transistors | 0 (17) | 0 (17) | 0 (17) |
-| Eye at the CTLE output, height / width | at least 60 mVppd / 0.45 UI at ss | transistors, extracted interpolator | 291 mVppd / 0.90 UI | 217 mVppd / 0.91 UI | 278 mVppd / 0.91 UI |
-| Model against transistors, eye height / width gap | at most 20 % | model and transistors | 16.5 % / 2.8 % | 12.8 % / 1.1 % | 10.6 % / 0.4 % |
-| Phase gap, transistors against the model | at most 0.1 UI | model and transistors | 0.069 UI | 0.067 UI | 0.074 UI |
-| Power of the analog path and deserialiser cells | at most 380 mW at tt | transistors, extracted interpolator | 277.9 mW |  |  |
-| Lock time, short / long channel, worst of 1,000 starts each | at most 2,000 UI | model | 1856 / 1856 UI | 1856 / 1856 UI | 1856 / 1856 UI |
-| Starts that did not lock (of 2,000) | 0 | model, extracted interpolator table | 1 | 0 | 1 |
-| Tracking at 200 ppm with drift and a supply step, worst phase (errors in bits) | at most 0.15 UI (0 in at least 100,000) | model | 0.112 UI (0 in 100000) | 0.119 UI (0 in 100000) | 0.120 UI (0 in 100000) |
+| Lane, PRBS errors at the data samplers (bits compared) | 0 (at least 143) | transistors, extracted interpolator | 0 (143) | 0 (143) | 0 (143) |
+| Lane, PRBS errors through the D2 stream (bits compared) | 0 (at least 16) | transistors, extracted interpolator | 0 (17) | 0 (17) | 0 (17) |
+| Eye at the CTLE output, height / width | at least 60 mVppd / 0.45 UI at ss | transistors, extracted interpolator | 268 mVppd / 0.89 UI | 198 mVppd / 0.91 UI | 260 mVppd / 0.90 UI |
+| Model against transistors, eye height / width gap | at most 20 % | model and transistors | 9.1 % / 4.4 % | 4.2 % / 1.3 % | 4.2 % / 1.1 % |
+| Phase gap, worst data sampler, transistors against the model | at most 0.1 UI | model and transistors | 0.054 UI | 0.075 UI | 0.080 UI |
+| Power of the analog path and deserialiser cells | at most 380 mW at tt | transistors, extracted interpolator | 257.4 mW |  |  |
+| Lock time, short / long channel, worst of 1,000 starts each | at most 2,000 UI | model, extracted interpolator table | 1856 / 1856 UI | 1856 / 1856 UI | 1856 / 1856 UI |
+| Starts that did not lock (of 2,000) | 0 | model, extracted interpolator table | 0 | 0 | 0 |
+| Tracking at 200 ppm with drift and a supply step, worst phase (errors in bits) | at most 0.15 UI (0 in at least 100,000) | model | 0.108 UI (0 in 100000) | 0.111 UI (0 in 100000) | 0.114 UI (0 in 100000) |
 | Jitter assumed, random rms / deterministic pp | at least 0.01 / 0.05 UI | model | 0.01 / 0.05 UI | 0.01 / 0.05 UI | 0.01 / 0.05 UI |
 | Errors over the 20 dB channel (stretch) | 0 | model | 0 | 0 | 0 |
-| Interpolator monotonic codes / INL | 128 / at most 0.1 UI | extracted | 128 / 0.054 UI | 128 / 0.047 UI | 124 / 0.062 UI (pi bench run outside CI, 2026-12-21) |
-| Interpolator edge displacement at a retimed carry or boundary (project row) | at most 2 codes | extracted | 2.63 codes | 2.29 codes | 3.71 codes (pi bench run outside CI, 2026-12-21) |
-| Clock receiver output swing | 250 to 300 mV | transistors | 270 mV | 288 mV | 253 mV (pi bench run of 2026-12-21 on the schematic) |
-| CTLE boost range, codes, largest step | 0 to at least 14 dB, at least 4, at most 5 dB | transistors | -2.75 to 16.26 dB, 8, 3.81 dB | -3.88 to 15.02 dB, 8, 3.86 dB | -1.43 to 16.70 dB, 8, 3.83 dB |
-| LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors | 0 | 0 | 0 |
-| LA input offset, three sigma over 10 samples | at most 10 mV | transistors | 6.85 mV | 8.90 mV | 8.30 mV |
+| Lock within 1,000 UI (stretch) | at most 1,000 UI | model | 1856 UI | 1856 UI | 1856 UI |
+| Interpolator monotonic codes / INL | 128 / at most 0.1 UI | extracted | 128 / 0.040 UI | 128 / 0.038 UI | 128 / 0.051 UI |
+| Interpolator monotonic codes / INL, 5 mismatch samples | 128 / at most 0.1 UI | extracted | @PIMM@ |  |  |
+| Interpolator edge displacement at a retimed carry or boundary (project row) | at most 2 codes | extracted | 1.84 codes | 1.57 codes | 1.30 codes |
+| Interpolator output duty error, largest over the odd codes (pi bench) | none | extracted | 0.74 ps | 0.99 ps | 0.50 ps |
+| Clock receiver output swing | 250 to 300 mV | transistors | 271 mV | 288 mV | 253 mV |
+| CTLE boost range, codes, largest step | 0 to at least 14 dB, at least 4, at most 5 dB | transistors | -4.35 to 15.89 dB, 8, 4.02 dB | -4.97 to 14.77 dB, 8, 4.04 dB | -3.61 to 16.19 dB, 8, 4.13 dB |
+| LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors | @LAFFE@ |
+| LA input offset, three sigma over 10 samples, upper / lower bound (project rows) | at most 10 mV / at least -10 mV | transistors | @LAFFO@ |
 | Logic bench failures / cases / outputs unknown after reset | 0 / at least 6 / 0 | RTL in Icarus | 0 / 11 / 0 |  |  |
 | Termination return loss to 5 GHz | at least 10 dB | transistors | 17.7 dB | 16.2 dB | 18.2 dB |
 | Bias current error | at most 10 % | transistors | 0.39 % | 0.45 % | 0.44 % |
 | Divider, demux, c2c and deser errors | 0 | transistors | 0/0/0/0 | 0/0/0/0 | 0/0/0/0 |
-| Clock c2c duty cycle | 40 to 60 % | transistors | 49.6 % | 55.9 % | 41.1 % |
-| Largest npn13G2 collector-emitter voltage | at most 1.6 V | transistors | 1.413 V | 1.521 V | 1.438 V |
-| Largest npn13G2 base-collector forward bias | at most 0.4 V | transistors | 0.330 V | 0.342 V | 0.395 V |
-| Largest voltage across an sg13_lv device | at most 1.32 V | transistors | 1.262 V | 1.241 V | 1.318 V |
+| Clock c2c duty cycle | 40 to 60 % | transistors | 49.6 % | 55.9 % | 41.0 % |
+| Largest npn13G2 collector-emitter voltage | at most 1.6 V | transistors | 1.408 V | 1.516 V | 1.440 V |
+| Largest npn13G2 base-collector forward bias | at most 0.4 V | transistors | 0.332 V | 0.346 V | 0.394 V |
+| Largest voltage across an sg13_lv device | at most 1.32 V | transistors | 1.262 V | 1.259 V | 1.465 V (not met, see signoff/pending) |
 
-A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. In this run the lane ran without self-heating in its HBTs at all three corners, because ngspice's VBIC model with self-heating lost its time step a few nanoseconds in and the bench then reruns the lane without it (doc/notes/lane-ff-step.md); the lane figures, the power among them, come from those reruns. The whole run took 293.8 CPU minutes, against the 120 planned (doc/notes/ci-cpu.md); its lane took 1335, 2124 and 2423 CPU seconds at tt, ss and ff. In its faults phase pi_msb_weight gave no value, because its patch changed the schematic but not the layout (mended since, see signoff/pending), and pi_retime_slip could catch nothing while pi_skew_codes fails without it; logic_reflected_weight was caught. The verdict of signoff/fanburst.toml was SIGNOFF FAIL, and of signoff/pi.toml SIGNOFF PASS.
+A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. @CIRUN@
 
-The eye below is the transistor CTLE output at tt over the 143 counted bits, with the model's prediction for the same bits, drawn by fanburst/plots.py (`make eye`) from the tt lane of the CI run of commit c397b52, before the interpolator was drawn, its rerun without self-heating. The training trace shows one burst of the RTL's twin on the long channel in the model, drawn by `make trace` from a model bench characterisation at tt made before the CI run (2026-12-21), with the final loop.
+Every transient, the characterisation that feeds the model and every block bench run on a frozen thermal state (fanburst/thermal.py, doc/notes/thermal-frozen.md). An operating point with self-heating, at the corner's full supplies with every differential input and clock balanced, gives each npn13G2 its temperature rise, and the runs then carry that rise as the device's dtemp with self-heating off, so the model and the lane share one thermal state and the lane runs in one attempt. Every bench prints the largest rise difference within a pair, which stayed under 0.06 K. What the frozen state leaves out is the cooling of a fully switching pair against a balanced one (0.7 to 1.6 K under data) and the thermal tail of the pattern (up to 0.5 K between the two devices of a pair); on a CTLE and LA deck at ff these moved crossings by at most 0.13 ps and gain by at most 0.08 % against full self-heating (`make thermal-check`, 2026-12-21). In the lane the samplers whose outputs carry no stream end in demux input stages, with demux clock input stages on the divider so that it keeps its load, and the lane prints the smallest sampler output swing at the instant each decision is read (at least 1.00 of the nominal swing at every corner in this run).
+
+The eye below is the transistor CTLE output at tt over the 143 counted bits, with the model's prediction for the same bits, drawn by fanburst/plots.py from the tt lane of the CI run of commit b593257. The training trace shows one burst of the RTL's twin on the long channel in the model, drawn by `make trace` from a model bench characterisation at tt made before the CI run of commit b87c046 (2026-12-21), with the final loop.
 
 ![CTLE output eye at tt](doc/lane_eye_tt.png)
 
 ![Training trace](doc/training_trace.png)
 
-The interpolator's layout below is drawn by `layout/pi.py` from the kit's PCells and plotted from its GDS by `layout/plot.py` (`make layout-plot`). Its own configuration, signoff/pi.toml, found no DRC violation, matched 208 devices and 17 ports in LVS, and gave an area of 92,906 um2, 3,747 fF of wiring capacitance and an INL of at most 0.062 UI (at ff) on the extracted netlist at tt, ss and ff, with the verdict SIGNOFF PASS (`signoff run signoff/pi.toml` in the CI run of commit b87c046, 2026-12-21). The planted layout fault, a via left out, was caught by LVS in that run. The benches simulate Magic's extraction with its couplings under 1 fF moved to ground and each transistor's fingers joined (`layout/reduce.py`), which runs about 18 times faster than Magic's netlist as written (doc/notes/pi-layout-sim-time.md).
+The interpolator's layout below is drawn by `layout/pi.py`, which places the kit's PCells by hand from the devices of cells/pi.sp, and plotted from its GDS by `layout/plot.py` (`make layout-plot`). The weights are drawn as one array of unit cells in common-centroid order, the decode sits in its own substrate-tie ring, and only its filtered gate lines enter the array (doc/notes/pi-floorplan.md). Its own configuration, signoff/pi.toml, found no DRC violation and an LVS match, gave an area of 95,449 um2, and caught the planted layout fault, a via left out, by LVS (@PITOML@). The summing nodes carry 23.40 and 23.46 fF of wiring, the carry's kick from decode nets into the buses is zero, and ibus, qbus, ibias and the cascode emitters stay over their aims (50.7, 53.9, 42.9 and 11.6 to 12.8 fF), after three recorded attempts (doc/notes/pi-layout-bus-aims.md). The benches simulate Magic's extraction with its couplings under 1 fF moved to ground and each transistor's fingers joined (`layout/reduce.py`), which sums junction areas by terminal net. @D16@
 
 ![Interpolator layout](doc/pi_layout.png)
 
-The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI by `make crossed`, and doc/crossed_corners.md records every result.
+The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI by `make crossed` before the interpolator was redrawn and before the frozen thermal state, and doc/crossed_corners.md records every result.
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons. CI prints that list after every run.
 
