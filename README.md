@@ -30,13 +30,13 @@ The figures below come from one run of `.ci/run` on a clean clone with nothing b
 | Errors over the 20 dB channel (stretch) | 0 | model | 0 | 0 | 0 |
 | Lock within 1,000 UI (stretch) | at most 1,000 UI | model | 1856 UI | 1856 UI | 1856 UI |
 | Interpolator monotonic codes / INL | 128 / at most 0.1 UI | extracted | 128 / 0.040 UI | 128 / 0.038 UI | 128 / 0.051 UI |
-| Interpolator monotonic codes / INL, 5 mismatch samples | 128 / at most 0.1 UI | extracted | @PIMM@ |  |  |
+| Interpolator monotonic codes / INL, 5 mismatch samples | 128 / at most 0.1 UI | extracted, pi bench run after the CI run | 128 / 0.041 to 0.053 UI |  |  |
 | Interpolator edge displacement at a retimed carry or boundary (project row) | at most 2 codes | extracted | 1.84 codes | 1.57 codes | 1.30 codes |
 | Interpolator output duty error, largest over the odd codes (pi bench) | none | extracted | 0.74 ps | 0.99 ps | 0.50 ps |
 | Clock receiver output swing | 250 to 300 mV | transistors | 271 mV | 288 mV | 253 mV |
 | CTLE boost range, codes, largest step | 0 to at least 14 dB, at least 4, at most 5 dB | transistors | -4.35 to 15.89 dB, 8, 4.02 dB | -4.97 to 14.77 dB, 8, 4.04 dB | -3.61 to 16.19 dB, 8, 4.13 dB |
-| LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors | @LAFFE@ |
-| LA input offset, three sigma over 10 samples, upper / lower bound (project rows) | at most 10 mV / at least -10 mV | transistors | @LAFFO@ |
+| LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors, laff bench run after the CI run (see below) | 0 | 0 | 0 |
+| LA input offset, three sigma over 10 samples, upper / lower bound (project rows) | at most 10 mV / at least -10 mV | transistors, laff bench run after the CI run | 7.37 / -6.42 mV | 9.44 / -8.03 mV | 8.88 / -7.57 mV |
 | Logic bench failures / cases / outputs unknown after reset | 0 / at least 6 / 0 | RTL in Icarus | 0 / 11 / 0 |  |  |
 | Termination return loss to 5 GHz | at least 10 dB | transistors | 17.7 dB | 16.2 dB | 18.2 dB |
 | Bias current error | at most 10 % | transistors | 0.39 % | 0.45 % | 0.44 % |
@@ -56,7 +56,7 @@ The eye below is the transistor CTLE output at tt over the 143 counted bits, wit
 
 ![Training trace](doc/training_trace.png)
 
-The interpolator's layout below is drawn by `layout/pi.py`, which places the kit's PCells by hand from the devices of cells/pi.sp, and plotted from its GDS by `layout/plot.py` (`make layout-plot`). The weights are drawn as one array of unit cells in common-centroid order, the decode sits in its own substrate-tie ring, and only its filtered gate lines enter the array (doc/notes/pi-floorplan.md). Its own configuration, signoff/pi.toml, found no DRC violation and an LVS match, gave an area of 95,449 um2, and caught the planted layout fault, a via left out, by LVS (@PITOML@). The summing nodes carry 23.40 and 23.46 fF of wiring, the carry's kick from decode nets into the buses is zero, and ibus, qbus, ibias and the cascode emitters stay over their aims (50.7, 53.9, 42.9 and 11.6 to 12.8 fF), after three recorded attempts (doc/notes/pi-layout-bus-aims.md). The benches simulate Magic's extraction with its couplings under 1 fF moved to ground and each transistor's fingers joined (`layout/reduce.py`), which sums junction areas by terminal net. @D16@
+The interpolator's layout below is drawn by `layout/pi.py`, which places the kit's PCells by hand from the devices of cells/pi.sp, and plotted from its GDS by `layout/plot.py` (`make layout-plot`). The weights are drawn as one array of unit cells in common-centroid order, the decode sits in its own substrate-tie ring, and only its filtered gate lines enter the array (doc/notes/pi-floorplan.md). Its own configuration, signoff/pi.toml, found no DRC violation and an LVS match, gave an area of 95,449 um2, and caught the planted layout fault, a via left out, by LVS (@PITOML@). The summing nodes carry 23.40 and 23.46 fF of wiring, the carry's kick from decode nets into the buses is zero, and ibus, qbus, ibias and the cascode emitters stay over their aims (50.7, 53.9, 42.9 and 11.6 to 12.8 fF), after three recorded attempts (doc/notes/pi-layout-bus-aims.md). The benches simulate Magic's extraction with its couplings under 1 fF moved to ground and each transistor's fingers joined (`layout/reduce.py`), which sums junction areas by terminal net. On one sweep at tt run outside CI, Magic's netlist as written and the reduced one gave 128 monotonic codes each and INLs of 0.0410 and 0.0404 UI, with every code 0.46 to 0.67 ps later on Magic's (doc/notes/pi-reduce-junctions.md).
 
 ![Interpolator layout](doc/pi_layout.png)
 
