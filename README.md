@@ -9,7 +9,7 @@ fanburst is a 10 Gb/s NRZ burst-mode receive slice for an OLT line card, on IHP 
                               ^ codes (VDD CMOS)
 ```
 
-Each block is one hand-written ngspice subcircuit in `cells/`, built from the kit's devices only. Beside each interpolator a retiming bank (`pi_ret`) takes the code on the word clock's falling edge, so all seven code bits reach the interpolator together, and the three interpolators that do not clock the divider carry dummy divider clock inputs (`divider_in`), so all four see the same load. The interpolator is drawn by a KLayout script (`layout/pi.py`) from the kit's PCells and is simulated extracted in every bench. The benches in `benches/` are Python scripts that write plain ngspice decks around the cells, and `fanburst/` holds the channel models, the link model and the measurements.
+Each block is one hand-written ngspice subcircuit in `cells/`, built from the kit's devices only. Beside each interpolator a retiming bank (`pi_ret`) takes the code on the word clock's falling edge, so all seven code bits reach the interpolator together, and the three interpolators that do not clock the divider carry dummy divider clock inputs (`divider_in`), so all four see the same load. The interpolator is placed by hand by a KLayout script (`layout/pi.py`) from the kit's PCells and is simulated extracted in every bench. In the lane the samplers that carry no stream end in demux input stages (`demux_in`), and demux clock input stages (`demux_clock_in`) keep the divider's load. The benches in `benches/` are Python scripts that write plain ngspice decks around the cells, and `fanburst/` holds the channel models, the link model and the measurements.
 
 ## 1. Results
 
@@ -46,7 +46,7 @@ The figures below come from one run of `.ci/run` on a clean clone with nothing b
 | Largest npn13G2 base-collector forward bias | at most 0.4 V | transistors | 0.332 V | 0.346 V | 0.394 V |
 | Largest voltage across an sg13_lv device | at most 1.32 V | transistors | 1.262 V | 1.259 V | 1.465 V (not met, see signoff/pending) |
 
-A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. @CIRUN@
+A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. The CI run of commit b593257 exited 2 after 216.6 CPU minutes and 60 wall minutes: signoff/pi.toml gave SIGNOFF PASS, and signoff/fanburst.toml SIGNOFF FAIL, because with mismatch samples the thermal state's balanced fixture left a sampler's latch off its balanced point (10.6 to 11.3 K within a pair), so every laff run and the interpolator's mismatch samples stopped with no figure, and because stress_lv at ff was not yet listed as unmet when the run started. The fixture now runs on the nominal libraries, and the laff bench at tt, ss and ff with 10 samples each and the pi bench at tt with 5 samples were run again by `signoff sim` on that change (2026-12-21); their figures stand in the table, with every sample's pair difference under 0.06 K. stress_lv stands in signoff/pending. The faults phase caught all three planted faults of signoff/fanburst.toml (logic_reflected_weight on logic_failures, pi_msb_weight on track_phase, 0.171 UI at tt in a run before CI, and pi_retime_slip on pi_skew_codes) and the layout fault of signoff/pi.toml. The lane ran in one attempt at each corner and took 945, 936 and 1487 CPU seconds at tt, ss and ff, against 1335, 2124 and 2423 in the CI run of commit b87c046 (doc/notes/ci-cpu.md).
 
 Every transient, the characterisation that feeds the model and every block bench run on a frozen thermal state (fanburst/thermal.py, doc/notes/thermal-frozen.md). An operating point with self-heating, at the corner's full supplies with every differential input and clock balanced, gives each npn13G2 its temperature rise, and the runs then carry that rise as the device's dtemp with self-heating off, so the model and the lane share one thermal state and the lane runs in one attempt. Every bench prints the largest rise difference within a pair, which stayed under 0.06 K. What the frozen state leaves out is the cooling of a fully switching pair against a balanced one (0.7 to 1.6 K under data) and the thermal tail of the pattern (up to 0.5 K between the two devices of a pair); on a CTLE and LA deck at ff these moved crossings by at most 0.13 ps and gain by at most 0.08 % against full self-heating (`make thermal-check`, 2026-12-21). In the lane the samplers whose outputs carry no stream end in demux input stages, with demux clock input stages on the divider so that it keeps its load, and the lane prints the smallest sampler output swing at the instant each decision is read (at least 1.00 of the nominal swing at every corner in this run).
 
@@ -56,7 +56,7 @@ The eye below is the transistor CTLE output at tt over the 143 counted bits, wit
 
 ![Training trace](doc/training_trace.png)
 
-The interpolator's layout below is drawn by `layout/pi.py`, which places the kit's PCells by hand from the devices of cells/pi.sp, and plotted from its GDS by `layout/plot.py` (`make layout-plot`). The weights are drawn as one array of unit cells in common-centroid order, the decode sits in its own substrate-tie ring, and only its filtered gate lines enter the array (doc/notes/pi-floorplan.md). Its own configuration, signoff/pi.toml, found no DRC violation and an LVS match, gave an area of 95,449 um2, and caught the planted layout fault, a via left out, by LVS (@PITOML@). The summing nodes carry 23.40 and 23.46 fF of wiring, the carry's kick from decode nets into the buses is zero, and ibus, qbus, ibias and the cascode emitters stay over their aims (50.7, 53.9, 42.9 and 11.6 to 12.8 fF), after three recorded attempts (doc/notes/pi-layout-bus-aims.md). The benches simulate Magic's extraction with its couplings under 1 fF moved to ground and each transistor's fingers joined (`layout/reduce.py`), which sums junction areas by terminal net. On one sweep at tt run outside CI, Magic's netlist as written and the reduced one gave 128 monotonic codes each and INLs of 0.0410 and 0.0404 UI, with every code 0.46 to 0.67 ps later on Magic's (doc/notes/pi-reduce-junctions.md).
+The interpolator's layout below is drawn by `layout/pi.py`, which places the kit's PCells by hand from the devices of cells/pi.sp, and plotted from its GDS by `layout/plot.py` (`make layout-plot`). The weights are drawn as one array of unit cells in common-centroid order, the decode sits in its own substrate-tie ring, and only its filtered gate lines enter the array (doc/notes/pi-floorplan.md). Its own configuration, signoff/pi.toml, found no DRC violation and an LVS match, gave an area of 95,449 um2, and caught the planted layout fault, a via left out, by LVS (`signoff run signoff/pi.toml` in the CI run of commit b593257, SIGNOFF PASS, with the extracted INL row met at tt, ss and ff). The summing nodes carry 23.40 and 23.46 fF of wiring, the carry's kick from decode nets into the buses is zero, and ibus, qbus, ibias and the cascode emitters stay over their aims (50.7, 53.9, 42.9 and 11.6 to 12.8 fF), after three recorded attempts (doc/notes/pi-layout-bus-aims.md). The benches simulate Magic's extraction with its couplings under 1 fF moved to ground and each transistor's fingers joined (`layout/reduce.py`), which sums junction areas by terminal net. On one sweep at tt run outside CI, Magic's netlist as written and the reduced one gave 128 monotonic codes each and INLs of 0.0410 and 0.0404 UI, with every code 0.46 to 0.67 ps later on Magic's (doc/notes/pi-reduce-junctions.md).
 
 ![Interpolator layout](doc/pi_layout.png)
 
@@ -77,11 +77,12 @@ Two commands do all the set-up on a fresh machine (the Python packages, cocotb a
 | `make lane` | runs the transistor lane over the long channel at the typical corner (`CORNER=ss` or `ff` for the others), on the codes that the RTL finds on the model |
 | `make check` | checks the committed channels against new fits, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make check` is the test command that CI runs (`.ci/run`), and `.ci/run` prints the run's CPU minutes at the end. Other targets are listed below.
+`make check` is the test command that CI runs (`.ci/run`), and `.ci/run` prints the run's CPU and wall minutes at the end. Other targets are listed below.
 
 | Target | What it does |
 |---|---|
-| `make bench BENCH=pi CORNER=ff` | one block bench at one corner |
+| `make bench BENCH=pi CORNER=ff` | one block bench at one corner (`BENCH=pi_skew` for the retimed carry and boundary transient) |
+| `make thermal-check` | the CTLE and LA at ff on the frozen thermal state against full self-heating, outside CI |
 | `make logic` | the logic bench: the cocotb cases around the link model and the Icarus reset test |
 | `make train CHAR=... CHANNEL=long` | one burst of the RTL on the model from a characterisation file, writing the codes it ends with |
 | `make crossed` | each block's shortest bench at the four crossed corners, outside CI, writing doc/crossed_corners.md |
