@@ -34,3 +34,19 @@ The run stays over the plan, mostly by the ff lane. The figure stands in signoff
 The run on commit c397b52 lost the step with self-heating at tt as well, on CTLE code 4, so its tt lane ran three attempts (1566 CPU seconds in all).
 
 The run on commit b87c046 carried the extracted interpolator in every bench, the retimed transient in the pi bench and the interpolator's own configuration. Its lane lost the step with self-heating at every corner and took 1335, 2124 and 2423 CPU seconds at tt, ss and ff, and the pi bench took 723 and 769 s at tt and ss and passed its bound at ff. The interpolator's DRC took 1186 s in the run of its own configuration before it. The whole run took 293.8 CPU minutes, with the pi bench at ff passing its 15-minute bound twice (in the spec phase and in the retiming fault); in the CI run itself the interpolator's DRC took 10 s.
+
+## 5. The frozen thermal state and the redrawn interpolator
+
+The CI run of commit b593257 (2026-12-21) took 216.6 CPU minutes and 60 wall minutes on eight cores, with two ngspice runs outside CI on the machine during part of it. Every run took the frozen thermal state, so the lane made one attempt at each corner, and the retimed interpolator transient ran as the pi_skew bench of its own, which the retiming fault reruns alone. The table below gives the CPU seconds of each bench at tt, ss and ff in that run.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| lane | 945 | 936 | 1487 |
+| model | 390 | 394 | 395 |
+| pi (without its 5 mismatch samples at tt) | 336 | 385 | 368 |
+| pi_skew | 370 | 378 | 424 |
+| stress | 138 | 304 | 323 |
+| divider, demux, c2c, deser | 41 / 55 / 52 / 47 | 78 / 116 / 111 / 93 | 117 / 135 / 111 / 100 |
+| term, ctle, bias | 17 / 34 / 14 | 28 / 49 / 26 | 14 / 35 / 9 |
+
+The lane came down from 1335, 2124 and 2423 CPU seconds in the CI run of commit b87c046. In that run laff and the interpolator's mismatch samples stopped at the thermal fixture and cost little, so a run with them whole takes more: the laff bench's 30 samples took about 35 to 100 CPU seconds each when run again after the fixture's repair. The faults phase took 814 wall seconds for its three faults, of which the interpolator weight fault redraws and extracts the layout and reruns the model bench at three corners, and the retiming fault reruns pi_skew at three corners. The run stays over the 120 CPU minutes planned, and within the aim of about 200 that the plan now states, only without laff's full cost; the wall time is twice the 30 minutes aimed at.
