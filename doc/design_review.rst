@@ -458,14 +458,18 @@ stands in the pending list.
      - The decode sits inside its own substrate-tie ring, and only filtered
        gate lines enter the unit-cell array, behind a vss shield.
      - pi_skew bench row pi_skew_codes at tt, ss and ff on the redrawn
-       extraction; the carry kick in doc/notes/pi-floorplan.md
+       extraction (1.84, 1.57 and 1.30 codes in the CI run of commit
+       b593257, after the gate capacitors of bits 2 to 4 were cut,
+       doc/notes/pi-skew-bench.md); no decode net couples into the buses
+       (doc/notes/pi-floorplan.md)
    * - D2
      - The sweep changed a code's pins 150 ps before its predecessor's
        measuring edge, so four codes read a moved edge and stepped back at ff.
      - serious
      - Each code's pins change just after its predecessor's measuring edge,
        and every code is held two periods.
-     - pi bench rows pi_monotonic and pi_inl at tt, ss and ff
+     - pi bench rows pi_monotonic and pi_inl at tt, ss and ff (128 codes
+       and 0.040, 0.038 and 0.051 UI in the CI run of commit b593257)
    * - D3
      - The layout script assigned every net a channel track and kept its own
        copy of the netlist, which put ibias between the buses and made them
@@ -489,16 +493,18 @@ stands in the pending list.
      - serious
      - Every transient runs on a frozen thermal state taken from a balanced
        operating point with self-heating, in one attempt.
-     - the frozen against full self-heating deck at ff
-       (doc/notes/thermal-frozen.md); unit test that every npn13G2 of a
-       frozen netlist carries its dtemp; the lane at tt, ss and ff
+     - the frozen against full self-heating deck at ff, within 0.13 ps and
+       0.08 % (doc/notes/thermal-frozen.md); unit test that every npn13G2
+       of a frozen netlist carries its dtemp; the lane at tt, ss and ff in
+       one attempt each (CI run of commit b593257)
    * - D6
      - The phase gap compared the mean of four data samplers with D0's
        prediction, so one sampler 0.4 UI off passed.
      - serious
      - The gap is taken per data sampler against the model's prediction for
        its own code and output, and the worst is printed.
-     - lane row lane_phase_gap; unit test with one sampler moved 0.4 UI
+     - lane row lane_phase_gap (0.054, 0.075 and 0.080 UI in the CI run of
+       commit b593257); unit test with one sampler moved 0.4 UI
    * - D7
      - The model applied a new code to the whole next word, while the
        retiming bank delivers it two thirds of the way in.
@@ -558,7 +564,9 @@ stands in the pending list.
        swap drain and source.
      - minor
      - Junction areas and perimeters summed by terminal net.
-     - unit test with two fingers that swap drain and source
+     - unit test with two fingers that swap drain and source; one sweep at
+       tt on Magic's netlist against the reduced one (INL 0.0410 against
+       0.0404 UI, doc/notes/pi-reduce-junctions.md)
    * - D17
      - The retiming bank's w0, w1 and s0 slices drove their pin filters about
        twice as hard as w2 to w4.
@@ -572,12 +580,14 @@ stands in the pending list.
      - Samplers without a stream end in demux_in, the remaining demux clock
        inputs are real clock input stages, and the smallest output swing at
        the read instant is printed.
-     - the lane rows at tt, ss and ff; unit tests of the swing figure
+     - the lane rows at tt, ss and ff; unit tests of the swing figure (at
+       least 1.00 of the nominal swing in the CI run of commit b593257)
    * - D19
      - The retiming fault reran the whole pi bench at three corners.
      - minor
      - The retimed transient is a bench of its own, pi_skew.
-     - fault pi_retime_slip on pi_skew_codes
+     - fault pi_retime_slip on pi_skew_codes, caught in the CI run of commit
+       b593257
    * - D20
      - burst_start, reset and the register port had no synchroniser, and the
        twin was not compared on every register-visible value.
@@ -591,14 +601,16 @@ stands in the pending list.
      - serious
      - The operating point is taken with every differential input and clock
        balanced, and the largest rise difference within a pair is printed.
-     - that printed figure; the frozen against full self-heating deck
+     - that printed figure, under 0.06 K in every bench once the fixture ran
+       on the nominal libraries; the frozen against full self-heating deck
    * - D22
      - The plan's bench table added to about 200 CPU minutes against 120.
      - serious
      - The aim is 30 minutes on eight cores and about 200 CPU minutes, with
        120 kept as the goal; no lane attempt or fault reruns more than it
        must.
-     - ci_cpu_minutes and ci_wall_minutes that .ci/run prints
+     - ci_cpu_minutes and ci_wall_minutes that .ci/run prints (216.6 and
+       60 in the CI run of commit b593257, pending row ci_cpu_minutes)
    * - D23
      - The RTL votes in every search step on a word partly sampled on the old
        code.
@@ -616,4 +628,6 @@ stands in the pending list.
      - laff_offset_3sigma bounded only the positive side.
      - minor
      - A second row bounds the negative side at -10 mV.
-     - laff_offset_3sigma and laff_offset_3sigma_low at tt, ss and ff
+     - laff_offset_3sigma and laff_offset_3sigma_low at tt, ss and ff (7.37
+       and -6.42, 9.44 and -8.03, 8.88 and -7.57 mV in laff runs after the
+       CI run of commit b593257)
