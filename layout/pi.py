@@ -583,8 +583,8 @@ class Drawing:
         net, _, px, py, own = pin
         layer = layer or own
         if layer != own:
-            # pads stretched along the lead, since the pin's own pad is too
-            # small for the metal's minimum area once the lead leaves it
+            # pads stretched along the wire, since the pin's own pad is too
+            # small for the metal's minimum area once the wire leaves it
             self.via(net, px, py, own, layer, db.Box(px - PAD // 2, py - 260, px + PAD // 2, py + 260))
         self.add(layer, db.Box(px - WIRE // 2, min(py, y) - WIRE // 2, px + WIRE // 2, max(py, y) + WIRE // 2), net)
         self.via(net, px, y, layer, "Metal3")

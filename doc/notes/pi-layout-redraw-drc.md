@@ -4,7 +4,7 @@ The hand-placed layout was checked with the kit's DRC deck after every change of
 
 | Rule | Where | Cause | Fix |
 |---|---|---|---|
-| M2.d, M3.d | 64 gate and drain leads of the upper switch row | A lead that leaves its pin on Metal4 left the pin's own 0.29 um pads alone on Metal2 and Metal3, under the minimum area | The via stack at a pin that changes metal has pads stretched to 0.52 um along the lead |
+| M2.d, M3.d | 64 gate and drain wires of the upper switch row | A wire that leaves its pin on Metal4 left the pin's own 0.29 um pads alone on Metal2 and Metal3, under the minimum area | The via stack at a pin that changes metal has pads stretched to 0.52 um along the wire |
 | npnG2.d1, npnG2.d2 | Rtp and Rtn beside the follower tails | The resistor's poly and salicide block came within 0.9 um of the npn13G2 emitter window | The resistors moved 4 um out |
 | V2.b | Cascode emitter tracks | Two leads of one net met their track 0.12 um apart, and their Via2 cuts were closer than 0.22 um | A via whose pads would come within the metal space of another of its net is left out, and the two pads are joined |
 | M2.b, M4.b | Crossover of sump and sumn at the axis | The 0.2 um jog left a notch against the 0.29 um via pads | The jog is drawn at pad width |
