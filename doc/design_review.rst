@@ -580,8 +580,8 @@ stands in the pending list.
      - Samplers without a stream end in demux_in, the remaining demux clock
        inputs are real clock input stages, and the smallest output swing at
        the read instant is printed.
-     - the lane rows at tt, ss and ff; unit tests of the swing figure (at
-       least 1.00 of the nominal swing in the CI run of commit b593257)
+     - the lane rows at tt, ss and ff; unit tests of the swing figure (0.94
+       of the nominal swing or more in the CI run of commit b593257)
    * - D19
      - The retiming fault reran the whole pi bench at three corners.
      - minor
