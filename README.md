@@ -13,7 +13,7 @@ Each block is one hand-written ngspice subcircuit in `cells/`, built from the ki
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21, commit b593257), which runs `signoff run` on signoff/fanburst.toml and signoff/pi.toml, and from the runs named in the table where that run gave no figure. The interpolator is the redrawn, hand-placed layout, simulated as its reduced extraction in every bench (Source "extracted"), and every other cell as its schematic, the cells' SPICE netlists with estimated wire loads. Every run takes the frozen thermal state described below. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
+The figures below come from two runs of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21), which runs `signoff run` on signoff/fanburst.toml and signoff/pi.toml: the run of commit b593257, and the run of commit 2146cca after the thermal fixture was repaired, which gave the same figures and the laff and interpolator mismatch rows that the first could not. The interpolator is the redrawn, hand-placed layout, simulated as its reduced extraction in every bench (Source "extracted"), and every other cell as its schematic, the cells' SPICE netlists with estimated wire loads. Every run takes the frozen thermal state described below. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -30,13 +30,13 @@ The figures below come from one run of `.ci/run` on a clean clone with nothing b
 | Errors over the 20 dB channel (stretch) | 0 | model | 0 | 0 | 0 |
 | Lock within 1,000 UI (stretch) | at most 1,000 UI | model | 1856 UI | 1856 UI | 1856 UI |
 | Interpolator monotonic codes / INL | 128 / at most 0.1 UI | extracted | 128 / 0.040 UI | 128 / 0.038 UI | 128 / 0.051 UI |
-| Interpolator monotonic codes / INL, 5 mismatch samples | 128 / at most 0.1 UI | extracted, pi bench run after the CI run | 128 / 0.041 to 0.053 UI |  |  |
+| Interpolator monotonic codes / INL, 5 mismatch samples | 128 / at most 0.1 UI | extracted | 128 / 0.041 to 0.053 UI |  |  |
 | Interpolator edge displacement at a retimed carry or boundary (project row) | at most 2 codes | extracted | 1.84 codes | 1.57 codes | 1.30 codes |
 | Interpolator output duty error, largest over the odd codes (pi bench) | none | extracted | 0.74 ps | 0.99 ps | 0.50 ps |
 | Clock receiver output swing | 250 to 300 mV | transistors | 271 mV | 288 mV | 253 mV |
 | CTLE boost range, codes, largest step | 0 to at least 14 dB, at least 4, at most 5 dB | transistors | -4.35 to 15.89 dB, 8, 4.02 dB | -4.97 to 14.77 dB, 8, 4.04 dB | -3.61 to 16.19 dB, 8, 4.13 dB |
-| LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors, laff bench run after the CI run (see below) | 0 | 0 | 0 |
-| LA input offset, three sigma over 10 samples, upper / lower bound (project rows) | at most 10 mV / at least -10 mV | transistors, laff bench run after the CI run | 7.37 / -6.42 mV | 9.44 / -8.03 mV | 8.88 / -7.57 mV |
+| LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors | 0 | 0 | 0 |
+| LA input offset, three sigma over 10 samples, upper / lower bound (project rows) | at most 10 mV / at least -10 mV | transistors | 7.37 / -6.42 mV | 9.44 / -8.03 mV | 8.88 / -7.57 mV |
 | Logic bench failures / cases / outputs unknown after reset | 0 / at least 6 / 0 | RTL in Icarus | 0 / 11 / 0 |  |  |
 | Termination return loss to 5 GHz | at least 10 dB | transistors | 17.7 dB | 16.2 dB | 18.2 dB |
 | Bias current error | at most 10 % | transistors | 0.39 % | 0.45 % | 0.44 % |
@@ -46,7 +46,7 @@ The figures below come from one run of `.ci/run` on a clean clone with nothing b
 | Largest npn13G2 base-collector forward bias | at most 0.4 V | transistors | 0.332 V | 0.346 V | 0.394 V |
 | Largest voltage across an sg13_lv device | at most 1.32 V | transistors | 1.262 V | 1.259 V | 1.465 V (not met, see signoff/pending) |
 
-A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. The CI run of commit b593257 exited 2 after 216.6 CPU minutes and 60 wall minutes: signoff/pi.toml gave SIGNOFF PASS, and signoff/fanburst.toml SIGNOFF FAIL, because with mismatch samples the thermal state's balanced fixture left a sampler's latch off its balanced point (10.6 to 11.3 K within a pair), so every laff run and the interpolator's mismatch samples stopped with no figure, and because stress_lv at ff was not yet listed as unmet when the run started. The fixture now runs on the nominal libraries, and the laff bench at tt, ss and ff with 10 samples each and the pi bench at tt with 5 samples were run again by `signoff sim` on that change (2026-12-21); their figures stand in the table, with every sample's pair difference under 0.06 K. stress_lv stands in signoff/pending. The faults phase caught all three planted faults of signoff/fanburst.toml (logic_reflected_weight on logic_failures, pi_msb_weight on track_phase, 0.171 UI at tt in a run before CI, and pi_retime_slip on pi_skew_codes) and the layout fault of signoff/pi.toml. The lane ran in one attempt at each corner and took 945, 936 and 1487 CPU seconds at tt, ss and ff, against 1335, 2124 and 2423 in the CI run of commit b87c046 (doc/notes/ci-cpu.md).
+A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. The CI run of commit b593257 exited 2 after 216.6 CPU minutes and 60 wall minutes: signoff/pi.toml gave SIGNOFF PASS, and signoff/fanburst.toml SIGNOFF FAIL, because with mismatch samples the thermal state's balanced fixture left a sampler's latch off its balanced point (10.6 to 11.3 K within a pair), so every laff run and the interpolator's mismatch samples stopped with no figure, and because stress_lv at ff was not yet listed as unmet when the run started. The fixture now runs on the nominal libraries, and the laff bench at tt, ss and ff with 10 samples each and the pi bench at tt with 5 samples were run again by `signoff sim` on that change (2026-12-21); their figures stand in the table, with every sample's pair difference under 0.06 K. stress_lv stands in signoff/pending. The faults phase caught all three planted faults of signoff/fanburst.toml (logic_reflected_weight on logic_failures, pi_msb_weight on track_phase, 0.171 UI at tt in a run before CI, and pi_retime_slip on pi_skew_codes) and the layout fault of signoff/pi.toml. The run of commit 2146cca, on the repaired fixture, exited 0 after 257.6 CPU minutes and 47 wall minutes: signoff/fanburst.toml gave SIGNOFF OPEN (51 of 58 spec items met, the seven others stress_lv and the six flow rows, all in signoff/pending, and all three faults caught) and signoff/pi.toml SIGNOFF PASS. The lane ran in one attempt at each corner and took 945, 936 and 1487 CPU seconds at tt, ss and ff, against 1335, 2124 and 2423 in the CI run of commit b87c046 (doc/notes/ci-cpu.md).
 
 Every transient, the characterisation that feeds the model and every block bench run on a frozen thermal state (fanburst/thermal.py, doc/notes/thermal-frozen.md). An operating point with self-heating, at the corner's full supplies with every differential input and clock balanced, gives each npn13G2 its temperature rise, and the runs then carry that rise as the device's dtemp with self-heating off, so the model and the lane share one thermal state and the lane runs in one attempt. Every bench prints the largest rise difference within a pair, which stayed under 0.06 K. What the frozen state leaves out is the cooling of a fully switching pair against a balanced one (0.7 to 1.6 K under data) and the thermal tail of the pattern (up to 0.5 K between the two devices of a pair); on a CTLE and LA deck at ff these moved crossings by at most 0.13 ps and gain by at most 0.08 % against full self-heating (`make thermal-check`, 2026-12-21). In the lane the samplers whose outputs carry no stream end in demux input stages, with demux clock input stages on the divider so that it keeps its load, and the lane prints the smallest sampler output swing at the instant each decision is read (1.01, 1.05 and 0.94 of the nominal swing at tt, ss and ff in this run), and each interpolator's output duty error (at most 0.21 ps).
 

@@ -50,3 +50,5 @@ The CI run of commit b593257 (2026-12-21) took 216.6 CPU minutes and 60 wall min
 | term, ctle, bias | 17 / 34 / 14 | 28 / 49 / 26 | 14 / 35 / 9 |
 
 The lane came down from 1335, 2124 and 2423 CPU seconds in the CI run of commit b87c046. In that run laff and the interpolator's mismatch samples stopped at the thermal fixture and cost little, so a run with them whole takes more: the laff bench's 30 samples took about 35 to 100 CPU seconds each when run again after the fixture's repair. The faults phase took 814 wall seconds for its three faults, of which the interpolator weight fault redraws and extracts the layout and reruns the model bench at three corners, and the retiming fault reruns pi_skew at three corners. The run stays over the 120 CPU minutes planned, and within the aim of about 200 that the plan now states, only without laff's full cost; the wall time is twice the 30 minutes aimed at.
+
+The CI run of commit 2146cca, after the fixture's repair and with laff and the interpolator's mismatch samples whole, took 257.6 CPU minutes and 47 wall minutes with nothing else running on the machine, and exited 0.
