@@ -609,8 +609,8 @@ stands in the pending list.
      - The aim is 30 minutes on eight cores and about 200 CPU minutes, with
        120 kept as the goal; no lane attempt or fault reruns more than it
        must.
-     - ci_cpu_minutes and ci_wall_minutes that .ci/run prints (216.6 and
-       60 in the CI run of commit b593257, pending row ci_cpu_minutes)
+     - ci_cpu_minutes and ci_wall_minutes that .ci/run prints (257.6 and
+       47 in the CI run of commit 2146cca, pending row ci_cpu_minutes)
    * - D23
      - The RTL votes in every search step on a word partly sampled on the old
        code.
