@@ -6,7 +6,7 @@ CONFIG  := signoff/fanburst.toml
 CORNER  ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup build layout layout-plot test channels plots eye trace lane lane-behav bench logic train crossed thermal-check signoff check pending clean
+.PHONY: setup build layout layout-plot test channels plots eye trace lane lane-20db lane-behav bench logic train crossed thermal-check signoff check pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -58,6 +58,10 @@ lane-behav:
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# The lane over the 20 dB stretch channel at the typical corner, outside CI
+lane-20db:
+	signoff sim benches/lane_20db.toml lane_20db --corner tt --samples 0 -j 1 --out build/runs/lane_20db
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# benches/lane.py : transistor lane over the long channel
+# benches/lane.py : transistor lane over a link channel
 # ============================================================================
 import argparse
 import json
@@ -77,9 +77,9 @@ def behavioural(transistors):
 # Characterisation and model
 # ----------------------------------------------------------------------------
 
-def characterisation(corner):
+def characterisation(corner, channel_name=CHANNEL):
     loads = characterise.pin_loads()
-    front = characterise.front_end(loads, f"channel_{CHANNEL}")
+    front = characterise.front_end(loads, f"channel_{channel_name}")
     offset = characterise.sampler_offset(front["levels"]["ctle_out_v"])
     delays = characterise.clock_delays(PHASE0)
     char = {"corner": corner, "ctle": front["ctle"], "la": front["la"],
@@ -87,7 +87,7 @@ def characterisation(corner):
     return char, loads
 
 
-def lane_codes(characterisation_file, folder):
+def lane_codes(characterisation_file, folder, channel_name=CHANNEL):
     """CTLE code and the four interpolator codes the lane runs on.
 
     The RTL runs one burst in Icarus against the link model built from this
@@ -95,7 +95,7 @@ def lane_codes(characterisation_file, folder):
     them, and calibrates the CTLE code on the way. Returns (ctle_code, codes,
     the training result).
     """
-    result = train.train(characterisation_file, CHANNEL, folder / "codes.json", calibrate=True,
+    result = train.train(characterisation_file, channel_name, folder / "codes.json", calibrate=True,
                          seed=TRAIN_SEED, build_dir=folder / "build", phase0_s=PHASE0)
     if not result["locked"] or result["timed_out"] or result["cal_failed"]:
         raise lane.LaneError(f"the logic did not lock on the model: {result}")
@@ -127,7 +127,7 @@ def expanded(path):
     return "\n".join(lines)
 
 
-def lane_deck(run, bits, ctle_code, codes, loads):
+def lane_deck(run, bits, ctle_code, codes, loads, channel_name=CHANNEL):
     netlist = expanded(Path(spice.corner()["netlist"]))
     if BEHAVIOURAL_DESER in netlist:
         # the behavioural deser stands in whole, and once for the idle ones
@@ -135,7 +135,7 @@ def lane_deck(run, bits, ctle_code, codes, loads):
     else:
         stage = lane.input_stage(netlist, "deser", "deser_in_idle", lane.DESER_INPUT, lane.DESER_PINS,
                                  lane.DESER_IDLE)
-    deck = lane.lane(bits, ctle_code, codes, loads, stage, channel=f"channel_{CHANNEL}")
+    deck = lane.lane(bits, ctle_code, codes, loads, stage, channel=f"channel_{channel_name}")
     vectors = ["v(ctle_outp)", "v(ctle_outn)", "v(datap)", "v(datan)"]
     for name, *_ in lane.PI_TABLE:
         vectors += [f"v({name}p)", f"v({name}n)"]
@@ -158,9 +158,9 @@ def lane_deck(run, bits, ctle_code, codes, loads):
     return deck, body, [vector[2:-1] for vector in vectors]
 
 
-def run_lane(body):
+def run_lane(body, channel_name=CHANNEL):
     """The lane transient, once, on the corner's frozen thermal state."""
-    channel_file = characterise.channel_file(f"channel_{CHANNEL}")
+    channel_file = characterise.channel_file(f"channel_{channel_name}")
     return spice.run("lane", body, includes=[channel_file])
 
 
@@ -310,6 +310,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/lane.py")
     parser.add_argument("--behavioural", action="store_true",
                         help="run at typical outside signoff, on the stand-ins in benches/behav")
+    parser.add_argument("--channel", default=CHANNEL, choices=sorted(channel.CHANNELS),
+                        help="link channel, the long one for the judged rows")
     parser.add_argument("--transistors", default="",
                         help="with --behavioural, comma-separated cells taken from cells/")
     args = parser.parse_args(argv)
@@ -321,13 +323,13 @@ def main(argv=None):
     ctx = spice.corner()
     figures = {}
 
-    raw, loads = characterisation(ctx["name"])
+    raw, loads = characterisation(ctx["name"], args.channel)
     (ctx["dir"] / "characterisation.json").write_text(json.dumps(model.to_json(raw)))
     char = model.characterisation(raw)
     figures["characterisation_cpu_s"] = spice.cpu_seconds()
     training = ctx["dir"] / "train"
     training.mkdir(parents=True, exist_ok=True)
-    ctle_code, codes, trained = lane_codes(ctx["dir"] / "characterisation.json", training)
+    ctle_code, codes, trained = lane_codes(ctx["dir"] / "characterisation.json", training, args.channel)
     figures["ctle_code"] = ctle_code
     for name, code in codes.items():
         figures[f"code_{name}"] = code
@@ -345,18 +347,19 @@ def main(argv=None):
         figures[f"load_{key}_ff"] = 1e15 * value
 
     # run length from the channel's delay and the front end's
-    delay = channel.delay(CHANNEL)
+    delay = channel.delay(args.channel)
     arrival = model.arrival(char, ctle_code, at_sampler=True)
     if arrival < delay:
         raise lane.LaneError(f"front-end arrival {arrival:.4g} s is shorter than the channel's delay")
     run = lane.plan(arrival)
     bits = lane.pattern(run)
     figures["channel_delay_ns"] = 1e9 * delay
+    figures["channel_loss_db"] = channel.loss_db(args.channel)
     figures["arrival_ns"] = 1e9 * arrival
     figures["bits_simulated"] = run.bits
 
-    deck, body, names = lane_deck(run, bits, ctle_code, codes, loads)
-    folder, log = run_lane(body)
+    deck, body, names = lane_deck(run, bits, ctle_code, codes, loads, args.channel)
+    folder, log = run_lane(body, args.channel)
     figures["lane_attempt"] = 0
     figures.update(thermal.figures("lane"))
     figures["transient_cpu_s"] = spice.cpu_seconds() - figures["characterisation_cpu_s"]
