@@ -829,3 +829,38 @@ def test_the_lane_runs_once_on_the_frozen_state(load_bench, monkeypatch):
         bench.run_lane("* body")
     assert len(calls) == 1 and calls[0][0] == "lane"
     assert "netlist" not in calls[0][1]
+
+
+# ----------------------------------------------------------------------------
+# Channel of the lane
+# ----------------------------------------------------------------------------
+
+def configuration(path):
+    import tomllib
+    return tomllib.loads((CELLS.parent / path).read_text())
+
+
+def test_the_lane_takes_a_known_channel_only(load_bench):
+    bench = load_bench("lane")
+    with pytest.raises(SystemExit):
+        bench.main(["--channel", "nokit"])
+
+
+def test_the_lane_includes_the_chosen_channel(load_bench, monkeypatch):
+    bench = load_bench("lane")
+    calls = []
+    monkeypatch.setattr(bench.spice, "run", lambda name, body, **options: calls.append(options))
+    bench.run_lane("* body", "20db")
+    assert [Path(path).name for path in calls[0]["includes"]] == ["channel_20db.sp"]
+
+
+def test_the_20db_lane_stays_outside_the_judged_configuration():
+    judged = configuration("signoff/fanburst.toml")
+    stretch = configuration("benches/lane_20db.toml")
+    assert stretch["include"] == "signoff/fanburst.toml"
+    assert not any("--channel" in bench["command"] for bench in judged["bench"])
+    lane_bench = next(bench for bench in judged["bench"] if bench["name"] == "lane")
+    (bench,) = stretch["bench"]
+    assert bench["command"].endswith("benches/lane.py --channel 20db")
+    assert bench["cell"] == lane_bench["cell"]
+    assert "spec" not in stretch
