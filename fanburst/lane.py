@@ -79,7 +79,9 @@ WIRE = {
 
 # The four code retiming banks hang on the word clock. The lane holds its
 # codes, so it carries their clock inputs only, each the gates of the
-# bank's first inverter (3 um nMOS and 6 um pMOS).
+# bank's first inverter (1.5 um nMOS and 3 um pMOS). The deser bench carries
+# the banks whole and measures 8.6 to 9.4 fF a pin with the Miller charge,
+# so 10 fF errs on the heavy side.
 RETIME_CLOCK_PIN = 10e-15
 
 
