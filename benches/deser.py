@@ -43,7 +43,7 @@ DATA_WIRE    = 5e-15
 # Interpolator code retiming banks on the word clock
 # ----------------------------------------------------------------------------
 # The four banks are carried whole, so the word clock sees their clock
-# inputs as the lane's does, Miller charge included. Their codes are held,
+# inputs as in the slice, Miller charge included. Their codes are held,
 # each pin at a static level behind a logic output, and each output drives
 # the interpolator's own pin filters, cut from its schematic.
 BANKS        = 4
