@@ -62,6 +62,8 @@ The interpolator's layout below is drawn by `layout/pi.py`, which places the kit
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI by `make crossed` before the interpolator was redrawn and before the frozen thermal state, and doc/crossed_corners.md records every result.
 
+The transistor lane was also run once over the 20 dB channel at tt outside CI (`make lane-20db`, 2026-12-21), on the codes that the RTL found on the model of that channel. It gave no error in 143 bits at the data samplers and 16 through the stream, and a CTLE output eye of 147 mVppd and 0.89 UI (doc/lane_20db.md).
+
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons. CI prints that list after every run.
 
 ## 2. Tools
@@ -89,6 +91,7 @@ Two commands do all the set-up on a fresh machine (the Python packages, cocotb a
 | `make eye`, `make trace` | the CTLE output eye of the last lane run, and the training trace of the last model bench run |
 | `make layout`, `make layout-plot` | the interpolator's GDS, its extraction and the netlist the benches simulate (part of `make build`), and the layout plot |
 | `make channels`, `make plots` | the channel subcircuits in `channels/` and their loss plot |
+| `make lane-20db` | the transistor lane over the 20 dB channel at tt, outside CI, writing to build/runs/lane_20db |
 | `make lane-behav` | the behavioural lane |
 
 ## 4. Repository
@@ -96,7 +99,7 @@ Two commands do all the set-up on a fresh machine (the Python packages, cocotb a
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block |
-| `benches/` | block benches, the stress bench, the lane, model and logic benches, and the crossed-corner configuration; `benches/behav/` holds behavioural stand-ins used only by the behavioural lane |
+| `benches/` | block benches, the stress bench, the lane, model and logic benches, and the crossed-corner and 20 dB lane configurations; `benches/behav/` holds behavioural stand-ins used only by the behavioural lane |
 | `layout/` | the interpolator's KLayout script, the reduction of its extracted netlist and the layout plot |
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `tb/` | the logic's cocotb bench, its reset test and the training entry that the lane uses |
