@@ -550,8 +550,12 @@ stands in the pending list.
    * - D14
      - The deser bench's word clock leaves out the retiming banks' pins.
      - minor
-     - The banks' clock pins on the deser bench's word clock.
-     - open: the deser bench's printed delays
+     - The four banks, whole, on the deser bench's word clock, their codes
+       held and their outputs into the interpolator's pin filters.
+     - the deser bench's printed delays, 1.472 to 1.531 ns over tt, ss and
+       ff at both temperature ends (runs of 2026-12-21), 14 to 25 ps
+       shorter than without the banks; unit tests of the bench's deck
+       (doc/notes/deser-capture-edges.md)
    * - D15
      - No bench pairs VCC and VDD at opposite ends, where the CTLE's c2
        switch leaks and xctle.xmc1 reads 1.318 V.

@@ -8,19 +8,24 @@ Every flop in the cell and in wclk is clocked on the rising edge of the local cl
 
 ## 2. Timing
 
-The deser bench runs one cell with the real wclk and c2c converters, the other fifteen clock pins as their measured charge and 5 fF on each output. The table below gives the figures of the 2026-12-20 runs (`signoff sim signoff/fanburst.toml deser`), each the worst over both ends of the temperature range. Delays are measured from the word clock's rising edge at the wclk output to the output crossings at vdd/2.
+The deser bench runs one cell with the real wclk and c2c converters, the other fifteen clock pins as their measured charge and 5 fF on each output. The word clock also carries the four interpolator code retiming banks (pi_ret) whole, with their codes held behind 100 ohm sources and their outputs into the interpolator's pin filters, so the word clock net holds every load it has in the slice. The table below gives the figures of the runs of 2026-12-21 (`signoff sim signoff/fanburst.toml deser --corner C --samples 0 -j 1` on commit adc97fd), each the worst over both ends of the temperature range at ss and ff. Delays are measured from the word clock's rising edge at the wclk output to the output crossings at vdd/2.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Output delay after wck rises, minimum | 1.535 ns | 1.497 ns | 1.535 ns |
-| Output delay after wck rises, maximum | 1.542 ns | 1.530 ns | 1.544 ns |
-| Setup to the next rising edge of wck | 1.658 ns | 1.670 ns | 1.656 ns |
-| Hold after the rising edge of wck | 1.535 ns | 1.497 ns | 1.535 ns |
-| wck at the wa flop, setup / hold to ck | 0.477 / 0.267 ns | 0.321 / 0.373 ns | 0.557 / 0.200 ns |
-| en at the word register, setup / hold to ck | 0.521 / 0.270 ns | 0.387 / 0.383 ns | 0.590 / 0.200 ns |
+| Output delay after wck rises, minimum | 1.516 ns | 1.472 ns (105 C) | 1.520 ns (105 C) |
+| Output delay after wck rises, maximum | 1.523 ns | 1.503 ns (-5 C) | 1.531 ns (-5 C) |
+| Setup to the next rising edge of wck | 1.677 ns | 1.696 ns | 1.669 ns |
+| Hold after the rising edge of wck | 1.516 ns | 1.472 ns | 1.520 ns |
+| wck at the wa flop, setup / hold to ck | 0.460 / 0.287 ns | 0.296 / 0.398 ns | 0.538 / 0.213 ns |
+| en at the word register, setup / hold to ck | 0.520 / 0.265 ns | 0.375 / 0.384 ns | 0.587 / 0.192 ns |
 | Loads per word | 1 | 1 | 1 |
+| Charge of one bank's clock input over a rise, per volt | 8.96 fF | 8.61 fF | 9.41 fF |
 
-The logic must capture q0..q3 on the rising edge of wck. The outputs change near the falling edge of wck, so that edge must not be used. The logic's flow is constrained with an output delay of 1.497 ns minimum and 1.544 ns maximum after the rising edge of wck at the wclk output. The logic's own clock insertion delay adds to the setup margin and is taken from the hold margin.
+Before the banks were added, the same bench gave delays of 1.535 to 1.542 ns at tt, 1.497 to 1.529 ns at ss and 1.535 to 1.544 ns at ff (reruns of commit 6bc7fea's bench on 2026-12-21). The heavier net makes the word clock cross later at the wclk output, while the outputs follow the bit clock, so every delay is now 14 to 25 ps shorter. The banks' clock inputs take less charge than the 10 fF a pin that the lane carries for them.
+
+The logic must capture q0..q3 on the rising edge of wck. The outputs change near the falling edge of wck, so that edge must not be used. The logic's flow is constrained with an output delay of 1.472 ns minimum and 1.531 ns maximum after the rising edge of wck at the wclk output. The logic's own clock insertion delay adds to the setup margin and is taken from the hold margin.
+
+The banks make the bench about three times as long: 159, 290 and 277 CPU seconds at tt, ss and ff, against 44, 115 and 123 without them.
 
 ## 3. Data window
 
