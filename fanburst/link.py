@@ -28,6 +28,19 @@ so the instants slip later against the data.
 Words are time-ordered. Data bit k is D(k mod 4) of period 8w + k // 4,
 and edge bit k the edge sample between data bits k and k + 1. A word
 reaches the logic PATH_WORDS calls after it was sampled.
+
+Each call of word() stands for one word-clock period, from the rise that
+launched the codes it is given to the next rise. The codes reach the
+interpolator pins code_delay_s after that rise (the retiming bank takes
+them on the fall and drives its pins after its own delay), so a change
+lands at the first sampler period of the word that starts at or after
+code_delay_s:
+
+    landing = ceil(code_delay_s / T)
+
+Periods before it keep the codes of the call before. The word in which a
+change lands is the bank's word (BANK_WORDS), and only the word after it is
+sampled wholly on the new codes.
 """
 import math
 import sys
@@ -50,6 +63,9 @@ GRID         = 64            # pulse table points a UI
 # word() stands for the edge that ends the word just sampled, so the logic
 # gets the word before it.
 PATH_WORDS = 1
+
+# A code change lands inside the word sampled after its launch
+BANK_WORDS = 1
 
 PULSE_LEAD  = 16             # UI of settled input before the test pulse
 PULSE_SPAN  = 160            # UI of response kept after it
@@ -218,6 +234,9 @@ class Link:
         self.drift = drift
         self.rng = np.random.default_rng(seed)
         self.la_gain = model.dc_gain(self.char["la"])
+        self.landing = int(math.ceil(self.char["code_delay_s"] / PERIOD - 1e-9))
+        if not 0 < self.landing < WORD_PERIODS:
+            raise LinkError("code_delay_s must land the codes inside the word after their launch")
         self.swing_v = self.char["la_swing_v"]
         self.delays = self.char["clock_delay_s"]
 
@@ -383,8 +402,8 @@ class Link:
     # ------------------------------------------------------------------
 
     def word(self, codes):
-        """Sample the next 32 UI with codes in force, and return the
-        (data, edge) word that reaches the logic now."""
+        """Sample the next 32 UI with codes landing at the bank's period, and
+        return the (data, edge) word that reaches the logic now."""
         checked = self._codes(codes)
         if "ctle_code" in codes:
             code = self._check_ctle(codes["ctle_code"])
@@ -392,10 +411,19 @@ class Link:
                 self.ctle_code = code
                 self.front = self._front(code)
 
+        # codes of the call before hold until the bank's output lands
+        periods = self.period + np.arange(WORD_PERIODS)
+        before = self.phases
+        changed = self.codes is not None and checked != self.codes
         self.phases = self._phases(checked)
         self.codes = checked
-        periods = self.period + np.arange(WORD_PERIODS)
         data_t, edge_t = self._instants(self.phases, periods)
+        landed = None
+        if changed:
+            landed = self.landing
+            old_data, old_edge = self._instants(before, periods)
+            data_t[:landed], edge_t[:landed] = old_data[:landed], old_edge[:landed]
+
         data_t, edge_t = data_t.ravel(), edge_t.ravel()
         count = data_t.size
         jitter = self._jitter(2 * count)
@@ -412,7 +440,8 @@ class Link:
         self.checked += count
         self.period += WORD_PERIODS
         self.last = {"data_s": data_t, "edge_s": edge_t, "jitter_s": jitter,
-                     "data": data_bits, "edge": edge_bits, "meant": meant, "errors": errors}
+                     "data": data_bits, "edge": edge_bits, "meant": meant, "errors": errors,
+                     "landed": landed, "mixed": landed is not None and 0 < landed < WORD_PERIODS}
 
         weights = 1 << np.arange(WORD_BITS, dtype=np.int64)
         self.queue.append((int(np.dot(data_bits, weights)), int(np.dot(edge_bits, weights)), errors))
@@ -486,11 +515,12 @@ def default_loop():
 
 def settle_words(loop_class):
     """Words a search step must wait so that its votes come from words
-    sampled after it: the logic's own latency and the deserialiser path."""
+    sampled wholly on its code: the logic's own latency, the deserialiser
+    path and the bank's word."""
     latency = getattr(sys.modules[loop_class.__module__], "LATENCY_WORDS", None)
     if not isinstance(latency, int) or latency < 1:
         raise LinkError(f"{loop_class.__module__} gives no LATENCY_WORDS")
-    return latency + PATH_WORDS
+    return latency + PATH_WORDS + BANK_WORDS
 
 
 def run_burst(link, ctle_code, hold_ui=LOCK_HOLD_UI, run_ui=LOCK_RUN_UI, loop_class=None,

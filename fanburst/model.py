@@ -35,6 +35,7 @@ A plain dict, JSON-able (see to_json and load):
              "swing_mvppd": 560.0},
       "sampler_offset_s": 6e-12,
       "clock_delay_s": [128 values],
+      "code_delay_s": 2.05e-9,
     }
 
 ctle[code]   AC transfer from the driver's open-circuit differential voltage
@@ -51,6 +52,10 @@ clock_delay_s[code]
              bench phase 0's differential crossing to the crossing at D0's
              clock pins (pi_d0's plus output) at interpolator code
              0 to 127, with f = 0.
+code_delay_s
+             word clock's rise that launches a code to that code at the
+             interpolator's pins (the retiming bank's fall capture and its
+             clock-to-pin delay).
 
 Keys of ctle may be ints or strings. "h" may replace h_re and h_im with a
 complex array when the dict is not going through JSON. Each sweep must
@@ -134,7 +139,8 @@ def response(entry, label):
 
 def characterisation(data):
     """Check a characterisation dict and convert it to arrays."""
-    missing = [name for name in ("ctle", "la", "sampler_offset_s", "clock_delay_s") if name not in data]
+    missing = [name for name in ("ctle", "la", "sampler_offset_s", "clock_delay_s", "code_delay_s")
+               if name not in data]
     if missing:
         raise ValueError(f"characterisation lacks {', '.join(missing)}")
 
@@ -157,8 +163,13 @@ def characterisation(data):
     if delays.shape != (CODES,) or not np.all(np.isfinite(delays)):
         raise ValueError(f"clock_delay_s must hold {CODES} finite values")
 
+    code_delay = float(data["code_delay_s"])
+    if not 0 < code_delay < 32 * UI:
+        raise ValueError("code_delay_s must be positive and within one word-clock period")
+
     return {"corner": str(data.get("corner", "")), "ctle": ctle, "la": la,
-            "la_swing_v": swing, "sampler_offset_s": offset, "clock_delay_s": delays}
+            "la_swing_v": swing, "sampler_offset_s": offset, "clock_delay_s": delays,
+            "code_delay_s": code_delay}
 
 
 def prepared(char):
@@ -416,8 +427,11 @@ def synthetic(channel_name="long"):
     la = {"freq": freq, "h": 10.0 / (1 + s / (2 * np.pi * 7e9)) * np.exp(-s * 20e-12),
           "swing_mvppd": 560.0}
     delays = 60e-12 + np.arange(CODES) * PERIOD / CODES
+
+    # half a word to the bank's capture and its typical 0.45 ns to the pins
+    code_delay = 2.05e-9
     return {"corner": "synthetic", "ctle": ctle, "la": la,
-            "sampler_offset_s": 6e-12, "clock_delay_s": delays}
+            "sampler_offset_s": 6e-12, "clock_delay_s": delays, "code_delay_s": code_delay}
 
 
 # ----------------------------------------------------------------------------

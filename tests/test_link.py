@@ -21,7 +21,8 @@ def plain(delays=None):
     la["swing_mvppd"] = 1900.0
     table = 60e-12 + np.arange(128) * 400e-12 / 128 if delays is None else delays
     return model.characterisation({"ctle": {code: delay_response(0.5, 1e-9) for code in range(8)},
-                                   "la": la, "sampler_offset_s": 6e-12, "clock_delay_s": table})
+                                   "la": la, "sampler_offset_s": 6e-12, "clock_delay_s": table,
+                                   "code_delay_s": 2.05e-9})
 
 
 def codes_for(c, f=0, ctle=0):
@@ -123,18 +124,44 @@ def test_code_step_moves_instant_by_table_step():
     table[41] += 2.0e-12                # INL at one code
     item = quiet(plain(table))
     item.word(codes_for(40))
-    before = item.last["data_s"][0]
+    before = item.last["data_s"][-4]
     item.word(codes_for(41))
-    after = item.last["data_s"][0]
+    after = item.last["data_s"][-4]
     assert after - before - 8 * link.PERIOD == pytest.approx(3.125e-12 + 2.0e-12, abs=1e-16)
 
 
 def test_code_wrap_moves_one_step_forward():
     item = quiet()
     item.word(codes_for(127))
-    before = item.last["data_s"][0]
+    before = item.last["data_s"][-4]
     item.word(codes_for(0))
-    assert item.last["data_s"][0] - before - 8 * link.PERIOD == pytest.approx(3.125e-12, abs=1e-16)
+    assert item.last["data_s"][-4] - before - 8 * link.PERIOD == pytest.approx(3.125e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("delay, landing", [(1.95e-9, 5), (2.05e-9, 6), (2.3e-9, 6), (2.0e-9, 5)])
+def test_code_change_lands_at_the_bank_period(delay, landing):
+    char = dict(plain(), code_delay_s=delay)
+    item = quiet(char)
+    item.word(codes_for(40))
+    assert item.last["landed"] is None and not item.last["mixed"]
+    item.word(codes_for(40))
+    assert item.last["landed"] is None
+    reference = item.last["data_s"].copy()
+
+    item.word(codes_for(44))
+    moved = (item.last["data_s"] - reference - 8 * link.PERIOD).reshape(8, 4)
+    assert item.last["landed"] == landing and item.last["mixed"]
+    assert np.allclose(moved[:landing], 0.0, atol=1e-16)
+    assert np.allclose(moved[landing:], 4 * 3.125e-12, atol=1e-16)
+
+    item.word(codes_for(44))
+    assert item.last["landed"] is None and not item.last["mixed"]
+
+
+@pytest.mark.parametrize("delay", [0.0, 3.2e-9, 4e-9])
+def test_code_delay_outside_the_word_is_refused(delay):
+    with pytest.raises((link.LinkError, ValueError)):
+        quiet(dict(plain(), code_delay_s=delay))
 
 
 def test_data_phase_follows_code():
@@ -321,8 +348,8 @@ def test_frozen_loop_fails_the_judgement():
     assert result.good == (abs(item_phase) <= link.PHASE_LIMIT and result.errors == 0)
 
 
-def test_settle_covers_logic_and_path():
-    assert link.settle_words(StepLoop) == 1 + link.PATH_WORDS
+def test_settle_covers_logic_path_and_bank():
+    assert link.settle_words(StepLoop) == 1 + link.PATH_WORDS + link.BANK_WORDS
 
     class Nameless:
         __module__ = "math"
