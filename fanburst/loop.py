@@ -23,13 +23,20 @@ with D = 1 for the first FAST_WORDS words of tracking:
     freq        += dir * integral_gain
     c            = phase >> FRACTION
 
-The sequencer reports lock after lock_words decisions at D that follow the
-FAST_WORDS words. Register writes through write() are taken at the next
+After the FAST_WORDS words the frequency term is scaled by D, and lock is
+reported at the second decision at D whose window began once the last fast
+word's code was in force and held data transitions. Every code load waits
+at least SETTLE_MIN words, so that its votes come from words sampled wholly
+on the new code. Register writes through write() are taken at the next
 edge, as the RTL's port takes them.
 """
 from collections import deque
 
-LATENCY_WORDS = 5
+LATENCY_WORDS  = 5
+VOTE_WORDS     = LATENCY_WORDS - 1     # capture to the counts at the sequencer
+SETTLE_MIN     = LATENCY_WORDS + 3
+LOCK_DECISIONS = 2
+ACQUIRE_WORDS  = 64
 
 WORD          = 32
 CODES         = 128
@@ -210,7 +217,7 @@ class Loop:
         self.captured = 0
         self.last_data = 0
         self.last_edge = 0
-        self.pipeline = deque([(0, 0, 0, 0)] * (LATENCY_WORDS - 1))
+        self.pipeline = deque([(0, 0, 0, 0)] * VOTE_WORDS)
         self.half = 0
         self.first = 0
         self.wide = 0
@@ -230,6 +237,7 @@ class Loop:
         self.step_size = 0
         self.search_votes = 0
         self.words = 0
+        self.expired = 0
         self.data_sum = 0
         self.edge_sum = 0
         self.shifted = 0
@@ -237,6 +245,9 @@ class Loop:
         self.decimated = 0
         self.lock_count = 0
         self.fast_count = 0
+        self.since = 0
+        self.clean = 0
+        self.edges = 0
         self.locked = 0
         self.timed_out = 0
         self.cal_failed = 0
@@ -253,6 +264,7 @@ class Loop:
         self.best_run = 0
         self.best_width = 0
         self.best_code = 0
+        self.code_done = 0
         self.cal_result = [0] * CTLE_CODES
 
         # output registers
@@ -302,7 +314,7 @@ class Loop:
         # outputs of the state before this edge
         self.out_c, self.out_f = self.active_c(), self.active_f()
 
-        # sequencer on the counts of the word LATENCY_WORDS - 1 edges old
+        # sequencer on the counts of the word VOTE_WORDS edges old
         early, late, data_count, edge_count = self.pipeline.popleft()
         self._sequence(early - late, data_count, edge_count, int(burst_start))
 
@@ -366,16 +378,29 @@ class Loop:
 
     def _sequence(self, votes, data_count, edge_count, burst_start):
         reg = self.registers
+
+        # The time-out compare is registered, so the acquisition time-out is
+        # taken a word after the count reaches it.
+        expired = self.expired
+        self.expired = int(not burst_start and self.words >= reg.timeout + ACQUIRE_WORDS)
         if burst_start:
             self._start(reg)
             return
+
+        # acquisition time-out, also after detection
+        acquiring = not self.locked and not self.cal_active and self.state in (SEARCH, TRACK)
+        if acquiring:
+            if expired:
+                self.state, self.timed_out = TIMEOUT, 1
+                return
+            self.words += 1
 
         if self.state == DETECT:
             self._detect(reg, data_count, edge_count)
         elif self.state == SEARCH:
             self._search(reg, votes)
         elif self.state in (TRACK, SWEEP):
-            self._track(reg, votes)
+            self._track(reg, votes, data_count)
 
     def _start(self, reg):
         self.state = DETECT
@@ -386,11 +411,19 @@ class Loop:
         self.cal_active = reg.calibrate
         self.cal_code = 0
         self.cal_point = SWEEP_POINTS // 2
-        self.best_width = self.best_code = 0
+        self.best_width = self.best_code = self.code_done = 0
         self.ctle = 0 if reg.calibrate else reg.ctle_table[reg.channel]
 
     def _set_c(self, c):
         self.phase = (c % CODES) << FRACTION
+
+    @staticmethod
+    def _settle(reg):
+        return max(reg.settle, SETTLE_MIN)
+
+    @staticmethod
+    def _limited(value):
+        return max(-FREQ_LIMIT, min(FREQ_LIMIT, value))
 
     def _detect(self, reg, data_count, edge_count):
         if self.words >= reg.timeout:
@@ -407,7 +440,7 @@ class Loop:
         if edge_total >= reg.detect_min and edge_total > data_total and not self.shifted:
             # data samplers nearer the crossing than the edge samplers
             self._set_c(self.c + SHIFT_CODES)
-            self.shifted, self.wait = 1, reg.settle
+            self.shifted, self.wait = 1, self._settle(reg)
             self.data_sum = self.edge_sum = 0
         elif data_total >= reg.detect_min:
             self.state, self.step_size = SEARCH, SEARCH_FIRST
@@ -423,19 +456,19 @@ class Loop:
             return
         self._set_c(self.c + sign(total) * self.step_size)
         self.search_votes = 0
-        self.wait = reg.settle
+        self.wait = self._settle(reg)
         if self.step_size == 1:
-            # No wait here, so that tracking takes up drift at once. Votes in
-            # flight from the code before and from the fast words carry the
-            # phase past the lock point, so the lock_words decisions at the
-            # set decimation must outlast the latency.
+            # No wait here, so that tracking takes up drift at once. The
+            # fast words that follow carry votes from before the last step,
+            # so lock waits the latency after them.
             self.state, self.wait = TRACK, 0
             self.vote_sum = self.decimated = self.lock_count = self.fast_count = 0
+            self.since = self.clean = self.edges = 0
             self.freq = 0
         else:
             self.step_size >>= 1
 
-    def _track(self, reg, votes):
+    def _track(self, reg, votes, data_count):
         if self.wait:
             self.wait -= 1
             return
@@ -445,35 +478,56 @@ class Loop:
         fast = self.state == TRACK and not self.locked and self.fast_count < FAST_WORDS
         if fast:
             self.fast_count += 1
+        counting = self.state == TRACK and not self.locked and not fast
+        rescale = counting and self.since == 0
 
         # loop filter
         total = self.vote_sum + votes
-        if fast or self.decimated + 1 == reg.decimation:
+        decided = fast or self.decimated + 1 == reg.decimation
+        if decided:
             direction = sign(total)
-            proportional = direction * HALF_CODE
-            integral = self.freq
-            self.phase = (self.phase + proportional + integral) % (1 << PHASE_BITS)
-            self.freq = max(-FREQ_LIMIT, min(FREQ_LIMIT, self.freq + direction * reg.integral_gain))
+            self.phase = (self.phase + self.freq + direction * HALF_CODE) % (1 << PHASE_BITS)
+            if direction:
+                self.freq = self._limited(self.freq + direction * reg.integral_gain)
             self.vote_sum = self.decimated = 0
-            decided = 1
         else:
             # two-bit counter, as in the RTL, when D is lowered mid-count
             self.vote_sum, self.decimated = total, (self.decimated + 1) % 4
-            decided = 0
+            if rescale:
+                # freq was learnt a word at a time in the fast words
+                self.freq = self._limited(self.freq * reg.decimation)
 
         # lock and calibration sweep
         if self.state == SWEEP:
             self._sweep(reg)
-        elif not self.locked:
-            if self.lock_count < reg.lock_words:
-                self.lock_count += int(decided and not fast)
-            elif self.cal_active:
-                self.state, self.cal_point, self.cal_wait = SWEEP, 0, reg.settle
-                self.cal_count = self.cal_error = self.run = self.best_run = 0
-            else:
-                self.locked = 1
+        elif counting:
+            self._count_lock(reg, decided, data_count)
+
+    def _count_lock(self, reg, decided, data_count):
+        """Lock counts decisions whose window began once the last fast
+        word's code was in force and that saw transitions."""
+        since, edges = self.since, self.edges or data_count != 0
+        self.since = min(since + 1, SETTLE_MIN - 2)
+        self.edges = edges
+        if not decided:
+            return
+        counted = self.clean and edges
+        self.edges, self.clean = 0, int(since == SETTLE_MIN - 2)
+        if not counted:
+            return
+        self.lock_count += 1
+        if self.lock_count < LOCK_DECISIONS:
+            return
+        if self.cal_active:
+            self.state, self.cal_point, self.cal_wait = SWEEP, 0, self._settle(reg)
+            self.cal_count = self.cal_error = self.run = self.best_run = 0
+        else:
+            self.locked = 1
 
     def _sweep(self, reg):
+        if self.code_done:
+            self._code_done(reg)
+            return
         if self.cal_wait:
             self.cal_wait -= 1
             return
@@ -484,27 +538,34 @@ class Loop:
             self.cal_count, self.cal_error = self.cal_count + 1, int(error)
             return
         self.cal_count = self.cal_error = 0
+        longer = max(self.best_run, self.run + 1)
         self.run = 0 if error else self.run + 1
-        best = max(self.best_run, self.run)
+        self.best_run = self.best_run if error else longer
         if self.cal_point != SWEEP_POINTS - 1:
             self.cal_point += 1
-            self.cal_wait, self.best_run = reg.settle, best
-            return
+            self.cal_wait = self._settle(reg)
+        else:
+            self.code_done = 1
 
-        # code done
+    def _code_done(self, reg):
+        """Bookkeeping of a CTLE code, a cycle after its last point."""
+        self.code_done = 0
+        best = self.best_run
         self.cal_result[self.cal_code] = best
+        widest = max(best, self.best_width)
         if best > self.best_width:
             self.best_width, self.best_code = best, self.cal_code
         self.cal_point = SWEEP_POINTS // 2
         if self.cal_code + 1 < CTLE_CODES:
             self.cal_code += 1
             self.ctle = self.cal_code
-            self.state, self.step_size, self.wait = SEARCH, SEARCH_FIRST, reg.settle
-        elif self.best_width >= reg.cal_width:
+            self.state, self.step_size, self.wait = SEARCH, SEARCH_FIRST, self._settle(reg)
+        elif widest >= reg.cal_width:
             self.ctle = self.best_code
             reg.ctle_table[reg.channel] = self.best_code
             self.cal_active = 0
-            self.state, self.step_size, self.wait = SEARCH, SEARCH_FIRST, reg.settle
+            self.words = 0
+            self.state, self.step_size, self.wait = SEARCH, SEARCH_FIRST, self._settle(reg)
         else:
             self.cal_active = 0
             self.cal_failed = 1

@@ -13,7 +13,6 @@ module burst_sequencer
   input  logic [9:0]        timeout,
   input  logic [6:0]        detect_min,
   input  logic [3:0]        settle,
-  input  logic [5:0]        lock_words,
   input  logic [5:0]        cal_width,
   input  logic [3:0]        cal_words,
   input  logic [2:0]        channel_ctle,
@@ -30,6 +29,7 @@ module burst_sequencer
   input  logic              decision,
   output logic              track,
   output logic              fast,
+  output logic              rescale,
   output logic              load,
   output logic [6:0]        load_c,
   output logic              clear,
@@ -53,12 +53,16 @@ module burst_sequencer
   logic [3:0] wait_count;
   logic [3:0] step_size;
   logic signed [7:0] search_votes;
-  logic [9:0] words;
+  logic [10:0] words;
+  logic        expired;
   logic [5:0] data_sum;
   logic [5:0] edge_sum;
   logic       shifted;
-  logic [5:0] lock_count;
+  logic [1:0] lock_count;
   logic [3:0] fast_count;
+  logic [2:0] since;
+  logic       clean;
+  logic       edges;
   logic [2:0] cal_code;
   logic [3:0] cal_wait;
   logic [3:0] cal_count;
@@ -67,17 +71,21 @@ module burst_sequencer
   logic [5:0] best_run;
   logic [5:0] best_width;
   logic [2:0] best_code;
+  logic       code_done;
 
   state_t     n_state;
   logic [3:0] n_wait_count;
   logic [3:0] n_step_size;
   logic signed [7:0] n_search_votes;
-  logic [9:0] n_words;
+  logic [10:0] n_words;
   logic [5:0] n_data_sum;
   logic [5:0] n_edge_sum;
   logic       n_shifted;
-  logic [5:0] n_lock_count;
+  logic [1:0] n_lock_count;
   logic [3:0] n_fast_count;
+  logic [2:0] n_since;
+  logic       n_clean;
+  logic       n_edges;
   logic       n_locked;
   logic       n_timed_out;
   logic       n_cal_failed;
@@ -92,81 +100,110 @@ module burst_sequencer
   logic [5:0] n_best_run;
   logic [5:0] n_best_width;
   logic [2:0] n_best_code;
+  logic       n_code_done;
   logic [47:0] n_cal_result;
 
   logic       error;
-  logic [5:0] best;
+  logic [5:0] longer;
+  logic [5:0] widest;
   logic signed [7:0] search_total;
+  logic [3:0] settle_wait;
+  logic       acquiring;
+  logic       edges_now;
+
+  // Kept apart, so that synthesis does not fold them into one adder
+  // behind the vote sign
+  (* keep *) logic [6:0] c_up;
+  (* keep *) logic [6:0] c_down;
 
   // ------------------------------------------------------------------------
   // Next state
   // ------------------------------------------------------------------------
   always_comb begin
-    n_state      = state;
-    n_wait_count = wait_count;
-    n_step_size  = step_size;
+    n_state        = state;
+    n_wait_count   = wait_count;
+    n_step_size    = step_size;
     n_search_votes = search_votes;
-    n_words      = words;
-    n_data_sum   = data_sum;
-    n_edge_sum   = edge_sum;
-    n_shifted    = shifted;
-    n_lock_count = lock_count;
-    n_fast_count = fast_count;
-    n_locked     = locked;
-    n_timed_out  = timed_out;
-    n_cal_failed = cal_failed;
-    n_cal_active = cal_active;
-    n_ctle       = ctle;
-    n_cal_code   = cal_code;
-    n_cal_point  = cal_point;
-    n_cal_wait   = cal_wait;
-    n_cal_count  = cal_count;
-    n_cal_error  = cal_error;
-    n_run        = run;
-    n_best_run   = best_run;
-    n_best_width = best_width;
-    n_best_code  = best_code;
-    n_cal_result = cal_result;
-    track        = 1'b0;
-    fast         = 1'b0;
-    load         = 1'b0;
-    load_c       = c;
-    clear        = 1'b0;
-    table_write  = 1'b0;
-    table_code   = best_code;
-    error        = 1'b0;
-    best         = best_run;
-    search_total = search_votes + 8'(votes);
+    n_words        = words;
+    n_data_sum     = data_sum;
+    n_edge_sum     = edge_sum;
+    n_shifted      = shifted;
+    n_lock_count   = lock_count;
+    n_fast_count   = fast_count;
+    n_since        = since;
+    n_clean        = clean;
+    n_edges        = edges;
+    n_locked       = locked;
+    n_timed_out    = timed_out;
+    n_cal_failed   = cal_failed;
+    n_cal_active   = cal_active;
+    n_ctle         = ctle;
+    n_cal_code     = cal_code;
+    n_cal_point    = cal_point;
+    n_cal_wait     = cal_wait;
+    n_cal_count    = cal_count;
+    n_cal_error    = cal_error;
+    n_run          = run;
+    n_best_run     = best_run;
+    n_best_width   = best_width;
+    n_best_code    = best_code;
+    n_code_done    = code_done;
+    n_cal_result   = cal_result;
+    track          = 1'b0;
+    fast           = 1'b0;
+    rescale        = 1'b0;
+    load           = 1'b0;
+    load_c         = c;
+    clear          = 1'b0;
+    table_write    = 1'b0;
+    table_code     = best_code;
+    error          = 1'b0;
+    edges_now      = edges || data_count != '0;
+    search_total   = search_votes + 8'(votes);
+    settle_wait    = (settle < 4'(SETTLE_MIN)) ? 4'(SETTLE_MIN) : settle;
+    longer         = (best_run > run + 6'd1) ? best_run : run + 6'd1;
+    widest         = (best_run > best_width) ? best_run : best_width;
+    acquiring      = !locked && !cal_active && (state == SEARCH || state == TRACK);
+    c_up           = c + 7'(step_size);
+    c_down         = c - 7'(step_size);
 
     if (burst_start) begin
       // Burst start
-      n_state      = DETECT;
-      n_words      = '0;
-      n_wait_count = '0;
+      n_state        = DETECT;
+      n_words        = '0;
+      n_wait_count   = '0;
       n_search_votes = '0;
-      n_data_sum   = '0;
-      n_edge_sum   = '0;
-      n_shifted    = 1'b0;
-      n_locked     = 1'b0;
-      n_timed_out  = 1'b0;
-      n_cal_failed = 1'b0;
-      clear        = 1'b1;
-      n_cal_active = calibrate;
-      n_cal_code   = '0;
-      n_cal_point  = 5'd16;
-      n_best_width = '0;
-      n_best_code  = '0;
-      n_ctle       = calibrate ? 3'd0 : channel_ctle;
+      n_data_sum     = '0;
+      n_edge_sum     = '0;
+      n_shifted      = 1'b0;
+      n_locked       = 1'b0;
+      n_timed_out    = 1'b0;
+      n_cal_failed   = 1'b0;
+      clear          = 1'b1;
+      n_cal_active   = calibrate;
+      n_cal_code     = '0;
+      n_cal_point    = 5'd16;
+      n_best_width   = '0;
+      n_best_code    = '0;
+      n_code_done    = 1'b0;
+      n_ctle         = calibrate ? 3'd0 : channel_ctle;
+    end else if (acquiring && expired) begin
+      // Acquisition time-out, also after detection
+      n_state     = TIMEOUT;
+      n_timed_out = 1'b1;
     end else begin
+      if (acquiring)
+        n_words = words + 11'd1;
+
       case (state)
 
         // Preamble detection and time-out
         DETECT: begin
-          if (words >= timeout) begin
+          if (words >= 11'(timeout)) begin
             n_state     = TIMEOUT;
             n_timed_out = 1'b1;
           end else begin
-            n_words = words + 10'd1;
+            n_words = words + 11'd1;
             if (wait_count != '0) begin
               n_wait_count = wait_count - 4'd1;
             end else begin
@@ -179,7 +216,7 @@ module burst_sequencer
                 load         = 1'b1;
                 load_c       = c + 7'(SHIFT_CODES);
                 n_shifted    = 1'b1;
-                n_wait_count = settle;
+                n_wait_count = settle_wait;
                 n_data_sum   = '0;
                 n_edge_sum   = '0;
               end else if (7'(data_sum) + 7'(data_count) >= detect_min) begin
@@ -202,21 +239,23 @@ module burst_sequencer
           end else begin
             load = 1'b1;
             if (search_total > 0)
-              load_c = c + 7'(step_size);
+              load_c = c_up;
             else if (search_total < 0)
-              load_c = c - 7'(step_size);
+              load_c = c_down;
             n_search_votes = '0;
-            n_wait_count   = settle;
+            n_wait_count   = settle_wait;
             if (step_size == 4'd1) begin
-              // No wait here, so that tracking takes up drift at once. Votes
-              // in flight from the code before and from the fast words carry
-              // the phase past the lock point, so the lock_words decisions
-              // at the set decimation must outlast the latency.
+              // No wait here, so that tracking takes up drift at once. The
+              // fast words that follow carry votes from before the last
+              // step, so lock waits the latency after them.
               n_wait_count = '0;
               n_state      = TRACK;
               clear        = 1'b1;
               n_lock_count = '0;
               n_fast_count = '0;
+              n_since      = '0;
+              n_clean      = 1'b0;
+              n_edges      = 1'b0;
             end else begin
               n_step_size = step_size >> 1;
             end
@@ -237,7 +276,36 @@ module burst_sequencer
               n_fast_count = fast_count + 4'd1;
 
             if (state == SWEEP) begin
-              if (cal_wait != '0) begin
+              if (code_done) begin
+                // Code done, a cycle after its last point
+                n_code_done = 1'b0;
+                n_cal_result[6 * cal_code +: 6] = best_run;
+                if (best_run > best_width) begin
+                  n_best_width = best_run;
+                  n_best_code  = cal_code;
+                end
+                n_cal_point = 5'd16;
+                if (cal_code != 3'd7) begin
+                  n_cal_code   = cal_code + 3'd1;
+                  n_ctle       = cal_code + 3'd1;
+                  n_state      = SEARCH;
+                  n_step_size  = 4'(SEARCH_FIRST);
+                  n_wait_count = settle_wait;
+                end else if (widest >= cal_width) begin
+                  n_ctle       = n_best_code;
+                  table_write  = 1'b1;
+                  table_code   = n_best_code;
+                  n_cal_active = 1'b0;
+                  n_words      = '0;
+                  n_state      = SEARCH;
+                  n_step_size  = 4'(SEARCH_FIRST);
+                  n_wait_count = settle_wait;
+                end else begin
+                  n_cal_active = 1'b0;
+                  n_cal_failed = 1'b1;
+                  n_state      = FAILED;
+                end
+              end else if (cal_wait != '0) begin
                 n_cal_wait = cal_wait - 4'd1;
               end else if (checked) begin
                 error = cal_error | (word_errors != '0);
@@ -248,54 +316,40 @@ module burst_sequencer
                   n_cal_count = '0;
                   n_cal_error = 1'b0;
                   n_run       = error ? 6'd0 : run + 6'd1;
-                  best        = (best_run > n_run) ? best_run : n_run;
+                  n_best_run  = error ? best_run : longer;
                   if (cal_point != 5'd31) begin
                     n_cal_point = cal_point + 5'd1;
-                    n_cal_wait  = settle;
-                    n_best_run  = best;
+                    n_cal_wait  = settle_wait;
                   end else begin
-                    // Code done
-                    n_cal_result[6 * cal_code +: 6] = best;
-                    if (best > best_width) begin
-                      n_best_width = best;
-                      n_best_code  = cal_code;
-                    end
-                    n_cal_point = 5'd16;
-                    if (cal_code != 3'd7) begin
-                      n_cal_code   = cal_code + 3'd1;
-                      n_ctle       = cal_code + 3'd1;
-                      n_state      = SEARCH;
-                      n_step_size  = 4'(SEARCH_FIRST);
-                      n_wait_count = settle;
-                    end else if (n_best_width >= cal_width) begin
-                      n_ctle       = n_best_code;
-                      table_write  = 1'b1;
-                      table_code   = n_best_code;
-                      n_cal_active = 1'b0;
-                      n_state      = SEARCH;
-                      n_step_size  = 4'(SEARCH_FIRST);
-                      n_wait_count = settle;
-                    end else begin
-                      n_cal_active = 1'b0;
-                      n_cal_failed = 1'b1;
-                      n_state      = FAILED;
-                    end
+                    n_code_done = 1'b1;
                   end
                 end
               end
-            end else if (!locked) begin
-              if (lock_count < lock_words) begin
-                n_lock_count = lock_count + 6'(decision && !fast);
-              end else if (cal_active) begin
-                n_state     = SWEEP;
-                n_cal_point = '0;
-                n_cal_wait  = settle;
-                n_cal_count = '0;
-                n_cal_error = 1'b0;
-                n_run       = '0;
-                n_best_run  = '0;
-              end else begin
-                n_locked = 1'b1;
+            end else if (!locked && !fast) begin
+              // Lock counts decisions whose window began once the last
+              // fast word's code was in force and that saw transitions.
+              n_since = (since == 3'(SETTLE_MIN - 2)) ? since : since + 3'd1;
+              rescale = since == '0;
+              n_edges = edges_now;
+              if (decision) begin
+                n_edges = 1'b0;
+                n_clean = since == 3'(SETTLE_MIN - 2);
+                if (clean && edges_now) begin
+                  n_lock_count = lock_count + 2'd1;
+                  if (lock_count + 2'd1 == 2'(LOCK_DECISIONS)) begin
+                    if (cal_active) begin
+                      n_state     = SWEEP;
+                      n_cal_point = '0;
+                      n_cal_wait  = settle_wait;
+                      n_cal_count = '0;
+                      n_cal_error = 1'b0;
+                      n_run       = '0;
+                      n_best_run  = '0;
+                    end else begin
+                      n_locked = 1'b1;
+                    end
+                  end
+                end
               end
             end
           end
@@ -309,6 +363,15 @@ module burst_sequencer
   // ------------------------------------------------------------------------
   // Registers
   // ------------------------------------------------------------------------
+  // The time-out compare is registered, off the state's path, so the
+  // acquisition time-out is taken a word after the count reaches it.
+  always_ff @(posedge clock) begin
+    if (reset || burst_start)
+      expired <= 1'b0;
+    else
+      expired <= words >= 11'(timeout) + 11'(ACQUIRE_WORDS);
+  end
+
   always_ff @(posedge clock) begin
     if (reset) begin
       state      <= IDLE;
@@ -321,6 +384,9 @@ module burst_sequencer
       shifted    <= 1'b0;
       lock_count <= '0;
       fast_count <= '0;
+      since      <= '0;
+      clean      <= 1'b0;
+      edges      <= 1'b0;
       locked     <= 1'b0;
       timed_out  <= 1'b0;
       cal_failed <= 1'b0;
@@ -335,6 +401,7 @@ module burst_sequencer
       best_run   <= '0;
       best_width <= '0;
       best_code  <= '0;
+      code_done  <= 1'b0;
       cal_result <= '0;
     end else begin
       state      <= n_state;
@@ -347,6 +414,9 @@ module burst_sequencer
       shifted    <= n_shifted;
       lock_count <= n_lock_count;
       fast_count <= n_fast_count;
+      since      <= n_since;
+      clean      <= n_clean;
+      edges      <= n_edges;
       locked     <= n_locked;
       timed_out  <= n_timed_out;
       cal_failed <= n_cal_failed;
@@ -361,6 +431,7 @@ module burst_sequencer
       best_run   <= n_best_run;
       best_width <= n_best_width;
       best_code  <= n_best_code;
+      code_done  <= n_code_done;
       cal_result <= n_cal_result;
     end
   end

@@ -72,6 +72,7 @@ module fanburst_logic
 
   logic               track;
   logic               fast;
+  logic               rescale;
   logic               load;
   logic [6:0]         load_c;
   logic               clear;
@@ -128,16 +129,16 @@ module fanburst_logic
 
   burst_sequencer u_burst_sequencer (
     .clock, .reset, .burst_start,
-    .calibrate, .timeout, .detect_min, .settle, .lock_words, .cal_width,
+    .calibrate, .timeout, .detect_min, .settle, .cal_width,
     .cal_words, .channel_ctle,
     .votes, .data_count, .edge_count, .word_errors, .checked,
-    .c, .decision, .track, .fast, .load, .load_c, .clear,
+    .c, .decision, .track, .fast, .rescale, .load, .load_c, .clear,
     .state, .locked, .timed_out, .cal_failed, .cal_active, .cal_point,
     .ctle(ctle_code), .cal_result, .table_write, .table_code
   );
 
   loop_filter u_loop_filter (
-    .clock, .reset, .track, .fast, .votes, .decimation, .integral_gain,
+    .clock, .reset, .track, .fast, .rescale, .votes, .decimation, .integral_gain,
     .load, .load_c, .clear, .c, .freq, .decision
   );
 

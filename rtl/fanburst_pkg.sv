@@ -6,6 +6,16 @@ package fanburst_pkg;
   // Word clock cycles from a word at the deser pins to the codes it moves
   localparam int LATENCY_WORDS = 5;
 
+  // A code load is voted on only from the first word sampled wholly on it:
+  // the latency, the deser path and the word in which the bank's output lands
+  localparam int SETTLE_MIN = LATENCY_WORDS + 3;
+
+  // Lock after two counted decisions at the set decimation
+  localparam int LOCK_DECISIONS = 2;
+
+  // Words from the detection budget to the acquisition time-out
+  localparam int ACQUIRE_WORDS = 64;
+
   localparam int FRACTION     = 10;
   localparam int PHASE_BITS   = 17;
   localparam int FREQ_LIMIT   = 2047;

@@ -8,6 +8,7 @@ module loop_filter
   input  logic              reset,
   input  logic              track,
   input  logic              fast,
+  input  logic              rescale,
   input  logic signed [6:0] votes,
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
@@ -24,24 +25,41 @@ module loop_filter
   logic [1:0]            decimated;
 
   logic signed [8:0]     total;
-  logic signed [1:0]     direction;
-  logic signed [17:0]    proportional;
-  logic signed [17:0]    integral;
-  logic signed [12:0]    freq_next;
+  logic [PHASE_BITS-1:0] ahead;
+  logic signed [13:0]    scaled;
+
+  // Kept apart, so that synthesis does not fold them into one adder
+  // behind the vote sign
+  (* keep *) logic [PHASE_BITS-1:0] ahead_up;
+  (* keep *) logic [PHASE_BITS-1:0] ahead_down;
+  (* keep *) logic signed [12:0]    freq_up;
+  (* keep *) logic signed [12:0]    freq_down;
 
   assign c        = phase[PHASE_BITS-1:FRACTION];
   assign decision = track && (fast || 3'(decimated) + 3'd1 == decimation);
 
+  function automatic logic signed [11:0] limited(input logic signed [13:0] value);
+    if (value > 14'(FREQ_LIMIT))
+      return 12'(FREQ_LIMIT);
+    else if (value < -14'(FREQ_LIMIT))
+      return -12'(FREQ_LIMIT);
+    return value[11:0];
+  endfunction
+
+  // Candidates for each direction
   always_comb begin
-    total        = vote_sum + 9'(votes);
-    direction    = (total > 0) ? 2'sd1 : (total < 0) ? -2'sd1 : 2'sd0;
-    proportional = 18'(direction) * 18'sd512;
-    integral     = 18'(freq);
-    freq_next    = 13'(freq) + 13'(direction) * 13'($signed({1'b0, integral_gain}));
-    if (freq_next > 13'(FREQ_LIMIT))
-      freq_next = 13'(FREQ_LIMIT);
-    else if (freq_next < -13'(FREQ_LIMIT))
-      freq_next = -13'(FREQ_LIMIT);
+    total      = vote_sum + 9'(votes);
+    ahead      = phase + PHASE_BITS'(freq);
+    ahead_up   = ahead + PHASE_BITS'(1 << (FRACTION - 1));
+    ahead_down = ahead - PHASE_BITS'(1 << (FRACTION - 1));
+    freq_up    = 13'(freq) + 13'($signed({1'b0, integral_gain}));
+    freq_down  = 13'(freq) - 13'($signed({1'b0, integral_gain}));
+    case (decimation)
+      3'd2:    scaled = 14'(freq) <<< 1;
+      3'd3:    scaled = 14'(freq) + (14'(freq) <<< 1);
+      3'd4:    scaled = 14'(freq) <<< 2;
+      default: scaled = 14'(freq);
+    endcase
   end
 
   always_ff @(posedge clock) begin
@@ -53,8 +71,15 @@ module loop_filter
     end else begin
       if (track) begin
         if (decision) begin
-          phase     <= PHASE_BITS'(18'(phase) + proportional + integral);
-          freq      <= freq_next[11:0];
+          if (total > 0) begin
+            phase <= ahead_up;
+            freq  <= limited(14'(freq_up));
+          end else if (total < 0) begin
+            phase <= ahead_down;
+            freq  <= limited(14'(freq_down));
+          end else begin
+            phase <= ahead;
+          end
           vote_sum  <= '0;
           decimated <= '0;
         end else begin
@@ -62,6 +87,11 @@ module loop_filter
           decimated <= decimated + 2'd1;
         end
       end
+
+      // The fast words apply freq every word, the decimated loop once a
+      // decision, so freq is scaled up by the decimation when they end.
+      if (rescale && !decision)
+        freq <= limited(scaled);
       if (load)
         phase <= {load_c, {FRACTION{1'b0}}};
       if (clear) begin

@@ -52,23 +52,63 @@ class Run:
         self.worst = 0.0
         self.errors = 0
         self.judged = 0
+        self.mixed = []
+        self.last_fast = None
+        self.stale_votes = []
 
     async def words(self, count, burst_at=link.PATH_WORDS, stop=None):
         for _ in range(count):
             codes = codes_of(self.outputs)
             phase = self.link.data_phase(codes)
             data, edge = self.link.word(codes)
+            self.mixed.append(self.link.last["mixed"])
             if self.lock_ui is not None:
                 self.worst = phase if abs(phase) > abs(self.worst) else self.worst
                 self.errors += self.link.last["errors"]
                 self.judged += link.WORD_BITS
+            before = self.sequencer()
             self.outputs = await self.harness.cycle(data, edge, int(self.index == burst_at))
+            if self.index != burst_at:
+                self.check_votes(before)
             self.index += 1
             if self.lock_ui is None and self.outputs["locked"]:
                 self.lock_ui = self.link.time_ui
             if stop is not None and stop(self.outputs):
                 break
         return self.outputs
+
+    def sequencer(self):
+        unit = self.harness.dut.u_burst_sequencer
+        return {"state": int(unit.state.value), "wait": int(unit.wait_count.value),
+                "fast": int(unit.fast.value), "lock_count": int(unit.lock_count.value),
+                "decimation": int(self.harness.dut.decimation.value)}
+
+    def sampled(self, cycle):
+        """Link word whose counts reach the sequencer at this cycle's edge."""
+        return cycle - loop.VOTE_WORDS - link.PATH_WORDS
+
+    def check_votes(self, before):
+        """Search votes and counted lock decisions must not use a word in
+        which a code changed, nor one sampled before the codes of the last
+        fast word were in force."""
+        cycle = self.index
+        if before["fast"]:
+            self.last_fast = cycle
+        voted = []
+        if before["state"] == loop.SEARCH and before["wait"] < loop.SEARCH_VOTES:
+            voted = [self.sampled(cycle)]
+        counted = int(self.harness.dut.u_burst_sequencer.lock_count.value) != before["lock_count"]
+        if counted and before["state"] == loop.TRACK and self.last_fast is not None:
+            # codes of the last fast edge leave the logic a cycle later and
+            # land in the bank's word
+            in_force = self.last_fast + 2 + link.BANK_WORDS
+            window = [self.sampled(cycle - k) for k in range(before["decimation"])]
+            if min(window) < in_force:
+                self.stale_votes.append(f"lock decision at cycle {cycle} on words {window}, "
+                                        f"before word {in_force}")
+        for word in voted:
+            if 0 <= word < len(self.mixed) and self.mixed[word]:
+                self.stale_votes.append(f"search vote at cycle {cycle} on word {word}, which holds a code change")
 
     async def write(self, address, value):
         """Register write held over the next two words of the burst."""
@@ -94,6 +134,7 @@ def judge_lock(run, limit_ui=UI_LIMIT_LOCK):
         problems.append(f"{run.errors} data errors in {run.judged} bits after lock")
     if run.judged == 0:
         problems.append("no bits judged after lock")
+    problems.extend(run.stale_votes[:3])
     return problems
 
 
@@ -465,4 +506,36 @@ async def start_in_crossing_window(dut):
     problems = judge_lock(run)
     if not shifted:
         problems.append("the sequencer did not move c by 16 codes")
+    finish(harness, problems)
+
+
+# ----------------------------------------------------------------------------
+# Lock window and acquisition time-out
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def silence_after_preamble_times_out(dut):
+    # Six words of 1010, then all-zero words: the decisions after the fast
+    # words see no transitions, so lock never counts and the time-out ends it.
+    harness = Harness(dut)
+    await harness.start({"ctle_table": [5] * loop.CHANNELS})
+    preamble_bits = 6 * link.WORD_BITS
+    bits = np.r_[prbs.preamble(preamble_bits), np.zeros(4096, dtype=int)]
+    channel_link = link.Link(characterisation("long"), "long", 5, bits, seed=29, start_phase_ui=1.2,
+                             repeat=bits.size - 2)
+    run = Run(harness, channel_link)
+    limit = loop.FIELDS["timeout"][3] + loop.ACQUIRE_WORDS
+    outputs = await run.words(limit + 16, stop=lambda out: out["timed_out"] or out["locked"])
+    state = int(dut.u_burst_sequencer.state.value)
+    dut._log.info("timed_out %d, locked %d, state %d after %d words", outputs["timed_out"],
+                  outputs["locked"], state, run.index)
+    problems = []
+    if outputs["locked"] or not outputs["timed_out"]:
+        problems.append(f"locked {outputs['locked']}, timed_out {outputs['timed_out']} "
+                        f"after {run.index} words")
+    if state == loop.DETECT:
+        problems.append("the preamble was not detected, so the case never reached tracking")
+    if run.index > link.PATH_WORDS + limit + 3:
+        problems.append(f"time-out after {run.index} words, limit {limit}")
+    problems.extend(run.stale_votes[:3])
     finish(harness, problems)

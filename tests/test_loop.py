@@ -1,6 +1,8 @@
 # ============================================================================
 # tests/test_loop.py : cycle twin of the logic's loop
 # ============================================================================
+import math
+
 import pytest
 
 from fanburst import interpolator, loop, prbs
@@ -70,7 +72,7 @@ def test_binary_search_steps():
     machine = loop.Loop({"settle": 2})
     machine.step(PREAMBLE, EARLY, 1)
     seen = []
-    for _ in range(24):
+    for _ in range(48):
         outputs = machine.step(PREAMBLE, EARLY)
         if not seen or outputs["c"] != seen[-1]:
             seen.append(outputs["c"])
@@ -79,7 +81,7 @@ def test_binary_search_steps():
     machine = loop.Loop({"settle": 2})
     machine.step(PREAMBLE, LATE, 1)
     seen = []
-    for _ in range(24):
+    for _ in range(48):
         outputs = machine.step(PREAMBLE, LATE)
         if not seen or outputs["c"] != seen[-1]:
             seen.append(outputs["c"])
@@ -111,15 +113,62 @@ def test_fast_words_decide_every_word():
     assert machine.phase - phase == loop.FAST_WORDS * loop.HALF_CODE
 
 
-def test_lock_after_fast_words_and_decisions():
-    machine = loop.Loop({"settle": 2, "decimation": 2, "lock_words": 3})
+@pytest.mark.parametrize("decimation", [1, 2, 3, 4])
+def test_lock_after_fast_words_latency_and_two_decisions(decimation):
+    # the first window that begins SETTLE_MIN words after the last fast word
+    machine = loop.Loop({"decimation": decimation})
     run_to(machine, loop.TRACK, PREAMBLE, EARLY)
     words = 0
     while not machine.locked:
         machine.step(PREAMBLE, EARLY)
         words += 1
-        assert words < 40
-    assert words == loop.FAST_WORDS + 3 * 2 + 1
+        assert words < 60
+    waited = math.ceil((loop.SETTLE_MIN - 1) / decimation)
+    assert words == loop.FAST_WORDS + decimation * (waited + loop.LOCK_DECISIONS)
+
+
+def test_silence_after_the_preamble_times_out():
+    machine = loop.Loop({"timeout": 30})
+    outputs = run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    for _ in range(200):
+        outputs = machine.step(0, 0)
+        if outputs["timed_out"]:
+            break
+    assert outputs["timed_out"] and not outputs["locked"]
+    assert outputs["state"] == loop.TIMEOUT
+    assert machine.words == 30 + loop.ACQUIRE_WORDS + 1
+
+
+def test_decisions_without_transitions_do_not_count():
+    machine = loop.Loop({"decimation": 1})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    for _ in range(40):
+        machine.step(0, 0)
+    assert machine.lock_count == 0 and not machine.locked
+
+
+@pytest.mark.parametrize("decimation", [1, 2, 3, 4])
+def test_freq_scaled_when_fast_words_end(decimation):
+    machine = loop.Loop({"decimation": decimation, "integral_gain": 7})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    for _ in range(loop.FAST_WORDS):
+        machine.step(PREAMBLE, EARLY)
+    learnt = machine.freq
+    machine.step(PREAMBLE, EARLY)
+    expect = learnt + 7 if decimation == 1 else learnt * decimation
+    assert learnt == 7 * loop.FAST_WORDS and machine.freq == expect
+
+
+def test_search_waits_at_least_the_settle_minimum():
+    machine = loop.Loop({"settle": 2})
+    run_to(machine, loop.SEARCH, PREAMBLE, EARLY)
+    for _ in range(3):
+        machine.step(PREAMBLE, EARLY)
+    assert machine.c == loop.SEARCH_FIRST and machine.wait == loop.SETTLE_MIN - 1
+    machine.registers.write("settle", 12)
+    for _ in range(loop.SETTLE_MIN):
+        machine.step(PREAMBLE, EARLY)
+    assert machine.c == loop.SEARCH_FIRST + loop.SEARCH_FIRST // 2 and machine.wait == 12
 
 
 def test_decimation_sums_votes():
@@ -171,15 +220,16 @@ def search_codes(votes, settle=3):
     for value in votes:
         before = machine.c
         machine._sequence(value, 32, 32, 0)
-        if machine.c != before or machine.wait == settle:
+        if machine.c != before or machine.wait == max(settle, loop.SETTLE_MIN):
             codes.append(machine.c)
     return codes
 
 
 def test_search_step_votes_on_its_last_two_words():
     # the first step waits one word, later steps skip their stale words
-    assert search_codes([-4, 20, -32, -32, -4, 20]) == [8, 12]
-    assert search_codes([4, -20, 32, 32, 4, -20]) == [120, 116]
+    stale = loop.SETTLE_MIN - 1
+    assert search_codes([-4, 20] + [-32] * stale + [-4, 20]) == [8, 12]
+    assert search_codes([4, -20] + [32] * stale + [4, -20]) == [120, 116]
     assert search_codes([0, 0]) == [0]
 
 
