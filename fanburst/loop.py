@@ -23,18 +23,21 @@ with D = 1 for the first FAST_WORDS words of tracking:
     freq        += dir * integral_gain
     c            = phase >> FRACTION
 
-After the FAST_WORDS words the frequency term is scaled by D, and lock is
-reported at the second decision at D whose window began once the last fast
-word's code was in force and held data transitions. Every code load waits
-at least SETTLE_MIN words, so that its votes come from words sampled wholly
-on the new code. Register writes through write() are taken at the next
-edge, as the RTL's port takes them.
+After the FAST_WORDS words the frequency term is scaled by D. The votes of
+the LOCK_WAIT words after them are dropped, and lock is reported at the
+second decision at D that follows and held data transitions. A code load
+(search step or half-UI move) reaches the code registers at the edge that
+makes it, a word ahead of a tracking decision, and waits at least
+SETTLE_MIN words, so that its votes come from words sampled wholly on the
+new code. Register writes through write() are taken at the next edge, as
+the RTL's port takes them.
 """
 from collections import deque
 
 LATENCY_WORDS  = 5
 VOTE_WORDS     = LATENCY_WORDS - 1     # capture to the counts at the sequencer
-SETTLE_MIN     = LATENCY_WORDS + 3
+SETTLE_MIN     = LATENCY_WORDS + 2     # a load reaches the code registers at its own edge
+LOCK_WAIT      = LATENCY_WORDS + 2
 LOCK_DECISIONS = 2
 ACQUIRE_WORDS  = 64
 
@@ -246,7 +249,6 @@ class Loop:
         self.lock_count = 0
         self.fast_count = 0
         self.since = 0
-        self.clean = 0
         self.edges = 0
         self.locked = 0
         self.timed_out = 0
@@ -273,6 +275,7 @@ class Loop:
 
         # port accesses taken at the next edge
         self.writes = []
+        self.loaded = 0
         self.clear = 0
 
     # ------------------------------------------------------------------------
@@ -311,12 +314,15 @@ class Loop:
         if burst_start not in (0, 1, False, True):
             raise LoopError(f"burst_start must be 0 or 1, not {burst_start!r}")
 
-        # outputs of the state before this edge
+        # outputs of the state before this edge, or of a load at it
         self.out_c, self.out_f = self.active_c(), self.active_f()
 
         # sequencer on the counts of the word VOTE_WORDS edges old
         early, late, data_count, edge_count = self.pipeline.popleft()
+        self.loaded = 0
         self._sequence(early - late, data_count, edge_count, int(burst_start))
+        if self.loaded and not self.registers.override:
+            self.out_c = self.c
 
         # PRBS7 checker on the 64-bit word
         self._check()
@@ -416,6 +422,7 @@ class Loop:
 
     def _set_c(self, c):
         self.phase = (c % CODES) << FRACTION
+        self.loaded = 1
 
     @staticmethod
     def _settle(reg):
@@ -438,9 +445,11 @@ class Loop:
         data_total, edge_total = self.data_sum + data_count, self.edge_sum + edge_count
         self.data_sum, self.edge_sum = data_count, edge_count
         if edge_total >= reg.detect_min and edge_total > data_total and not self.shifted:
-            # data samplers nearer the crossing than the edge samplers
+            # Data samplers nearer the crossing than the edge samplers. The
+            # detection word and the search's first vote word follow the
+            # wait, so the first step votes where a search step would.
             self._set_c(self.c + SHIFT_CODES)
-            self.shifted, self.wait = 1, self._settle(reg)
+            self.shifted, self.wait = 1, self._settle(reg) - 2
             self.data_sum = self.edge_sum = 0
         elif data_total >= reg.detect_min:
             self.state, self.step_size = SEARCH, SEARCH_FIRST
@@ -463,7 +472,7 @@ class Loop:
             # so lock waits the latency after them.
             self.state, self.wait = TRACK, 0
             self.vote_sum = self.decimated = self.lock_count = self.fast_count = 0
-            self.since = self.clean = self.edges = 0
+            self.since = self.edges = 0
             self.freq = 0
         else:
             self.step_size >>= 1
@@ -480,6 +489,7 @@ class Loop:
             self.fast_count += 1
         counting = self.state == TRACK and not self.locked and not fast
         rescale = counting and self.since == 0
+        restart = counting and self.since == LOCK_WAIT - 1
 
         # loop filter
         total = self.vote_sum + votes
@@ -490,12 +500,14 @@ class Loop:
             if direction:
                 self.freq = self._limited(self.freq + direction * reg.integral_gain)
             self.vote_sum = self.decimated = 0
+        elif restart:
+            self.vote_sum = self.decimated = 0
         else:
             # two-bit counter, as in the RTL, when D is lowered mid-count
             self.vote_sum, self.decimated = total, (self.decimated + 1) % 4
-            if rescale:
-                # freq was learnt a word at a time in the fast words
-                self.freq = self._limited(self.freq * reg.decimation)
+        if not decided and rescale:
+            # freq was learnt a word at a time in the fast words
+            self.freq = self._limited(self.freq * reg.decimation)
 
         # lock and calibration sweep
         if self.state == SWEEP:
@@ -504,16 +516,16 @@ class Loop:
             self._count_lock(reg, decided, data_count)
 
     def _count_lock(self, reg, decided, data_count):
-        """Lock counts decisions whose window began once the last fast
-        word's code was in force and that saw transitions."""
+        """The votes of the words sampled before the last fast word's code
+        was in force are dropped, and lock counts the decisions after them
+        that saw transitions."""
         since, edges = self.since, self.edges or data_count != 0
-        self.since = min(since + 1, SETTLE_MIN - 2)
-        self.edges = edges
+        self.since = min(since + 1, LOCK_WAIT)
+        self.edges = int(edges and since != LOCK_WAIT - 1)
         if not decided:
             return
-        counted = self.clean and edges
-        self.edges, self.clean = 0, int(since == SETTLE_MIN - 2)
-        if not counted:
+        self.edges = 0
+        if since != LOCK_WAIT or not edges:
             return
         self.lock_count += 1
         if self.lock_count < LOCK_DECISIONS:

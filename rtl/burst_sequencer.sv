@@ -26,12 +26,15 @@ module burst_sequencer
 
   // Loop filter
   input  logic [6:0]        c,
+  input  logic [6:0]        f,
   input  logic              decision,
   output logic              track,
   output logic              fast,
   output logic              rescale,
+  output logic              restart,
   output logic              load,
   output logic [6:0]        load_c,
+  output logic [6:0]        load_cf,
   output logic              clear,
 
   // Results
@@ -61,7 +64,6 @@ module burst_sequencer
   logic [1:0] lock_count;
   logic [3:0] fast_count;
   logic [2:0] since;
-  logic       clean;
   logic       edges;
   logic [2:0] cal_code;
   logic [3:0] cal_wait;
@@ -84,7 +86,6 @@ module burst_sequencer
   logic [1:0] n_lock_count;
   logic [3:0] n_fast_count;
   logic [2:0] n_since;
-  logic       n_clean;
   logic       n_edges;
   logic       n_locked;
   logic       n_timed_out;
@@ -115,6 +116,10 @@ module burst_sequencer
   // behind the vote sign
   (* keep *) logic [6:0] c_up;
   (* keep *) logic [6:0] c_down;
+  (* keep *) logic [6:0] c_f;
+  (* keep *) logic [6:0] c_up_f;
+  (* keep *) logic [6:0] c_down_f;
+  (* keep *) logic [6:0] c_shift_f;
 
   // ------------------------------------------------------------------------
   // Next state
@@ -131,7 +136,6 @@ module burst_sequencer
     n_lock_count   = lock_count;
     n_fast_count   = fast_count;
     n_since        = since;
-    n_clean        = clean;
     n_edges        = edges;
     n_locked       = locked;
     n_timed_out    = timed_out;
@@ -152,8 +156,10 @@ module burst_sequencer
     track          = 1'b0;
     fast           = 1'b0;
     rescale        = 1'b0;
+    restart        = 1'b0;
     load           = 1'b0;
     load_c         = c;
+    load_cf        = c_f;
     clear          = 1'b0;
     table_write    = 1'b0;
     table_code     = best_code;
@@ -166,6 +172,10 @@ module burst_sequencer
     acquiring      = !locked && !cal_active && (state == SEARCH || state == TRACK);
     c_up           = c + 7'(step_size);
     c_down         = c - 7'(step_size);
+    c_f            = c + f;
+    c_up_f         = c + 7'(step_size) + f;
+    c_down_f       = c - 7'(step_size) + f;
+    c_shift_f      = c + 7'(SHIFT_CODES) + f;
 
     if (burst_start) begin
       // Burst start
@@ -213,10 +223,14 @@ module burst_sequencer
                   7'(edge_sum) + 7'(edge_count) > 7'(data_sum) + 7'(data_count)) begin
                 // Edges toggle more often than data: the data samplers sit
                 // nearer the crossing than the edge samplers, so move half a UI.
+                // The detection word and the search's first vote word
+                // follow the wait, so the first step votes where a search
+                // step would.
                 load         = 1'b1;
                 load_c       = c + 7'(SHIFT_CODES);
+                load_cf      = c_shift_f;
                 n_shifted    = 1'b1;
-                n_wait_count = settle_wait;
+                n_wait_count = settle_wait - 4'd2;
                 n_data_sum   = '0;
                 n_edge_sum   = '0;
               end else if (7'(data_sum) + 7'(data_count) >= detect_min) begin
@@ -238,10 +252,13 @@ module burst_sequencer
             n_wait_count = wait_count - 4'd1;
           end else begin
             load = 1'b1;
-            if (search_total > 0)
-              load_c = c_up;
-            else if (search_total < 0)
-              load_c = c_down;
+            if (search_total > 0) begin
+              load_c  = c_up;
+              load_cf = c_up_f;
+            end else if (search_total < 0) begin
+              load_c  = c_down;
+              load_cf = c_down_f;
+            end
             n_search_votes = '0;
             n_wait_count   = settle_wait;
             if (step_size == 4'd1) begin
@@ -254,7 +271,6 @@ module burst_sequencer
               n_lock_count = '0;
               n_fast_count = '0;
               n_since      = '0;
-              n_clean      = 1'b0;
               n_edges      = 1'b0;
             end else begin
               n_step_size = step_size >> 1;
@@ -326,15 +342,16 @@ module burst_sequencer
                 end
               end
             end else if (!locked && !fast) begin
-              // Lock counts decisions whose window began once the last
-              // fast word's code was in force and that saw transitions.
-              n_since = (since == 3'(SETTLE_MIN - 2)) ? since : since + 3'd1;
+              // The votes of the words sampled before the last fast word's
+              // code was in force are dropped, and lock counts the
+              // decisions after them that saw transitions.
+              n_since = (since == 3'(LOCK_WAIT)) ? since : since + 3'd1;
               rescale = since == '0;
-              n_edges = edges_now;
+              restart = since == 3'(LOCK_WAIT - 1);
+              n_edges = edges_now && !restart;
               if (decision) begin
                 n_edges = 1'b0;
-                n_clean = since == 3'(SETTLE_MIN - 2);
-                if (clean && edges_now) begin
+                if (since == 3'(LOCK_WAIT) && edges_now) begin
                   n_lock_count = lock_count + 2'd1;
                   if (lock_count + 2'd1 == 2'(LOCK_DECISIONS)) begin
                     if (cal_active) begin
@@ -385,7 +402,6 @@ module burst_sequencer
       lock_count <= '0;
       fast_count <= '0;
       since      <= '0;
-      clean      <= 1'b0;
       edges      <= 1'b0;
       locked     <= 1'b0;
       timed_out  <= 1'b0;
@@ -415,7 +431,6 @@ module burst_sequencer
       lock_count <= n_lock_count;
       fast_count <= n_fast_count;
       since      <= n_since;
-      clean      <= n_clean;
       edges      <= n_edges;
       locked     <= n_locked;
       timed_out  <= n_timed_out;

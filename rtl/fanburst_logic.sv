@@ -73,8 +73,10 @@ module fanburst_logic
   logic               track;
   logic               fast;
   logic               rescale;
+  logic               restart;
   logic               load;
   logic [6:0]         load_c;
+  logic [6:0]         load_cf;
   logic               clear;
   logic [6:0]         c;
   logic signed [11:0] freq;
@@ -87,6 +89,7 @@ module fanburst_logic
   logic [2:0]         table_code;
 
   logic [6:0]         active_c;
+  logic [6:0]         active_d;
   logic [6:0]         active_f;
   logic [6:0]         out_c;
   logic [6:0]         out_f;
@@ -94,7 +97,8 @@ module fanburst_logic
   assign word_clock_out = half;
   assign loop_latency   = 4'(LATENCY_WORDS);
   assign votes          = $signed({1'b0, early_count}) - $signed({1'b0, late_count});
-  assign active_c       = override ? override_code : c;
+  assign active_c       = override ? override_code : load ? load_c : c;
+  assign active_d       = override ? override_code + active_f : load ? load_cf : c + active_f;
   assign active_f       = cal_active ? 7'(cal_point) - 7'd16 : f;
 
   // Word path
@@ -132,18 +136,19 @@ module fanburst_logic
     .calibrate, .timeout, .detect_min, .settle, .cal_width,
     .cal_words, .channel_ctle,
     .votes, .data_count, .edge_count, .word_errors, .checked,
-    .c, .decision, .track, .fast, .rescale, .load, .load_c, .clear,
+    .c, .f(active_f), .decision, .track, .fast, .rescale, .restart, .load, .load_c, .load_cf,
+    .clear,
     .state, .locked, .timed_out, .cal_failed, .cal_active, .cal_point,
     .ctle(ctle_code), .cal_result, .table_write, .table_code
   );
 
   loop_filter u_loop_filter (
-    .clock, .reset, .track, .fast, .rescale, .votes, .decimation, .integral_gain,
+    .clock, .reset, .track, .fast, .rescale, .restart, .votes, .decimation, .integral_gain,
     .load, .load_c, .clear, .c, .freq, .decision
   );
 
   pi_outputs u_pi_outputs (
-    .clock, .reset, .c(active_c), .f(active_f), .out_c, .out_f,
+    .clock, .reset, .c(active_c), .d(active_d), .f(active_f), .out_c, .out_f,
     .pi_d0_s, .pi_d0_w, .pi_e0_s, .pi_e0_w,
     .pi_d1_s, .pi_d1_w, .pi_e1_s, .pi_e1_w
   );

@@ -7,8 +7,13 @@ package fanburst_pkg;
   localparam int LATENCY_WORDS = 5;
 
   // A code load is voted on only from the first word sampled wholly on it:
-  // the latency, the deser path and the word in which the bank's output lands
-  localparam int SETTLE_MIN = LATENCY_WORDS + 3;
+  // the latency, the deser path and the word in which the bank's output
+  // lands, less the word that a load saves by reaching the code registers
+  // at its own edge
+  localparam int SETTLE_MIN = LATENCY_WORDS + 2;
+
+  // Words after the last fast word whose votes are sampled before its code
+  localparam int LOCK_WAIT = LATENCY_WORDS + 2;
 
   // Lock after two counted decisions at the set decimation
   localparam int LOCK_DECISIONS = 2;

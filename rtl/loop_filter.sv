@@ -9,6 +9,7 @@ module loop_filter
   input  logic              track,
   input  logic              fast,
   input  logic              rescale,
+  input  logic              restart,
   input  logic signed [6:0] votes,
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
@@ -80,6 +81,9 @@ module loop_filter
           end else begin
             phase <= ahead;
           end
+          vote_sum  <= '0;
+          decimated <= '0;
+        end else if (restart) begin
           vote_sum  <= '0;
           decimated <= '0;
         end else begin

@@ -5,6 +5,7 @@ module pi_outputs (
   input  logic       clock,
   input  logic       reset,
   input  logic [6:0] c,
+  input  logic [6:0] d,
   input  logic [6:0] f,
   output logic [6:0] out_c,
   output logic [6:0] out_f,
@@ -36,9 +37,9 @@ module pi_outputs (
     end else begin
       out_c              <= c;
       out_f              <= f;
-      {pi_d0_s, pi_d0_w} <= switches(c + f);
+      {pi_d0_s, pi_d0_w} <= switches(d);
       {pi_e0_s, pi_e0_w} <= switches(c);
-      {pi_d1_s, pi_d1_w} <= switches(c + f + 7'd32);
+      {pi_d1_s, pi_d1_w} <= switches(d + 7'd32);
       {pi_e1_s, pi_e1_w} <= switches(c + 7'd32);
     end
   end

@@ -1,8 +1,6 @@
 # ============================================================================
 # tests/test_loop.py : cycle twin of the logic's loop
 # ============================================================================
-import math
-
 import pytest
 
 from fanburst import interpolator, loop, prbs
@@ -115,7 +113,6 @@ def test_fast_words_decide_every_word():
 
 @pytest.mark.parametrize("decimation", [1, 2, 3, 4])
 def test_lock_after_fast_words_latency_and_two_decisions(decimation):
-    # the first window that begins SETTLE_MIN words after the last fast word
     machine = loop.Loop({"decimation": decimation})
     run_to(machine, loop.TRACK, PREAMBLE, EARLY)
     words = 0
@@ -123,8 +120,16 @@ def test_lock_after_fast_words_latency_and_two_decisions(decimation):
         machine.step(PREAMBLE, EARLY)
         words += 1
         assert words < 60
-    waited = math.ceil((loop.SETTLE_MIN - 1) / decimation)
-    assert words == loop.FAST_WORDS + decimation * (waited + loop.LOCK_DECISIONS)
+    assert words == loop.FAST_WORDS + loop.LOCK_WAIT + decimation * loop.LOCK_DECISIONS
+
+
+def test_load_reaches_the_codes_at_its_own_edge():
+    machine = loop.Loop({"settle": 2})
+    outputs = run_to(machine, loop.SEARCH, PREAMBLE, EARLY)
+    while outputs["c"] == 0:
+        outputs = machine.step(PREAMBLE, EARLY)
+    assert machine.c == outputs["c"] == loop.SEARCH_FIRST
+    assert outputs["pi_d0"] == loop.SEARCH_FIRST and outputs["pi_e1"] == loop.SEARCH_FIRST + 32
 
 
 def test_silence_after_the_preamble_times_out():
