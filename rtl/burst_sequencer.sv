@@ -18,7 +18,8 @@ module burst_sequencer
   input  logic [2:0]        channel_ctle,
 
   // Counts of the word four edges old, and the PRBS7 checker
-  input  logic signed [6:0] votes,
+  input  logic [5:0]        early_count,
+  input  logic [5:0]        late_count,
   input  logic [5:0]        data_count,
   input  logic [5:0]        edge_count,
   input  logic [6:0]        word_errors,
@@ -165,7 +166,7 @@ module burst_sequencer
     table_code     = best_code;
     error          = 1'b0;
     edges_now      = edges || data_count != '0;
-    search_total   = search_votes + 8'(votes);
+    search_total   = search_votes + 8'($signed({1'b0, early_count})) - 8'($signed({1'b0, late_count}));
     settle_wait    = (settle < 4'(SETTLE_MIN)) ? 4'(SETTLE_MIN) : settle;
     longer         = (best_run > run + 6'd1) ? best_run : run + 6'd1;
     widest         = (best_run > best_width) ? best_run : best_width;

@@ -48,7 +48,6 @@ module fanburst_logic
   logic [5:0]         late_count;
   logic [5:0]         data_count;
   logic [5:0]         edge_count;
-  logic signed [6:0]  votes;
 
   logic [6:0]         word_errors;
   logic               checked;
@@ -96,7 +95,6 @@ module fanburst_logic
 
   assign word_clock_out = half;
   assign loop_latency   = 4'(LATENCY_WORDS);
-  assign votes          = $signed({1'b0, early_count}) - $signed({1'b0, late_count});
   assign active_c       = override ? override_code : load ? load_c : c;
   assign active_d       = override ? override_code + active_f : load ? load_cf : c + active_f;
   assign active_f       = cal_active ? 7'(cal_point) - 7'd16 : f;
@@ -135,7 +133,7 @@ module fanburst_logic
     .clock, .reset, .burst_start,
     .calibrate, .timeout, .detect_min, .settle, .cal_width,
     .cal_words, .channel_ctle,
-    .votes, .data_count, .edge_count, .word_errors, .checked,
+    .early_count, .late_count, .data_count, .edge_count, .word_errors, .checked,
     .c, .f(active_f), .decision, .track, .fast, .rescale, .restart, .load, .load_c, .load_cf,
     .clear,
     .state, .locked, .timed_out, .cal_failed, .cal_active, .cal_point,
@@ -143,7 +141,8 @@ module fanburst_logic
   );
 
   loop_filter u_loop_filter (
-    .clock, .reset, .track, .fast, .rescale, .restart, .votes, .decimation, .integral_gain,
+    .clock, .reset, .track, .fast, .rescale, .restart, .early_count, .late_count, .decimation,
+    .integral_gain,
     .load, .load_c, .clear, .c, .freq, .decision
   );
 

@@ -10,7 +10,8 @@ module loop_filter
   input  logic              fast,
   input  logic              rescale,
   input  logic              restart,
-  input  logic signed [6:0] votes,
+  input  logic [5:0]        early_count,
+  input  logic [5:0]        late_count,
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
   input  logic              load,
@@ -26,15 +27,18 @@ module loop_filter
   logic [1:0]            decimated;
 
   logic signed [8:0]     total;
-  logic [PHASE_BITS-1:0] ahead;
   logic signed [13:0]    scaled;
+  logic [10:0]           low;
+  logic [6:0]            top [4];
+  logic [1:0]            carry;
 
   // Kept apart, so that synthesis does not fold them into one adder
   // behind the vote sign
+  (* keep *) logic [PHASE_BITS-1:0] ahead;
   (* keep *) logic [PHASE_BITS-1:0] ahead_up;
   (* keep *) logic [PHASE_BITS-1:0] ahead_down;
-  (* keep *) logic signed [12:0]    freq_up;
-  (* keep *) logic signed [12:0]    freq_down;
+  (* keep *) logic signed [11:0]    freq_up;
+  (* keep *) logic signed [11:0]    freq_down;
 
   assign c        = phase[PHASE_BITS-1:FRACTION];
   assign decision = track && (fast || 3'(decimated) + 3'd1 == decimation);
@@ -48,13 +52,19 @@ module loop_filter
   endfunction
 
   // Candidates for each direction
+  // phase + freq +- half a code, carry-selected: the fraction's sum gives a
+  // carry of -1 to 2 into c, and c's four sums are formed beside it.
   always_comb begin
-    total      = vote_sum + 9'(votes);
-    ahead      = phase + PHASE_BITS'(freq);
-    ahead_up   = ahead + PHASE_BITS'(1 << (FRACTION - 1));
-    ahead_down = ahead - PHASE_BITS'(1 << (FRACTION - 1));
-    freq_up    = 13'(freq) + 13'($signed({1'b0, integral_gain}));
-    freq_down  = 13'(freq) - 13'($signed({1'b0, integral_gain}));
+    total = vote_sum + 9'($signed({1'b0, early_count})) - 9'($signed({1'b0, late_count}));
+    low   = {1'b0, phase[FRACTION-1:0]} + {1'b0, freq[FRACTION-1:0]};
+    for (int j = 0; j < 4; j++)
+      top[j] = phase[PHASE_BITS-1:FRACTION] + 7'($signed(freq[11:FRACTION])) + 7'(j - 1);
+    carry      = 2'(low[10]) + 2'(low[9]);
+    ahead      = {top[1 + low[10]], low[9:0]};
+    ahead_up   = {top[1 + carry], ~low[9], low[8:0]};
+    ahead_down = {top[carry], ~low[9], low[8:0]};
+    freq_up    = limited(14'(freq) + 14'($signed({1'b0, integral_gain})));
+    freq_down  = limited(14'(freq) - 14'($signed({1'b0, integral_gain})));
     case (decimation)
       3'd2:    scaled = 14'(freq) <<< 1;
       3'd3:    scaled = 14'(freq) + (14'(freq) <<< 1);
@@ -74,10 +84,10 @@ module loop_filter
         if (decision) begin
           if (total > 0) begin
             phase <= ahead_up;
-            freq  <= limited(14'(freq_up));
+            freq  <= freq_up;
           end else if (total < 0) begin
             phase <= ahead_down;
-            freq  <= limited(14'(freq_down));
+            freq  <= freq_down;
           end else begin
             phase <= ahead;
           end
