@@ -272,6 +272,7 @@ class Loop:
         # output registers
         self.out_c = 0
         self.out_f = 0
+        self.out_d = 0
 
         # port accesses taken at the next edge
         self.writes = []
@@ -314,8 +315,12 @@ class Loop:
         if burst_start not in (0, 1, False, True):
             raise LoopError(f"burst_start must be 0 or 1, not {burst_start!r}")
 
-        # outputs of the state before this edge, or of a load at it
+        # outputs of the state before this edge, or of a load at it. A load
+        # takes its data codes from the f of the word before (the RTL
+        # registers its candidates a word ahead).
+        earlier_f = self.out_f
         self.out_c, self.out_f = self.active_c(), self.active_f()
+        self.out_d = (self.out_c + self.out_f) % CODES
 
         # sequencer on the counts of the word VOTE_WORDS edges old
         early, late, data_count, edge_count = self.pipeline.popleft()
@@ -323,6 +328,7 @@ class Loop:
         self._sequence(early - late, data_count, edge_count, int(burst_start))
         if self.loaded and not self.registers.override:
             self.out_c = self.c
+            self.out_d = (self.c + earlier_f) % CODES
 
         # PRBS7 checker on the 64-bit word
         self._check()
@@ -348,7 +354,8 @@ class Loop:
         return self.outputs()
 
     def outputs(self):
-        result = pi_codes(self.out_c, self.out_f)
+        result = {"pi_d0": self.out_d, "pi_e0": self.out_c,
+                  "pi_d1": (self.out_d + 32) % CODES, "pi_e1": (self.out_c + 32) % CODES}
         result.update(c=self.out_c, f=self.out_f, ctle_code=self.ctle, locked=self.locked,
                       timed_out=self.timed_out, cal_failed=self.cal_failed, state=self.state,
                       prbs_errors=self.prbs_errors)

@@ -113,14 +113,14 @@ module burst_sequencer
   logic       acquiring;
   logic       edges_now;
 
-  // Kept apart, so that synthesis does not fold them into one adder
-  // behind the vote sign
-  (* keep *) logic [6:0] c_up;
-  (* keep *) logic [6:0] c_down;
-  (* keep *) logic [6:0] c_f;
-  (* keep *) logic [6:0] c_up_f;
-  (* keep *) logic [6:0] c_down_f;
-  (* keep *) logic [6:0] c_shift_f;
+  // Codes a load can take, registered a word ahead
+  logic [6:0] c_up;
+  logic [6:0] c_down;
+  logic [6:0] c_shift;
+  logic [6:0] c_f;
+  logic [6:0] c_up_f;
+  logic [6:0] c_down_f;
+  logic [6:0] c_shift_f;
 
   // ------------------------------------------------------------------------
   // Next state
@@ -166,17 +166,11 @@ module burst_sequencer
     table_code     = best_code;
     error          = 1'b0;
     edges_now      = edges || data_count != '0;
-    search_total   = search_votes + 8'($signed({1'b0, early_count})) - 8'($signed({1'b0, late_count}));
+    search_total   = 8'(vote_total(12'(search_votes), early_count, late_count));
     settle_wait    = (settle < 4'(SETTLE_MIN)) ? 4'(SETTLE_MIN) : settle;
     longer         = (best_run > run + 6'd1) ? best_run : run + 6'd1;
     widest         = (best_run > best_width) ? best_run : best_width;
     acquiring      = !locked && !cal_active && (state == SEARCH || state == TRACK);
-    c_up           = c + 7'(step_size);
-    c_down         = c - 7'(step_size);
-    c_f            = c + f;
-    c_up_f         = c + 7'(step_size) + f;
-    c_down_f       = c - 7'(step_size) + f;
-    c_shift_f      = c + 7'(SHIFT_CODES) + f;
 
     if (burst_start) begin
       // Burst start
@@ -228,7 +222,7 @@ module burst_sequencer
                 // follow the wait, so the first step votes where a search
                 // step would.
                 load         = 1'b1;
-                load_c       = c + 7'(SHIFT_CODES);
+                load_c       = c_shift;
                 load_cf      = c_shift_f;
                 n_shifted    = 1'b1;
                 n_wait_count = settle_wait - 4'd2;
@@ -375,6 +369,32 @@ module burst_sequencer
 
         default: ;
       endcase
+    end
+  end
+
+  // ------------------------------------------------------------------------
+  // Load candidates
+  // ------------------------------------------------------------------------
+  // c and step_size hold for a settle wait before a load takes these, so a
+  // word's lag only shows when f is written in the word before a load, and
+  // then the data interpolators take the f of that word.
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      c_up      <= '0;
+      c_down    <= '0;
+      c_shift   <= 7'(SHIFT_CODES);
+      c_f       <= '0;
+      c_up_f    <= '0;
+      c_down_f  <= '0;
+      c_shift_f <= 7'(SHIFT_CODES);
+    end else begin
+      c_up      <= c + 7'(step_size);
+      c_down    <= c - 7'(step_size);
+      c_shift   <= c + 7'(SHIFT_CODES);
+      c_f       <= c + f;
+      c_up_f    <= c + 7'(step_size) + f;
+      c_down_f  <= c - 7'(step_size) + f;
+      c_shift_f <= c + 7'(SHIFT_CODES) + f;
     end
   end
 

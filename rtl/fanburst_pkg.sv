@@ -30,6 +30,39 @@ package fanburst_pkg;
   localparam int SHIFT_CODES  = 16;
   localparam int SYNC_LOSS    = 16;
 
+  // --------------------------------------------------------------------------
+  // Short adders
+  // --------------------------------------------------------------------------
+
+  // Twelve-bit sum with a parallel-prefix carry. The loop's sums that decide
+  // within the word-clock cycle use it, because synthesis maps a plain add
+  // to a ripple carry that misses the cycle at the slow corner.
+  function automatic logic [11:0] prefix_sum(input logic [11:0] a, input logic [11:0] b);
+    logic [11:0] generate_carry;
+    logic [11:0] propagate;
+    generate_carry = a & b;
+    propagate      = a ^ b;
+    for (int span = 1; span < 12; span = span * 2)
+      for (int i = 11; i >= span; i--) begin
+        generate_carry[i] = generate_carry[i] | (propagate[i] & generate_carry[i - span]);
+        propagate[i]      = propagate[i] & propagate[i - span];
+      end
+    return (a ^ b) ^ {generate_carry[10:0], 1'b0};
+  endfunction
+
+  // sum + early - late, one carry-save level ahead of the prefix sum
+  function automatic logic [11:0] vote_total(input logic [11:0] sum, input logic [5:0] early,
+                                             input logic [5:0] late);
+    logic [11:0] first;
+    logic [11:0] second;
+    logic [11:0] third;
+    first  = sum;
+    second = 12'(early);
+    third  = ~12'(late);
+    return prefix_sum(first ^ second ^ third,
+                      (((first & second) | (first & third) | (second & third)) << 1) | 12'd1);
+  endfunction
+
   typedef enum logic [2:0] {
     IDLE    = 3'd0,
     DETECT  = 3'd1,

@@ -31,6 +31,8 @@ module loop_filter
   logic [10:0]           low;
   logic [6:0]            top [4];
   logic [1:0]            carry;
+  logic [11:0]           rise;
+  logic [11:0]           fall;
 
   // Kept apart, so that synthesis does not fold them into one adder
   // behind the vote sign
@@ -55,16 +57,20 @@ module loop_filter
   // phase + freq +- half a code, carry-selected: the fraction's sum gives a
   // carry of -1 to 2 into c, and c's four sums are formed beside it.
   always_comb begin
-    total = vote_sum + 9'($signed({1'b0, early_count})) - 9'($signed({1'b0, late_count}));
-    low   = {1'b0, phase[FRACTION-1:0]} + {1'b0, freq[FRACTION-1:0]};
+    total = 9'(vote_total(12'(vote_sum), early_count, late_count));
+    low   = 11'(prefix_sum(12'(phase[FRACTION-1:0]), 12'(freq[FRACTION-1:0])));
     for (int j = 0; j < 4; j++)
-      top[j] = phase[PHASE_BITS-1:FRACTION] + 7'($signed(freq[11:FRACTION])) + 7'(j - 1);
+      top[j] = 7'(prefix_sum(12'(phase[PHASE_BITS-1:FRACTION]),
+                             12'($signed(freq[11:FRACTION])) + 12'(j - 1)));
     carry      = 2'(low[10]) + 2'(low[9]);
     ahead      = {top[1 + low[10]], low[9:0]};
     ahead_up   = {top[1 + carry], ~low[9], low[8:0]};
     ahead_down = {top[carry], ~low[9], low[8:0]};
-    freq_up    = limited(14'(freq) + 14'($signed({1'b0, integral_gain})));
-    freq_down  = limited(14'(freq) - 14'($signed({1'b0, integral_gain})));
+    // freq stays within the limit, so a sign flip is the only overflow
+    rise       = prefix_sum(12'(freq), 12'(integral_gain));
+    fall       = prefix_sum(12'(freq), -12'(integral_gain));
+    freq_up    = (!freq[11] && rise[11]) ? 12'(FREQ_LIMIT) : rise;
+    freq_down  = (freq[11] && (!fall[11] || fall == 12'h800)) ? -12'(FREQ_LIMIT) : fall;
     case (decimation)
       3'd2:    scaled = 14'(freq) <<< 1;
       3'd3:    scaled = 14'(freq) + (14'(freq) <<< 1);
