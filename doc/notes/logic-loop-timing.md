@@ -23,10 +23,4 @@ Loading the codes from the next phase on tracking decisions as well, with the da
 
 These are in: registered acquisition time-out compare, registered load candidates, carry-selected phase candidates (the fraction's carry picks one of four sums of c), limited freq candidates, a parallel-prefix vote sum taken from the early and late counts, and calibration bookkeeping in two cycles (the code's result, widest width and next code a cycle after its last point).
 
-Still to do, outside these modules or in a later change:
-
-1. The vote counter registers the signed vote count of a word (early less late) beside its counts, so the sign needs one add.
-2. The sequencer registers detect_min less the previous word's transitions, so detection compares one count.
-3. pi_outputs takes the reflected switch words of each load candidate, so a load adds one multiplexer behind the sign.
-
-The stock flow's own rows at the slow and fast corners decide whether these are needed.
+The paths above still miss the cycle. Registering the signed vote count (early less late) in the vote counter was tried alone in the same mapping and did not help (pi_outputs -1.56 ns), because the detection sums then set the path. Two changes remain untried: the sequencer registering detect_min less the previous word's transitions, so detection compares one count, and pi_outputs taking the reflected switch words of each load candidate, so a load adds one multiplexer behind the sign.
