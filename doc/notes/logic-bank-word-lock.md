@@ -31,8 +31,8 @@ The twin on the saved characterisations of the last CI run (code_delay_s taken a
 | 2, 7 | ss | 1,952 UI, 1,952 UI | 0.121 UI, 0.140 UI | 0 |
 | 2, 7 | ff | 1,952 UI, 1,952 UI | 0.127 UI, 0.118 UI | 0 |
 | 2, 8 | tt, ss, ff | 2,048 UI | 0.108 to 0.127 UI | 0 |
-| 3, 7 | tt, ss | 2,016 UI | up to 0.176 UI | 0 to 1 |
-| 4, 7 | tt, ss | 2,080 UI | up to 0.236 UI | 0 to 2 |
+| 3, 7 | tt, ss, ff | 2,016 UI | 0.106 to 0.176 UI | 0 to 1 |
+| 4, 7 | tt, ss, ff | 2,080 UI | 0.118 to 0.236 UI | 0 to 2 |
 | 1, 7 | tt, ss, ff | 1,888 UI | 0.176 to 0.219 UI | 36 to 66 a channel |
 
 Only a decimation of 2 with a settle of 7 holds the lock row (2,000 UI) and the phase limit (0.15 UI) at every corner, with 48 UI of margin. The register block must refuse the other decimations and every settle value but 7 (note "Decimation of 1").
