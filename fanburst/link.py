@@ -30,7 +30,9 @@ and edge bit k the edge sample between data bits k and k + 1. A word
 reaches the logic PATH_WORDS calls after it was sampled.
 
 Each call of word() stands for one word-clock period, from the rise that
-launched the codes it is given to the next rise. The codes reach the
+launched the codes it is given to the next rise (in run_burst, the edge of
+the loop step before the call), and the word's first sampler period is
+taken to start at that rise. The codes reach the
 interpolator pins code_delay_s after that rise (the retiming bank takes
 them on the fall and drives its pins after its own delay), so a change
 lands at the first sampler period of the word that starts at or after
@@ -403,7 +405,12 @@ class Link:
 
     def word(self, codes):
         """Sample the next 32 UI with codes landing at the bank's period, and
-        return the (data, edge) word that reaches the logic now."""
+        return the (data, edge) word that reaches the logic now.
+
+        last["landed"] is the first period on the new codes, or None when
+        the codes did not change, and last["mixed"] is true when the word
+        holds a code change.
+        """
         checked = self._codes(codes)
         if "ctle_code" in codes:
             code = self._check_ctle(codes["ctle_code"])
