@@ -317,3 +317,18 @@ def test_clamped_registers():
     assert loop.Loop({"decimation": 0}).registers.decimation == 1
     assert loop.Loop({"decimation": 7}).registers.decimation == 4
     assert loop.Loop({"cal_words": 0}).registers.cal_words == 1
+
+
+def test_load_takes_the_data_offset_of_the_word_before():
+    # f written in the word before a search load reaches the data codes a
+    # word after the load, as the registered load candidates give it
+    machine = loop.Loop({"settle": 2})
+    run_to(machine, loop.SEARCH, PREAMBLE, EARLY)
+    while machine.wait != 1:
+        machine.step(PREAMBLE, EARLY)
+    machine.write("f", 5)
+    machine.step(PREAMBLE, EARLY)
+    outputs = machine.step(PREAMBLE, EARLY)
+    assert outputs["c"] == loop.SEARCH_FIRST and outputs["pi_d0"] == loop.SEARCH_FIRST
+    outputs = machine.step(PREAMBLE, EARLY)
+    assert outputs["pi_d0"] == loop.SEARCH_FIRST + 5
