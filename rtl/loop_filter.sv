@@ -8,7 +8,10 @@ module loop_filter
   input  logic              reset,
   input  logic              track,
   input  logic              fast,
-  input  logic signed [6:0] votes,
+  input  logic              rescale,
+  input  logic              restart,
+  input  logic [5:0]        early_count,
+  input  logic [5:0]        late_count,
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
   input  logic              load,
@@ -24,24 +27,56 @@ module loop_filter
   logic [1:0]            decimated;
 
   logic signed [8:0]     total;
-  logic signed [1:0]     direction;
-  logic signed [17:0]    proportional;
-  logic signed [17:0]    integral;
-  logic signed [12:0]    freq_next;
+  logic signed [13:0]    scaled;
+  logic [10:0]           low;
+  logic [6:0]            top [4];
+  logic [1:0]            carry;
+  logic [11:0]           rise;
+  logic [11:0]           fall;
+
+  // Kept apart, so that synthesis does not fold them into one adder
+  // behind the vote sign
+  (* keep *) logic [PHASE_BITS-1:0] ahead;
+  (* keep *) logic [PHASE_BITS-1:0] ahead_up;
+  (* keep *) logic [PHASE_BITS-1:0] ahead_down;
+  (* keep *) logic signed [11:0]    freq_up;
+  (* keep *) logic signed [11:0]    freq_down;
 
   assign c        = phase[PHASE_BITS-1:FRACTION];
   assign decision = track && (fast || 3'(decimated) + 3'd1 == decimation);
 
+  function automatic logic signed [11:0] limited(input logic signed [13:0] value);
+    if (value > 14'(FREQ_LIMIT))
+      return 12'(FREQ_LIMIT);
+    else if (value < -14'(FREQ_LIMIT))
+      return -12'(FREQ_LIMIT);
+    return value[11:0];
+  endfunction
+
+  // Candidates for each direction
+  // phase + freq +- half a code, carry-selected: the fraction's sum gives a
+  // carry of -1 to 2 into c, and c's four sums are formed beside it.
   always_comb begin
-    total        = vote_sum + 9'(votes);
-    direction    = (total > 0) ? 2'sd1 : (total < 0) ? -2'sd1 : 2'sd0;
-    proportional = 18'(direction) * 18'sd512;
-    integral     = 18'(freq);
-    freq_next    = 13'(freq) + 13'(direction) * 13'($signed({1'b0, integral_gain}));
-    if (freq_next > 13'(FREQ_LIMIT))
-      freq_next = 13'(FREQ_LIMIT);
-    else if (freq_next < -13'(FREQ_LIMIT))
-      freq_next = -13'(FREQ_LIMIT);
+    total = 9'(vote_total(12'(vote_sum), early_count, late_count));
+    low   = 11'(prefix_sum(12'(phase[FRACTION-1:0]), 12'(freq[FRACTION-1:0])));
+    for (int j = 0; j < 4; j++)
+      top[j] = 7'(prefix_sum(12'(phase[PHASE_BITS-1:FRACTION]),
+                             12'($signed(freq[11:FRACTION])) + 12'(j - 1)));
+    carry      = 2'(low[10]) + 2'(low[9]);
+    ahead      = {top[1 + low[10]], low[9:0]};
+    ahead_up   = {top[1 + carry], ~low[9], low[8:0]};
+    ahead_down = {top[carry], ~low[9], low[8:0]};
+    // freq stays within the limit, so a sign flip is the only overflow
+    rise       = prefix_sum(12'(freq), 12'(integral_gain));
+    fall       = prefix_sum(12'(freq), -12'(integral_gain));
+    freq_up    = (!freq[11] && rise[11]) ? 12'(FREQ_LIMIT) : rise;
+    freq_down  = (freq[11] && (!fall[11] || fall == 12'h800)) ? -12'(FREQ_LIMIT) : fall;
+    case (decimation)
+      3'd2:    scaled = 14'(freq) <<< 1;
+      3'd3:    scaled = 14'(freq) + (14'(freq) <<< 1);
+      3'd4:    scaled = 14'(freq) <<< 2;
+      default: scaled = 14'(freq);
+    endcase
   end
 
   always_ff @(posedge clock) begin
@@ -53,8 +88,18 @@ module loop_filter
     end else begin
       if (track) begin
         if (decision) begin
-          phase     <= PHASE_BITS'(18'(phase) + proportional + integral);
-          freq      <= freq_next[11:0];
+          if (total > 0) begin
+            phase <= ahead_up;
+            freq  <= freq_up;
+          end else if (total < 0) begin
+            phase <= ahead_down;
+            freq  <= freq_down;
+          end else begin
+            phase <= ahead;
+          end
+          vote_sum  <= '0;
+          decimated <= '0;
+        end else if (restart) begin
           vote_sum  <= '0;
           decimated <= '0;
         end else begin
@@ -62,6 +107,11 @@ module loop_filter
           decimated <= decimated + 2'd1;
         end
       end
+
+      // The fast words apply freq every word, the decimated loop once a
+      // decision, so freq is scaled up by the decimation when they end.
+      if (rescale && !decision)
+        freq <= limited(scaled);
       if (load)
         phase <= {load_c, {FRACTION{1'b0}}};
       if (clear) begin

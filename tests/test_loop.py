@@ -70,7 +70,7 @@ def test_binary_search_steps():
     machine = loop.Loop({"settle": 2})
     machine.step(PREAMBLE, EARLY, 1)
     seen = []
-    for _ in range(24):
+    for _ in range(48):
         outputs = machine.step(PREAMBLE, EARLY)
         if not seen or outputs["c"] != seen[-1]:
             seen.append(outputs["c"])
@@ -79,7 +79,7 @@ def test_binary_search_steps():
     machine = loop.Loop({"settle": 2})
     machine.step(PREAMBLE, LATE, 1)
     seen = []
-    for _ in range(24):
+    for _ in range(48):
         outputs = machine.step(PREAMBLE, LATE)
         if not seen or outputs["c"] != seen[-1]:
             seen.append(outputs["c"])
@@ -111,15 +111,69 @@ def test_fast_words_decide_every_word():
     assert machine.phase - phase == loop.FAST_WORDS * loop.HALF_CODE
 
 
-def test_lock_after_fast_words_and_decisions():
-    machine = loop.Loop({"settle": 2, "decimation": 2, "lock_words": 3})
+@pytest.mark.parametrize("decimation", [1, 2, 3, 4])
+def test_lock_after_fast_words_latency_and_two_decisions(decimation):
+    machine = loop.Loop({"decimation": decimation})
     run_to(machine, loop.TRACK, PREAMBLE, EARLY)
     words = 0
     while not machine.locked:
         machine.step(PREAMBLE, EARLY)
         words += 1
-        assert words < 40
-    assert words == loop.FAST_WORDS + 3 * 2 + 1
+        assert words < 60
+    assert words == loop.FAST_WORDS + loop.LOCK_WAIT + decimation * loop.LOCK_DECISIONS
+
+
+def test_load_reaches_the_codes_at_its_own_edge():
+    machine = loop.Loop({"settle": 2})
+    outputs = run_to(machine, loop.SEARCH, PREAMBLE, EARLY)
+    while outputs["c"] == 0:
+        outputs = machine.step(PREAMBLE, EARLY)
+    assert machine.c == outputs["c"] == loop.SEARCH_FIRST
+    assert outputs["pi_d0"] == loop.SEARCH_FIRST and outputs["pi_e1"] == loop.SEARCH_FIRST + 32
+
+
+def test_silence_after_the_preamble_times_out():
+    machine = loop.Loop({"timeout": 30})
+    outputs = run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    for _ in range(200):
+        outputs = machine.step(0, 0)
+        if outputs["timed_out"]:
+            break
+    assert outputs["timed_out"] and not outputs["locked"]
+    assert outputs["state"] == loop.TIMEOUT
+    assert machine.words == 30 + loop.ACQUIRE_WORDS + 1
+
+
+def test_decisions_without_transitions_do_not_count():
+    machine = loop.Loop({"decimation": 1})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    for _ in range(40):
+        machine.step(0, 0)
+    assert machine.lock_count == 0 and not machine.locked
+
+
+@pytest.mark.parametrize("decimation", [1, 2, 3, 4])
+def test_freq_scaled_when_fast_words_end(decimation):
+    machine = loop.Loop({"decimation": decimation, "integral_gain": 7})
+    run_to(machine, loop.TRACK, PREAMBLE, EARLY)
+    for _ in range(loop.FAST_WORDS):
+        machine.step(PREAMBLE, EARLY)
+    learnt = machine.freq
+    machine.step(PREAMBLE, EARLY)
+    expect = learnt + 7 if decimation == 1 else learnt * decimation
+    assert learnt == 7 * loop.FAST_WORDS and machine.freq == expect
+
+
+def test_search_waits_at_least_the_settle_minimum():
+    machine = loop.Loop({"settle": 2})
+    run_to(machine, loop.SEARCH, PREAMBLE, EARLY)
+    for _ in range(3):
+        machine.step(PREAMBLE, EARLY)
+    assert machine.c == loop.SEARCH_FIRST and machine.wait == loop.SETTLE_MIN - 1
+    machine.registers.write("settle", 12)
+    for _ in range(loop.SETTLE_MIN):
+        machine.step(PREAMBLE, EARLY)
+    assert machine.c == loop.SEARCH_FIRST + loop.SEARCH_FIRST // 2 and machine.wait == 12
 
 
 def test_decimation_sums_votes():
@@ -171,15 +225,16 @@ def search_codes(votes, settle=3):
     for value in votes:
         before = machine.c
         machine._sequence(value, 32, 32, 0)
-        if machine.c != before or machine.wait == settle:
+        if machine.c != before or machine.wait == max(settle, loop.SETTLE_MIN):
             codes.append(machine.c)
     return codes
 
 
 def test_search_step_votes_on_its_last_two_words():
     # the first step waits one word, later steps skip their stale words
-    assert search_codes([-4, 20, -32, -32, -4, 20]) == [8, 12]
-    assert search_codes([4, -20, 32, 32, 4, -20]) == [120, 116]
+    stale = loop.SETTLE_MIN - 1
+    assert search_codes([-4, 20] + [-32] * stale + [-4, 20]) == [8, 12]
+    assert search_codes([4, -20] + [32] * stale + [4, -20]) == [120, 116]
     assert search_codes([0, 0]) == [0]
 
 
@@ -262,3 +317,18 @@ def test_clamped_registers():
     assert loop.Loop({"decimation": 0}).registers.decimation == 1
     assert loop.Loop({"decimation": 7}).registers.decimation == 4
     assert loop.Loop({"cal_words": 0}).registers.cal_words == 1
+
+
+def test_load_takes_the_data_offset_of_the_word_before():
+    # f written in the word before a search load reaches the data codes a
+    # word after the load, as the registered load candidates give it
+    machine = loop.Loop({"settle": 2})
+    run_to(machine, loop.SEARCH, PREAMBLE, EARLY)
+    while machine.wait != 1:
+        machine.step(PREAMBLE, EARLY)
+    machine.write("f", 5)
+    machine.step(PREAMBLE, EARLY)
+    outputs = machine.step(PREAMBLE, EARLY)
+    assert outputs["c"] == loop.SEARCH_FIRST and outputs["pi_d0"] == loop.SEARCH_FIRST
+    outputs = machine.step(PREAMBLE, EARLY)
+    assert outputs["pi_d0"] == loop.SEARCH_FIRST + 5
