@@ -190,7 +190,8 @@ def to_json(data):
             "ctle": {str(code): split(entry) for code, entry in data["ctle"].items()},
             "la": split(data["la"]),
             "sampler_offset_s": float(data["sampler_offset_s"]),
-            "clock_delay_s": [float(value) for value in data["clock_delay_s"]]}
+            "clock_delay_s": [float(value) for value in data["clock_delay_s"]],
+            "code_delay_s": float(data["code_delay_s"])}
 
 
 def load(path):

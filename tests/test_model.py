@@ -28,7 +28,7 @@ def plain(ctle=None, la_gain=2.0, swing_mvppd=1900.0):
     la = delay_response(la_gain, 10e-12)
     la["swing_mvppd"] = swing_mvppd
     return {"ctle": ctle, "la": la, "sampler_offset_s": 6e-12,
-            "clock_delay_s": 60e-12 + np.arange(128) * 400e-12 / 128}
+            "clock_delay_s": 60e-12 + np.arange(128) * 400e-12 / 128, "code_delay_s": 2.05e-9}
 
 
 # ----------------------------------------------------------------------------
