@@ -591,3 +591,105 @@ def clock_drift(phase0):
                "clock_nominal_ps": 1e12 * nominal, "clock_supply_ps": 1e12 * stepped,
                "supply_scale": scale}
     return delay_change(hot, cold), delay_change(stepped, nominal), figures
+
+
+# ----------------------------------------------------------------------------
+# Retiming bank clock-to-pin delay
+# ----------------------------------------------------------------------------
+
+BANK_WORD   = 8 * PERIOD
+BANK_EDGE   = 60e-12           # word clock 10-90 %, a CMOS net
+BANK_LAUNCH = 200e-12          # logic clock to code after the rising edge
+BANK_SOURCE = 100              # ohm, a CMOS output
+BANK_FIRST  = BANK_WORD / 4    # first falling edge, with the clock high at the start
+BANK_PINS   = ("s0", "s1", "w0", "w1", "w2", "w3", "w4")
+
+# Code 0 clears all seven pins and code 96 sets them all, so every pin
+# rises and falls twice. The first falling edge loads code 0 into flops that
+# start in whatever state the operating point left.
+BANK_CODES  = (0, 96, 0, 96, 0)
+
+
+def word_clock_source(first_fall, word=BANK_WORD, edge=BANK_EDGE):
+    """CMOS word clock at vdd, falling at first_fall and every word after,
+    as a tanh of a sine through BANK_SOURCE."""
+    sharpness = interpolator.sharpness(edge, word)
+    shape = (f"tanh({sharpness:.6f}*sin({2 * np.pi / word:.6e}*(time-{first_fall:.6e})))"
+             f"/tanh({sharpness:.6f})")
+    return [f"Bwck wck_s 0 V = {{vdd}}*0.5*(1-{shape})", f"Rwck wck_s wck {BANK_SOURCE}"]
+
+
+def bank_delay():
+    """Word clock's fall at the bank to its latest code pin at the
+    interpolator's pins, rising and falling.
+
+    The bank drives one interpolator, as in the pi bench's retimed
+    transient. The interpolator's clock receivers sit balanced at their
+    inputs' common mode, since only its pin filters and decode load the
+    bank. The logic changes the code BANK_LAUNCH after each rising word
+    clock edge. Returns (rising s, falling s), each the latest over the
+    pins and the changes.
+    """
+    falls = BANK_FIRST + BANK_WORD * np.arange(len(BANK_CODES))
+    changes = [0.0, *(falls[1:] - BANK_WORD / 2 + BANK_LAUNCH)]
+    stop = falls[-1] + BANK_WORD / 2
+    bias = Bias(ideal=True)
+    body = []
+    for degrees in (0, 90):
+        body += [f"Vph{degrees}p ph{degrees}p vcc -0.4", f"Vph{degrees}n ph{degrees}n vcc -0.4",
+                 f"Xclkrx{degrees} ph{degrees}p ph{degrees}n ck{degrees}p ck{degrees}n "
+                 f"{bias.take()} vcc 0 clkrx"]
+    for pin in BANK_PINS:
+        body += code_pin(f"d{pin}", [interpolator.switches(code).bits[pin] for code in BANK_CODES], changes)
+    body += word_clock_source(BANK_FIRST)
+    body += [f"Xret {' '.join(f'd{pin}' for pin in BANK_PINS)} wck {' '.join(BANK_PINS)} vdd 0 pi_ret",
+             f"Xpi ck0p ck0n ck90p ck90n piop pion {' '.join(BANK_PINS)} {bias.take()} vcc vdd 0 pi",
+             cap("piop", "piop", WIRE["pi_out"]), cap("pion", "pion", WIRE["pi_out"])]
+    body += bias.lines(ramped=False)
+    vectors = ["v(wck)", *(f"v({pin})" for pin in BANK_PINS)]
+    body += [".control", f"tran {TRAN_STEP:g} {stop:.6g} 0 5p", f"wrdata bank.dat {' '.join(vectors)}", ".endc"]
+    folder, _ = simulate("bank_delay", "\n".join(body))
+
+    table = spice.load_table(folder / "bank.dat", ["wck", *BANK_PINS])
+    if table["time"][-1] < 0.999 * stop:
+        raise LaneError(f"bank_delay: the transient ended at {table['time'][-1]:.4g} s")
+    vdd = spice.corner()["vdd"]
+    levels = [[interpolator.switches(code).bits[pin] for code in BANK_CODES] for pin in BANK_PINS]
+    return pin_delays(table["time"], table["wck"], {pin: table[pin] for pin in BANK_PINS},
+                      dict(zip(BANK_PINS, levels)), vdd / 2, falls)
+
+
+def pin_delays(time, clock, pins, levels, threshold, falls, window=BANK_WORD / 2):
+    """Latest rising and latest falling delay from a falling clock crossing
+    to a pin's crossing of threshold.
+
+    levels[pin][i] is the level the pin takes at the i-th falling edge, and
+    falls the nominal edges, the first of which only loads the starting
+    code. Every change must cross once within window of its edge and every
+    other edge must leave the pin alone, or the run raises.
+    """
+    measured = wave.crossings(time, clock, threshold, -1)
+    edges = []
+    for nominal in falls[1:]:
+        near = measured[np.abs(measured - nominal) < window / 2]
+        if near.size != 1:
+            raise LaneError(f"bank_delay: {near.size} word clock falls near {nominal * 1e9:.2f} ns")
+        edges.append(float(near[0]))
+
+    delays = {+1: [], -1: []}
+    for pin, value in pins.items():
+        moves = wave.crossings(time, value, threshold)
+        expected = sum(abs(b - a) for a, b in zip(levels[pin], levels[pin][1:]))
+        if np.count_nonzero(moves > falls[0] + window) != expected:
+            raise LaneError(f"bank_delay: pin {pin} moves outside the changes")
+        for index, edge in enumerate(edges, start=1):
+            inside = moves[(moves > edge) & (moves < edge + window)]
+            step = levels[pin][index] - levels[pin][index - 1]
+            if inside.size != abs(step):
+                raise LaneError(f"bank_delay: pin {pin} crosses {inside.size} times after the "
+                                f"fall at {edge * 1e9:.2f} ns, for a change of {step}")
+            if step:
+                delays[step].append(float(inside[0] - edge))
+    if not delays[+1] or not delays[-1]:
+        raise LaneError("bank_delay: the pins did not both rise and fall")
+    return max(delays[+1]), max(delays[-1])

@@ -116,3 +116,92 @@ def test_bias_ends_every_spare_output_in_a_diode():
         bias.take()
     with pytest.raises(characterise.LaneError):
         bias.take()
+
+
+# ----------------------------------------------------------------------------
+# Retiming bank delay
+# ----------------------------------------------------------------------------
+
+BANK_WORD = characterise.BANK_WORD
+
+
+def bank_waves(rise=420e-12, fall=380e-12, late=None, glitch=None, step=2e-12):
+    """Word clock falling at the nominal edges and one pin a line a level
+    sequence, each move a 40 ps ramp centred its delay after the fall."""
+    falls = characterise.BANK_FIRST + BANK_WORD * np.arange(len(characterise.BANK_CODES))
+    time = np.arange(0.0, falls[-1] + BANK_WORD / 2, step)
+    phase = ((time - falls[0]) % BANK_WORD) / BANK_WORD
+    clock = np.where((phase > 0.0) & (phase < 0.5), 0.0, 1.2)
+    levels = {pin: [characterise.interpolator.switches(code).bits[pin] for code in characterise.BANK_CODES]
+              for pin in characterise.BANK_PINS}
+    pins = {}
+    for pin, sequence in levels.items():
+        value = np.full(time.size, 1.2 * sequence[0])
+        for index in range(1, len(sequence)):
+            if sequence[index] == sequence[index - 1]:
+                continue
+            delay = rise if sequence[index] else fall
+            if pin == late:
+                delay += 100e-12
+            centre = falls[index] + delay
+            ramp = np.clip((time - centre) / 40e-12 + 0.5, 0.0, 1.0)
+            moved = 1.2 * (sequence[index - 1] + (sequence[index] - sequence[index - 1]) * ramp)
+            value = np.where(time > centre - 20e-12, moved, value)
+        if pin == glitch:
+            middle = (time > falls[2] + BANK_WORD / 2) & (time < falls[2] + BANK_WORD / 2 + 100e-12)
+            value[middle] = 1.2 * (1 - sequence[2])
+        pins[pin] = value
+    return time, clock, pins, levels, falls
+
+
+def test_bank_codes_move_every_pin_both_ways():
+    for pin in characterise.BANK_PINS:
+        sequence = [characterise.interpolator.switches(code).bits[pin] for code in characterise.BANK_CODES]
+        steps = np.diff(sequence)
+        assert (steps > 0).sum() >= 2 and (steps < 0).sum() >= 2
+
+
+def test_pin_delays_known_answer():
+    time, clock, pins, levels, falls = bank_waves()
+    rising, falling = characterise.pin_delays(time, clock, pins, levels, 0.6, falls)
+    assert rising == pytest.approx(420e-12, abs=2e-12)
+    assert falling == pytest.approx(380e-12, abs=2e-12)
+
+
+def test_pin_delays_take_the_latest_pin():
+    time, clock, pins, levels, falls = bank_waves(late="w3")
+    rising, falling = characterise.pin_delays(time, clock, pins, levels, 0.6, falls)
+    assert rising == pytest.approx(520e-12, abs=2e-12)
+    assert falling == pytest.approx(480e-12, abs=2e-12)
+
+
+def test_pin_delays_refuse_a_pin_that_does_not_move():
+    time, clock, pins, levels, falls = bank_waves()
+    pins["s1"] = np.zeros(time.size)
+    with pytest.raises(characterise.LaneError):
+        characterise.pin_delays(time, clock, pins, levels, 0.6, falls)
+
+
+def test_pin_delays_refuse_a_move_outside_the_changes():
+    time, clock, pins, levels, falls = bank_waves(glitch="w0")
+    with pytest.raises(characterise.LaneError):
+        characterise.pin_delays(time, clock, pins, levels, 0.6, falls)
+
+
+def test_pin_delays_refuse_a_missing_clock_edge():
+    time, clock, pins, levels, falls = bank_waves()
+    clock = np.where(time > falls[3] - BANK_WORD / 4, 1.2, clock)
+    with pytest.raises(characterise.LaneError):
+        characterise.pin_delays(time, clock, pins, levels, 0.6, falls)
+
+
+def test_word_clock_starts_high_and_falls_where_asked():
+    first = characterise.BANK_FIRST
+    lines = characterise.word_clock_source(first)
+    expression = lines[0].split(" V = ", 1)[1].replace("{vdd}", "1.2")
+    time = np.arange(0.0, 8e-9, 0.1e-12)
+    value = eval(expression, {"__builtins__": {}}, {"tanh": np.tanh, "sin": np.sin, "time": time})
+    falls = wave.crossings(time, value, 0.6, -1)
+    assert falls[:2] == pytest.approx([first, first + BANK_WORD], abs=0.05e-12)
+    assert value[0] == pytest.approx(1.2, abs=1e-6)
+    assert lines[1] == f"Rwck wck_s wck {characterise.BANK_SOURCE}"
