@@ -604,6 +604,11 @@ BANK_SOURCE = 100              # ohm, a CMOS output
 BANK_FIRST  = BANK_WORD / 4    # first falling edge, with the clock high at the start
 BANK_PINS   = ("s0", "s1", "w0", "w1", "w2", "w3", "w4")
 
+# A 20 ps largest step puts the pin crossings within 3 ps of a 5 ps run at
+# tt, for a third of its 45 CPU seconds; the model needs the delay to a
+# fraction of a bit only.
+BANK_STEP   = 20e-12
+
 # Code 0 clears all seven pins and code 96 sets them all, so every pin
 # rises and falls twice. The first falling edge loads code 0 into flops that
 # start in whatever state the operating point left.
@@ -647,7 +652,8 @@ def bank_delay():
              cap("piop", "piop", WIRE["pi_out"]), cap("pion", "pion", WIRE["pi_out"])]
     body += bias.lines(ramped=False)
     vectors = ["v(wck)", *(f"v({pin})" for pin in BANK_PINS)]
-    body += [".control", f"tran {TRAN_STEP:g} {stop:.6g} 0 5p", f"wrdata bank.dat {' '.join(vectors)}", ".endc"]
+    body += [".control", f"tran {TRAN_STEP:g} {stop:.6g} 0 {BANK_STEP:g}",
+             f"wrdata bank.dat {' '.join(vectors)}", ".endc"]
     folder, _ = simulate("bank_delay", "\n".join(body))
 
     table = spice.load_table(folder / "bank.dat", ["wck", *BANK_PINS])

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from fanburst import characterise, lane, link, model
+from fanburst import characterise, lane, link, loop, model
 
 PERIOD = characterise.PERIOD
 
@@ -71,11 +71,15 @@ def test_lock_rows_count_every_start(synthetic, load_bench):
     bench = load_bench("model")
     chars, codes = synthetic
     figures = {}
-    bench.lock_rows(chars, codes, figures, starts=6)
+    table = bench.settings()[:3]
+    bench.lock_rows(chars, codes, figures, starts=6, table=table)
     assert figures["lock_starts_short"] == figures["lock_starts_long"] == 6
-    assert figures["lock_failures"] == figures["lock_failures_short"] + figures["lock_failures_long"]
-    assert 0 < figures["lock_ui_short"] <= link.LOCK_RUN_UI
-    assert 0 < figures["lock_ui_long"] <= link.LOCK_RUN_UI
+    assert figures["lock_settings"] == 3 and figures["lock_starts_setting"] == 6
+    assert figures["lock_failures"] == max(figures[f"lock_failures_{bench.label(setting)}"] for setting in table)
+    for name in ("short", "long"):
+        assert 0 < figures[f"lock_ui_{name}"] <= link.LOCK_RUN_UI
+        assert figures[f"lock_ui_{name}"] == max(figures[f"lock_ui_{name}_{bench.label(setting)}"]
+                                                 for setting in table)
 
 
 def test_track_rows_take_the_worst_sign(synthetic, load_bench):
@@ -88,17 +92,135 @@ def test_track_rows_take_the_worst_sign(synthetic, load_bench):
     assert figures["track_bits"] >= 3000
 
 
+def fake_burst(lock_ui, good=True, phase=0.05):
+    return link.Burst(good, float(lock_ui), not good, phase if good else 0.0, 0, 0 if not good else 1024, [])
+
+
 def test_lock_failure_counts_against_the_row(synthetic, monkeypatch, load_bench):
     # A burst that never locks must count as a failure at the run's length.
     bench = load_bench("model")
     chars, codes = synthetic
     missed = link.Burst(False, float(link.LOCK_RUN_UI), True, 0.0, 0, 0, [])
     monkeypatch.setattr(bench.link, "lock_starts", lambda *args, **kwargs: [missed] * 3)
+    monkeypatch.setattr(bench, "start_bursts", lambda *args: [missed] * len(args[4]))
     figures = {}
-    bench.lock_rows(chars, codes, figures, starts=3)
+    bench.lock_rows(chars, codes, figures, starts=3, table=bench.settings()[:2])
     assert figures["lock_failures"] == 6
+    assert figures["lock_failures_total"] == 12
     assert figures["lock_ui_long"] == link.LOCK_RUN_UI
     assert figures["lock_phase_ui_long"] == 1.0
+
+
+def test_lock_rows_report_the_worst_setting(synthetic, monkeypatch, load_bench):
+    # Lock time grows with decimation and settle, and at settle 1 a start
+    # locks off eye centre.
+    bench = load_bench("model")
+    chars, codes = synthetic
+
+    def bursts(registers, count):
+        lock_ui = 1000 + 100 * registers["decimation"] + 10 * registers["settle"]
+        results = [fake_burst(lock_ui - 32 * index) for index in range(count)]
+        if registers["settle"] == 1:
+            results[0] = fake_burst(lock_ui, phase=0.3)
+        return results
+
+    monkeypatch.setattr(bench.link, "lock_starts",
+                        lambda *args, **kwargs: bursts(kwargs["registers"], args[3]))
+    monkeypatch.setattr(bench, "start_bursts", lambda *args: bursts(args[6], len(args[4])))
+    table = [{"decimation": 2, "settle": 7}, {"decimation": 4, "settle": 9},
+             {"decimation": 1, "settle": 1}, {"decimation": 3, "settle": 3}]
+    figures = {}
+    bench.lock_rows(chars, codes, figures, starts=40, table=table)
+    assert figures["lock_ui_short"] == figures["lock_ui_short_d4_s9"] == 1490
+    assert figures["lock_worst_decimation_long"] == 4 and figures["lock_worst_settle_long"] == 9
+    assert figures["lock_failures_d1_s1"] == 2 and figures["lock_failures"] == 2
+    assert figures["lock_failures_d2_s7"] == figures["lock_failures_d4_s9"] == 0
+    assert figures["lock_phase_ui_short"] == figures["lock_phase_ui_d1_s1"] == 0.3
+    assert figures["lock_phase_ui_d2_s7"] == 0.05
+    assert figures["lock_starts_short"] == 40 and figures["lock_starts_setting"] == 40
+
+
+# ----------------------------------------------------------------------------
+# Register settings and the starts at each
+# ----------------------------------------------------------------------------
+
+def test_settings_cover_every_stored_pair_reset_first(load_bench):
+    bench = load_bench("model")
+    table = bench.settings()
+    reset = loop.Registers()
+    assert table[0] == {"decimation": reset.decimation, "settle": reset.settle}
+    assert len(table) == len({bench.label(setting) for setting in table})
+    decimations = {loop.clamp("decimation", value) for value in range(8)}
+    settles = {loop.clamp("settle", value) for value in range(16)}
+    assert {(setting["decimation"], setting["settle"]) for setting in table} == \
+        {(decimation, settle) for decimation in decimations for settle in settles}
+
+
+def test_settings_follow_the_register_clamp(monkeypatch, load_bench):
+    # A register that refuses a settle below 5 and stores decimation 4 as 3
+    bench = load_bench("model")
+    clamp = loop.clamp
+
+    def refusing(name, value):
+        stored = clamp(name, value)
+        if name == "settle" and stored < 5:
+            raise loop.LoopError("refused")
+        return min(stored, 3) if name == "decimation" else stored
+
+    monkeypatch.setattr(bench.loop, "clamp", refusing)
+    table = bench.settings()
+    assert {setting["decimation"] for setting in table} == {1, 2, 3}
+    assert {setting["settle"] for setting in table} == set(range(5, 16))
+    assert len(table) == 33
+
+
+def test_setting_starts_share_a_fixed_count(load_bench):
+    bench = load_bench("model")
+    assert bench.setting_starts(64, 1000) == bench.SETTING_RUNS // 63
+    assert bench.setting_starts(3, 1000) == bench.SETTING_RUNS // 2
+    assert bench.setting_starts(64, 10) == 10
+    assert bench.setting_starts(1000, 1000) == bench.SETTING_MIN
+    assert bench.setting_starts(1, 1000) == 0
+
+
+def test_hardest_keeps_the_failures_and_the_latest_locks(load_bench):
+    bench = load_bench("model")
+    results = [fake_burst(1568, phase=0.01 * (index % 7)) for index in range(100)]
+    for index in (5, 50, 77):
+        results[index] = fake_burst(1856)
+    results[12] = fake_burst(link.LOCK_RUN_UI, good=False)
+    results[30] = fake_burst(1568, phase=0.14)
+    chosen = bench.hardest(results, 20, seed=1)
+    assert len(chosen) == len(set(chosen)) == 20 and chosen == sorted(chosen)
+    assert {5, 12, 30, 50, 77} <= set(chosen)
+    assert chosen == bench.hardest(results, 20, seed=1)
+    assert bench.hardest(results[:8], 20, seed=1) == list(range(8))
+
+
+def test_start_bursts_repeat_the_starts_of_lock_starts(synthetic, load_bench):
+    bench = load_bench("model")
+    chars, codes = synthetic
+    every = link.lock_starts(chars["long"], "long", codes["long"], 6, bench.OFFSET_V, seed=2, ppm=bench.LOCK_PPM)
+    some = bench.start_bursts(chars["long"], "long", codes["long"], 6, [1, 4], 2, None)
+    for index, result in zip([1, 4], some):
+        assert (result.lock_ui, result.phase_ui, result.errors) == \
+            (every[index].lock_ui, every[index].phase_ui, every[index].errors)
+
+
+# ----------------------------------------------------------------------------
+# Code delay in the characterisation
+# ----------------------------------------------------------------------------
+
+def test_saved_characterisation_keeps_the_code_delay(load_bench):
+    import json
+
+    bench = load_bench("model")
+    data = model.synthetic("long")
+    data["code_delay_s"] = 2.04e-9
+    text = json.loads(json.dumps(bench.saved(data)))
+    assert text["code_delay_s"] == 2.04e-9
+    char = model.characterisation(text)
+    assert char.get("code_delay_s", 2.04e-9) == pytest.approx(2.04e-9)
 
 
 # ----------------------------------------------------------------------------
