@@ -20,11 +20,17 @@ CHANNELS     = {"short": "channel_short", "long": "channel_long", "20db": "chann
 
 STARTS       = 1000
 LOCK_PPM     = 100.0
-SETTING_RUNS = 1280          # starts a channel shared by the settings other than the reset one
-SETTING_MIN  = 16            # starts a channel at each of those settings, at least
+SETTING_RUNS = 1280
+SETTING_MIN  = 16
 TRACK_PPM    = 200.0
 TRACK_BITS   = 100_000
 STRETCH_BITS = 20_000
+
+# The lock rows run all STARTS starts a channel at the reset setting. The
+# other stored settings share SETTING_RUNS starts a channel evenly, at least
+# SETTING_MIN each (20 each over the 63 others of four decimations and 16
+# settles), picked from the reset run by hardest(). That keeps the loop runs
+# near 200 CPU seconds a corner.
 
 # The logic launches a code on the word clock's rise and the retiming bank
 # takes it on the fall, half a word later.
@@ -44,6 +50,7 @@ def characterisation(corner, figures):
     and the clock path's drift."""
     rising, falling = characterise.bank_delay()
     bank = max(rising, falling)
+    figures["cpu_bank_s"] = spice.cpu_seconds()
     figures["bank_rise_ps"] = 1e12 * rising
     figures["bank_fall_ps"] = 1e12 * falling
     figures["bank_delay_ps"] = 1e12 * bank
@@ -168,9 +175,8 @@ def start_bursts(char, channel, ctle_code, starts, indices, seed, registers):
 def lock_rows(chars, codes, figures, starts=STARTS, table=None):
     """Lock rows at every register setting, each row the worst over them.
 
-    The reset setting runs every start. Each other setting runs the
-    starts that hardest() picks from the reset run, which keeps the loop
-    runs of all settings within about 300 CPU seconds a corner.
+    The reset setting runs every start, and each other setting the starts
+    that hardest() picks from the reset run.
     """
     table = table or settings()
     count = setting_starts(len(table), starts)
