@@ -48,9 +48,11 @@ OFFSET_V     = 17e-3
 def characterisation(corner, figures):
     """One characterisation a channel, with the code retiming bank's delay,
     and the clock path's drift."""
+    thermal.state()
+    start = spice.cpu_seconds()
     rising, falling = characterise.bank_delay()
     bank = max(rising, falling)
-    figures["cpu_bank_s"] = spice.cpu_seconds()
+    figures["cpu_bank_s"] = spice.cpu_seconds() - start
     figures["bank_rise_ps"] = 1e12 * rising
     figures["bank_fall_ps"] = 1e12 * falling
     figures["bank_delay_ps"] = 1e12 * bank
