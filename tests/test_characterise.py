@@ -205,3 +205,28 @@ def test_word_clock_starts_high_and_falls_where_asked():
     assert falls[:2] == pytest.approx([first, first + BANK_WORD], abs=0.05e-12)
     assert value[0] == pytest.approx(1.2, abs=1e-6)
     assert lines[1] == f"Rwck wck_s wck {characterise.BANK_SOURCE}"
+
+
+def test_bank_delay_deck_drives_the_interpolator_pins(tmp_path, monkeypatch):
+    time, clock, pins, _, _ = bank_waves(rise=450e-12, fall=430e-12)
+    columns = [clock, *(pins[pin] for pin in characterise.BANK_PINS)]
+    np.savetxt(tmp_path / "bank.dat", np.column_stack([column for value in columns for column in (time, value)]))
+    decks = []
+
+    def simulate(name, body, includes=()):
+        decks.append(body)
+        return tmp_path, ""
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(characterise.spice, "corner", lambda: {"vdd": 1.2, "vcc": 2.5})
+    rising, falling = characterise.bank_delay()
+    assert rising == pytest.approx(450e-12, abs=2e-12)
+    assert falling == pytest.approx(430e-12, abs=2e-12)
+
+    lines = decks[0].splitlines()
+    pins = " ".join(characterise.BANK_PINS)
+    bank = next(line for line in lines if line.startswith("Xret "))
+    assert bank == f"Xret {' '.join('d' + pin for pin in characterise.BANK_PINS)} wck {pins} vdd 0 pi_ret"
+    interpolator = next(line for line in lines if line.startswith("Xpi "))
+    assert f" {pins} " in interpolator and interpolator.endswith(" vcc vdd 0 pi")
+    assert "wrdata bank.dat v(wck) " + " ".join(f"v({pin})" for pin in characterise.BANK_PINS) in decks[0]
