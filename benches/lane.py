@@ -83,7 +83,8 @@ def characterisation(corner, channel_name=CHANNEL):
     offset = characterise.sampler_offset(front["levels"]["ctle_out_v"])
     delays = characterise.clock_delays(PHASE0)
     char = {"corner": corner, "ctle": front["ctle"], "la": front["la"],
-            "sampler_offset_s": offset, "clock_delay_s": delays}
+            "sampler_offset_s": offset, "clock_delay_s": delays,
+            "code_delay_s": characterise.code_delay()}
     return char, loads
 
 

@@ -34,7 +34,7 @@ STRETCH_BITS = 20_000
 
 # The logic launches a code on the word clock's rise and the retiming bank
 # takes it on the fall, half a word later.
-LAUNCH_S     = 1.6e-9
+LAUNCH_S     = characterise.BANK_WORD / 2
 
 # Three sigma of the CTLE and LA input offset, from the laff bench's
 # mismatch spread before the repair of the LA's offset.
@@ -77,14 +77,6 @@ def characterisation(corner, figures):
                     "code_delay_s": LAUNCH_S + bank}
              for name, front in fronts.items()}
     return chars, temperature, supply
-
-
-def saved(data):
-    """The characterisation as JSON, code_delay_s kept whether or not
-    model.to_json carries it."""
-    text = model.to_json(data)
-    text.setdefault("code_delay_s", float(data["code_delay_s"]))
-    return text
 
 
 # ----------------------------------------------------------------------------
@@ -286,7 +278,7 @@ def main(argv=None):
     chars = {}
     codes = {}
     for name, data in raw.items():
-        (ctx["dir"] / f"characterisation_{name}.json").write_text(json.dumps(saved(data)))
+        (ctx["dir"] / f"characterisation_{name}.json").write_text(json.dumps(model.to_json(data)))
         chars[name] = model.characterisation(data)
         codes[name], eyes = model.choose_ctle(chars[name])
         figures[f"ctle_code_{name}"] = codes[name]
@@ -300,13 +292,6 @@ def main(argv=None):
     figures["path_words"] = link.PATH_WORDS
     figures["settle_needed_words"] = link.settle_words(loop.Loop)
     figures["settle_words"] = loop.Registers().settle
-
-    # Until model.characterisation carries code_delay_s, the link applies
-    # each code to the whole next word, and the figure says so.
-    figures["code_delay_in_model"] = int(all("code_delay_s" in char for char in chars.values()))
-    if not figures["code_delay_in_model"]:
-        print(f"the link model dropped code_delay_s ({figures['code_delay_ps']:.1f} ps): "
-              f"each code applies to the whole next word")
 
     start = spice.cpu_seconds()
     lock_rows(chars, codes, figures, args.starts)

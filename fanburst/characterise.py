@@ -624,6 +624,13 @@ def word_clock_source(first_fall, word=BANK_WORD, edge=BANK_EDGE):
     return [f"Bwck wck_s 0 V = {{vdd}}*0.5*(1-{shape})", f"Rwck wck_s wck {BANK_SOURCE}"]
 
 
+def code_delay():
+    """Word clock's rise that launches a code to that code at the
+    interpolator's pins: the bank takes it on the fall, half a word later,
+    and drives its pins after its own delay."""
+    return BANK_WORD / 2 + max(bank_delay())
+
+
 def bank_delay():
     """Word clock's fall at the bank to its latest code pin at the
     interpolator's pins, rising and falling.

@@ -211,16 +211,14 @@ def test_start_bursts_repeat_the_starts_of_lock_starts(synthetic, load_bench):
 # Code delay in the characterisation
 # ----------------------------------------------------------------------------
 
-def test_saved_characterisation_keeps_the_code_delay(load_bench):
+def test_saved_characterisation_keeps_the_code_delay():
     import json
 
-    bench = load_bench("model")
     data = model.synthetic("long")
     data["code_delay_s"] = 2.04e-9
-    text = json.loads(json.dumps(bench.saved(data)))
+    text = json.loads(json.dumps(model.to_json(data)))
     assert text["code_delay_s"] == 2.04e-9
-    char = model.characterisation(text)
-    assert char.get("code_delay_s", 2.04e-9) == pytest.approx(2.04e-9)
+    assert model.characterisation(text)["code_delay_s"] == pytest.approx(2.04e-9)
 
 
 # ----------------------------------------------------------------------------
