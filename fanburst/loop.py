@@ -25,11 +25,13 @@ with D = 1 for the first FAST_WORDS words of tracking:
 
 The sequencer reports lock after lock_words decisions at D that follow the
 FAST_WORDS words. Register writes through write() are taken at the next
-edge, as the RTL's port takes them.
+edge. Accesses through the port argument of step() cross the same
+synchronisers as the RTL's, and so does burst_start.
 """
 from collections import deque
 
 LATENCY_WORDS = 5
+START_WORDS   = 2            # synchroniser edges from burst_start to the sequencer
 
 WORD          = 32
 CODES         = 128
@@ -47,6 +49,11 @@ SHIFT_CODES   = 16
 ERROR_LIMIT   = 65535
 SYNC_LOSS     = 16
 
+DECIMATION_MAX = 4
+SETTLE_MIN     = 0
+SETTLE_MAX     = 15
+DETECT_RESET   = 52
+
 MASK32 = (1 << WORD) - 1
 MASK64 = (1 << 64) - 1
 
@@ -60,7 +67,7 @@ FIELDS = {
     "override":      (0x01, 1, 1, 0),
     "decimation":    (0x02, 0, 3, 2),
     "timeout":       (0x03, 0, 10, 24),
-    "detect_min":    (0x04, 0, 7, 32),
+    "detect_min":    (0x04, 0, 7, DETECT_RESET),
     "settle":        (0x05, 0, 4, 7),
     "lock_words":    (0x06, 0, 6, 3),
     "integral_gain": (0x07, 0, 4, 12),
@@ -167,16 +174,30 @@ def clamp(name, value):
     width = FIELDS[name][2]
     value &= (1 << width) - 1
     if name == "decimation":
-        return min(max(value, 1), 4)
+        return min(max(value, 1), DECIMATION_MAX)
+    if name == "settle":
+        return min(max(value, SETTLE_MIN), SETTLE_MAX)
     if name == "cal_words":
         return max(value, 1)
     return value
 
 
+class Table(list):
+    """CTLE table that notes the entries written since the last edge."""
+
+    def __init__(self, values):
+        super().__init__(values)
+        self.written = set()
+
+    def __setitem__(self, index, value):
+        super().__setitem__(index, value)
+        self.written.add(index)
+
+
 class Registers:
     def __init__(self, values=None):
         self.fields = {name: reset for name, (_, _, _, reset) in FIELDS.items()}
-        self.ctle_table = [0] * CHANNELS
+        self.ctle_table = Table([0] * CHANNELS)
         for name, value in (values or {}).items():
             self.write(name, value)
 
@@ -190,6 +211,15 @@ class Registers:
             self.fields[name] = clamp(name, value)
         else:
             raise LoopError(f"no register field {name!r}")
+
+    def store(self, address, data):
+        """A port write, with the RTL's address decode."""
+        if CTLE_TABLE_ADDRESS <= address < CTLE_TABLE_ADDRESS + CHANNELS:
+            self.ctle_table[address - CTLE_TABLE_ADDRESS] = data & 7
+            return
+        for name, (field_address, lowest, width, _) in FIELDS.items():
+            if field_address == address:
+                self.fields[name] = clamp(name, (data >> lowest) & ((1 << width) - 1))
 
     def __getattr__(self, name):
         try:
@@ -218,6 +248,11 @@ class Loop:
         # PRBS7 checker
         self.history = 0
         self.sync = 0
+        self.mismatch = 0
+        self.mismatch_in_sync = 0
+        self.partial = [0] * 8
+        self.partial_in_sync = 0
+        self.word_in_sync = 0
         self.word_errors = 0
         self.checked = 0
         self.prbs_errors = 0
@@ -259,7 +294,18 @@ class Loop:
         self.out_c = 0
         self.out_f = 0
 
-        # port accesses taken at the next edge
+        # code override
+        self.holding = 0
+        self.held = 0
+
+        # system clock crossings
+        self.start_stages = [0, 0]
+        self.start_last = 0
+        self.request_stages = [0, 0]
+        self.request_last = 0
+        self.read_data = 0
+
+        # backdoor writes taken at the next edge
         self.writes = []
         self.clear = 0
 
@@ -277,7 +323,7 @@ class Loop:
         return self.registers.f
 
     def active_c(self):
-        return self.registers.override_code if self.registers.override else self.c
+        return self.held if self.holding else self.c
 
     def write(self, name, value):
         """Register write taken at the next edge, as the port takes it: the
@@ -293,23 +339,41 @@ class Loop:
     # One word-clock edge
     # ------------------------------------------------------------------------
 
-    def step(self, data, edge, burst_start=0):
+    def step(self, data, edge, burst_start=0, port=None):
+        """port is (reg_request, reg_address, reg_write, reg_write_data)."""
         _word(data, "data word")
         _word(edge, "edge word")
         if burst_start not in (0, 1, False, True):
             raise LoopError(f"burst_start must be 0 or 1, not {burst_start!r}")
+        request, address, write, write_data = port if port is not None else (0, 0, 0, 0)
+        if request not in (0, 1, False, True) or write not in (0, 1, False, True):
+            raise LoopError(f"reg_request and reg_write must be 0 or 1, not {request!r}, {write!r}")
+        _word(address, "register address", 6)
+        _word(write_data, "register write data", 16)
+
+        # system clock crossings, on the synchronisers' state before this edge
+        start = self.start_stages[1] and not self.start_last
+        access = self.request_stages[1] and not self.request_last
+        self.start_last, self.start_stages = self.start_stages[1], [int(burst_start), self.start_stages[0]]
+        self.request_last, self.request_stages = self.request_stages[1], [int(request), self.request_stages[0]]
+        port_write = None
+        if access:
+            self.read_data = self.register_value(address)
+            if write:
+                port_write = (address, write_data)
+                self.clear |= int(address == ERRORS_ADDRESS)
+        self.registers.ctle_table.written.clear()
 
         # outputs of the state before this edge
         self.out_c, self.out_f = self.active_c(), self.active_f()
+        self._override()
 
         # sequencer on the counts of the word LATENCY_WORDS - 1 edges old
         early, late, data_count, edge_count = self.pipeline.popleft()
-        self._sequence(early - late, data_count, edge_count, int(burst_start))
+        self._sequence(early - late, data_count, edge_count, int(start))
 
         # PRBS7 checker on the 64-bit word
         self._check()
-        if self.clear:
-            self.prbs_errors, self.clear = 0, 0
 
         # 1:2 stage
         if self.half:
@@ -323,42 +387,106 @@ class Loop:
         self.last_data, self.last_edge = data >> 31, edge >> 31
         self.captured = data
 
-        # register port
+        # register writes; a calibration result wins over the port
         for name, value in self.writes:
             self.registers.write(name, value)
         self.writes = []
+        if port_write is not None:
+            address, value = port_write
+            if address - CTLE_TABLE_ADDRESS not in self.registers.ctle_table.written:
+                self.registers.store(address, value)
         return self.outputs()
 
     def outputs(self):
         result = pi_codes(self.out_c, self.out_f)
         result.update(c=self.out_c, f=self.out_f, ctle_code=self.ctle, locked=self.locked,
                       timed_out=self.timed_out, cal_failed=self.cal_failed, state=self.state,
-                      prbs_errors=self.prbs_errors)
+                      prbs_errors=self.prbs_errors, freq=self.freq % (1 << 12),
+                      cal_result=sum(width << (6 * code) for code, width in enumerate(self.cal_result)),
+                      read_data=self.read_data, acknowledge=self.request_last)
         return result
+
+    # ------------------------------------------------------------------------
+    # Register port and code override
+    # ------------------------------------------------------------------------
+
+    def register_value(self, address):
+        """What a port read of address returns, before this edge."""
+        reg = self.registers
+        if address == 0x01:
+            return reg.calibrate | (reg.override << 1)
+        for name, (field_address, lowest, _, _) in FIELDS.items():
+            if field_address == address:
+                return reg.fields[name] << lowest
+        if address == STATUS_ADDRESS:
+            return (self.state << 4) | (self.cal_failed << 2) | (self.timed_out << 1) | self.locked
+        if address == ERRORS_ADDRESS:
+            return self.prbs_errors
+        if address == LATENCY_ADDRESS:
+            return LATENCY_WORDS
+        if address == C_ADDRESS:
+            return self.out_c
+        if address == FREQ_ADDRESS:
+            return self.freq % (1 << 12)
+        if CTLE_TABLE_ADDRESS <= address < CTLE_TABLE_ADDRESS + CHANNELS:
+            return reg.ctle_table[address - CTLE_TABLE_ADDRESS]
+        if CAL_RESULT_ADDRESS <= address < CAL_RESULT_ADDRESS + CTLE_CODES:
+            return self.cal_result[address - CAL_RESULT_ADDRESS]
+        return 0
+
+    def _override(self):
+        # the held code moves at most SEARCH_FIRST codes an edge, the short
+        # way round, on to the override code and back to c after it
+        def toward(start, target):
+            ahead = (target - start) % CODES
+            if ahead <= SEARCH_FIRST or ahead >= CODES - SEARCH_FIRST:
+                return target
+            return (start + (-SEARCH_FIRST if ahead >= CODES // 2 else SEARCH_FIRST)) % CODES
+
+        reg = self.registers
+        if reg.override:
+            self.held = toward(self.held if self.holding else self.c, reg.override_code)
+            self.holding = 1
+        elif self.holding:
+            if self.held == self.c:
+                self.holding = 0
+            else:
+                self.held = toward(self.held, self.c)
 
     # ------------------------------------------------------------------------
     # PRBS7 checker
     # ------------------------------------------------------------------------
 
     def _check(self):
-        if self.half:
-            self.checked = 0
-            return
-        word = self.wide
-        if self.sync:
-            expected, history = prbs7_next(self.history, 64)
-            errors = popcount(expected ^ word)
-            if errors > SYNC_LOSS:
-                self.sync, history = 0, last_seven(word)
+        counted = self.half and self.word_in_sync
+        if not self.half:
+            # word in, sum of the word before
+            word = self.wide
+            if self.sync:
+                expected, history = prbs7_next(self.history, 64)
+            else:
+                expected, history = self_predicted(word, self.history), last_seven(word)
+            self.word_errors, self.word_in_sync = sum(self.partial), self.partial_in_sync
+            self.mismatch, self.mismatch_in_sync = expected ^ word, self.sync
+            self.history = history
+            self.checked = 1
         else:
-            errors = popcount(self_predicted(word, self.history) ^ word)
-            history = last_seven(word)
-            if errors == 0 and history != 0:
-                self.sync = 1
-        self.history = history
-        self.word_errors = errors
-        self.checked = 1
-        self.prbs_errors = min(self.prbs_errors + errors, ERROR_LIMIT)
+            self.partial = [popcount((self.mismatch >> (8 * i)) & 0xFF) for i in range(8)]
+            self.partial_in_sync = self.mismatch_in_sync
+            if not self.sync:
+                if self.mismatch == 0 and self.history != 0:
+                    self.sync = 1
+            elif self.word_in_sync and self.word_errors > SYNC_LOSS:
+                # sync dropped a word late; self-prediction restarts from
+                # the word now at the 1:2 stage's output
+                self.sync, self.history = 0, last_seven(self.wide)
+            self.checked = 0
+
+        # only words checked in sync count
+        if self.clear:
+            self.prbs_errors, self.clear = 0, 0
+        elif counted:
+            self.prbs_errors = min(self.prbs_errors + self.word_errors, ERROR_LIMIT)
 
     # ------------------------------------------------------------------------
     # Burst sequencer, loop filter and calibration

@@ -12,11 +12,13 @@ module fanburst_logic
   input  logic [31:0] deser_edge,
   input  logic        burst_start,
 
-  // Register port
+  // Register port, system clock domain
+  input  logic        reg_request,
   input  logic [5:0]  reg_address,
   input  logic        reg_write,
   input  logic [15:0] reg_write_data,
   output logic [15:0] reg_read_data,
+  output logic        reg_acknowledge,
 
   // 156.25 MHz words
   output logic        word_clock_out,
@@ -40,6 +42,10 @@ module fanburst_logic
   output logic        cal_failed,
   output logic [3:0]  loop_latency
 );
+
+  logic               word_reset;
+  logic               start;
+  logic               access;
 
   logic [31:0]        data_word;
   logic [31:0]        edge_word;
@@ -93,31 +99,35 @@ module fanburst_logic
   assign word_clock_out = half;
   assign loop_latency   = 4'(LATENCY_WORDS);
   assign votes          = $signed({1'b0, early_count}) - $signed({1'b0, late_count});
-  assign active_c       = override ? override_code : c;
   assign active_f       = cal_active ? 7'(cal_point) - 7'd16 : f;
+
+  // System clock crossings
+  system_inputs u_system_inputs (
+    .clock, .reset, .burst_start, .reg_request, .word_reset, .start, .access, .reg_acknowledge
+  );
 
   // Word path
   word_input u_word_input (
-    .clock, .reset, .deser_data, .deser_edge, .data_word, .edge_word
+    .clock, .reset(word_reset), .deser_data, .deser_edge, .data_word, .edge_word
   );
 
   word_pair u_word_pair (
-    .clock, .reset, .data_word, .edge_word, .half, .data_out, .edge_out
+    .clock, .reset(word_reset), .data_word, .edge_word, .half, .data_out, .edge_out
   );
 
   vote_counter u_vote_counter (
-    .clock, .reset, .data_word, .edge_word,
+    .clock, .reset(word_reset), .data_word, .edge_word,
     .early_count, .late_count, .data_count, .edge_count
   );
 
   prbs7_checker u_prbs7_checker (
-    .clock, .reset, .half, .data_out, .clear(clear_errors),
+    .clock, .reset(word_reset), .half, .data_out, .clear(clear_errors),
     .word_errors, .checked, .error_count
   );
 
   // Control
   register_block u_register_block (
-    .clock, .reset, .half,
+    .clock, .reset(word_reset), .access,
     .reg_address, .reg_write, .reg_write_data, .reg_read_data,
     .channel, .calibrate, .override, .decimation, .timeout, .detect_min,
     .settle, .lock_words, .integral_gain, .override_code, .f, .cal_width,
@@ -127,7 +137,7 @@ module fanburst_logic
   );
 
   burst_sequencer u_burst_sequencer (
-    .clock, .reset, .burst_start,
+    .clock, .reset(word_reset), .burst_start(start),
     .calibrate, .timeout, .detect_min, .settle, .lock_words, .cal_width,
     .cal_words, .channel_ctle,
     .votes, .data_count, .edge_count, .word_errors, .checked,
@@ -137,12 +147,16 @@ module fanburst_logic
   );
 
   loop_filter u_loop_filter (
-    .clock, .reset, .track, .fast, .votes, .decimation, .integral_gain,
+    .clock, .reset(word_reset), .track, .fast, .votes, .decimation, .integral_gain,
     .load, .load_c, .clear, .c, .freq, .decision
   );
 
+  code_override u_code_override (
+    .clock, .reset(word_reset), .override, .override_code, .c, .active_c
+  );
+
   pi_outputs u_pi_outputs (
-    .clock, .reset, .c(active_c), .f(active_f), .out_c, .out_f,
+    .clock, .reset(word_reset), .c(active_c), .f(active_f), .out_c, .out_f,
     .pi_d0_s, .pi_d0_w, .pi_e0_s, .pi_e0_w,
     .pi_d1_s, .pi_d1_w, .pi_e1_s, .pi_e1_w
   );

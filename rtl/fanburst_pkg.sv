@@ -25,4 +25,10 @@ package fanburst_pkg;
     FAILED  = 3'd6
   } state_t;
 
+  // Register limits
+  localparam int DECIMATION_MAX = 4;
+  localparam int SETTLE_MIN     = 0;
+  localparam int SETTLE_MAX     = 15;
+  localparam int DETECT_RESET   = 52;
+
 endpackage

@@ -18,65 +18,98 @@ module prbs7_checker
   logic [6:0]  history;
   logic        sync;
 
-  logic [70:0] expected_run;
-  logic [70:0] received_run;
-  logic [63:0] predicted;
+  // A word every second cycle: mismatch on the first, eight partial counts
+  // on the next, their sum on the third and the running count on the fourth
   logic [63:0] mismatch;
-  logic [6:0]  errors;
+  logic        mismatch_in_sync;
+  logic [3:0]  partial [8];
+  logic        partial_in_sync;
+  logic        word_in_sync;
+
+  logic [6:0]  run_masks [71];
+  logic [63:0] expected;
+  logic [63:0] predicted;
   logic [6:0]  expected_last;
   logic [6:0]  received_last;
+  logic [70:0] received_run;
+
+  function automatic logic [3:0] count8(input logic [7:0] bits);
+    logic [3:0] total;
+    total = '0;
+    for (int i = 0; i < 8; i++)
+      total = total + 4'(bits[i]);
+    return total;
+  endfunction
 
   // Expected and self-predicted bits
   always_comb begin
-    for (int i = 0; i < 7; i++) begin
-      expected_run[6 - i] = history[i];
+    // Each bit of the run is a fixed parity of the seven history bits, so
+    // the masks are constants and no bit waits on the bit before it.
+    for (int i = 0; i < 7; i++)
+      run_masks[i] = 7'(1) << (6 - i);
+    for (int n = 7; n < 71; n++)
+      run_masks[n] = run_masks[n - 6] ^ run_masks[n - 7];
+
+    for (int i = 0; i < 7; i++)
       received_run[6 - i] = history[i];
-    end
     received_run[70:7] = data_out;
     for (int n = 0; n < 64; n++) begin
-      expected_run[n + 7] = expected_run[n + 1] ^ expected_run[n];
-      predicted[n]        = received_run[n + 1] ^ received_run[n];
+      expected[n]  = ^(history & run_masks[n + 7]);
+      predicted[n] = received_run[n + 1] ^ received_run[n];
     end
     for (int i = 0; i < 7; i++) begin
-      expected_last[i] = expected_run[70 - i];
+      expected_last[i] = ^(history & run_masks[70 - i]);
       received_last[i] = data_out[63 - i];
     end
-    mismatch = sync ? (expected_run[70:7] ^ data_out) : (predicted ^ data_out);
-    errors = '0;
-    for (int n = 0; n < 64; n++)
-      errors = errors + 7'(mismatch[n]);
   end
 
-  // Free-running reference once a clean word has been seen
   always_ff @(posedge clock) begin
     if (reset) begin
-      history     <= '0;
-      sync        <= 1'b0;
-      word_errors <= '0;
-      checked     <= 1'b0;
-      error_count <= '0;
+      history          <= '0;
+      sync             <= 1'b0;
+      mismatch         <= '0;
+      mismatch_in_sync <= 1'b0;
+      for (int i = 0; i < 8; i++)
+        partial[i] <= '0;
+      partial_in_sync  <= 1'b0;
+      word_in_sync     <= 1'b0;
+      word_errors      <= '0;
+      checked          <= 1'b0;
+      error_count      <= '0;
     end else begin
       checked <= ~half;
+
       if (!half) begin
-        word_errors <= errors;
-        if (sync) begin
-          if (errors > 7'(SYNC_LOSS)) begin
-            sync    <= 1'b0;
-            history <= received_last;
-          end else begin
-            history <= expected_last;
-          end
-        end else begin
-          history <= received_last;
-          if (errors == '0 && received_last != '0)
+        // Word in, sum of the word before
+        mismatch         <= (sync ? expected : predicted) ^ data_out;
+        mismatch_in_sync <= sync;
+        history          <= sync ? expected_last : received_last;
+        word_errors      <= ((7'(partial[0]) + 7'(partial[1])) + (7'(partial[2]) + 7'(partial[3])))
+                          + ((7'(partial[4]) + 7'(partial[5])) + (7'(partial[6]) + 7'(partial[7])));
+        word_in_sync     <= partial_in_sync;
+      end else begin
+        for (int i = 0; i < 8; i++)
+          partial[i] <= count8(mismatch[8 * i +: 8]);
+        partial_in_sync <= mismatch_in_sync;
+
+        // A clean self-predicted word gives sync. A word checked in sync
+        // with too many errors drops it a word late, and self-prediction
+        // restarts from the word now at data_out.
+        if (!sync) begin
+          if (mismatch == '0 && history != '0)
             sync <= 1'b1;
+        end else if (word_in_sync && word_errors > 7'(SYNC_LOSS)) begin
+          sync    <= 1'b0;
+          history <= received_last;
         end
       end
 
+      // Only words checked in sync count, so a preamble adds nothing
       if (clear)
         error_count <= '0;
-      else if (!half)
-        error_count <= (17'(error_count) + 17'(errors) > 17'hFFFF) ? 16'hFFFF : error_count + 16'(errors);
+      else if (half && word_in_sync)
+        error_count <= (17'(error_count) + 17'(word_errors) > 17'hFFFF) ? 16'hFFFF
+                                                                          : error_count + 16'(word_errors);
     end
   end
 

@@ -6,7 +6,7 @@ module register_block
 (
   input  logic        clock,
   input  logic        reset,
-  input  logic        half,
+  input  logic        access,
 
   // Register port
   input  logic [5:0]  reg_address,
@@ -45,12 +45,8 @@ module register_block
 );
 
   logic [2:0]  ctle_table [16];
-  logic        access;
   logic [15:0] read_value;
 
-  // Accesses are taken at the edges where word_clock_out rises, so a
-  // system-side access held for one 156.25 MHz period is taken once.
-  assign access        = ~half;
   assign clear_errors  = access & reg_write & (reg_address == 6'h0D);
   assign channel_ctle  = ctle_table[channel];
 
@@ -62,7 +58,7 @@ module register_block
       override      <= 1'b0;
       decimation    <= 3'd2;
       timeout       <= 10'd24;
-      detect_min    <= 7'd32;
+      detect_min    <= 7'(DETECT_RESET);
       settle        <= 4'd7;
       lock_words    <= 6'd3;
       integral_gain <= 4'd12;
@@ -77,11 +73,14 @@ module register_block
         case (reg_address)
           6'h00: channel       <= reg_write_data[3:0];
           6'h01: {override, calibrate} <= reg_write_data[1:0];
-          6'h02: decimation    <= (reg_write_data[2:0] == 3'd0) ? 3'd1 :
-                                  (reg_write_data[2:0] > 3'd4)  ? 3'd4 : reg_write_data[2:0];
+          6'h02: decimation    <= (reg_write_data[2:0] < 3'd1)                ? 3'd1 :
+                                  (reg_write_data[2:0] > 3'(DECIMATION_MAX)) ? 3'(DECIMATION_MAX)
+                                                                             : reg_write_data[2:0];
           6'h03: timeout       <= reg_write_data[9:0];
           6'h04: detect_min    <= reg_write_data[6:0];
-          6'h05: settle        <= reg_write_data[3:0];
+          6'h05: settle        <= (5'(reg_write_data[3:0]) < 5'(SETTLE_MIN)) ? 4'(SETTLE_MIN) :
+                                  (5'(reg_write_data[3:0]) > 5'(SETTLE_MAX)) ? 4'(SETTLE_MAX)
+                                                                             : reg_write_data[3:0];
           6'h06: lock_words    <= reg_write_data[5:0];
           6'h07: integral_gain <= reg_write_data[3:0];
           6'h08: override_code <= reg_write_data[6:0];

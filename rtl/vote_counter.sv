@@ -14,47 +14,60 @@ module vote_counter (
 
   logic        last_data;
   logic        last_edge;
-  logic [31:0] early;
-  logic [31:0] late;
-  logic [31:0] data_flip;
-  logic [31:0] edge_flip;
+  logic [2:0]  early_quad [8];
+  logic [2:0]  late_quad  [8];
+  logic [2:0]  data_quad  [8];
+  logic [2:0]  edge_quad  [8];
   logic [4:0]  partial [8];
 
   // Boundary k lies between data bits k - 1 and k, with edge sample k - 1.
   // Boundary 0 takes bit 31 and edge 31 of the word before.
   logic [31:0] leading;
   logic [31:0] edge_sample;
+  logic [31:0] early;
+  logic [31:0] late;
+  logic [31:0] data_flip;
+  logic [31:0] edge_flip;
   assign leading     = {data_word[30:0], last_data};
   assign edge_sample = {edge_word[30:0], last_edge};
+  assign data_flip   = leading ^ data_word;
+  assign early       = data_flip & ~(edge_sample ^ leading);
+  assign late        = data_flip & ~(edge_sample ^ data_word);
+  assign edge_flip   = edge_sample ^ edge_word;
 
-  function automatic logic [4:0] count16(input logic [15:0] bits);
-    logic [4:0] total;
-    total = '0;
-    for (int i = 0; i < 16; i++)
-      total = total + 5'(bits[i]);
-    return total;
+  function automatic logic [2:0] count4(input logic [3:0] bits);
+    return 3'(bits[0]) + 3'(bits[1]) + 3'(bits[2]) + 3'(bits[3]);
   endfunction
 
-  // Vote bits
+  function automatic logic [4:0] sum4(input logic [2:0] a, input logic [2:0] b,
+                                      input logic [2:0] c, input logic [2:0] d);
+    return (5'(a) + 5'(b)) + (5'(c) + 5'(d));
+  endfunction
+
+  // Vote bits counted in fours
   always_ff @(posedge clock) begin
     if (reset) begin
       last_data <= 1'b0;
       last_edge <= 1'b0;
-      early     <= '0;
-      late      <= '0;
-      data_flip <= '0;
-      edge_flip <= '0;
+      for (int i = 0; i < 8; i++) begin
+        early_quad[i] <= '0;
+        late_quad[i]  <= '0;
+        data_quad[i]  <= '0;
+        edge_quad[i]  <= '0;
+      end
     end else begin
       last_data <= data_word[31];
       last_edge <= edge_word[31];
-      data_flip <= leading ^ data_word;
-      early     <= (leading ^ data_word) & ~(edge_sample ^ leading);
-      late      <= (leading ^ data_word) & ~(edge_sample ^ data_word);
-      edge_flip <= edge_sample ^ edge_word;
+      for (int i = 0; i < 8; i++) begin
+        early_quad[i] <= count4(early[4 * i +: 4]);
+        late_quad[i]  <= count4(late[4 * i +: 4]);
+        data_quad[i]  <= count4(data_flip[4 * i +: 4]);
+        edge_quad[i]  <= count4(edge_flip[4 * i +: 4]);
+      end
     end
   end
 
-  // Two-cycle count, halves first
+  // Halves, then the word
   always_ff @(posedge clock) begin
     if (reset) begin
       for (int i = 0; i < 8; i++)
@@ -64,14 +77,14 @@ module vote_counter (
       data_count  <= '0;
       edge_count  <= '0;
     end else begin
-      partial[0]  <= count16(early[15:0]);
-      partial[1]  <= count16(early[31:16]);
-      partial[2]  <= count16(late[15:0]);
-      partial[3]  <= count16(late[31:16]);
-      partial[4]  <= count16(data_flip[15:0]);
-      partial[5]  <= count16(data_flip[31:16]);
-      partial[6]  <= count16(edge_flip[15:0]);
-      partial[7]  <= count16(edge_flip[31:16]);
+      partial[0]  <= sum4(early_quad[0], early_quad[1], early_quad[2], early_quad[3]);
+      partial[1]  <= sum4(early_quad[4], early_quad[5], early_quad[6], early_quad[7]);
+      partial[2]  <= sum4(late_quad[0], late_quad[1], late_quad[2], late_quad[3]);
+      partial[3]  <= sum4(late_quad[4], late_quad[5], late_quad[6], late_quad[7]);
+      partial[4]  <= sum4(data_quad[0], data_quad[1], data_quad[2], data_quad[3]);
+      partial[5]  <= sum4(data_quad[4], data_quad[5], data_quad[6], data_quad[7]);
+      partial[6]  <= sum4(edge_quad[0], edge_quad[1], edge_quad[2], edge_quad[3]);
+      partial[7]  <= sum4(edge_quad[4], edge_quad[5], edge_quad[6], edge_quad[7]);
       early_count <= 6'(partial[0]) + 6'(partial[1]);
       late_count  <= 6'(partial[2]) + 6'(partial[3]);
       data_count  <= 6'(partial[4]) + 6'(partial[5]);

@@ -7,13 +7,19 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from fanburst import loop
 
-CLOCK_NS   = 3.2
-PI_KEYS    = ("pi_d0", "pi_e0", "pi_d1", "pi_e1")
-COMPARED   = PI_KEYS + ("c", "f", "ctle_code", "locked", "timed_out", "cal_failed", "state",
-                        "prbs_errors")
+CLOCK_NS     = 3.2
+PI_KEYS      = ("pi_d0", "pi_e0", "pi_d1", "pi_e1")
+COMPARED     = PI_KEYS + ("c", "f", "ctle_code", "locked", "timed_out", "cal_failed", "state",
+                          "prbs_errors", "freq", "cal_result", "read_data", "acknowledge")
+RESET_WORDS  = 2             # reset synchroniser edges after reset falls
+HANDSHAKE    = 8             # word clocks allowed for each half of a port access
 
 
 class Mismatch(AssertionError):
+    pass
+
+
+class PortError(AssertionError):
     pass
 
 
@@ -46,17 +52,21 @@ class Harness:
         self.twin = None
         self.mismatches = []
         self.reset_level = 1
-        self.port = (0, 0, 0)
+        self.port = (0, 0, 0, 0)
 
     async def start(self, registers=None):
-        """Clock, reset and register writes, then a twin in the same state."""
+        """Clock and reset, a twin from the edge that the reset releases,
+        and register writes through the port on both."""
         dut = self.dut
         cocotb.start_soon(Clock(dut.clock, CLOCK_NS, unit="ns").start())
         self.reset_level = 1
         for _ in range(4):
             await self.cycle()
         self.reset_level = 0
+        for _ in range(RESET_WORDS):
+            await self.cycle()
         self.cycles = 0
+        self.twin = loop.Loop()
 
         registers = dict(registers or {})
         for name, value in registers.items():
@@ -71,10 +81,6 @@ class Harness:
                     await self.write(0x01, both["calibrate"] | (both["override"] << 1))
                 else:
                     await self.write(address, value << lowest)
-
-        self.twin = loop.Loop(registers)
-        for _ in range(self.cycles):
-            self.twin.step(0, 0)
         return self.outputs()
 
     # ------------------------------------------------------------------------
@@ -86,24 +92,22 @@ class Harness:
         outputs and records every field in which the twin differs."""
         dut = self.dut
         await FallingEdge(dut.clock)
-        address, write, value = self.port
+        request, address, write, value = self.port
         dut.reset.value = self.reset_level
         dut.deser_data.value = to_deser(data)
         dut.deser_edge.value = to_deser(edge)
         dut.burst_start.value = burst_start
+        dut.reg_request.value = request
         dut.reg_address.value = address
         dut.reg_write.value = write
         dut.reg_write_data.value = value
-        taken = write and int(dut.word_clock_out.value) == 0
         await RisingEdge(dut.clock)
         await ReadOnly()
         result = self.outputs()
         self.cycles += 1
 
         if self.twin is not None:
-            if taken:
-                self._twin_write(address, value)
-            expected = self.twin.step(data, edge, burst_start)
+            expected = self.twin.step(data, edge, burst_start, self.port)
             wrong = {key: (result[key], expected[key]) for key in COMPARED if result[key] != expected[key]}
             if wrong and len(self.mismatches) < 10:
                 self.mismatches.append((self.cycles, wrong))
@@ -122,6 +126,10 @@ class Harness:
         result["cal_failed"] = int(dut.cal_failed.value)
         result["state"] = int(dut.u_burst_sequencer.state.value)
         result["prbs_errors"] = int(dut.u_prbs7_checker.error_count.value)
+        result["freq"] = int(dut.u_register_block.freq.value)
+        result["cal_result"] = int(dut.u_register_block.cal_result.value)
+        result["read_data"] = int(dut.reg_read_data.value)
+        result["acknowledge"] = int(dut.reg_acknowledge.value)
         return result
 
     def check_twin(self):
@@ -133,30 +141,30 @@ class Harness:
     # Register port
     # ------------------------------------------------------------------------
 
-    def _twin_write(self, address, value):
-        if address == loop.ERRORS_ADDRESS:
-            self.twin.clear_errors()
-            return
-        if loop.CTLE_TABLE_ADDRESS <= address < loop.CTLE_TABLE_ADDRESS + loop.CHANNELS:
-            table = list(self.twin.registers.ctle_table)
-            table[address - loop.CTLE_TABLE_ADDRESS] = value & 7
-            self.twin.write("ctle_table", table)
-            return
-        for name, (field_address, lowest, width, _) in loop.FIELDS.items():
-            if field_address == address:
-                self.twin.write(name, (value >> lowest) & ((1 << width) - 1))
+    async def access(self, address, write, value=0, feed=None):
+        """One four-phase access: request with address and data held until
+        the acknowledge rises, then released until it falls. feed runs one
+        word clock and returns the RTL's outputs. Returns the read data."""
+        feed = feed or self.cycle
+        self.port = (1, address, int(write), value)
+        for _ in range(HANDSHAKE):
+            outputs = await feed()
+            if outputs["acknowledge"]:
+                break
+        else:
+            raise PortError(f"no acknowledge within {HANDSHAKE} word clocks at address {address:#04x}")
+        read = outputs["read_data"]
+        self.port = (0, 0, 0, 0)
+        for _ in range(HANDSHAKE):
+            outputs = await feed()
+            if not outputs["acknowledge"]:
+                break
+        else:
+            raise PortError(f"acknowledge held after the request fell at address {address:#04x}")
+        return read
 
-    async def write(self, address, value, words=((0, 0), (0, 0))):
-        """A write held for one 156.25 MHz period (two word clocks), with
-        the words given meanwhile."""
-        self.port = (address, 1, value)
-        for data, edge in words:
-            await self.cycle(data, edge)
-        self.port = (address, 0, 0)
+    async def write(self, address, value, feed=None):
+        await self.access(address, 1, value, feed)
 
-    async def read(self, address, words=((0, 0), (0, 0))):
-        """A read over two word clocks, with the words given meanwhile."""
-        self.port = (address, 0, 0)
-        for data, edge in words:
-            await self.cycle(data, edge)
-        return int(self.dut.reg_read_data.value)
+    async def read(self, address, feed=None):
+        return await self.access(address, 0, 0, feed)

@@ -18,6 +18,7 @@ PAYLOAD_BITS  = 4 * 127
 CODES_PER_UI  = loop.CODES // 4
 OFFSET_UI     = 0.3
 OFFSET_SETTLE = 8            # words from an f write to the checker
+START_HOLD    = 2            # word clocks that burst_start is held high
 OFFSET_RUN_UI = 1024
 MOVE_LIMIT    = 0.05         # UI between the data samplers' move and f
 
@@ -62,7 +63,8 @@ class Run:
                 self.worst = phase if abs(phase) > abs(self.worst) else self.worst
                 self.errors += self.link.last["errors"]
                 self.judged += link.WORD_BITS
-            self.outputs = await self.harness.cycle(data, edge, int(self.index == burst_at))
+            start = int(burst_at <= self.index < burst_at + START_HOLD)
+            self.outputs = await self.harness.cycle(data, edge, start)
             self.index += 1
             if self.lock_ui is None and self.outputs["locked"]:
                 self.lock_ui = self.link.time_ui
@@ -71,15 +73,11 @@ class Run:
         return self.outputs
 
     async def write(self, address, value):
-        """Register write held over the next two words of the burst."""
-        self.harness.port = (address, 1, value)
-        await self.words(2)
-        self.harness.port = (address, 0, 0)
+        """Register write through the port while the burst runs on."""
+        await self.harness.write(address, value, feed=lambda: self.words(1))
 
     async def read(self, address):
-        self.harness.port = (address, 0, 0)
-        await self.words(2)
-        return int(self.harness.dut.reg_read_data.value)
+        return await self.harness.read(address, feed=lambda: self.words(1))
 
 
 def judge_lock(run, limit_ui=UI_LIMIT_LOCK):
@@ -150,7 +148,8 @@ async def register_access(dut):
         problems.append("control does not read back")
 
     # clamped fields
-    for address, value, stored in ((0x02, 0, 1), (0x02, 7, 4), (0x0B, 0, 1)):
+    for name, value in (("decimation", 0), ("decimation", 7), ("cal_words", 0), ("settle", 0), ("settle", 15)):
+        address, stored = loop.FIELDS[name][0], loop.clamp(name, value)
         await harness.write(address, value)
         read = await harness.read(address)
         if read != stored:
@@ -185,27 +184,33 @@ async def register_access(dut):
 async def prbs_checker_counts_planted_errors(dut):
     harness = Harness(dut)
     await harness.start()
-    words = 64
+    words = 80
     bits = prbs.prbs7(32 * words, seed=0x35).astype(int)
     stream = [sum(int(bit) << k for k, bit in enumerate(bits[32 * i:32 * i + 32])) for i in range(words)]
-    planted = {(20, 3), (22, 31), (23, 0), (27, 17), (31, 9), (35, 30), (40, 12), (41, 13)}
+    planted = {(30, 3), (32, 31), (33, 0), (37, 17), (41, 9), (45, 30), (50, 12), (51, 13)}
+    position = 0
+
+    async def feed():
+        nonlocal position
+        word = stream[position]
+        for where, bit in planted:
+            if where == position:
+                word ^= 1 << bit
+        position += 1
+        return await harness.cycle(word, 0)
 
     # synchronise, then clear the count of the first words
-    for index in range(12):
-        await harness.cycle(stream[index], 0)
-    await harness.write(loop.ERRORS_ADDRESS, 0, ((stream[12], 0), (stream[13], 0)))
-    clean = await harness.read(loop.ERRORS_ADDRESS, ((stream[14], 0), (stream[15], 0)))
-    for index in range(16, 18):
-        await harness.cycle(stream[index], 0)
+    for _ in range(12):
+        await feed()
+    await harness.write(loop.ERRORS_ADDRESS, 0, feed)
+    clean = await harness.read(loop.ERRORS_ADDRESS, feed)
+    if position > 30:
+        raise AssertionError(f"port accesses took the stream to word {position}, past the first planted error")
 
     # planted errors
-    for index in range(18, words - 2):
-        word = stream[index]
-        for where, bit in planted:
-            if where == index:
-                word ^= 1 << bit
-        await harness.cycle(word, 0)
-    counted = await harness.read(loop.ERRORS_ADDRESS, ((stream[-2], 0), (stream[-1], 0)))
+    while position < words - 2 * loop.LATENCY_WORDS - 10:
+        await feed()
+    counted = await harness.read(loop.ERRORS_ADDRESS, feed)
     dut._log.info("planted %d errors, counted %d, %d before them", len(planted), counted, clean)
     problems = []
     if clean:
@@ -220,16 +225,16 @@ async def prbs_checker_counts_planted_errors(dut):
 # ----------------------------------------------------------------------------
 
 @cocotb.test()
-async def twin_on_shared_vectors(dut):
+async def latency_of_a_word(dut):
+    # integral gain 0, so that c moves on votes alone
     harness = Harness(dut)
     await harness.start({"decimation": 1, "integral_gain": 0, "settle": 3})
-    generator = random.Random(11)
     problems = []
 
     # latency: single words of early votes once tracking holds still. A
     # half-code step moves c on every other decision only.
     for index in range(30):
-        outputs = await harness.cycle(PREAMBLE, PREAMBLE, int(index == 0))
+        outputs = await harness.cycle(PREAMBLE, PREAMBLE, int(index < START_HOLD))
         if outputs["state"] == loop.TRACK:
             break
     latency = None
@@ -247,6 +252,16 @@ async def twin_on_shared_vectors(dut):
     dut._log.info("latency %s word clocks", latency)
     if latency != loop.LATENCY_WORDS:
         problems.append(f"a word moves the codes after {latency} word clocks, not {loop.LATENCY_WORDS}")
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def twin_on_shared_vectors(dut):
+    # registers at reset, so the integral gain is at its default
+    harness = Harness(dut)
+    await harness.start()
+    generator = random.Random(11)
+    problems = []
 
     # random words, preambles, PRBS7 and burst starts
     payload = prbs.prbs7(127 * 32).astype(int)
@@ -271,8 +286,9 @@ async def twin_on_shared_vectors(dut):
                 edge = PREAMBLE if generator.random() < 0.5 else PREAMBLE ^ 0xFFFFFFFF
             else:
                 data, edge = 0, 0
-            start = int(index == 0 and generator.random() < 0.4)
-            await harness.cycle(data, edge, start)
+            if index == 0:
+                starting = generator.random() < 0.4
+            await harness.cycle(data, edge, int(starting and index < START_HOLD))
         if segment % 15 == 7:
             await harness.write(0x02, generator.randint(1, 4))
             await harness.write(0x09, generator.randrange(128))
@@ -299,7 +315,7 @@ async def lock_long_channel(dut):
 @cocotb.test()
 async def tracking_200_ppm(dut):
     harness, run = await lock_case(dut, "long", 5, ppm=200.0, start_phase_ui=1.58, seed=23, hold_ui=256)
-    await harness.write(loop.ERRORS_ADDRESS, 0, [run.link.word(codes_of(run.outputs)) for _ in range(2)])
+    await run.write(loop.ERRORS_ADDRESS, 0)
     await run.words(12_800 // link.WORD_BITS)
     counted = run.outputs["prbs_errors"]
     dut._log.info("tracked %d bits, worst phase %+.3f UI, checker %d errors", run.judged, run.worst, counted)

@@ -155,17 +155,17 @@ def detected(*words):
 
 def test_shift_when_edges_toggle_more_than_data():
     # enough data transitions to search, but fewer than the edges show
-    machine = detected((16, 16), (24, 32))
+    machine = detected((24, 24), (24, 32))
     assert (machine.c, machine.shifted, machine.state) == (16, 1, loop.DETECT)
-    machine = detected((16, 16), (32, 24))
+    machine = detected((24, 24), (32, 24))
     assert (machine.c, machine.shifted, machine.state) == (0, 0, loop.SEARCH)
-    machine = detected((16, 16), (32, 32))
+    machine = detected((24, 24), (32, 32))
     assert (machine.c, machine.shifted, machine.state) == (0, 0, loop.SEARCH)
 
 
 def search_codes(votes, settle=3):
     """Codes after each search step, the sequencer fed these votes a word."""
-    machine = detected((32, 32))
+    machine = detected((32, 32), (32, 32))
     machine.registers.write("settle", settle)
     codes = []
     for value in votes:
@@ -205,7 +205,7 @@ def test_time_out_without_transitions():
         outputs = machine.step(0, 0)
         if outputs["timed_out"]:
             break
-    assert count == 11
+    assert count == 11 + loop.START_WORDS
     assert outputs["state"] == loop.TIMEOUT and not outputs["locked"]
 
 
