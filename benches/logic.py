@@ -49,8 +49,11 @@ def reset_unknowns(folder):
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     found = re.search(r"^reset_unknowns = (\d+)$", run.stdout, re.MULTILINE)
     latency = re.search(r"^latency_words = (\d+)$", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or found is None or latency is None:
+    port = re.search(r"^reset_port_failures = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or found is None or latency is None or port is None:
         raise BenchError(f"reset test gave no count:\n{run.stdout}\n{run.stderr}")
+    if int(port.group(1)):
+        raise BenchError(f"reset test's register walk missed {port.group(1)} handshakes:\n{run.stdout}")
     return int(found.group(1)), int(latency.group(1))
 
 
