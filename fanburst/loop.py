@@ -297,6 +297,7 @@ class Loop:
         # code override
         self.holding = 0
         self.held = 0
+        self.goal = 0
 
         # system clock crossings
         self.start_stages = [0, 0]
@@ -435,23 +436,20 @@ class Loop:
         return 0
 
     def _override(self):
-        # the held code moves at most SEARCH_FIRST codes an edge, the short
-        # way round, on to the override code and back to c after it
-        def toward(start, target):
-            ahead = (target - start) % CODES
-            if ahead <= SEARCH_FIRST or ahead >= CODES - SEARCH_FIRST:
-                return target
-            return (start + (-SEARCH_FIRST if ahead >= CODES // 2 else SEARCH_FIRST)) % CODES
-
+        # the held code starts at c, moves at most SEARCH_FIRST codes an
+        # edge the short way round, on to a registered goal (the override
+        # code, or c an edge late), and hands over once it equals c
         reg = self.registers
-        if reg.override:
-            self.held = toward(self.held if self.holding else self.c, reg.override_code)
-            self.holding = 1
-        elif self.holding:
-            if self.held == self.c:
-                self.holding = 0
-            else:
-                self.held = toward(self.held, self.c)
+        ahead = (self.goal - self.held) % CODES
+        if not self.holding:
+            held = self.c
+        elif ahead <= SEARCH_FIRST or ahead >= CODES - SEARCH_FIRST:
+            held = self.goal
+        else:
+            held = (self.held + (-SEARCH_FIRST if ahead >= CODES // 2 else SEARCH_FIRST)) % CODES
+        self.holding = int(reg.override or (self.holding and self.held != self.c))
+        self.goal = reg.override_code if reg.override else self.c
+        self.held = held
 
     # ------------------------------------------------------------------------
     # PRBS7 checker
@@ -459,22 +457,26 @@ class Loop:
 
     def _check(self):
         counted = self.half and self.word_in_sync
+        word = self.wide
+        if self.sync:
+            expected, history = prbs7_next(self.history, 64)
+        else:
+            expected, history = self_predicted(word, self.history), last_seven(word)
+        partial, self.partial = self.partial, [popcount((self.mismatch >> (8 * i)) & 0xFF) for i in range(8)]
+        mismatch, self.mismatch = self.mismatch, expected ^ word
+
         if not self.half:
             # word in, sum of the word before
-            word = self.wide
-            if self.sync:
-                expected, history = prbs7_next(self.history, 64)
-            else:
-                expected, history = self_predicted(word, self.history), last_seven(word)
-            self.word_errors, self.word_in_sync = sum(self.partial), self.partial_in_sync
-            self.mismatch, self.mismatch_in_sync = expected ^ word, self.sync
+            self.word_errors, self.word_in_sync = sum(partial), self.partial_in_sync
+            self.mismatch_in_sync = self.sync
             self.history = history
             self.checked = 1
         else:
-            self.partial = [popcount((self.mismatch >> (8 * i)) & 0xFF) for i in range(8)]
+            # mismatch and partial load on every edge, as in the RTL, and
+            # only their loads on the word's own edges are read
             self.partial_in_sync = self.mismatch_in_sync
             if not self.sync:
-                if self.mismatch == 0 and self.history != 0:
+                if mismatch == 0 and self.history != 0:
                     self.sync = 1
             elif self.word_in_sync and self.word_errors > SYNC_LOSS:
                 # sync dropped a word late; self-prediction restarts from

@@ -14,30 +14,32 @@ module code_override
 
   logic       holding;
   logic [6:0] held;
+  logic [6:0] goal;
+  logic [6:0] ahead;
+  logic [6:0] stepped;
 
   // pi_e0 clocks the divider, so a code jump shortens one divider period.
-  // The held code moves at most a first search step a cycle, the short way
-  // round the 128 codes, on to the override and back to c after it.
-  function automatic logic [6:0] toward(input logic [6:0] from, input logic [6:0] target);
-    logic [6:0] ahead;
-    ahead = target - from;
-    if (ahead <= 7'(SEARCH_FIRST) || ahead >= 7'(128 - SEARCH_FIRST))
-      return target;
-    return ahead[6] ? from - 7'(SEARCH_FIRST) : from + 7'(SEARCH_FIRST);
-  endfunction
+  // The held code starts at c, moves at most a first search step an edge,
+  // the short way round the 128 codes, on to the override and back after
+  // it, and hands over once it equals c. Its goal is registered, so it
+  // chases c an edge late and the subtractor starts at flops.
+  assign ahead   = goal - held;
+  assign stepped = ahead[6] ? held - 7'(SEARCH_FIRST) : held + 7'(SEARCH_FIRST);
 
   always_ff @(posedge clock) begin
     if (reset) begin
       holding <= 1'b0;
       held    <= '0;
-    end else if (override) begin
-      holding <= 1'b1;
-      held    <= toward(holding ? held : c, override_code);
-    end else if (holding) begin
-      if (held == c)
-        holding <= 1'b0;
+      goal    <= '0;
+    end else begin
+      holding <= override | (holding & (held != c));
+      goal    <= override ? override_code : c;
+      if (!holding)
+        held <= c;
+      else if (ahead <= 7'(SEARCH_FIRST) || ahead >= 7'(128 - SEARCH_FIRST))
+        held <= goal;
       else
-        held <= toward(held, c);
+        held <= stepped;
     end
   end
 

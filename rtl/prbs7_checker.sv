@@ -19,7 +19,9 @@ module prbs7_checker
   logic        sync;
 
   // A word every second cycle: mismatch on the first, eight partial counts
-  // on the next, their sum on the third and the running count on the fourth
+  // on the next, their sum on the third and the running count on the fourth.
+  // mismatch and partial load on every edge to keep half's fan-out down, and
+  // their loads between words are never read.
   logic [63:0] mismatch;
   logic        mismatch_in_sync;
   logic [3:0]  partial [8];
@@ -32,6 +34,15 @@ module prbs7_checker
   logic [6:0]  expected_last;
   logic [6:0]  received_last;
   logic [70:0] received_run;
+
+  // Saturating count, the low seven bits added and the high nine stepped
+  // on their carry
+  logic [7:0]  count_low;
+  logic [8:0]  count_high;
+  logic        count_full;
+  assign count_low  = 8'(error_count[6:0]) + 8'(word_errors);
+  assign count_high = count_low[7] ? error_count[15:7] + 9'd1 : error_count[15:7];
+  assign count_full = count_low[7] && error_count[15:7] == 9'h1FF;
 
   function automatic logic [3:0] count8(input logic [7:0] bits);
     logic [3:0] total;
@@ -77,19 +88,19 @@ module prbs7_checker
       checked          <= 1'b0;
       error_count      <= '0;
     end else begin
-      checked <= ~half;
+      checked  <= ~half;
+      mismatch <= (sync ? expected : predicted) ^ data_out;
+      for (int i = 0; i < 8; i++)
+        partial[i] <= count8(mismatch[8 * i +: 8]);
 
       if (!half) begin
         // Word in, sum of the word before
-        mismatch         <= (sync ? expected : predicted) ^ data_out;
         mismatch_in_sync <= sync;
         history          <= sync ? expected_last : received_last;
         word_errors      <= ((7'(partial[0]) + 7'(partial[1])) + (7'(partial[2]) + 7'(partial[3])))
                           + ((7'(partial[4]) + 7'(partial[5])) + (7'(partial[6]) + 7'(partial[7])));
         word_in_sync     <= partial_in_sync;
       end else begin
-        for (int i = 0; i < 8; i++)
-          partial[i] <= count8(mismatch[8 * i +: 8]);
         partial_in_sync <= mismatch_in_sync;
 
         // A clean self-predicted word gives sync. A word checked in sync
@@ -108,8 +119,7 @@ module prbs7_checker
       if (clear)
         error_count <= '0;
       else if (half && word_in_sync)
-        error_count <= (17'(error_count) + 17'(word_errors) > 17'hFFFF) ? 16'hFFFF
-                                                                          : error_count + 16'(word_errors);
+        error_count <= count_full ? 16'hFFFF : {count_high, count_low[6:0]};
     end
   end
 

@@ -14,7 +14,9 @@ module word_pair (
   logic [31:0] first_data;
   logic [31:0] first_edge;
 
-  // Outputs change as half falls, so word_clock_out = half rises mid-word
+  // Outputs change as half falls, so word_clock_out = half rises mid-word.
+  // The first half loads on every edge to keep half's fan-out down, and
+  // only its load before a rising half reaches the outputs.
   always_ff @(posedge clock) begin
     if (reset) begin
       half       <= 1'b0;
@@ -23,13 +25,12 @@ module word_pair (
       data_out   <= '0;
       edge_out   <= '0;
     end else begin
-      half <= ~half;
+      half       <= ~half;
+      first_data <= data_word;
+      first_edge <= edge_word;
       if (half) begin
         data_out <= {data_word, first_data};
         edge_out <= {edge_word, first_edge};
-      end else begin
-        first_data <= data_word;
-        first_edge <= edge_word;
       end
     end
   end

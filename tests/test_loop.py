@@ -55,7 +55,8 @@ def test_quadrant_boundaries_move_one_unit():
 
 def test_data_offset_moves_data_codes_only():
     machine = loop.Loop({"override": 1, "override_code": 120})
-    machine.step(0, 0)
+    for _ in range(3):
+        machine.step(0, 0)
     machine.write("f", 118)
     assert machine.step(0, 0)["pi_d0"] == 120
     outputs = machine.step(0, 0)
@@ -260,5 +261,88 @@ def test_garbled_registers_fail():
 
 def test_clamped_registers():
     assert loop.Loop({"decimation": 0}).registers.decimation == 1
-    assert loop.Loop({"decimation": 7}).registers.decimation == 4
+    assert loop.Loop({"decimation": 7}).registers.decimation == loop.DECIMATION_MAX
     assert loop.Loop({"cal_words": 0}).registers.cal_words == 1
+    for value in range(16):
+        assert loop.SETTLE_MIN <= loop.Loop({"settle": value}).registers.settle <= loop.SETTLE_MAX
+
+
+def test_detection_threshold_above_random_data():
+    # random data gives 32 transitions in 64 bits, a 1010 preamble 64
+    assert 48 <= loop.Registers().detect_min <= 56
+
+
+# ----------------------------------------------------------------------------
+# Synchronised inputs and code override
+# ----------------------------------------------------------------------------
+
+def access(machine, address, write=0, value=0, limit=8):
+    """Four-phase port access; returns the read data and the edges taken."""
+    for edges in range(1, limit + 1):
+        outputs = machine.step(0, 0, 0, (1, address, write, value))
+        if outputs["acknowledge"]:
+            break
+    else:
+        raise AssertionError("no acknowledge")
+    read = outputs["read_data"]
+    for _ in range(limit):
+        if not machine.step(0, 0)["acknowledge"]:
+            return read, edges
+    raise AssertionError("acknowledge held")
+
+
+def test_port_access_through_synchroniser():
+    machine = loop.Loop()
+    read, edges = access(machine, loop.FIELDS["timeout"][0], 1, 517)
+    assert edges == 3 and machine.registers.timeout == 517
+    assert access(machine, loop.FIELDS["timeout"][0])[0] == 517
+    assert access(machine, loop.LATENCY_ADDRESS)[0] == loop.LATENCY_WORDS
+    assert access(machine, loop.FIELDS["decimation"][0], 1, 0)[0] == 2
+    assert access(machine, loop.FIELDS["decimation"][0])[0] == 1
+
+
+def test_held_request_is_taken_once():
+    machine = loop.Loop()
+    for _ in range(20):
+        machine.step(0, 0, 0, (1, loop.ERRORS_ADDRESS, 1, 0))
+    assert machine.step(0, 0, 0, (1, loop.FIELDS["f"][0], 1, 9))["acknowledge"]
+    assert machine.registers.f == 0
+
+
+def test_override_moves_in_search_steps():
+    machine = loop.Loop({"override": 1, "override_code": 70})
+    codes = [machine.step(0, 0)["c"] for _ in range(14)]
+    machine.write("override", 0)
+    codes += [machine.step(0, 0)["c"] for _ in range(14)]
+    moves = [(after - before + 64) % 128 - 64 for before, after in zip(codes, codes[1:])]
+    assert 70 in codes and codes[-1] == 0
+    assert max(abs(move) for move in moves) <= loop.SEARCH_FIRST
+    assert moves[:9] == [0] + [-8] * 7 + [-2]
+
+
+# ----------------------------------------------------------------------------
+# PRBS7 checker pipeline
+# ----------------------------------------------------------------------------
+
+def test_prbs_count_held_in_preamble():
+    machine = loop.Loop()
+    errors = 0
+    for _ in range(40):
+        machine.step(PREAMBLE, 0)
+        errors = max(errors, machine.word_errors)
+    assert errors == 32 and machine.sync == 0 and machine.prbs_errors == 0
+
+
+def test_prbs_sync_lost_and_found_again():
+    bits = prbs.prbs7(32 * 60)
+    words = [word_of(bits[32 * i:32 * i + 32]) for i in range(60)]
+    machine = loop.Loop()
+    for word in words[:10]:
+        machine.step(word, 0)
+    assert machine.sync == 1
+    for word in words[10:20]:
+        machine.step(word ^ 0x0F0F0F0F, 0)
+    assert machine.sync == 0
+    for word in words[20:34]:
+        machine.step(word, 0)
+    assert machine.sync == 1
