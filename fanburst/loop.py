@@ -252,7 +252,12 @@ class Loop:
         self.mismatch_in_sync = 0
         self.partial = [0] * 8
         self.partial_in_sync = 0
+        self.halves = [0, 0]
+        self.halves_in_sync = 0
         self.word_in_sync = 0
+        self.too_many = 0
+        self.pending = 0
+        self.count_low = 0
         self.word_errors = 0
         self.checked = 0
         self.prbs_errors = 0
@@ -298,6 +303,9 @@ class Loop:
         self.holding = 0
         self.held = 0
         self.goal = 0
+        self.aim = 0
+        self.ahead = 0
+        self.ready = 0
 
         # system clock crossings
         self.start_stages = [0, 0]
@@ -436,18 +444,23 @@ class Loop:
         return 0
 
     def _override(self):
-        # the held code starts at c, moves at most SEARCH_FIRST codes an
-        # edge the short way round, on to a registered goal (the override
-        # code, or c an edge late), and hands over once it equals c
+        # the held code starts at c and moves at most SEARCH_FIRST codes
+        # every second edge the short way round, on to a registered goal
+        # (the override code, or c an edge late), measured on the edge
+        # before, and hands over once it equals c
         reg = self.registers
-        ahead = (self.goal - self.held) % CODES
         if not self.holding:
             held = self.c
-        elif ahead <= SEARCH_FIRST or ahead >= CODES - SEARCH_FIRST:
-            held = self.goal
+        elif self.ready:
+            if self.ahead <= SEARCH_FIRST or self.ahead >= CODES - SEARCH_FIRST:
+                held = self.aim
+            else:
+                held = (self.held + (-SEARCH_FIRST if self.ahead >= CODES // 2 else SEARCH_FIRST)) % CODES
         else:
-            held = (self.held + (-SEARCH_FIRST if ahead >= CODES // 2 else SEARCH_FIRST)) % CODES
-        self.holding = int(reg.override or (self.holding and self.held != self.c))
+            held = self.held
+        self.holding, self.ready = int(reg.override or (self.holding and self.held != self.c)), \
+            int(self.holding and not self.ready)
+        self.aim, self.ahead = self.goal, (self.goal - self.held) % CODES
         self.goal = reg.override_code if reg.override else self.c
         self.held = held
 
@@ -456,39 +469,48 @@ class Loop:
     # ------------------------------------------------------------------------
 
     def _check(self):
-        counted = self.half and self.word_in_sync
+        # A word every second edge, counted over the next six: mismatch,
+        # partial counts, half counts, the word's count, then the low and
+        # high parts of the running count. The registers without an enable
+        # in the RTL load on every edge here too.
         word = self.wide
         if self.sync:
             expected, history = prbs7_next(self.history, 64)
         else:
             expected, history = self_predicted(word, self.history), last_seven(word)
-        partial, self.partial = self.partial, [popcount((self.mismatch >> (8 * i)) & 0xFF) for i in range(8)]
-        mismatch, self.mismatch = self.mismatch, expected ^ word
+        lose = self.sync and self.word_in_sync and self.too_many
+        mismatch, partial, halves = self.mismatch, self.partial, self.halves
+        count_low, count = self.count_low, self.prbs_errors
+        word_total = sum(halves)
+
+        self.mismatch = expected ^ word
+        self.partial = [popcount((mismatch >> (8 * i)) & 0xFF) for i in range(8)]
+        self.halves = [sum(partial[:4]), sum(partial[4:])]
+        self.count_low = (count & 0x7F) + self.word_errors
+        self.checked = int(not self.half)
 
         if not self.half:
-            # word in, sum of the word before
-            self.word_errors, self.word_in_sync = sum(partial), self.partial_in_sync
+            # word in; a word checked in sync with too many errors drops
+            # sync three words late, and self-prediction restarts here
             self.mismatch_in_sync = self.sync
-            self.history = history
-            self.checked = 1
+            self.history = history if self.sync and not lose else last_seven(word)
+            self.halves_in_sync = self.partial_in_sync
+            self.pending = int(self.word_in_sync and not self.clear)
+            if lose:
+                self.sync = 0
         else:
-            # mismatch and partial load on every edge, as in the RTL, and
-            # only their loads on the word's own edges are read
             self.partial_in_sync = self.mismatch_in_sync
-            if not self.sync:
-                if mismatch == 0 and self.history != 0:
-                    self.sync = 1
-            elif self.word_in_sync and self.word_errors > SYNC_LOSS:
-                # sync dropped a word late; self-prediction restarts from
-                # the word now at the 1:2 stage's output
-                self.sync, self.history = 0, last_seven(self.wide)
-            self.checked = 0
+            self.word_errors = word_total
+            self.too_many = int(word_total > SYNC_LOSS)
+            self.word_in_sync = self.halves_in_sync
+            if not self.sync and mismatch == 0 and self.history != 0:
+                self.sync = 1
 
-        # only words checked in sync count
+        # only words checked in sync count, so a preamble adds nothing
         if self.clear:
             self.prbs_errors, self.clear = 0, 0
-        elif counted:
-            self.prbs_errors = min(self.prbs_errors + self.word_errors, ERROR_LIMIT)
+        elif self.half and self.pending:
+            self.prbs_errors = min((count & ~0x7F) + count_low, ERROR_LIMIT)
 
     # ------------------------------------------------------------------------
     # Burst sequencer, loop filter and calibration

@@ -13,33 +13,39 @@ module code_override
 );
 
   logic       holding;
+  logic       ready;
   logic [6:0] held;
   logic [6:0] goal;
+  logic [6:0] aim;
   logic [6:0] ahead;
-  logic [6:0] stepped;
+  logic       near;
 
   // pi_e0 clocks the divider, so a code jump shortens one divider period.
-  // The held code starts at c, moves at most a first search step an edge,
-  // the short way round the 128 codes, on to the override and back after
-  // it, and hands over once it equals c. Its goal is registered, so it
-  // chases c an edge late and the subtractor starts at flops.
-  assign ahead   = goal - held;
-  assign stepped = ahead[6] ? held - 7'(SEARCH_FIRST) : held + 7'(SEARCH_FIRST);
+  // The held code starts at c and moves at most a first search step every
+  // second edge, the short way round the 128 codes, on to the override and
+  // back after it, and hands over once it equals c. The goal (the override
+  // code, or c an edge late) is registered, and each move is measured on
+  // the edge before it, so the subtractor and the compare get a cycle each.
+  assign near = ahead <= 7'(SEARCH_FIRST) || ahead >= 7'(128 - SEARCH_FIRST);
 
   always_ff @(posedge clock) begin
     if (reset) begin
       holding <= 1'b0;
+      ready   <= 1'b0;
       held    <= '0;
       goal    <= '0;
+      aim     <= '0;
+      ahead   <= '0;
     end else begin
       holding <= override | (holding & (held != c));
       goal    <= override ? override_code : c;
+      aim     <= goal;
+      ahead   <= goal - held;
+      ready   <= holding & ~ready;
       if (!holding)
         held <= c;
-      else if (ahead <= 7'(SEARCH_FIRST) || ahead >= 7'(128 - SEARCH_FIRST))
-        held <= goal;
-      else
-        held <= stepped;
+      else if (ready)
+        held <= near ? aim : ahead[6] ? held - 7'(SEARCH_FIRST) : held + 7'(SEARCH_FIRST);
     end
   end
 

@@ -18,15 +18,21 @@ module prbs7_checker
   logic [6:0]  history;
   logic        sync;
 
-  // A word every second cycle: mismatch on the first, eight partial counts
-  // on the next, their sum on the third and the running count on the fourth.
-  // mismatch and partial load on every edge to keep half's fan-out down, and
-  // their loads between words are never read.
+  // A word every second cycle, counted over the next six edges: mismatch,
+  // eight partial counts, two half counts, the word's count, then the low
+  // and high parts of the running count. mismatch, partial, halves and
+  // count_low load on every edge to keep half's fan-out down, and their
+  // loads between words are never read.
   logic [63:0] mismatch;
   logic        mismatch_in_sync;
   logic [3:0]  partial [8];
   logic        partial_in_sync;
+  logic [5:0]  halves [2];
+  logic        halves_in_sync;
   logic        word_in_sync;
+  logic        too_many;
+  logic        pending;
+  logic [7:0]  count_low;
 
   logic [6:0]  run_masks [71];
   logic [63:0] expected;
@@ -34,15 +40,10 @@ module prbs7_checker
   logic [6:0]  expected_last;
   logic [6:0]  received_last;
   logic [70:0] received_run;
-
-  // Saturating count, the low seven bits added and the high nine stepped
-  // on their carry
-  logic [7:0]  count_low;
+  logic [6:0]  word_total;
+  logic        lose;
   logic [8:0]  count_high;
   logic        count_full;
-  assign count_low  = 8'(error_count[6:0]) + 8'(word_errors);
-  assign count_high = count_low[7] ? error_count[15:7] + 9'd1 : error_count[15:7];
-  assign count_full = count_low[7] && error_count[15:7] == 9'h1FF;
 
   function automatic logic [3:0] count8(input logic [7:0] bits);
     logic [3:0] total;
@@ -74,6 +75,12 @@ module prbs7_checker
     end
   end
 
+  // Word count, sync loss and the running count's high part
+  assign word_total = 7'(halves[0]) + 7'(halves[1]);
+  assign lose       = sync & word_in_sync & too_many;
+  assign count_high = count_low[7] ? error_count[15:7] + 9'd1 : error_count[15:7];
+  assign count_full = count_low[7] && error_count[15:7] == 9'h1FF;
+
   always_ff @(posedge clock) begin
     if (reset) begin
       history          <= '0;
@@ -83,42 +90,49 @@ module prbs7_checker
       for (int i = 0; i < 8; i++)
         partial[i] <= '0;
       partial_in_sync  <= 1'b0;
-      word_in_sync     <= 1'b0;
+      halves[0]        <= '0;
+      halves[1]        <= '0;
+      halves_in_sync   <= 1'b0;
       word_errors      <= '0;
+      word_in_sync     <= 1'b0;
+      too_many         <= 1'b0;
+      pending          <= 1'b0;
+      count_low        <= '0;
       checked          <= 1'b0;
       error_count      <= '0;
     end else begin
-      checked  <= ~half;
-      mismatch <= (sync ? expected : predicted) ^ data_out;
+      checked   <= ~half;
+      mismatch  <= (sync ? expected : predicted) ^ data_out;
       for (int i = 0; i < 8; i++)
         partial[i] <= count8(mismatch[8 * i +: 8]);
+      halves[0] <= (6'(partial[0]) + 6'(partial[1])) + (6'(partial[2]) + 6'(partial[3]));
+      halves[1] <= (6'(partial[4]) + 6'(partial[5])) + (6'(partial[6]) + 6'(partial[7]));
+      count_low <= 8'(error_count[6:0]) + 8'(word_errors);
 
       if (!half) begin
-        // Word in, sum of the word before
+        // Word in. A word checked in sync with too many errors drops sync
+        // three words late, and self-prediction restarts from this word.
         mismatch_in_sync <= sync;
-        history          <= sync ? expected_last : received_last;
-        word_errors      <= ((7'(partial[0]) + 7'(partial[1])) + (7'(partial[2]) + 7'(partial[3])))
-                          + ((7'(partial[4]) + 7'(partial[5])) + (7'(partial[6]) + 7'(partial[7])));
-        word_in_sync     <= partial_in_sync;
+        history          <= (sync && !lose) ? expected_last : received_last;
+        halves_in_sync   <= partial_in_sync;
+        pending          <= word_in_sync & ~clear;
+        if (lose)
+          sync <= 1'b0;
       end else begin
         partial_in_sync <= mismatch_in_sync;
+        word_errors     <= word_total;
+        too_many        <= word_total > 7'(SYNC_LOSS);
+        word_in_sync    <= halves_in_sync;
 
-        // A clean self-predicted word gives sync. A word checked in sync
-        // with too many errors drops it a word late, and self-prediction
-        // restarts from the word now at data_out.
-        if (!sync) begin
-          if (mismatch == '0 && history != '0)
-            sync <= 1'b1;
-        end else if (word_in_sync && word_errors > 7'(SYNC_LOSS)) begin
-          sync    <= 1'b0;
-          history <= received_last;
-        end
+        // A clean self-predicted word gives sync
+        if (!sync && mismatch == '0 && history != '0)
+          sync <= 1'b1;
       end
 
       // Only words checked in sync count, so a preamble adds nothing
       if (clear)
         error_count <= '0;
-      else if (half && word_in_sync)
+      else if (half && pending)
         error_count <= count_full ? 16'hFFFF : {count_high, count_low[6:0]};
     end
   end

@@ -482,3 +482,89 @@ async def start_in_crossing_window(dut):
     if not shifted:
         problems.append("the sequencer did not move c by 16 codes")
     finish(harness, problems)
+
+
+# ----------------------------------------------------------------------------
+# Synchronised inputs, register reads and code override
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def registers_read_after_lock(dut):
+    # every address read through the port on both while the burst runs on
+    harness, run = await lock_case(dut, "short", 1, ppm=100.0, start_phase_ui=1.21, seed=31, hold_ui=256)
+    reads = {}
+    for address in range(64):
+        reads[address] = await run.read(address)
+    problems = judge_lock(run)
+    if not reads[loop.STATUS_ADDRESS] & 1:
+        problems.append(f"status reads {reads[loop.STATUS_ADDRESS]:#x} after lock")
+    if reads[loop.FREQ_ADDRESS] == 0:
+        problems.append("freq reads 0 after lock at 100 ppm")
+    if reads[loop.LATENCY_ADDRESS] != loop.LATENCY_WORDS:
+        problems.append(f"latency reads {reads[loop.LATENCY_ADDRESS]}")
+    dut._log.info("status %#x, c %d, freq %d after lock", reads[loop.STATUS_ADDRESS], reads[loop.C_ADDRESS],
+                  reads[loop.FREQ_ADDRESS])
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def prbs_count_held_in_preamble(dut):
+    harness = Harness(dut)
+    await harness.start()
+    errors = 0
+    for _ in range(40):
+        await harness.cycle(PREAMBLE, 0)
+        errors = max(errors, int(dut.u_prbs7_checker.word_errors.value))
+    counted = await harness.read(loop.ERRORS_ADDRESS)
+    problems = []
+    if errors != 32:
+        problems.append(f"the checker saw at most {errors} errors a word in the preamble, not 32")
+    if counted:
+        problems.append(f"{counted} errors counted in the preamble")
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def burst_start_held_high_starts_once(dut):
+    harness = Harness(dut)
+    await harness.start({"settle": 3})
+    states = []
+    for index in range(60):
+        outputs = await harness.cycle(PREAMBLE, PREAMBLE, int(index < 40))
+        states.append(outputs["state"])
+    problems = []
+    if loop.SEARCH not in states or loop.TRACK not in states:
+        problems.append(f"states {sorted(set(states))} with burst_start held high")
+    if states.index(loop.DETECT) != loop.START_WORDS:
+        problems.append(f"detection began {states.index(loop.DETECT)} word clocks after burst_start")
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def override_moves_in_search_steps(dut):
+    harness = Harness(dut)
+    await harness.start()
+    problems = []
+    codes = []
+
+    async def feed():
+        outputs = await harness.cycle()
+        codes.append(outputs["pi_e0"])
+        return outputs
+
+    for code in (70, 6, 5, 127):
+        await harness.write(loop.FIELDS["override_code"][0], code, feed)
+        await harness.write(0x01, 0b10, feed)
+        for _ in range(24):
+            await feed()
+        if codes[-1] != code:
+            problems.append(f"pi_e0 at {codes[-1]}, not the override code {code}")
+        await harness.write(0x01, 0, feed)
+        for _ in range(30):
+            await feed()
+    moves = [(after - before + 64) % 128 - 64 for before, after in zip(codes, codes[1:])]
+    if max(abs(move) for move in moves) > loop.SEARCH_FIRST:
+        problems.append(f"pi_e0 moved {max(moves, key=abs)} codes in one word clock")
+    if codes[-1] != 0:
+        problems.append(f"pi_e0 at {codes[-1]} after the override, not back at c")
+    finish(harness, problems)

@@ -311,13 +311,14 @@ def test_held_request_is_taken_once():
 
 def test_override_moves_in_search_steps():
     machine = loop.Loop({"override": 1, "override_code": 70})
-    codes = [machine.step(0, 0)["c"] for _ in range(14)]
+    codes = [machine.step(0, 0)["c"] for _ in range(24)]
     machine.write("override", 0)
-    codes += [machine.step(0, 0)["c"] for _ in range(14)]
+    codes += [machine.step(0, 0)["c"] for _ in range(24)]
     moves = [(after - before + 64) % 128 - 64 for before, after in zip(codes, codes[1:])]
     assert 70 in codes and codes[-1] == 0
     assert max(abs(move) for move in moves) <= loop.SEARCH_FIRST
-    assert moves[:9] == [0] + [-8] * 7 + [-2]
+    assert [move for move in moves if move] == [-8] * 7 + [-2] + [8] * 7 + [2]
+    assert all(not (first and second) for first, second in zip(moves, moves[1:]))
 
 
 # ----------------------------------------------------------------------------
