@@ -248,6 +248,7 @@ class Loop:
         # PRBS7 checker
         self.history = 0
         self.sync = 0
+        self.expected = 0
         self.mismatch = 0
         self.mismatch_in_sync = 0
         self.partial = [0] * 8
@@ -258,6 +259,8 @@ class Loop:
         self.too_many = 0
         self.pending = 0
         self.count_low = 0
+        self.count_high = 0
+        self.count_ones = 0
         self.word_errors = 0
         self.checked = 0
         self.prbs_errors = 0
@@ -471,22 +474,27 @@ class Loop:
     def _check(self):
         # A word every second edge, counted over the next six: mismatch,
         # partial counts, half counts, the word's count, then the low and
-        # high parts of the running count. The registers without an enable
-        # in the RTL load on every edge here too.
+        # high parts of the running count. The run that history predicts is
+        # registered on the edge between words. The registers without an
+        # enable in the RTL load on every edge here too.
         word = self.wide
         if self.sync:
-            expected, history = prbs7_next(self.history, 64)
+            expected, history = self.expected, last_seven(self.expected)
         else:
             expected, history = self_predicted(word, self.history), last_seven(word)
+        self.expected = prbs7_next(self.history, 64)[0]
         lose = self.sync and self.word_in_sync and self.too_many
         mismatch, partial, halves = self.mismatch, self.partial, self.halves
-        count_low, count = self.count_low, self.prbs_errors
+        count_low, count_high, count_ones = self.count_low, self.count_high, self.count_ones
+        count, pending = self.prbs_errors, self.pending
         word_total = sum(halves)
 
         self.mismatch = expected ^ word
         self.partial = [popcount((mismatch >> (8 * i)) & 0xFF) for i in range(8)]
         self.halves = [sum(partial[:4]), sum(partial[4:])]
         self.count_low = (count & 0x7F) + self.word_errors
+        self.count_high = ((count >> 7) + 1) & 0x1FF
+        self.count_ones = int(count >> 7 == 0x1FF)
         self.checked = int(not self.half)
 
         if not self.half:
@@ -500,6 +508,7 @@ class Loop:
                 self.sync = 0
         else:
             self.partial_in_sync = self.mismatch_in_sync
+            self.pending = 0
             self.word_errors = word_total
             self.too_many = int(word_total > SYNC_LOSS)
             self.word_in_sync = self.halves_in_sync
@@ -509,8 +518,12 @@ class Loop:
         # only words checked in sync count, so a preamble adds nothing
         if self.clear:
             self.prbs_errors, self.clear = 0, 0
-        elif self.half and self.pending:
-            self.prbs_errors = min((count & ~0x7F) + count_low, ERROR_LIMIT)
+        elif pending:
+            if count_low >> 7 and count_ones:
+                self.prbs_errors = ERROR_LIMIT
+            else:
+                high = count_high if count_low >> 7 else count >> 7
+                self.prbs_errors = (high << 7) | (count_low & 0x7F)
 
     # ------------------------------------------------------------------------
     # Burst sequencer, loop filter and calibration

@@ -18,11 +18,14 @@ module prbs7_checker
   logic [6:0]  history;
   logic        sync;
 
+  // The run that history predicts, registered on the edge between words
+  logic [63:0] expected;
+
   // A word every second cycle, counted over the next six edges: mismatch,
   // eight partial counts, two half counts, the word's count, then the low
-  // and high parts of the running count. mismatch, partial, halves and
-  // count_low load on every edge to keep half's fan-out down, and their
-  // loads between words are never read.
+  // and high parts of the running count. expected, mismatch, partial,
+  // halves and the count's parts load on every edge to keep half's fan-out
+  // down, and their loads between words are never read.
   logic [63:0] mismatch;
   logic        mismatch_in_sync;
   logic [3:0]  partial [8];
@@ -33,17 +36,17 @@ module prbs7_checker
   logic        too_many;
   logic        pending;
   logic [7:0]  count_low;
+  logic [8:0]  count_high;
+  logic        count_ones;
 
   logic [6:0]  run_masks [71];
-  logic [63:0] expected;
+  logic [63:0] history_run;
   logic [63:0] predicted;
   logic [6:0]  expected_last;
   logic [6:0]  received_last;
   logic [70:0] received_run;
   logic [6:0]  word_total;
   logic        lose;
-  logic [8:0]  count_high;
-  logic        count_full;
 
   function automatic logic [3:0] count8(input logic [7:0] bits);
     logic [3:0] total;
@@ -66,25 +69,24 @@ module prbs7_checker
       received_run[6 - i] = history[i];
     received_run[70:7] = data_out;
     for (int n = 0; n < 64; n++) begin
-      expected[n]  = ^(history & run_masks[n + 7]);
-      predicted[n] = received_run[n + 1] ^ received_run[n];
+      history_run[n] = ^(history & run_masks[n + 7]);
+      predicted[n]   = received_run[n + 1] ^ received_run[n];
     end
     for (int i = 0; i < 7; i++) begin
-      expected_last[i] = ^(history & run_masks[70 - i]);
+      expected_last[i] = expected[63 - i];
       received_last[i] = data_out[63 - i];
     end
   end
 
-  // Word count, sync loss and the running count's high part
+  // Word count and sync loss
   assign word_total = 7'(halves[0]) + 7'(halves[1]);
   assign lose       = sync & word_in_sync & too_many;
-  assign count_high = count_low[7] ? error_count[15:7] + 9'd1 : error_count[15:7];
-  assign count_full = count_low[7] && error_count[15:7] == 9'h1FF;
 
   always_ff @(posedge clock) begin
     if (reset) begin
       history          <= '0;
       sync             <= 1'b0;
+      expected         <= '0;
       mismatch         <= '0;
       mismatch_in_sync <= 1'b0;
       for (int i = 0; i < 8; i++)
@@ -98,16 +100,23 @@ module prbs7_checker
       too_many         <= 1'b0;
       pending          <= 1'b0;
       count_low        <= '0;
+      count_high       <= '0;
+      count_ones       <= 1'b0;
       checked          <= 1'b0;
       error_count      <= '0;
     end else begin
+      // history changes only as a word comes in, so the run registered on
+      // the edge after that is the one the next word is checked against
       checked   <= ~half;
+      expected  <= history_run;
       mismatch  <= (sync ? expected : predicted) ^ data_out;
       for (int i = 0; i < 8; i++)
         partial[i] <= count8(mismatch[8 * i +: 8]);
       halves[0] <= (6'(partial[0]) + 6'(partial[1])) + (6'(partial[2]) + 6'(partial[3]));
       halves[1] <= (6'(partial[4]) + 6'(partial[5])) + (6'(partial[6]) + 6'(partial[7]));
-      count_low <= 8'(error_count[6:0]) + 8'(word_errors);
+      count_low  <= 8'(error_count[6:0]) + 8'(word_errors);
+      count_high <= error_count[15:7] + 9'd1;
+      count_ones <= error_count[15:7] == 9'h1FF;
 
       if (!half) begin
         // Word in. A word checked in sync with too many errors drops sync
@@ -120,6 +129,7 @@ module prbs7_checker
           sync <= 1'b0;
       end else begin
         partial_in_sync <= mismatch_in_sync;
+        pending         <= 1'b0;
         word_errors     <= word_total;
         too_many        <= word_total > 7'(SYNC_LOSS);
         word_in_sync    <= halves_in_sync;
@@ -132,8 +142,9 @@ module prbs7_checker
       // Only words checked in sync count, so a preamble adds nothing
       if (clear)
         error_count <= '0;
-      else if (half && pending)
-        error_count <= count_full ? 16'hFFFF : {count_high, count_low[6:0]};
+      else if (pending)
+        error_count <= (count_low[7] && count_ones) ? 16'hFFFF
+                     : {count_low[7] ? count_high : error_count[15:7], count_low[6:0]};
     end
   end
 
