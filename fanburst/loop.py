@@ -499,7 +499,7 @@ class Loop:
 
         if not self.half:
             # word in; a word checked in sync with too many errors drops
-            # sync three words late, and self-prediction restarts here
+            # sync two words late, and self-prediction restarts here
             self.mismatch_in_sync = self.sync
             self.history = history if self.sync and not lose else last_seven(word)
             self.halves_in_sync = self.partial_in_sync

@@ -14,9 +14,13 @@ module prbs7_checker
   output logic [15:0] error_count
 );
 
-  // history[0] is the latest bit received
+  // history[0] is the latest bit received. predicting is ~sync, held in a
+  // flop of its own that only the mismatch select reads, because sync's
+  // 64-load select through fan-out 8 buffers cost the mismatch its margin.
   logic [6:0]  history;
   logic        sync;
+  logic        predicting;
+  logic        sync_next;
 
   // The run that history predicts, registered on the edge between words
   logic [63:0] expected;
@@ -78,14 +82,17 @@ module prbs7_checker
     end
   end
 
-  // Word count and sync loss
+  // Word count and sync: a word checked in sync with too many errors drops
+  // it two words late, and a clean word gives it
   assign word_total = 7'(halves[0]) + 7'(halves[1]);
   assign lose       = sync & word_in_sync & too_many;
+  assign sync_next  = half ? sync | (mismatch == '0 && history != '0) : sync & ~lose;
 
   always_ff @(posedge clock) begin
     if (reset) begin
       history          <= '0;
       sync             <= 1'b0;
+      predicting       <= 1'b1;
       expected         <= '0;
       mismatch         <= '0;
       mismatch_in_sync <= 1'b0;
@@ -107,9 +114,11 @@ module prbs7_checker
     end else begin
       // history changes only as a word comes in, so the run registered on
       // the edge after that is the one the next word is checked against
-      checked   <= ~half;
-      expected  <= history_run;
-      mismatch  <= (sync ? expected : predicted) ^ data_out;
+      expected   <= history_run;
+      checked    <= ~half;
+      sync       <= sync_next;
+      predicting <= ~sync_next;
+      mismatch   <= (predicting ? predicted : expected) ^ data_out;
       for (int i = 0; i < 8; i++)
         partial[i] <= count8(mismatch[8 * i +: 8]);
       halves[0] <= (6'(partial[0]) + 6'(partial[1])) + (6'(partial[2]) + 6'(partial[3]));
@@ -119,24 +128,17 @@ module prbs7_checker
       count_ones <= error_count[15:7] == 9'h1FF;
 
       if (!half) begin
-        // Word in. A word checked in sync with too many errors drops sync
-        // three words late, and self-prediction restarts from this word.
+        // Word in; after a sync loss self-prediction restarts from it
         mismatch_in_sync <= sync;
         history          <= (sync && !lose) ? expected_last : received_last;
         halves_in_sync   <= partial_in_sync;
         pending          <= word_in_sync & ~clear;
-        if (lose)
-          sync <= 1'b0;
       end else begin
         partial_in_sync <= mismatch_in_sync;
         pending         <= 1'b0;
         word_errors     <= word_total;
         too_many        <= word_total > 7'(SYNC_LOSS);
         word_in_sync    <= halves_in_sync;
-
-        // A clean self-predicted word gives sync
-        if (!sync && mismatch == '0 && history != '0)
-          sync <= 1'b1;
       end
 
       // Only words checked in sync count, so a preamble adds nothing
