@@ -52,12 +52,13 @@ module prbs7_checker
   logic [6:0]  word_total;
   logic        lose;
 
+  // Balanced, so that synthesis does not chain the eight bits
   function automatic logic [3:0] count8(input logic [7:0] bits);
-    logic [3:0] total;
-    total = '0;
-    for (int i = 0; i < 8; i++)
-      total = total + 4'(bits[i]);
-    return total;
+    logic [2:0] low;
+    logic [2:0] high;
+    low  = (3'(bits[0]) + 3'(bits[1])) + (3'(bits[2]) + 3'(bits[3]));
+    high = (3'(bits[4]) + 3'(bits[5])) + (3'(bits[6]) + 3'(bits[7]));
+    return 4'(low) + 4'(high);
   endfunction
 
   // Expected and self-predicted bits
