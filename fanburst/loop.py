@@ -315,6 +315,9 @@ class Loop:
         self.start_last = 0
         self.request_stages = [0, 0]
         self.request_last = 0
+        self.request_taken = 0
+        self.reading = 0
+        self.strobe = None
         self.read_data = 0
 
         # backdoor writes taken at the next edge
@@ -363,17 +366,21 @@ class Loop:
         _word(address, "register address", 6)
         _word(write_data, "register write data", 16)
 
-        # system clock crossings, on the synchronisers' state before this edge
+        # system clock crossings, on the synchronisers' state before this
+        # edge; an access is decoded on its edge and acts on the next
         start = self.start_stages[1] and not self.start_last
         access = self.request_stages[1] and not self.request_last
         self.start_last, self.start_stages = self.start_stages[1], [int(burst_start), self.start_stages[0]]
+        self.request_taken = self.request_last
         self.request_last, self.request_stages = self.request_stages[1], [int(request), self.request_stages[0]]
         port_write = None
-        if access:
+        if self.reading:
             self.read_data = self.register_value(address)
-            if write:
-                port_write = (address, write_data)
-                self.clear |= int(address == ERRORS_ADDRESS)
+        if self.strobe is not None:
+            port_write = (self.strobe, write_data)
+            self.clear |= int(self.strobe == ERRORS_ADDRESS)
+        self.reading = int(access)
+        self.strobe = address if access and write else None
         self.registers.ctle_table.written.clear()
 
         # outputs of the state before this edge
@@ -415,7 +422,7 @@ class Loop:
                       timed_out=self.timed_out, cal_failed=self.cal_failed, state=self.state,
                       prbs_errors=self.prbs_errors, freq=self.freq % (1 << 12),
                       cal_result=sum(width << (6 * code) for code, width in enumerate(self.cal_result)),
-                      read_data=self.read_data, acknowledge=self.request_last)
+                      read_data=self.read_data, acknowledge=self.request_taken)
         return result
 
     # ------------------------------------------------------------------------

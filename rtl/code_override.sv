@@ -13,6 +13,8 @@ module code_override
 );
 
   logic       holding;
+  logic       holding_next;
+  logic       following;
   logic       ready;
   logic [6:0] held;
   logic [6:0] goal;
@@ -26,23 +28,28 @@ module code_override
   // back after it, and hands over once it equals c. The goal (the override
   // code, or c an edge late) is registered, and each move is measured on
   // the edge before it, so the subtractor and the compare get a cycle each.
-  assign near = ahead <= 7'(SEARCH_FIRST) || ahead >= 7'(128 - SEARCH_FIRST);
+  // following is ~holding in a flop of its own for the held code's select,
+  // because holding also drives the output select
+  assign near         = ahead <= 7'(SEARCH_FIRST) || ahead >= 7'(128 - SEARCH_FIRST);
+  assign holding_next = override | (holding & (held != c));
 
   always_ff @(posedge clock) begin
     if (reset) begin
-      holding <= 1'b0;
-      ready   <= 1'b0;
+      holding   <= 1'b0;
+      following <= 1'b1;
+      ready     <= 1'b0;
       held    <= '0;
       goal    <= '0;
       aim     <= '0;
       ahead   <= '0;
     end else begin
-      holding <= override | (holding & (held != c));
-      goal    <= override ? override_code : c;
-      aim     <= goal;
-      ahead   <= goal - held;
-      ready   <= holding & ~ready;
-      if (!holding)
+      holding   <= holding_next;
+      following <= ~holding_next;
+      goal      <= override ? override_code : c;
+      aim       <= goal;
+      ahead     <= goal - held;
+      ready     <= holding & ~ready;
+      if (following)
         held <= c;
       else if (ready)
         held <= near ? aim : ahead[6] ? held - 7'(SEARCH_FIRST) : held + 7'(SEARCH_FIRST);

@@ -46,9 +46,30 @@ module register_block
 
   logic [2:0]  ctle_table [16];
   logic [15:0] read_value;
+  logic [15:0] field_strobe;
+  logic [15:0] table_strobe;
+  logic        reading;
 
-  assign clear_errors  = access & reg_write & (reg_address == 6'h0D);
+  assign clear_errors  = field_strobe[13];
   assign channel_ctle  = ctle_table[channel];
+
+  // An access is decoded into strobes on its edge and acts on the next, so
+  // the access pulse loads 33 flops instead of enabling every field. The
+  // system side still holds address and data there, because
+  // reg_acknowledge rises only on that second edge.
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      field_strobe <= '0;
+      table_strobe <= '0;
+      reading      <= 1'b0;
+    end else begin
+      reading <= access;
+      for (int n = 0; n < 16; n++) begin
+        field_strobe[n] <= access & reg_write & (reg_address == 6'(n));
+        table_strobe[n] <= access & reg_write & (reg_address == 6'(32 + n));
+      end
+    end
+  end
 
   // Writes
   always_ff @(posedge clock) begin
@@ -69,30 +90,25 @@ module register_block
       for (int n = 0; n < 16; n++)
         ctle_table[n] <= 3'd0;
     end else begin
-      if (access && reg_write) begin
-        case (reg_address)
-          6'h00: channel       <= reg_write_data[3:0];
-          6'h01: {override, calibrate} <= reg_write_data[1:0];
-          6'h02: decimation    <= (reg_write_data[2:0] < 3'd1)                ? 3'd1 :
-                                  (reg_write_data[2:0] > 3'(DECIMATION_MAX)) ? 3'(DECIMATION_MAX)
-                                                                             : reg_write_data[2:0];
-          6'h03: timeout       <= reg_write_data[9:0];
-          6'h04: detect_min    <= reg_write_data[6:0];
-          6'h05: settle        <= (5'(reg_write_data[3:0]) < 5'(SETTLE_MIN)) ? 4'(SETTLE_MIN) :
-                                  (5'(reg_write_data[3:0]) > 5'(SETTLE_MAX)) ? 4'(SETTLE_MAX)
-                                                                             : reg_write_data[3:0];
-          6'h06: lock_words    <= reg_write_data[5:0];
-          6'h07: integral_gain <= reg_write_data[3:0];
-          6'h08: override_code <= reg_write_data[6:0];
-          6'h09: f             <= reg_write_data[6:0];
-          6'h0A: cal_width     <= reg_write_data[5:0];
-          6'h0B: cal_words     <= (reg_write_data[3:0] == 4'd0) ? 4'd1 : reg_write_data[3:0];
-          default: begin
-            if (reg_address[5:4] == 2'b10)
-              ctle_table[reg_address[3:0]] <= reg_write_data[2:0];
-          end
-        endcase
-      end
+      if (field_strobe[0])  channel       <= reg_write_data[3:0];
+      if (field_strobe[1])  {override, calibrate} <= reg_write_data[1:0];
+      if (field_strobe[2])  decimation    <= (reg_write_data[2:0] < 3'd1)                ? 3'd1 :
+                                             (reg_write_data[2:0] > 3'(DECIMATION_MAX)) ? 3'(DECIMATION_MAX)
+                                                                                        : reg_write_data[2:0];
+      if (field_strobe[3])  timeout       <= reg_write_data[9:0];
+      if (field_strobe[4])  detect_min    <= reg_write_data[6:0];
+      if (field_strobe[5])  settle        <= (5'(reg_write_data[3:0]) < 5'(SETTLE_MIN)) ? 4'(SETTLE_MIN) :
+                                             (5'(reg_write_data[3:0]) > 5'(SETTLE_MAX)) ? 4'(SETTLE_MAX)
+                                                                                        : reg_write_data[3:0];
+      if (field_strobe[6])  lock_words    <= reg_write_data[5:0];
+      if (field_strobe[7])  integral_gain <= reg_write_data[3:0];
+      if (field_strobe[8])  override_code <= reg_write_data[6:0];
+      if (field_strobe[9])  f             <= reg_write_data[6:0];
+      if (field_strobe[10]) cal_width     <= reg_write_data[5:0];
+      if (field_strobe[11]) cal_words     <= (reg_write_data[3:0] == 4'd0) ? 4'd1 : reg_write_data[3:0];
+      for (int n = 0; n < 16; n++)
+        if (table_strobe[n])
+          ctle_table[n] <= reg_write_data[2:0];
 
       // Calibration result wins over a port write in the same cycle
       if (table_write)
@@ -133,7 +149,7 @@ module register_block
   always_ff @(posedge clock) begin
     if (reset)
       reg_read_data <= '0;
-    else if (access)
+    else if (reading)
       reg_read_data <= read_value;
   end
 

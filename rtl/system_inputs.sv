@@ -16,6 +16,7 @@ module system_inputs (
   logic start_last;
   logic request_level;
   logic request_last;
+  logic request_taken;
 
   // Reset
   reset_synchroniser u_reset_synchroniser (.clock, .reset, .word_reset);
@@ -36,16 +37,18 @@ module system_inputs (
 
   always_ff @(posedge clock) begin
     if (word_reset) begin
-      start_last   <= 1'b0;
-      request_last <= 1'b0;
+      start_last    <= 1'b0;
+      request_last  <= 1'b0;
+      request_taken <= 1'b0;
     end else begin
-      start_last   <= start_level;
-      request_last <= request_level;
+      start_last    <= start_level;
+      request_last  <= request_level;
+      request_taken <= request_last;
     end
   end
 
   assign start           = start_level & ~start_last;
   assign access          = request_level & ~request_last;
-  assign reg_acknowledge = request_last;
+  assign reg_acknowledge = request_taken;
 
 endmodule

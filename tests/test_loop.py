@@ -294,7 +294,7 @@ def access(machine, address, write=0, value=0, limit=8):
 def test_port_access_through_synchroniser():
     machine = loop.Loop()
     read, edges = access(machine, loop.FIELDS["timeout"][0], 1, 517)
-    assert edges == 3 and machine.registers.timeout == 517
+    assert edges == 4 and machine.registers.timeout == 517
     assert access(machine, loop.FIELDS["timeout"][0])[0] == 517
     assert access(machine, loop.LATENCY_ADDRESS)[0] == loop.LATENCY_WORDS
     assert access(machine, loop.FIELDS["decimation"][0], 1, 0)[0] == 2
