@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-burst_start, reset and the register port come from the line card's system clock, but the logic took them straight into flops of the word-clock domain. The port took an access at every edge where word_clock_out rose, so the system side had to run on the recovered clock. The PRBS7 error count ran before the checker was in sync and added 32 errors for every 64-bit word of the 1010 preamble. A code override replaced c on pi_e0 in one edge, and pi_e0 clocks the divider, so a 64-code jump shortens one 400 ps divider period to about 200 ps.
+burst_start, reset and the register port come from the line card's system clock, but the logic took them straight into flops of the word-clock domain. The port took an access at every edge where word_clock_out rose, so the system side had to run on the recovered clock. The PRBS7 error count ran before the checker was in sync and added 32 errors for every 64-bit word of the 1010 preamble. A code override replaced c on pi_e0 in one edge, and pi_e0 clocks the divider, so a 64-code jump shortens one 400 ps divider period to about 200 ps (design review, Review of the drawn interpolator, the logic and the plan changes, finding D20).
 
 ## 2. Fix
 
@@ -23,7 +23,7 @@ The error count adds only words that the checker compared with its own PRBS7 run
 
 ## 3. Cost
 
-The synchroniser delays the start of detection by two word clocks (64 UI), and the detection threshold's new reset value (52 transitions in 64 bits, against 32) delays it further where the preamble reaches the samplers weakly. The logic bench (`python3 tb/simulate.py`, 2026-12-21) locked as listed below. The middle column is the new RTL with detect_min written back to 32, run once to separate the two causes.
+The synchroniser delays the start of detection by two word clocks (64 UI), and the detection threshold's new reset value (52 transitions in 64 bits, against 32) delays it further where the preamble reaches the samplers weakly. The logic bench locked as listed below. The first column is the bench before the change (`signoff sim signoff/fanburst.toml logic`, 2026-12-21), the others are `python3 tb/simulate.py` runs of the same day. The middle column is the new RTL with detect_min's reset value set back to 32, run once to separate the two causes.
 
 | Case | Before | Synchronisers, detect_min 32 | Synchronisers, detect_min 52 |
 |---|---|---|---|
