@@ -17,7 +17,11 @@ module prbs7_checker
   // history[0] is the latest bit received. predicting is ~sync, held in a
   // flop of its own that only the mismatch select reads, because sync's
   // 64-load select through fan-out 8 buffers cost the mismatch its margin.
+  // For the same reason history_n, an inverted copy of history, feeds the
+  // upper half of the predicted run.
   logic [6:0]  history;
+  logic [6:0]  history_n;
+  logic [6:0]  history_next;
   logic        sync;
   logic        predicting;
   logic        sync_next;
@@ -74,7 +78,7 @@ module prbs7_checker
       received_run[6 - i] = history[i];
     received_run[70:7] = data_out;
     for (int n = 0; n < 64; n++) begin
-      history_run[n] = ^(history & run_masks[n + 7]);
+      history_run[n] = (n < 32) ? ^(history & run_masks[n + 7]) : ^(~history_n & run_masks[n + 7]);
       predicted[n]   = received_run[n + 1] ^ received_run[n];
     end
     for (int i = 0; i < 7; i++) begin
@@ -89,9 +93,13 @@ module prbs7_checker
   assign lose       = sync & word_in_sync & too_many;
   assign sync_next  = half ? sync | (mismatch == '0 && history != '0) : sync & ~lose;
 
+  // Word in; after a sync loss self-prediction restarts from it
+  assign history_next = (sync && !lose) ? expected_last : received_last;
+
   always_ff @(posedge clock) begin
     if (reset) begin
       history          <= '0;
+      history_n        <= '1;
       sync             <= 1'b0;
       predicting       <= 1'b1;
       expected         <= '0;
@@ -129,9 +137,9 @@ module prbs7_checker
       count_ones <= error_count[15:7] == 9'h1FF;
 
       if (!half) begin
-        // Word in; after a sync loss self-prediction restarts from it
         mismatch_in_sync <= sync;
-        history          <= (sync && !lose) ? expected_last : received_last;
+        history          <= history_next;
+        history_n        <= ~history_next;
         halves_in_sync   <= partial_in_sync;
         pending          <= word_in_sync & ~clear;
       end else begin

@@ -13,13 +13,13 @@ module word_pair (
 
   logic [31:0] first_data;
   logic [31:0] first_edge;
-  logic [3:0]  waiting;
+  logic [7:0]  waiting;
 
   // Outputs change as half falls, so word_clock_out = half rises mid-word.
   // The first half loads on every edge, and only its load before a rising
-  // half reaches the outputs. Each quarter of the outputs loads on its own
-  // toggle, which runs as ~half, because the kit's fan-out limit of 8 makes
-  // one 128-load enable too slow. A toggle fed from its own output is not
+  // half reaches the outputs. Each 16 output bits load on their own toggle,
+  // which runs as ~half, because the kit's fan-out limit of 8 makes one
+  // 128-load enable too slow. A toggle fed from its own output is not
   // merged with half by synthesis.
   always_ff @(posedge clock) begin
     if (reset) begin
@@ -34,14 +34,16 @@ module word_pair (
       waiting    <= ~waiting;
       first_data <= data_word;
       first_edge <= edge_word;
-      if (!waiting[0])
-        data_out[31:0]  <= first_data;
-      if (!waiting[1])
-        data_out[63:32] <= data_word;
-      if (!waiting[2])
-        edge_out[31:0]  <= first_edge;
-      if (!waiting[3])
-        edge_out[63:32] <= edge_word;
+      for (int i = 0; i < 2; i++) begin
+        if (!waiting[i])
+          data_out[16 * i +: 16] <= first_data[16 * i +: 16];
+        if (!waiting[2 + i])
+          data_out[32 + 16 * i +: 16] <= data_word[16 * i +: 16];
+        if (!waiting[4 + i])
+          edge_out[16 * i +: 16] <= first_edge[16 * i +: 16];
+        if (!waiting[6 + i])
+          edge_out[32 + 16 * i +: 16] <= edge_word[16 * i +: 16];
+      end
     end
   end
 
