@@ -490,6 +490,7 @@ PREAMBLE_BITS = 512          # 1010 ahead of the PRBS7 payload of a burst
 LOCK_LIMIT_UI = 2000
 LOCK_HOLD_UI  = 1024         # judged after lock
 LOCK_RUN_UI   = 4096         # a start not locked by then has failed
+START_HOLD    = 2            # word clocks that burst_start is held high
 PHASE_LIMIT   = 0.15         # UI from eye centre
 
 
@@ -530,20 +531,32 @@ def settle_words(loop_class):
     return latency + PATH_WORDS + BANK_WORDS
 
 
+def start_words(loop_class):
+    """Word clocks from burst_start at the logic's pin to its sequencer."""
+    words = getattr(sys.modules[loop_class.__module__], "START_WORDS", None)
+    if not isinstance(words, int) or words < 0:
+        raise LinkError(f"{loop_class.__module__} gives no START_WORDS")
+    return words
+
+
 def run_burst(link, ctle_code, hold_ui=LOCK_HOLD_UI, run_ui=LOCK_RUN_UI, loop_class=None,
               registers=None, trace=False):
     """One burst through the loop until lock and hold_ui beyond it.
 
-    The burst-start input is asserted one word clock before the burst's
-    first bit reaches the samplers, so the channel's CTLE code is in force
-    for the whole burst. After lock every word's data phase and data errors
-    are judged. Returns a Burst.
+    burst_start crosses START_WORDS synchroniser edges, so it is asserted
+    for START_HOLD word clocks, START_WORDS + 1 word clocks before the
+    burst's first bit reaches the samplers, and the sequencer starts one
+    word clock ahead of it, with the channel's CTLE code in force for the
+    whole burst. After lock every word's data phase and data errors are
+    judged. Returns a Burst.
     """
     loop_class = loop_class or default_loop()
     fields = {"ctle_table": [ctle_code] * 16, "channel": 0}
     fields.update(registers or {})
     loop = loop_class(fields)
-    codes = loop.step(0, 0, 1)
+    lead = start_words(loop_class)
+    for index in range(lead + 1):
+        codes = loop.step(0, 0, int(index < START_HOLD))
 
     words = int(math.ceil(run_ui / WORD_BITS))
     hold = int(math.ceil(hold_ui / WORD_BITS))

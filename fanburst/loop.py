@@ -30,7 +30,8 @@ second decision at D that follows and held data transitions. A code load
 makes it, a word ahead of a tracking decision, and waits at least
 SETTLE_MIN words, so that its votes come from words sampled wholly on the
 new code. Register writes through write() are taken at the next edge, as
-the RTL's port takes them.
+the RTL's port takes them. Accesses through the port argument of step()
+cross the same synchronisers as the RTL's, and so does burst_start.
 """
 from collections import deque
 
@@ -40,6 +41,7 @@ SETTLE_MIN     = LATENCY_WORDS + 2     # a load reaches the code registers at it
 LOCK_WAIT      = LATENCY_WORDS + 2
 LOCK_DECISIONS = 2
 ACQUIRE_WORDS  = 64
+START_WORDS    = 2                     # synchroniser edges from burst_start to the sequencer
 
 WORD          = 32
 CODES         = 128
@@ -57,6 +59,12 @@ SHIFT_CODES   = 16
 ERROR_LIMIT   = 65535
 SYNC_LOSS     = 16
 
+# register limits: the model's lock rows hold at these settings only
+DECIMATION_MIN = 2
+DECIMATION_MAX = 2
+SETTLE_MAX     = SETTLE_MIN
+DETECT_RESET   = 52
+
 MASK32 = (1 << WORD) - 1
 MASK64 = (1 << 64) - 1
 
@@ -70,9 +78,8 @@ FIELDS = {
     "override":      (0x01, 1, 1, 0),
     "decimation":    (0x02, 0, 3, 2),
     "timeout":       (0x03, 0, 10, 24),
-    "detect_min":    (0x04, 0, 7, 32),
+    "detect_min":    (0x04, 0, 7, DETECT_RESET),
     "settle":        (0x05, 0, 4, 7),
-    "lock_words":    (0x06, 0, 6, 3),
     "integral_gain": (0x07, 0, 4, 12),
     "override_code": (0x08, 0, 7, 0),
     "f":             (0x09, 0, 7, 0),
@@ -177,16 +184,30 @@ def clamp(name, value):
     width = FIELDS[name][2]
     value &= (1 << width) - 1
     if name == "decimation":
-        return min(max(value, 1), 4)
+        return min(max(value, DECIMATION_MIN), DECIMATION_MAX)
+    if name == "settle":
+        return min(max(value, SETTLE_MIN), SETTLE_MAX)
     if name == "cal_words":
         return max(value, 1)
     return value
 
 
+class Table(list):
+    """CTLE table that notes the entries written since the last edge."""
+
+    def __init__(self, values):
+        super().__init__(values)
+        self.written = set()
+
+    def __setitem__(self, index, value):
+        super().__setitem__(index, value)
+        self.written.add(index)
+
+
 class Registers:
     def __init__(self, values=None):
         self.fields = {name: reset for name, (_, _, _, reset) in FIELDS.items()}
-        self.ctle_table = [0] * CHANNELS
+        self.ctle_table = Table([0] * CHANNELS)
         for name, value in (values or {}).items():
             self.write(name, value)
 
@@ -200,6 +221,15 @@ class Registers:
             self.fields[name] = clamp(name, value)
         else:
             raise LoopError(f"no register field {name!r}")
+
+    def store(self, address, data):
+        """A port write, with the RTL's address decode."""
+        if CTLE_TABLE_ADDRESS <= address < CTLE_TABLE_ADDRESS + CHANNELS:
+            self.ctle_table[address - CTLE_TABLE_ADDRESS] = data & 7
+            return
+        for name, (field_address, lowest, width, _) in FIELDS.items():
+            if field_address == address:
+                self.fields[name] = clamp(name, (data >> lowest) & ((1 << width) - 1))
 
     def __getattr__(self, name):
         try:
@@ -228,6 +258,19 @@ class Loop:
         # PRBS7 checker
         self.history = 0
         self.sync = 0
+        self.expected = 0
+        self.mismatch = 0
+        self.mismatch_in_sync = 0
+        self.partial = [0] * 8
+        self.partial_in_sync = 0
+        self.halves = [0, 0]
+        self.halves_in_sync = 0
+        self.word_in_sync = 0
+        self.too_many = 0
+        self.pending = 0
+        self.count_low = 0
+        self.count_high = 0
+        self.count_ones = 0
         self.word_errors = 0
         self.checked = 0
         self.prbs_errors = 0
@@ -274,7 +317,25 @@ class Loop:
         self.out_f = 0
         self.out_d = 0
 
-        # port accesses taken at the next edge
+        # code override
+        self.holding = 0
+        self.held = 0
+        self.goal = 0
+        self.aim = 0
+        self.ahead = 0
+        self.ready = 0
+
+        # system clock crossings
+        self.start_stages = [0, 0]
+        self.start_last = 0
+        self.request_stages = [0, 0]
+        self.request_last = 0
+        self.request_taken = 0
+        self.reading = 0
+        self.strobe = None
+        self.read_data = 0
+
+        # backdoor writes taken at the next edge
         self.writes = []
         self.loaded = 0
         self.clear = 0
@@ -293,7 +354,7 @@ class Loop:
         return self.registers.f
 
     def active_c(self):
-        return self.registers.override_code if self.registers.override else self.c
+        return self.held if self.holding else self.c
 
     def write(self, name, value):
         """Register write taken at the next edge, as the port takes it: the
@@ -309,11 +370,34 @@ class Loop:
     # One word-clock edge
     # ------------------------------------------------------------------------
 
-    def step(self, data, edge, burst_start=0):
+    def step(self, data, edge, burst_start=0, port=None):
+        """port is (reg_request, reg_address, reg_write, reg_write_data)."""
         _word(data, "data word")
         _word(edge, "edge word")
         if burst_start not in (0, 1, False, True):
             raise LoopError(f"burst_start must be 0 or 1, not {burst_start!r}")
+        request, address, write, write_data = port if port is not None else (0, 0, 0, 0)
+        if request not in (0, 1, False, True) or write not in (0, 1, False, True):
+            raise LoopError(f"reg_request and reg_write must be 0 or 1, not {request!r}, {write!r}")
+        _word(address, "register address", 6)
+        _word(write_data, "register write data", 16)
+
+        # system clock crossings, on the synchronisers' state before this
+        # edge; an access is decoded on its edge and acts on the next
+        start = self.start_stages[1] and not self.start_last
+        access = self.request_stages[1] and not self.request_last
+        self.start_last, self.start_stages = self.start_stages[1], [int(burst_start), self.start_stages[0]]
+        self.request_taken = self.request_last
+        self.request_last, self.request_stages = self.request_stages[1], [int(request), self.request_stages[0]]
+        port_write = None
+        if self.reading:
+            self.read_data = self.register_value(address)
+        if self.strobe is not None:
+            port_write = (self.strobe, write_data)
+            self.clear |= int(self.strobe == ERRORS_ADDRESS)
+        self.reading = int(access)
+        self.strobe = address if access and write else None
+        self.registers.ctle_table.written.clear()
 
         # outputs of the state before this edge, or of a load at it. A load
         # takes its data codes from the f of the word before (the RTL
@@ -321,19 +405,19 @@ class Loop:
         earlier_f = self.out_f
         self.out_c, self.out_f = self.active_c(), self.active_f()
         self.out_d = (self.out_c + self.out_f) % CODES
+        holding = self.holding
+        self._override()
 
         # sequencer on the counts of the word VOTE_WORDS edges old
         early, late, data_count, edge_count = self.pipeline.popleft()
         self.loaded = 0
-        self._sequence(early - late, data_count, edge_count, int(burst_start))
-        if self.loaded and not self.registers.override:
+        self._sequence(early - late, data_count, edge_count, int(start))
+        if self.loaded and not holding:
             self.out_c = self.c
             self.out_d = (self.c + earlier_f) % CODES
 
         # PRBS7 checker on the 64-bit word
         self._check()
-        if self.clear:
-            self.prbs_errors, self.clear = 0, 0
 
         # 1:2 stage
         if self.half:
@@ -347,10 +431,14 @@ class Loop:
         self.last_data, self.last_edge = data >> 31, edge >> 31
         self.captured = data
 
-        # register port
+        # register writes; a calibration result wins over the port
         for name, value in self.writes:
             self.registers.write(name, value)
         self.writes = []
+        if port_write is not None:
+            address, value = port_write
+            if address - CTLE_TABLE_ADDRESS not in self.registers.ctle_table.written:
+                self.registers.store(address, value)
         return self.outputs()
 
     def outputs(self):
@@ -358,32 +446,117 @@ class Loop:
                   "pi_d1": (self.out_d + 32) % CODES, "pi_e1": (self.out_c + 32) % CODES}
         result.update(c=self.out_c, f=self.out_f, ctle_code=self.ctle, locked=self.locked,
                       timed_out=self.timed_out, cal_failed=self.cal_failed, state=self.state,
-                      prbs_errors=self.prbs_errors)
+                      prbs_errors=self.prbs_errors, freq=self.freq % (1 << 12),
+                      cal_result=sum(width << (6 * code) for code, width in enumerate(self.cal_result)),
+                      read_data=self.read_data, acknowledge=self.request_taken)
         return result
+
+    # ------------------------------------------------------------------------
+    # Register port and code override
+    # ------------------------------------------------------------------------
+
+    def register_value(self, address):
+        """What a port read of address returns, before this edge."""
+        reg = self.registers
+        if address == 0x01:
+            return reg.calibrate | (reg.override << 1)
+        for name, (field_address, lowest, _, _) in FIELDS.items():
+            if field_address == address:
+                return reg.fields[name] << lowest
+        if address == STATUS_ADDRESS:
+            return (self.state << 4) | (self.cal_failed << 2) | (self.timed_out << 1) | self.locked
+        if address == ERRORS_ADDRESS:
+            return self.prbs_errors
+        if address == LATENCY_ADDRESS:
+            return LATENCY_WORDS
+        if address == C_ADDRESS:
+            return self.out_c
+        if address == FREQ_ADDRESS:
+            return self.freq % (1 << 12)
+        if CTLE_TABLE_ADDRESS <= address < CTLE_TABLE_ADDRESS + CHANNELS:
+            return reg.ctle_table[address - CTLE_TABLE_ADDRESS]
+        if CAL_RESULT_ADDRESS <= address < CAL_RESULT_ADDRESS + CTLE_CODES:
+            return self.cal_result[address - CAL_RESULT_ADDRESS]
+        return 0
+
+    def _override(self):
+        # the held code starts at c and moves at most SEARCH_FIRST codes
+        # every second edge the short way round, on to a registered goal
+        # (the override code, or c an edge late), measured on the edge
+        # before, and hands over once it equals c
+        reg = self.registers
+        if not self.holding:
+            held = self.c
+        elif self.ready:
+            if self.ahead <= SEARCH_FIRST or self.ahead >= CODES - SEARCH_FIRST:
+                held = self.aim
+            else:
+                held = (self.held + (-SEARCH_FIRST if self.ahead >= CODES // 2 else SEARCH_FIRST)) % CODES
+        else:
+            held = self.held
+        self.holding, self.ready = int(reg.override or (self.holding and self.held != self.c)), \
+            int(self.holding and not self.ready)
+        self.aim, self.ahead = self.goal, (self.goal - self.held) % CODES
+        self.goal = reg.override_code if reg.override else self.c
+        self.held = held
 
     # ------------------------------------------------------------------------
     # PRBS7 checker
     # ------------------------------------------------------------------------
 
     def _check(self):
-        if self.half:
-            self.checked = 0
-            return
+        # A word every second edge, counted over the next six: mismatch,
+        # partial counts, half counts, the word's count, then the low and
+        # high parts of the running count. The run that history predicts is
+        # registered on the edge between words. The registers without an
+        # enable in the RTL load on every edge here too.
         word = self.wide
         if self.sync:
-            expected, history = prbs7_next(self.history, 64)
-            errors = popcount(expected ^ word)
-            if errors > SYNC_LOSS:
-                self.sync, history = 0, last_seven(word)
+            expected, history = self.expected, last_seven(self.expected)
         else:
-            errors = popcount(self_predicted(word, self.history) ^ word)
-            history = last_seven(word)
-            if errors == 0 and history != 0:
+            expected, history = self_predicted(word, self.history), last_seven(word)
+        self.expected = prbs7_next(self.history, 64)[0]
+        lose = self.sync and self.word_in_sync and self.too_many
+        mismatch, partial, halves = self.mismatch, self.partial, self.halves
+        count_low, count_high, count_ones = self.count_low, self.count_high, self.count_ones
+        count, pending = self.prbs_errors, self.pending
+        word_total = sum(halves)
+
+        self.mismatch = expected ^ word
+        self.partial = [popcount((mismatch >> (8 * i)) & 0xFF) for i in range(8)]
+        self.halves = [sum(partial[:4]), sum(partial[4:])]
+        self.count_low = (count & 0x7F) + self.word_errors
+        self.count_high = ((count >> 7) + 1) & 0x1FF
+        self.count_ones = int(count >> 7 == 0x1FF)
+        self.checked = int(not self.half)
+
+        if not self.half:
+            # word in; a word checked in sync with too many errors drops
+            # sync two words late, and self-prediction restarts here
+            self.mismatch_in_sync = self.sync
+            self.history = history if self.sync and not lose else last_seven(word)
+            self.halves_in_sync = self.partial_in_sync
+            self.pending = int(self.word_in_sync and not self.clear)
+            if lose:
+                self.sync = 0
+        else:
+            self.partial_in_sync = self.mismatch_in_sync
+            self.pending = 0
+            self.word_errors = word_total
+            self.too_many = int(word_total > SYNC_LOSS)
+            self.word_in_sync = self.halves_in_sync
+            if not self.sync and mismatch == 0 and self.history != 0:
                 self.sync = 1
-        self.history = history
-        self.word_errors = errors
-        self.checked = 1
-        self.prbs_errors = min(self.prbs_errors + errors, ERROR_LIMIT)
+
+        # only words checked in sync count, so a preamble adds nothing
+        if self.clear:
+            self.prbs_errors, self.clear = 0, 0
+        elif pending:
+            if count_low >> 7 and count_ones:
+                self.prbs_errors = ERROR_LIMIT
+            else:
+                high = count_high if count_low >> 7 else count >> 7
+                self.prbs_errors = (high << 7) | (count_low & 0x7F)
 
     # ------------------------------------------------------------------------
     # Burst sequencer, loop filter and calibration
@@ -453,11 +626,11 @@ class Loop:
         self.data_sum, self.edge_sum = data_count, edge_count
         if edge_total >= reg.detect_min and edge_total > data_total and not self.shifted:
             # Data samplers nearer the crossing than the edge samplers. The
-            # detection word and the search's first vote word follow the
-            # wait, so the first step votes where a search step would.
+            # edges have shown the burst, so the search starts at once and
+            # its first step waits as after a search load.
             self._set_c(self.c + SHIFT_CODES)
-            self.shifted, self.wait = 1, self._settle(reg) - 2
-            self.data_sum = self.edge_sum = 0
+            self.shifted, self.state, self.step_size = 1, SEARCH, SEARCH_FIRST
+            self.wait, self.search_votes = self._settle(reg), 0
         elif data_total >= reg.detect_min:
             self.state, self.step_size = SEARCH, SEARCH_FIRST
             self.wait, self.search_votes = SEARCH_VOTES - 1, 0

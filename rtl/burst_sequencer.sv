@@ -217,17 +217,17 @@ module burst_sequencer
               if (7'(edge_sum) + 7'(edge_count) >= detect_min && !shifted &&
                   7'(edge_sum) + 7'(edge_count) > 7'(data_sum) + 7'(data_count)) begin
                 // Edges toggle more often than data: the data samplers sit
-                // nearer the crossing than the edge samplers, so move half a UI.
-                // The detection word and the search's first vote word
-                // follow the wait, so the first step votes where a search
-                // step would.
-                load         = 1'b1;
-                load_c       = c_shift;
-                load_cf      = c_shift_f;
-                n_shifted    = 1'b1;
-                n_wait_count = settle_wait - 4'd2;
-                n_data_sum   = '0;
-                n_edge_sum   = '0;
+                // nearer the crossing than the edge samplers, so move half a
+                // UI. The edges have shown the burst, so the search starts
+                // at once and its first step waits as after a search load.
+                load           = 1'b1;
+                load_c         = c_shift;
+                load_cf        = c_shift_f;
+                n_shifted      = 1'b1;
+                n_state        = SEARCH;
+                n_step_size    = 4'(SEARCH_FIRST);
+                n_wait_count   = settle_wait;
+                n_search_votes = '0;
               end else if (7'(data_sum) + 7'(data_count) >= detect_min) begin
                 n_state        = SEARCH;
                 n_step_size    = 4'(SEARCH_FIRST);

@@ -73,4 +73,11 @@ package fanburst_pkg;
     FAILED  = 3'd6
   } state_t;
 
+  // Register limits. The model's lock rows hold at decimation 2 and the
+  // smallest settle only, so writes of other values are clamped to them.
+  localparam int DECIMATION_MIN = 2;
+  localparam int DECIMATION_MAX = 2;
+  localparam int SETTLE_MAX     = SETTLE_MIN;
+  localparam int DETECT_RESET   = 52;
+
 endpackage

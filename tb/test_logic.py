@@ -18,6 +18,7 @@ PAYLOAD_BITS  = 4 * 127
 CODES_PER_UI  = loop.CODES // 4
 OFFSET_UI     = 0.3
 OFFSET_SETTLE = 8            # words from an f write to the checker
+START_HOLD    = link.START_HOLD
 OFFSET_RUN_UI = 1024
 MOVE_LIMIT    = 0.05         # UI between the data samplers' move and f
 
@@ -57,6 +58,12 @@ class Run:
         self.stale_votes = []
 
     async def words(self, count, burst_at=link.PATH_WORDS, stop=None):
+        # burst_start reaches the sequencer START_WORDS edges after the pin
+        # rises, so the pin may rise before the burst's first word
+        rise = burst_at - loop.START_WORDS
+        if self.index == 0:
+            for early in range(rise, 0):
+                self.outputs = await self.harness.cycle(0, 0, int(early < rise + START_HOLD))
         for _ in range(count):
             codes = codes_of(self.outputs)
             phase = self.link.data_phase(codes)
@@ -66,9 +73,10 @@ class Run:
                 self.worst = phase if abs(phase) > abs(self.worst) else self.worst
                 self.errors += self.link.last["errors"]
                 self.judged += link.WORD_BITS
+            start = int(rise <= self.index < rise + START_HOLD)
             before = self.sequencer()
-            self.outputs = await self.harness.cycle(data, edge, int(self.index == burst_at))
-            if self.index != burst_at:
+            self.outputs = await self.harness.cycle(data, edge, start)
+            if not start:
                 self.check_votes(before)
             self.index += 1
             if self.lock_ui is None and self.outputs["locked"]:
@@ -111,15 +119,11 @@ class Run:
                 self.stale_votes.append(f"search vote at cycle {cycle} on word {word}, which holds a code change")
 
     async def write(self, address, value):
-        """Register write held over the next two words of the burst."""
-        self.harness.port = (address, 1, value)
-        await self.words(2)
-        self.harness.port = (address, 0, 0)
+        """Register write through the port while the burst runs on."""
+        await self.harness.write(address, value, feed=lambda: self.words(1))
 
     async def read(self, address):
-        self.harness.port = (address, 0, 0)
-        await self.words(2)
-        return int(self.harness.dut.reg_read_data.value)
+        return await self.harness.read(address, feed=lambda: self.words(1))
 
 
 def judge_lock(run, limit_ui=UI_LIMIT_LOCK):
@@ -176,8 +180,7 @@ async def register_access(dut):
 
     # every field written and read back
     written = {"channel": 9, "decimation": 3, "timeout": 517, "detect_min": 45, "settle": 11,
-               "lock_words": 37, "integral_gain": 13, "override_code": 101, "f": 77,
-               "cal_width": 29, "cal_words": 6}
+               "integral_gain": 13, "override_code": 101, "f": 77, "cal_width": 29, "cal_words": 6}
     for name, value in written.items():
         address, lowest, _, _ = loop.FIELDS[name]
         await harness.write(address, value << lowest)
@@ -185,13 +188,14 @@ async def register_access(dut):
     for name, value in written.items():
         address, lowest, width, _ = loop.FIELDS[name]
         read = (await harness.read(address) >> lowest) & ((1 << width) - 1)
-        if read != value:
-            problems.append(f"{name} reads {read} after writing {value}")
+        if read != loop.clamp(name, value):
+            problems.append(f"{name} reads {read} after writing {value}, not {loop.clamp(name, value)}")
     if await harness.read(0x01) != 0b10:
         problems.append("control does not read back")
 
     # clamped fields
-    for address, value, stored in ((0x02, 0, 1), (0x02, 7, 4), (0x0B, 0, 1)):
+    for name, value in (("decimation", 0), ("decimation", 7), ("cal_words", 0), ("settle", 0), ("settle", 15)):
+        address, stored = loop.FIELDS[name][0], loop.clamp(name, value)
         await harness.write(address, value)
         read = await harness.read(address)
         if read != stored:
@@ -226,27 +230,33 @@ async def register_access(dut):
 async def prbs_checker_counts_planted_errors(dut):
     harness = Harness(dut)
     await harness.start()
-    words = 64
+    words = 80
     bits = prbs.prbs7(32 * words, seed=0x35).astype(int)
     stream = [sum(int(bit) << k for k, bit in enumerate(bits[32 * i:32 * i + 32])) for i in range(words)]
-    planted = {(20, 3), (22, 31), (23, 0), (27, 17), (31, 9), (35, 30), (40, 12), (41, 13)}
+    planted = {(30, 3), (32, 31), (33, 0), (37, 17), (41, 9), (45, 30), (50, 12), (51, 13)}
+    position = 0
+
+    async def feed():
+        nonlocal position
+        word = stream[position]
+        for where, bit in planted:
+            if where == position:
+                word ^= 1 << bit
+        position += 1
+        return await harness.cycle(word, 0)
 
     # synchronise, then clear the count of the first words
-    for index in range(12):
-        await harness.cycle(stream[index], 0)
-    await harness.write(loop.ERRORS_ADDRESS, 0, ((stream[12], 0), (stream[13], 0)))
-    clean = await harness.read(loop.ERRORS_ADDRESS, ((stream[14], 0), (stream[15], 0)))
-    for index in range(16, 18):
-        await harness.cycle(stream[index], 0)
+    for _ in range(12):
+        await feed()
+    await harness.write(loop.ERRORS_ADDRESS, 0, feed)
+    clean = await harness.read(loop.ERRORS_ADDRESS, feed)
+    if position > 30:
+        raise AssertionError(f"port accesses took the stream to word {position}, past the first planted error")
 
     # planted errors
-    for index in range(18, words - 2):
-        word = stream[index]
-        for where, bit in planted:
-            if where == index:
-                word ^= 1 << bit
-        await harness.cycle(word, 0)
-    counted = await harness.read(loop.ERRORS_ADDRESS, ((stream[-2], 0), (stream[-1], 0)))
+    while position < words - 2 * loop.LATENCY_WORDS - 10:
+        await feed()
+    counted = await harness.read(loop.ERRORS_ADDRESS, feed)
     dut._log.info("planted %d errors, counted %d, %d before them", len(planted), counted, clean)
     problems = []
     if clean:
@@ -261,16 +271,16 @@ async def prbs_checker_counts_planted_errors(dut):
 # ----------------------------------------------------------------------------
 
 @cocotb.test()
-async def twin_on_shared_vectors(dut):
+async def latency_of_a_word(dut):
+    # integral gain 0, so that c moves on votes alone
     harness = Harness(dut)
     await harness.start({"decimation": 1, "integral_gain": 0, "settle": 3})
-    generator = random.Random(11)
     problems = []
 
     # latency: single words of early votes once tracking holds still. A
     # half-code step moves c on every other decision only.
     for index in range(30):
-        outputs = await harness.cycle(PREAMBLE, PREAMBLE, int(index == 0))
+        outputs = await harness.cycle(PREAMBLE, PREAMBLE, int(index < START_HOLD))
         if outputs["state"] == loop.TRACK:
             break
     latency = None
@@ -288,6 +298,16 @@ async def twin_on_shared_vectors(dut):
     dut._log.info("latency %s word clocks", latency)
     if latency != loop.LATENCY_WORDS:
         problems.append(f"a word moves the codes after {latency} word clocks, not {loop.LATENCY_WORDS}")
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def twin_on_shared_vectors(dut):
+    # registers at reset, so the integral gain is at its default
+    harness = Harness(dut)
+    await harness.start()
+    generator = random.Random(11)
+    problems = []
 
     # random words, preambles, PRBS7 and burst starts
     payload = prbs.prbs7(127 * 32).astype(int)
@@ -312,8 +332,9 @@ async def twin_on_shared_vectors(dut):
                 edge = PREAMBLE if generator.random() < 0.5 else PREAMBLE ^ 0xFFFFFFFF
             else:
                 data, edge = 0, 0
-            start = int(index == 0 and generator.random() < 0.4)
-            await harness.cycle(data, edge, start)
+            if index == 0:
+                starting = generator.random() < 0.4
+            await harness.cycle(data, edge, int(starting and index < START_HOLD))
         if segment % 15 == 7:
             await harness.write(0x02, generator.randint(1, 4))
             await harness.write(0x09, generator.randrange(128))
@@ -340,7 +361,7 @@ async def lock_long_channel(dut):
 @cocotb.test()
 async def tracking_200_ppm(dut):
     harness, run = await lock_case(dut, "long", 5, ppm=200.0, start_phase_ui=1.58, seed=23, hold_ui=256)
-    await harness.write(loop.ERRORS_ADDRESS, 0, [run.link.word(codes_of(run.outputs)) for _ in range(2)])
+    await run.write(loop.ERRORS_ADDRESS, 0)
     await run.words(12_800 // link.WORD_BITS)
     counted = run.outputs["prbs_errors"]
     dut._log.info("tracked %d bits, worst phase %+.3f UI, checker %d errors", run.judged, run.worst, counted)
@@ -538,4 +559,90 @@ async def silence_after_preamble_times_out(dut):
     if run.index > link.PATH_WORDS + limit + 3:
         problems.append(f"time-out after {run.index} words, limit {limit}")
     problems.extend(run.stale_votes[:3])
+    finish(harness, problems)
+
+
+# ----------------------------------------------------------------------------
+# Synchronised inputs, register reads and code override
+# ----------------------------------------------------------------------------
+
+@cocotb.test()
+async def registers_read_after_lock(dut):
+    # every address read through the port on both while the burst runs on
+    harness, run = await lock_case(dut, "short", 1, ppm=100.0, start_phase_ui=1.21, seed=31, hold_ui=256)
+    reads = {}
+    for address in range(64):
+        reads[address] = await run.read(address)
+    problems = judge_lock(run)
+    if not reads[loop.STATUS_ADDRESS] & 1:
+        problems.append(f"status reads {reads[loop.STATUS_ADDRESS]:#x} after lock")
+    if reads[loop.FREQ_ADDRESS] == 0:
+        problems.append("freq reads 0 after lock at 100 ppm")
+    if reads[loop.LATENCY_ADDRESS] != loop.LATENCY_WORDS:
+        problems.append(f"latency reads {reads[loop.LATENCY_ADDRESS]}")
+    dut._log.info("status %#x, c %d, freq %d after lock", reads[loop.STATUS_ADDRESS], reads[loop.C_ADDRESS],
+                  reads[loop.FREQ_ADDRESS])
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def prbs_count_held_in_preamble(dut):
+    harness = Harness(dut)
+    await harness.start()
+    errors = 0
+    for _ in range(40):
+        await harness.cycle(PREAMBLE, 0)
+        errors = max(errors, int(dut.u_prbs7_checker.word_errors.value))
+    counted = await harness.read(loop.ERRORS_ADDRESS)
+    problems = []
+    if errors != 32:
+        problems.append(f"the checker saw at most {errors} errors a word in the preamble, not 32")
+    if counted:
+        problems.append(f"{counted} errors counted in the preamble")
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def burst_start_held_high_starts_once(dut):
+    harness = Harness(dut)
+    await harness.start({"settle": 3})
+    states = []
+    for index in range(60):
+        outputs = await harness.cycle(PREAMBLE, PREAMBLE, int(index < 40))
+        states.append(outputs["state"])
+    problems = []
+    if loop.SEARCH not in states or loop.TRACK not in states:
+        problems.append(f"states {sorted(set(states))} with burst_start held high")
+    if states.index(loop.DETECT) != loop.START_WORDS:
+        problems.append(f"detection began {states.index(loop.DETECT)} word clocks after burst_start")
+    finish(harness, problems)
+
+
+@cocotb.test()
+async def override_moves_in_search_steps(dut):
+    harness = Harness(dut)
+    await harness.start()
+    problems = []
+    codes = []
+
+    async def feed():
+        outputs = await harness.cycle()
+        codes.append(outputs["pi_e0"])
+        return outputs
+
+    for code in (70, 6, 5, 127):
+        await harness.write(loop.FIELDS["override_code"][0], code, feed)
+        await harness.write(0x01, 0b10, feed)
+        for _ in range(24):
+            await feed()
+        if codes[-1] != code:
+            problems.append(f"pi_e0 at {codes[-1]}, not the override code {code}")
+        await harness.write(0x01, 0, feed)
+        for _ in range(30):
+            await feed()
+    moves = [(after - before + 64) % 128 - 64 for before, after in zip(codes, codes[1:])]
+    if max(abs(move) for move in moves) > loop.SEARCH_FIRST:
+        problems.append(f"pi_e0 moved {max(moves, key=abs)} codes in one word clock")
+    if codes[-1] != 0:
+        problems.append(f"pi_e0 at {codes[-1]} after the override, not back at c")
     finish(harness, problems)

@@ -50,7 +50,8 @@ if cocotb is not None:
         for index in range(WORDS):
             codes = {key: outputs[key] for key in ("pi_d0", "pi_e0", "pi_d1", "pi_e1", "ctle_code")}
             data, edge = channel_link.word(codes)
-            outputs = await harness.cycle(data, edge, int(index == link.PATH_WORDS))
+            start = int(link.PATH_WORDS <= index < link.PATH_WORDS + link.START_HOLD)
+            outputs = await harness.cycle(data, edge, start)
             if outputs["locked"] or outputs["timed_out"] or outputs["cal_failed"]:
                 break
 

@@ -307,6 +307,7 @@ class StepLoop:
 
 
 LATENCY_WORDS = 1
+START_WORDS   = 0            # stand-in loops take burst_start at once
 
 
 def test_burst_locks_on_stand_in_loop():

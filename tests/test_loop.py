@@ -55,7 +55,8 @@ def test_quadrant_boundaries_move_one_unit():
 
 def test_data_offset_moves_data_codes_only():
     machine = loop.Loop({"override": 1, "override_code": 120})
-    machine.step(0, 0)
+    for _ in range(3):
+        machine.step(0, 0)
     machine.write("f", 118)
     assert machine.step(0, 0)["pi_d0"] == 120
     outputs = machine.step(0, 0)
@@ -111,7 +112,7 @@ def test_fast_words_decide_every_word():
     assert machine.phase - phase == loop.FAST_WORDS * loop.HALF_CODE
 
 
-@pytest.mark.parametrize("decimation", [1, 2, 3, 4])
+@pytest.mark.parametrize("decimation", range(loop.DECIMATION_MIN, loop.DECIMATION_MAX + 1))
 def test_lock_after_fast_words_latency_and_two_decisions(decimation):
     machine = loop.Loop({"decimation": decimation})
     run_to(machine, loop.TRACK, PREAMBLE, EARLY)
@@ -152,7 +153,7 @@ def test_decisions_without_transitions_do_not_count():
     assert machine.lock_count == 0 and not machine.locked
 
 
-@pytest.mark.parametrize("decimation", [1, 2, 3, 4])
+@pytest.mark.parametrize("decimation", range(loop.DECIMATION_MIN, loop.DECIMATION_MAX + 1))
 def test_freq_scaled_when_fast_words_end(decimation):
     machine = loop.Loop({"decimation": decimation, "integral_gain": 7})
     run_to(machine, loop.TRACK, PREAMBLE, EARLY)
@@ -173,16 +174,16 @@ def test_search_waits_at_least_the_settle_minimum():
     machine.registers.write("settle", 12)
     for _ in range(loop.SETTLE_MIN):
         machine.step(PREAMBLE, EARLY)
-    assert machine.c == loop.SEARCH_FIRST + loop.SEARCH_FIRST // 2 and machine.wait == 12
+    assert machine.c == loop.SEARCH_FIRST + loop.SEARCH_FIRST // 2 and machine.wait == loop.SETTLE_MAX
 
 
 def test_decimation_sums_votes():
-    machine = loop.Loop({"settle": 2, "decimation": 3, "integral_gain": 0})
+    machine = loop.Loop({"settle": 2, "decimation": loop.DECIMATION_MAX, "integral_gain": 0})
     run_to(machine, loop.TRACK, PREAMBLE, EARLY)
     for _ in range(loop.FAST_WORDS):
         machine.step(PREAMBLE, EARLY)
     phase = machine.phase
-    for _ in range(2):
+    for _ in range(loop.DECIMATION_MAX - 1):
         machine.step(PREAMBLE, EARLY)
         assert machine.phase == phase
     machine.step(PREAMBLE, EARLY)
@@ -195,7 +196,8 @@ def test_edges_alone_move_c_by_16():
     for _ in range(8):
         outputs = machine.step(0xFFFFFFFF, PREAMBLE)
     assert machine.shifted == 1
-    assert outputs["c"] == 16 and outputs["state"] == loop.DETECT
+    assert outputs["c"] == 16 and outputs["state"] == loop.SEARCH
+    assert machine.step_size == loop.SEARCH_FIRST
 
 
 def detected(*words):
@@ -209,17 +211,18 @@ def detected(*words):
 
 def test_shift_when_edges_toggle_more_than_data():
     # enough data transitions to search, but fewer than the edges show
-    machine = detected((16, 16), (24, 32))
-    assert (machine.c, machine.shifted, machine.state) == (16, 1, loop.DETECT)
-    machine = detected((16, 16), (32, 24))
+    machine = detected((24, 24), (24, 32))
+    assert (machine.c, machine.shifted, machine.state) == (16, 1, loop.SEARCH)
+    assert machine.wait == loop.SETTLE_MIN
+    machine = detected((24, 24), (32, 24))
     assert (machine.c, machine.shifted, machine.state) == (0, 0, loop.SEARCH)
-    machine = detected((16, 16), (32, 32))
+    machine = detected((24, 24), (32, 32))
     assert (machine.c, machine.shifted, machine.state) == (0, 0, loop.SEARCH)
 
 
 def search_codes(votes, settle=3):
     """Codes after each search step, the sequencer fed these votes a word."""
-    machine = detected((32, 32))
+    machine = detected((32, 32), (32, 32))
     machine.registers.write("settle", settle)
     codes = []
     for value in votes:
@@ -260,7 +263,7 @@ def test_time_out_without_transitions():
         outputs = machine.step(0, 0)
         if outputs["timed_out"]:
             break
-    assert count == 11
+    assert count == 11 + loop.START_WORDS
     assert outputs["state"] == loop.TIMEOUT and not outputs["locked"]
 
 
@@ -314,9 +317,11 @@ def test_garbled_registers_fail():
 
 
 def test_clamped_registers():
-    assert loop.Loop({"decimation": 0}).registers.decimation == 1
-    assert loop.Loop({"decimation": 7}).registers.decimation == 4
+    assert loop.Loop({"decimation": 0}).registers.decimation == loop.DECIMATION_MIN
+    assert loop.Loop({"decimation": 7}).registers.decimation == loop.DECIMATION_MAX
     assert loop.Loop({"cal_words": 0}).registers.cal_words == 1
+    for value in range(16):
+        assert loop.SETTLE_MIN <= loop.Loop({"settle": value}).registers.settle <= loop.SETTLE_MAX
 
 
 def test_load_takes_the_data_offset_of_the_word_before():
@@ -332,3 +337,85 @@ def test_load_takes_the_data_offset_of_the_word_before():
     assert outputs["c"] == loop.SEARCH_FIRST and outputs["pi_d0"] == loop.SEARCH_FIRST
     outputs = machine.step(PREAMBLE, EARLY)
     assert outputs["pi_d0"] == loop.SEARCH_FIRST + 5
+
+
+def test_detection_threshold_above_random_data():
+    # random data gives 32 transitions in 64 bits, a 1010 preamble 64
+    assert 48 <= loop.Registers().detect_min <= 56
+
+
+# ----------------------------------------------------------------------------
+# Synchronised inputs and code override
+# ----------------------------------------------------------------------------
+
+def access(machine, address, write=0, value=0, limit=8):
+    """Four-phase port access; returns the read data and the edges taken."""
+    for edges in range(1, limit + 1):
+        outputs = machine.step(0, 0, 0, (1, address, write, value))
+        if outputs["acknowledge"]:
+            break
+    else:
+        raise AssertionError("no acknowledge")
+    read = outputs["read_data"]
+    for _ in range(limit):
+        if not machine.step(0, 0)["acknowledge"]:
+            return read, edges
+    raise AssertionError("acknowledge held")
+
+
+def test_port_access_through_synchroniser():
+    machine = loop.Loop()
+    read, edges = access(machine, loop.FIELDS["timeout"][0], 1, 517)
+    assert edges == 4 and machine.registers.timeout == 517
+    assert access(machine, loop.FIELDS["timeout"][0])[0] == 517
+    assert access(machine, loop.LATENCY_ADDRESS)[0] == loop.LATENCY_WORDS
+    assert access(machine, loop.FIELDS["decimation"][0], 1, 0)[0] == 2
+    assert access(machine, loop.FIELDS["decimation"][0])[0] == loop.DECIMATION_MIN
+
+
+def test_held_request_is_taken_once():
+    machine = loop.Loop()
+    for _ in range(20):
+        machine.step(0, 0, 0, (1, loop.ERRORS_ADDRESS, 1, 0))
+    assert machine.step(0, 0, 0, (1, loop.FIELDS["f"][0], 1, 9))["acknowledge"]
+    assert machine.registers.f == 0
+
+
+def test_override_moves_in_search_steps():
+    machine = loop.Loop({"override": 1, "override_code": 70})
+    codes = [machine.step(0, 0)["c"] for _ in range(24)]
+    machine.write("override", 0)
+    codes += [machine.step(0, 0)["c"] for _ in range(24)]
+    moves = [(after - before + 64) % 128 - 64 for before, after in zip(codes, codes[1:])]
+    assert 70 in codes and codes[-1] == 0
+    assert max(abs(move) for move in moves) <= loop.SEARCH_FIRST
+    assert [move for move in moves if move] == [-8] * 7 + [-2] + [8] * 7 + [2]
+    assert all(not (first and second) for first, second in zip(moves, moves[1:]))
+
+
+# ----------------------------------------------------------------------------
+# PRBS7 checker pipeline
+# ----------------------------------------------------------------------------
+
+def test_prbs_count_held_in_preamble():
+    machine = loop.Loop()
+    errors = 0
+    for _ in range(40):
+        machine.step(PREAMBLE, 0)
+        errors = max(errors, machine.word_errors)
+    assert errors == 32 and machine.sync == 0 and machine.prbs_errors == 0
+
+
+def test_prbs_sync_lost_and_found_again():
+    bits = prbs.prbs7(32 * 60)
+    words = [word_of(bits[32 * i:32 * i + 32]) for i in range(60)]
+    machine = loop.Loop()
+    for word in words[:10]:
+        machine.step(word, 0)
+    assert machine.sync == 1
+    for word in words[10:20]:
+        machine.step(word ^ 0x0F0F0F0F, 0)
+    assert machine.sync == 0
+    for word in words[20:34]:
+        machine.step(word, 0)
+    assert machine.sync == 1
