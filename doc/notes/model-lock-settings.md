@@ -28,3 +28,17 @@ The logic part of the architecture (section 5) declares lock in words and lets t
 ## 4. Runs
 
 The figures come from `signoff sim signoff/fanburst.toml model --samples 0 -j 1` at tt and ff on commit a3ad38a and at ss on commit 16db559 (2026-12-21). The two commits differ only in how the bench reports the retiming bank's CPU time. The lock runs of all 64 settings took 237, 270 and 243 CPU seconds at tt, ss and ff, and the whole bench 510, 642 and 556.
+
+## 5. Settings the registers keep
+
+With the link model applying each code at the bit where the bank's output lands, and the logic's lock window, synchronisers and search start after the half-UI move in place, the twin was run again on the characterisations of the CI run of commit 2146cca with the code delays above, 200 starts a channel at each corner (2026-12-22). The registers were opened to every setting for this run only.
+
+| Setting | Worst lock (tt, ss, ff) | Worst phase after lock (tt, ss, ff) | Failed starts (tt, ss, ff) |
+|---|---|---|---|
+| decimation 1, settle 7 | 1,856 UI at each | 0.200, 0.183, 0.209 UI | 104, 87, 125 of 400 |
+| decimation 2, settle 7 | 1,920 UI at each | 0.133, 0.121, 0.136 UI (300 starts a channel) | 0, 0, 0 |
+| decimation 3, settle 7 | 1,984 UI at each | 0.133, 0.176, 0.130 UI | 0, 1, 0 of 400 |
+| decimation 4, settle 7 | 2,048 UI at each | 0.154, 0.236, 0.136 UI | 2, 3, 0 of 400 |
+| decimation 2, settle 8 | 2,048 UI at each | 0.128, 0.127, 0.131 UI | 0, 0, 0 of 400 |
+
+The register block therefore stores decimation 2 and settle 7 whatever is written, and the model bench's lock rows run on that one setting with 1,000 starts a channel.
