@@ -510,33 +510,44 @@ stands in the pending list.
        retiming bank delivers it two thirds of the way in.
      - serious
      - The model applies each change at its bit, per corner.
-     - open: model rows lock_failures and track_phase on the bank's delay
+     - model rows lock_failures and track_phase at tt, ss and ff with the
+       bank's delay measured at the corner (code delay 2.05, 2.22 and
+       1.93 ns; 0 failed starts; tracking 0.129, 0.124 and 0.129 UI; model
+       bench runs of 2026-12-22); unit tests of the period at which a change
+       lands
    * - D8
      - Lock was counted in decisions, so the lock rows held at the default
        decimation only.
      - serious
      - Lock declared after the latency and two decisions at the set
        decimation; the lock rows at every allowed setting.
-     - open
+     - model rows lock_short and lock_long at the one setting the registers
+       keep, 1,920 UI at tt, ss and ff (model bench runs of 2026-12-22);
+       the other settings on the loop's twin (doc/notes/model-lock-settings.md,
+       doc/registers.md)
    * - D9
      - The frequency term learnt in the fast words was applied once a
        decision after them, halving its rate at decimation 2.
      - serious
      - Rescale the frequency term when the fast words end.
-     - open: lock_failures at three corners
+     - lock_failures at tt, ss and ff, 0 of 2,000 starts (model bench runs
+       of 2026-12-22); unit test of the rescale at the allowed decimation
    * - D10
      - A preamble followed by silence locked and never timed out.
      - serious
      - Lock decisions count only with transitions, the time-out runs until
        lock, and the detection threshold rises to 48 to 56.
-     - open: logic bench case, preamble then silence
+     - logic bench case silence_after_preamble_times_out (timed out after
+       92 words, no lock); detection threshold reset value 52
    * - D11
      - The reset test sampled the outputs once and missed internal flops
        without reset.
      - serious
      - Unknowns counted on every edge for 64 cycles after reset, with a
        register walk.
-     - open: planted missing reset on logic_reset_unknowns
+     - fault logic_missing_reset (the reset of the checker's error count
+       removed) read 576 unknown outputs on the merged logic, where the
+       single-sample test read 0
    * - D12
      - On the kit's slow library the logic misses its 3.2 ns cycle by 7.9 ns.
      - serious
@@ -598,7 +609,12 @@ stands in the pending list.
      - minor
      - Synchronisers, a held error count, a stepped override and a fuller
        twin comparison.
-     - open: logic bench cases
+     - logic bench cases registers_read_after_lock,
+       prbs_count_held_in_preamble, burst_start_held_high_starts_once and
+       override_moves_in_search_steps, and the twin compared on freq, the
+       calibration result, the error count, read data and acknowledge at the
+       default integral gain (17 of 17 cases passed, logic bench run of
+       2026-12-22)
    * - D21
      - A frozen state taken with the inputs at a full level gives a pair's on
        device twice its mean rise, a built-in offset of tens of mV.
@@ -621,13 +637,16 @@ stands in the pending list.
      - serious
      - Search steps and the lock window wait for the first word sampled
        wholly on the new code.
-     - open: logic bench assertion on vote words
+     - the logic bench's lock cases fail on any search vote or counted lock
+       decision taken on a word that holds a code change; none in the run of
+       2026-12-22
    * - D24
      - A fixed lock window would reach about 1,920 UI at every decimation.
      - minor
      - Two decisions at the set decimation, and a register that refuses a
        decimation the model does not fit.
-     - open: lock rows at every allowed decimation
+     - the register block keeps decimation 2 and settle 7 only, where the
+       model's lock rows hold (doc/registers.md)
    * - D25
      - laff_offset_3sigma bounded only the positive side.
      - minor
