@@ -6,7 +6,7 @@ CONFIG  := signoff/fanburst.toml
 CORNER  ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup build layout layout-plot test channels plots eye trace lane lane-behav bench logic train crossed thermal-check signoff check pending clean
+.PHONY: setup build layout layout-plot test channels plots eye trace lane lane-behav bench logic flow train crossed thermal-check signoff check pending clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -64,6 +64,12 @@ bench:
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# The logic through the stock OpenROAD flow, from synthesis to the final
+# report, in build/flow
+FLOW_WORK ?= $(CURDIR)/build/flow
+flow:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) finish
 
 # CTLE and interpolator codes that the RTL finds on the model, from a
 # characterisation file (CHAR) written by the lane or model bench

@@ -66,7 +66,7 @@ Rows that are not met, and parts of the specification not built yet, are listed 
 
 ## 2. Tools
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13, Python 3.10 or newer with cocotb, GNU make, and the sign-off command `signoff`. `signoff` judges the benches against the specification's limits at the typical, slow and fast corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13, Python 3.10 or newer with cocotb, GNU make, the OpenROAD flow scripts under `FLOW_HOME` with Yosys and OpenROAD, and the sign-off command `signoff`. `signoff` judges the benches against the specification's limits at the typical, slow and fast corners. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 ## 3. Commands
 
@@ -84,6 +84,7 @@ Two commands do all the set-up on a fresh machine (the Python packages, cocotb a
 | `make bench BENCH=pi CORNER=ff` | one block bench at one corner (`BENCH=pi_skew` for the retimed carry and boundary transient) |
 | `make thermal-check` | the CTLE and LA at ff on the frozen thermal state against full self-heating, outside CI |
 | `make logic` | the logic bench: the cocotb cases around the link model and the Icarus reset test |
+| `make flow` | the logic through the stock OpenROAD flow on ihp-sg13g2, from synthesis to the routed and filled design, in build/flow (the flow bench runs it afresh and times the result) |
 | `make train CHAR=... CHANNEL=long` | one burst of the RTL on the model from a characterisation file, writing the codes it ends with |
 | `make crossed` | each block's shortest bench at the four crossed corners, outside CI, writing doc/crossed_corners.md |
 | `make eye`, `make trace` | the CTLE output eye of the last lane run, and the training trace of the last model bench run |
@@ -99,6 +100,7 @@ Two commands do all the set-up on a fresh machine (the Python packages, cocotb a
 | `benches/` | block benches, the stress bench, the lane, model and logic benches, and the crossed-corner configuration; `benches/behav/` holds behavioural stand-ins used only by the behavioural lane |
 | `layout/` | the interpolator's KLayout script, the reduction of its extracted netlist and the layout plot |
 | `rtl/` | the logic, one SystemVerilog module a file |
+| `flow/` | the logic's set-up for the stock OpenROAD flow: its configuration, timing constraints and routing tracks |
 | `tb/` | the logic's cocotb bench, its reset test and the training entry that the lane uses |
 | `channels/` | generated channel subcircuits (short 3 dB, long 16 dB, 20 dB) |
 | `fanburst/` | Python package: channels, link model, the loop's twin, characterisation and measurements |
