@@ -5,23 +5,27 @@
 # ----------------------------------------------------------------------------
 # Budgets
 # ----------------------------------------------------------------------------
-# Deser outputs after the word clock rises at the logic's clock root
+# Deser outputs after the word clock rises at the logic's clock root (deser
+# bench at tt, ss and ff, both temperature ends)
 set deser_delay_min     1.497
 set deser_delay_max     1.544
 
-# Retiming bank input flop (pi_ret), worst of ss and ff
-set bank_setup          0.30
-set bank_hold           0.30
+# Retiming bank input flop (pi_ret), worst of ss and ff at -5 and 105 C in
+# both data directions, rounded up to 5 ps (scratch bisection runs of the
+# bank, 2026-12-21: setup 11.3 ps and hold 43.7 ps, both at ss)
+set bank_setup          0.015
+set bank_hold           0.045
 
-# Retiming bank and CTLE code pins
-set bank_load_s0        0.020
-set bank_load_s1        0.120
-set bank_load_w0        0.020
-set bank_load_w1        0.030
-set bank_load_w2        0.030
-set bank_load_w3        0.050
-set bank_load_w4        0.090
-set ctle_load           0.010
+# Code pin charge up to vdd in pF, worst of the same runs (bank pins at ss,
+# CTLE switch gates behind their 8 kohm filters at ff, run at -5 C only)
+set bank_load_s0        0.017
+set bank_load_s1        0.138
+set bank_load_w0        0.017
+set bank_load_w1        0.032
+set bank_load_w2        0.032
+set bank_load_w3        0.063
+set bank_load_w4        0.124
+set ctle_load           0.256
 
 # Line card capture of the output words against word_clock_out
 set word_setup          1.0
