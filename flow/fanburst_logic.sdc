@@ -27,7 +27,8 @@ set bank_load_w3        0.063
 set bank_load_w4        0.124
 set ctle_load           0.256
 
-# Line card capture of the output words against word_clock_out
+# Setup and hold left to the line card's capture registers at the pins,
+# against the rise of word_clock_out (a budget set here, not a measurement)
 set word_setup          1.0
 set word_hold           1.0
 set word_load           0.010
@@ -101,7 +102,7 @@ set_output_delay -clock $word_reference -max $word_setup          $word_ports
 set_output_delay -clock $word_reference -min [expr {-$word_hold}] $word_ports
 
 # The words change only as word_clock_out falls, never on its rise, so the
-# hold check moves one word clock later.
+# hold check takes the launch one word clock later.
 set_multicycle_path -hold -start 1 -to $word_ports
 
 # ----------------------------------------------------------------------------
