@@ -97,6 +97,10 @@ if {[info exists ::env(FANBURST_FORWARDED_CLOCK)] && $::env(FANBURST_FORWARDED_C
   set word_reference word_clock_out
 } else {
   set word_reference clock
+
+  # The forwarded clock is data to the resizer here, and a bound as long as
+  # the words' keeps its buffer chain from drifting a word away from them
+  set_output_delay -clock clock -max $word_setup [get_ports word_clock_out]
 }
 set_output_delay -clock $word_reference -max $word_setup          $word_ports
 set_output_delay -clock $word_reference -min [expr {-$word_hold}] $word_ports
