@@ -11,3 +11,5 @@ The flow times the words against the word clock itself, because a generated cloc
 ## 3. Fix
 
 In the flow the port word_clock_out gets the same maximum output delay as the words, so the resizer keeps it within 2.2 ns of the word clock's root edge like them.
+
+In the third run of the flow bench (2026-12-22) word_clock_out reached its pin 2.2 ns after the root edge at the slow library, behind two repeaters, and the words kept 1.165 ns of hold against it. The forwarded clock still trails its words by about 1 ns, because the bound does not tie the two together.
