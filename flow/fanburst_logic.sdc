@@ -6,9 +6,10 @@
 # Budgets
 # ----------------------------------------------------------------------------
 # Deser outputs after the word clock rises at the logic's clock root (deser
-# bench at tt, ss and ff, both temperature ends)
-set deser_delay_min     1.497
-set deser_delay_max     1.544
+# bench with the four retiming banks on the word clock, tt, ss and ff, both
+# temperature ends)
+set deser_delay_min     1.472
+set deser_delay_max     1.531
 
 # Retiming bank input flop (pi_ret), worst of ss and ff at -5 and 105 C in
 # both data directions, rounded up to 5 ps (scratch bisection runs of the
@@ -33,8 +34,11 @@ set word_setup          1.0
 set word_hold           1.0
 set word_load           0.010
 
-# System-side ports, one word of skew
+# System-side ports, one word of skew. The register port's address and data
+# are held from reg_request until reg_acknowledge, and the access that takes
+# them comes at least two word clocks after reg_request rises.
 set system_delay        3.2
+set port_delay          6.4
 set system_load         0.010
 
 # ----------------------------------------------------------------------------
@@ -61,7 +65,7 @@ set_load $bank_load_w3 [get_ports {pi_d0_w[3] pi_e0_w[3] pi_d1_w[3] pi_e1_w[3]}]
 set_load $bank_load_w4 [get_ports {pi_d0_w[4] pi_e0_w[4] pi_d1_w[4] pi_e1_w[4]}]
 set_load $ctle_load   [get_ports {ctle_code[*]}]
 set_load $word_load   [get_ports {data_out[*] edge_out[*] word_clock_out}]
-set_load $system_load [get_ports {reg_read_data[*] locked timed_out cal_failed loop_latency[*]}]
+set_load $system_load [get_ports {reg_read_data[*] reg_acknowledge locked timed_out cal_failed loop_latency[*]}]
 
 # ----------------------------------------------------------------------------
 # Deser words
@@ -114,12 +118,17 @@ set_multicycle_path -hold -start 1 -to $word_ports
 # ----------------------------------------------------------------------------
 # burst_start, reset and the register port cross through synchronisers into
 # the word clock, so they keep a bound of one word and no hold check.
-set system_inputs [get_ports {burst_start reset reg_address[*] reg_write reg_write_data[*]}]
+set system_inputs [get_ports {burst_start reset reg_request}]
 set_max_delay $system_delay -ignore_clock_latency -from $system_inputs
 set_false_path -hold -from $system_inputs
 
+# The port's address and data are held stable around the access
+set port_inputs [get_ports {reg_address[*] reg_write reg_write_data[*]}]
+set_max_delay $port_delay -ignore_clock_latency -from $port_inputs
+set_false_path -hold -from $port_inputs
+
 # The register read data and status bits are read through the system side's
 # own synchronisers.
-set system_outputs [get_ports {reg_read_data[*] locked timed_out cal_failed loop_latency[*]}]
+set system_outputs [get_ports {reg_read_data[*] reg_acknowledge locked timed_out cal_failed loop_latency[*]}]
 set_max_delay $system_delay -to $system_outputs
 set_false_path -hold -to $system_outputs
