@@ -223,7 +223,7 @@ def final_figures(results, logs, reports, folder):
         if not timed.is_file():
             raise FlowError(f"the timer wrote no constraints at {corner}")
         derates.append(derate_percent(timed.read_text()))
-    figures["derate_pct"] = min(derates)
+    figures["derate_pct"] = round(min(derates), 3)
     figures["cells"] = cells
     figures["area_um2"] = area
     return figures
