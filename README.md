@@ -48,7 +48,7 @@ The figures below come from two runs of `.ci/run` on a clean clone with nothing 
 
 A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. The CI run of commit b593257 exited 2 after 216.6 CPU minutes and 60 wall minutes: signoff/pi.toml gave SIGNOFF PASS, and signoff/fanburst.toml SIGNOFF FAIL, because with mismatch samples the thermal state's balanced fixture left a sampler's latch off its balanced point (10.6 to 11.3 K within a pair), so every laff run and the interpolator's mismatch samples stopped with no figure, and because stress_lv at ff was not yet listed as unmet when the run started. The fixture now runs on the nominal libraries, and the laff bench at tt, ss and ff with 10 samples each and the pi bench at tt with 5 samples were run again by `signoff sim` on that change (2026-12-21); their figures stand in the table, with every sample's pair difference under 0.06 K. stress_lv stands in signoff/pending. The faults phase caught all three planted faults of signoff/fanburst.toml (logic_reflected_weight on logic_failures, pi_msb_weight on track_phase, 0.171 UI at tt in a run before CI, and pi_retime_slip on pi_skew_codes) and the layout fault of signoff/pi.toml. The run of commit 2146cca, on the repaired fixture, exited 0 after 257.6 CPU minutes and 47 wall minutes: signoff/fanburst.toml gave SIGNOFF OPEN (51 of 58 spec items met, the seven others stress_lv and the six flow rows, all in signoff/pending, and all three faults caught) and signoff/pi.toml SIGNOFF PASS. The lane ran in one attempt at each corner and took 945, 936 and 1487 CPU seconds at tt, ss and ff, against 1335, 2124 and 2423 in the CI run of commit b87c046 (doc/notes/ci-cpu.md).
 
-The stretch rows of lock within 1,000 UI are not met. At the reset setting a start that takes the 16-code move locks in 58 words: 14 of burst detection and the move, 27 of binary search, the 10 fast tracking words and a lock window of 7. Section 8 of the architecture (Timing budgets) names what shortens it: one vote word a search step with a shorter settle, and the code register loaded from its next value, which takes a word off the loop latency. With all three on the loop's twin (one vote word, four words of latency and a settle of 5, the smallest with no failed start), the worst of 100 starts a channel locked in 1,568 UI on both channels (49 words), so 1,000 UI would also need fewer fast words and less time for detection and the 16-code move. That figure comes from a run of the twin outside the bench, on the characterisation that the model bench wrote at tt on commit a3ad38a (`signoff sim`, 2026-12-21), with each code applied to the whole next word.
+The stretch rows of lock within 1,000 UI are not met. At the one setting the registers keep (decimation 2, settle 7, doc/registers.md), a start that takes the 16-code move locks in 60 words (1,920 UI): 7 until the burst is seen and the move is made, 32 of binary search (four steps of eight words, each waiting for the first word sampled wholly on its new code), the 10 fast tracking words, and a lock window of 11 (the loop latency with the bank's word, then two decisions of two words). Section 8 of the architecture (Timing budgets) names what shortens it: one vote word a search step with a shorter settle, and the code register loaded from its next value in tracking too, which takes a word off the loop latency. On an earlier state of the logic, with each code applied to the whole next word, all three on the loop's twin (one vote word, four words of latency and a settle of 5) gave 1,568 UI for the worst of 100 starts a channel, in a run of the twin outside the bench on the characterisation that the model bench wrote at tt on commit a3ad38a (2026-12-21). So 1,000 UI (31 words) would also need fewer fast words, a shorter lock window and a quicker detection, and each search step costs the loop latency, so a shorter latency is the largest lever.
 
 Every transient, the characterisation that feeds the model and every block bench run on a frozen thermal state (fanburst/thermal.py, doc/notes/thermal-frozen.md). An operating point with self-heating, at the corner's full supplies with every differential input and clock balanced, gives each npn13G2 its temperature rise, and the runs then carry that rise as the device's dtemp with self-heating off, so the model and the lane share one thermal state and the lane runs in one attempt. Every bench prints the largest rise difference within a pair, which stayed under 0.06 K. What the frozen state leaves out is the cooling of a fully switching pair against a balanced one (0.7 to 1.6 K under data) and the thermal tail of the pattern (up to 0.5 K between the two devices of a pair); on a CTLE and LA deck at ff these moved crossings by at most 0.13 ps and gain by at most 0.08 % against full self-heating (`make thermal-check`, 2026-12-21). In the lane the samplers whose outputs carry no stream end in demux input stages, with demux clock input stages on the divider so that it keeps its load, and the lane prints the smallest sampler output swing at the instant each decision is read (1.01, 1.05 and 0.94 of the nominal swing at tt, ss and ff in this run), and each interpolator's output duty error (at most 0.21 ps).
 
