@@ -71,7 +71,7 @@ def test_lock_rows_count_every_start(synthetic, load_bench):
     bench = load_bench("model")
     chars, codes = synthetic
     figures = {}
-    table = bench.settings()[:3]
+    table = [{"decimation": 2, "settle": 7}, {"decimation": 3, "settle": 7}, {"decimation": 2, "settle": 8}]
     bench.lock_rows(chars, codes, figures, starts=6, table=table)
     assert figures["lock_starts_short"] == figures["lock_starts_long"] == 6
     assert figures["lock_settings"] == 3 and figures["lock_starts_setting"] == 6
@@ -104,7 +104,8 @@ def test_lock_failure_counts_against_the_row(synthetic, monkeypatch, load_bench)
     monkeypatch.setattr(bench.link, "lock_starts", lambda *args, **kwargs: [missed] * 3)
     monkeypatch.setattr(bench, "start_bursts", lambda *args: [missed] * len(args[4]))
     figures = {}
-    bench.lock_rows(chars, codes, figures, starts=3, table=bench.settings()[:2])
+    table = [{"decimation": 2, "settle": 7}, {"decimation": 3, "settle": 7}]
+    bench.lock_rows(chars, codes, figures, starts=3, table=table)
     assert figures["lock_failures"] == 6
     assert figures["lock_failures_total"] == 12
     assert figures["lock_ui_long"] == link.LOCK_RUN_UI
@@ -157,15 +158,13 @@ def test_settings_cover_every_stored_pair_reset_first(load_bench):
 
 
 def test_settings_follow_the_register_clamp(monkeypatch, load_bench):
-    # A register that refuses a settle below 5 and stores decimation 4 as 3
+    # A register that refuses a settle below 5 and stores decimations 1 to 3
     bench = load_bench("model")
-    clamp = loop.clamp
 
     def refusing(name, value):
-        stored = clamp(name, value)
-        if name == "settle" and stored < 5:
+        if name == "settle" and value < 5:
             raise loop.LoopError("refused")
-        return min(stored, 3) if name == "decimation" else stored
+        return min(max(value, 1), 3) if name == "decimation" else value
 
     monkeypatch.setattr(bench.loop, "clamp", refusing)
     table = bench.settings()
