@@ -18,8 +18,7 @@ module burst_sequencer
   input  logic [2:0]        channel_ctle,
 
   // Counts of the word four edges old, and the PRBS7 checker
-  input  logic [5:0]        early_count,
-  input  logic [5:0]        late_count,
+  input  logic signed [6:0] net_votes,
   input  logic [5:0]        data_count,
   input  logic [5:0]        edge_count,
   input  logic [6:0]        word_errors,
@@ -36,6 +35,12 @@ module burst_sequencer
   output logic              load,
   output logic [6:0]        load_c,
   output logic [6:0]        load_cf,
+  output logic              step_up,
+  output logic              step_down,
+  output logic [6:0]        c_up,
+  output logic [6:0]        c_down,
+  output logic [6:0]        c_up_f,
+  output logic [6:0]        c_down_f,
   output logic              clear,
 
   // Results
@@ -109,18 +114,30 @@ module burst_sequencer
   logic [5:0] longer;
   logic [5:0] widest;
   logic signed [7:0] search_total;
+  logic [11:0] search_zero;
+  logic       search_step;
   logic [3:0] settle_wait;
   logic       acquiring;
   logic       edges_now;
 
   // Codes a load can take, registered a word ahead
-  logic [6:0] c_up;
-  logic [6:0] c_down;
   logic [6:0] c_shift;
   logic [6:0] c_f;
-  logic [6:0] c_up_f;
-  logic [6:0] c_down_f;
   logic [6:0] c_shift_f;
+
+  // ------------------------------------------------------------------------
+  // Search step
+  // ------------------------------------------------------------------------
+  // The vote sign comes last in the cycle, so a search step leaves load_c
+  // and load_cf at c and c_f, and the sign picks the step's codes at the
+  // code registers through step_up and step_down.
+  assign search_total = 8'(prefix_sum(12'(search_votes), 12'(net_votes)));
+  assign search_zero  = zero_sum(12'(search_votes), 12'(net_votes));
+  assign acquiring    = !locked && !cal_active && (state == SEARCH || state == TRACK);
+  assign search_step  = !burst_start && !(acquiring && expired) && state == SEARCH &&
+                        wait_count == '0;
+  assign step_up      = search_step && !search_total[7] && !(&search_zero[7:0]);
+  assign step_down    = search_step && search_total[7];
 
   // ------------------------------------------------------------------------
   // Next state
@@ -166,11 +183,9 @@ module burst_sequencer
     table_code     = best_code;
     error          = 1'b0;
     edges_now      = edges || data_count != '0;
-    search_total   = 8'(vote_total(12'(search_votes), early_count, late_count));
     settle_wait    = (settle < 4'(SETTLE_MIN)) ? 4'(SETTLE_MIN) : settle;
     longer         = (best_run > run + 6'd1) ? best_run : run + 6'd1;
     widest         = (best_run > best_width) ? best_run : best_width;
-    acquiring      = !locked && !cal_active && (state == SEARCH || state == TRACK);
 
     if (burst_start) begin
       // Burst start
@@ -246,14 +261,7 @@ module burst_sequencer
           if (wait_count != '0) begin
             n_wait_count = wait_count - 4'd1;
           end else begin
-            load = 1'b1;
-            if (search_total > 0) begin
-              load_c  = c_up;
-              load_cf = c_up_f;
-            end else if (search_total < 0) begin
-              load_c  = c_down;
-              load_cf = c_down_f;
-            end
+            load           = 1'b1;
             n_search_votes = '0;
             n_wait_count   = settle_wait;
             if (step_size == 4'd1) begin

@@ -50,8 +50,7 @@ module fanburst_logic
   logic [31:0]        data_word;
   logic [31:0]        edge_word;
   logic               half;
-  logic [5:0]         early_count;
-  logic [5:0]         late_count;
+  logic signed [6:0]  net_votes;
   logic [5:0]         data_count;
   logic [5:0]         edge_count;
 
@@ -81,6 +80,12 @@ module fanburst_logic
   logic               load;
   logic [6:0]         load_c;
   logic [6:0]         load_cf;
+  logic               step_up;
+  logic               step_down;
+  logic [6:0]         c_up;
+  logic [6:0]         c_down;
+  logic [6:0]         c_up_f;
+  logic [6:0]         c_down_f;
   logic               clear;
   logic [6:0]         c;
   logic signed [11:0] freq;
@@ -97,6 +102,8 @@ module fanburst_logic
   logic [6:0]         active_c;
   logic [6:0]         active_d;
   logic [6:0]         active_f;
+  logic               move_up;
+  logic               move_down;
   logic [6:0]         out_c;
   logic [6:0]         out_f;
 
@@ -105,6 +112,11 @@ module fanburst_logic
   assign active_c       = holding ? held : load ? load_c : c;
   assign active_d       = holding ? held + active_f : load ? load_cf : c + active_f;
   assign active_f       = cal_active ? 7'(cal_point) - 7'd16 : f;
+
+  // A search step's sign arrives late, so active_c and active_d take level
+  // votes and the interpolator registers pick the step's codes themselves.
+  assign move_up        = !holding && step_up;
+  assign move_down      = !holding && step_down;
 
   // System clock crossings
   system_inputs u_system_inputs (
@@ -122,7 +134,7 @@ module fanburst_logic
 
   vote_counter u_vote_counter (
     .clock, .reset(word_reset), .data_word, .edge_word,
-    .early_count, .late_count, .data_count, .edge_count
+    .net_votes, .data_count, .edge_count
   );
 
   prbs7_checker u_prbs7_checker (
@@ -145,17 +157,17 @@ module fanburst_logic
     .clock, .reset(word_reset), .burst_start(start),
     .calibrate, .timeout, .detect_min, .settle, .cal_width,
     .cal_words, .channel_ctle,
-    .early_count, .late_count, .data_count, .edge_count, .word_errors, .checked,
+    .net_votes, .data_count, .edge_count, .word_errors, .checked,
     .c, .f(active_f), .decision, .track, .fast, .rescale, .restart, .load, .load_c, .load_cf,
-    .clear,
+    .step_up, .step_down, .c_up, .c_down, .c_up_f, .c_down_f, .clear,
     .state, .locked, .timed_out, .cal_failed, .cal_active, .cal_point,
     .ctle(ctle_code), .cal_result, .table_write, .table_code
   );
 
   loop_filter u_loop_filter (
-    .clock, .reset(word_reset), .track, .fast, .rescale, .restart, .early_count, .late_count,
+    .clock, .reset(word_reset), .track, .fast, .rescale, .restart, .net_votes,
     .decimation, .integral_gain,
-    .load, .load_c, .clear, .c, .freq, .decision
+    .load, .load_c, .step_up, .step_down, .c_up, .c_down, .clear, .c, .freq, .decision
   );
 
   code_override u_code_override (
@@ -163,7 +175,9 @@ module fanburst_logic
   );
 
   pi_outputs u_pi_outputs (
-    .clock, .reset(word_reset), .c(active_c), .d(active_d), .f(active_f), .out_c, .out_f,
+    .clock, .reset(word_reset), .c(active_c), .d(active_d), .f(active_f),
+    .c_up, .c_down, .d_up(c_up_f), .d_down(c_down_f), .up(move_up), .down(move_down),
+    .out_c, .out_f,
     .pi_d0_s, .pi_d0_w, .pi_e0_s, .pi_e0_w,
     .pi_d1_s, .pi_d1_w, .pi_e1_s, .pi_e1_w
   );

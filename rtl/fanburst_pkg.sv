@@ -50,17 +50,12 @@ package fanburst_pkg;
     return (a ^ b) ^ {generate_carry[10:0], 1'b0};
   endfunction
 
-  // sum + early - late, one carry-save level ahead of the prefix sum
-  function automatic logic [11:0] vote_total(input logic [11:0] sum, input logic [5:0] early,
-                                             input logic [5:0] late);
-    logic [11:0] first;
-    logic [11:0] second;
-    logic [11:0] third;
-    first  = sum;
-    second = 12'(early);
-    third  = ~12'(late);
-    return prefix_sum(first ^ second ^ third,
-                      (((first & second) | (first & third) | (second & third)) << 1) | 12'd1);
+  // Bits of a + b that fit a zero sum, found without the carries. A zero
+  // sum has a carry into every bit above a set operand bit, so bit i fits
+  // when a[i] ^ b[i] equals a[i - 1] | b[i - 1]. The low n bits of the sum
+  // are zero exactly when the low n bits of the result are all set.
+  function automatic logic [11:0] zero_sum(input logic [11:0] a, input logic [11:0] b);
+    return ~((a ^ b) ^ {a[10:0] | b[10:0], 1'b0});
   endfunction
 
   typedef enum logic [2:0] {

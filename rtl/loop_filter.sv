@@ -10,12 +10,15 @@ module loop_filter
   input  logic              fast,
   input  logic              rescale,
   input  logic              restart,
-  input  logic [5:0]        early_count,
-  input  logic [5:0]        late_count,
+  input  logic signed [6:0] net_votes,
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
   input  logic              load,
   input  logic [6:0]        load_c,
+  input  logic              step_up,
+  input  logic              step_down,
+  input  logic [6:0]        c_up,
+  input  logic [6:0]        c_down,
   input  logic              clear,
   output logic [6:0]        c,
   output logic signed [11:0] freq,
@@ -27,6 +30,9 @@ module loop_filter
   logic [1:0]            decimated;
 
   logic signed [8:0]     total;
+  logic [11:0]           total_zero;
+  logic                  positive;
+  logic                  negative;
   logic signed [13:0]    scaled;
   logic [10:0]           low;
   logic [6:0]            top [4];
@@ -57,7 +63,10 @@ module loop_filter
   // phase + freq +- half a code, carry-selected: the fraction's sum gives a
   // carry of -1 to 2 into c, and c's four sums are formed beside it.
   always_comb begin
-    total = 9'(vote_total(12'(vote_sum), early_count, late_count));
+    total      = 9'(prefix_sum(12'(vote_sum), 12'(net_votes)));
+    total_zero = zero_sum(12'(vote_sum), 12'(net_votes));
+    negative   = total[8];
+    positive   = !total[8] && !(&total_zero[8:0]);
     low   = 11'(prefix_sum(12'(phase[FRACTION-1:0]), 12'(freq[FRACTION-1:0])));
     for (int j = 0; j < 4; j++)
       top[j] = 7'(prefix_sum(12'(phase[PHASE_BITS-1:FRACTION]),
@@ -88,10 +97,10 @@ module loop_filter
     end else begin
       if (track) begin
         if (decision) begin
-          if (total > 0) begin
+          if (positive) begin
             phase <= ahead_up;
             freq  <= freq_up;
-          end else if (total < 0) begin
+          end else if (negative) begin
             phase <= ahead_down;
             freq  <= freq_down;
           end else begin
@@ -113,7 +122,7 @@ module loop_filter
       if (rescale && !decision)
         freq <= limited(scaled);
       if (load)
-        phase <= {load_c, {FRACTION{1'b0}}};
+        phase <= {step_up ? c_up : step_down ? c_down : load_c, {FRACTION{1'b0}}};
       if (clear) begin
         freq      <= '0;
         vote_sum  <= '0;
