@@ -19,6 +19,7 @@ module burst_sequencer
 
   // Counts of the word four edges old, and the PRBS7 checker
   input  logic signed [6:0] net_votes,
+  input  logic signed [6:0] edge_excess,
   input  logic [5:0]        data_count,
   input  logic [5:0]        edge_count,
   input  logic [6:0]        word_errors,
@@ -33,14 +34,17 @@ module burst_sequencer
   output logic              rescale,
   output logic              restart,
   output logic              load,
-  output logic [6:0]        load_c,
-  output logic [6:0]        load_cf,
+  output logic              step,
   output logic              step_up,
   output logic              step_down,
+  output logic              shift,
   output logic [6:0]        c_up,
   output logic [6:0]        c_down,
+  output logic [6:0]        c_shift,
+  output logic [6:0]        c_f,
   output logic [6:0]        c_up_f,
   output logic [6:0]        c_down_f,
+  output logic [6:0]        c_shift_f,
   output logic              clear,
 
   // Results
@@ -66,6 +70,7 @@ module burst_sequencer
   logic        expired;
   logic [5:0] data_sum;
   logic [5:0] edge_sum;
+  logic signed [6:0] excess_sum;
   logic       shifted;
   logic [1:0] lock_count;
   logic [3:0] fast_count;
@@ -88,6 +93,7 @@ module burst_sequencer
   logic [10:0] n_words;
   logic [5:0] n_data_sum;
   logic [5:0] n_edge_sum;
+  logic signed [6:0] n_excess_sum;
   logic       n_shifted;
   logic [1:0] n_lock_count;
   logic [3:0] n_fast_count;
@@ -115,29 +121,48 @@ module burst_sequencer
   logic [5:0] widest;
   logic signed [7:0] search_total;
   logic [11:0] search_zero;
-  logic       search_step;
+  logic       acting;
+  logic       detect_ready;
+  logic [11:0] edge_total;
+  logic [11:0] edge_zero;
+  logic [11:0] edge_margin;
+  logic       edges_lead;
+  logic       edges_enough;
   logic [3:0] settle_wait;
   logic       acquiring;
   logic       edges_now;
 
-  // Codes a load can take, registered a word ahead
-  logic [6:0] c_shift;
-  logic [6:0] c_f;
-  logic [6:0] c_shift_f;
+  // ------------------------------------------------------------------------
+  // Loads
+  // ------------------------------------------------------------------------
+  // The counts arrive late in the cycle, so the loads that hang on them
+  // (the search step's direction and the half-UI move) are flagged here
+  // apart from the next state, and the code registers pick the load's
+  // codes from the candidates below.
+  assign acquiring    = !locked && !cal_active && (state == SEARCH || state == TRACK);
+  assign acting       = !burst_start && !(acquiring && expired);
 
-  // ------------------------------------------------------------------------
-  // Search step
-  // ------------------------------------------------------------------------
-  // The vote sign comes last in the cycle, so a search step leaves load_c
-  // and load_cf at c and c_f, and the sign picks the step's codes at the
-  // code registers through step_up and step_down.
+  // Search step on the sign of the votes
   assign search_total = 8'(prefix_sum(12'(search_votes), 12'(net_votes)));
   assign search_zero  = zero_sum(12'(search_votes), 12'(net_votes));
-  assign acquiring    = !locked && !cal_active && (state == SEARCH || state == TRACK);
-  assign search_step  = !burst_start && !(acquiring && expired) && state == SEARCH &&
-                        wait_count == '0;
-  assign step_up      = search_step && !search_total[7] && !(&search_zero[7:0]);
-  assign step_down    = search_step && search_total[7];
+  assign step         = acting && state == SEARCH && wait_count == '0;
+  assign step_up      = step && !search_total[7] && !(&search_zero[7:0]);
+  assign step_down    = step && search_total[7];
+
+  // Half-UI move when edges flip more often than data. The flip totals of
+  // two words are compared through their difference, and the edge total
+  // against detect_min through one carry-save level.
+  assign edge_total   = prefix_sum(12'(excess_sum), 12'(edge_excess));
+  assign edge_zero    = zero_sum(12'(excess_sum), 12'(edge_excess));
+  assign edge_margin  = prefix_sum(12'(edge_sum) ^ 12'(edge_count) ^ ~12'(detect_min),
+                                   (((12'(edge_sum) & 12'(edge_count)) |
+                                     (12'(edge_sum) & ~12'(detect_min)) |
+                                     (12'(edge_count) & ~12'(detect_min))) << 1) | 12'd1);
+  assign edges_lead   = !edge_total[7] && !(&edge_zero[7:0]);
+  assign edges_enough = !edge_margin[7];
+  assign detect_ready = acting && state == DETECT && !(words >= 11'(timeout)) &&
+                        wait_count == '0 && !shifted;
+  assign shift        = detect_ready && edges_enough && edges_lead;
 
   // ------------------------------------------------------------------------
   // Next state
@@ -150,6 +175,7 @@ module burst_sequencer
     n_words        = words;
     n_data_sum     = data_sum;
     n_edge_sum     = edge_sum;
+    n_excess_sum   = excess_sum;
     n_shifted      = shifted;
     n_lock_count   = lock_count;
     n_fast_count   = fast_count;
@@ -176,8 +202,6 @@ module burst_sequencer
     rescale        = 1'b0;
     restart        = 1'b0;
     load           = 1'b0;
-    load_c         = c;
-    load_cf        = c_f;
     clear          = 1'b0;
     table_write    = 1'b0;
     table_code     = best_code;
@@ -195,6 +219,7 @@ module burst_sequencer
       n_search_votes = '0;
       n_data_sum     = '0;
       n_edge_sum     = '0;
+      n_excess_sum   = '0;
       n_shifted      = 1'b0;
       n_locked       = 1'b0;
       n_timed_out    = 1'b0;
@@ -228,16 +253,14 @@ module burst_sequencer
               n_wait_count = wait_count - 4'd1;
             end else begin
               n_data_sum = data_count;
-              n_edge_sum = edge_count;
-              if (7'(edge_sum) + 7'(edge_count) >= detect_min && !shifted &&
-                  7'(edge_sum) + 7'(edge_count) > 7'(data_sum) + 7'(data_count)) begin
+              n_edge_sum   = edge_count;
+              n_excess_sum = edge_excess;
+              if (edges_enough && !shifted && edges_lead) begin
                 // Edges toggle more often than data: the data samplers sit
                 // nearer the crossing than the edge samplers, so move half a
                 // UI. The edges have shown the burst, so the search starts
                 // at once and its first step waits as after a search load.
                 load           = 1'b1;
-                load_c         = c_shift;
-                load_cf        = c_shift_f;
                 n_shifted      = 1'b1;
                 n_state        = SEARCH;
                 n_step_size    = 4'(SEARCH_FIRST);
@@ -427,6 +450,7 @@ module burst_sequencer
       words      <= '0;
       data_sum   <= '0;
       edge_sum   <= '0;
+      excess_sum <= '0;
       shifted    <= 1'b0;
       lock_count <= '0;
       fast_count <= '0;
@@ -456,6 +480,7 @@ module burst_sequencer
       words      <= n_words;
       data_sum   <= n_data_sum;
       edge_sum   <= n_edge_sum;
+      excess_sum <= n_excess_sum;
       shifted    <= n_shifted;
       lock_count <= n_lock_count;
       fast_count <= n_fast_count;

@@ -51,6 +51,7 @@ module fanburst_logic
   logic [31:0]        edge_word;
   logic               half;
   logic signed [6:0]  net_votes;
+  logic signed [6:0]  edge_excess;
   logic [5:0]         data_count;
   logic [5:0]         edge_count;
 
@@ -78,14 +79,17 @@ module fanburst_logic
   logic               rescale;
   logic               restart;
   logic               load;
-  logic [6:0]         load_c;
-  logic [6:0]         load_cf;
+  logic               step;
   logic               step_up;
   logic               step_down;
+  logic               shift;
   logic [6:0]         c_up;
   logic [6:0]         c_down;
+  logic [6:0]         c_shift;
+  logic [6:0]         c_f;
   logic [6:0]         c_up_f;
   logic [6:0]         c_down_f;
+  logic [6:0]         c_shift_f;
   logic               clear;
   logic [6:0]         c;
   logic signed [11:0] freq;
@@ -104,19 +108,23 @@ module fanburst_logic
   logic [6:0]         active_f;
   logic               move_up;
   logic               move_down;
+  logic               move_shift;
   logic [6:0]         out_c;
   logic [6:0]         out_f;
 
   assign word_clock_out = half;
   assign loop_latency   = 4'(LATENCY_WORDS);
-  assign active_c       = holding ? held : load ? load_c : c;
-  assign active_d       = holding ? held + active_f : load ? load_cf : c + active_f;
   assign active_f       = cal_active ? 7'(cal_point) - 7'd16 : f;
 
-  // A search step's sign arrives late, so active_c and active_d take level
-  // votes and the interpolator registers pick the step's codes themselves.
+  // Codes of the loads that hang on the counts
+  // A search step's direction and the half-UI move are decided late in the
+  // cycle, so active_c and active_d leave them out (a search step with
+  // level votes keeps c) and the code registers pick their codes.
+  assign active_c       = holding ? held : c;
+  assign active_d       = holding ? held + active_f : step ? c_f : c + active_f;
   assign move_up        = !holding && step_up;
   assign move_down      = !holding && step_down;
+  assign move_shift     = !holding && shift;
 
   // System clock crossings
   system_inputs u_system_inputs (
@@ -134,7 +142,7 @@ module fanburst_logic
 
   vote_counter u_vote_counter (
     .clock, .reset(word_reset), .data_word, .edge_word,
-    .net_votes, .data_count, .edge_count
+    .net_votes, .edge_excess, .data_count, .edge_count
   );
 
   prbs7_checker u_prbs7_checker (
@@ -157,9 +165,10 @@ module fanburst_logic
     .clock, .reset(word_reset), .burst_start(start),
     .calibrate, .timeout, .detect_min, .settle, .cal_width,
     .cal_words, .channel_ctle,
-    .net_votes, .data_count, .edge_count, .word_errors, .checked,
-    .c, .f(active_f), .decision, .track, .fast, .rescale, .restart, .load, .load_c, .load_cf,
-    .step_up, .step_down, .c_up, .c_down, .c_up_f, .c_down_f, .clear,
+    .net_votes, .edge_excess, .data_count, .edge_count, .word_errors, .checked,
+    .c, .f(active_f), .decision, .track, .fast, .rescale, .restart,
+    .load, .step, .step_up, .step_down, .shift,
+    .c_up, .c_down, .c_shift, .c_f, .c_up_f, .c_down_f, .c_shift_f, .clear,
     .state, .locked, .timed_out, .cal_failed, .cal_active, .cal_point,
     .ctle(ctle_code), .cal_result, .table_write, .table_code
   );
@@ -167,7 +176,8 @@ module fanburst_logic
   loop_filter u_loop_filter (
     .clock, .reset(word_reset), .track, .fast, .rescale, .restart, .net_votes,
     .decimation, .integral_gain,
-    .load, .load_c, .step_up, .step_down, .c_up, .c_down, .clear, .c, .freq, .decision
+    .load, .step_up, .step_down, .shift, .c_up, .c_down, .c_shift,
+    .clear, .c, .freq, .decision
   );
 
   code_override u_code_override (
@@ -176,7 +186,8 @@ module fanburst_logic
 
   pi_outputs u_pi_outputs (
     .clock, .reset(word_reset), .c(active_c), .d(active_d), .f(active_f),
-    .c_up, .c_down, .d_up(c_up_f), .d_down(c_down_f), .up(move_up), .down(move_down),
+    .c_up, .c_down, .c_shift, .d_up(c_up_f), .d_down(c_down_f), .d_shift(c_shift_f),
+    .up(move_up), .down(move_down), .shift(move_shift),
     .out_c, .out_f,
     .pi_d0_s, .pi_d0_w, .pi_e0_s, .pi_e0_w,
     .pi_d1_s, .pi_d1_w, .pi_e1_s, .pi_e1_w

@@ -14,11 +14,12 @@ module loop_filter
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
   input  logic              load,
-  input  logic [6:0]        load_c,
   input  logic              step_up,
   input  logic              step_down,
+  input  logic              shift,
   input  logic [6:0]        c_up,
   input  logic [6:0]        c_down,
+  input  logic [6:0]        c_shift,
   input  logic              clear,
   output logic [6:0]        c,
   output logic signed [11:0] freq,
@@ -122,7 +123,7 @@ module loop_filter
       if (rescale && !decision)
         freq <= limited(scaled);
       if (load)
-        phase <= {step_up ? c_up : step_down ? c_down : load_c, {FRACTION{1'b0}}};
+        phase <= {shift ? c_shift : step_up ? c_up : step_down ? c_down : c, {FRACTION{1'b0}}};
       if (clear) begin
         freq      <= '0;
         vote_sum  <= '0;

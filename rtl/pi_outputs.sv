@@ -9,10 +9,13 @@ module pi_outputs (
   input  logic [6:0] f,
   input  logic [6:0] c_up,
   input  logic [6:0] c_down,
+  input  logic [6:0] c_shift,
   input  logic [6:0] d_up,
   input  logic [6:0] d_down,
+  input  logic [6:0] d_shift,
   input  logic       up,
   input  logic       down,
+  input  logic       shift,
   output logic [6:0] out_c,
   output logic [6:0] out_f,
   output logic [1:0] pi_d0_s,
@@ -31,18 +34,26 @@ module pi_outputs (
     return {code[6:5], code[5] ? ~code[4:0] : code[4:0]};
   endfunction
 
-  // Candidates level, up and down
+  // Candidates level, up, down and shift
   // The switches are formed on each candidate and kept apart, so that
-  // synthesis does not fold them behind up and down, which come late.
-  (* keep *) logic [2:0][6:0] d0_words;
-  (* keep *) logic [2:0][6:0] e0_words;
-  (* keep *) logic [2:0][6:0] d1_words;
-  (* keep *) logic [2:0][6:0] e1_words;
+  // synthesis does not fold them behind up, down and shift, which come late.
+  (* keep *) logic [3:0][6:0] d0_words;
+  (* keep *) logic [3:0][6:0] e0_words;
+  (* keep *) logic [3:0][6:0] d1_words;
+  (* keep *) logic [3:0][6:0] e1_words;
 
-  assign d0_words = {switches(d_down),         switches(d_up),         switches(d)};
-  assign e0_words = {switches(c_down),         switches(c_up),         switches(c)};
-  assign d1_words = {switches(d_down + 7'd32), switches(d_up + 7'd32), switches(d + 7'd32)};
-  assign e1_words = {switches(c_down + 7'd32), switches(c_up + 7'd32), switches(c + 7'd32)};
+  assign d0_words = {switches(d_shift), switches(d_down), switches(d_up), switches(d)};
+  assign e0_words = {switches(c_shift), switches(c_down), switches(c_up), switches(c)};
+  assign d1_words = {switches(d_shift + 7'd32), switches(d_down + 7'd32),
+                     switches(d_up + 7'd32), switches(d + 7'd32)};
+  assign e1_words = {switches(c_shift + 7'd32), switches(c_down + 7'd32),
+                     switches(c_up + 7'd32), switches(c + 7'd32)};
+
+  // At most one of up, down and shift is set
+  function automatic logic [6:0] pick(input logic [3:0][6:0] words, input logic up_taken,
+                                      input logic down_taken, input logic shift_taken);
+    return shift_taken ? words[3] : up_taken ? words[1] : down_taken ? words[2] : words[0];
+  endfunction
 
   // All code bits leave flops here, so the interpolators see no decode skew
   always_ff @(posedge clock) begin
@@ -54,12 +65,12 @@ module pi_outputs (
       {pi_d1_s, pi_d1_w} <= switches(7'd32);
       {pi_e1_s, pi_e1_w} <= switches(7'd32);
     end else begin
-      out_c              <= up ? c_up        : down ? c_down      : c;
+      out_c              <= pick({c_shift, c_down, c_up, c}, up, down, shift);
       out_f              <= f;
-      {pi_d0_s, pi_d0_w} <= up ? d0_words[1] : down ? d0_words[2] : d0_words[0];
-      {pi_e0_s, pi_e0_w} <= up ? e0_words[1] : down ? e0_words[2] : e0_words[0];
-      {pi_d1_s, pi_d1_w} <= up ? d1_words[1] : down ? d1_words[2] : d1_words[0];
-      {pi_e1_s, pi_e1_w} <= up ? e1_words[1] : down ? e1_words[2] : e1_words[0];
+      {pi_d0_s, pi_d0_w} <= pick(d0_words, up, down, shift);
+      {pi_e0_s, pi_e0_w} <= pick(e0_words, up, down, shift);
+      {pi_d1_s, pi_d1_w} <= pick(d1_words, up, down, shift);
+      {pi_e1_s, pi_e1_w} <= pick(e1_words, up, down, shift);
     end
   end
 

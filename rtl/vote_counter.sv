@@ -7,6 +7,7 @@ module vote_counter (
   input  logic [31:0] data_word,
   input  logic [31:0] edge_word,
   output logic signed [6:0] net_votes,
+  output logic signed [6:0] edge_excess,
   output logic [5:0]  data_count,
   output logic [5:0]  edge_count
 );
@@ -66,13 +67,15 @@ module vote_counter (
     end
   end
 
-  // Halves, then the word. The loop takes only early less late, so the
-  // difference is registered and its sums carry one operand less.
+  // Halves, then the word. The loop takes only early less late, and the
+  // half-UI test compares edge and data flips, so both differences are
+  // registered and the sums behind them carry one operand less.
   always_ff @(posedge clock) begin
     if (reset) begin
       for (int i = 0; i < 8; i++)
         partial[i] <= '0;
       net_votes   <= '0;
+      edge_excess <= '0;
       data_count  <= '0;
       edge_count  <= '0;
     end else begin
@@ -85,6 +88,7 @@ module vote_counter (
       partial[6]  <= sum4(edge_quad[0], edge_quad[1], edge_quad[2], edge_quad[3]);
       partial[7]  <= sum4(edge_quad[4], edge_quad[5], edge_quad[6], edge_quad[7]);
       net_votes   <= (7'(partial[0]) + 7'(partial[1])) - (7'(partial[2]) + 7'(partial[3]));
+      edge_excess <= (7'(partial[6]) + 7'(partial[7])) - (7'(partial[4]) + 7'(partial[5]));
       data_count  <= 6'(partial[4]) + 6'(partial[5]);
       edge_count  <= 6'(partial[6]) + 6'(partial[7]);
     end
