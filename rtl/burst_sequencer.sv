@@ -126,8 +126,10 @@ module burst_sequencer
   logic [11:0] edge_total;
   logic [11:0] edge_zero;
   logic [11:0] edge_margin;
+  logic [11:0] data_margin;
   logic       edges_lead;
   logic       edges_enough;
+  logic       data_enough;
   logic [3:0] settle_wait;
   logic       acquiring;
   logic       edges_now;
@@ -150,16 +152,15 @@ module burst_sequencer
   assign step_down    = step && search_total[7];
 
   // Half-UI move when edges flip more often than data. The flip totals of
-  // two words are compared through their difference, and the edge total
+  // two words are compared through their difference, and each total
   // against detect_min through one carry-save level.
   assign edge_total   = prefix_sum(12'(excess_sum), 12'(edge_excess));
   assign edge_zero    = zero_sum(12'(excess_sum), 12'(edge_excess));
-  assign edge_margin  = prefix_sum(12'(edge_sum) ^ 12'(edge_count) ^ ~12'(detect_min),
-                                   (((12'(edge_sum) & 12'(edge_count)) |
-                                     (12'(edge_sum) & ~12'(detect_min)) |
-                                     (12'(edge_count) & ~12'(detect_min))) << 1) | 12'd1);
+  assign edge_margin  = less_limit(edge_sum, edge_count, detect_min);
+  assign data_margin  = less_limit(data_sum, data_count, detect_min);
   assign edges_lead   = !edge_total[7] && !(&edge_zero[7:0]);
   assign edges_enough = !edge_margin[7];
+  assign data_enough  = !data_margin[7];
   assign detect_ready = acting && state == DETECT && !(words >= 11'(timeout)) &&
                         wait_count == '0 && !shifted;
   assign shift        = detect_ready && edges_enough && edges_lead;
@@ -266,7 +267,7 @@ module burst_sequencer
                 n_step_size    = 4'(SEARCH_FIRST);
                 n_wait_count   = settle_wait;
                 n_search_votes = '0;
-              end else if (7'(data_sum) + 7'(data_count) >= detect_min) begin
+              end else if (data_enough) begin
                 n_state        = SEARCH;
                 n_step_size    = 4'(SEARCH_FIRST);
                 n_wait_count   = 4'(SEARCH_VOTES - 1);

@@ -58,6 +58,18 @@ package fanburst_pkg;
     return ~((a ^ b) ^ {a[10:0] | b[10:0], 1'b0});
   endfunction
 
+  // first + second - limit, with the limit taken in carry-save
+  function automatic logic [11:0] less_limit(input logic [5:0] first, input logic [5:0] second,
+                                             input logic [6:0] limit);
+    logic [11:0] a;
+    logic [11:0] b;
+    logic [11:0] c;
+    a = 12'(first);
+    b = 12'(second);
+    c = ~12'(limit);
+    return prefix_sum(a ^ b ^ c, (((a & b) | (a & c) | (b & c)) << 1) | 12'd1);
+  endfunction
+
   typedef enum logic [2:0] {
     IDLE    = 3'd0,
     DETECT  = 3'd1,
