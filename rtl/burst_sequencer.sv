@@ -118,7 +118,6 @@ module burst_sequencer
 
   logic       error;
   logic [5:0] longer;
-  logic [5:0] widest;
   logic signed [7:0] search_total;
   logic [11:0] search_zero;
   logic       acting;
@@ -210,7 +209,6 @@ module burst_sequencer
     edges_now      = edges || data_count != '0;
     settle_wait    = (settle < 4'(SETTLE_MIN)) ? 4'(SETTLE_MIN) : settle;
     longer         = (best_run > run + 6'd1) ? best_run : run + 6'd1;
-    widest         = (best_run > best_width) ? best_run : best_width;
 
     if (burst_start) begin
       // Burst start
@@ -334,7 +332,7 @@ module burst_sequencer
                   n_state      = SEARCH;
                   n_step_size  = 4'(SEARCH_FIRST);
                   n_wait_count = settle_wait;
-                end else if (widest >= cal_width) begin
+                end else if (best_run >= cal_width || best_width >= cal_width) begin
                   n_ctle       = n_best_code;
                   table_write  = 1'b1;
                   table_code   = n_best_code;

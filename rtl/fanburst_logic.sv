@@ -106,6 +106,9 @@ module fanburst_logic
   logic [6:0]         active_c;
   logic [6:0]         active_d;
   logic [6:0]         active_f;
+  logic [6:0]         sweep_f;
+  logic [6:0]         c_plus_f;
+  logic [6:0]         held_plus_f;
   logic               move_up;
   logic               move_down;
   logic               move_shift;
@@ -114,17 +117,24 @@ module fanburst_logic
 
   assign word_clock_out = half;
   assign loop_latency   = 4'(LATENCY_WORDS);
-  assign active_f       = cal_active ? 7'(cal_point) - 7'd16 : f;
+  assign sweep_f        = 7'(cal_point) - 7'd16;
+  assign active_f       = cal_active ? sweep_f : f;
 
   // Codes of the loads that hang on the counts
   // A search step's direction and the half-UI move are decided late in the
   // cycle, so active_c and active_d leave them out (a search step with
   // level votes keeps c) and the code registers pick their codes.
   assign active_c       = holding ? held : c;
-  assign active_d       = holding ? held + active_f : step ? c_f : c + active_f;
+  assign active_d       = holding ? held_plus_f : step ? c_f : c_plus_f;
   assign move_up        = !holding && step_up;
   assign move_down      = !holding && step_down;
   assign move_shift     = !holding && shift;
+
+  // Data offsets summed for both sources of f, ahead of the select
+  assign c_plus_f       = cal_active ? 7'(prefix_sum(12'(c), 12'(sweep_f)))
+                                     : 7'(prefix_sum(12'(c), 12'(f)));
+  assign held_plus_f    = cal_active ? 7'(prefix_sum(12'(held), 12'(sweep_f)))
+                                     : 7'(prefix_sum(12'(held), 12'(f)));
 
   // System clock crossings
   system_inputs u_system_inputs (

@@ -40,6 +40,13 @@ module loop_filter
   logic [1:0]            carry;
   logic [11:0]           rise;
   logic [11:0]           fall;
+  logic                  decide;
+  logic                  take_votes;
+  logic                  keep_votes;
+  logic [6:0]            load_code;
+  logic signed [11:0]    freq_level;
+  logic signed [11:0]    freq_next;
+  logic [PHASE_BITS-1:0] phase_next;
 
   // Kept apart, so that synthesis does not fold them into one adder
   // behind the vote sign
@@ -68,7 +75,7 @@ module loop_filter
     total_zero = zero_sum(12'(vote_sum), 12'(net_votes));
     negative   = total[8];
     positive   = !total[8] && !(&total_zero[8:0]);
-    low   = 11'(prefix_sum(12'(phase[FRACTION-1:0]), 12'(freq[FRACTION-1:0])));
+    low        = 11'(prefix_sum(12'(phase[FRACTION-1:0]), 12'(freq[FRACTION-1:0])));
     for (int j = 0; j < 4; j++)
       top[j] = 7'(prefix_sum(12'(phase[PHASE_BITS-1:FRACTION]),
                              12'($signed(freq[11:FRACTION])) + 12'(j - 1)));
@@ -89,6 +96,41 @@ module loop_filter
     endcase
   end
 
+  // Next values
+  // The vote sign comes last, so every other select is applied to each of
+  // its candidates and the sign drives the final multiplexers.
+  always_comb begin
+    decide     = track && decision;
+    take_votes = track && !decision && !restart && !clear;
+    keep_votes = !track && !clear;
+
+    // The fast words apply freq every word, the decimated loop once a
+    // decision, so freq is scaled up by the decimation when they end.
+    if (clear)
+      freq_level = '0;
+    else if (rescale && !decision)
+      freq_level = limited(scaled);
+    else
+      freq_level = freq;
+
+    if (positive && decide && !clear)
+      freq_next = freq_up;
+    else if (negative && decide && !clear)
+      freq_next = freq_down;
+    else
+      freq_next = freq_level;
+
+    load_code = shift ? c_shift : step_up ? c_up : step_down ? c_down : c;
+    if (load)
+      phase_next = {load_code, {FRACTION{1'b0}}};
+    else if (positive)
+      phase_next = decide ? ahead_up : phase;
+    else if (negative)
+      phase_next = decide ? ahead_down : phase;
+    else
+      phase_next = decide ? ahead : phase;
+  end
+
   always_ff @(posedge clock) begin
     if (reset) begin
       phase     <= '0;
@@ -96,39 +138,18 @@ module loop_filter
       vote_sum  <= '0;
       decimated <= '0;
     end else begin
-      if (track) begin
-        if (decision) begin
-          if (positive) begin
-            phase <= ahead_up;
-            freq  <= freq_up;
-          end else if (negative) begin
-            phase <= ahead_down;
-            freq  <= freq_down;
-          end else begin
-            phase <= ahead;
-          end
-          vote_sum  <= '0;
-          decimated <= '0;
-        end else if (restart) begin
-          vote_sum  <= '0;
-          decimated <= '0;
-        end else begin
-          vote_sum  <= total;
-          decimated <= decimated + 2'd1;
-        end
-      end
+      phase <= phase_next;
+      freq  <= freq_next;
 
-      // The fast words apply freq every word, the decimated loop once a
-      // decision, so freq is scaled up by the decimation when they end.
-      if (rescale && !decision)
-        freq <= limited(scaled);
-      if (load)
-        phase <= {shift ? c_shift : step_up ? c_up : step_down ? c_down : c, {FRACTION{1'b0}}};
-      if (clear) begin
-        freq      <= '0;
-        vote_sum  <= '0;
+      if (take_votes)
+        vote_sum <= total;
+      else if (!keep_votes)
+        vote_sum <= '0;
+
+      if (clear || (track && (decision || restart)))
         decimated <= '0;
-      end
+      else if (track)
+        decimated <= decimated + 2'd1;
     end
   end
 
