@@ -11,7 +11,8 @@ module burst_sequencer
   // Settings
   input  logic              calibrate,
   input  logic [9:0]        timeout,
-  input  logic [6:0]        detect_min,
+  input  logic [9:0]        timeout_next,
+  input  logic [6:0]        detect_min_next,
   input  logic [3:0]        settle,
   input  logic [5:0]        cal_width,
   input  logic [3:0]        cal_words,
@@ -22,6 +23,9 @@ module burst_sequencer
   input  logic signed [6:0] edge_excess,
   input  logic [5:0]        data_count,
   input  logic [5:0]        edge_count,
+  input  logic [5:0]        data_count_next,
+  input  logic [5:0]        edge_count_next,
+  input  logic signed [6:0] edge_excess_next,
   input  logic [6:0]        word_errors,
   input  logic              checked,
 
@@ -129,6 +133,14 @@ module burst_sequencer
   logic       edges_lead;
   logic       edges_enough;
   logic       data_enough;
+  logic       reached;
+  logic       n_edges_lead;
+  logic       n_edges_enough;
+  logic       n_data_enough;
+  logic       n_reached;
+  logic       reached_held;
+  logic       reached_stepped;
+  logic       reached_cleared;
   logic [3:0] settle_wait;
   logic       acquiring;
   logic       edges_now;
@@ -150,18 +162,8 @@ module burst_sequencer
   assign step_up      = step && !search_total[7] && !(&search_zero[7:0]);
   assign step_down    = step && search_total[7];
 
-  // Half-UI move when edges flip more often than data. The flip totals of
-  // two words are compared through their difference, and each total
-  // against detect_min through one carry-save level.
-  assign edge_total   = prefix_sum(12'(excess_sum), 12'(edge_excess));
-  assign edge_zero    = zero_sum(12'(excess_sum), 12'(edge_excess));
-  assign edge_margin  = less_limit(edge_sum, edge_count, detect_min);
-  assign data_margin  = less_limit(data_sum, data_count, detect_min);
-  assign edges_lead   = !edge_total[7] && !(&edge_zero[7:0]);
-  assign edges_enough = !edge_margin[7];
-  assign data_enough  = !data_margin[7];
-  assign detect_ready = acting && state == DETECT && !(words >= 11'(timeout)) &&
-                        wait_count == '0 && !shifted;
+  // Half-UI move when edges flip more often than data
+  assign detect_ready = acting && state == DETECT && !reached && wait_count == '0 && !shifted;
   assign shift        = detect_ready && edges_enough && edges_lead;
 
   // ------------------------------------------------------------------------
@@ -173,6 +175,7 @@ module burst_sequencer
     n_step_size    = step_size;
     n_search_votes = search_votes;
     n_words        = words;
+    n_reached      = reached_held;
     n_data_sum     = data_sum;
     n_edge_sum     = edge_sum;
     n_excess_sum   = excess_sum;
@@ -214,6 +217,7 @@ module burst_sequencer
       // Burst start
       n_state        = DETECT;
       n_words        = '0;
+      n_reached      = reached_cleared;
       n_wait_count   = '0;
       n_search_votes = '0;
       n_data_sum     = '0;
@@ -236,18 +240,21 @@ module burst_sequencer
       n_state     = TIMEOUT;
       n_timed_out = 1'b1;
     end else begin
-      if (acquiring)
-        n_words = words + 11'd1;
+      if (acquiring) begin
+        n_words   = words + 11'd1;
+        n_reached = reached_stepped;
+      end
 
       case (state)
 
         // Preamble detection and time-out
         DETECT: begin
-          if (words >= 11'(timeout)) begin
+          if (reached) begin
             n_state     = TIMEOUT;
             n_timed_out = 1'b1;
           end else begin
-            n_words = words + 11'd1;
+            n_words   = words + 11'd1;
+            n_reached = reached_stepped;
             if (wait_count != '0) begin
               n_wait_count = wait_count - 4'd1;
             end else begin
@@ -338,6 +345,7 @@ module burst_sequencer
                   table_code   = n_best_code;
                   n_cal_active = 1'b0;
                   n_words      = '0;
+                  n_reached    = reached_cleared;
                   n_state      = SEARCH;
                   n_step_size  = 4'(SEARCH_FIRST);
                   n_wait_count = settle_wait;
@@ -399,6 +407,41 @@ module burst_sequencer
 
         default: ;
       endcase
+    end
+  end
+
+  // ------------------------------------------------------------------------
+  // Detection compares
+  // ------------------------------------------------------------------------
+  // The detection compares (words against timeout, the flip totals against
+  // detect_min and against each other) are made an edge ahead on the next
+  // values of their operands and registered, so each flag always equals
+  // its compare on the present values. The flip totals are compared
+  // through their difference, and each against detect_min through one
+  // carry-save level.
+  assign reached_held    = words >= 11'(timeout_next);
+  assign reached_stepped = 11'(words + 11'd1) >= 11'(timeout_next);
+  assign reached_cleared = timeout_next == '0;
+  assign edge_total      = prefix_sum(12'(n_excess_sum), 12'(edge_excess_next));
+  assign edge_zero       = zero_sum(12'(n_excess_sum), 12'(edge_excess_next));
+  assign edge_margin     = less_limit(n_edge_sum, edge_count_next, detect_min_next);
+  assign data_margin     = less_limit(n_data_sum, data_count_next, detect_min_next);
+  assign n_edges_lead    = !edge_total[7] && !(&edge_zero[7:0]);
+  assign n_edges_enough  = !edge_margin[7];
+  assign n_data_enough   = !data_margin[7];
+
+  // Reset values are the compares on the counts' and settings' reset values
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      reached      <= 1'b0;
+      edges_lead   <= 1'b0;
+      edges_enough <= 1'(DETECT_RESET == 0);
+      data_enough  <= 1'(DETECT_RESET == 0);
+    end else begin
+      reached      <= n_reached;
+      edges_lead   <= n_edges_lead;
+      edges_enough <= n_edges_enough;
+      data_enough  <= n_data_enough;
     end
   end
 

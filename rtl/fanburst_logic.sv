@@ -52,6 +52,9 @@ module fanburst_logic
   logic               half;
   logic signed [6:0]  net_votes;
   logic signed [6:0]  edge_excess;
+  logic signed [6:0]  edge_excess_next;
+  logic [5:0]         data_count_next;
+  logic [5:0]         edge_count_next;
   logic [5:0]         data_count;
   logic [5:0]         edge_count;
 
@@ -65,7 +68,9 @@ module fanburst_logic
   logic               override;
   logic [2:0]         decimation;
   logic [9:0]         timeout;
+  logic [9:0]         timeout_next;
   logic [6:0]         detect_min;
+  logic [6:0]         detect_min_next;
   logic [3:0]         settle;
   logic [3:0]         integral_gain;
   logic [6:0]         override_code;
@@ -152,7 +157,8 @@ module fanburst_logic
 
   vote_counter u_vote_counter (
     .clock, .reset(word_reset), .data_word, .edge_word,
-    .net_votes, .edge_excess, .data_count, .edge_count
+    .net_votes, .edge_excess, .data_count, .edge_count,
+    .data_count_next, .edge_count_next, .edge_excess_next
   );
 
   prbs7_checker u_prbs7_checker (
@@ -164,7 +170,8 @@ module fanburst_logic
   register_block u_register_block (
     .clock, .reset(word_reset), .access,
     .reg_address, .reg_write, .reg_write_data, .reg_read_data,
-    .channel, .calibrate, .override, .decimation, .timeout, .detect_min,
+    .channel, .calibrate, .override, .decimation, .timeout, .timeout_next,
+    .detect_min, .detect_min_next,
     .settle, .integral_gain, .override_code, .f, .cal_width,
     .cal_words, .channel_ctle, .clear_errors,
     .state(state), .locked, .timed_out, .cal_failed, .error_count, .c(out_c),
@@ -173,9 +180,10 @@ module fanburst_logic
 
   burst_sequencer u_burst_sequencer (
     .clock, .reset(word_reset), .burst_start(start),
-    .calibrate, .timeout, .detect_min, .settle, .cal_width,
+    .calibrate, .timeout, .timeout_next, .detect_min_next, .settle, .cal_width,
     .cal_words, .channel_ctle,
-    .net_votes, .edge_excess, .data_count, .edge_count, .word_errors, .checked,
+    .net_votes, .edge_excess, .data_count, .edge_count,
+    .data_count_next, .edge_count_next, .edge_excess_next, .word_errors, .checked,
     .c, .f(active_f), .decision, .track, .fast, .rescale, .restart,
     .load, .step, .step_up, .step_down, .shift,
     .c_up, .c_down, .c_shift, .c_f, .c_up_f, .c_down_f, .c_shift_f, .clear,

@@ -20,7 +20,9 @@ module register_block
   output logic        override,
   output logic [2:0]  decimation,
   output logic [9:0]  timeout,
+  output logic [9:0]  timeout_next,
   output logic [6:0]  detect_min,
+  output logic [6:0]  detect_min_next,
   output logic [3:0]  settle,
   output logic [3:0]  integral_gain,
   output logic [6:0]  override_code,
@@ -49,8 +51,10 @@ module register_block
   logic [15:0] table_strobe;
   logic        reading;
 
-  assign clear_errors  = field_strobe[13];
-  assign channel_ctle  = ctle_table[channel];
+  assign clear_errors    = field_strobe[13];
+  assign timeout_next    = field_strobe[3] ? reg_write_data[9:0] : timeout;
+  assign detect_min_next = field_strobe[4] ? reg_write_data[6:0] : detect_min;
+  assign channel_ctle    = ctle_table[channel];
 
   // An access is decoded into strobes on its edge and acts on the next, so
   // the access pulse loads 33 flops instead of enabling every field. The
@@ -93,8 +97,8 @@ module register_block
       if (field_strobe[2])  decimation    <= (reg_write_data[2:0] < 3'(DECIMATION_MIN)) ? 3'(DECIMATION_MIN) :
                                              (reg_write_data[2:0] > 3'(DECIMATION_MAX)) ? 3'(DECIMATION_MAX)
                                                                                         : reg_write_data[2:0];
-      if (field_strobe[3])  timeout       <= reg_write_data[9:0];
-      if (field_strobe[4])  detect_min    <= reg_write_data[6:0];
+      timeout    <= timeout_next;
+      detect_min <= detect_min_next;
       if (field_strobe[5])  settle        <= (5'(reg_write_data[3:0]) < 5'(SETTLE_MIN)) ? 4'(SETTLE_MIN) :
                                              (5'(reg_write_data[3:0]) > 5'(SETTLE_MAX)) ? 4'(SETTLE_MAX)
                                                                                         : reg_write_data[3:0];

@@ -9,7 +9,10 @@ module vote_counter (
   output logic signed [6:0] net_votes,
   output logic signed [6:0] edge_excess,
   output logic [5:0]  data_count,
-  output logic [5:0]  edge_count
+  output logic [5:0]  edge_count,
+  output logic [5:0]  data_count_next,
+  output logic [5:0]  edge_count_next,
+  output logic signed [6:0] edge_excess_next
 );
 
   logic        last_data;
@@ -67,6 +70,10 @@ module vote_counter (
     end
   end
 
+  assign data_count_next  = 6'(partial[4]) + 6'(partial[5]);
+  assign edge_count_next  = 6'(partial[6]) + 6'(partial[7]);
+  assign edge_excess_next = (7'(partial[6]) + 7'(partial[7])) - (7'(partial[4]) + 7'(partial[5]));
+
   // Halves, then the word. The loop takes only early less late, and the
   // half-UI test compares edge and data flips, so both differences are
   // registered and the sums behind them carry one operand less.
@@ -88,9 +95,9 @@ module vote_counter (
       partial[6]  <= sum4(edge_quad[0], edge_quad[1], edge_quad[2], edge_quad[3]);
       partial[7]  <= sum4(edge_quad[4], edge_quad[5], edge_quad[6], edge_quad[7]);
       net_votes   <= (7'(partial[0]) + 7'(partial[1])) - (7'(partial[2]) + 7'(partial[3]));
-      edge_excess <= (7'(partial[6]) + 7'(partial[7])) - (7'(partial[4]) + 7'(partial[5]));
-      data_count  <= 6'(partial[4]) + 6'(partial[5]);
-      edge_count  <= 6'(partial[6]) + 6'(partial[7]);
+      edge_excess <= edge_excess_next;
+      data_count  <= data_count_next;
+      edge_count  <= edge_count_next;
     end
   end
 
