@@ -39,8 +39,8 @@ module burst_sequencer
   output logic              restart,
   output logic              load,
   output logic              step,
-  output logic              step_up,
-  output logic              step_down,
+  output logic              search_negative,
+  output logic              search_level,
   output logic              shift,
   output logic [6:0]        c_up,
   output logic [6:0]        c_down,
@@ -159,8 +159,8 @@ module burst_sequencer
   assign search_total = 8'(prefix_sum(12'(search_votes), 12'(net_votes)));
   assign search_zero  = zero_sum(12'(search_votes), 12'(net_votes));
   assign step         = acting && state == SEARCH && wait_count == '0;
-  assign step_up      = step && !search_total[7] && !(&search_zero[7:0]);
-  assign step_down    = step && search_total[7];
+  assign search_negative = search_total[7];
+  assign search_level    = &search_zero[7:0];
 
   // Half-UI move when edges flip more often than data
   assign detect_ready = acting && state == DETECT && !reached && wait_count == '0 && !shifted;

@@ -85,8 +85,8 @@ module fanburst_logic
   logic               restart;
   logic               load;
   logic               step;
-  logic               step_up;
-  logic               step_down;
+  logic               search_negative;
+  logic               search_level;
   logic               shift;
   logic [6:0]         c_up;
   logic [6:0]         c_down;
@@ -114,8 +114,7 @@ module fanburst_logic
   logic [6:0]         sweep_f;
   logic [6:0]         c_plus_f;
   logic [6:0]         held_plus_f;
-  logic               move_up;
-  logic               move_down;
+  logic               move_step;
   logic               move_shift;
   logic [6:0]         out_c;
   logic [6:0]         out_f;
@@ -131,8 +130,7 @@ module fanburst_logic
   // level votes keeps c) and the code registers pick their codes.
   assign active_c       = holding ? held : c;
   assign active_d       = holding ? held_plus_f : step ? c_f : c_plus_f;
-  assign move_up        = !holding && step_up;
-  assign move_down      = !holding && step_down;
+  assign move_step      = !holding && step;
   assign move_shift     = !holding && shift;
 
   // Data offsets summed for both sources of f, ahead of the select
@@ -185,7 +183,7 @@ module fanburst_logic
     .net_votes, .edge_excess, .data_count, .edge_count,
     .data_count_next, .edge_count_next, .edge_excess_next, .word_errors, .checked,
     .c, .f(active_f), .decision, .track, .fast, .rescale, .restart,
-    .load, .step, .step_up, .step_down, .shift,
+    .load, .step, .search_negative, .search_level, .shift,
     .c_up, .c_down, .c_shift, .c_f, .c_up_f, .c_down_f, .c_shift_f, .clear,
     .state, .locked, .timed_out, .cal_failed, .cal_active, .cal_point,
     .ctle(ctle_code), .cal_result, .table_write, .table_code
@@ -194,7 +192,7 @@ module fanburst_logic
   loop_filter u_loop_filter (
     .clock, .reset(word_reset), .track, .fast, .rescale, .restart, .net_votes,
     .decimation, .integral_gain,
-    .load, .step_up, .step_down, .shift, .c_up, .c_down, .c_shift,
+    .load, .step, .search_negative, .search_level, .shift, .c_up, .c_down, .c_shift,
     .clear, .c, .freq, .decision
   );
 
@@ -205,7 +203,7 @@ module fanburst_logic
   pi_outputs u_pi_outputs (
     .clock, .reset(word_reset), .c(active_c), .d(active_d), .f(active_f),
     .c_up, .c_down, .c_shift, .d_up(c_up_f), .d_down(c_down_f), .d_shift(c_shift_f),
-    .up(move_up), .down(move_down), .shift(move_shift),
+    .step(move_step), .negative(search_negative), .level(search_level), .shift(move_shift),
     .out_c, .out_f,
     .pi_d0_s, .pi_d0_w, .pi_e0_s, .pi_e0_w,
     .pi_d1_s, .pi_d1_w, .pi_e1_s, .pi_e1_w

@@ -14,8 +14,9 @@ module loop_filter
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
   input  logic              load,
-  input  logic              step_up,
-  input  logic              step_down,
+  input  logic              step,
+  input  logic              search_negative,
+  input  logic              search_level,
   input  logic              shift,
   input  logic [6:0]        c_up,
   input  logic [6:0]        c_down,
@@ -32,8 +33,15 @@ module loop_filter
 
   logic signed [8:0]     total;
   logic [11:0]           total_zero;
-  logic                  positive;
   logic                  negative;
+  logic                  level;
+  logic [6:0]            code_up;
+  logic [6:0]            code_down;
+  logic [PHASE_BITS-1:0] phase_up;
+  logic [PHASE_BITS-1:0] phase_down;
+  logic [PHASE_BITS-1:0] phase_level;
+  logic signed [11:0]    freq_rise;
+  logic signed [11:0]    freq_fall;
   logic signed [13:0]    scaled;
   logic [10:0]           low;
   logic [6:0]            top [4];
@@ -74,7 +82,7 @@ module loop_filter
     total      = 9'(prefix_sum(12'(vote_sum), 12'(net_votes)));
     total_zero = zero_sum(12'(vote_sum), 12'(net_votes));
     negative   = total[8];
-    positive   = !total[8] && !(&total_zero[8:0]);
+    level      = &total_zero[8:0];
     low        = 11'(prefix_sum(12'(phase[FRACTION-1:0]), 12'(freq[FRACTION-1:0])));
     for (int j = 0; j < 4; j++)
       top[j] = 7'(prefix_sum(12'(phase[PHASE_BITS-1:FRACTION]),
@@ -113,22 +121,23 @@ module loop_filter
     else
       freq_level = freq;
 
-    if (positive && decide && !clear)
-      freq_next = freq_up;
-    else if (negative && decide && !clear)
-      freq_next = freq_down;
-    else
-      freq_next = freq_level;
+    // The level flag needs no carry, so it is resolved ahead of the sign
+    freq_rise  = (decide && !clear) ? freq_up : freq_level;
+    freq_fall  = (decide && !clear) ? freq_down : freq_level;
+    freq_next  = negative ? freq_fall : level ? freq_level : freq_rise;
 
-    load_code = shift ? c_shift : step_up ? c_up : step_down ? c_down : c;
+    // A search step moves on the search votes' sign in the same way
+    code_up    = shift ? c_shift : (step && !search_level) ? c_up : c;
+    code_down  = shift ? c_shift : step ? c_down : c;
+    load_code  = search_negative ? code_down : code_up;
+
+    phase_up    = decide ? ahead_up : phase;
+    phase_down  = decide ? ahead_down : phase;
+    phase_level = decide ? ahead : phase;
     if (load)
       phase_next = {load_code, {FRACTION{1'b0}}};
-    else if (positive)
-      phase_next = decide ? ahead_up : phase;
-    else if (negative)
-      phase_next = decide ? ahead_down : phase;
     else
-      phase_next = decide ? ahead : phase;
+      phase_next = negative ? phase_down : level ? phase_level : phase_up;
   end
 
   always_ff @(posedge clock) begin

@@ -13,8 +13,9 @@ module pi_outputs (
   input  logic [6:0] d_up,
   input  logic [6:0] d_down,
   input  logic [6:0] d_shift,
-  input  logic       up,
-  input  logic       down,
+  input  logic       step,
+  input  logic       negative,
+  input  logic       level,
   input  logic       shift,
   output logic [6:0] out_c,
   output logic [6:0] out_f,
@@ -36,7 +37,7 @@ module pi_outputs (
 
   // Candidates level, up, down and shift
   // The switches are formed on each candidate and kept apart, so that
-  // synthesis does not fold them behind up, down and shift, which come late.
+  // synthesis does not fold them behind the selects, which come late.
   (* keep *) logic [3:0][6:0] d0_words;
   (* keep *) logic [3:0][6:0] e0_words;
   (* keep *) logic [3:0][6:0] d1_words;
@@ -49,10 +50,15 @@ module pi_outputs (
   assign e1_words = {switches(c_shift + 7'd32), switches(c_down + 7'd32),
                      switches(c_up + 7'd32), switches(c + 7'd32)};
 
-  // At most one of up, down and shift is set
-  function automatic logic [6:0] pick(input logic [3:0][6:0] words, input logic up_taken,
-                                      input logic down_taken, input logic shift_taken);
-    return shift_taken ? words[3] : up_taken ? words[1] : down_taken ? words[2] : words[0];
+  // A search step goes up on positive votes and down on negative ones. The
+  // level flag needs no carry, so the sign of the votes drives the last
+  // multiplexer. step and shift are never set together.
+  function automatic logic [6:0] pick(input logic [3:0][6:0] words);
+    logic [6:0] rising;
+    logic [6:0] falling;
+    rising  = shift ? words[3] : (step && !level) ? words[1] : words[0];
+    falling = shift ? words[3] : step ? words[2] : words[0];
+    return negative ? falling : rising;
   endfunction
 
   // All code bits leave flops here, so the interpolators see no decode skew
@@ -65,12 +71,12 @@ module pi_outputs (
       {pi_d1_s, pi_d1_w} <= switches(7'd32);
       {pi_e1_s, pi_e1_w} <= switches(7'd32);
     end else begin
-      out_c              <= pick({c_shift, c_down, c_up, c}, up, down, shift);
+      out_c              <= pick({c_shift, c_down, c_up, c});
       out_f              <= f;
-      {pi_d0_s, pi_d0_w} <= pick(d0_words, up, down, shift);
-      {pi_e0_s, pi_e0_w} <= pick(e0_words, up, down, shift);
-      {pi_d1_s, pi_d1_w} <= pick(d1_words, up, down, shift);
-      {pi_e1_s, pi_e1_w} <= pick(e1_words, up, down, shift);
+      {pi_d0_s, pi_d0_w} <= pick(d0_words);
+      {pi_e0_s, pi_e0_w} <= pick(e0_words);
+      {pi_d1_s, pi_d1_w} <= pick(d1_words);
+      {pi_e1_s, pi_e1_w} <= pick(e1_words);
     end
   end
 
