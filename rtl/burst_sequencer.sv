@@ -14,7 +14,7 @@ module burst_sequencer
   input  logic [9:0]        timeout_next,
   input  logic [6:0]        detect_min_next,
   input  logic [3:0]        settle,
-  input  logic [5:0]        cal_width,
+  input  logic [5:0]        cal_width_next,
   input  logic [3:0]        cal_words,
   input  logic [2:0]        channel_ctle,
 
@@ -126,10 +126,19 @@ module burst_sequencer
   logic [11:0] search_zero;
   logic       acting;
   logic       detect_ready;
-  logic [11:0] edge_total;
-  logic [11:0] edge_zero;
-  logic [11:0] edge_margin;
-  logic [11:0] data_margin;
+  logic [1:0] sums_from;
+  logic [2:0] lead_from;
+  logic [2:0] edges_from;
+  logic [2:0] data_from;
+  logic       run_wide;
+  logic       width_wide;
+  logic       n_run_wide;
+  logic       n_width_wide;
+  logic       run_wide_held;
+  logic       run_wide_longer;
+  logic       run_wide_cleared;
+  logic       width_wide_held;
+  logic       width_wide_cleared;
   logic       edges_lead;
   logic       edges_enough;
   logic       data_enough;
@@ -179,6 +188,9 @@ module burst_sequencer
     n_data_sum     = data_sum;
     n_edge_sum     = edge_sum;
     n_excess_sum   = excess_sum;
+    sums_from      = 2'd0;
+    n_run_wide     = run_wide_held;
+    n_width_wide   = width_wide_held;
     n_shifted      = shifted;
     n_lock_count   = lock_count;
     n_fast_count   = fast_count;
@@ -223,6 +235,7 @@ module burst_sequencer
       n_data_sum     = '0;
       n_edge_sum     = '0;
       n_excess_sum   = '0;
+      sums_from      = 2'd1;
       n_shifted      = 1'b0;
       n_locked       = 1'b0;
       n_timed_out    = 1'b0;
@@ -232,6 +245,7 @@ module burst_sequencer
       n_cal_code     = '0;
       n_cal_point    = 5'd16;
       n_best_width   = '0;
+      n_width_wide   = width_wide_cleared;
       n_best_code    = '0;
       n_code_done    = 1'b0;
       n_ctle         = calibrate ? 3'd0 : channel_ctle;
@@ -261,6 +275,7 @@ module burst_sequencer
               n_data_sum = data_count;
               n_edge_sum   = edge_count;
               n_excess_sum = edge_excess;
+              sums_from    = 2'd2;
               if (edges_enough && !shifted && edges_lead) begin
                 // Edges toggle more often than data: the data samplers sit
                 // nearer the crossing than the edge samplers, so move half a
@@ -330,6 +345,7 @@ module burst_sequencer
                 n_cal_result[6 * cal_code +: 6] = best_run;
                 if (best_run > best_width) begin
                   n_best_width = best_run;
+                  n_width_wide = run_wide_held;
                   n_best_code  = cal_code;
                 end
                 n_cal_point = 5'd16;
@@ -339,7 +355,7 @@ module burst_sequencer
                   n_state      = SEARCH;
                   n_step_size  = 4'(SEARCH_FIRST);
                   n_wait_count = settle_wait;
-                end else if (best_run >= cal_width || best_width >= cal_width) begin
+                end else if (run_wide || width_wide) begin
                   n_ctle       = n_best_code;
                   table_write  = 1'b1;
                   table_code   = n_best_code;
@@ -366,6 +382,7 @@ module burst_sequencer
                   n_cal_error = 1'b0;
                   n_run       = error ? 6'd0 : run + 6'd1;
                   n_best_run  = error ? best_run : longer;
+                  n_run_wide  = error ? run_wide_held : run_wide_longer;
                   if (cal_point != 5'd31) begin
                     n_cal_point = cal_point + 5'd1;
                     n_cal_wait  = settle_wait;
@@ -395,6 +412,7 @@ module burst_sequencer
                       n_cal_error = 1'b0;
                       n_run       = '0;
                       n_best_run  = '0;
+                      n_run_wide  = run_wide_cleared;
                     end else begin
                       n_locked = 1'b1;
                     end
@@ -411,24 +429,51 @@ module burst_sequencer
   end
 
   // ------------------------------------------------------------------------
-  // Detection compares
+  // Registered compares
   // ------------------------------------------------------------------------
-  // The detection compares (words against timeout, the flip totals against
-  // detect_min and against each other) are made an edge ahead on the next
-  // values of their operands and registered, so each flag always equals
-  // its compare on the present values. The flip totals are compared
-  // through their difference, and each against detect_min through one
-  // carry-save level.
-  assign reached_held    = words >= 11'(timeout_next);
-  assign reached_stepped = 11'(words + 11'd1) >= 11'(timeout_next);
-  assign reached_cleared = timeout_next == '0;
-  assign edge_total      = prefix_sum(12'(n_excess_sum), 12'(edge_excess_next));
-  assign edge_zero       = zero_sum(12'(n_excess_sum), 12'(edge_excess_next));
-  assign edge_margin     = less_limit(n_edge_sum, edge_count_next, detect_min_next);
-  assign data_margin     = less_limit(n_data_sum, data_count_next, detect_min_next);
-  assign n_edges_lead    = !edge_total[7] && !(&edge_zero[7:0]);
-  assign n_edges_enough  = !edge_margin[7];
-  assign n_data_enough   = !data_margin[7];
+  // The compares of detection (words against timeout, the flip totals
+  // against detect_min and against each other) and of the widest width
+  // against cal_width are made an edge ahead on the next values of their
+  // operands and registered, so each flag always equals its compare on the
+  // present values. Each is formed for every value its operand can take
+  // next (held, cleared, or the new one) and picked like the operand.
+
+  // Flip totals through their difference, each against detect_min through
+  // one carry-save level
+  function automatic logic leads(input logic signed [6:0] sum, input logic signed [6:0] excess);
+    logic [11:0] total;
+    logic [11:0] zero;
+    total = prefix_sum(12'(sum), 12'(excess));
+    zero  = zero_sum(12'(sum), 12'(excess));
+    return !total[7] && !(&zero[7:0]);
+  endfunction
+
+  function automatic logic enough(input logic [5:0] sum, input logic [5:0] count,
+                                  input logic [6:0] limit);
+    logic [11:0] margin;
+    margin = less_limit(sum, count, limit);
+    return !margin[7];
+  endfunction
+
+  assign reached_held       = words >= 11'(timeout_next);
+  assign reached_stepped    = 11'(words + 11'd1) >= 11'(timeout_next);
+  assign reached_cleared    = timeout_next == '0;
+  assign lead_from          = {leads(edge_excess, edge_excess_next), leads('0, edge_excess_next),
+                               leads(excess_sum, edge_excess_next)};
+  assign edges_from         = {enough(edge_count, edge_count_next, detect_min_next),
+                               enough('0, edge_count_next, detect_min_next),
+                               enough(edge_sum, edge_count_next, detect_min_next)};
+  assign data_from          = {enough(data_count, data_count_next, detect_min_next),
+                               enough('0, data_count_next, detect_min_next),
+                               enough(data_sum, data_count_next, detect_min_next)};
+  assign n_edges_lead       = lead_from[sums_from];
+  assign n_edges_enough     = edges_from[sums_from];
+  assign n_data_enough      = data_from[sums_from];
+  assign run_wide_held      = best_run >= cal_width_next;
+  assign run_wide_longer    = longer >= cal_width_next;
+  assign run_wide_cleared   = cal_width_next == '0;
+  assign width_wide_held    = best_width >= cal_width_next;
+  assign width_wide_cleared = cal_width_next == '0;
 
   // Reset values are the compares on the counts' and settings' reset values
   always_ff @(posedge clock) begin
@@ -437,11 +482,15 @@ module burst_sequencer
       edges_lead   <= 1'b0;
       edges_enough <= 1'(DETECT_RESET == 0);
       data_enough  <= 1'(DETECT_RESET == 0);
+      run_wide     <= 1'b0;
+      width_wide   <= 1'b0;
     end else begin
       reached      <= n_reached;
       edges_lead   <= n_edges_lead;
       edges_enough <= n_edges_enough;
       data_enough  <= n_data_enough;
+      run_wide     <= n_run_wide;
+      width_wide   <= n_width_wide;
     end
   end
 

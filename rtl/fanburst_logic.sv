@@ -76,6 +76,7 @@ module fanburst_logic
   logic [6:0]         override_code;
   logic [6:0]         f;
   logic [5:0]         cal_width;
+  logic [5:0]         cal_width_next;
   logic [3:0]         cal_words;
   logic [2:0]         channel_ctle;
 
@@ -170,7 +171,7 @@ module fanburst_logic
     .reg_address, .reg_write, .reg_write_data, .reg_read_data,
     .channel, .calibrate, .override, .decimation, .timeout, .timeout_next,
     .detect_min, .detect_min_next,
-    .settle, .integral_gain, .override_code, .f, .cal_width,
+    .settle, .integral_gain, .override_code, .f, .cal_width, .cal_width_next,
     .cal_words, .channel_ctle, .clear_errors,
     .state(state), .locked, .timed_out, .cal_failed, .error_count, .c(out_c),
     .freq(freq), .cal_result, .table_write, .table_code
@@ -178,7 +179,7 @@ module fanburst_logic
 
   burst_sequencer u_burst_sequencer (
     .clock, .reset(word_reset), .burst_start(start),
-    .calibrate, .timeout, .timeout_next, .detect_min_next, .settle, .cal_width,
+    .calibrate, .timeout, .timeout_next, .detect_min_next, .settle, .cal_width_next,
     .cal_words, .channel_ctle,
     .net_votes, .edge_excess, .data_count, .edge_count,
     .data_count_next, .edge_count_next, .edge_excess_next, .word_errors, .checked,
