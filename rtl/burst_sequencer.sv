@@ -20,6 +20,7 @@ module burst_sequencer
 
   // Counts of the word four edges old, and the PRBS7 checker
   input  logic signed [6:0] net_votes,
+  input  logic signed [6:0] net_votes_next,
   input  logic signed [6:0] edge_excess,
   input  logic [5:0]        data_count,
   input  logic [5:0]        edge_count,
@@ -123,7 +124,12 @@ module burst_sequencer
   logic       error;
   logic [5:0] longer;
   logic signed [7:0] search_total;
-  logic [11:0] search_zero;
+  logic [1:0] votes_from;
+  logic [2:0] negative_from;
+  logic [1:0] votes_summed;
+  logic [1:0] votes_cleared;
+  logic [1:0] votes_held;
+  logic [2:0] level_from;
   logic       acting;
   logic       detect_ready;
   logic [1:0] sums_from;
@@ -166,10 +172,7 @@ module burst_sequencer
 
   // Search step on the sign of the votes
   assign search_total = 8'(prefix_sum(12'(search_votes), 12'(net_votes)));
-  assign search_zero  = zero_sum(12'(search_votes), 12'(net_votes));
   assign step         = acting && state == SEARCH && wait_count == '0;
-  assign search_negative = search_total[7];
-  assign search_level    = &search_zero[7:0];
 
   // Half-UI move when edges flip more often than data
   assign detect_ready = acting && state == DETECT && !reached && wait_count == '0 && !shifted;
@@ -183,6 +186,7 @@ module burst_sequencer
     n_wait_count   = wait_count;
     n_step_size    = step_size;
     n_search_votes = search_votes;
+    votes_from     = 2'd0;
     n_words        = words;
     n_reached      = reached_held;
     n_data_sum     = data_sum;
@@ -232,6 +236,7 @@ module burst_sequencer
       n_reached      = reached_cleared;
       n_wait_count   = '0;
       n_search_votes = '0;
+      votes_from     = 2'd1;
       n_data_sum     = '0;
       n_edge_sum     = '0;
       n_excess_sum   = '0;
@@ -287,11 +292,13 @@ module burst_sequencer
                 n_step_size    = 4'(SEARCH_FIRST);
                 n_wait_count   = settle_wait;
                 n_search_votes = '0;
+                votes_from     = 2'd1;
               end else if (data_enough) begin
                 n_state        = SEARCH;
                 n_step_size    = 4'(SEARCH_FIRST);
                 n_wait_count   = 4'(SEARCH_VOTES - 1);
                 n_search_votes = '0;
+                votes_from     = 2'd1;
               end
             end
           end
@@ -300,13 +307,16 @@ module burst_sequencer
         // Binary search of 8, 4, 2, 1 codes
         SEARCH: begin
           // Each step votes on its last SEARCH_VOTES words
-          if (wait_count < 4'(SEARCH_VOTES))
+          if (wait_count < 4'(SEARCH_VOTES)) begin
             n_search_votes = search_total;
+            votes_from     = 2'd2;
+          end
           if (wait_count != '0) begin
             n_wait_count = wait_count - 4'd1;
           end else begin
             load           = 1'b1;
             n_search_votes = '0;
+            votes_from     = 2'd1;
             n_wait_count   = settle_wait;
             if (step_size == 4'd1) begin
               // No wait here, so that tracking takes up drift at once. The
@@ -432,10 +442,10 @@ module burst_sequencer
   // Registered compares
   // ------------------------------------------------------------------------
   // The compares of detection (words against timeout, the flip totals
-  // against detect_min and against each other) and of the widest width
-  // against cal_width are made an edge ahead on the next values of their
-  // operands and registered, so each flag always equals its compare on the
-  // present values. Each is formed for every value its operand can take
+  // against detect_min and against each other), the search votes' sign
+  // and the widest width against cal_width are made an edge ahead on the
+  // next values of their operands and registered, so each flag always
+  // equals its compare on the present values. Each is formed for every value its operand can take
   // next (held, cleared, or the new one) and picked like the operand.
 
   // Flip totals through their difference, each against detect_min through
@@ -469,6 +479,14 @@ module burst_sequencer
   assign n_edges_lead       = lead_from[sums_from];
   assign n_edges_enough     = edges_from[sums_from];
   assign n_data_enough      = data_from[sums_from];
+  // Search votes: held, cleared or summed with the word at hand, each with
+  // the next word's votes
+  assign votes_summed       = sum_flags(12'(search_votes), 12'(net_votes), 12'(net_votes_next), 8);
+  assign votes_cleared      = sum_flags('0, '0, 12'(net_votes_next), 8);
+  assign votes_held         = sum_flags(12'(search_votes), '0, 12'(net_votes_next), 8);
+  assign negative_from      = {votes_summed[1], votes_cleared[1], votes_held[1]};
+  assign level_from         = {votes_summed[0], votes_cleared[0], votes_held[0]};
+
   assign run_wide_held      = best_run >= cal_width_next;
   assign run_wide_longer    = longer >= cal_width_next;
   assign run_wide_cleared   = cal_width_next == '0;
@@ -484,6 +502,8 @@ module burst_sequencer
       data_enough  <= 1'(DETECT_RESET == 0);
       run_wide     <= 1'b0;
       width_wide   <= 1'b0;
+      search_negative <= 1'b0;
+      search_level    <= 1'b1;
     end else begin
       reached      <= n_reached;
       edges_lead   <= n_edges_lead;
@@ -491,6 +511,8 @@ module burst_sequencer
       data_enough  <= n_data_enough;
       run_wide     <= n_run_wide;
       width_wide   <= n_width_wide;
+      search_negative <= negative_from[votes_from];
+      search_level    <= level_from[votes_from];
     end
   end
 

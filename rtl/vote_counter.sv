@@ -7,6 +7,7 @@ module vote_counter (
   input  logic [31:0] data_word,
   input  logic [31:0] edge_word,
   output logic signed [6:0] net_votes,
+  output logic signed [6:0] net_votes_next,
   output logic signed [6:0] edge_excess,
   output logic [5:0]  data_count,
   output logic [5:0]  edge_count,
@@ -70,6 +71,7 @@ module vote_counter (
     end
   end
 
+  assign net_votes_next   = (7'(partial[0]) + 7'(partial[1])) - (7'(partial[2]) + 7'(partial[3]));
   assign data_count_next  = 6'(partial[4]) + 6'(partial[5]);
   assign edge_count_next  = 6'(partial[6]) + 6'(partial[7]);
   assign edge_excess_next = (7'(partial[6]) + 7'(partial[7])) - (7'(partial[4]) + 7'(partial[5]));
@@ -94,7 +96,7 @@ module vote_counter (
       partial[5]  <= sum4(data_quad[4], data_quad[5], data_quad[6], data_quad[7]);
       partial[6]  <= sum4(edge_quad[0], edge_quad[1], edge_quad[2], edge_quad[3]);
       partial[7]  <= sum4(edge_quad[4], edge_quad[5], edge_quad[6], edge_quad[7]);
-      net_votes   <= (7'(partial[0]) + 7'(partial[1])) - (7'(partial[2]) + 7'(partial[3]));
+      net_votes   <= net_votes_next;
       edge_excess <= edge_excess_next;
       data_count  <= data_count_next;
       edge_count  <= edge_count_next;
