@@ -20,7 +20,7 @@ module burst_sequencer
 
   // Counts of the word four edges old, and the PRBS7 checker
   input  logic signed [6:0] net_votes,
-  input  logic signed [6:0] net_votes_next,
+  input  logic [1:0][6:0]   half_votes,
   input  logic signed [6:0] edge_excess,
   input  logic [5:0]        data_count,
   input  logic [5:0]        edge_count,
@@ -481,9 +481,12 @@ module burst_sequencer
   assign n_data_enough      = data_from[sums_from];
   // Search votes: held, cleared or summed with the word at hand, each with
   // the next word's votes
-  assign votes_summed       = sum_flags(12'(search_votes), 12'(net_votes), 12'(net_votes_next), 8);
-  assign votes_cleared      = sum_flags('0, '0, 12'(net_votes_next), 8);
-  assign votes_held         = sum_flags(12'(search_votes), '0, 12'(net_votes_next), 8);
+  assign votes_summed       = sum_flags(12'(search_votes), 12'(net_votes), 12'($signed(half_votes[0])),
+                                        12'($signed(half_votes[1])), 8);
+  assign votes_cleared      = sum_flags('0, '0, 12'($signed(half_votes[0])),
+                                        12'($signed(half_votes[1])), 8);
+  assign votes_held         = sum_flags(12'(search_votes), '0, 12'($signed(half_votes[0])),
+                                        12'($signed(half_votes[1])), 8);
   assign negative_from      = {votes_summed[1], votes_cleared[1], votes_held[1]};
   assign level_from         = {votes_summed[0], votes_cleared[0], votes_held[0]};
 

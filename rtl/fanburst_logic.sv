@@ -51,7 +51,7 @@ module fanburst_logic
   logic [31:0]        edge_word;
   logic               half;
   logic signed [6:0]  net_votes;
-  logic signed [6:0]  net_votes_next;
+  logic [1:0][6:0]    half_votes;
   logic signed [6:0]  edge_excess;
   logic signed [6:0]  edge_excess_next;
   logic [5:0]         data_count_next;
@@ -157,7 +157,7 @@ module fanburst_logic
 
   vote_counter u_vote_counter (
     .clock, .reset(word_reset), .data_word, .edge_word,
-    .net_votes, .net_votes_next, .edge_excess, .data_count, .edge_count,
+    .net_votes, .half_votes, .edge_excess, .data_count, .edge_count,
     .data_count_next, .edge_count_next, .edge_excess_next
   );
 
@@ -182,7 +182,7 @@ module fanburst_logic
     .clock, .reset(word_reset), .burst_start(start),
     .calibrate, .timeout, .timeout_next, .detect_min_next, .settle, .cal_width_next,
     .cal_words, .channel_ctle,
-    .net_votes, .net_votes_next, .edge_excess, .data_count, .edge_count,
+    .net_votes, .half_votes, .edge_excess, .data_count, .edge_count,
     .data_count_next, .edge_count_next, .edge_excess_next, .word_errors, .checked,
     .c, .f(active_f), .decision, .track, .fast, .rescale, .restart,
     .load, .step, .search_negative, .search_level, .shift,
@@ -192,7 +192,7 @@ module fanburst_logic
   );
 
   loop_filter u_loop_filter (
-    .clock, .reset(word_reset), .track, .fast, .rescale, .restart, .net_votes, .net_votes_next,
+    .clock, .reset(word_reset), .track, .fast, .rescale, .restart, .net_votes, .half_votes,
     .decimation, .integral_gain,
     .load, .step, .search_negative, .search_level, .shift, .c_up, .c_down, .c_shift,
     .clear, .c, .freq, .decision

@@ -11,7 +11,7 @@ module loop_filter
   input  logic              rescale,
   input  logic              restart,
   input  logic signed [6:0] net_votes,
-  input  logic signed [6:0] net_votes_next,
+  input  logic [1:0][6:0]   half_votes,
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
   input  logic              load,
@@ -144,9 +144,12 @@ module loop_filter
   // The sign and level flags of the total are registered an edge ahead, on
   // the next vote sum (the total taken, the sum kept, or cleared) and the
   // next word's votes, so that they leave flops at the edge that uses them.
-  assign summed_flags  = sum_flags(12'(vote_sum), 12'(net_votes), 12'(net_votes_next), 9);
-  assign kept_flags    = sum_flags(12'(vote_sum), '0, 12'(net_votes_next), 9);
-  assign cleared_flags = sum_flags('0, '0, 12'(net_votes_next), 9);
+  assign summed_flags  = sum_flags(12'(vote_sum), 12'(net_votes), 12'($signed(half_votes[0])),
+                                   12'($signed(half_votes[1])), 9);
+  assign kept_flags    = sum_flags(12'(vote_sum), '0, 12'($signed(half_votes[0])),
+                                   12'($signed(half_votes[1])), 9);
+  assign cleared_flags = sum_flags('0, '0, 12'($signed(half_votes[0])),
+                                   12'($signed(half_votes[1])), 9);
 
   always_ff @(posedge clock) begin
     if (reset)
