@@ -14,13 +14,12 @@ module burst_sequencer
   input  logic [9:0]        timeout_next,
   input  logic [6:0]        detect_min_next,
   input  logic [3:0]        settle,
-  input  logic [5:0]        cal_width_next,
+  input  logic [5:0]        cal_width,
   input  logic [3:0]        cal_words,
   input  logic [2:0]        channel_ctle,
 
   // Counts of the word four edges old, and the PRBS7 checker
   input  logic signed [6:0] net_votes,
-  input  logic [1:0][6:0]   half_votes,
   input  logic signed [6:0] edge_excess,
   input  logic [5:0]        data_count,
   input  logic [5:0]        edge_count,
@@ -124,27 +123,13 @@ module burst_sequencer
   logic       error;
   logic [5:0] longer;
   logic signed [7:0] search_total;
-  logic [1:0] votes_from;
-  logic [2:0] negative_from;
-  logic [1:0] votes_summed;
-  logic [1:0] votes_cleared;
-  logic [1:0] votes_held;
-  logic [2:0] level_from;
+  logic [11:0] search_zero;
   logic       acting;
   logic       detect_ready;
-  logic [1:0] sums_from;
-  logic [2:0] lead_from;
-  logic [2:0] edges_from;
-  logic [2:0] data_from;
-  logic       run_wide;
-  logic       width_wide;
-  logic       n_run_wide;
-  logic       n_width_wide;
-  logic       run_wide_held;
-  logic       run_wide_longer;
-  logic       run_wide_cleared;
-  logic       width_wide_held;
-  logic       width_wide_cleared;
+  logic [11:0] edge_total;
+  logic [11:0] edge_zero;
+  logic [11:0] edge_margin;
+  logic [11:0] data_margin;
   logic       edges_lead;
   logic       edges_enough;
   logic       data_enough;
@@ -172,7 +157,10 @@ module burst_sequencer
 
   // Search step on the sign of the votes
   assign search_total = 8'(prefix_sum(12'(search_votes), 12'(net_votes)));
+  assign search_zero  = zero_sum(12'(search_votes), 12'(net_votes));
   assign step         = acting && state == SEARCH && wait_count == '0;
+  assign search_negative = search_total[7];
+  assign search_level    = &search_zero[7:0];
 
   // Half-UI move when edges flip more often than data
   assign detect_ready = acting && state == DETECT && !reached && wait_count == '0 && !shifted;
@@ -186,15 +174,11 @@ module burst_sequencer
     n_wait_count   = wait_count;
     n_step_size    = step_size;
     n_search_votes = search_votes;
-    votes_from     = 2'd0;
     n_words        = words;
     n_reached      = reached_held;
     n_data_sum     = data_sum;
     n_edge_sum     = edge_sum;
     n_excess_sum   = excess_sum;
-    sums_from      = 2'd0;
-    n_run_wide     = run_wide_held;
-    n_width_wide   = width_wide_held;
     n_shifted      = shifted;
     n_lock_count   = lock_count;
     n_fast_count   = fast_count;
@@ -236,11 +220,9 @@ module burst_sequencer
       n_reached      = reached_cleared;
       n_wait_count   = '0;
       n_search_votes = '0;
-      votes_from     = 2'd1;
       n_data_sum     = '0;
       n_edge_sum     = '0;
       n_excess_sum   = '0;
-      sums_from      = 2'd1;
       n_shifted      = 1'b0;
       n_locked       = 1'b0;
       n_timed_out    = 1'b0;
@@ -250,7 +232,6 @@ module burst_sequencer
       n_cal_code     = '0;
       n_cal_point    = 5'd16;
       n_best_width   = '0;
-      n_width_wide   = width_wide_cleared;
       n_best_code    = '0;
       n_code_done    = 1'b0;
       n_ctle         = calibrate ? 3'd0 : channel_ctle;
@@ -280,7 +261,6 @@ module burst_sequencer
               n_data_sum = data_count;
               n_edge_sum   = edge_count;
               n_excess_sum = edge_excess;
-              sums_from    = 2'd2;
               if (edges_enough && !shifted && edges_lead) begin
                 // Edges toggle more often than data: the data samplers sit
                 // nearer the crossing than the edge samplers, so move half a
@@ -292,13 +272,11 @@ module burst_sequencer
                 n_step_size    = 4'(SEARCH_FIRST);
                 n_wait_count   = settle_wait;
                 n_search_votes = '0;
-                votes_from     = 2'd1;
               end else if (data_enough) begin
                 n_state        = SEARCH;
                 n_step_size    = 4'(SEARCH_FIRST);
                 n_wait_count   = 4'(SEARCH_VOTES - 1);
                 n_search_votes = '0;
-                votes_from     = 2'd1;
               end
             end
           end
@@ -307,16 +285,13 @@ module burst_sequencer
         // Binary search of 8, 4, 2, 1 codes
         SEARCH: begin
           // Each step votes on its last SEARCH_VOTES words
-          if (wait_count < 4'(SEARCH_VOTES)) begin
+          if (wait_count < 4'(SEARCH_VOTES))
             n_search_votes = search_total;
-            votes_from     = 2'd2;
-          end
           if (wait_count != '0) begin
             n_wait_count = wait_count - 4'd1;
           end else begin
             load           = 1'b1;
             n_search_votes = '0;
-            votes_from     = 2'd1;
             n_wait_count   = settle_wait;
             if (step_size == 4'd1) begin
               // No wait here, so that tracking takes up drift at once. The
@@ -355,7 +330,6 @@ module burst_sequencer
                 n_cal_result[6 * cal_code +: 6] = best_run;
                 if (best_run > best_width) begin
                   n_best_width = best_run;
-                  n_width_wide = run_wide_held;
                   n_best_code  = cal_code;
                 end
                 n_cal_point = 5'd16;
@@ -365,7 +339,7 @@ module burst_sequencer
                   n_state      = SEARCH;
                   n_step_size  = 4'(SEARCH_FIRST);
                   n_wait_count = settle_wait;
-                end else if (run_wide || width_wide) begin
+                end else if (best_run >= cal_width || best_width >= cal_width) begin
                   n_ctle       = n_best_code;
                   table_write  = 1'b1;
                   table_code   = n_best_code;
@@ -392,7 +366,6 @@ module burst_sequencer
                   n_cal_error = 1'b0;
                   n_run       = error ? 6'd0 : run + 6'd1;
                   n_best_run  = error ? best_run : longer;
-                  n_run_wide  = error ? run_wide_held : run_wide_longer;
                   if (cal_point != 5'd31) begin
                     n_cal_point = cal_point + 5'd1;
                     n_cal_wait  = settle_wait;
@@ -422,7 +395,6 @@ module burst_sequencer
                       n_cal_error = 1'b0;
                       n_run       = '0;
                       n_best_run  = '0;
-                      n_run_wide  = run_wide_cleared;
                     end else begin
                       n_locked = 1'b1;
                     end
@@ -439,62 +411,24 @@ module burst_sequencer
   end
 
   // ------------------------------------------------------------------------
-  // Registered compares
+  // Detection compares
   // ------------------------------------------------------------------------
-  // The compares of detection (words against timeout, the flip totals
-  // against detect_min and against each other), the search votes' sign
-  // and the widest width against cal_width are made an edge ahead on the
-  // next values of their operands and registered, so each flag always
-  // equals its compare on the present values. Each is formed for every value its operand can take
-  // next (held, cleared, or the new one) and picked like the operand.
-
-  // Flip totals through their difference, each against detect_min through
-  // one carry-save level
-  function automatic logic leads(input logic signed [6:0] sum, input logic signed [6:0] excess);
-    logic [11:0] total;
-    logic [11:0] zero;
-    total = prefix_sum(12'(sum), 12'(excess));
-    zero  = zero_sum(12'(sum), 12'(excess));
-    return !total[7] && !(&zero[7:0]);
-  endfunction
-
-  function automatic logic enough(input logic [5:0] sum, input logic [5:0] count,
-                                  input logic [6:0] limit);
-    logic [11:0] margin;
-    margin = less_limit(sum, count, limit);
-    return !margin[7];
-  endfunction
-
-  assign reached_held       = words >= 11'(timeout_next);
-  assign reached_stepped    = 11'(words + 11'd1) >= 11'(timeout_next);
-  assign reached_cleared    = timeout_next == '0;
-  assign lead_from          = {leads(edge_excess, edge_excess_next), leads('0, edge_excess_next),
-                               leads(excess_sum, edge_excess_next)};
-  assign edges_from         = {enough(edge_count, edge_count_next, detect_min_next),
-                               enough('0, edge_count_next, detect_min_next),
-                               enough(edge_sum, edge_count_next, detect_min_next)};
-  assign data_from          = {enough(data_count, data_count_next, detect_min_next),
-                               enough('0, data_count_next, detect_min_next),
-                               enough(data_sum, data_count_next, detect_min_next)};
-  assign n_edges_lead       = lead_from[sums_from];
-  assign n_edges_enough     = edges_from[sums_from];
-  assign n_data_enough      = data_from[sums_from];
-  // Search votes: held, cleared or summed with the word at hand, each with
-  // the next word's votes
-  assign votes_summed       = sum_flags(12'(search_votes), 12'(net_votes), 12'($signed(half_votes[0])),
-                                        12'($signed(half_votes[1])), 8);
-  assign votes_cleared      = sum_flags('0, '0, 12'($signed(half_votes[0])),
-                                        12'($signed(half_votes[1])), 8);
-  assign votes_held         = sum_flags(12'(search_votes), '0, 12'($signed(half_votes[0])),
-                                        12'($signed(half_votes[1])), 8);
-  assign negative_from      = {votes_summed[1], votes_cleared[1], votes_held[1]};
-  assign level_from         = {votes_summed[0], votes_cleared[0], votes_held[0]};
-
-  assign run_wide_held      = best_run >= cal_width_next;
-  assign run_wide_longer    = longer >= cal_width_next;
-  assign run_wide_cleared   = cal_width_next == '0;
-  assign width_wide_held    = best_width >= cal_width_next;
-  assign width_wide_cleared = cal_width_next == '0;
+  // The detection compares (words against timeout, the flip totals against
+  // detect_min and against each other) are made an edge ahead on the next
+  // values of their operands and registered, so each flag always equals
+  // its compare on the present values. The flip totals are compared
+  // through their difference, and each against detect_min through one
+  // carry-save level.
+  assign reached_held    = words >= 11'(timeout_next);
+  assign reached_stepped = 11'(words + 11'd1) >= 11'(timeout_next);
+  assign reached_cleared = timeout_next == '0;
+  assign edge_total      = prefix_sum(12'(n_excess_sum), 12'(edge_excess_next));
+  assign edge_zero       = zero_sum(12'(n_excess_sum), 12'(edge_excess_next));
+  assign edge_margin     = less_limit(n_edge_sum, edge_count_next, detect_min_next);
+  assign data_margin     = less_limit(n_data_sum, data_count_next, detect_min_next);
+  assign n_edges_lead    = !edge_total[7] && !(&edge_zero[7:0]);
+  assign n_edges_enough  = !edge_margin[7];
+  assign n_data_enough   = !data_margin[7];
 
   // Reset values are the compares on the counts' and settings' reset values
   always_ff @(posedge clock) begin
@@ -503,19 +437,11 @@ module burst_sequencer
       edges_lead   <= 1'b0;
       edges_enough <= 1'(DETECT_RESET == 0);
       data_enough  <= 1'(DETECT_RESET == 0);
-      run_wide     <= 1'b0;
-      width_wide   <= 1'b0;
-      search_negative <= 1'b0;
-      search_level    <= 1'b1;
     end else begin
       reached      <= n_reached;
       edges_lead   <= n_edges_lead;
       edges_enough <= n_edges_enough;
       data_enough  <= n_data_enough;
-      run_wide     <= n_run_wide;
-      width_wide   <= n_width_wide;
-      search_negative <= negative_from[votes_from];
-      search_level    <= level_from[votes_from];
     end
   end
 

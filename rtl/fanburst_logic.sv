@@ -51,7 +51,6 @@ module fanburst_logic
   logic [31:0]        edge_word;
   logic               half;
   logic signed [6:0]  net_votes;
-  logic [1:0][6:0]    half_votes;
   logic signed [6:0]  edge_excess;
   logic signed [6:0]  edge_excess_next;
   logic [5:0]         data_count_next;
@@ -77,7 +76,6 @@ module fanburst_logic
   logic [6:0]         override_code;
   logic [6:0]         f;
   logic [5:0]         cal_width;
-  logic [5:0]         cal_width_next;
   logic [3:0]         cal_words;
   logic [2:0]         channel_ctle;
 
@@ -157,7 +155,7 @@ module fanburst_logic
 
   vote_counter u_vote_counter (
     .clock, .reset(word_reset), .data_word, .edge_word,
-    .net_votes, .half_votes, .edge_excess, .data_count, .edge_count,
+    .net_votes, .edge_excess, .data_count, .edge_count,
     .data_count_next, .edge_count_next, .edge_excess_next
   );
 
@@ -172,7 +170,7 @@ module fanburst_logic
     .reg_address, .reg_write, .reg_write_data, .reg_read_data,
     .channel, .calibrate, .override, .decimation, .timeout, .timeout_next,
     .detect_min, .detect_min_next,
-    .settle, .integral_gain, .override_code, .f, .cal_width, .cal_width_next,
+    .settle, .integral_gain, .override_code, .f, .cal_width,
     .cal_words, .channel_ctle, .clear_errors,
     .state(state), .locked, .timed_out, .cal_failed, .error_count, .c(out_c),
     .freq(freq), .cal_result, .table_write, .table_code
@@ -180,9 +178,9 @@ module fanburst_logic
 
   burst_sequencer u_burst_sequencer (
     .clock, .reset(word_reset), .burst_start(start),
-    .calibrate, .timeout, .timeout_next, .detect_min_next, .settle, .cal_width_next,
+    .calibrate, .timeout, .timeout_next, .detect_min_next, .settle, .cal_width,
     .cal_words, .channel_ctle,
-    .net_votes, .half_votes, .edge_excess, .data_count, .edge_count,
+    .net_votes, .edge_excess, .data_count, .edge_count,
     .data_count_next, .edge_count_next, .edge_excess_next, .word_errors, .checked,
     .c, .f(active_f), .decision, .track, .fast, .rescale, .restart,
     .load, .step, .search_negative, .search_level, .shift,
@@ -192,7 +190,7 @@ module fanburst_logic
   );
 
   loop_filter u_loop_filter (
-    .clock, .reset(word_reset), .track, .fast, .rescale, .restart, .net_votes, .half_votes,
+    .clock, .reset(word_reset), .track, .fast, .rescale, .restart, .net_votes,
     .decimation, .integral_gain,
     .load, .step, .search_negative, .search_level, .shift, .c_up, .c_down, .c_shift,
     .clear, .c, .freq, .decision

@@ -70,26 +70,6 @@ package fanburst_pkg;
     return prefix_sum(a ^ b ^ c, (((a & b) | (a & c) | (b & c)) << 1) | 12'd1);
   endfunction
 
-  // Sign and zero flags of a + b + c + d on its low bits, two carry-save
-  // levels ahead of the prefix sum
-  function automatic logic [1:0] sum_flags(input logic [11:0] a, input logic [11:0] b,
-                                           input logic [11:0] c, input logic [11:0] d,
-                                           input int bits);
-    logic [11:0] first_sum;
-    logic [11:0] first_carry;
-    logic [11:0] sum_bits;
-    logic [11:0] carry_bits;
-    logic [11:0] total;
-    logic [11:0] zero;
-    first_sum   = a ^ b ^ c;
-    first_carry = ((a & b) | (a & c) | (b & c)) << 1;
-    sum_bits    = first_sum ^ first_carry ^ d;
-    carry_bits  = ((first_sum & first_carry) | (first_sum & d) | (first_carry & d)) << 1;
-    total       = prefix_sum(sum_bits, carry_bits);
-    zero        = zero_sum(sum_bits, carry_bits);
-    return {total[bits - 1], &(zero | ~((12'd1 << bits) - 12'd1))};
-  endfunction
-
   typedef enum logic [2:0] {
     IDLE    = 3'd0,
     DETECT  = 3'd1,

@@ -11,7 +11,6 @@ module loop_filter
   input  logic              rescale,
   input  logic              restart,
   input  logic signed [6:0] net_votes,
-  input  logic [1:0][6:0]   half_votes,
   input  logic [2:0]        decimation,
   input  logic [3:0]        integral_gain,
   input  logic              load,
@@ -33,9 +32,7 @@ module loop_filter
   logic [1:0]            decimated;
 
   logic signed [8:0]     total;
-  logic [1:0]            summed_flags;
-  logic [1:0]            kept_flags;
-  logic [1:0]            cleared_flags;
+  logic [11:0]           total_zero;
   logic                  negative;
   logic                  level;
   logic [6:0]            code_up;
@@ -83,6 +80,9 @@ module loop_filter
   // carry of -1 to 2 into c, and c's four sums are formed beside it.
   always_comb begin
     total      = 9'(prefix_sum(12'(vote_sum), 12'(net_votes)));
+    total_zero = zero_sum(12'(vote_sum), 12'(net_votes));
+    negative   = total[8];
+    level      = &total_zero[8:0];
     low        = 11'(prefix_sum(12'(phase[FRACTION-1:0]), 12'(freq[FRACTION-1:0])));
     for (int j = 0; j < 4; j++)
       top[j] = 7'(prefix_sum(12'(phase[PHASE_BITS-1:FRACTION]),
@@ -138,28 +138,6 @@ module loop_filter
       phase_next = {load_code, {FRACTION{1'b0}}};
     else
       phase_next = negative ? phase_down : level ? phase_level : phase_up;
-  end
-
-  // Vote sign
-  // The sign and level flags of the total are registered an edge ahead, on
-  // the next vote sum (the total taken, the sum kept, or cleared) and the
-  // next word's votes, so that they leave flops at the edge that uses them.
-  assign summed_flags  = sum_flags(12'(vote_sum), 12'(net_votes), 12'($signed(half_votes[0])),
-                                   12'($signed(half_votes[1])), 9);
-  assign kept_flags    = sum_flags(12'(vote_sum), '0, 12'($signed(half_votes[0])),
-                                   12'($signed(half_votes[1])), 9);
-  assign cleared_flags = sum_flags('0, '0, 12'($signed(half_votes[0])),
-                                   12'($signed(half_votes[1])), 9);
-
-  always_ff @(posedge clock) begin
-    if (reset)
-      {negative, level} <= 2'b01;
-    else if (take_votes)
-      {negative, level} <= summed_flags;
-    else if (keep_votes)
-      {negative, level} <= kept_flags;
-    else
-      {negative, level} <= cleared_flags;
   end
 
   always_ff @(posedge clock) begin

@@ -28,7 +28,6 @@ module register_block
   output logic [6:0]  override_code,
   output logic [6:0]  f,
   output logic [5:0]  cal_width,
-  output logic [5:0]  cal_width_next,
   output logic [3:0]  cal_words,
   output logic [2:0]  channel_ctle,
   output logic        clear_errors,
@@ -55,7 +54,6 @@ module register_block
   assign clear_errors    = field_strobe[13];
   assign timeout_next    = field_strobe[3] ? reg_write_data[9:0] : timeout;
   assign detect_min_next = field_strobe[4] ? reg_write_data[6:0] : detect_min;
-  assign cal_width_next  = field_strobe[10] ? reg_write_data[5:0] : cal_width;
   assign channel_ctle    = ctle_table[channel];
 
   // An access is decoded into strobes on its edge and acts on the next, so
@@ -107,7 +105,7 @@ module register_block
       if (field_strobe[7])  integral_gain <= reg_write_data[3:0];
       if (field_strobe[8])  override_code <= reg_write_data[6:0];
       if (field_strobe[9])  f             <= reg_write_data[6:0];
-      cal_width  <= cal_width_next;
+      if (field_strobe[10]) cal_width     <= reg_write_data[5:0];
       if (field_strobe[11]) cal_words     <= (reg_write_data[3:0] == 4'd0) ? 4'd1 : reg_write_data[3:0];
       for (int n = 0; n < 16; n++)
         if (table_strobe[n])

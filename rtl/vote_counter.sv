@@ -7,7 +7,6 @@ module vote_counter (
   input  logic [31:0] data_word,
   input  logic [31:0] edge_word,
   output logic signed [6:0] net_votes,
-  output logic [1:0][6:0]   half_votes,
   output logic signed [6:0] edge_excess,
   output logic [5:0]  data_count,
   output logic [5:0]  edge_count,
@@ -22,7 +21,7 @@ module vote_counter (
   logic [2:0]  late_quad  [8];
   logic [2:0]  data_quad  [8];
   logic [2:0]  edge_quad  [8];
-  logic [4:0]  partial [4];
+  logic [4:0]  partial [8];
 
   // Boundary k lies between data bits k - 1 and k, with edge sample k - 1.
   // Boundary 0 takes bit 31 and edge 31 of the word before.
@@ -71,33 +70,31 @@ module vote_counter (
     end
   end
 
-  assign data_count_next  = 6'(partial[0]) + 6'(partial[1]);
-  assign edge_count_next  = 6'(partial[2]) + 6'(partial[3]);
-  assign edge_excess_next = (7'(partial[2]) + 7'(partial[3])) - (7'(partial[0]) + 7'(partial[1]));
+  assign data_count_next  = 6'(partial[4]) + 6'(partial[5]);
+  assign edge_count_next  = 6'(partial[6]) + 6'(partial[7]);
+  assign edge_excess_next = (7'(partial[6]) + 7'(partial[7])) - (7'(partial[4]) + 7'(partial[5]));
 
-  // Halves, then the word. The loop takes only early less late, so each
-  // half registers its difference, and the loop's sign flags add the two
-  // halves of the next word in carry-save. The half-UI test compares edge
-  // and data flips, so their difference is registered as well.
+  // Halves, then the word. The loop takes only early less late, and the
+  // half-UI test compares edge and data flips, so both differences are
+  // registered and the sums behind them carry one operand less.
   always_ff @(posedge clock) begin
     if (reset) begin
-      for (int i = 0; i < 4; i++)
+      for (int i = 0; i < 8; i++)
         partial[i] <= '0;
-      half_votes  <= '0;
       net_votes   <= '0;
       edge_excess <= '0;
       data_count  <= '0;
       edge_count  <= '0;
     end else begin
-      half_votes[0] <= 7'(sum4(early_quad[0], early_quad[1], early_quad[2], early_quad[3])) -
-                       7'(sum4(late_quad[0], late_quad[1], late_quad[2], late_quad[3]));
-      half_votes[1] <= 7'(sum4(early_quad[4], early_quad[5], early_quad[6], early_quad[7])) -
-                       7'(sum4(late_quad[4], late_quad[5], late_quad[6], late_quad[7]));
-      partial[0]  <= sum4(data_quad[0], data_quad[1], data_quad[2], data_quad[3]);
-      partial[1]  <= sum4(data_quad[4], data_quad[5], data_quad[6], data_quad[7]);
-      partial[2]  <= sum4(edge_quad[0], edge_quad[1], edge_quad[2], edge_quad[3]);
-      partial[3]  <= sum4(edge_quad[4], edge_quad[5], edge_quad[6], edge_quad[7]);
-      net_votes   <= half_votes[0] + half_votes[1];
+      partial[0]  <= sum4(early_quad[0], early_quad[1], early_quad[2], early_quad[3]);
+      partial[1]  <= sum4(early_quad[4], early_quad[5], early_quad[6], early_quad[7]);
+      partial[2]  <= sum4(late_quad[0], late_quad[1], late_quad[2], late_quad[3]);
+      partial[3]  <= sum4(late_quad[4], late_quad[5], late_quad[6], late_quad[7]);
+      partial[4]  <= sum4(data_quad[0], data_quad[1], data_quad[2], data_quad[3]);
+      partial[5]  <= sum4(data_quad[4], data_quad[5], data_quad[6], data_quad[7]);
+      partial[6]  <= sum4(edge_quad[0], edge_quad[1], edge_quad[2], edge_quad[3]);
+      partial[7]  <= sum4(edge_quad[4], edge_quad[5], edge_quad[6], edge_quad[7]);
+      net_votes   <= (7'(partial[0]) + 7'(partial[1])) - (7'(partial[2]) + 7'(partial[3]));
       edge_excess <= edge_excess_next;
       data_count  <= data_count_next;
       edge_count  <= edge_count_next;
