@@ -41,7 +41,7 @@ Every run used the stock flow with the burst logic's flow set-up and the constra
 | 3 | data total against detect_min in carry-save | -0.27 ns | -12.1 ns | -0.35 ns | -13.8 ns | phase low sum, best_run to ctle_table |
 | 4 | sign last in phase and freq, c + f per source, widest width without a maximum | -0.36 ns | -13.3 ns | -0.39 ns | -15.2 ns | detect_min through the half-UI move to phase |
 | 5 | detection compares registered | -0.38 ns | -14.9 ns | -0.51 ns | -16.7 ns | net_votes through the search sign to pi_e0_w |
-| 6 | level flags ahead of the sign | -0.20 ns | -6.9 ns | -0.24 ns | -8.3 ns | wait_count to edges_enough, search sign to pi_e1_s |
+| 6 | level flags ahead of the sign | -0.20 ns | -6.9 ns | -0.24 ns | -8.3 ns | state through the next edge total to edges_enough, search sign to pi_e1_s |
 | 7 | compares per next value, width compare registered | -0.48 ns | -20.0 ns | -0.51 ns | -21.9 ns | net_votes through the search sign to pi_e1_w |
 | 8 | vote signs registered, next votes from the partial sums | -1.49 ns | -24.6 ns | -1.50 ns | -28.0 ns | partial sums to search_negative |
 | 9 | vote signs registered, next votes from registered halves | -0.59 ns | -17.9 ns | -0.65 ns | -24.6 ns | held through held + f to pi_d0_s |
@@ -55,5 +55,5 @@ Run 6 misses the cycle at the slow corner by 0.24 ns. Its failing paths are the 
 Three groups of paths are outside the RTL's structure:
 
 - The pi_e0_s output ports miss their falling-edge budget by 0.1 ns to 0.2 ns, because the clock tree's insertion delay (about 1.0 ns) comes ahead of a 1.6 ns half cycle. Synthesis also merges out_c[6:5] with the pi_e0_s flops, which adds a load to the port's flop.
-- The register port's write data reaches the registered detection compares through the next values of timeout and detect_min. With the port's one-word bound these paths come within 0.01 ns (run 6) and miss by up to 0.35 ns after global routing (run 7). The system side holds the write data from request to acknowledge, so they can take the same constraint as the register address.
+- The register port's write data reaches the registered detection compares through the next values of timeout and detect_min. With the port's one-word bound these paths miss by 0.01 ns in run 6 and by up to 0.35 ns after global routing in run 7. The system side holds the write data from request to acknowledge, so they can take the same constraint as the register address.
 - Repair after clock tree synthesis put chains of 10 to 23 sg13g2_buf_1 cells (named rebuffer) into paths that had about 1.7 ns of slack before it, for example phase[1] to phase[2] in run 3. The flow's own report did not count them, which is most of the difference between its figures and those of the slow Liberty alone.
