@@ -45,12 +45,13 @@ Every run used the stock flow with the burst logic's flow set-up and the constra
 | 7 | compares per next value, width compare registered | -0.48 ns | -20.0 ns | -0.51 ns | -21.9 ns | net_votes through the search sign to pi_e1_w |
 | 8 | vote signs registered, next votes from the partial sums | -1.49 ns | -24.6 ns | -1.50 ns | -28.0 ns | partial sums to search_negative |
 | 9 | vote signs registered, next votes from registered halves | -0.59 ns | -17.9 ns | -0.65 ns | -24.6 ns | held through held + f to pi_d0_s |
+| 10 | run 6's, synthesis aimed at 1.8 ns (ABC_CLOCK_PERIOD_IN_PS=1800) | -0.22 ns | -5.5 ns | -0.22 ns | -7.5 ns | state through the next edge total to edges_enough, c + f to pi_d0_w |
 
 Hold at the slow corner stayed positive in every run, between +0.18 ns and +0.30 ns with the slow Liberty alone. For run 6 the fast Liberty alone gives +0.08 ns of hold (reset synchroniser) and +0.73 ns of setup (pi_e0_s output ports).
 
 ## 5. Open items
 
-Run 6 misses the cycle at the slow corner by 0.24 ns. Its failing paths are the search step's sign to the code registers and to phase, and the detection compares' next values to edges_enough and data_enough. From run to run the same logic maps to between 1.6 ns and 2.2 ns after the clock to output of its first flop, and a path's rank moves with it. Synthesis maps against the typical library with the 3.2 ns period as its target, so it has no reason to keep a path short that meets the period at typical, and changes of the RTL alone have stopped paying off.
+Run 6 misses the cycle at the slow corner by 0.24 ns. Its failing paths are the search step's sign to the code registers and to phase, and the detection compares' next values to edges_enough and data_enough. From run to run the same logic maps to between 1.6 ns and 2.2 ns after the clock to output of its first flop, and a path's rank moves with it. Synthesis maps against the typical library with the 3.2 ns period as its target, so it has no reason to keep a path short that meets the period at typical, and changes of the RTL alone have stopped paying off. Aiming synthesis at 1.8 ns (run 10, a setting of that run only) lowered the total negative slack but left the worst path at -0.22 ns.
 
 Three groups of paths are outside the RTL's structure:
 
