@@ -11,17 +11,21 @@ module burst_sequencer
   // Settings
   input  logic              calibrate,
   input  logic [9:0]        timeout,
-  input  logic [6:0]        detect_min,
+  input  logic [9:0]        timeout_next,
+  input  logic [6:0]        detect_min_next,
   input  logic [3:0]        settle,
   input  logic [5:0]        cal_width,
   input  logic [3:0]        cal_words,
   input  logic [2:0]        channel_ctle,
 
   // Counts of the word four edges old, and the PRBS7 checker
-  input  logic [5:0]        early_count,
-  input  logic [5:0]        late_count,
+  input  logic signed [6:0] net_votes,
+  input  logic signed [6:0] edge_excess,
   input  logic [5:0]        data_count,
   input  logic [5:0]        edge_count,
+  input  logic [5:0]        data_count_next,
+  input  logic [5:0]        edge_count_next,
+  input  logic signed [6:0] edge_excess_next,
   input  logic [6:0]        word_errors,
   input  logic              checked,
 
@@ -34,8 +38,17 @@ module burst_sequencer
   output logic              rescale,
   output logic              restart,
   output logic              load,
-  output logic [6:0]        load_c,
-  output logic [6:0]        load_cf,
+  output logic              step,
+  output logic              search_negative,
+  output logic              search_level,
+  output logic              shift,
+  output logic [6:0]        c_up,
+  output logic [6:0]        c_down,
+  output logic [6:0]        c_shift,
+  output logic [6:0]        c_f,
+  output logic [6:0]        c_up_f,
+  output logic [6:0]        c_down_f,
+  output logic [6:0]        c_shift_f,
   output logic              clear,
 
   // Results
@@ -61,6 +74,7 @@ module burst_sequencer
   logic        expired;
   logic [5:0] data_sum;
   logic [5:0] edge_sum;
+  logic signed [6:0] excess_sum;
   logic       shifted;
   logic [1:0] lock_count;
   logic [3:0] fast_count;
@@ -83,6 +97,7 @@ module burst_sequencer
   logic [10:0] n_words;
   logic [5:0] n_data_sum;
   logic [5:0] n_edge_sum;
+  logic signed [6:0] n_excess_sum;
   logic       n_shifted;
   logic [1:0] n_lock_count;
   logic [3:0] n_fast_count;
@@ -107,20 +122,49 @@ module burst_sequencer
 
   logic       error;
   logic [5:0] longer;
-  logic [5:0] widest;
   logic signed [7:0] search_total;
+  logic [11:0] search_zero;
+  logic       acting;
+  logic       detect_ready;
+  logic [11:0] edge_total;
+  logic [11:0] edge_zero;
+  logic [11:0] edge_margin;
+  logic [11:0] data_margin;
+  logic       edges_lead;
+  logic       edges_enough;
+  logic       data_enough;
+  logic       reached;
+  logic       n_edges_lead;
+  logic       n_edges_enough;
+  logic       n_data_enough;
+  logic       n_reached;
+  logic       reached_held;
+  logic       reached_stepped;
+  logic       reached_cleared;
   logic [3:0] settle_wait;
   logic       acquiring;
   logic       edges_now;
 
-  // Codes a load can take, registered a word ahead
-  logic [6:0] c_up;
-  logic [6:0] c_down;
-  logic [6:0] c_shift;
-  logic [6:0] c_f;
-  logic [6:0] c_up_f;
-  logic [6:0] c_down_f;
-  logic [6:0] c_shift_f;
+  // ------------------------------------------------------------------------
+  // Loads
+  // ------------------------------------------------------------------------
+  // The counts arrive late in the cycle, so the loads that hang on them
+  // (the search step's direction and the half-UI move) are flagged here
+  // apart from the next state, and the code registers pick the load's
+  // codes from the candidates below.
+  assign acquiring    = !locked && !cal_active && (state == SEARCH || state == TRACK);
+  assign acting       = !burst_start && !(acquiring && expired);
+
+  // Search step on the sign of the votes
+  assign search_total = 8'(prefix_sum(12'(search_votes), 12'(net_votes)));
+  assign search_zero  = zero_sum(12'(search_votes), 12'(net_votes));
+  assign step         = acting && state == SEARCH && wait_count == '0;
+  assign search_negative = search_total[7];
+  assign search_level    = &search_zero[7:0];
+
+  // Half-UI move when edges flip more often than data
+  assign detect_ready = acting && state == DETECT && !reached && wait_count == '0 && !shifted;
+  assign shift        = detect_ready && edges_enough && edges_lead;
 
   // ------------------------------------------------------------------------
   // Next state
@@ -131,8 +175,10 @@ module burst_sequencer
     n_step_size    = step_size;
     n_search_votes = search_votes;
     n_words        = words;
+    n_reached      = reached_held;
     n_data_sum     = data_sum;
     n_edge_sum     = edge_sum;
+    n_excess_sum   = excess_sum;
     n_shifted      = shifted;
     n_lock_count   = lock_count;
     n_fast_count   = fast_count;
@@ -159,27 +205,24 @@ module burst_sequencer
     rescale        = 1'b0;
     restart        = 1'b0;
     load           = 1'b0;
-    load_c         = c;
-    load_cf        = c_f;
     clear          = 1'b0;
     table_write    = 1'b0;
     table_code     = best_code;
     error          = 1'b0;
     edges_now      = edges || data_count != '0;
-    search_total   = 8'(vote_total(12'(search_votes), early_count, late_count));
     settle_wait    = (settle < 4'(SETTLE_MIN)) ? 4'(SETTLE_MIN) : settle;
     longer         = (best_run > run + 6'd1) ? best_run : run + 6'd1;
-    widest         = (best_run > best_width) ? best_run : best_width;
-    acquiring      = !locked && !cal_active && (state == SEARCH || state == TRACK);
 
     if (burst_start) begin
       // Burst start
       n_state        = DETECT;
       n_words        = '0;
+      n_reached      = reached_cleared;
       n_wait_count   = '0;
       n_search_votes = '0;
       n_data_sum     = '0;
       n_edge_sum     = '0;
+      n_excess_sum   = '0;
       n_shifted      = 1'b0;
       n_locked       = 1'b0;
       n_timed_out    = 1'b0;
@@ -197,38 +240,39 @@ module burst_sequencer
       n_state     = TIMEOUT;
       n_timed_out = 1'b1;
     end else begin
-      if (acquiring)
-        n_words = words + 11'd1;
+      if (acquiring) begin
+        n_words   = words + 11'd1;
+        n_reached = reached_stepped;
+      end
 
       case (state)
 
         // Preamble detection and time-out
         DETECT: begin
-          if (words >= 11'(timeout)) begin
+          if (reached) begin
             n_state     = TIMEOUT;
             n_timed_out = 1'b1;
           end else begin
-            n_words = words + 11'd1;
+            n_words   = words + 11'd1;
+            n_reached = reached_stepped;
             if (wait_count != '0) begin
               n_wait_count = wait_count - 4'd1;
             end else begin
               n_data_sum = data_count;
-              n_edge_sum = edge_count;
-              if (7'(edge_sum) + 7'(edge_count) >= detect_min && !shifted &&
-                  7'(edge_sum) + 7'(edge_count) > 7'(data_sum) + 7'(data_count)) begin
+              n_edge_sum   = edge_count;
+              n_excess_sum = edge_excess;
+              if (edges_enough && !shifted && edges_lead) begin
                 // Edges toggle more often than data: the data samplers sit
                 // nearer the crossing than the edge samplers, so move half a
                 // UI. The edges have shown the burst, so the search starts
                 // at once and its first step waits as after a search load.
                 load           = 1'b1;
-                load_c         = c_shift;
-                load_cf        = c_shift_f;
                 n_shifted      = 1'b1;
                 n_state        = SEARCH;
                 n_step_size    = 4'(SEARCH_FIRST);
                 n_wait_count   = settle_wait;
                 n_search_votes = '0;
-              end else if (7'(data_sum) + 7'(data_count) >= detect_min) begin
+              end else if (data_enough) begin
                 n_state        = SEARCH;
                 n_step_size    = 4'(SEARCH_FIRST);
                 n_wait_count   = 4'(SEARCH_VOTES - 1);
@@ -246,14 +290,7 @@ module burst_sequencer
           if (wait_count != '0) begin
             n_wait_count = wait_count - 4'd1;
           end else begin
-            load = 1'b1;
-            if (search_total > 0) begin
-              load_c  = c_up;
-              load_cf = c_up_f;
-            end else if (search_total < 0) begin
-              load_c  = c_down;
-              load_cf = c_down_f;
-            end
+            load           = 1'b1;
             n_search_votes = '0;
             n_wait_count   = settle_wait;
             if (step_size == 4'd1) begin
@@ -302,12 +339,13 @@ module burst_sequencer
                   n_state      = SEARCH;
                   n_step_size  = 4'(SEARCH_FIRST);
                   n_wait_count = settle_wait;
-                end else if (widest >= cal_width) begin
+                end else if (best_run >= cal_width || best_width >= cal_width) begin
                   n_ctle       = n_best_code;
                   table_write  = 1'b1;
                   table_code   = n_best_code;
                   n_cal_active = 1'b0;
                   n_words      = '0;
+                  n_reached    = reached_cleared;
                   n_state      = SEARCH;
                   n_step_size  = 4'(SEARCH_FIRST);
                   n_wait_count = settle_wait;
@@ -373,6 +411,41 @@ module burst_sequencer
   end
 
   // ------------------------------------------------------------------------
+  // Detection compares
+  // ------------------------------------------------------------------------
+  // The detection compares (words against timeout, the flip totals against
+  // detect_min and against each other) are made an edge ahead on the next
+  // values of their operands and registered, so each flag always equals
+  // its compare on the present values. The flip totals are compared
+  // through their difference, and each against detect_min through one
+  // carry-save level.
+  assign reached_held    = words >= 11'(timeout_next);
+  assign reached_stepped = 11'(words + 11'd1) >= 11'(timeout_next);
+  assign reached_cleared = timeout_next == '0;
+  assign edge_total      = prefix_sum(12'(n_excess_sum), 12'(edge_excess_next));
+  assign edge_zero       = zero_sum(12'(n_excess_sum), 12'(edge_excess_next));
+  assign edge_margin     = less_limit(n_edge_sum, edge_count_next, detect_min_next);
+  assign data_margin     = less_limit(n_data_sum, data_count_next, detect_min_next);
+  assign n_edges_lead    = !edge_total[7] && !(&edge_zero[7:0]);
+  assign n_edges_enough  = !edge_margin[7];
+  assign n_data_enough   = !data_margin[7];
+
+  // Reset values are the compares on the counts' and settings' reset values
+  always_ff @(posedge clock) begin
+    if (reset) begin
+      reached      <= 1'b0;
+      edges_lead   <= 1'b0;
+      edges_enough <= 1'(DETECT_RESET == 0);
+      data_enough  <= 1'(DETECT_RESET == 0);
+    end else begin
+      reached      <= n_reached;
+      edges_lead   <= n_edges_lead;
+      edges_enough <= n_edges_enough;
+      data_enough  <= n_data_enough;
+    end
+  end
+
+  // ------------------------------------------------------------------------
   // Load candidates
   // ------------------------------------------------------------------------
   // c and step_size hold for a settle wait before a load takes these, so a
@@ -419,6 +492,7 @@ module burst_sequencer
       words      <= '0;
       data_sum   <= '0;
       edge_sum   <= '0;
+      excess_sum <= '0;
       shifted    <= 1'b0;
       lock_count <= '0;
       fast_count <= '0;
@@ -448,6 +522,7 @@ module burst_sequencer
       words      <= n_words;
       data_sum   <= n_data_sum;
       edge_sum   <= n_edge_sum;
+      excess_sum <= n_excess_sum;
       shifted    <= n_shifted;
       lock_count <= n_lock_count;
       fast_count <= n_fast_count;
