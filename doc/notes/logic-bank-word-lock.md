@@ -23,7 +23,7 @@ Three changes win the words back without voting on a mixed word.
 
 The logic bench of the same day then passed all 12 cases, with lock at 1,696 to 1,984 UI and no search or lock vote on a word that holds a code change.
 
-The twin on the saved characterisations of the last CI run (code_delay_s taken as 2.05 ns at tt, 2.3 ns at ss and 1.95 ns at ff, 200 starts a channel at 100 ppm with 17 mV of offset) gives the worst starts below. Settle values below 7 behave as 7.
+The twin on the saved characterisations of the CI run of commit 2146cca (code_delay_s taken as 2.05 ns at tt, 2.3 ns at ss and 1.95 ns at ff, 200 starts a channel at 100 ppm with 17 mV of offset) gives the worst starts below. Settle values below 7 behave as 7.
 
 | Decimation, settle | Corner | Worst lock (short, long) | Worst phase after lock (short, long) | Starts failed |
 |---|---|---|---|---|
