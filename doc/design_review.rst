@@ -552,10 +552,11 @@ stands in the pending list.
      - On the kit's slow library the logic misses its 3.2 ns cycle by 7.9 ns.
      - serious
      - Pipelined checker, calibration bookkeeping and loop adders.
-     - open: flow row flow_setup_slow, -0.24 ns at the clock tree stage
-       after the pipelining and a restructuring of the vote sign and code
-       selects (flow runs of 2026-12-22, doc/notes/logic-load-select-timing.md);
-       the fast corner and both hold rows are met
+     - open: flow row flow_setup_slow, -0.337 ns on the routed logic in the
+       CI run of commit f41534f (-1.43 ns before the restructuring of the
+       vote sign and code selects, at the clock tree stage,
+       doc/notes/logic-load-select-timing.md); flow_setup_fast (0.879 ns),
+       both hold rows, the derate and zero violations are met
    * - D13
      - The divider's tails sit near triode at ss and -5 C.
      - minor

@@ -13,22 +13,22 @@ Each block is one hand-written ngspice subcircuit in `cells/`, built from the ki
 
 ## 1. Results
 
-The figures below come from two runs of `.ci/run` on a clean clone with nothing beside it but the shared folder (2026-12-21), which runs `signoff run` on signoff/fanburst.toml and signoff/pi.toml: the run of commit b593257, and the run of commit 2146cca after the thermal fixture was repaired, which gave the same figures and the laff and interpolator mismatch rows that the first could not. The interpolator is the redrawn, hand-placed layout, simulated as its reduced extraction in every bench (Source "extracted"), and every other cell as its schematic, the cells' SPICE netlists with estimated wire loads. Every run takes the frozen thermal state described below. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
+The figures below come from the run of `.ci/run` of commit f41534f on a clean clone with nothing beside it but the shared folder (2026-12-22), which runs `signoff run` on signoff/fanburst.toml and signoff/pi.toml. The interpolator is the redrawn, hand-placed layout, simulated as its reduced extraction in every bench (Source "extracted"), and every other cell as its schematic, the cells' SPICE netlists with estimated wire loads. Every run takes the frozen thermal state described below. Model figures come from the link model with its parameters taken from block simulations at the same corner in the same run, and they are estimates that assume random jitter of 0.01 UI rms and deterministic jitter of 0.05 UI peak to peak beyond the channel. The lane runs on the codes that the RTL finds on the model at each corner: the RTL runs one burst in Icarus against the link model, calibrates the CTLE code and locks, and the transistor lane then runs open loop on the CTLE and interpolator codes it ends with. At slow and fast corners a block bench also runs at the other end of the temperature range, and the table gives the worse of the two.
 
 | Row | Limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | Lane, PRBS errors at the data samplers (bits compared) | 0 (at least 143) | transistors, extracted interpolator | 0 (143) | 0 (143) | 0 (143) |
 | Lane, PRBS errors through the D2 stream (bits compared) | 0 (at least 16) | transistors, extracted interpolator | 0 (17) | 0 (17) | 0 (17) |
-| Eye at the CTLE output, height / width | at least 60 mVppd / 0.45 UI at ss | transistors, extracted interpolator | 268 mVppd / 0.89 UI | 198 mVppd / 0.91 UI | 260 mVppd / 0.90 UI |
-| Model against transistors, eye height / width gap | at most 20 % | model and transistors | 9.1 % / 4.4 % | 4.2 % / 1.3 % | 4.2 % / 1.1 % |
-| Phase gap, worst data sampler, transistors against the model | at most 0.1 UI | model and transistors | 0.054 UI | 0.075 UI | 0.080 UI |
-| Power of the analog path and deserialiser cells | at most 380 mW at tt | transistors, extracted interpolator | 257.4 mW |  |  |
-| Lock time, short / long channel, worst of 1,000 starts each | at most 2,000 UI | model, extracted interpolator table | 1856 / 1856 UI | 1856 / 1856 UI | 1856 / 1856 UI |
+| Eye at the CTLE output, height / width | at least 60 mVppd / 0.45 UI at ss | transistors, extracted interpolator | 268 mVppd / 0.89 UI | 200 mVppd / 0.85 UI | 260 mVppd / 0.90 UI |
+| Model against transistors, eye height / width gap | at most 20 % | model and transistors | 9.1 % / 4.4 % | 4.2 % / 0.7 % | 4.2 % / 1.1 % |
+| Phase gap, worst data sampler, transistors against the model | at most 0.1 UI | model and transistors | 0.059 UI | 0.070 UI | 0.081 UI |
+| Power of the analog path and deserialiser cells | at most 380 mW at tt | transistors, extracted interpolator | 257.3 mW |  |  |
+| Lock time, short / long channel, worst of 1,000 starts each, at the one setting the registers keep | at most 2,000 UI | model, extracted interpolator table | 1920 / 1920 UI | 1920 / 1920 UI | 1920 / 1920 UI |
 | Starts that did not lock (of 2,000) | 0 | model, extracted interpolator table | 0 | 0 | 0 |
-| Tracking at 200 ppm with drift and a supply step, worst phase (errors in bits) | at most 0.15 UI (0 in at least 100,000) | model | 0.108 UI (0 in 100000) | 0.111 UI (0 in 100000) | 0.114 UI (0 in 100000) |
+| Tracking at 200 ppm with drift and a supply step, worst phase (errors in bits) | at most 0.15 UI (0 in at least 100,000) | model | 0.129 UI (0 in 100000) | 0.124 UI (0 in 100000) | 0.129 UI (0 in 100000) |
 | Jitter assumed, random rms / deterministic pp | at least 0.01 / 0.05 UI | model | 0.01 / 0.05 UI | 0.01 / 0.05 UI | 0.01 / 0.05 UI |
 | Errors over the 20 dB channel (stretch) | 0 | model | 0 | 0 | 0 |
-| Lock within 1,000 UI (stretch) | at most 1,000 UI | model | 1856 UI | 1856 UI | 1856 UI |
+| Lock within 1,000 UI (stretch) | at most 1,000 UI | model | 1920 UI | 1920 UI | 1920 UI |
 | Interpolator monotonic codes / INL | 128 / at most 0.1 UI | extracted | 128 / 0.040 UI | 128 / 0.038 UI | 128 / 0.051 UI |
 | Interpolator monotonic codes / INL, 5 mismatch samples | 128 / at most 0.1 UI | extracted | 128 / 0.041 to 0.053 UI |  |  |
 | Interpolator edge displacement at a retimed carry or boundary (project row) | at most 2 codes | extracted | 1.84 codes | 1.57 codes | 1.30 codes |
@@ -37,7 +37,10 @@ The figures below come from two runs of `.ci/run` on a clean clone with nothing 
 | CTLE boost range, codes, largest step | 0 to at least 14 dB, at least 4, at most 5 dB | transistors | -4.35 to 15.89 dB, 8, 4.02 dB | -4.97 to 14.77 dB, 8, 4.04 dB | -3.61 to 16.19 dB, 8, 4.13 dB |
 | LA and flip-flop, 40 mVppd PRBS7, 10 mismatch samples, errors | 0 | transistors | 0 | 0 | 0 |
 | LA input offset, three sigma over 10 samples, upper / lower bound (project rows) | at most 10 mV / at least -10 mV | transistors | 7.37 / -6.42 mV | 9.44 / -8.03 mV | 8.88 / -7.57 mV |
-| Logic bench failures / cases / outputs unknown after reset | 0 / at least 6 / 0 | RTL in Icarus | 0 / 11 / 0 |  |  |
+| Logic bench failures / cases / outputs unknown after reset | 0 / at least 6 / 0 | RTL in Icarus | 0 / 17 / 0 |  |  |
+| Logic in the stock flow: routing and antenna violations, derate | 0, at least 5 % | routed logic | 0, 5 % |  |  |
+| Logic in the stock flow: setup / hold slack at the slow library | at least 0 / 0 ns | routed logic | -0.337 / 0.268 ns (setup not met, see signoff/pending) |  |  |
+| Logic in the stock flow: setup / hold slack at the fast library | at least 0 / 0 ns | routed logic | 0.879 / 0.112 ns |  |  |
 | Termination return loss to 5 GHz | at least 10 dB | transistors | 17.7 dB | 16.2 dB | 18.2 dB |
 | Bias current error | at most 10 % | transistors | 0.39 % | 0.45 % | 0.44 % |
 | Divider, demux, c2c and deser errors | 0 | transistors | 0/0/0/0 | 0/0/0/0 | 0/0/0/0 |
@@ -46,11 +49,11 @@ The figures below come from two runs of `.ci/run` on a clean clone with nothing 
 | Largest npn13G2 base-collector forward bias | at most 0.4 V | transistors | 0.332 V | 0.346 V | 0.394 V |
 | Largest voltage across an sg13_lv device | at most 1.32 V | transistors | 1.262 V | 1.259 V | 1.465 V (not met, see signoff/pending) |
 
-A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. The CI run of commit b593257 exited 2 after 216.6 CPU minutes and 60 wall minutes: signoff/pi.toml gave SIGNOFF PASS, and signoff/fanburst.toml SIGNOFF FAIL, because with mismatch samples the thermal state's balanced fixture left a sampler's latch off its balanced point (10.6 to 11.3 K within a pair), so every laff run and the interpolator's mismatch samples stopped with no figure, and because stress_lv at ff was not yet listed as unmet when the run started. The fixture now runs on the nominal libraries, and the laff bench at tt, ss and ff with 10 samples each and the pi bench at tt with 5 samples were run again by `signoff sim` on that change (2026-12-21); their figures stand in the table, with every sample's pair difference under 0.06 K. stress_lv stands in signoff/pending. The faults phase caught all three planted faults of signoff/fanburst.toml (logic_reflected_weight on logic_failures, pi_msb_weight on track_phase, 0.171 UI at tt in a run before CI, and pi_retime_slip on pi_skew_codes) and the layout fault of signoff/pi.toml. The run of commit 2146cca, on the repaired fixture, exited 0 after 257.6 CPU minutes and 47 wall minutes: signoff/fanburst.toml gave SIGNOFF OPEN (51 of 58 spec items met, the seven others stress_lv and the six flow rows, all in signoff/pending, and all three faults caught) and signoff/pi.toml SIGNOFF PASS. The lane ran in one attempt at each corner and took 945, 936 and 1487 CPU seconds at tt, ss and ff, against 1335, 2124 and 2423 in the CI run of commit b87c046 (doc/notes/ci-cpu.md).
+A simulation carries no noise in ngspice's transient, so these error counts prove no low error rate. The CI run of commit f41534f exited 0 after 370.5 CPU minutes and 80 wall minutes: signoff/fanburst.toml gave SIGNOFF OPEN (56 of 58 spec items met, the two others stress_lv and flow_setup_slow, both in signoff/pending, and all four planted faults caught: logic_reflected_weight on logic_failures, logic_missing_reset on logic_reset_unknowns, pi_msb_weight on track_phase and pi_retime_slip on pi_skew_codes), and signoff/pi.toml SIGNOFF PASS with its layout fault caught by LVS. The flow bench took 1,878 wall seconds and 3,422 CPU seconds of it, most of them in detailed routing, and the lane took 1065, 1131 and 2138 CPU seconds at tt, ss and ff. The logic misses its cycle at the slow library by 0.337 ns on the routed design, on paths from the vote totals and the detection compares to the code registers (doc/notes/logic-load-select-timing.md).
 
 The stretch rows of lock within 1,000 UI are not met. At the one setting the registers keep (decimation 2, settle 7, doc/registers.md), a start that takes the 16-code move locks in 60 words (1,920 UI): 7 until the burst is seen and the move is made, 32 of binary search (four steps of eight words, each waiting for the first word sampled wholly on its new code), the 10 fast tracking words, and a lock window of 11 (the loop latency with the bank's word, then two decisions of two words). Section 8 of the architecture (Timing budgets) names what shortens it: one vote word a search step with a shorter settle, and the code register loaded from its next value in tracking too, which takes a word off the loop latency. On an earlier state of the logic, with each code applied to the whole next word, all three on the loop's twin (one vote word, four words of latency and a settle of 5) gave 1,568 UI for the worst of 100 starts a channel, in a run of the twin outside the bench on the characterisation that the model bench wrote at tt on commit a3ad38a (2026-12-21). So 1,000 UI (31 words) would also need fewer fast words, a shorter lock window and a quicker detection, and each search step costs the loop latency, so a shorter latency is the largest lever.
 
-Every transient, the characterisation that feeds the model and every block bench run on a frozen thermal state (fanburst/thermal.py, doc/notes/thermal-frozen.md). An operating point with self-heating, at the corner's full supplies with every differential input and clock balanced, gives each npn13G2 its temperature rise, and the runs then carry that rise as the device's dtemp with self-heating off, so the model and the lane share one thermal state and the lane runs in one attempt. Every bench prints the largest rise difference within a pair, which stayed under 0.06 K. What the frozen state leaves out is the cooling of a fully switching pair against a balanced one (0.7 to 1.6 K under data) and the thermal tail of the pattern (up to 0.5 K between the two devices of a pair); on a CTLE and LA deck at ff these moved crossings by at most 0.13 ps and gain by at most 0.08 % against full self-heating (`make thermal-check`, 2026-12-21). In the lane the samplers whose outputs carry no stream end in demux input stages, with demux clock input stages on the divider so that it keeps its load, and the lane prints the smallest sampler output swing at the instant each decision is read (1.01, 1.05 and 0.94 of the nominal swing at tt, ss and ff in this run), and each interpolator's output duty error (at most 0.21 ps).
+Every transient, the characterisation that feeds the model and every block bench run on a frozen thermal state (fanburst/thermal.py, doc/notes/thermal-frozen.md). An operating point with self-heating, at the corner's full supplies with every differential input and clock balanced, gives each npn13G2 its temperature rise, and the runs then carry that rise as the device's dtemp with self-heating off, so the model and the lane share one thermal state and the lane runs in one attempt. Every bench prints the largest rise difference within a pair, which stayed under 0.06 K. What the frozen state leaves out is the cooling of a fully switching pair against a balanced one (0.7 to 1.6 K under data) and the thermal tail of the pattern (up to 0.5 K between the two devices of a pair); on a CTLE and LA deck at ff these moved crossings by at most 0.13 ps and gain by at most 0.08 % against full self-heating (`make thermal-check`, 2026-12-21). In the lane the samplers whose outputs carry no stream end in demux input stages, with demux clock input stages on the divider so that it keeps its load, and the lane prints the smallest sampler output swing at the instant each decision is read (1.02, 1.05 and 0.94 of the nominal swing at tt, ss and ff in this run), and each interpolator's output duty error (at most 0.21 ps).
 
 The eye below is the transistor CTLE output at tt over the 143 counted bits, with the model's prediction for the same bits, drawn by fanburst/plots.py from the tt lane of the CI run of commit b593257. The training trace shows one burst of the RTL's twin on the long channel in the model, drawn by `make trace` from a model bench characterisation at tt made before the CI run of commit b87c046 (2026-12-21), with the final loop.
 
