@@ -28,9 +28,8 @@ STRETCH_BITS = 20_000
 
 # The lock rows run all STARTS starts a channel at the reset setting. The
 # other stored settings share SETTING_RUNS starts a channel evenly, at least
-# SETTING_MIN each (20 each over the 63 others of four decimations and 16
-# settles), picked from the reset run by hardest(). That keeps the loop runs
-# near 200 CPU seconds a corner.
+# SETTING_MIN each, picked from the reset run by hardest(). The registers
+# now store one setting only, so no other setting runs.
 
 # The logic launches a code on the word clock's rise and the retiming bank
 # takes it on the fall, half a word later.

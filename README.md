@@ -67,7 +67,7 @@ The interpolator's layout below is drawn by `layout/pi.py`, which places the kit
 
 The crossed corners (slow and cold, fast and hot at low supply, passives against transistors) were run once outside CI by `make crossed` before the interpolator was redrawn and before the frozen thermal state, and doc/crossed_corners.md records every result.
 
-The transistor lane was also run once over the 20 dB channel at tt outside CI (`make lane-20db`, 2026-12-21), on the codes that the RTL found on the model of that channel. It gave no error in 143 bits at the data samplers and 16 through the stream, and a CTLE output eye of 147 mVppd and 0.89 UI (doc/lane_20db.md).
+The transistor lane was also run once over the 20 dB channel at tt outside CI (`make lane-20db`, 2026-12-21, on commit 83b6ee6, before the logic repairs and the bank's code delay in the model), on the codes that the RTL found on the model of that channel. It gave no error in 143 bits at the data samplers and 16 through the stream, and a CTLE output eye of 147 mVppd and 0.89 UI (doc/lane_20db.md).
 
 Rows that are not met, and parts of the specification not built yet, are listed in `signoff/pending` with their reasons. CI prints that list after every run.
 
