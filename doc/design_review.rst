@@ -658,3 +658,10 @@ stands in the pending list.
      - laff_offset_3sigma and laff_offset_3sigma_low at tt, ss and ff (7.37
        and -6.42, 9.44 and -8.03, 8.88 and -7.57 mV in laff runs after the
        CI run of commit b593257)
+   * - D26
+     - A burst opening with 16 bits of 1010 then PRBS7 is never detected;
+       no document gave the needed preamble.
+     - minor
+     - The register description states the preamble rule; the README's
+       results the lock rows' 512-bit preamble.
+     - documents only

@@ -23,7 +23,7 @@ The figures below come from the run of `.ci/run` of commit f41534f on a clean cl
 | Model against transistors, eye height / width gap | at most 20 % | model and transistors | 9.1 % / 4.4 % | 4.2 % / 0.7 % | 4.2 % / 1.1 % |
 | Phase gap, worst data sampler, transistors against the model | at most 0.1 UI | model and transistors | 0.059 UI | 0.070 UI | 0.081 UI |
 | Power of the analog path and deserialiser cells | at most 380 mW at tt | transistors, extracted interpolator | 257.3 mW |  |  |
-| Lock time, short / long channel, worst of 1,000 starts each, at the one setting the registers keep | at most 2,000 UI | model, extracted interpolator table | 1920 / 1920 UI | 1920 / 1920 UI | 1920 / 1920 UI |
+| Lock time, short / long channel, worst of 1,000 starts each, with a 512-bit 1010 preamble ahead of PRBS7, at the one setting the registers keep | at most 2,000 UI | model, extracted interpolator table | 1920 / 1920 UI | 1920 / 1920 UI | 1920 / 1920 UI |
 | Starts that did not lock (of 2,000) | 0 | model, extracted interpolator table | 0 | 0 | 0 |
 | Tracking at 200 ppm with drift and a supply step, worst phase (errors in bits) | at most 0.15 UI (0 in at least 100,000) | model | 0.129 UI (0 in 100000) | 0.124 UI (0 in 100000) | 0.129 UI (0 in 100000) |
 | Jitter assumed, random rms / deterministic pp | at least 0.01 / 0.05 UI | model | 0.01 / 0.05 UI | 0.01 / 0.05 UI | 0.01 / 0.05 UI |

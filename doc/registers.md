@@ -26,7 +26,7 @@ Every field below is read back at its address. A write outside a field's allowed
 
 Decimation and settle are limited to one value each because the link model's lock rows hold at these settings only. In the model bench at tt, ss and ff (runs of 2026-12-22) decimation 2 with settle 7 locks within 1,920 UI from 1,000 starts a channel with no failed start. In loop trial runs on the twin with 200 starts a channel at each corner (2026-12-22, doc/notes/model-lock-settings.md), a settle of 8 and a decimation of 4 reach 2,048 UI, a decimation of 3 locks within 1,984 UI but leaves one start at ss 0.176 UI from eye centre, and a decimation of 1 leaves 36 to 68 starts a channel above 0.15 UI. A settle below 7 would vote on words sampled partly on the old code.
 
-The acquisition time-out ends a burst that has not locked within timeout + 64 words of the burst start, so a burst that goes silent after its preamble times out.
+The acquisition time-out ends a burst that has not locked within timeout + 64 words of the burst start, so a burst that goes silent after its preamble times out. A burst is detected once 64 bits of two words hold detect_min transitions, so it must open with a 1010 preamble that fills them. A burst that opens with 16 bits of 1010 and then PRBS7 is not detected and times out. The lock rows run with a 512-bit 1010 preamble.
 
 ## 3. Status
 
